@@ -1,0 +1,269 @@
+// Command-line tool tests
+#include "check.hpp"
+#include "signals.hpp"
+#include "tests.hpp"
+
+#include <filesystem>
+#include <sstream>
+
+using namespace check;
+using signals::Pulse;
+using signals::Run;
+using signals::figure;
+
+namespace {
+
+const double ps = 1e-12;
+const double ns = 1e-9;
+
+// Write a loop table once, with div offset from a 250 MHz ref, osc at 26 times ref and the
+// supply current stepping from 20 mA to 10 mA at 30 ns
+std::string loop_table(const Paths& paths, double phase_ps)
+{
+    const std::string path = paths.work + "/loop_" + std::to_string(static_cast<int>(phase_ps)) + ".txt";
+    if (std::filesystem::exists(path))
+        return path;
+
+    const std::vector<double> time = signals::time_grid(124 * ns, 2 * ps);
+    std::vector<Pulse> ref = signals::periodic_pulses(1 * ns, 4 * ns, 2 * ns, 121.5 * ns);
+    std::vector<Pulse> div = ref;
+    for (Pulse& pulse : div) {
+        pulse.rise += phase_ps * ps;
+        pulse.fall += phase_ps * ps;
+    }
+    const double period = 4 * ns / 26;
+    const std::vector<Pulse> osc = signals::periodic_pulses(period, period, period / 2, 124 * ns);
+    signals::write_table(path, {"time", "v(ref)", "v(div)", "v(clk_pll)", "i(vdd)"},
+                         {time, signals::pulse_wave(time, ref, 20 * ps, 0.0, 0.7),
+                          signals::pulse_wave(time, div, 20 * ps, 0.0, 0.7),
+                          signals::pulse_wave(time, osc, 20 * ps, 0.0, 0.7),
+                          signals::corners_wave(time, {{29.99 * ns, -20e-3}, {30.01 * ns, -10e-3}})});
+    return path;
+}
+
+std::string loop_arguments(const std::string& table)
+{
+    return "--table " + table +
+           " --ref 'v(ref)' --div 'v(div)' --osc 'v(clk_pll)' --supply-current 'i(vdd)' --vdd 0.7";
+}
+
+// Write a 5 GHz clock table of 40 % duty, optionally with a narrow high and a narrow low pulse
+std::string clock_table(const Paths& paths, const std::string& name, bool narrow)
+{
+    const std::string path = paths.work + "/" + name + ".txt";
+    const std::vector<double> time = signals::time_grid(2 * ns, 2 * ps);
+    std::vector<Pulse> pulses = signals::periodic_pulses(50 * ps, 200 * ps, 80 * ps, 1.9 * ns);
+    if (narrow) {
+        pulses[3].fall = pulses[3].rise + 30 * ps;
+        pulses[7].rise = pulses[6].fall + 45 * ps;
+    }
+    signals::write_table(path, {"time", "v(clk_tile)"},
+                         {time, signals::pulse_wave(time, pulses, 10 * ps, 0.0, 0.7)});
+    return path;
+}
+
+void expect_failure(const Run& run, const std::string& fragment)
+{
+    expect(run.status != 0, "tool exited with 0, expected an error");
+    expect(run.errors.find(fragment) != std::string::npos,
+           "stderr does not mention '" + fragment + "': " + run.errors);
+}
+
+}
+
+void add_tool_tests(Suite& suite, const Paths& paths)
+{
+    const std::string loop = paths.bin + "/loop_measure";
+    const std::string pulse = paths.bin + "/pulse_measure";
+    const std::string frequency = paths.bin + "/freq_measure";
+    const std::string mismatch = paths.bin + "/mismatch";
+    const std::string work = paths.work;
+    const std::string cases = paths.cases + "/";
+
+    suite.add("loop_measure: 5 ps lag, locked at N = 26", [=] {
+        const Run run = signals::run_tool(loop, work, loop_arguments(loop_table(paths, 5)) + " --n 26");
+        expect(figure(run, "locked") == 1, "not locked");
+        expect_near(figure(run, "phase_offset_ps"), 5.0, 0.01, "phase_offset_ps");
+        expect_near(figure(run, "phase_error_max_ps"), 5.0, 0.01, "phase_error_max_ps");
+        expect(figure(run, "missed_edges") == 0, "missed edges");
+        expect(figure(run, "count_min") == 26 && figure(run, "count_max") == 26, "division ratio is not 26");
+        expect(figure(run, "ref_count_min") == 26 && figure(run, "ref_count_max") == 26,
+               "reference count is not 26");
+        expect_near(figure(run, "power_mw"), 7.0, 1e-6, "power_mw over the lock window");
+        expect(figure(run, "cycles") == 30, "cycles is not 30");
+    });
+
+    suite.add("loop_measure: 5 ps lead gives a negative offset", [=] {
+        const Run run = signals::run_tool(loop, work, loop_arguments(loop_table(paths, -5)) + " --n 26");
+        expect(figure(run, "locked") == 1, "not locked");
+        expect_near(figure(run, "phase_offset_ps"), -5.0, 0.01, "phase_offset_ps");
+        expect_near(figure(run, "phase_error_max_ps"), 5.0, 0.01, "phase_error_max_ps");
+    });
+
+    suite.add("loop_measure: power over a given window", [=] {
+        const Run run = signals::run_tool(loop, work, loop_arguments(loop_table(paths, 5)) +
+                                                          " --n 26 --power-from 0 --power-to 60e-9");
+        expect_near(figure(run, "power_mw"), 10.5, 1e-6, "power_mw from 0 to 60 ns");
+    });
+
+    suite.add("loop_measure: phase file has every judged edge", [=] {
+        const std::string phase = work + "/phase.txt";
+        const Run run = signals::run_tool(loop, work, loop_arguments(loop_table(paths, 5)) +
+                                                          " --n 26 --phase-out " + phase);
+        figure(run, "locked");
+        std::istringstream lines(signals::read_text(phase));
+        std::string header;
+        std::getline(lines, header);
+        expect(header == "time phase_error_ps", "header is '" + header + "'");
+        double time = 0.0;
+        double error = 0.0;
+        int rows = 0;
+        while (lines >> time >> error) {
+            if (rows == 0) {
+                expect_near(time / ns, 5.0, 1e-6, "first edge time (ns)");
+                expect_near(error, 5.0, 0.01, "first phase error (ps)");
+            }
+            ++rows;
+        }
+        expect(rows == 30, std::to_string(rows) + " rows, expected 30");
+    });
+
+    suite.add("loop_measure: wrong N is not locked", [=] {
+        const Run run = signals::run_tool(loop, work, loop_arguments(loop_table(paths, 5)) + " --n 25");
+        expect(figure(run, "locked") == 0, "locked at N = 25");
+        expect(figure(run, "count_min") == 26, "count_min is not 26");
+    });
+
+    suite.add("loop_measure: too few cycles fails", [=] {
+        expect_failure(signals::run_tool(loop, work,
+                                         loop_arguments(loop_table(paths, 5)) + " --n 26 --cycles 31"),
+                       "judged reference cycles");
+    });
+
+    suite.add("loop_measure: threshold above the swing fails", [=] {
+        expect_failure(signals::run_tool(loop, work,
+                                         loop_arguments(loop_table(paths, 5)) + " --n 26 --threshold 0.8"),
+                       "fewer than two reference rising edges");
+    });
+
+    suite.add("loop_measure: missing column fails", [=] {
+        const std::string arguments = "--table " + loop_table(paths, 5) +
+                                      " --ref 'v(ref)' --div 'v(fb)' --osc 'v(clk_pll)'"
+                                      " --supply-current 'i(vdd)' --vdd 0.7 --n 26";
+        expect_failure(signals::run_tool(loop, work, arguments), "no column 'v(fb)'");
+    });
+
+    suite.add("loop_measure: garbled table fails", [=] {
+        expect_failure(signals::run_tool(loop, work, loop_arguments(cases + "non_numeric.txt") + " --n 26"),
+                       "is not a number");
+    });
+
+    suite.add("loop_measure: missing file fails", [=] {
+        expect_failure(signals::run_tool(loop, work, loop_arguments(work + "/absent.txt") + " --n 26"),
+                       "cannot open");
+    });
+
+    suite.add("loop_measure: missing --n fails with usage", [=] {
+        const Run run = signals::run_tool(loop, work, loop_arguments(loop_table(paths, 5)));
+        expect_failure(run, "missing option --n");
+        expect_failure(run, "usage: loop_measure");
+    });
+
+    suite.add("pulse_measure: 40 % clock", [=] {
+        const Run run = signals::run_tool(
+            pulse, work, "--table " + clock_table(paths, "clock", false) + " --column 'v(clk_tile)' --period-ps 200");
+        expect_near(figure(run, "min_high_ps"), 80.0, 0.01, "min_high_ps");
+        expect_near(figure(run, "min_low_ps"), 120.0, 0.01, "min_low_ps");
+        expect_near(figure(run, "min_pulse_pct"), 40.0, 0.01, "min_pulse_pct");
+    });
+
+    suite.add("pulse_measure: worst run first or last", [=] {
+        const std::string clean = clock_table(paths, "clock", false);
+        const std::string narrow = clock_table(paths, "clock_narrow", true);
+        for (const std::string& tables : {"--table " + clean + " --table " + narrow,
+                                          "--table " + narrow + " --table " + clean}) {
+            const Run run = signals::run_tool(pulse, work, tables + " --column 'v(clk_tile)' --period-ps 200");
+            expect_near(figure(run, "min_high_ps"), 30.0, 0.01, "min_high_ps");
+            expect_near(figure(run, "min_low_ps"), 45.0, 0.01, "min_low_ps");
+            expect_near(figure(run, "min_pulse_pct"), 15.0, 0.01, "min_pulse_pct");
+        }
+    });
+
+    suite.add("pulse_measure: window leaves out the narrow pulses", [=] {
+        const Run run = signals::run_tool(pulse, work,
+                                          "--table " + clock_table(paths, "clock_narrow", true) +
+                                              " --column 'v(clk_tile)' --period-ps 200 --from 1.5e-9 "
+                                              "--to 2e-9 --threshold 0.35");
+        expect_near(figure(run, "min_high_ps"), 80.0, 0.01, "min_high_ps");
+        expect_near(figure(run, "min_low_ps"), 120.0, 0.01, "min_low_ps");
+    });
+
+    suite.add("pulse_measure: missing file or bad period fails", [=] {
+        expect_failure(signals::run_tool(pulse, work,
+                                         "--table " + work + "/absent.txt --column 'v(clk_tile)' --period-ps 200"),
+                       "cannot open");
+        expect_failure(signals::run_tool(pulse, work,
+                                         "--table " + clock_table(paths, "clock", false) +
+                                             " --column 'v(clk_tile)' --period-ps 2OO"),
+                       "is not a number");
+    });
+
+    suite.add("freq_measure: 5 GHz clock", [=] {
+        const Run run = signals::run_tool(frequency, work,
+                                          "--table " + clock_table(paths, "clock", false) + " --column 'v(clk_tile)'");
+        expect_near(figure(run, "f_ghz"), 5.0, 1e-4, "f_ghz");
+    });
+
+    suite.add("freq_measure: window of a 4 GHz then 5 GHz clock", [=] {
+        const std::string path = work + "/chirp.txt";
+        const std::vector<double> time = signals::time_grid(10 * ns, 2 * ps);
+        std::vector<Pulse> pulses = signals::periodic_pulses(100 * ps, 250 * ps, 125 * ps, 4.9 * ns);
+        for (const Pulse& each : signals::periodic_pulses(5.1 * ns, 200 * ps, 100 * ps, 9.8 * ns))
+            pulses.push_back(each);
+        signals::write_table(path, {"time", "v(clk_pll)"},
+                             {time, signals::pulse_wave(time, pulses, 10 * ps, 0.0, 0.7)});
+        const Run early = signals::run_tool(frequency, work, "--table " + path +
+                                                                 " --column 'v(clk_pll)' --to 4.95e-9");
+        const Run late = signals::run_tool(frequency, work, "--table " + path +
+                                                                " --column 'v(clk_pll)' --from 5e-9 --threshold 0.35");
+        expect_near(figure(early, "f_ghz"), 4.0, 1e-4, "f_ghz up to 4.95 ns");
+        expect_near(figure(late, "f_ghz"), 5.0, 1e-4, "f_ghz from 5 ns");
+    });
+
+    suite.add("freq_measure: first rising edge, not falling", [=] {
+        const Run run = signals::run_tool(frequency, work,
+                                          "--table " + clock_table(paths, "clock", false) + " --column 'v(clk_tile)'");
+        expect_near(figure(run, "first_rise_s"), 50e-12, 0.5e-12, "first_rise_s");
+        const Run late = signals::run_tool(frequency, work, "--table " + clock_table(paths, "clock", false) +
+                                                                " --column 'v(clk_tile)' --from 0.3e-9");
+        expect_near(figure(late, "first_rise_s"), 450e-12, 0.5e-12, "first_rise_s from 0.3 ns");
+    });
+
+    suite.add("freq_measure: missing column fails", [=] {
+        expect_failure(signals::run_tool(frequency, work,
+                                         "--table " + clock_table(paths, "clock", false) + " --column 'v(clk_p)'"),
+                       "no column 'v(clk_p)'");
+    });
+
+    suite.add("mismatch: tool writes the known offsets", [=] {
+        const std::string output = work + "/cell_out.sp";
+        const Run run = signals::run_tool(mismatch, work, "--seed 7 --vt-sigma 0.03 " + cases + "cell.sp " + output);
+        expect(figure(run, "devices") == 3, "devices is not 3");
+        expect(signals::read_text(output) == signals::read_text(cases + "cell_seed7.sp"),
+               "output differs from cell_seed7.sp");
+    });
+
+    suite.add("mismatch: tool fails on a device without nfin and writes nothing", [=] {
+        const std::string output = work + "/no_nfin_out.sp";
+        expect_failure(signals::run_tool(mismatch, work, "--seed 7 --vt-sigma 0.03 " + cases + "no_nfin.sp " + output),
+                       "no_nfin.sp: line 3: device N1 has no nfin");
+        expect(!std::filesystem::exists(output), "output was written");
+    });
+
+    suite.add("mismatch: tool fails on a missing input or bad seed", [=] {
+        expect_failure(signals::run_tool(mismatch, work, "--seed 7 --vt-sigma 0.03 " + work + "/absent.sp " + work + "/x.sp"),
+                       "cannot open");
+        expect_failure(signals::run_tool(mismatch, work, "--seed -7 --vt-sigma 0.03 " + cases + "cell.sp " + work + "/x.sp"),
+                       "not an unsigned integer");
+    });
+}

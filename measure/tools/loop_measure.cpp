@@ -1,0 +1,94 @@
+// Closed-loop lock measurement
+#include "command_line.hpp"
+#include "table.hpp"
+#include "waveform.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+
+using namespace measure;
+
+namespace {
+
+const char* usage =
+    "loop_measure --table FILE --ref COL --div COL --osc COL --supply-current COL --vdd V --n N "
+    "[--cycles K] [--tolerance-ps T] [--threshold V] [--power-from S --power-to S] "
+    "[--phase-out FILE]";
+
+void write_phase(const std::string& path, const std::vector<PhaseSample>& samples)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+    file << "time phase_error_ps\n";
+    char line[80];
+    for (const PhaseSample& sample : samples) {
+        if (sample.error_ps)
+            std::snprintf(line, sizeof line, "%.9e %.4f\n", sample.ref_time, *sample.error_ps);
+        else
+            std::snprintf(line, sizeof line, "%.9e nan\n", sample.ref_time);
+        file << line;
+    }
+    if (!file.flush())
+        throw std::runtime_error("cannot write " + path);
+}
+
+void measure_loop(int argc, char** argv)
+{
+    const Options options(argc, argv,
+                          {"table", "ref", "div", "osc", "supply-current", "vdd", "n", "cycles",
+                           "tolerance-ps", "threshold", "power-from", "power-to", "phase-out"});
+    if (!options.arguments().empty())
+        throw UsageError("unexpected argument " + options.arguments().front());
+
+    // Read the settings
+    const double vdd = options.number("vdd");
+    if (!(vdd > 0.0))
+        throw UsageError("--vdd must be positive");
+    const double threshold = options.number("threshold", 0.5 * vdd);
+    LockSettings settings;
+    settings.ratio = static_cast<int>(options.integer("n"));
+    settings.cycles = static_cast<int>(options.integer("cycles", 20));
+    settings.tolerance_ps = options.number("tolerance-ps", 10.0);
+
+    // Read every column before measuring
+    const Table table = Table::read(options.text("table"));
+    const std::vector<double>& time = table.time();
+    const std::vector<double>& ref = table.column(options.text("ref"));
+    const std::vector<double>& div = table.column(options.text("div"));
+    const std::vector<double>& osc = table.column(options.text("osc"));
+    const std::vector<double>& current = table.column(options.text("supply-current"));
+
+    // Judge lock over the last cycles
+    const LockResult lock = judge_lock(edges(time, ref, threshold, Edge::rising),
+                                       edges(time, div, threshold, Edge::rising),
+                                       edges(time, osc, threshold, Edge::rising), time.front(),
+                                       time.back(), settings);
+
+    // Average the supply power, by default over the lock window
+    const double from = options.number("power-from", lock.window_start);
+    const double to = options.number("power-to", lock.window_stop);
+    const double power = average_power_mw(time, current, vdd, from, to);
+
+    if (options.has("phase-out"))
+        write_phase(options.text("phase-out"), lock.samples);
+
+    print_figure("locked", static_cast<long>(lock.locked));
+    print_figure("phase_offset_ps", lock.phase_offset_ps);
+    print_figure("phase_error_max_ps", lock.phase_error_max_ps);
+    print_figure("missed_edges", static_cast<long>(lock.missed_edges));
+    print_figure("count_min", lock.count_min);
+    print_figure("count_max", lock.count_max);
+    print_figure("ref_count_min", lock.ref_count_min);
+    print_figure("ref_count_max", lock.ref_count_max);
+    print_figure("power_mw", power);
+    print_figure("cycles", static_cast<long>(lock.cycles_seen));
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    return run_tool("loop_measure", usage, [&] { measure_loop(argc, argv); });
+}

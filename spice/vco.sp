@@ -1,0 +1,88 @@
+* Ring VCO with band bank
+.subckt vco vdd vss vctrl ib b0 b1 b2 b3 b4 b5 b6 clk_p clk_n clk_pll
+
+* bias diode
+* 1 fin: 10 uA sets the header gate about 0.49 V below vdd
+Nbias ib ib vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15
+
+* header gate filter
+* The header's gate adds 37 to 51 fF, so the pole sits near 0.32 MHz and stays within
+* 0.22 to 0.49 MHz over the passive spread. A transient that starts without an operating
+* point should preset v(head), which is slow to settle.
+Rfilter ib head {1.06meg*res_scale}
+Cfilter head vdd {0.43p*cap_scale}
+
+* header
+* 700 fins: the header limits the ring current lightly, which flattens the drift over temperature
+Nhead top head vdd vdd pmos_rvt l=20n nfin=700 asej=770e-15 adej=770e-15
+
+* footer
+* 32 fins: the fixed leg keeps the ring near 0.88 of its frequency at vctrl = 0 V
+Nfixed bot vdd vss vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15
+
+* The tuning leg is split between slvt and lvt devices, which turn on at the low and
+* the high end of the 0.2 to 0.5 V window, so the gain stays nearly constant across it.
+Ntunelow bot vctrl vss vss nmos_slvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15
+Ntunehigh bot vctrl vss vss nmos_lvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15
+
+* rail decoupling
+Ctop top vss {1p*cap_scale}
+Cbot bot vss {1p*cap_scale}
+
+* ring
+Xstage1 vdd vss top bot p3 n3 p1 n1 vco_stage
+Xstage2 vdd vss top bot p1 n1 p2 n2 vco_stage
+Xstage3 vdd vss top bot p2 n2 p3 n3 vco_stage
+
+* band banks
+Xbank1p p1 vdd vss b0 b1 b2 b3 b4 b5 b6 band_bank
+Xbank1n n1 vdd vss b0 b1 b2 b3 b4 b5 b6 band_bank
+Xbank2p p2 vdd vss b0 b1 b2 b3 b4 b5 b6 band_bank
+Xbank2n n2 vdd vss b0 b1 b2 b3 b4 b5 b6 band_bank
+Xbank3p p3 vdd vss b0 b1 b2 b3 b4 b5 b6 band_bank
+Xbank3n n3 vdd vss b0 b1 b2 b3 b4 b5 b6 band_bank
+
+* prescaler clock buffers
+* 3 then 8 fins: restores rail-to-rail edges from the ring's reduced swing into the SCL inputs
+Npbufp1 bufp n3 vdd vdd pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Nnbufp1 bufp n3 vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Npbufp2 clk_p bufp vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15
+Nnbufp2 clk_p bufp vss vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15
+Npbufn1 bufn p3 vdd vdd pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Nnbufn1 bufn p3 vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Npbufn2 clk_n bufn vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15
+Nnbufn2 clk_n bufn vss vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15
+
+* buffer keepers
+* 2 fins inside and 3 fins at the outputs: hold clk_p and clk_n complementary, so the SCL
+* latches never see both clocks high, which let the master and slave run through
+Nkeepbufp_p bufp bufn vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15
+Nkeepbufp_n bufp bufn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15
+Nkeepbufn_p bufn bufp vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15
+Nkeepbufn_n bufn bufp vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15
+Nkeepclkp_p clk_p clk_n vdd vdd pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Nkeepclkp_n clk_p clk_n vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Nkeepclkn_p clk_n clk_p vdd vdd pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Nkeepclkn_n clk_n clk_p vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+
+* clock switch buffer
+* 3 then 6 fins: drives the switch's two input gates with sharp edges
+Npbufl1 bufl p1 vdd vdd pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Nnbufl1 bufl p1 vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
+Npbufl2 clk_pll bufl vdd vdd pmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15
+Nnbufl2 clk_pll bufl vss vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15
+
+* wire loads
+Cwirehead head vss {0.15f*wire_scale}
+Cwiretop top vss {0.15f*wire_scale}
+Cwirebot bot vss {0.15f*wire_scale}
+Cwirep1 p1 vss {0.15f*wire_scale}
+Cwiren1 n1 vss {0.15f*wire_scale}
+Cwirep2 p2 vss {0.15f*wire_scale}
+Cwiren2 n2 vss {0.15f*wire_scale}
+Cwirep3 p3 vss {0.15f*wire_scale}
+Cwiren3 n3 vss {0.15f*wire_scale}
+Cwirebufp bufp vss {0.15f*wire_scale}
+Cwirebufn bufn vss {0.15f*wire_scale}
+Cwirebufl bufl vss {0.15f*wire_scale}
+.ends vco

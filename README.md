@@ -1,0 +1,55 @@
+# portile
+
+portile is a per-tile clock PLL for a many-core accelerator. It multiplies a shared 250 MHz reference by N = 13 to 26 to give each tile 3.25 to 6.5 GHz, and relocks when the tile asks for a new frequency. It is designed at transistor level on the ASAP7 predictive FinFET models at 0.70 V ±5 % from −40 to 125 °C, before layout.
+
+The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallow counter, N = 4P + S, behind a synchronous divide-by-4/5 prescaler of source-coupled flip-flops with the OR gate merged into a latch. A TSPC flip-flop retimes the modulus control, and the program and swallow counters are static CMOS flip-flops.
+
+```
+ ref ──┬──► pfd ──up/dn──► pump ──vctrl──┬──► vco ──clk_p/clk_n──► divider ──div──┐
+       │     ▲                  filter ──┘     ▲ band[6:0]  │          ▲ p[2:0] s[1:0]
+       │     └─────────────────────────────────┼────────────┼──────────┼───────────┘
+       │                                       │            │ clk_pll  │
+       ├──► logic (not built yet) ─────────────┴────────────┼──────────┘
+       └──────────────────────────────► clock_switch ◄──────┘ ──► clk_tile
+ bias ──► pump, replica amplifier, vco header, vmid
+```
+
+## Results
+
+Every figure below comes from transistors (the schematic with stated wire loads), not from a model, and names the run that made it. The loop model, the logic and the block benches in `signoff run` are not built yet, and their rows stand in `signoff/pending`.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Closed loop locks at N = 26, 6.5 GHz | RESULT_LOCK_TT | RESULT_LOCK_SS | RESULT_LOCK_FF | locks | `make loop CORNER=…` |
+| Power of the whole PLL at 6.5 GHz (mW) | RESULT_POWER_TT | RESULT_POWER_SS | RESULT_POWER_FF | 20 at tt | `make loop CORNER=…` |
+| Untrimmed static phase offset (ps) | RESULT_OFFSET_TT | RESULT_OFFSET_SS | RESULT_OFFSET_FF | reported | `make loop CORNER=…` |
+| Band code and `vctrl` for 6.5 GHz | RESULT_BAND_TT | RESULT_BAND_SS | RESULT_BAND_FF | | `make loop CORNER=…` |
+
+The block figures measured while the blocks were designed, with the decks that made them, are in the notes under `doc/notes/`.
+
+## Using it
+
+You run the closed loop on transistors at one corner with
+
+    make loop CORNER=tt
+
+which searches the band that gives 6.5 GHz at the corner, presets it and `vctrl`, and runs the whole PLL at N = 26 from a 200 ps phase error for 400 ns. You run everything that CI runs with
+
+    make test
+
+which builds the measurement tools from source, runs their tests, and then runs `signoff run signoff/portile.toml` at every corner.
+
+## Tools
+
+The project needs these tools on the machine: ngspice with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, g++ and make, and `signoff`, the sign-off command. `signoff` runs the project's benches at each corner of `signoff/portile.limits.toml` and holds each figure to its limit. Its last line alone says what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints, and is not a sign-off.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One subcircuit a file, with the reason for each size beside the device |
+| `benches/` | ngspice decks and their scripts, and `design/` for the behavioural loop that set the filter |
+| `measure/` | Measurement tools in C++ and their tests |
+| `signoff/` | `portile.toml`, the copy of the locked limits, and `pending` |
+| `doc/` | `design_review.rst` and `notes/` of design failures |
+| `tests/cases/` | Inputs that the project writes for its own tests |

@@ -1,0 +1,44 @@
+# Measurement tools
+
+These tools read the tables that the benches write with ngspice `wrdata` and print the figures that the rows need. Each figure is printed as one `name = number` line. Any error (a missing file or column, a garbled table, a window outside the table) ends the tool with a message on stderr and exit status 1, and nothing is printed on stdout.
+
+## Building and testing
+
+You build the tools with `make -C measure` and run the tests with `make -C measure test`. Only g++ with C++17 and the standard library are needed. The tools are placed in `build/measure/bin/`, and the test runner prints one line per test and the totals.
+
+## Tables
+
+The benches must set `wr_singlescale` and `wr_vecnames` before `wrdata`, so that the table has one header line of names, `time` first, and one row of numbers per time point. You give each column by the name that the header shows, in any case (for example `v(ref)` or `i(vdd)`). A short or long row, a field that is not a number, a time that does not increase and a table without rows are errors.
+
+## Tools
+
+| Tool | Command | Figures |
+|---|---|---|
+| Lock | `loop_measure --table FILE --ref COL --div COL --osc COL --supply-current COL --vdd V --n N [--cycles K] [--tolerance-ps T] [--threshold V] [--power-from S --power-to S] [--phase-out FILE]` | `locked`, `phase_offset_ps`, `phase_error_max_ps`, `missed_edges`, `count_min`, `count_max`, `ref_count_min`, `ref_count_max`, `power_mw`, `cycles` |
+| Pulse width | `pulse_measure --table FILE [--table FILE ...] --column COL --period-ps P [--from S --to S] [--threshold V]` | `min_high_ps`, `min_low_ps`, `min_pulse_pct` |
+| Frequency | `freq_measure --table FILE --column COL [--from S --to S] [--threshold V]` | `f_ghz`, `first_rise_s` |
+| Mismatch | `mismatch --seed S --vt-sigma V INPUT OUTPUT` | `devices` |
+
+Times are in seconds and voltages in volts. The defaults are K = 20 cycles, T = 10 ps and a threshold of vdd/2 for `loop_measure`. `pulse_measure` and `freq_measure` take halfway between the lowest and highest sample of the window as their default threshold, and the whole table as their default window.
+
+## Lock
+
+Every rising edge of `ref` is paired with the nearest rising edge of `div` within half a reference period, and the phase error is t_div − t_ref. A positive error means that `div` lags, which makes the PFD pump up. A reference edge with no `div` edge in that range is a missed edge. The reference period is the median spacing of the `ref` edges. A reference edge closer than half a period to either end of the table is not judged, because its `div` edge may lie outside the table. `cycles` is the number of judged reference edges.
+
+The window is the last K judged reference cycles. The loop is locked when, over the window, every phase error is within ±T, no edge is missed and every division ratio is exactly N. The division ratio is the number of `osc` rising edges from one `div` rising edge up to the next, counting each `div` interval that starts and ends within the window widened by half a reference period. `ref_count_min` and `ref_count_max` give the same count between reference edges. `phase_offset_ps` is the mean phase error over the window, and `phase_error_max_ps` is the largest magnitude. A figure that has nothing to measure (all edges missed, or no `div` interval) is printed as `nan`, and `locked` is then 0.
+
+`power_mw` is the average of −vdd × i over the window, or between `--power-from` and `--power-to`, by the trapezoid rule. ngspice gives a negative current for a source that delivers power, so a supply that delivers gives a positive figure.
+
+With `--phase-out`, the tool writes a header line `time phase_error_ps` and then one line for each judged reference edge: the edge time in seconds and the phase error in ps, or `nan` for a missed edge.
+
+## Pulse width and frequency
+
+Only a pulse that starts and ends within the window counts. `min_pulse_pct` is the narrower of the two pulses as a percentage of `--period-ps`. With several tables, each figure is the worst (smallest) over all of them, so that one call covers every seed of a mismatch run. A window without a whole high and a whole low pulse is an error. `f_ghz` is the number of rising-edge intervals in the window over the time from the first to the last rising edge, and `first_rise_s` is the time of the first rising edge in the window, which a bench uses to align a source with a clock.
+
+## Mismatch
+
+`mismatch` copies the netlist and appends `delvtrand=VALUE` to every device line inside a `.subckt` whose name starts with `N` (continuation lines starting with `+` belong to the line above). The value is drawn from a normal distribution with sigma `vt_sigma/sqrt(nfin)`. It is written ahead of any end-of-line comment on the last line of the device. Every other line is copied unchanged, including device lines outside a `.subckt`. A device without `nfin`, with a fractional or non-numeric `nfin`, or with `delvtrand` already, is an error, and so is a `.subckt` without `.ends`.
+
+The values come from `std::mt19937_64` seeded with the given seed, turned into normal values by Box-Muller on two 53-bit uniform draws per device, in netlist order. `std::normal_distribution` is not used because it gives different values from one standard library to another. The same seed and netlist therefore give the same offsets on every machine.
+
+Note that the offset is written on the device line inside the subcircuit definition. Every instance of that subcircuit therefore gets the same offsets. A bench that needs independent offsets for two copies of one subcircuit must give each copy its own definition.
