@@ -33,7 +33,7 @@ log() { echo "loop: $*" >&2; }
 # every run starts from the supplies, the ring's six nodes, the header filter and the band
 # capacitors' bottom plates, which are all slow or bistable.
 start_nodes() {
-    local code=$1 nodes="v(vdd)=$vdd v(vbench)=$vdd v(xpll.xvco.head)=$head"
+    local code=$1 nodes="v(vdd)=$vdd v(vbench)=$vdd v(xpll.xvco.head)=$head_start"
     local stage node bank level plate
     for stage in p1:1p:0.6 n1:1n:0.1 p2:2p:0.1 n2:2n:0.6 p3:3p:0.6 n3:3n:0.1; do
         IFS=: read -r node bank level <<< "$stage"
@@ -119,7 +119,7 @@ $(start_nodes "$code")
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $name.txt v(xpll.clk_pll) v(xpll.div)
+wrdata $name.txt v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
 .endc"
     [ -s "$name.txt" ] || simulate "$name"
     "$measure/freq_measure" --table "$name.txt" --column "v(xpll.clk_pll)" --from 3e-9 | sed -n 's/^f_ghz = //p'
@@ -153,6 +153,24 @@ if [ -z "$head" ] || grep -q "could not be simulated" header_bias.log; then
     exit 1
 fi
 log "header filter settles at $head V"
+
+# Start the header filter below its settled value by the kick that the ring's rails give it
+# through the header's gate in the first nanosecond, which the filter would take microseconds to lose
+head_start=$head
+deck kick 0 "$(reference 0)
+rhold hold 0 1k
+vforce xpll.vctrl 0 0.35
+$(start_nodes 0)
+.tran 1p 1n uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata kick.txt v(xpll.xvco.head)
+.endc"
+simulate kick
+head_start=$(awk -v h="$head" 'NR > 1 { last = $2 } END { printf "%.5f", 2 * h - last }' kick.txt)
+log "header filter starts at $head_start V"
 
 # Find the band by the search rule of the sequencer
 log "band search at $corner, target $target_ghz GHz"
@@ -198,7 +216,7 @@ $(start_nodes "$code") v(xpll.vctrl)=$vstart v(xpll.xfilter.zero)=$vstart
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(ref) v(xpll.div) v(xpll.clk_pll) i(vdd) v(xpll.vctrl)
+wrdata loop.txt v(ref) v(xpll.div) v(xpll.clk_pll) i(vdd) v(xpll.vctrl) v(xpll.xvco.head)
 .endc"
 start=$(date +%s)
 simulate loop
