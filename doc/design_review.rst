@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked cases by hand and ran no simulation. A second reading of the plan added the cases S1 to S4, also without simulation. Each case below gives its failing case, its severity, the fix and the test or run that covers it. A test that is not built yet is marked pending and stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. Each case below gives its failing case, its severity, the fix and the test or run that covers it. A test that is not built yet is marked pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

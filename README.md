@@ -16,14 +16,19 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
 
 ## Results
 
-Every figure below comes from transistors (the schematic with stated wire loads), not from a model, and names the run that made it. The loop model, the logic and the block benches in `signoff run` are not built yet, and their rows stand in `signoff/pending`.
+Every figure below comes from transistors (the schematic with stated wire loads), not from a model. The loop model, the logic and the block benches in `signoff run` are not built yet, and their rows stand in `signoff/pending`.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Closed loop locks at N = 26, 6.5 GHz | RESULT_LOCK_TT | RESULT_LOCK_SS | RESULT_LOCK_FF | locks | `make loop CORNER=…` |
-| Power of the whole PLL at 6.5 GHz (mW) | RESULT_POWER_TT | RESULT_POWER_SS | RESULT_POWER_FF | 20 at tt | `make loop CORNER=…` |
-| Untrimmed static phase offset (ps) | RESULT_OFFSET_TT | RESULT_OFFSET_SS | RESULT_OFFSET_FF | reported | `make loop CORNER=…` |
-| Band code and `vctrl` for 6.5 GHz | RESULT_BAND_TT | RESULT_BAND_SS | RESULT_BAND_FF | | `make loop CORNER=…` |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Closed loop locks at N = 26, 6.5 GHz, from a 200 ps phase error | yes | yes | yes | locks |
+| Largest phase error over the last 20 reference cycles (ps) | 3.9 | 8.7 | 2.1 | within ±10 |
+| Untrimmed static phase offset, `div` after `ref` (ps) | 2.7 | 7.2 | 1.9 | reported |
+| Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.20 | 0.85 | 1.76 | 20 at tt |
+| Band code and preset `vctrl` (V) for 6.5 GHz | 14, 0.352 | 1, 0.359 | 41, 0.347 | |
+| Oscillator gain at that band (GHz/V) | 5.93 | 5.32 | 6.20 | |
+| CPU time of the 400 ns loop run (s) | 1635 | 1524 | 1706 | 1800 |
+
+All of these come from one run of `signoff run signoff/portile.toml` on commit 6183a6e, bench `loop`, with every block as transistors. The plot `doc/plots/lock_tt.png` shows that run's phase error and `vctrl` at tt, and was drawn by `doc/plots/lock.gp` from the run's folder.
 
 The block figures measured while the blocks were designed, with the decks that made them, are in the notes under `doc/notes/`.
 
