@@ -74,7 +74,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - Model cases with ``vctrl`` saturated at 0.5, 1, 2 and 3 % frequency error: pending.
    * - S3
      - With a header pole of 0.22 MHz at slow passives, 6 % of the header gate's swing remains after the 2 µs wait, and the ring was assumed to run 20 % slow, so the search would keep a wrong band.
-     - minor
+     - did not hold
      - None needed in the circuit. The pole was simulated at 0.224 MHz with slow passives and 0.485 MHz with fast ones, and the ring moves 0.14 % per 10 mV of header gate. After 2 µs the gate is within about 30 mV of its final value, or 0.4 % in frequency, well inside the search's count resolution of 3 %.
      - Oscillator header probe in ``doc/notes/vco-header-settling.md``. The model's cold-start case with header settling: pending.
    * - S4
