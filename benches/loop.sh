@@ -12,7 +12,7 @@ measure=$root/build/measure/bin
 
 target_ghz=6.5
 ref_period=4n
-phase_error=200p
+phase_error=2e-10
 stop=400n
 step=2p
 program=6
@@ -208,7 +208,7 @@ first_div=$("$measure/freq_measure" --table preset.txt --column "v(xpll.div)" --
 log "preset runs at $f_preset GHz, first divider edge at $first_div s"
 
 # Close the loop
-deck loop "$code" "$(reference "$(awk -v t="$first_div" 'BEGIN { printf "%.4e", t + 2e-10 }')")
+deck loop "$code" "$(reference "$(awk -v t="$first_div" -v e="$phase_error" 'BEGIN { printf "%.4e", t + e }')")
 rhold hold 0 1k
 $(start_nodes "$code") v(xpll.vctrl)=$vstart v(xpll.xfilter.zero)=$vstart
 .tran $step $stop uic

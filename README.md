@@ -26,7 +26,7 @@ Every figure below comes from transistors (the schematic with stated wire loads)
 | Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.20 | 0.85 | 1.76 | 20 at tt |
 | Band code and preset `vctrl` (V) for 6.5 GHz | 14, 0.352 | 1, 0.359 | 41, 0.347 | |
 | Oscillator gain at that band (GHz/V) | 5.93 | 5.32 | 6.20 | |
-| CPU time of the 400 ns loop run (s) | 1635 | 1524 | 1706 | 1800 |
+| Wall-clock time of the single-threaded 400 ns loop run (s) | 1635 | 1524 | 1706 | 1800 |
 
 All of these come from one run of `signoff run signoff/portile.toml` on commit 6183a6e, bench `loop`, with every block as transistors. The plot `doc/plots/lock_tt.png` shows that run's phase error and `vctrl` at tt, and was drawn by `doc/plots/lock.gp` from the run's folder.
 
