@@ -30,7 +30,7 @@ Every figure below comes from transistors (the schematic with stated wire loads)
 
 All of these come from one run of `signoff run signoff/portile.toml` on commit 6183a6e, bench `loop`, with every block as transistors. The plot `doc/plots/lock_tt.png` shows that run's phase error and `vctrl` at tt, and was drawn by `doc/plots/lock.gp` from the run's folder.
 
-The block figures measured while the blocks were designed, with the decks that made them, are in the notes under `doc/notes/`.
+Some block figures measured while the blocks were designed are in the notes under `doc/notes/`, each with the deck and corner that made it. They are design records and gate nothing.
 
 ## Using it
 
