@@ -107,9 +107,9 @@ simulate() {
     fi
 }
 
-# Run the oscillator with vctrl forced, and return its frequency in GHz
-frequency() {
-    local name=$1 code=$2 vctrl=$3 stop=${4:-6n}
+# Run the PLL with vctrl forced, from a given code, into the table NAME.txt
+forced_run() {
+    local name=$1 code=$2 vctrl=$3 stop=$4
     deck "$name" "$code" "$(reference 0)
 rhold hold 0 1k
 vforce xpll.vctrl 0 $vctrl
@@ -122,7 +122,12 @@ run
 wrdata $name.txt v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
 .endc"
     [ -s "$name.txt" ] || simulate "$name"
-    "$measure/freq_measure" --table "$name.txt" --column "v(xpll.clk_pll)" --from 3e-9 | sed -n 's/^f_ghz = //p'
+}
+
+# Run the oscillator with vctrl forced, and return its frequency in GHz
+frequency() {
+    forced_run "$1" "$2" "$3" "${4:-6n}"
+    "$measure/freq_measure" --table "$1.txt" --column "v(xpll.clk_pll)" --from 3e-9 | sed -n 's/^f_ghz = //p'
 }
 
 # Find the header filter's settled voltage from the operating point of the bias and the oscillator
@@ -157,19 +162,8 @@ log "header filter settles at $head V"
 # Start the header filter below its settled value by the kick that the ring's rails give it
 # through the header's gate in the first nanosecond, which the filter would take microseconds to lose
 head_start=$head
-deck kick 0 "$(reference 0)
-rhold hold 0 1k
-vforce xpll.vctrl 0 0.35
-$(start_nodes 0)
-.tran 1p 1n uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata kick.txt v(xpll.xvco.head)
-.endc"
-simulate kick
-head_start=$(awk -v h="$head" 'NR > 1 { last = $2 } END { printf "%.5f", 2 * h - last }' kick.txt)
+forced_run kick 0 0.35 1n
+head_start=$(awk -v h="$head" 'NR > 1 { last = $4 } END { printf "%.5f", 2 * h - last }' kick.txt)
 log "header filter starts at $head_start V"
 
 # Find the band by the search rule of the sequencer
