@@ -129,12 +129,14 @@ LockResult judge_lock(const std::vector<double>& ref_edges, const std::vector<do
                       const std::vector<double>& osc_edges, double start, double stop,
                       const LockSettings& settings)
 {
-    if (settings.cycles < 1)
-        throw std::runtime_error("lock window needs at least one cycle");
+    if (settings.cycles < 2)
+        throw std::runtime_error("lock window needs at least two cycles");
     if (settings.ratio < 1)
         throw std::runtime_error("division ratio must be positive");
     if (!(settings.tolerance_ps >= 0.0))
         throw std::runtime_error("phase tolerance must not be negative");
+    if (!(settings.settle_ps >= 0.0))
+        throw std::runtime_error("settling tolerance must not be negative");
 
     LockResult result;
     result.samples = phase_errors(ref_edges, div_edges, start, stop);
@@ -151,25 +153,36 @@ LockResult judge_lock(const std::vector<double>& ref_edges, const std::vector<do
     result.window_start = ref_edges[first - 1];
     result.window_stop = ref_edges[last];
 
-    // Collect phase errors over the window
+    // Collect phase errors over the window, and their means over its two halves
     bool within = true;
-    double sum = 0.0;
-    int found = 0;
-    for (std::size_t i = result.samples.size() - cycles; i < result.samples.size(); ++i) {
+    const std::size_t window_first = result.samples.size() - cycles;
+    const std::size_t half_cycles = cycles / 2;
+    double half_sum[2] = {0.0, 0.0};
+    int half_found[2] = {0, 0};
+    for (std::size_t i = window_first; i < result.samples.size(); ++i) {
         const std::optional<double>& error = result.samples[i].error_ps;
         if (!error) {
             ++result.missed_edges;
             continue;
         }
-        sum += *error;
-        ++found;
         if (!result.phase_error_max_ps || std::fabs(*error) > *result.phase_error_max_ps)
             result.phase_error_max_ps = std::fabs(*error);
         if (std::fabs(*error) > settings.tolerance_ps)
             within = false;
+
+        // An odd window leaves its middle cycle out of both halves
+        if (i < window_first + half_cycles) {
+            half_sum[0] += *error;
+            ++half_found[0];
+        } else if (i >= result.samples.size() - half_cycles) {
+            half_sum[1] += *error;
+            ++half_found[1];
+        }
     }
-    if (found > 0)
-        result.phase_offset_ps = sum / found;
+    if (half_found[1] > 0)
+        result.phase_offset_ps = half_sum[1] / half_found[1];
+    if (half_found[0] > 0 && half_found[1] > 0)
+        result.settling_ps = std::fabs(*result.phase_offset_ps - half_sum[0] / half_found[0]);
 
     // Count division ratios from div edges inside the window, widened by half a period
     const double half = 0.5 * median_period(ref_edges);
@@ -191,7 +204,62 @@ LockResult judge_lock(const std::vector<double>& ref_edges, const std::vector<do
     result.ref_count_max = *std::max_element(ref_counts.begin(), ref_counts.end());
 
     result.locked = within && result.missed_edges == 0 && result.count_min &&
-                    *result.count_min == settings.ratio && *result.count_max == settings.ratio;
+                    *result.count_min == settings.ratio && *result.count_max == settings.ratio &&
+                    result.settling_ps && *result.settling_ps <= settings.settle_ps;
+    return result;
+}
+
+CorrectionResult judge_correction(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                                  const std::vector<double>& osc_edges, const std::vector<double>& time,
+                                  const std::vector<double>& control, int cycles, int ratio)
+{
+    if (cycles < 2)
+        throw std::runtime_error("correction needs at least two cycles");
+    if (ratio < 1)
+        throw std::runtime_error("division ratio must be positive");
+    check_signal(time, control);
+
+    // Take the first K judged reference edges
+    const std::vector<PhaseSample> samples = phase_errors(ref_edges, div_edges, time.front(), time.back());
+    const std::size_t count = static_cast<std::size_t>(cycles);
+    if (samples.size() < count)
+        throw std::runtime_error("table holds " + std::to_string(samples.size()) + " judged reference cycles, " +
+                                 std::to_string(cycles) + " needed");
+    CorrectionResult result;
+    result.cycles = cycles;
+    result.window_start = samples.front().ref_time;
+    result.window_stop = samples[count - 1].ref_time;
+    for (std::size_t i = 0; i < count; ++i)
+        if (!samples[i].error_ps)
+            ++result.missed_edges;
+    result.error_first_ps = samples.front().error_ps;
+    result.error_last_ps = samples[count - 1].error_ps;
+
+    // Count division ratios from div edges inside the window, widened by half a period
+    const double half = 0.5 * median_period(ref_edges);
+    std::vector<double> div_marks;
+    for (double edge : div_edges)
+        if (edge >= result.window_start - half && edge <= result.window_stop + half)
+            div_marks.push_back(edge);
+    const std::vector<int> ratios = counts_between(div_marks, osc_edges);
+    if (!ratios.empty()) {
+        result.count_min = *std::min_element(ratios.begin(), ratios.end());
+        result.count_max = *std::max_element(ratios.begin(), ratios.end());
+    }
+
+    // Compare the control over the first and the last reference cycle
+    const std::size_t first = samples.front().ref_index;
+    const std::size_t last = samples[count - 1].ref_index;
+    result.control_change = time_average(time, control, ref_edges[last - 1], ref_edges[last]) -
+                            time_average(time, control, ref_edges[first], ref_edges[first + 1]);
+
+    const bool counted = result.count_min && *result.count_min == ratio && *result.count_max == ratio;
+    const bool shrinks = result.error_first_ps && result.error_last_ps &&
+                         std::fabs(*result.error_last_ps) < std::fabs(*result.error_first_ps);
+    const bool follows = result.error_first_ps && *result.error_first_ps != 0.0 &&
+                         (result.control_change > 0.0) == (*result.error_first_ps > 0.0) &&
+                         result.control_change != 0.0;
+    result.corrects = result.missed_edges == 0 && counted && shrinks && follows;
     return result;
 }
 
@@ -250,6 +318,28 @@ PulseWidths pulse_widths(const std::vector<double>& time, const std::vector<doub
         throw std::runtime_error("no complete " + std::string(widths.high_pulses == 0 ? "high" : "low") +
                                  " pulse between " + seconds(from) + " and " + seconds(to));
     return widths;
+}
+
+int count_high_at(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                  const std::vector<double>& sample_times)
+{
+    check_signal(time, value);
+    int high = 0;
+    for (double at : sample_times) {
+        if (at < time.front() || at > time.back())
+            throw std::runtime_error("sample at " + seconds(at) + " lies outside the table (" +
+                                     seconds(time.front()) + " to " + seconds(time.back()) + ")");
+        const auto after = std::upper_bound(time.begin(), time.end(), at);
+        const std::size_t i = after == time.end() ? time.size() - 1 : static_cast<std::size_t>(after - time.begin());
+        double level = value[i];
+        if (i > 0 && time[i] > at) {
+            const double share = (at - time[i - 1]) / (time[i] - time[i - 1]);
+            level = value[i - 1] + share * (value[i] - value[i - 1]);
+        }
+        if (level > threshold)
+            ++high;
+    }
+    return high;
 }
 
 double worst_minimum(const std::vector<double>& values)

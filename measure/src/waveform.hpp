@@ -40,12 +40,14 @@ std::vector<int> counts_between(const std::vector<double>& marks, const std::vec
 struct LockSettings {
     int cycles = 20;
     double tolerance_ps = 10.0;
+    double settle_ps = 1.0;
     int ratio = 0;
 };
 
 struct LockResult {
     bool locked = false;
     std::optional<double> phase_offset_ps;
+    std::optional<double> settling_ps;
     std::optional<double> phase_error_max_ps;
     int missed_edges = 0;
     std::optional<int> count_min;
@@ -58,9 +60,33 @@ struct LockResult {
     std::vector<PhaseSample> samples;
 };
 
+// Locked when, over the last K reference cycles, every error is within the tolerance, no edge is
+// missed, every ratio is exact, and the mean errors of the first and last halves agree within
+// settle_ps. The offset is the mean of the last half.
 LockResult judge_lock(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                       const std::vector<double>& osc_edges, double start, double stop,
                       const LockSettings& settings);
+
+struct CorrectionResult {
+    int cycles = 0;
+    int missed_edges = 0;
+    std::optional<int> count_min;
+    std::optional<int> count_max;
+    std::optional<double> error_first_ps;
+    std::optional<double> error_last_ps;
+    double control_change = 0.0;
+    bool corrects = false;
+    double window_start = 0.0;
+    double window_stop = 0.0;
+};
+
+// Judge a run started near lock over its first K judged reference cycles. It corrects when every
+// division ratio is exact, no edge is missed, the phase error shrinks from the first cycle to the
+// last, and the control moves with the sign of the first error (a late div raises the control).
+// The control's change is its mean over the last reference cycle less its mean over the first.
+CorrectionResult judge_correction(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                                  const std::vector<double>& osc_edges, const std::vector<double>& time,
+                                  const std::vector<double>& control, int cycles, int ratio);
 
 double time_average(const std::vector<double>& time, const std::vector<double>& value, double from,
                     double to);
@@ -78,6 +104,10 @@ struct PulseWidths {
 // Only pulses that start and end inside [from, to] count
 PulseWidths pulse_widths(const std::vector<double>& time, const std::vector<double>& value,
                          double threshold, double from, double to);
+
+// Number of the given times at which the signal, interpolated, lies above the threshold
+int count_high_at(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                  const std::vector<double>& sample_times);
 
 double worst_minimum(const std::vector<double>& values);
 

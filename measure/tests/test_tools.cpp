@@ -3,6 +3,7 @@
 #include "signals.hpp"
 #include "tests.hpp"
 
+#include <algorithm>
 #include <filesystem>
 #include <sstream>
 
@@ -41,6 +42,68 @@ std::string loop_table(const Paths& paths, double phase_ps)
     return path;
 }
 
+// Write a loop table at a 5 ps lag with a lock-window flag column. The flag is high in the
+// reference's low half in cycles 22, 25 and 29, and in its high half in cycles 23 and 27.
+std::string flag_table(const Paths& paths)
+{
+    const std::string path = paths.work + "/loop_flag.txt";
+    const std::vector<double> time = signals::time_grid(124 * ns, 2 * ps);
+    const std::vector<Pulse> ref = signals::periodic_pulses(1 * ns, 4 * ns, 2 * ns, 121.5 * ns);
+    std::vector<Pulse> div = ref;
+    for (Pulse& pulse : div) {
+        pulse.rise += 5 * ps;
+        pulse.fall += 5 * ps;
+    }
+    std::vector<Pulse> flag;
+    for (int cycle : {22, 25, 29})
+        flag.push_back({ref[cycle].fall - 0.5 * ns, ref[cycle].fall + 0.5 * ns});
+    for (int cycle : {23, 27})
+        flag.push_back({ref[cycle].rise + 0.2 * ns, ref[cycle].rise + 1.5 * ns});
+    std::sort(flag.begin(), flag.end(), [](const Pulse& a, const Pulse& b) { return a.rise < b.rise; });
+    const double period = 4 * ns / 26;
+    const std::vector<Pulse> osc = signals::periodic_pulses(period, period, period / 2, 124 * ns);
+    signals::write_table(path, {"time", "v(ref)", "v(div)", "v(clk_pll)", "i(vdd)", "v(wide)"},
+                         {time, signals::pulse_wave(time, ref, 20 * ps, 0.0, 0.7),
+                          signals::pulse_wave(time, div, 20 * ps, 0.0, 0.7),
+                          signals::pulse_wave(time, osc, 20 * ps, 0.0, 0.7),
+                          signals::corners_wave(time, {{0.0, -10e-3}}),
+                          signals::pulse_wave(time, flag, 20 * ps, 0.0, 0.7)});
+    return path;
+}
+
+// Write a loop table whose div error moves from a first to a last value over ten cycles, with
+// vctrl ramping at a given rate (V/ns) and a steady 10 mA supply current
+std::string correction_table(const Paths& paths, const std::string& name, double first_ps, double last_ps,
+                             double rate)
+{
+    const std::string path = paths.work + "/" + name + ".txt";
+    const std::vector<double> time = signals::time_grid(60 * ns, 2 * ps);
+    const std::vector<Pulse> ref = signals::periodic_pulses(1 * ns, 4 * ns, 2 * ns, 57.5 * ns);
+    std::vector<Pulse> div = ref;
+    for (std::size_t k = 1; k < div.size(); ++k) {
+        const double share = std::min(static_cast<double>(k - 1) / 9.0, 1.0);
+        const double shift = (first_ps + share * (last_ps - first_ps)) * ps;
+        div[k].rise += shift;
+        div[k].fall += shift;
+    }
+    const double period = 4 * ns / 26;
+    const std::vector<Pulse> osc = signals::periodic_pulses(period, period, period / 2, 60 * ns);
+    signals::write_table(path, {"time", "v(ref)", "v(div)", "v(clk_pll)", "i(vdd)", "v(vctrl)"},
+                         {time, signals::pulse_wave(time, ref, 20 * ps, 0.0, 0.7),
+                          signals::pulse_wave(time, div, 20 * ps, 0.0, 0.7),
+                          signals::pulse_wave(time, osc, 20 * ps, 0.0, 0.7),
+                          signals::corners_wave(time, {{0.0, -10e-3}}),
+                          signals::corners_wave(time, {{5 * ns, 0.35}, {60 * ns, 0.35 + rate * 55}})});
+    return path;
+}
+
+std::string correction_arguments(const std::string& table)
+{
+    return "--table " + table +
+           " --ref 'v(ref)' --div 'v(div)' --osc 'v(clk_pll)' --control 'v(vctrl)' --supply-current 'i(vdd)'"
+           " --vdd 0.7 --n 26";
+}
+
 std::string loop_arguments(const std::string& table)
 {
     return "--table " + table +
@@ -74,6 +137,7 @@ void expect_failure(const Run& run, const std::string& fragment)
 void add_tool_tests(Suite& suite, const Paths& paths)
 {
     const std::string loop = paths.bin + "/loop_measure";
+    const std::string correction = paths.bin + "/correction_measure";
     const std::string pulse = paths.bin + "/pulse_measure";
     const std::string frequency = paths.bin + "/freq_measure";
     const std::string mismatch = paths.bin + "/mismatch";
@@ -98,6 +162,19 @@ void add_tool_tests(Suite& suite, const Paths& paths)
         expect(figure(run, "locked") == 1, "not locked");
         expect_near(figure(run, "phase_offset_ps"), -5.0, 0.01, "phase_offset_ps");
         expect_near(figure(run, "phase_error_max_ps"), 5.0, 0.01, "phase_error_max_ps");
+    });
+
+    suite.add("loop_measure: flag counted at the reference's falling edges", [=] {
+        const Run run = signals::run_tool(loop, work, loop_arguments(flag_table(paths)) + " --n 26 --flag 'v(wide)'");
+        expect(figure(run, "locked") == 1, "not locked");
+        expect(figure(run, "flag_cycles") == 3, "flag_cycles is not 3");
+        expect_near(figure(run, "settling_ps"), 0.0, 0.01, "settling_ps");
+        expect_near(figure(run, "phase_offset_ps"), 5.0, 0.01, "phase_offset_ps");
+    });
+
+    suite.add("loop_measure: missing flag column fails", [=] {
+        expect_failure(signals::run_tool(loop, work, loop_arguments(flag_table(paths)) + " --n 26 --flag 'v(clear)'"),
+                       "no column 'v(clear)'");
     });
 
     suite.add("loop_measure: power over a given window", [=] {
@@ -167,6 +244,41 @@ void add_tool_tests(Suite& suite, const Paths& paths)
         const Run run = signals::run_tool(loop, work, loop_arguments(loop_table(paths, 5)));
         expect_failure(run, "missing option --n");
         expect_failure(run, "usage: loop_measure");
+    });
+
+    suite.add("correction_measure: late div pulled in by a rising vctrl", [=] {
+        const Run run = signals::run_tool(correction, work,
+                                          correction_arguments(correction_table(paths, "late", 20, 12, 1e-3)));
+        expect(figure(run, "corrects") == 1, "does not correct");
+        expect_near(figure(run, "error_first_ps"), 20.0, 0.01, "error_first_ps");
+        expect_near(figure(run, "error_last_ps"), 12.0, 0.01, "error_last_ps");
+        expect_near(figure(run, "control_change_mv"), 32.0, 0.01, "control_change_mv");
+        expect(figure(run, "count_min") == 26 && figure(run, "count_max") == 26, "division ratio is not 26");
+        expect_near(figure(run, "power_mw"), 7.0, 1e-6, "power_mw");
+    });
+
+    suite.add("correction_measure: vctrl of the wrong sign does not correct", [=] {
+        const Run run = signals::run_tool(correction, work,
+                                          correction_arguments(correction_table(paths, "wrong", 20, 12, -1e-3)));
+        expect(figure(run, "corrects") == 0, "corrects with a falling vctrl");
+        expect_near(figure(run, "control_change_mv"), -32.0, 0.01, "control_change_mv");
+    });
+
+    suite.add("correction_measure: missing control column or --n fails", [=] {
+        const std::string table = correction_table(paths, "plain", 20, 12, 1e-3);
+        expect_failure(signals::run_tool(correction, work,
+                                         "--table " + table + " --ref 'v(ref)' --div 'v(div)' --osc 'v(clk_pll)'"
+                                         " --control 'v(zero)' --supply-current 'i(vdd)' --vdd 0.7 --n 26"),
+                       "no column 'v(zero)'");
+        expect_failure(signals::run_tool(correction, work,
+                                         "--table " + table + " --ref 'v(ref)' --div 'v(div)' --osc 'v(clk_pll)'"
+                                         " --control 'v(vctrl)' --supply-current 'i(vdd)' --vdd 0.7"),
+                       "missing option --n");
+    });
+
+    suite.add("correction_measure: garbled table fails", [=] {
+        expect_failure(signals::run_tool(correction, work, correction_arguments(cases + "non_numeric.txt")),
+                       "is not a number");
     });
 
     suite.add("pulse_measure: 40 % clock", [=] {

@@ -56,6 +56,29 @@ struct Loop {
     }
 };
 
+// Loop whose div error moves linearly over the first ten judged cycles, with a control that
+// ramps at a given rate (V/ns) from the first judged reference edge
+struct Correction {
+    Loop loop{26, 0.0};
+    std::vector<double> time = signals::time_grid(124 * ns, 10 * ps);
+    std::vector<double> control;
+
+    Correction(double first_ps, double last_ps, double rate)
+    {
+        for (std::size_t k = 1; k < loop.div.size(); ++k) {
+            const double share = std::min(static_cast<double>(k - 1) / 9.0, 1.0);
+            loop.div[k] += (first_ps + share * (last_ps - first_ps)) * ps;
+        }
+        for (double t : time)
+            control.push_back(0.35 + rate * std::max(t - 5 * ns, 0.0) / ns);
+    }
+
+    CorrectionResult judge(int cycles = 10) const
+    {
+        return judge_correction(loop.ref, loop.div, loop.osc, time, control, cycles, 26);
+    }
+};
+
 }
 
 void add_waveform_tests(Suite& suite)
@@ -211,8 +234,33 @@ void add_waveform_tests(Suite& suite)
                 loop.div[swapped ? 15 : 25] -= sign * 7.0 * ps;
                 const LockResult lock = loop.judge();
                 expect_near(lock.phase_error_max_ps.value_or(1e9), 7.0, 1e-6, "largest phase error (ps)");
-                expect_near(lock.phase_offset_ps.value_or(1e9), -0.2 * sign, 1e-6, "phase offset (ps)");
+                expect_near(lock.phase_offset_ps.value_or(1e9), (swapped ? 0.3 : -0.7) * sign, 1e-6,
+                            "phase offset over the last half (ps)");
             }
+        }
+    });
+
+    suite.add("lock: settled drift stays locked, with the last half's offset", [] {
+        for (double slope : {0.05, -0.05}) {
+            Loop loop(26, 0.0);
+            for (std::size_t k = 0; k < loop.div.size(); ++k)
+                loop.div[k] += (5.0 + slope * static_cast<double>(k)) * ps;
+            const LockResult lock = loop.judge();
+            expect(lock.locked, "not locked with a drift of " + show(slope) + " ps a cycle");
+            expect_near(lock.settling_ps.value_or(1e9), 0.5, 1e-6, "settling (ps)");
+            expect_near(lock.phase_offset_ps.value_or(1e9), 5.0 + slope * 25.5, 1e-6, "phase offset (ps)");
+        }
+    });
+
+    suite.add("lock: unsettled drift unlocks, either sign", [] {
+        for (double slope : {0.15, -0.15}) {
+            Loop loop(26, 0.0);
+            for (std::size_t k = 0; k < loop.div.size(); ++k)
+                loop.div[k] += (5.0 + slope * static_cast<double>(k)) * ps;
+            const LockResult lock = loop.judge();
+            expect(!lock.locked, "locked with a drift of " + show(slope) + " ps a cycle");
+            expect_near(lock.settling_ps.value_or(1e9), 1.5, 1e-6, "settling (ps)");
+            expect(lock.phase_error_max_ps.value_or(1e9) < 10.0, "drift left the tolerance");
         }
     });
 
@@ -228,6 +276,63 @@ void add_waveform_tests(Suite& suite)
     suite.add("lock: too few cycles fails", [] {
         const Loop loop(26, 0.0);
         expect_error([&] { loop.judge(31); }, "judged reference cycles");
+    });
+
+    suite.add("lock: one-cycle window fails", [] {
+        const Loop loop(26, 0.0);
+        expect_error([&] { loop.judge(1); }, "at least two cycles");
+    });
+
+    suite.add("correction: late div shrinking with a rising control corrects", [] {
+        const Correction run(20.0, 12.0, 1e-3);
+        const CorrectionResult result = run.judge();
+        expect(result.corrects, "does not correct");
+        expect_near(result.error_first_ps.value_or(1e9), 20.0, 1e-6, "first error (ps)");
+        expect_near(result.error_last_ps.value_or(1e9), 12.0, 1e-6, "last error (ps)");
+        expect_near(result.control_change, 8 * 4 * 1e-3, 1e-9, "control change over eight cycles (V)");
+        expect(result.count_min == 26 && result.count_max == 26, "division ratio is not 26");
+    });
+
+    suite.add("correction: early div shrinking with a falling control corrects", [] {
+        const CorrectionResult result = Correction(-20.0, -12.0, -1e-3).judge();
+        expect(result.corrects, "does not correct");
+        expect(result.control_change < 0.0, "control did not fall");
+    });
+
+    suite.add("correction: control of the wrong sign, either error", [] {
+        expect(!Correction(20.0, 12.0, -1e-3).judge().corrects, "late div corrects with a falling control");
+        expect(!Correction(-20.0, -12.0, 1e-3).judge().corrects, "early div corrects with a rising control");
+    });
+
+    suite.add("correction: growing error, either sign", [] {
+        expect(!Correction(12.0, 20.0, 1e-3).judge().corrects, "growing late error corrects");
+        expect(!Correction(-12.0, -20.0, -1e-3).judge().corrects, "growing early error corrects");
+    });
+
+    suite.add("correction: miscount does not correct", [] {
+        Correction run(20.0, 12.0, 1e-3);
+        run.loop.div[5] += 4 * ns / 26;
+        const CorrectionResult result = run.judge();
+        expect(!result.corrects, "corrects with a miscount");
+        expect(result.count_min == 25 && result.count_max == 27, "miscount not seen");
+    });
+
+    suite.add("correction: too few cycles fails", [] {
+        const Correction run(20.0, 12.0, 1e-3);
+        expect_error([&] { run.judge(40); }, "judged reference cycles");
+    });
+
+    suite.add("flag: counted only where it is high at the sample times", [] {
+        const std::vector<double> time{0, 1, 2, 3, 4, 5, 6};
+        const std::vector<double> value{0, 0.7, 0.7, 0, 0, 0.7, 0};
+        expect(count_high_at(time, value, 0.35, {1.5, 2.25, 3.5, 5.0}) == 3, "three samples high");
+        expect(count_high_at(time, value, 0.35, {0.25, 3.5, 5.75}) == 0, "no sample high");
+    });
+
+    suite.add("flag: sample outside the table fails", [] {
+        const std::vector<double> time{0, 1, 2};
+        const std::vector<double> value{0, 0.7, 0};
+        expect_error([&] { count_high_at(time, value, 0.35, {2.5}); }, "outside the table");
     });
 
     suite.add("lock: zero ratio fails", [] {

@@ -13,7 +13,7 @@ namespace {
 
 const char* usage =
     "loop_measure --table FILE --ref COL --div COL --osc COL --supply-current COL --vdd V --n N "
-    "[--cycles K] [--tolerance-ps T] [--threshold V] [--power-from S --power-to S] "
+    "[--cycles K] [--tolerance-ps T] [--settle-ps S] [--threshold V] [--flag COL] [--power-from S --power-to S] "
     "[--phase-out FILE]";
 
 void write_phase(const std::string& path, const std::vector<PhaseSample>& samples)
@@ -38,7 +38,7 @@ void measure_loop(int argc, char** argv)
 {
     const Options options(argc, argv,
                           {"table", "ref", "div", "osc", "supply-current", "vdd", "n", "cycles",
-                           "tolerance-ps", "threshold", "power-from", "power-to", "phase-out"});
+                           "tolerance-ps", "settle-ps", "threshold", "flag", "power-from", "power-to", "phase-out"});
     if (!options.arguments().empty())
         throw UsageError("unexpected argument " + options.arguments().front());
 
@@ -51,6 +51,7 @@ void measure_loop(int argc, char** argv)
     settings.ratio = static_cast<int>(options.integer("n"));
     settings.cycles = static_cast<int>(options.integer("cycles", 20));
     settings.tolerance_ps = options.number("tolerance-ps", 10.0);
+    settings.settle_ps = options.number("settle-ps", 1.0);
 
     // Read every column before measuring
     const Table table = Table::read(options.text("table"));
@@ -71,11 +72,22 @@ void measure_loop(int argc, char** argv)
     const double to = options.number("power-to", lock.window_stop);
     const double power = average_power_mw(time, current, vdd, from, to);
 
+    // Sample the lock window's flag where the logic does, on the reference's falling edges
+    std::optional<int> flag_cycles;
+    if (options.has("flag")) {
+        std::vector<double> samples;
+        for (double edge : edges(time, ref, threshold, Edge::falling))
+            if (edge > lock.window_start && edge < lock.window_stop)
+                samples.push_back(edge);
+        flag_cycles = count_high_at(time, table.column(options.text("flag")), threshold, samples);
+    }
+
     if (options.has("phase-out"))
         write_phase(options.text("phase-out"), lock.samples);
 
     print_figure("locked", static_cast<long>(lock.locked));
     print_figure("phase_offset_ps", lock.phase_offset_ps);
+    print_figure("settling_ps", lock.settling_ps);
     print_figure("phase_error_max_ps", lock.phase_error_max_ps);
     print_figure("missed_edges", static_cast<long>(lock.missed_edges));
     print_figure("count_min", lock.count_min);
@@ -84,6 +96,8 @@ void measure_loop(int argc, char** argv)
     print_figure("ref_count_max", lock.ref_count_max);
     print_figure("power_mw", power);
     print_figure("cycles", static_cast<long>(lock.cycles_seen));
+    if (flag_cycles)
+        print_figure("flag_cycles", static_cast<long>(*flag_cycles));
 }
 
 }

@@ -14,22 +14,29 @@ The benches must set `wr_singlescale` and `wr_vecnames` before `wrdata`, so that
 
 | Tool | Command | Figures |
 |---|---|---|
-| Lock | `loop_measure --table FILE --ref COL --div COL --osc COL --supply-current COL --vdd V --n N [--cycles K] [--tolerance-ps T] [--threshold V] [--power-from S --power-to S] [--phase-out FILE]` | `locked`, `phase_offset_ps`, `phase_error_max_ps`, `missed_edges`, `count_min`, `count_max`, `ref_count_min`, `ref_count_max`, `power_mw`, `cycles` |
+| Lock | `loop_measure --table FILE --ref COL --div COL --osc COL --supply-current COL --vdd V --n N [--cycles K] [--tolerance-ps T] [--settle-ps S] [--threshold V] [--flag COL] [--power-from S --power-to S] [--phase-out FILE]` | `locked`, `phase_offset_ps`, `settling_ps`, `phase_error_max_ps`, `missed_edges`, `count_min`, `count_max`, `ref_count_min`, `ref_count_max`, `power_mw`, `cycles`, `flag_cycles` (with `--flag`) |
+| Correction | `correction_measure --table FILE --ref COL --div COL --osc COL --control COL --supply-current COL --vdd V --n N [--cycles K] [--threshold V]` | `corrects`, `error_first_ps`, `error_last_ps`, `control_change_mv`, `count_min`, `count_max`, `missed_edges`, `power_mw`, `cycles` |
 | Pulse width | `pulse_measure --table FILE [--table FILE ...] --column COL --period-ps P [--from S --to S] [--threshold V]` | `min_high_ps`, `min_low_ps`, `min_pulse_pct` |
 | Frequency | `freq_measure --table FILE --column COL [--from S --to S] [--threshold V]` | `f_ghz`, `first_rise_s` |
 | Mismatch | `mismatch --seed S --vt-sigma V INPUT OUTPUT` | `devices` |
 
-Times are in seconds and voltages in volts. The defaults are K = 20 cycles, T = 10 ps and a threshold of vdd/2 for `loop_measure`. `pulse_measure` and `freq_measure` take halfway between the lowest and highest sample of the window as their default threshold, and the whole table as their default window.
+Times are in seconds and voltages in volts. The defaults are K = 20 cycles, T = 10 ps, S = 1 ps and a threshold of vdd/2 for `loop_measure`, and K = 10 cycles and a threshold of vdd/2 for `correction_measure`. `pulse_measure` and `freq_measure` take halfway between the lowest and highest sample of the window as their default threshold, and the whole table as their default window.
 
 ## Lock
 
 Every rising edge of `ref` is paired with the nearest rising edge of `div` within half a reference period, and the phase error is t_div − t_ref. A positive error means that `div` lags, which makes the PFD pump up. A reference edge with no `div` edge in that range is a missed edge. The reference period is the median spacing of the `ref` edges. A reference edge closer than half a period to either end of the table is not judged, because its `div` edge may lie outside the table. `cycles` is the number of judged reference edges.
 
-The window is the last K judged reference cycles. The loop is locked when, over the window, every phase error is within ±T, no edge is missed and every division ratio is exactly N. The division ratio is the number of `osc` rising edges from one `div` rising edge up to the next, counting each `div` interval that starts and ends within the window widened by half a reference period. `ref_count_min` and `ref_count_max` give the same count between reference edges. `phase_offset_ps` is the mean phase error over the window, and `phase_error_max_ps` is the largest magnitude. A figure that has nothing to measure (all edges missed, or no `div` interval) is printed as `nan`, and `locked` is then 0.
+The window is the last K judged reference cycles. The loop is locked when, over the window, every phase error is within ±T, no edge is missed, every division ratio is exactly N and the loop has settled. The division ratio is the number of `osc` rising edges from one `div` rising edge up to the next, counting each `div` interval that starts and ends within the window widened by half a reference period. `ref_count_min` and `ref_count_max` give the same count between reference edges. `phase_error_max_ps` is the largest magnitude of the phase error over the window. A figure that has nothing to measure (all edges missed, or no `div` interval) is printed as `nan`, and `locked` is then 0.
+
+The loop must also have settled: the mean phase errors of the window's first and last halves (ten cycles each by default) must agree within S, and `settling_ps` is their difference. `phase_offset_ps` is the mean phase error over the last half. With `--flag`, `flag_cycles` counts the reference cycles of the window in which that column is above the threshold at the reference's falling edge, which is where the logic samples the lock window's flag.
 
 `power_mw` is the average of −vdd × i over the window, or between `--power-from` and `--power-to`, by the trapezoid rule. ngspice gives a negative current for a source that delivers power, so a supply that delivers gives a positive figure.
 
 With `--phase-out`, the tool writes a header line `time phase_error_ps` and then one line for each judged reference edge: the edge time in seconds and the phase error in ps, or `nan` for a missed edge.
+
+## Correction
+
+`correction_measure` judges a run that starts near lock with a small phase error, over its first K judged reference cycles. It pairs edges and counts division ratios as `loop_measure` does. `control_change_mv` is the mean of the control column over the last of those reference cycles less its mean over the first. The run corrects (`corrects` = 1) when no edge is missed, every division ratio is exactly N, the phase error's magnitude is smaller in the last cycle than in the first, and the control moves with the sign of the first error, because a late `div` must raise `vctrl`. `power_mw` is averaged from the first to the last of those reference edges.
 
 ## Pulse width and frequency
 
