@@ -1,0 +1,17 @@
+// Test groups
+#pragma once
+
+#include "check.hpp"
+#include "parameters.hpp"
+
+#include <string>
+
+void add_parameter_tests(check::Suite& suite, const std::string& table, const std::string& cases);
+void add_filter_tests(check::Suite& suite);
+void add_divider_tests(check::Suite& suite);
+void add_switch_tests(check::Suite& suite);
+void add_response_tests(check::Suite& suite);
+
+// A loop with one linear gain curve in every band, for answers in closed form
+model::Parameters linear_loop(double centre_frequency, double gain, double resistance, double c1, double c2,
+                              double current);
