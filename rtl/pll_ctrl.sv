@@ -35,6 +35,7 @@ module pll_ctrl (
     logic       div_clear_n;
     logic       div_rst_n;
     logic       park_rst_n;
+    logic       park_sync_rst_n;
     logic       monitor_off;
     logic       lost;
     logic       park;
@@ -108,10 +109,18 @@ module pll_ctrl (
     ref_monitor u_ref_monitor (
         .div       (div),
         .rst_n     (div_rst_n),
-        .park_rst_n(park_rst_n),
+        .park_rst_n(park_sync_rst_n),
         .ref_gray  (ref_gray),
         .lost      (lost),
         .park      (park)
+    );
+
+    // Release the park's reset on div, because enable and monitor_off come from the reference domain
+    sync_cell #(.FALLING(1'b1)) u_park_reset (
+        .clk  (div),
+        .rst_n(park_rst_n),
+        .d    (1'b1),
+        .q    (park_sync_rst_n)
     );
 
     // Count div edges for the search and the lock detector
