@@ -10,4 +10,4 @@ The steered-away currents meet at `vdum`, which has only a few fF. During an up-
 
 ## Fix
 
-The amplifier's tails are 5 uA and the compensation capacitor 2 pF, which limits `vbp` to about 2.5 mV/ns. The source is 16 fins of lvt, so that `vbp` stays between 0.27 and 0.44 V. The main sink legs and the reference have no enable switch, and the down steering switches have 6 fins. The price is a slow return after `hold`: the amplifier needs about 100 ns to bring `vbp` back from the rail, during which the up current is short.
+The amplifier's tails are 5 uA and the compensation capacitor 2 pF, which limits `vbp` to about 2.5 mV/ns. The source is 16 fins of lvt, so that `vbp` stays between 0.27 and 0.44 V. The main sink legs and the reference have no enable switch, and the down steering switches have 6 fins. This left a slow return after `hold`, about 100 ns for the amplifier to bring `vbp` back from the rail, until the amplifier was kept running in hold (`pump-hold-release.md`).
