@@ -2,26 +2,36 @@
 CORNER ?= tt
 CONFIG := signoff/portile.toml
 
-.PHONY: all measure test check loop blocks model logic wires2x datasheet clean
+.PHONY: all measure model test check loop logic blocks wires2x datasheet clean
 
-all: measure
+all: measure model
 
 measure:
 	$(MAKE) -C measure
 
+# loop model and its tests
+model:
+	$(MAKE) -C model test
+
 check: measure
 	$(MAKE) -C measure test
+	$(MAKE) -C model test
 
 # closed loop on transistors at one corner
 loop: measure
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Verilator bench around the model, Icarus reset test, and the OpenROAD flow
+logic:
+	bash tb/logic.sh
+	bash flow/run.sh
 
 # everything that CI runs
 test: check
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG)
 
-blocks model logic wires2x datasheet:
+blocks wires2x datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

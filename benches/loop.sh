@@ -12,7 +12,8 @@ measure=$root/build/measure/bin
 
 target_ghz=6.5
 ref_period=4n
-phase_error=2e-10
+phase_error=-2e-10
+settle_error=2e-11
 stop=400n
 step=2p
 program=6
@@ -20,6 +21,7 @@ swallow=2
 
 # the levels above the leaf cells, in the order that ngspice needs
 parents="vco prescaler program_counter swallow_counter divider clock_switch pll"
+oscillator_parents="vco prescaler clock_switch"
 
 for tool in loop_measure freq_measure; do
     [ -x "$measure/$tool" ] || { echo "loop: $measure/$tool is missing, build it with make" >&2; exit 1; }
@@ -28,24 +30,62 @@ done
 cd "$dir"
 log() { echo "loop: $*" >&2; }
 
+# Give the CPU seconds of this shell's finished child processes so far. Read them from /proc,
+# because a command substitution runs in a subshell, whose own count of children starts at zero.
+cpu_children() {
+    awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$$/stat"
+}
+
 # Give the start of a transient that begins from these node voltages, not from an operating point.
 # The latches of the divider and the switch leave ngspice no operating point at some corners, so
 # every run starts from the supplies, the ring's six nodes, the header filter and the band
 # capacitors' bottom plates, which are all slow or bistable.
 start_nodes() {
-    local code=$1 nodes="v(vdd)=$vdd v(vbench)=$vdd v(xpll.xvco.head)=$head_start"
+    local code=$1 vco=${2:-xpll.xvco}
+    local nodes="v(vdd)=$vdd v(vbench)=$vdd v($vco.head)=$head_start"
     local stage node bank level plate
     for stage in p1:1p:0.6 n1:1n:0.1 p2:2p:0.1 n2:2n:0.6 p3:3p:0.6 n3:3n:0.1; do
         IFS=: read -r node bank level <<< "$stage"
-        nodes="$nodes v(xpll.xvco.$node)=$level"
+        nodes="$nodes v($vco.$node)=$level"
         for bit in 0 1 2 3 4 5 6; do
             # Start an open capacitor's plate where the ring's mean of about 0.35 V leaves it
             plate=$(awk -v v="$level" -v d="$vdd" 'BEGIN { printf "%.3f", v + d - 0.35 }')
             (( (code >> bit) & 1 )) && plate=0
-            nodes="$nodes v(xpll.xvco.xbank$bank.s$bit)=$plate"
+            nodes="$nodes v($vco.xbank$bank.s$bit)=$plate"
         done
     done
     echo ".ic $nodes"
+}
+
+# Write the lines that every deck shares: models, cells, supplies and the bench's inverter
+kit() {
+    echo ".include $header"
+    echo ".include $netlist"
+    for part in $1; do echo ".include $root/spice/$part.sp"; done
+    echo ".option method=trap rshunt=1e10 itl1=500 klu"
+    echo ".subckt bench_inv a y vdd vss"
+    echo "Nn y a vss vss nmos_rvt nfin=4 l=20n asej=4.4e-15 adej=4.4e-15"
+    echo "Np y a vdd vdd pmos_rvt nfin=4 l=20n asej=4.4e-15 adej=4.4e-15"
+    echo ".ends bench_inv"
+    echo "vdd vdd 0 {vdd}"
+    echo "vbench vbench 0 {vdd}"
+}
+
+# Write the kit's lines, the band pins, the oscillator's controls and the tile's loads
+common() {
+    local code=$1 levels=$2
+    kit "$levels"
+    local index=0
+    for bit in b0 b1 b2 b3 b4 b5 b6; do
+        if (( (code >> index) & 1 )); then echo "r$bit $bit vbench 1k"; else echo "r$bit $bit 0 1k"; fi
+        index=$((index + 1))
+    done
+    echo "rpd pd 0 1k"
+    echo "rsel sel_ref 0 1k"
+    echo "vrstb rstb_src 0 pwl(0 0 1n 0 1.02n {vdd})"
+    echo "rrstb rstb_src rstb 200"
+    echo "ctile clk_tile 0 20f"
+    echo "con_ref on_ref 0 1f"
 }
 
 # Write a deck of the PLL at one band code, N = 26, from its title, extra lines and analysis
@@ -53,36 +93,45 @@ deck() {
     local name=$1 code=$2 body=$3
     {
         echo "portile $name"
-        echo ".include $header"
-        echo ".include $netlist"
-        for part in $parents; do echo ".include $root/spice/$part.sp"; done
-        echo ".option method=trap rshunt=1e10 itl1=500 klu"
-        echo ".subckt bench_inv a y vdd vss"
-        echo "Nn y a vss vss nmos_rvt nfin=4 l=20n asej=4.4e-15 adej=4.4e-15"
-        echo "Np y a vdd vdd pmos_rvt nfin=4 l=20n asej=4.4e-15 adej=4.4e-15"
-        echo ".ends bench_inv"
-        echo "vdd vdd 0 {vdd}"
-        echo "vbench vbench 0 {vdd}"
-        local index=0
-        for bit in b0 b1 b2 b3 b4 b5 b6; do
-            if (( (code >> index) & 1 )); then echo "r$bit $bit vbench 1k"; else echo "r$bit $bit 0 1k"; fi
-            index=$((index + 1))
-        done
+        common "$code" "$parents"
         for bit in 0 1 2; do
             echo "rp$bit p$bit $( (( (program >> bit) & 1 )) && echo vbench || echo 0) 1k"
         done
         for bit in 0 1; do
             echo "rs$bit s$bit $( (( (swallow >> bit) & 1 )) && echo vbench || echo 0) 1k"
         done
-        echo "rpd pd 0 1k"
         echo "rtrim1 trim1 0 1k"
         echo "rtrim0 trim0 vbench 1k"
-        echo "rsel sel_ref 0 1k"
-        echo "vrstb rstb_src 0 pwl(0 0 1n 0 1.02n {vdd})"
-        echo "rrstb rstb_src rstb 200"
-        echo "xpll vdd 0 ref pd hold trim0 trim1 b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 s0 s1 rstb sel_ref clk_tile on_ref pll"
-        echo "ctile clk_tile 0 20f"
-        echo "con_ref on_ref 0 1f"
+        echo "rwide_sel wide_sel 0 1k"
+        echo "clogic wide 0 1f"
+        echo "xpll vdd 0 ref pd hold trim0 trim1 b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 s0 s1 rstb sel_ref clk_tile on_ref clear wide_sel wide pll"
+        echo "$body"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Write a deck of the oscillator with the loads that it drives in the PLL: the prescaler with its
+# modulus-control retiming, the clock switch and the tile load, and the bias that feeds its header.
+# The prescaler divides by 4 throughout. The counters are left out, and seven inverters of six
+# fins stand for the clock pins of their seven flip-flops on the prescaler's output.
+oscillator_deck() {
+    local name=$1 code=$2 body=$3
+    {
+        echo "portile $name"
+        common "$code" "$oscillator_parents"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
+        echo "rib_pump ib_pump vdd 30k"
+        echo "rib_amp ib_amp vdd 30k"
+        echo "xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 b4 b5 b6 clk_p clk_n clk_pll vco"
+        echo "rmc mc vbench 1k"
+        echo "xretime vdd 0 clk_p mc mc_retimed tspc_dff"
+        echo "xprescaler vdd 0 clk_p clk_n mc_retimed prescaled prescaler"
+        for pin in 1 2 3 4 5 6 7; do
+            echo "Ncounter_n$pin counter$pin prescaled 0 0 nmos_lvt nfin=3 l=20n asej=3.3e-15 adej=3.3e-15"
+            echo "Ncounter_p$pin counter$pin prescaled vdd vdd pmos_lvt nfin=3 l=20n asej=3.3e-15 adej=3.3e-15"
+        done
+        echo "xswitch vdd 0 clk_pll ref sel_ref rstb clk_tile on_ref clock_switch"
+        for net in ib_vco clk_p clk_n clk_pll prescaled; do echo "c$net $net 0 {1f*wire_scale}"; done
         echo "$body"
         echo ".end"
     } > "$name.sp"
@@ -98,6 +147,15 @@ reference() {
     echo "cref ref 0 1f"
 }
 
+# Clear of the lock window as the logic drives it, high from each falling edge of ref to the next rising edge
+lock_clear() {
+    local delay=$1
+    echo "vclear_src clear_src 0 pulse(0 {vdd} {$delay+$ref_period/2} 20p 20p {$ref_period/2-20p} $ref_period)"
+    echo "rclear clear_src clear_a 100"
+    echo "xclear1 clear_a clear_b vbench 0 bench_inv"
+    echo "xclear2 clear_b clear vbench 0 bench_inv"
+}
+
 simulate() {
     local name=$1
     ngspice -b "$name.sp" > "$name.log" 2>&1 || true
@@ -111,23 +169,56 @@ simulate() {
 forced_run() {
     local name=$1 code=$2 vctrl=$3 stop=$4
     deck "$name" "$code" "$(reference 0)
+$(lock_clear 0)
 rhold hold 0 1k
 vforce xpll.vctrl 0 $vctrl
 $(start_nodes "$code")
-.tran 1p $stop uic
+.tran $step $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
 run
-wrdata $name.txt v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
+wrdata $name.txt v(ref) v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
 .endc"
     [ -s "$name.txt" ] || simulate "$name"
 }
 
-# Run the oscillator with vctrl forced, and return its frequency in GHz
+# Run the oscillator with its loads and vctrl forced, from a given code, into the table NAME.txt.
+# A step of 2 ps is 77 a cycle at 6.5 GHz, which is enough for frequency. The preset on the whole PLL
+# at the loop run's own step, then corrects what this leaves in vctrl.
+oscillator_run() {
+    local name=$1 code=$2 vctrl=$3 stop=$4
+    oscillator_deck "$name" "$code" "$(reference 0)
+vforce vctrl 0 $vctrl
+$(start_nodes "$code" xvco)
+.tran 2p $stop uic
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_pll) v(xvco.head)
+run
+wrdata $name.txt v(clk_pll) v(xvco.head)
+.endc"
+    [ -s "$name.txt" ] || simulate "$name"
+}
+
+# Run the oscillator with its loads and vctrl forced, and return its frequency in GHz after its
+# first half, where the start from set node voltages has died away
 frequency() {
-    forced_run "$1" "$2" "$3" "${4:-6n}"
-    "$measure/freq_measure" --table "$1.txt" --column "v(xpll.clk_pll)" --from 3e-9 | sed -n 's/^f_ghz = //p'
+    local stop=${4:-4n}
+    oscillator_run "$1" "$2" "$3" "$stop"
+    "$measure/freq_measure" --table "$1.txt" --column "v(clk_pll)" \
+        --from "$(awk -v s="${stop%n}" 'BEGIN { print s / 2 * 1e-9 }')" | sed -n 's/^f_ghz = //p'
+}
+
+# Run the whole PLL with vctrl forced, into preset.f (oscillator), preset.div (first divider edge)
+# and preset.ref (first reference edge, which the reference's drivers delay)
+preset() {
+    forced_run preset "$1" "$2" 6n
+    "$measure/freq_measure" --table preset.txt --column "v(xpll.clk_pll)" --from 3e-9 > preset.f
+    "$measure/freq_measure" --table preset.txt --column "v(xpll.div)" --from 1e-9 > preset.div
+    "$measure/freq_measure" --table preset.txt --column "v(ref)" > preset.ref
 }
 
 # Find the header filter's settled voltage from the operating point of the bias and the oscillator
@@ -162,19 +253,45 @@ log "header filter settles at $head V"
 # Start the header filter below its settled value by the kick that the ring's rails give it
 # through the header's gate in the first nanosecond, which the filter would take microseconds to lose
 head_start=$head
-forced_run kick 0 0.35 1n
-head_start=$(awk -v h="$head" 'NR > 1 { last = $4 } END { printf "%.5f", 2 * h - last }' kick.txt)
+oscillator_run kick 0 0.35 1n
+head_start=$(awk -v h="$head" 'NR > 1 { last = $3 } END { printf "%.5f", 2 * h - last }' kick.txt)
 log "header filter starts at $head_start V"
 
-# Find the band by the search rule of the sequencer
+# Find the band by the search rule of the sequencer, on the oscillator with its loads
+cpu_start=$(cpu_children)
 log "band search at $corner, target $target_ghz GHz"
-code=0
-for bit in 64 32 16 8 4 2 1; do
-    trial=$((code | bit))
+
+# Run the search's trial codes that may come next at once, each into its cached table
+prefetch() {
+    local pids=() trial
+    for trial in "$@"; do
+        (( trial <= 127 )) || continue
+        oscillator_run "search_$trial" "$trial" 0.35 4n &
+        pids+=($!)
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || exit 1; done
+}
+
+# Keep the trial bit when the band still reaches the target
+try_bit() {
+    local trial=$((code | $1)) f
     f=$(frequency "search_$trial" "$trial" 0.35)
     log "code $trial runs at $f GHz"
     if awk -v f="$f" -v t="$target_ghz" 'BEGIN { exit !(f >= t) }'; then code=$trial; fi
+}
+
+# Decide two bits a round, from the three codes that they can give
+code=0
+for pair in "64 32" "16 8" "4 2"; do
+    read -r high low <<< "$pair"
+    prefetch $((code | high)) $((code | low)) $((code | high | low))
+    try_bit "$high"
+    try_bit "$low"
 done
+
+# Decide the last bit, then choose between the kept code and its slower neighbour
+prefetch "$code" $((code + 1)) $((code + 2))
+try_bit 1
 f_kept=$(frequency "search_$code" "$code" 0.35)
 if (( code < 127 )); then
     f_slower=$(frequency "search_$((code + 1))" "$((code + 1))" 0.35)
@@ -183,9 +300,9 @@ fi
 log "band code $code"
 
 # Interpolate vctrl for the target between two points of the window
-frequency vctrl_low "$code" 0.30 > vctrl_low.f &
+frequency vctrl_low "$code" 0.30 6n > vctrl_low.f &
 low=$!
-frequency vctrl_high "$code" 0.40 > vctrl_high.f &
+frequency vctrl_high "$code" 0.40 6n > vctrl_high.f &
 high=$!
 wait $low
 wait $high
@@ -195,29 +312,170 @@ vstart=$(awk -v a="$f_low" -v b="$f_high" -v t="$target_ghz" 'BEGIN { printf "%.
 kvco=$(awk -v a="$f_low" -v b="$f_high" 'BEGIN { printf "%.3f", (b - a) / 0.10 }')
 log "vctrl $vstart V, gain $kvco GHz/V"
 
-# Check the preset and find the first divider edge after reset
-f_preset=$(frequency preset "$code" "$vstart" 9n)
-first_div=$("$measure/freq_measure" --table preset.txt --column "v(xpll.div)" --from 1e-9 | sed -n 's/^first_rise_s = //p')
-[ -n "$first_div" ] || { echo "loop: no divider edge in the preset run" >&2; exit 1; }
-log "preset runs at $f_preset GHz, first divider edge at $first_div s"
+log "search and gain took $(( $(cpu_children) - cpu_start )) s of CPU"
 
-# Close the loop
-deck loop "$code" "$(reference "$(awk -v t="$first_div" -v e="$phase_error" 'BEGIN { printf "%.4e", t + e }')")
+# Check the preset on the whole PLL, find the first divider edge after reset, and correct vctrl
+# by the measured gain for what the PLL's own run gives at that point
+cpu_start=$(cpu_children)
+preset "$code" "$vstart"
+f_preset=$(sed -n 's/^f_ghz = //p' preset.f)
+first_div=$(sed -n 's/^first_rise_s = //p' preset.div)
+ref_lag=$(sed -n 's/^first_rise_s = //p' preset.ref)
+[ -n "$f_preset" ] && [ -n "$first_div" ] && [ -n "$ref_lag" ] || { echo "loop: no frequency or first edge in the preset run" >&2; exit 1; }
+vcorrected=$(awk -v v="$vstart" -v f="$f_preset" -v t="$target_ghz" -v k="$kvco" 'BEGIN { printf "%.5f", v + (t - f) / k }')
+log "preset runs at $f_preset GHz at $vstart V, first divider edge at $first_div s, vctrl corrected to $vcorrected V"
+log "preset took $(( $(cpu_children) - cpu_start )) s of CPU"
+
+# Give the reference source's delay that puts its first edge at an error of div less ref
+ref_delay() {
+    awk -v t="$first_div" -v e="$1" -v l="$ref_lag" 'BEGIN { printf "%.4e", t - e - l }'
+}
+
+# Write and run a deck of the whole PLL from the preset, with the reference at a given error
+closed_run() {
+    local name=$1 error=$2 stop=$3 delay
+    delay=$(ref_delay "$error")
+    deck "$name" "$code" "$(reference "$delay")
+$(lock_clear "$delay")
 rhold hold 0 1k
-$(start_nodes "$code") v(xpll.vctrl)=$vstart v(xpll.xfilter.zero)=$vstart
+$(start_nodes "$code") v(xpll.vctrl)=$vcorrected v(xpll.xfilter.zero)=$vcorrected
 .tran $step $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(xpll.div) v(xpll.clk_pll) i(vdd) v(xpll.vctrl) v(xpll.xvco.head) v(wide)
 run
-wrdata loop.txt v(ref) v(xpll.div) v(xpll.clk_pll) i(vdd) v(xpll.vctrl) v(xpll.xvco.head)
+wrdata $name.txt v(ref) v(xpll.div) v(xpll.clk_pll) i(vdd) v(xpll.vctrl) v(xpll.xvco.head) v(wide)
 .endc"
-start=$(date +%s)
-simulate loop
-log "loop run took $(( $(date +%s) - start )) s"
+    simulate "$name"
+}
 
-"$measure/loop_measure" --table loop.txt --ref "v(ref)" --div "v(xpll.div)" --osc "v(xpll.clk_pll)" \
-    --supply-current "i(vdd)" --vdd "$vdd" --n 26 --phase-out phase_error.txt
+# Write and run the settling deck: the bias, PFD, pump, filter and lock window as transistors, and
+# the oscillator and divider as a phase integrator fitted at this corner. The frequency is the
+# parabola through the oscillator's points at 0.30 and 0.40 V, moved by what the whole PLL's preset
+# gives at its own point. The divider's first edge is placed where the whole PLL's preset had it.
+settling_run() {
+    local stop=$1 delay fit
+    delay=$(ref_delay "$phase_error")
+    fit=$(awk -v a="$f_low" -v b="$f_high" -v p="$f_preset" -v v="$vstart" -v t="$target_ghz" 'BEGIN {
+        shift = p - t; x0 = 0.30; y0 = a + shift; x1 = v; y1 = p; x2 = 0.40; y2 = b + shift
+        c2 = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+        c1 = (y1 - y0) / (x1 - x0) - c2 * (x0 + x1)
+        c0 = y0 - c1 * x0 - c2 * x0 * x0
+        printf "%.6e %.6e %.6e", c0 * 1e9, c1 * 1e9, c2 * 1e9 }')
+    read -r f0 f1 f2 <<< "$fit"
+    local start_phase
+    start_phase=$(awk -v c0="$f0" -v c1="$f1" -v c2="$f2" -v v="$vcorrected" -v t="$first_div" -v l="$ref_lag" \
+        'BEGIN { f = c0 + c1 * v + c2 * v * v; x = f * (t - l) / 26; printf "%.6f", x - int(x) }')
+    log "settling run: f(v) = $f0 + $f1 v + $f2 v^2 Hz, first divider edge at phase $start_phase of a period"
+    {
+        echo "portile settle"
+        kit ""
+        echo "rpd pd 0 1k"
+        echo "rhold hold 0 1k"
+        echo "rtrim1 trim1 0 1k"
+        echo "rtrim0 trim0 vbench 1k"
+        echo "rwide_sel wide_sel 0 1k"
+        echo "clogic wide 0 1f"
+        reference "$delay"
+        lock_clear "$delay"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
+        echo "rib_vco ib_vco vdd 30k"
+        echo "xpfd vdd 0 ref div up upb dn dnb pfd"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
+        echo "xfilter vctrl 0 filter"
+        echo "xlock vdd 0 up dn clear wide_sel wide lock_window"
+        for net in ib_pump ib_amp ib_vco vmid div up upb dn dnb vctrl clear wide_sel wide; do
+            echo "c$net $net 0 {1f*wire_scale}"
+        done
+        echo "* oscillator phase in cycles, and its divider through the bench's inverters"
+        echo "bphase 0 phase i = 1n * ($f0 + $f1 * v(vctrl) + $f2 * v(vctrl) * v(vctrl))"
+        echo "cphase phase 0 1n"
+        echo "bosc osc 0 v = {vdd} / 2 * (1 + tanh(4 * sin(2 * pi * v(phase))))"
+        echo "bdiv div_src 0 v = {vdd} / 2 * (1 + tanh(150 * (cos(2 * pi * (v(phase) / 26 - $start_phase - 2 / 26)) - cos(2 * pi * 2 / 26))))"
+        echo "xdiv1 div_src div_b vbench 0 bench_inv"
+        echo "xdiv2 div_b div vbench 0 bench_inv"
+        echo ".ic v(vdd)=$vdd v(vbench)=$vdd v(phase)=0 v(vctrl)=$vcorrected v(xfilter.zero)=$vcorrected"
+        echo ".tran $step $stop uic"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "save v(ref) v(div) v(osc) i(vdd) v(vctrl) v(wide)"
+        echo "run"
+        echo "wrdata settle.txt v(ref) v(div) v(osc) i(vdd) v(vctrl) v(wide)"
+        echo ".endc"
+        echo ".end"
+    } > settle.sp
+    simulate settle
+}
+
+# Print the figures of a lock measurement under the names that a row reads
+lock_figures() {
+    grep -E "^(locked|phase_offset_ps|settling_ps|phase_error_max_ps|missed_edges|count_min|count_max|ref_count_min|ref_count_max|cycles|flag_cycles) = " "$1"
+}
+
 echo "band_code = $code"
-echo "vctrl_start = $vstart"
+echo "vctrl_start = $vcorrected"
 echo "kvco_ghz_per_v = $kvco"
+
+# Choose the form of the closed loop at this corner. With the prelude, the whole 400 ns run on
+# transistors took more than the 30 minutes a corner at tt and ff in the recorded slices, so there
+# the settling run and ten cycles on transistors serve in its place, as the specification allows.
+case $corner in
+    tt|ff) form=two_run ;;
+    *) form=whole ;;
+esac
+
+if [ "$form" = whole ]; then
+    log "whole loop on transistors at $corner"
+    cpu_start=$(cpu_children)
+    closed_run loop "$phase_error" "$stop"
+    cpu_loop=$(( $(cpu_children) - cpu_start ))
+    log "loop run took $cpu_loop s of CPU"
+    "$measure/loop_measure" --table loop.txt --ref "v(ref)" --div "v(xpll.div)" --osc "v(xpll.clk_pll)" \
+        --supply-current "i(vdd)" --vdd "$vdd" --n 26 --flag "v(wide)" --phase-out phase_error.txt > loop.figures
+    lock_figures loop.figures
+    grep "^power_mw = " loop.figures
+    echo "two_run = 0"
+    echo "loop_cpu_s = $cpu_loop"
+    exit 0
+fi
+
+# Run the settling run beside ten reference cycles on transistors from each side of lock
+log "two runs at $corner: settling with a fitted oscillator and divider, and ten cycles on transistors"
+cpu_start=$(cpu_children)
+settling_run "$stop" &
+settling=$!
+closed_run late "$settle_error" 45n &
+late=$!
+closed_run early "-$settle_error" 45n &
+early=$!
+wait $settling || exit 1
+wait $late || exit 1
+wait $early || exit 1
+cpu_loop=$(( $(cpu_children) - cpu_start ))
+log "the two runs took $cpu_loop s of CPU"
+
+# Judge lock on the settling run
+"$measure/loop_measure" --table settle.txt --ref "v(ref)" --div "v(div)" --osc "v(osc)" \
+    --supply-current "i(vdd)" --vdd "$vdd" --n 26 --flag "v(wide)" --phase-out phase_error.txt > settle.figures
+
+# Judge the count and the sign of the correction on transistors
+for side in late early; do
+    "$measure/correction_measure" --table $side.txt --ref "v(ref)" --div "v(xpll.div)" --osc "v(xpll.clk_pll)" \
+        --control "v(xpll.vctrl)" --supply-current "i(vdd)" --vdd "$vdd" --n 26 --cycles 10 > $side.figures
+    log "ten cycles on transistors, div $side: $(tr '\n' ' ' < $side.figures)"
+done
+
+settled=$(sed -n 's/^locked = //p' settle.figures)
+late_ok=$(sed -n 's/^corrects = //p' late.figures)
+early_ok=$(sed -n 's/^corrects = //p' early.figures)
+log "settling run: $(tr '\n' ' ' < settle.figures)"
+echo "settling_run_locked = $settled"
+echo "transistor_late_corrects = $late_ok"
+echo "transistor_early_corrects = $early_ok"
+lock_figures settle.figures | grep -v "^locked = "
+echo "locked = $(( settled == 1 && late_ok == 1 && early_ok == 1 ? 1 : 0 ))"
+echo "power_mw = $(sed -n 's/^power_mw = //p' late.figures)"
+echo "two_run = 1"
+echo "loop_cpu_s = $cpu_loop"
