@@ -82,7 +82,9 @@ common() {
     done
     echo "rpd pd 0 1k"
     echo "rsel sel_ref 0 1k"
-    echo "vrstb rstb_src 0 pwl(0 0 1n 0 1.02n {vdd})"
+    # Release the divider at 3 ns, so that the first pair of edges lies more than half a reference
+    # period after the start, where the measurement tools pair and judge it
+    echo "vrstb rstb_src 0 pwl(0 0 3n 0 3.02n {vdd})"
     echo "rrstb rstb_src rstb 200"
     echo "ctile clk_tile 0 20f"
     echo "con_ref on_ref 0 1f"
@@ -215,14 +217,35 @@ frequency() {
 # Run the whole PLL with vctrl forced, into preset.f (oscillator), preset.div (first divider edge)
 # and preset.ref (first reference edge, which the reference's drivers delay)
 preset() {
-    forced_run preset "$1" "$2" 6n
+    forced_run preset "$1" "$2" 8n
     "$measure/freq_measure" --table preset.txt --column "v(xpll.clk_pll)" --from 3e-9 > preset.f
     "$measure/freq_measure" --table preset.txt --column "v(xpll.div)" --from 1e-9 > preset.div
     "$measure/freq_measure" --table preset.txt --column "v(ref)" > preset.ref
 }
 
+# Print a node's voltage at the operating point of the deck on standard input, or fail
+operating_point() {
+    local name=$1 node=$2 what=$3 value
+    {
+        cat
+        echo ".control"
+        echo "op"
+        echo "let value = v($node)"
+        echo "print value"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+    value=$(sed -n 's/^value = //p' "$name.log")
+    if [ -z "$value" ] || grep -q "could not be simulated" "$name.log"; then
+        echo "loop: no operating point for $what, see $dir/$name.log" >&2
+        exit 1
+    fi
+    echo "$value"
+}
+
 # Find the header filter's settled voltage from the operating point of the bias and the oscillator
-{
+head=$({
     echo "portile header bias"
     echo ".include $header"
     echo ".include $netlist"
@@ -235,19 +258,7 @@ preset() {
     echo "ramp ib_amp vdd 100k"
     echo "xvco vdd 0 vctrl ib_vco 0 0 0 0 0 0 0 clk_p clk_n clk_pll vco"
     echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
-    echo ".control"
-    echo "op"
-    echo "let head = v(xvco.head)"
-    echo "print head"
-    echo ".endc"
-    echo ".end"
-} > header_bias.sp
-ngspice -b header_bias.sp > header_bias.log 2>&1 || true
-head=$(sed -n 's/^head = //p' header_bias.log)
-if [ -z "$head" ] || grep -q "could not be simulated" header_bias.log; then
-    echo "loop: no operating point for the header bias, see $dir/header_bias.log" >&2
-    exit 1
-fi
+} | operating_point header_bias xvco.head "the header bias")
 log "header filter settles at $head V"
 
 # Start the header filter below its settled value by the kick that the ring's rails give it
@@ -324,7 +335,31 @@ ref_lag=$(sed -n 's/^first_rise_s = //p' preset.ref)
 [ -n "$f_preset" ] && [ -n "$first_div" ] && [ -n "$ref_lag" ] || { echo "loop: no frequency or first edge in the preset run" >&2; exit 1; }
 vcorrected=$(awk -v v="$vstart" -v f="$f_preset" -v t="$target_ghz" -v k="$kvco" 'BEGIN { printf "%.5f", v + (t - f) / k }')
 log "preset runs at $f_preset GHz at $vstart V, first divider edge at $first_div s, vctrl corrected to $vcorrected V"
+
+# The oscillator runs from the start, so at the corrected vctrl every edge before the first divider
+# edge comes sooner in the ratio of the two frequencies
+first_div=$(awk -v t="$first_div" -v f="$f_preset" -v g="$target_ghz" 'BEGIN { printf "%.6e", t * f / g }')
+log "first divider edge at the corrected vctrl expected at $first_div s"
 log "preset took $(( $(cpu_children) - cpu_start )) s of CPU"
+
+# Find the gate of the pump's up source, which the replica amplifier slews through its 2 pF at a few
+# mV a nanosecond, from the operating point of the bias and the pump at the corrected vctrl. A start
+# from 0 V leaves the up source several times too strong for tens of nanoseconds
+# (doc/notes/loop-pump-start.md).
+vbp=$({
+    echo "portile pump bias"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $root/spice/vco.sp"
+    echo ".option rshunt=1e10 itl1=500"
+    echo "vdd vdd 0 {vdd}"
+    echo "vctrl vctrl 0 $vcorrected"
+    echo "xbias vdd 0 0 ib_pump ib_amp ib_vco vmid bias"
+    echo "xpump vdd 0 0 vdd 0 vdd ib_pump ib_amp 0 vdd 0 vmid vctrl pump"
+    echo "xvco vdd 0 vctrl ib_vco 0 0 0 0 0 0 0 clk_p clk_n clk_pll vco"
+    echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
+} | operating_point pump_bias xpump.vbp "the pump's bias")
+log "pump's up source gate starts at $vbp V"
 
 # Give the reference source's delay that puts its first edge at an error of div less ref
 ref_delay() {
@@ -338,7 +373,7 @@ closed_run() {
     deck "$name" "$code" "$(reference "$delay")
 $(lock_clear "$delay")
 rhold hold 0 1k
-$(start_nodes "$code") v(xpll.vctrl)=$vcorrected v(xpll.xfilter.zero)=$vcorrected
+$(start_nodes "$code") v(xpll.vctrl)=$vcorrected v(xpll.xfilter.zero)=$vcorrected v(xpll.xpump.vbp)=$vbp
 .tran $step $stop uic
 .control
 set wr_singlescale
@@ -395,7 +430,7 @@ settling_run() {
         echo "bdiv div_src 0 v = {vdd} / 2 * (1 + tanh(150 * (cos(2 * pi * (v(phase) / 26 - $start_phase - 2 / 26)) - cos(2 * pi * 2 / 26))))"
         echo "xdiv1 div_src div_b vbench 0 bench_inv"
         echo "xdiv2 div_b div vbench 0 bench_inv"
-        echo ".ic v(vdd)=$vdd v(vbench)=$vdd v(phase)=0 v(vctrl)=$vcorrected v(xfilter.zero)=$vcorrected"
+        echo ".ic v(vdd)=$vdd v(vbench)=$vdd v(phase)=0 v(vctrl)=$vcorrected v(xfilter.zero)=$vcorrected v(xpump.vbp)=$vbp"
         echo ".tran $step $stop uic"
         echo ".control"
         echo "set wr_singlescale"

@@ -247,11 +247,12 @@ CorrectionResult judge_correction(const std::vector<double>& ref_edges, const st
         result.count_max = *std::max_element(ratios.begin(), ratios.end());
     }
 
-    // Compare the control over the first and the last reference cycle
-    const std::size_t first = samples.front().ref_index;
-    const std::size_t last = samples[count - 1].ref_index;
-    result.control_change = time_average(time, control, ref_edges[last - 1], ref_edges[last]) -
-                            time_average(time, control, ref_edges[first], ref_edges[first + 1]);
+    // Compare the control just before the first judged correction with the control just before the
+    // second, each taken at the earlier of the pair's two edges, where the PFD has not yet acted
+    const auto earlier = [](const PhaseSample& sample) {
+        return sample.error_ps ? std::min(sample.ref_time, sample.ref_time + *sample.error_ps * 1e-12) : sample.ref_time;
+    };
+    result.control_change = value_at(time, control, earlier(samples[1])) - value_at(time, control, earlier(samples[0]));
 
     const bool counted = result.count_min && *result.count_min == ratio && *result.count_max == ratio;
     const bool shrinks = result.error_first_ps && result.error_last_ps &&
@@ -320,25 +321,28 @@ PulseWidths pulse_widths(const std::vector<double>& time, const std::vector<doub
     return widths;
 }
 
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    check_signal(time, value);
+    if (at < time.front() || at > time.back())
+        throw std::runtime_error("sample at " + seconds(at) + " lies outside the table (" +
+                                 seconds(time.front()) + " to " + seconds(time.back()) + ")");
+    const auto after = std::upper_bound(time.begin(), time.end(), at);
+    const std::size_t i = after == time.end() ? time.size() - 1 : static_cast<std::size_t>(after - time.begin());
+    if (i > 0 && time[i] > at) {
+        const double share = (at - time[i - 1]) / (time[i] - time[i - 1]);
+        return value[i - 1] + share * (value[i] - value[i - 1]);
+    }
+    return value[i];
+}
+
 int count_high_at(const std::vector<double>& time, const std::vector<double>& value, double threshold,
                   const std::vector<double>& sample_times)
 {
-    check_signal(time, value);
     int high = 0;
-    for (double at : sample_times) {
-        if (at < time.front() || at > time.back())
-            throw std::runtime_error("sample at " + seconds(at) + " lies outside the table (" +
-                                     seconds(time.front()) + " to " + seconds(time.back()) + ")");
-        const auto after = std::upper_bound(time.begin(), time.end(), at);
-        const std::size_t i = after == time.end() ? time.size() - 1 : static_cast<std::size_t>(after - time.begin());
-        double level = value[i];
-        if (i > 0 && time[i] > at) {
-            const double share = (at - time[i - 1]) / (time[i] - time[i - 1]);
-            level = value[i - 1] + share * (value[i] - value[i - 1]);
-        }
-        if (level > threshold)
+    for (double at : sample_times)
+        if (value_at(time, value, at) > threshold)
             ++high;
-    }
     return high;
 }
 

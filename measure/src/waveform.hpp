@@ -82,8 +82,10 @@ struct CorrectionResult {
 
 // Judge a run started near lock over its first K judged reference cycles. It corrects when every
 // division ratio is exact, no edge is missed, the phase error shrinks from the first cycle to the
-// last, and the control moves with the sign of the first error (a late div raises the control).
-// The control's change is its mean over the last reference cycle less its mean over the first.
+// last, and the first correction moves the control with the sign of the first error (a late div
+// raises the control). The control's change is its value at the earlier edge of the second judged
+// pair less its value at the earlier edge of the first, so that it holds the first correction alone
+// and not the later return of a type-II loop's control to its settled value.
 CorrectionResult judge_correction(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                                   const std::vector<double>& osc_edges, const std::vector<double>& time,
                                   const std::vector<double>& control, int cycles, int ratio);
@@ -104,6 +106,9 @@ struct PulseWidths {
 // Only pulses that start and end inside [from, to] count
 PulseWidths pulse_widths(const std::vector<double>& time, const std::vector<double>& value,
                          double threshold, double from, double to);
+
+// The signal interpolated at a time inside the table
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at);
 
 // Number of the given times at which the signal, interpolated, lies above the threshold
 int count_high_at(const std::vector<double>& time, const std::vector<double>& value, double threshold,

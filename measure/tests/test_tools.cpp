@@ -252,7 +252,7 @@ void add_tool_tests(Suite& suite, const Paths& paths)
         expect(figure(run, "corrects") == 1, "does not correct");
         expect_near(figure(run, "error_first_ps"), 20.0, 0.01, "error_first_ps");
         expect_near(figure(run, "error_last_ps"), 12.0, 0.01, "error_last_ps");
-        expect_near(figure(run, "control_change_mv"), 32.0, 0.01, "control_change_mv");
+        expect_near(figure(run, "control_change_mv"), 4.0, 0.01, "control_change_mv");
         expect(figure(run, "count_min") == 26 && figure(run, "count_max") == 26, "division ratio is not 26");
         expect_near(figure(run, "power_mw"), 7.0, 1e-6, "power_mw");
     });
@@ -261,7 +261,7 @@ void add_tool_tests(Suite& suite, const Paths& paths)
         const Run run = signals::run_tool(correction, work,
                                           correction_arguments(correction_table(paths, "wrong", 20, 12, -1e-3)));
         expect(figure(run, "corrects") == 0, "corrects with a falling vctrl");
-        expect_near(figure(run, "control_change_mv"), -32.0, 0.01, "control_change_mv");
+        expect_near(figure(run, "control_change_mv"), -4.0, 0.01, "control_change_mv");
     });
 
     suite.add("correction_measure: missing control column or --n fails", [=] {

@@ -289,7 +289,7 @@ void add_waveform_tests(Suite& suite)
         expect(result.corrects, "does not correct");
         expect_near(result.error_first_ps.value_or(1e9), 20.0, 1e-6, "first error (ps)");
         expect_near(result.error_last_ps.value_or(1e9), 12.0, 1e-6, "last error (ps)");
-        expect_near(result.control_change, 8 * 4 * 1e-3, 1e-9, "control change over eight cycles (V)");
+        expect_near(result.control_change, 4 * 1e-3, 1e-9, "control change over the first judged cycle (V)");
         expect(result.count_min == 26 && result.count_max == 26, "division ratio is not 26");
     });
 
@@ -297,6 +297,29 @@ void add_waveform_tests(Suite& suite)
         const CorrectionResult result = Correction(-20.0, -12.0, -1e-3).judge();
         expect(result.corrects, "does not correct");
         expect(result.control_change < 0.0, "control did not fall");
+    });
+
+    suite.add("correction: control that steps with the first error and then returns corrects", [] {
+        // A type-II loop's control jumps with the first correction and later falls back to its
+        // settled value, below where it started, as the phase settles
+        Correction run(20.0, 12.0, 0.0);
+        for (std::size_t i = 0; i < run.time.size(); ++i) {
+            const double t = run.time[i];
+            run.control[i] = t < 5.03 * ns ? 0.35 : t < 13 * ns ? 0.354 : 0.349;
+        }
+        const CorrectionResult result = run.judge();
+        expect(result.corrects, "does not correct");
+        expect_near(result.control_change, 4e-3, 1e-9, "control change over the first judged cycle (V)");
+    });
+
+    suite.add("correction: control taken at the earlier edge of an early div", [] {
+        // div 20 ps before ref: a control step between the two edges lies after the first sample
+        Correction run(-20.0, -12.0, 0.0);
+        for (std::size_t i = 0; i < run.time.size(); ++i)
+            run.control[i] = run.time[i] < 4.99 * ns ? 0.35 : 0.347;
+        const CorrectionResult result = run.judge();
+        expect(result.corrects, "does not correct");
+        expect_near(result.control_change, -3e-3, 1e-9, "control change over the first judged cycle (V)");
     });
 
     suite.add("correction: control of the wrong sign, either error", [] {

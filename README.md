@@ -9,7 +9,7 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
        │     ▲                  filter ──┘     ▲ band[6:0]  │          ▲ p[2:0] s[1:0]
        │     └─────────────────────────────────┼────────────┼──────────┼───────────┘
        │                                       │            │ clk_pll  │
-       ├──► logic (not built yet) ─────────────┴────────────┼──────────┘
+       ├──► logic (rtl/, reference domain) ────┴────────────┼──────────┘
        └──────────────────────────────► clock_switch ◄──────┘ ──► clk_tile
  bias ──► pump, replica amplifier, vco header, vmid
 ```
@@ -34,19 +34,25 @@ Some block figures measured while the blocks were designed are in the notes unde
 
 ## Using it
 
-You run the closed loop on transistors at one corner with
+You run the closed loop at one corner with
 
-    make loop CORNER=tt
+    make loop CORNER=ss
 
-which searches the band that gives 6.5 GHz at the corner, presets it and `vctrl`, and runs the whole PLL at N = 26 from a 200 ps phase error for 400 ns. You run everything that CI runs with
+which searches the band that gives 6.5 GHz on the oscillator with its loads, presets the band and `vctrl` from a short run of the whole PLL, and closes the loop at N = 26 from a 200 ps phase error for 400 ns. At tt and ff, where that whole run does not fit in 30 minutes, the bench runs the specification's two runs in its place (`doc/notes/loop-cpu-time.md`). The bench prints the CPU time of each part.
+
+You run the logic's benches and its flow with
+
+    make logic
+
+which runs the Icarus reset test, the Verilator bench around the loop model, and the OpenROAD flow. `make model` builds the loop model and runs its tests. You run everything that CI runs with
 
     make test
 
-which builds the measurement tools from source, runs their tests, and then runs `signoff run signoff/portile.toml` at every corner.
+which builds the measurement tools and the model from source, runs their tests, and then runs `signoff run signoff/portile.toml` at every corner. The register map is in `doc/registers.md`, the model in `model/README.md` and the flow in `flow/README.md`.
 
 ## Tools
 
-The project needs these tools on the machine: ngspice with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, g++ and make, and `signoff`, the sign-off command. `signoff` runs the project's benches at each corner of `signoff/portile.limits.toml` and holds each figure to its limit. Its last line alone says what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints, and is not a sign-off.
+The project needs these tools on the machine: ngspice with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, g++, make and patch, Verilator, Icarus Verilog, Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, and `signoff`, the sign-off command. `signoff` runs the project's benches at each corner of `signoff/portile.limits.toml` and holds each figure to its limit. Its last line alone says what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints, and is not a sign-off.
 
 ## Layout of the repository
 
@@ -54,7 +60,10 @@ The project needs these tools on the machine: ngspice with OSDI, the ASAP7 model
 |---|---|
 | `spice/` | One subcircuit a file, with the reason for each size beside the device |
 | `benches/` | ngspice decks and their scripts, and `design/` for the behavioural loop that set the filter |
+| `rtl/`, `tb/` | Control logic in SystemVerilog, its Verilator bench around the model and its Icarus reset test |
+| `model/` | Event-driven loop model in C++, its parameter table and tests |
+| `flow/` | OpenROAD flow script and constraints of the logic |
 | `measure/` | Measurement tools in C++ and their tests |
 | `signoff/` | `portile.toml`, the copy of the locked limits, and `pending` |
-| `doc/` | `design_review.rst` and `notes/` of design failures |
-| `tests/cases/` | Inputs that the project writes for its own tests |
+| `doc/` | `design_review.rst`, `registers.md`, `notes/` of design failures and `plots/` |
+| `tests/cases/`, `tests/faults/` | Inputs that the project writes for its own tests, and planted faults |

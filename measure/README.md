@@ -36,7 +36,7 @@ With `--phase-out`, the tool writes a header line `time phase_error_ps` and then
 
 ## Correction
 
-`correction_measure` judges a run that starts near lock with a small phase error, over its first K judged reference cycles. It pairs edges and counts division ratios as `loop_measure` does. `control_change_mv` is the mean of the control column over the last of those reference cycles less its mean over the first. The run corrects (`corrects` = 1) when no edge is missed, every division ratio is exactly N, the phase error's magnitude is smaller in the last cycle than in the first, and the control moves with the sign of the first error, because a late `div` must raise `vctrl`. `power_mw` is averaged from the first to the last of those reference edges.
+`correction_measure` judges a run that starts near lock with a small phase error, over its first K judged reference cycles. It pairs edges and counts division ratios as `loop_measure` does. `control_change_mv` is the control's value at the earlier edge of the second judged pair less its value at the earlier edge of the first: the step that the first correction leaves, taken before the PFD acts on each pair, and not the later return of a type-II loop's control to its settled value. The run corrects (`corrects` = 1) when no edge is missed, every division ratio is exactly N, the phase error's magnitude is smaller in the last cycle than in the first, and that step has the sign of the first error, because a late `div` must raise `vctrl`. `power_mw` is averaged from the first to the last of those reference edges.
 
 ## Pulse width and frequency
 
