@@ -96,7 +96,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - The band search and gain runs simulated the whole PLL, about 8 minutes before a 27-minute loop run.
      - major
      - The search and gain run on the oscillator with its real loads, and each part's CPU time is printed. Where the whole bench exceeds 30 minutes a corner, the settling run with a fitted oscillator and divider and ten cycles on transistors serve in its place.
-     - The loop bench's timing at every corner, ``doc/notes/loop-cpu-time.md`` and ``.ci/run``'s elapsed time.
+     - The loop bench's timing at every corner, ``doc/notes/loop-cpu-time.md`` and ``.ci/run``'s elapsed time. The two runs at tt and ff, whose ten cycles start from the pump's operating point (``doc/notes/loop-pump-start.md``).
    * - T4
      - ``vmid`` pulls the filter with a time constant near 145 ns at tt and 211 ns at ss, so the first count of the search saw 19 to 25 mV of error.
      - minor

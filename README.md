@@ -16,19 +16,34 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
 
 ## Results
 
-Every figure below comes from transistors (the schematic with stated wire loads), not from a model. The loop model, the logic and the block benches in `signoff run` are not built yet, and their rows stand in `signoff/pending`.
+The closed-loop figures come from transistors (the schematic with stated wire loads), and the logic's from its own benches and flow. The loop model's rows and the block benches are not in `signoff run` yet, and their rows stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Closed loop locks at N = 26, 6.5 GHz, from a 200 ps phase error | yes | yes | yes | locks |
-| Largest phase error over the last 20 reference cycles (ps) | 3.9 | 8.7 | 2.1 | within ±10 |
-| Untrimmed static phase offset, `div` after `ref` (ps) | 2.7 | 7.2 | 1.9 | reported |
-| Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.20 | 0.85 | 1.76 | 20 at tt |
-| Band code and preset `vctrl` (V) for 6.5 GHz | 14, 0.352 | 1, 0.359 | 41, 0.347 | |
-| Oscillator gain at that band (GHz/V) | 5.93 | 5.32 | 6.20 | |
-| Wall-clock time of the single-threaded 400 ns loop run (s) | 1635 | 1524 | 1706 | 1800 |
+| Closed loop locks at N = 26, 6.5 GHz, and has settled | yes | yes | yes | locks |
+| Form of the loop run | two runs | whole | two runs | |
+| Largest phase error over the last 20 reference cycles (ps) | 6.6 | 3.9 | 5.4 | within ±10 |
+| Difference of the means of the window's two halves (ps) | 0.20 | 0.78 | 0.01 | within 1 |
+| Untrimmed static phase offset, last ten cycles, `div` after `ref` (ps) | 6.2 | 2.6 | 5.3 | reported |
+| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps) | 19.8, 6.2 | | 19.5, 2.0 | shrinks, exact count |
+| Ten cycles on transistors from `div` 20 ps early: first and tenth error (ps) | −20.1, 9.1 | | −20.4, 6.7 | shrinks, exact count |
+| Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.19 | 0.85 | 1.74 | 20 at tt |
+| Band code and preset `vctrl` (V) for 6.5 GHz | 14, 0.353 | 1, 0.359 | 41, 0.350 | |
+| Oscillator gain at that band (GHz/V) | 5.93 | 5.31 | 6.19 | |
+| CPU time of the loop runs (s) | 718 | 1765 | 728 | |
 
-All of these come from one run of `signoff run signoff/portile.toml` on commit 6183a6e, bench `loop`, with every block as transistors. The plot `doc/plots/lock_tt.png` shows that run's phase error and `vctrl` at tt, and was drawn by `doc/plots/lock.gp` from the run's folder.
+At tt and ff the loop runs in the specification's two-run form (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. At ss the whole PLL runs for 400 ns.
+
+| Logic figure | Value | Limit |
+|---|---|---|
+| Failed cases of the Verilator bench around the loop model | 0 of 94 | 0 |
+| Outputs of `pll_ctrl` unknown after reset in Icarus | 0 | 0 |
+| Worst setup slack, routed, slow and fast library corners with 5 % derate (ps) | 345.4 | ≥ 0 |
+| Worst hold slack (ps) | 20.1 | ≥ 0 |
+| Routing violations | 0 | 0 |
+| Relock from N = 26 to N = 13 with the band search, model at tt, information only (µs) | 2.46 | |
+
+All of these come from one run of `.ci/run` on a clean clone of commit d24d3ae, which ran `signoff run signoff/portile.toml` (benches `loop`, `logic` and `flow`) in 32 minutes on 8 cores. The plot `doc/plots/lock_tt.png` shows an older whole run at tt (commit 6183a6e, before the lock window and the pump's hold steering), and was drawn by `doc/plots/lock.gp` from that run's folder.
 
 Some block figures measured while the blocks were designed are in the notes under `doc/notes/`, each with the deck and corner that made it. They are design records and gate nothing.
 
