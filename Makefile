@@ -4,21 +4,23 @@ CONFIG := signoff/portile.toml
 
 .PHONY: all measure model test check loop logic blocks wires2x datasheet clean
 
-all: measure model
+all: measure
+	$(MAKE) -C model all
 
 measure:
 	$(MAKE) -C measure
 
-# loop model and its tests
-model:
-	$(MAKE) -C model test
+# loop model, its tests, and its fit and rows at one corner
+model: measure
+	$(MAKE) -C model all test
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 check: measure
 	$(MAKE) -C measure test
-	$(MAKE) -C model test
+	$(MAKE) -C model all test
 
 # closed loop on transistors at one corner
-loop: measure
+loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Verilator bench around the model, Icarus reset test, and the OpenROAD flow

@@ -1,6 +1,10 @@
 #!/usr/bin/env bash
-# Closed loop on transistors
+# Loop model and closed loop on transistors
 set -euo pipefail
+
+# The model bench fits and runs the model, and the loop bench runs the transistor loop
+mode=${1:-loop}
+case $mode in model|loop) ;; *) echo "loop: unknown mode $mode, expected model or loop" >&2; exit 2 ;; esac
 
 root=$(pwd)
 dir=${SIGNOFF_DIR:?run from signoff, or set SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST}
@@ -23,9 +27,13 @@ swallow=2
 parents="vco prescaler program_counter swallow_counter divider clock_switch pll"
 oscillator_parents="vco prescaler clock_switch"
 
-for tool in loop_measure freq_measure; do
-    [ -x "$measure/$tool" ] || { echo "loop: $measure/$tool is missing, build it with make" >&2; exit 1; }
+models=$root/build/model/bin
+for tool in $measure/loop_measure $measure/freq_measure $measure/correction_measure $models/model_rows $models/model_compare; do
+    [ -x "$tool" ] || { echo "loop: $tool is missing, build it with make" >&2; exit 1; }
 done
+
+source "$root/benches/fit.sh"
+source "$root/benches/noise.sh"
 
 cd "$dir"
 log() { echo "loop: $*" >&2; }
@@ -36,59 +44,24 @@ cpu_children() {
     awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$$/stat"
 }
 
-# Give the start of a transient that begins from these node voltages, not from an operating point.
-# The latches of the divider and the switch leave ngspice no operating point at some corners, so
-# every run starts from the supplies, the ring's six nodes, the header filter and the band
-# capacitors' bottom plates, which are all slow or bistable.
-start_nodes() {
-    local code=$1 vco=${2:-xpll.xvco}
-    local nodes="v(vdd)=$vdd v(vbench)=$vdd v($vco.head)=$head_start"
-    local stage node bank level plate
-    for stage in p1:1p:0.6 n1:1n:0.1 p2:2p:0.1 n2:2n:0.6 p3:3p:0.6 n3:3n:0.1; do
-        IFS=: read -r node bank level <<< "$stage"
-        nodes="$nodes v($vco.$node)=$level"
-        for bit in 0 1 2 3 4 5 6; do
-            # Start an open capacitor's plate where the ring's mean of about 0.35 V leaves it
-            plate=$(awk -v v="$level" -v d="$vdd" 'BEGIN { printf "%.3f", v + d - 0.35 }')
-            (( (code >> bit) & 1 )) && plate=0
-            nodes="$nodes v($vco.xbank$bank.s$bit)=$plate"
-        done
-    done
-    echo ".ic $nodes"
-}
-
-# Write the lines that every deck shares: models, cells, supplies and the bench's inverter
-kit() {
-    echo ".include $header"
-    echo ".include $netlist"
-    for part in $1; do echo ".include $root/spice/$part.sp"; done
-    echo ".option method=trap rshunt=1e10 itl1=500 klu"
-    echo ".subckt bench_inv a y vdd vss"
-    echo "Nn y a vss vss nmos_rvt nfin=4 l=20n asej=4.4e-15 adej=4.4e-15"
-    echo "Np y a vdd vdd pmos_rvt nfin=4 l=20n asej=4.4e-15 adej=4.4e-15"
-    echo ".ends bench_inv"
-    echo "vdd vdd 0 {vdd}"
-    echo "vbench vbench 0 {vdd}"
-}
-
-# Write the kit's lines, the band pins, the oscillator's controls and the tile's loads
-common() {
-    local code=$1 levels=$2
-    kit "$levels"
-    local index=0
-    for bit in b0 b1 b2 b3 b4 b5 b6; do
-        if (( (code >> index) & 1 )); then echo "r$bit $bit vbench 1k"; else echo "r$bit $bit 0 1k"; fi
-        index=$((index + 1))
-    done
-    echo "rpd pd 0 1k"
-    echo "rsel sel_ref 0 1k"
-    # Release the divider at 3 ns, so that the first pair of edges lies more than half a reference
-    # period after the start, where the measurement tools pair and judge it
-    echo "vrstb rstb_src 0 pwl(0 0 3n 0 3.02n {vdd})"
-    echo "rrstb rstb_src rstb 200"
-    echo "ctile clk_tile 0 20f"
-    echo "con_ref on_ref 0 1f"
-}
+# Fit the model at this corner from every block, and print its rows
+if [ "$mode" = model ]; then
+    cpu_start=$(cpu_children)
+    fit_corner params.txt
+    log "fit took $(( $(cpu_children) - cpu_start )) s of CPU"
+    if [ "$corner" = tt ]; then
+        cpu_start=$(cpu_children)
+        noise_corner params.txt noise.txt
+        log "noise estimate took $(( $(cpu_children) - cpu_start )) s of CPU"
+        "$models/model_rows" params.txt noise.txt --spectra spectra.txt
+    else
+        "$models/model_rows" params.txt
+    fi
+    cpu_start=$(cpu_children)
+    bash "$root/tb/model_cases.sh" "$dir/params.txt"
+    log "relock and review cases took $(( $(cpu_children) - cpu_start )) s of CPU"
+    exit 0
+fi
 
 # Write a deck of the PLL at one band code, N = 26, from its title, extra lines and analysis
 deck() {
@@ -112,43 +85,6 @@ deck() {
     } > "$name.sp"
 }
 
-# Write a deck of the oscillator with the loads that it drives in the PLL: the prescaler with its
-# modulus-control retiming, the clock switch and the tile load, and the bias that feeds its header.
-# The prescaler divides by 4 throughout. The counters are left out, and seven inverters of six
-# fins stand for the clock pins of their seven flip-flops on the prescaler's output.
-oscillator_deck() {
-    local name=$1 code=$2 body=$3
-    {
-        echo "portile $name"
-        common "$code" "$oscillator_parents"
-        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
-        echo "rib_pump ib_pump vdd 30k"
-        echo "rib_amp ib_amp vdd 30k"
-        echo "xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 b4 b5 b6 clk_p clk_n clk_pll vco"
-        echo "rmc mc vbench 1k"
-        echo "xretime vdd 0 clk_p mc mc_retimed tspc_dff"
-        echo "xprescaler vdd 0 clk_p clk_n mc_retimed prescaled prescaler"
-        for pin in 1 2 3 4 5 6 7; do
-            echo "Ncounter_n$pin counter$pin prescaled 0 0 nmos_lvt nfin=3 l=20n asej=3.3e-15 adej=3.3e-15"
-            echo "Ncounter_p$pin counter$pin prescaled vdd vdd pmos_lvt nfin=3 l=20n asej=3.3e-15 adej=3.3e-15"
-        done
-        echo "xswitch vdd 0 clk_pll ref sel_ref rstb clk_tile on_ref clock_switch"
-        for net in ib_vco clk_p clk_n clk_pll prescaled; do echo "c$net $net 0 {1f*wire_scale}"; done
-        echo "$body"
-        echo ".end"
-    } > "$name.sp"
-}
-
-# Reference through a source resistance and two inverters
-reference() {
-    local delay=$1
-    echo "vref_src ref_src 0 pulse(0 {vdd} $delay 20p 20p {$ref_period/2-20p} $ref_period)"
-    echo "rref ref_src ref_a 100"
-    echo "xref1 ref_a ref_b vbench 0 bench_inv"
-    echo "xref2 ref_b ref vbench 0 bench_inv"
-    echo "cref ref 0 1f"
-}
-
 # Clear of the lock window as the logic drives it, high from each falling edge of ref to the next rising edge
 lock_clear() {
     local delay=$1
@@ -156,15 +92,6 @@ lock_clear() {
     echo "rclear clear_src clear_a 100"
     echo "xclear1 clear_a clear_b vbench 0 bench_inv"
     echo "xclear2 clear_b clear vbench 0 bench_inv"
-}
-
-simulate() {
-    local name=$1
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || true
-    if grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated" "$name.log" || ! [ -s "$name.txt" ]; then
-        echo "loop: ngspice failed in $name, see $dir/$name.log" >&2
-        exit 1
-    fi
 }
 
 # Run the PLL with vctrl forced, from a given code, into the table NAME.txt
@@ -182,25 +109,6 @@ set wr_vecnames
 save v(ref) v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
 run
 wrdata $name.txt v(ref) v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
-.endc"
-    [ -s "$name.txt" ] || simulate "$name"
-}
-
-# Run the oscillator with its loads and vctrl forced, from a given code, into the table NAME.txt.
-# A step of 2 ps is 77 a cycle at 6.5 GHz, which is enough for frequency. The preset on the whole PLL
-# at the loop run's own step, then corrects what this leaves in vctrl.
-oscillator_run() {
-    local name=$1 code=$2 vctrl=$3 stop=$4
-    oscillator_deck "$name" "$code" "$(reference 0)
-vforce vctrl 0 $vctrl
-$(start_nodes "$code" xvco)
-.tran 2p $stop uic
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk_pll) v(xvco.head)
-run
-wrdata $name.txt v(clk_pll) v(xvco.head)
 .endc"
     [ -s "$name.txt" ] || simulate "$name"
 }
@@ -223,49 +131,11 @@ preset() {
     "$measure/freq_measure" --table preset.txt --column "v(ref)" > preset.ref
 }
 
-# Print a node's voltage at the operating point of the deck on standard input, or fail
-operating_point() {
-    local name=$1 node=$2 what=$3 value
-    {
-        cat
-        echo ".control"
-        echo "op"
-        echo "let value = v($node)"
-        echo "print value"
-        echo ".endc"
-        echo ".end"
-    } > "$name.sp"
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || true
-    value=$(sed -n 's/^value = //p' "$name.log")
-    if [ -z "$value" ] || grep -q "could not be simulated" "$name.log"; then
-        echo "loop: no operating point for $what, see $dir/$name.log" >&2
-        exit 1
-    fi
-    echo "$value"
-}
-
-# Find the header filter's settled voltage from the operating point of the bias and the oscillator
-head=$({
-    echo "portile header bias"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $root/spice/vco.sp"
-    echo ".option rshunt=1e10 itl1=500"
-    echo "vdd vdd 0 {vdd}"
-    echo "vctrl vctrl 0 0.35"
-    echo "xbias vdd 0 0 ib_pump ib_amp ib_vco vmid bias"
-    echo "rpump ib_pump vdd 100k"
-    echo "ramp ib_amp vdd 100k"
-    echo "xvco vdd 0 vctrl ib_vco 0 0 0 0 0 0 0 clk_p clk_n clk_pll vco"
-    echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
-} | operating_point header_bias xvco.head "the header bias")
+# Find the header filter's settled voltage, and start it below that by the kick that the ring's rails
+# give it through the header's gate in the first nanosecond, which the filter would take
+# microseconds to lose
+header_start
 log "header filter settles at $head V"
-
-# Start the header filter below its settled value by the kick that the ring's rails give it
-# through the header's gate in the first nanosecond, which the filter would take microseconds to lose
-head_start=$head
-oscillator_run kick 0 0.35 1n
-head_start=$(awk -v h="$head" 'NR > 1 { last = $3 } END { printf "%.5f", 2 * h - last }' kick.txt)
 log "header filter starts at $head_start V"
 
 # Find the band by the search rule of the sequencer, on the oscillator with its loads
@@ -360,6 +230,39 @@ vbp=$({
     echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
 } | operating_point pump_bias xpump.vbp "the pump's bias")
 log "pump's up source gate starts at $vbp V"
+
+# Measure what the model needs in this band while the loop runs
+fit_band "$code" "$vcorrected" band.txt 2> fit_band.log &
+fitting=$!
+
+# Run the model from the same band and phase error as the transistor run in phase_error.txt, and
+# print its difference from that run
+compare_model() {
+    local run=$1 scale
+    wait $fitting || { tail -5 fit_band.log >&2; echo "loop: fit_band failed, see $dir/fit_band.log" >&2; exit 1; }
+    {
+        cat band.txt
+        echo "reference_frequency 250 MHz  # specification, the shared reference"
+        echo "supply $vdd V  # corner $corner header"
+        echo "temperature ${SIGNOFF_TEMP:?} C  # corner $corner header"
+        for part in R1:filter_resistance:kohm:${SIGNOFF_RES_SCALE:?} C1:filter_c1:pF:${SIGNOFF_CAP_SCALE:?} C2:filter_c2:pF:$SIGNOFF_CAP_SCALE; do
+            IFS=: read -r device name unit scale <<< "$part"
+            awk -v device="$device" -v name="$name" -v unit="$unit" -v scale="$scale" -v corner="$corner" '
+                $1 == device {
+                    value = $4; gsub(/[{}]/, "", value); sub(/\*.*/, "", value)
+                    number = value + 0; suffix = substr(value, length(value))
+                    factor = (suffix == "k") ? 1 : (suffix == "p") ? 1 : 0
+                    if (!factor) exit 1
+                    printf "%s %.5g %s  # spice/filter.sp %s at %s, times %s\n", name, number * scale, unit, device, corner, scale
+                    found = 1
+                }
+                END { exit !found }' "$root/spice/filter.sp"
+        done
+        echo "vco_band_for_target $code code  # loop bench's band search at $corner"
+    } > compare.txt
+    log "model compared with the $run run, band $code"
+    "$models/model_compare" compare.txt 26 phase_error.txt
+}
 
 # Give the reference source's delay that puts its first edge at an error of div less ref
 ref_delay() {
@@ -473,6 +376,7 @@ if [ "$form" = whole ]; then
     grep "^power_mw = " loop.figures
     echo "two_run = 0"
     echo "loop_cpu_s = $cpu_loop"
+    compare_model whole
     exit 0
 fi
 
@@ -514,3 +418,4 @@ echo "locked = $(( settled == 1 && late_ok == 1 && early_ok == 1 ? 1 : 0 ))"
 echo "power_mw = $(sed -n 's/^power_mw = //p' late.figures)"
 echo "two_run = 1"
 echo "loop_cpu_s = $cpu_loop"
+compare_model settling

@@ -26,12 +26,12 @@ Before any design work, readers who had only the requirements and the plan worke
      - A PTAT-only bias and K_VCO/f from 0.4 to 0.6 spread the loop gain 2.56:1, more than the 2.5:1 that 6 to 15 MHz allows.
      - major
      - A CTAT share holds I·R within ±10 % over temperature, K_VCO/f is held to 0.6 to 0.75, and the loop gain budget is 2.0:1.
-     - Bias bench over temperature. Model rows for bandwidth and phase margin at every corner: pending.
+     - Bias bench over temperature: pending. The model bench prints ``loop_gain_spread`` at every corner, 3.8:1 at tt, 2.3:1 at ss and 6.3:1 at ff in the runs of ``doc/notes/fit-band-gain.md``, against the 2.0:1 budget, because the ring's gain falls at the window's ends. Listed in ``signoff/pending``.
    * - R4
      - A PTAT header current made a locked ring drift 0.34 %/K, so 15 to 25 K of warming pinned ``vctrl`` at the floor.
      - major
      - The header current comes from the temperature-flat sum, and the fine range holds 4 % for drift over 100 K.
-     - Oscillator drift per kelvin from the oscillator bench. Model run through a 100 K ramp: pending.
+     - The model bench's fit measures the drift per kelvin at each corner, and its cases ramp a locked loop through 100 K over 10 µs and 100 µs, which rode through at tt, ss and ff.
    * - R5
      - The 10 µA bias leg's noise, mirrored to the ring's milliamps, gave −62 dBc/Hz at 1 MHz and 8.9 ps rms.
      - major
@@ -76,12 +76,12 @@ Before any design work, readers who had only the requirements and the plan worke
      - With a header pole of 0.22 MHz at slow passives, 6 % of the header gate's swing remains after the 2 µs wait, and the ring was assumed to run 20 % slow, so the search would keep a wrong band.
      - did not hold
      - None needed in the circuit. The pole was simulated at 0.224 MHz with slow passives and 0.485 MHz with fast ones, and the ring moves 0.14 % per 10 mV of header gate. After 2 µs the gate is within about 30 mV of its final value, or 0.4 % in frequency, well inside the search's count resolution of 3 %.
-     - Oscillator header probe in ``doc/notes/vco-header-settling.md``. The model's cold-start case with header settling: pending.
+     - Oscillator header probe in ``doc/notes/vco-header-settling.md``. The model bench's cold start with the header's measured settling at every N locks at tt and ss; at ff its shortest tile period is 153.79 ps against the 153.8 ps that the bench judges, a listed miss.
    * - S4
      - Only the clock switch was to be simulated with mismatch. An SCL latch pair of four-fin devices has an offset sigma near 21 mV against a swing of a few hundred millivolts, and the pump's up and down currents are the main random cause of spur and static phase offset.
      - major
      - Short fixed-seed mismatch runs in the divider bench at 7.8 GHz and in the pump bench, with the worst seed in the rows and the pump's mismatch passed to the model and the datasheet.
-     - Divider and pump benches with mismatch: pending.
+     - The model bench's fit runs the pump with eight fixed seeds and passes the worst to the model (7.4 % at tt, 13.2 % at ss, above the 5 % budget, listed in ``signoff/pending``). Divider bench with mismatch: pending.
    * - T1
      - The 400 ns loop run stopped at a fixed time, and at ss its slow closed-loop pole near 97 ns still decayed through the last 20 cycles, so the 8.7 ps error and 7.2 ps offset there were a tail.
      - major
@@ -106,7 +106,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A run started in lock does not give the static offset, because 1 mV of preset error in ``vctrl`` still shows as 6 ps after 100 ns.
      - major
      - The offset is the mean error of the settled run's last ten cycles. The pump bench's zero-charge phase gives it at every corner with mismatch.
-     - The loop bench. The pump bench: pending.
+     - The loop bench. The model bench's fit finds the zero-charge phase of the PFD and pump at each corner (6.3 ps at tt, 8.0 ps at ss, 5.4 ps at ff), which the model carries. The pump bench: pending.
    * - T6
      - The lock window's flag was sampled and cleared on the reference edge that sets it, so errors from 60 to 250 ps were wiped before they were seen.
      - major
@@ -141,7 +141,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - The ring moves 2.2 of f per volt of its own supply, so a 35 mV step moves it 7.7 %, more than a locked loop can follow.
      - major
      - Supply moves larger than about ±13 mV come as a voltage-scaling request, which relocks, and the datasheet states the pushing.
-     - Logic bench, voltage-scaling request while locked. The model's supply steps with the measured pushing: pending.
+     - Logic bench, voltage-scaling request while locked. The model bench's supply steps of 35 mV with the pushing measured at the corner: the loop keeps to the lock rules, but the tile sees periods down to 144 ps, so these steps stand as listed misses and every larger supply move must come as a request (``doc/notes/cases-supply-step.md``).
    * - T13
      - Lock was cleared at the first excursion past the lock window, so a small droop at hand-back turned into endless relocks.
      - major

@@ -15,6 +15,9 @@ constexpr double trim_factor[4] = {0.75, 1.0, 1.25, 1.5};
 // Cycles of the prescaler while div is high, and before the first div after reset
 constexpr int prescaler_cycle = 4;
 
+// Reference cycles after hold falls that carry the release's net charge
+constexpr int release_cycles = 10;
+
 }
 
 Loop::Loop(const Parameters& parameters)
@@ -23,12 +26,47 @@ Loop::Loop(const Parameters& parameters)
                                                    parameters.filter_c1, parameters.filter_c2)),
       filter_(parameters.filter_resistance, parameters.filter_c1, parameters.filter_c2, parameters.supply,
               hold_resistance_),
-      oscillator_(parameters.bands, parameters.vco_ratio_at_zero, parameters.supply),
-      up_current_(parameters.pump_up_current),
-      down_current_(parameters.pump_down_current)
+      oscillator_(parameters.bands, parameters.vco_ratio_at_zero, parameters.supply)
 {
     filter_.set(parameters.vmid, parameters.vmid);
     set_divider_offset(0);
+
+    // Scale the pushing and the drift to shares of 6.5 GHz, where they were measured
+    const double measured_at = 6.5e9;
+    oscillator_.set_sensitivities(parameters.supply_pushing / measured_at, parameters.temperature_drift / measured_at);
+    oscillator_.set_header_settling(parameters.header_time_constant, 0);
+}
+
+// Supply and temperature profiles
+
+void Profile::add(double time, double value)
+{
+    if (!points_.empty() && time < points_.back().first)
+        throw std::runtime_error("profile points must come in time order");
+    points_.push_back({time, value});
+}
+
+void Profile::ramp(double start, double duration, double target)
+{
+    const double from = at(start);
+    add(start, from);
+    add(start + duration, target);
+}
+
+double Profile::at(double time) const
+{
+    if (points_.empty())
+        return 0;
+    if (time <= points_.front().first)
+        return points_.front().second;
+    for (std::size_t i = 1; i < points_.size(); ++i) {
+        const auto& [t1, v1] = points_[i];
+        if (time < t1) {
+            const auto& [t0, v0] = points_[i - 1];
+            return t1 > t0 ? v0 + (v1 - v0) * (time - t0) / (t1 - t0) : v1;
+        }
+    }
+    return points_.back().second;
 }
 
 void Loop::set_divider_offset(double offset)
@@ -49,13 +87,45 @@ void Loop::force_vctrl(double vctrl)
 
 void Loop::set_pump_currents(double up, double down)
 {
-    up_current_ = up;
-    down_current_ = down;
+    parameters_.pump_up_current_low = parameters_.pump_up_current = parameters_.pump_up_current_high = up;
+    parameters_.pump_down_current_low = parameters_.pump_down_current = parameters_.pump_down_current_high = down;
+    up_scale_ = down_scale_ = 1;
+}
+
+// Scale both currents so that (up - down)/mean at the window's centre is the worst seed's
+void Loop::use_worst_pump_mismatch(bool on)
+{
+    up_scale_ = down_scale_ = 1;
+    if (!on)
+        return;
+    const double target = parameters_.pump_mismatch_worst;
+    const double up = parameters_.pump_up_current;
+    const double down = parameters_.pump_down_current;
+    const double share = (target * (up + down) / 2 - (up - down)) / (up + down - target * (up - down) / 2);
+    up_scale_ = 1 + share;
+    down_scale_ = 1 - share;
+}
+
+double Loop::up_current() const { return up_scale_ * parameters_.pump_up_current_at(filter_.vctrl()); }
+double Loop::down_current() const { return down_scale_ * parameters_.pump_down_current_at(filter_.vctrl()); }
+
+Conditions Loop::conditions_at(double time) const
+{
+    Conditions conditions;
+    conditions.supply_change = supply_change_.at(time);
+    conditions.temperature_change = temperature_change_.at(time);
+    conditions.since_power_up = time - power_up_;
+    return conditions;
+}
+
+double Loop::ring_frequency(double time, double vctrl) const
+{
+    return oscillator_.frequency(controls_.band, vctrl) * oscillator_.factor(conditions_at(time));
 }
 
 double Loop::frequency() const
 {
-    return oscillator_.frequency(controls_.band, filter_.vctrl());
+    return ring_frequency(time_, filter_.vctrl());
 }
 
 // Outputs of the logic
@@ -82,6 +152,10 @@ void Loop::apply(const Controls& next)
         stop_divider();
     if (next.div_rstb && !previous.div_rstb && !next.pd)
         start_divider();
+
+    // Pump the measured net charge for the first ten reference cycles after hold falls
+    if (previous.hold && !next.hold)
+        release_end_ = time_ + release_cycles / parameters_.reference_frequency;
 
     // Clear the lock window's flag on the rising edge of clear
     if (next.clear && !previous.clear)
@@ -135,8 +209,16 @@ Drive Loop::drive() const
         drive.kind = Drive::hold;
         drive.target = parameters_.vmid;
     } else if (!controls_.pd) {
+        // The currents follow vctrl from step to step, and a step ends at every half cycle of the ring
         const double trim = trim_factor[controls_.trim & 3];
-        drive.current = trim * ((up_ ? up_current_ : 0) - (down_ ? down_current_ : 0)) + extra_current_;
+        drive.current = trim * ((up_ ? up_current() : 0) - (down_ ? down_current() : 0)) + extra_current_;
+
+        // The release charge was measured with ref and div in phase, so it holds the charge that
+        // the end of each PFD pulse adds already
+        const double mean = (up_current() + down_current()) / 2;
+        if (time_ < release_end_)
+            drive.current += (parameters_.hold_release_charge + trim * mean * parameters_.zero_charge_phase) *
+                             parameters_.reference_frequency;
     }
     return drive;
 }
@@ -150,7 +232,7 @@ double Loop::phase_advance(double dt, const Drive& drive) const
     const double weights[3] = {5.0 / 9, 8.0 / 9, 5.0 / 9};
     for (int i = 0; i < 3; ++i) {
         const double at = dt * (1 + points[i]) / 2;
-        sum += weights[i] * oscillator_.frequency(controls_.band, filter_.advanced(at, drive).vctrl());
+        sum += weights[i] * ring_frequency(time_ + at, filter_.advanced(at, drive).vctrl());
     }
     return sum * dt / 2;
 }
@@ -162,7 +244,7 @@ double Loop::time_to_edge(double horizon, const Drive& drive) const
         return -1;
     double low = 0;
     double high = horizon;
-    double guess = std::min(horizon, phase_left_ / oscillator_.frequency(controls_.band, filter_.vctrl()));
+    double guess = std::min(horizon, phase_left_ / std::max(frequency(), 1e6));
     for (int i = 0; i < 50; ++i) {
         const double error = phase_advance(guess, drive) - phase_left_;
         if (std::fabs(error) < 1e-9)
@@ -171,7 +253,7 @@ double Loop::time_to_edge(double horizon, const Drive& drive) const
             high = guess;
         else
             low = guess;
-        const double slope = oscillator_.frequency(controls_.band, filter_.advanced(guess, drive).vctrl());
+        const double slope = std::max(ring_frequency(time_ + guess, filter_.advanced(guess, drive).vctrl()), 1e6);
         double next = guess - error / slope;
         if (!(next > low && next < high))
             next = (low + high) / 2;
@@ -290,7 +372,8 @@ void Loop::run_until(double stop)
         const double reference_time = next_reference_time();
         const double pfd_time = pfd_queue_.empty() ? never : pfd_queue_.front().first;
         const double logic_time = logic_queue_.empty() ? never : logic_queue_.front().first;
-        const double next = std::min({stop, reference_time, reset_at_, window_deadline_, pfd_time, logic_time});
+        const double release_time = release_end_ > time_ ? release_end_ : never;
+        const double next = std::min({stop, reference_time, reset_at_, window_deadline_, pfd_time, logic_time, release_time});
 
         // Advance to the next event, or to the ring's next half cycle before it
         const Drive now = drive();
@@ -330,6 +413,14 @@ void Loop::run_until(double stop)
         } else if (reset_at_ <= time_) {
             up_ = down_ = false;
             reset_at_ = never;
+
+            // Add the net charge that the pump gives with ref and div in phase, at the end of the
+            // pulses where the pump gives it, so that the loop settles at the zero-charge phase
+            if (!forced_ && !controls_.hold && !controls_.pd) {
+                const double trim = trim_factor[controls_.trim & 3];
+                const double charge = -trim * (up_current() + down_current()) / 2 * parameters_.zero_charge_phase;
+                filter_.set(filter_.vctrl() + charge / parameters_.filter_c2, filter_.vzero());
+            }
         } else if (window_deadline_ <= time_) {
             window_deadline_ = never;
             if (!wide_) {

@@ -37,6 +37,21 @@ enum Change : unsigned {
     on_ref_moved = 8,
 };
 
+// Piecewise-linear value against time, held beyond its first and last points
+class Profile {
+public:
+    // Add a point later than every point before it
+    void add(double time, double value);
+
+    // Move linearly from the value at the start to the target over the time
+    void ramp(double start, double duration, double target);
+
+    double at(double time) const;
+
+private:
+    std::vector<std::pair<double, double>> points_;
+};
+
 // Tile clock since the last reset of the record
 struct TileRecord {
     long rising_edges = 0;
@@ -63,7 +78,13 @@ public:
     void shift_reference(double shift) { reference_origin_ += shift; }
     void set_reference_origin(double origin) { reference_origin_ = origin; }
     void set_pump_currents(double up, double down);
+    void use_worst_pump_mismatch(bool on);
     void record_edges(bool on) { recording_ = on; }
+
+    // Supply and temperature as changes from the table's values, and the header's settling
+    Profile& supply_change() { return supply_change_; }
+    Profile& temperature_change() { return temperature_change_; }
+    void settle_header_from(double power_up) { power_up_ = power_up; }
 
     // Apply the logic's outputs at the present time
     void apply(const Controls& controls);
@@ -79,11 +100,14 @@ public:
     double vctrl() const { return filter_.vctrl(); }
     double vzero() const { return filter_.vzero(); }
     double frequency() const;
+    double up_current() const;
+    double down_current() const;
     bool reference() const { return reference_level_; }
     bool div_logic() const { return div_logic_; }
     bool div_pfd() const { return div_pfd_; }
     bool wide() const { return wide_; }
     bool on_ref() const { return switch_.on_ref(); }
+    bool on_pll() const { return switch_.pll_second; }
     bool tile() const { return tile_level_; }
     bool ring_running() const { return !controls_.pd; }
     bool up() const { return up_; }
@@ -139,11 +163,17 @@ private:
     bool div_pfd_ = false;
     bool div_logic_ = false;
 
+    // Supply, temperature and header
+    Profile supply_change_;
+    Profile temperature_change_;
+    double power_up_ = -std::numeric_limits<double>::infinity();
+
     // PFD, pump and lock window
-    double up_current_;
-    double down_current_;
+    double up_scale_ = 1;
+    double down_scale_ = 1;
     bool up_ = false;
     bool down_ = false;
+    double release_end_ = -1;
     double reset_at_ = std::numeric_limits<double>::infinity();
     double window_deadline_ = std::numeric_limits<double>::infinity();
     bool wide_ = false;
@@ -152,6 +182,8 @@ private:
     bool tile_level_ = false;
     TileRecord tile_record_;
 
+    Conditions conditions_at(double time) const;
+    double ring_frequency(double time, double vctrl) const;
     double next_reference_time() const;
     bool reference_stopped(double time) const;
     Drive drive() const;

@@ -2,6 +2,7 @@
 #include "oscillator.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <stdexcept>
 
 namespace model {
@@ -51,6 +52,32 @@ double Oscillator::gain(int band, double vctrl) const
 {
     const double step = 1e-4;
     return scale_ * (unscaled(band, vctrl + step) - unscaled(band, vctrl - step)) / (2 * step);
+}
+
+void Oscillator::set_sensitivities(double pushing, double drift)
+{
+    pushing_ = pushing;
+    drift_ = drift;
+}
+
+void Oscillator::set_header_settling(double time_constant, double share_at_power_up)
+{
+    if (!(time_constant >= 0) || !(share_at_power_up >= 0 && share_at_power_up <= 1))
+        throw std::runtime_error("header settling needs a time constant of zero or more and a share of 0 to 1");
+    header_time_constant_ = time_constant;
+    share_at_power_up_ = share_at_power_up;
+}
+
+// The supply and the temperature move every band by the same share, measured at the band
+// that holds 6.5 GHz. Before power-up the ring is stopped.
+double Oscillator::factor(const Conditions& conditions) const
+{
+    if (conditions.since_power_up < 0)
+        return 0;
+    double value = 1 + pushing_ * conditions.supply_change + drift_ * conditions.temperature_change;
+    if (header_time_constant_ > 0 && std::isfinite(conditions.since_power_up))
+        value *= 1 - (1 - share_at_power_up_) * std::exp(-conditions.since_power_up / header_time_constant_);
+    return std::max(value, 0.0);
 }
 
 }

@@ -1,6 +1,7 @@
 // Loop parameter table reader
 #include "parameters.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -12,29 +13,6 @@ namespace model {
 
 namespace {
 
-struct Scalar {
-    const char* name;
-    const char* unit;
-    double Parameters::*field;
-};
-
-const Scalar scalars[] = {
-    {"reference_frequency", "Hz", &Parameters::reference_frequency},
-    {"supply", "V", &Parameters::supply},
-    {"filter_resistance", "ohm", &Parameters::filter_resistance},
-    {"filter_c1", "F", &Parameters::filter_c1},
-    {"filter_c2", "F", &Parameters::filter_c2},
-    {"pump_up_current", "A", &Parameters::pump_up_current},
-    {"pump_down_current", "A", &Parameters::pump_down_current},
-    {"pfd_reset_delay", "s", &Parameters::pfd_reset_delay},
-    {"divider_delay", "s", &Parameters::divider_delay},
-    {"vmid", "V", &Parameters::vmid},
-    {"hold_time_constant", "s", &Parameters::hold_time_constant},
-    {"lock_window_narrow", "s", &Parameters::lock_window_narrow},
-    {"lock_window_wide", "s", &Parameters::lock_window_wide},
-    {"vco_ratio_at_zero", "ratio", &Parameters::vco_ratio_at_zero},
-};
-
 bool parse_number(const std::string& text, double& value)
 {
     const char* begin = text.c_str();
@@ -44,25 +22,87 @@ bool parse_number(const std::string& text, double& value)
     return end != begin && *end == '\0' && errno != ERANGE && std::isfinite(value);
 }
 
-// Scale of an SI prefix in front of the expected unit, or zero when the unit is another one
-double unit_scale(const std::string& unit, const std::string& expected)
+// Scale of the unit as written, or zero when it is another unit
+double unit_scale(const std::string& unit, const Quantity& quantity)
 {
+    const std::string expected = quantity.unit;
     if (unit == expected)
-        return 1;
-    if (expected == "ratio" || unit.size() != expected.size() + 1 || unit.compare(1, std::string::npos, expected) != 0)
+        return quantity.scale;
+    if (!quantity.prefixed || unit.size() != expected.size() + 1 || unit.compare(1, std::string::npos, expected) != 0)
         return 0;
     switch (unit[0]) {
-    case 'f': return 1e-15;
-    case 'p': return 1e-12;
-    case 'n': return 1e-9;
-    case 'u': return 1e-6;
-    case 'm': return 1e-3;
-    case 'k': return 1e3;
-    case 'M': return 1e6;
-    case 'G': return 1e9;
+    case 'f': return 1e-15 * quantity.scale;
+    case 'p': return 1e-12 * quantity.scale;
+    case 'n': return 1e-9 * quantity.scale;
+    case 'u': return 1e-6 * quantity.scale;
+    case 'm': return 1e-3 * quantity.scale;
+    case 'k': return 1e3 * quantity.scale;
+    case 'M': return 1e6 * quantity.scale;
+    case 'G': return 1e9 * quantity.scale;
     default: return 0;
     }
 }
+
+constexpr Quantity hertz{"Hz", true, 1, Quantity::positive};
+constexpr Quantity volts{"V", true, 1, Quantity::positive};
+constexpr Quantity ohms{"ohm", true, 1, Quantity::positive};
+constexpr Quantity farads{"F", true, 1, Quantity::positive};
+constexpr Quantity amperes{"A", true, 1, Quantity::positive};
+constexpr Quantity seconds{"s", true, 1, Quantity::positive};
+constexpr Quantity offset{"s", true, 1, Quantity::any};
+constexpr Quantity ratio{"ratio", false, 1, Quantity::positive};
+constexpr Quantity celsius{"C", false, 1, Quantity::any};
+constexpr Quantity percent{"%", false, 0.01, Quantity::any};
+constexpr Quantity coulombs{"C", true, 1, Quantity::any};
+constexpr Quantity pushing{"Hz/V", true, 1, Quantity::positive};
+constexpr Quantity drift{"Hz/K", true, 1, Quantity::any};
+constexpr Quantity seed{"seed", false, 1, Quantity::count};
+constexpr Quantity code{"code", false, 1, Quantity::band_code};
+
+struct Scalar {
+    const char* name;
+    const Quantity& quantity;
+    double Parameters::*field;
+};
+
+struct Count {
+    const char* name;
+    const Quantity& quantity;
+    int Parameters::*field;
+};
+
+const Scalar scalars[] = {
+    {"reference_frequency", hertz, &Parameters::reference_frequency},
+    {"supply", volts, &Parameters::supply},
+    {"filter_resistance", ohms, &Parameters::filter_resistance},
+    {"filter_c1", farads, &Parameters::filter_c1},
+    {"filter_c2", farads, &Parameters::filter_c2},
+    {"pump_up_current", amperes, &Parameters::pump_up_current},
+    {"pump_down_current", amperes, &Parameters::pump_down_current},
+    {"pfd_reset_delay", seconds, &Parameters::pfd_reset_delay},
+    {"zero_charge_phase", offset, &Parameters::zero_charge_phase},
+    {"divider_delay", seconds, &Parameters::divider_delay},
+    {"vmid", volts, &Parameters::vmid},
+    {"hold_time_constant", seconds, &Parameters::hold_time_constant},
+    {"lock_window_narrow", seconds, &Parameters::lock_window_narrow},
+    {"lock_window_wide", seconds, &Parameters::lock_window_wide},
+    {"vco_ratio_at_zero", ratio, &Parameters::vco_ratio_at_zero},
+    {"temperature", celsius, &Parameters::temperature},
+    {"pump_up_current_at_0.20", amperes, &Parameters::pump_up_current_low},
+    {"pump_up_current_at_0.50", amperes, &Parameters::pump_up_current_high},
+    {"pump_down_current_at_0.20", amperes, &Parameters::pump_down_current_low},
+    {"pump_down_current_at_0.50", amperes, &Parameters::pump_down_current_high},
+    {"pump_mismatch_worst", percent, &Parameters::pump_mismatch_worst},
+    {"header_time_constant", seconds, &Parameters::header_time_constant},
+    {"hold_release_charge", coulombs, &Parameters::hold_release_charge},
+    {"supply_pushing", pushing, &Parameters::supply_pushing},
+    {"temperature_drift", drift, &Parameters::temperature_drift},
+};
+
+const Count counts[] = {
+    {"pump_mismatch_seed", seed, &Parameters::pump_mismatch_seed},
+    {"vco_band_for_target", code, &Parameters::vco_band_for_target},
+};
 
 // Band curve points are named band_NNN_at_V, for example band_014_at_0.35
 bool parse_band_name(const std::string& name, int& band, double& vctrl)
@@ -76,90 +116,213 @@ bool parse_band_name(const std::string& name, int& band, double& vctrl)
     return band < band_count && parse_number(name.substr(12), vctrl);
 }
 
+double pump_curve(double low, double centre, double high, double vctrl)
+{
+    const double v = std::clamp(vctrl, pump_vctrl_low, pump_vctrl_high);
+    if (v <= pump_vctrl_centre)
+        return low + (centre - low) * (v - pump_vctrl_low) / (pump_vctrl_centre - pump_vctrl_low);
+    return centre + (high - centre) * (v - pump_vctrl_centre) / (pump_vctrl_high - pump_vctrl_centre);
 }
 
-Parameters Parameters::read(const std::string& path)
+}
+
+Table::Table(const std::string& path, const std::string& kind) : path_(path)
 {
     std::ifstream file(path);
     if (!file)
-        throw std::runtime_error("cannot open parameter table " + path);
+        throw std::runtime_error("cannot open " + kind + " " + path);
 
-    Parameters parameters;
-    parameters.bands.resize(band_count);
-    std::map<std::string, int> seen;
     std::string line;
     int line_number = 0;
-    auto where = [&]() { return path + ":" + std::to_string(line_number) + ": "; };
-
     while (std::getline(file, line)) {
         ++line_number;
+        const std::string where = path + ":" + std::to_string(line_number) + ": ";
 
         // Split off the source, which every entry must give
         const std::size_t hash = line.find('#');
         const std::string body = line.substr(0, hash);
         std::istringstream fields(body);
-        std::string name, value_text, unit, extra;
-        if (!(fields >> name))
+        TableEntry entry;
+        entry.line = line_number;
+        std::string value_text, extra;
+        if (!(fields >> entry.name))
             continue;
-        if (!(fields >> value_text >> unit) || (fields >> extra))
-            throw std::runtime_error(where() + "expected 'name value unit  # source', got '" + body + "'");
-        std::string source = hash == std::string::npos ? "" : line.substr(hash + 1);
+        if (!(fields >> value_text >> entry.unit) || (fields >> extra))
+            throw std::runtime_error(where + "expected 'name value unit  # source', got '" + body + "'");
+        const std::string source = hash == std::string::npos ? "" : line.substr(hash + 1);
         if (source.find_first_not_of(" \t") == std::string::npos)
-            throw std::runtime_error(where() + "'" + name + "' names no source");
-        if (seen.count(name))
-            throw std::runtime_error(where() + "'" + name + "' repeats line " + std::to_string(seen[name]));
-        seen[name] = line_number;
+            throw std::runtime_error(where + "'" + entry.name + "' names no source");
+        if (index_.count(entry.name))
+            throw std::runtime_error(where + "'" + entry.name + "' repeats line " +
+                                     std::to_string(entries_[index_[entry.name]].line));
+        if (!parse_number(value_text, entry.value))
+            throw std::runtime_error(where + "value '" + value_text + "' of '" + entry.name + "' is not a number");
 
-        double value = 0;
-        if (!parse_number(value_text, value))
-            throw std::runtime_error(where() + "value '" + value_text + "' of '" + name + "' is not a number");
+        index_[entry.name] = entries_.size();
+        entries_.push_back(entry);
+    }
+}
 
-        // Store a scalar
-        bool known = false;
-        for (const Scalar& scalar : scalars) {
-            if (name != scalar.name)
-                continue;
-            const double scale = unit_scale(unit, scalar.unit);
-            if (scale == 0)
-                throw std::runtime_error(where() + "unit '" + unit + "' of '" + name + "', expected " + scalar.unit);
-            parameters.*scalar.field = value * scale;
-            known = true;
-        }
-        if (known)
+void Table::fail(const TableEntry& entry, const std::string& what) const
+{
+    throw std::runtime_error(path_ + ":" + std::to_string(entry.line) + ": " + what);
+}
+
+const TableEntry& Table::find(const std::string& name) const
+{
+    const auto found = index_.find(name);
+    if (found == index_.end())
+        throw std::runtime_error(path_ + ": no '" + name + "'");
+    return entries_[found->second];
+}
+
+double Table::value(const TableEntry& entry, const Quantity& quantity) const
+{
+    const double scale = unit_scale(entry.unit, quantity);
+    if (scale == 0)
+        fail(entry, "unit '" + entry.unit + "' of '" + entry.name + "', expected " + quantity.unit);
+    const double value = entry.value * scale;
+    switch (quantity.range) {
+    case Quantity::positive:
+        if (!(value > 0))
+            fail(entry, "'" + entry.name + "' must be positive");
+        break;
+    case Quantity::not_negative:
+        if (!(value >= 0))
+            fail(entry, "'" + entry.name + "' must not be negative");
+        break;
+    case Quantity::count:
+        if (!(value >= 0) || value != std::floor(value) || value > 1e9)
+            fail(entry, "'" + entry.name + "' must be a whole number, 0 or more");
+        break;
+    case Quantity::band_code:
+        if (!(value >= 0) || value != std::floor(value) || value >= band_count)
+            fail(entry, "'" + entry.name + "' must be a band code, 0 to " + std::to_string(band_count - 1));
+        break;
+    case Quantity::any:
+        break;
+    }
+    return value;
+}
+
+double Parameters::pump_up_current_at(double vctrl) const
+{
+    return pump_curve(pump_up_current_low, pump_up_current, pump_up_current_high, vctrl);
+}
+
+double Parameters::pump_down_current_at(double vctrl) const
+{
+    return pump_curve(pump_down_current_low, pump_down_current, pump_down_current_high, vctrl);
+}
+
+Parameters Parameters::read_band(const std::string& path)
+{
+    static const char* const used[] = {"reference_frequency", "supply", "temperature", "filter_resistance",
+                                       "filter_c1", "filter_c2", "pump_up_current", "pump_down_current",
+                                       "pfd_reset_delay", "divider_delay", "zero_charge_phase",
+                                       "vco_band_for_target"};
+    const Table table(path, "band table");
+    Parameters parameters;
+    parameters.bands.resize(band_count);
+    for (const TableEntry& entry : table.entries()) {
+        // Store a scalar that a phase step uses, or the code of the band
+        const auto scalar = std::find_if(std::begin(scalars), std::end(scalars),
+                                         [&](const Scalar& item) { return entry.name == item.name; });
+        const bool wanted = std::find_if(std::begin(used), std::end(used), [&](const char* name) {
+                                return entry.name == name;
+                            }) != std::end(used);
+        if (scalar != std::end(scalars) && wanted) {
+            parameters.*(scalar->field) = table.value(entry, scalar->quantity);
             continue;
+        }
+        if (entry.name == "vco_band_for_target") {
+            parameters.vco_band_for_target = static_cast<int>(table.value(entry, code));
+            continue;
+        }
+        if (scalar != std::end(scalars))
+            table.fail(entry, "'" + entry.name + "' is not used by a phase step in one band");
+
+        // Store a point of the band curve
+        int band = 0;
+        double vctrl = 0;
+        if (!parse_band_name(entry.name, band, vctrl))
+            table.fail(entry, "unknown parameter '" + entry.name + "'");
+        BandCurve& curve = parameters.bands[band];
+        if (!curve.vctrl.empty() && vctrl <= curve.vctrl.back())
+            table.fail(entry, "points of band " + std::to_string(band) + " must rise in vctrl");
+        curve.vctrl.push_back(vctrl);
+        curve.frequency.push_back(table.value(entry, hertz));
+    }
+
+    // Check the names and that the curve is the one band's alone
+    for (const char* name : used)
+        table.find(name);
+    const int target = parameters.vco_band_for_target;
+    for (int band = 0; band < band_count; ++band) {
+        const std::size_t points = parameters.bands[band].vctrl.size();
+        if (band == target && points < 3)
+            throw std::runtime_error(path + ": band " + std::to_string(band) + " has " + std::to_string(points) +
+                                     " points, expected 3 or more");
+        if (band != target && points > 0)
+            throw std::runtime_error(path + ": band " + std::to_string(band) + " is not the table's band " +
+                                     std::to_string(target));
+    }
+
+    // Leave the parts that the step never uses idle
+    const BandCurve& curve = parameters.bands[target];
+    parameters.pump_up_current_low = parameters.pump_up_current_high = parameters.pump_up_current;
+    parameters.pump_down_current_low = parameters.pump_down_current_high = parameters.pump_down_current;
+    parameters.vmid = curve.vctrl[curve.vctrl.size() / 2];
+    parameters.hold_time_constant = 10 * parameters.filter_resistance * parameters.filter_c1;
+    parameters.lock_window_narrow = parameters.lock_window_wide = 1 / parameters.reference_frequency;
+    parameters.vco_ratio_at_zero = curve.frequency.front() / curve.frequency[curve.vctrl.size() / 2];
+    return parameters;
+}
+
+Parameters Parameters::read(const std::string& path)
+{
+    const Table table(path, "parameter table");
+    Parameters parameters;
+    parameters.bands.resize(band_count);
+
+    for (const TableEntry& entry : table.entries()) {
+        // Store a scalar or a count
+        const auto scalar = std::find_if(std::begin(scalars), std::end(scalars),
+                                         [&](const Scalar& item) { return entry.name == item.name; });
+        if (scalar != std::end(scalars)) {
+            parameters.*(scalar->field) = table.value(entry, scalar->quantity);
+            continue;
+        }
+        const auto count = std::find_if(std::begin(counts), std::end(counts),
+                                        [&](const Count& item) { return entry.name == item.name; });
+        if (count != std::end(counts)) {
+            parameters.*(count->field) = static_cast<int>(table.value(entry, count->quantity));
+            continue;
+        }
 
         // Store a point of a band curve
         int band = 0;
         double vctrl = 0;
-        if (!parse_band_name(name, band, vctrl))
-            throw std::runtime_error(where() + "unknown parameter '" + name + "'");
-        const double scale = unit_scale(unit, "Hz");
-        if (scale == 0)
-            throw std::runtime_error(where() + "unit '" + unit + "' of '" + name + "', expected Hz");
+        if (!parse_band_name(entry.name, band, vctrl))
+            table.fail(entry, "unknown parameter '" + entry.name + "'");
+        const double frequency = table.value(entry, hertz);
         BandCurve& curve = parameters.bands[band];
         if (!curve.vctrl.empty() && vctrl <= curve.vctrl.back())
-            throw std::runtime_error(where() + "points of band " + std::to_string(band) + " must rise in vctrl");
+            table.fail(entry, "points of band " + std::to_string(band) + " must rise in vctrl");
         curve.vctrl.push_back(vctrl);
-        curve.frequency.push_back(value * scale);
+        curve.frequency.push_back(frequency);
     }
 
     // Check that nothing is missing or out of range
-    for (const Scalar& scalar : scalars) {
-        if (!seen.count(scalar.name))
-            throw std::runtime_error(path + ": no '" + scalar.name + "'");
-        const double value = parameters.*scalar.field;
-        if (!(value > 0))
-            throw std::runtime_error(path + ":" + std::to_string(seen[scalar.name]) + ": '" + scalar.name +
-                                     "' must be positive");
-    }
+    for (const Scalar& scalar : scalars)
+        table.find(scalar.name);
+    for (const Count& count : counts)
+        table.find(count.name);
     for (int band = 0; band < band_count; ++band) {
         const BandCurve& curve = parameters.bands[band];
         if (curve.vctrl.size() < 3)
             throw std::runtime_error(path + ": band " + std::to_string(band) + " has " +
                                      std::to_string(curve.vctrl.size()) + " points, expected 3 or more");
-        for (double frequency : curve.frequency)
-            if (!(frequency > 0))
-                throw std::runtime_error(path + ": band " + std::to_string(band) + " has a frequency of zero or less");
     }
     return parameters;
 }

@@ -16,24 +16,94 @@ struct BandCurve {
 struct Parameters {
     double reference_frequency = 0;
     double supply = 0;
+    double temperature = 0;  // C
     double filter_resistance = 0;
     double filter_c1 = 0;
     double filter_c2 = 0;
+
+    // Pump at trim 01, at vctrl of 0.35 V and at the window's ends
     double pump_up_current = 0;
     double pump_down_current = 0;
+    double pump_up_current_low = 0;
+    double pump_up_current_high = 0;
+    double pump_down_current_low = 0;
+    double pump_down_current_high = 0;
+    double pump_mismatch_worst = 0;  // (up - down) / mean, signed
+    int pump_mismatch_seed = 0;
+
     double pfd_reset_delay = 0;
+    double zero_charge_phase = 0;  // div after ref at which the pump's net charge per cycle is zero
     double divider_delay = 0;
     double vmid = 0;
     double hold_time_constant = 0;
+    double hold_release_charge = 0;  // per cycle, positive is up
     double lock_window_narrow = 0;
     double lock_window_wide = 0;
     double vco_ratio_at_zero = 0;
+    double header_time_constant = 0;
+    double supply_pushing = 0;     // Hz/V
+    double temperature_drift = 0;  // Hz/K
+    int vco_band_for_target = 0;
     std::vector<BandCurve> bands;
+
+    // Pump currents at any vctrl, linear between the three points and held beyond them
+    double pump_up_current_at(double vctrl) const;
+    double pump_down_current_at(double vctrl) const;
 
     // Read a table of "name value unit  # source" lines, every name exactly once
     static Parameters read(const std::string& path);
+
+    // Read a table of one band for a phase step with hold low: the reference, supply, temperature,
+    // filter, pump at the lock point, PFD and divider delays, the pump's zero-charge phase, the
+    // band's code and its curve, each
+    // exactly once and nothing else. The pump is flat over vctrl, and the parts that a locked
+    // step never uses (hold, lock window, header, pushing, drift, the other bands) are left idle.
+    static Parameters read_band(const std::string& path);
 };
 
 constexpr int band_count = 128;
+constexpr double pump_vctrl_low = 0.20;
+constexpr double pump_vctrl_centre = 0.35;
+constexpr double pump_vctrl_high = 0.50;
+
+// One entry of a "name value unit  # source" table
+struct TableEntry {
+    std::string name;
+    double value = 0;
+    std::string unit;
+    int line = 0;
+};
+
+// What a table's entry must carry
+struct Quantity {
+    enum Range { positive, not_negative, any, count, band_code };
+    const char* unit;   // an SI unit takes a prefix (pF, GHz), a word such as "ratio" does not
+    bool prefixed;
+    double scale;       // of the bare unit, for example 0.01 for %
+    Range range;
+};
+
+// Lines of a table in file order. A missing file, a line that does not parse, an entry
+// without a source and a repeated name fail with the file and line.
+class Table {
+public:
+    Table(const std::string& path, const std::string& kind);
+
+    const std::string& path() const { return path_; }
+    const std::vector<TableEntry>& entries() const { return entries_; }
+
+    // Value in the quantity's base unit, or an error at the entry's line
+    double value(const TableEntry& entry, const Quantity& quantity) const;
+
+    // Line of a name, or an error saying that it is missing
+    const TableEntry& find(const std::string& name) const;
+
+    [[noreturn]] void fail(const TableEntry& entry, const std::string& what) const;
+
+private:
+    std::string path_;
+    std::vector<TableEntry> entries_;
+    std::map<std::string, std::size_t> index_;
+};
 
 }

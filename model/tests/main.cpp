@@ -47,5 +47,7 @@ int main(int argc, char** argv)
     add_divider_tests(suite);
     add_switch_tests(suite);
     add_response_tests(suite);
+    add_analysis_tests(suite);
+    add_noise_tests(suite, cases);
     return suite.run();
 }

@@ -19,6 +19,61 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
     });
 
     const std::string folder = cases + "/";
+    suite.add("parameters: complete table reads the names of the fitted model in their units", [folder] {
+        const Parameters parameters = Parameters::read(folder + "complete.txt");
+        expect_near(parameters.temperature, -40, 1e-12, "temperature");
+        expect_near(parameters.filter_c2, 0.53e-12, 1e-20, "filter_c2");
+        expect_near(parameters.pump_up_current_low, 43.1e-6, 1e-12, "pump_up_current_at_0.20");
+        expect_near(parameters.pump_up_current_high, 40.3e-6, 1e-12, "pump_up_current_at_0.50");
+        expect_near(parameters.pump_down_current_low, 39.9e-6, 1e-12, "pump_down_current_at_0.20");
+        expect_near(parameters.pump_down_current_high, 42.9e-6, 1e-12, "pump_down_current_at_0.50");
+        expect_near(parameters.pump_mismatch_worst, -0.016, 1e-12, "pump_mismatch_worst");
+        expect(parameters.pump_mismatch_seed == 7, "pump_mismatch_seed " + std::to_string(parameters.pump_mismatch_seed));
+        expect_near(parameters.header_time_constant, 0.5e-6, 1e-15, "header_time_constant");
+        expect_near(parameters.hold_release_charge, -0.4e-15, 1e-22, "hold_release_charge");
+        expect_near(parameters.supply_pushing, 14e9, 1e-3, "supply_pushing");
+        expect_near(parameters.temperature_drift, -1.5e6, 1e-6, "temperature_drift");
+        expect(parameters.vco_band_for_target == 43, "vco_band_for_target " + std::to_string(parameters.vco_band_for_target));
+        expect_near(parameters.bands[127].frequency[2], 3.95e9, 1, "band 127 at 0.50 V");
+    });
+
+    suite.add("parameters: band table reads one band, with a flat pump and the rest idle", [folder] {
+        const Parameters parameters = Parameters::read_band(folder + "band_table.txt");
+        expect(parameters.vco_band_for_target == 14, "band");
+        expect(parameters.bands[14].vctrl.size() == 3, "points of band 14");
+        expect(parameters.bands[13].vctrl.empty() && parameters.bands[15].vctrl.empty(), "other bands hold points");
+        expect_near(parameters.zero_charge_phase, 6.3e-12, 1e-18, "zero_charge_phase");
+        expect_near(parameters.pump_up_current_at(0.20), 41.7e-6, 1e-12, "up current at 0.20 V");
+        expect_near(parameters.pump_down_current_at(0.50), 41.3e-6, 1e-12, "down current at 0.50 V");
+        expect_near(parameters.filter_resistance, 6.2e3, 1e-9, "filter_resistance");
+    });
+
+    suite.add("parameters: band table with an unused line or a second band fails", [folder] {
+        expect_error([&] { Parameters::read_band(folder + "band_table_extra.txt"); },
+                     "band_table_extra.txt:13: 'vmid' is not used by a phase step");
+        expect_error([&] { Parameters::read_band(folder + "band_table_second.txt"); },
+                     "band 15 is not the table's band 14");
+    });
+
+    suite.add("parameters: pump currents are linear between their three points and held beyond", [] {
+        Parameters parameters;
+        parameters.pump_up_current_low = 44e-6;
+        parameters.pump_up_current = 40e-6;
+        parameters.pump_up_current_high = 41e-6;
+        parameters.pump_down_current_low = 38e-6;
+        parameters.pump_down_current = 42e-6;
+        parameters.pump_down_current_high = 45e-6;
+        const struct {
+            double vctrl, up, down;
+        } points[] = {{0.10, 44e-6, 38e-6}, {0.20, 44e-6, 38e-6}, {0.275, 42e-6, 40e-6},
+                      {0.35, 40e-6, 42e-6}, {0.425, 40.5e-6, 43.5e-6}, {0.50, 41e-6, 45e-6}, {0.60, 41e-6, 45e-6}};
+        for (const auto& point : points) {
+            expect_near(parameters.pump_up_current_at(point.vctrl), point.up, 1e-15, "up at " + show(point.vctrl) + " V");
+            expect_near(parameters.pump_down_current_at(point.vctrl), point.down, 1e-15,
+                        "down at " + show(point.vctrl) + " V");
+        }
+    });
+
     const struct {
         const char* name;
         const char* file;
@@ -34,6 +89,12 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         {"missing scalar", "missing_scalar.txt", "no 'pump_down_current'"},
         {"band with two points", "short_band.txt", "band 0 has 2 points, expected 3 or more"},
         {"empty table", "empty.txt", "no 'reference_frequency'"},
+        {"temperature in kelvin", "temperature_unit.txt", "temperature_unit.txt:2: unit 'K' of 'temperature', expected C"},
+        {"temperature with a prefix", "temperature_prefixed.txt", "unit 'mC' of 'temperature', expected C"},
+        {"mismatch as a ratio", "mismatch_ratio.txt", "unit 'ratio' of 'pump_mismatch_worst', expected %"},
+        {"band code that is not whole", "band_code_fraction.txt", "band_code_fraction.txt:2: 'vco_band_for_target' must be a band code"},
+        {"band code beyond the bank", "band_code_beyond.txt", "band_code_beyond.txt:2: 'vco_band_for_target' must be a band code"},
+        {"missing band for the target", "missing_band_code.txt", "no 'vco_band_for_target'"},
     };
     for (const auto& failure : failures) {
         suite.add(std::string("parameters: ") + failure.name + " fails", [=] {

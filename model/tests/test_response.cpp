@@ -1,9 +1,11 @@
 // Closed-loop response tests
 #include "loop.hpp"
+#include "step.hpp"
 #include "tests.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 using namespace check;
 
@@ -16,8 +18,13 @@ model::Parameters linear_loop(double centre_frequency, double gain, double resis
     parameters.filter_resistance = resistance;
     parameters.filter_c1 = c1;
     parameters.filter_c2 = c2;
+    parameters.temperature = 25;
     parameters.pump_up_current = current;
     parameters.pump_down_current = current;
+    parameters.pump_up_current_low = current;
+    parameters.pump_up_current_high = current;
+    parameters.pump_down_current_low = current;
+    parameters.pump_down_current_high = current;
     parameters.pfd_reset_delay = 49e-12;
     parameters.divider_delay = 0;
     parameters.vmid = 0.35;
@@ -25,6 +32,8 @@ model::Parameters linear_loop(double centre_frequency, double gain, double resis
     parameters.lock_window_narrow = 60e-12;
     parameters.lock_window_wide = 0.7e-9;
     parameters.vco_ratio_at_zero = 0.6;
+    parameters.header_time_constant = 0.5e-6;
+    parameters.supply_pushing = 14e9;
     model::BandCurve curve;
     for (double v : {0.20, 0.35, 0.50}) {
         curve.vctrl.push_back(v);
@@ -85,6 +94,25 @@ std::vector<std::pair<double, double>> errors_after(const model::Loop& loop, dou
 
 void add_response_tests(Suite& suite)
 {
+    suite.add("loop: settles with div after ref by the pump's zero-charge phase", [] {
+        model::Parameters parameters = linear_loop(6.5e9, 6e9, 6.2e3, 13.5e-12, 0.53e-12, 40e-6);
+        parameters.zero_charge_phase = 8e-12;
+        const std::vector<model::PhaseSample> samples = model::phase_step(parameters, 26, 14, 0, 1e-6);
+        expect(samples.size() > 200, "too few reference edges");
+        double worst = 0;
+        for (std::size_t k = samples.size() - 100; k < samples.size(); ++k)
+            worst = std::max(worst, std::fabs(samples[k].error - 8e-12));
+        std::printf("      worst distance from 8 ps over the last 100 edges %.3f ps\n", worst * 1e12);
+        expect(worst < 0.5e-12, "offset is not the zero-charge phase");
+    });
+
+    suite.add("loop: phase step of a band table starts at the step", [] {
+        model::Parameters parameters = linear_loop(6.5e9, 6e9, 6.2e3, 13.5e-12, 0.53e-12, 40e-6);
+        const std::vector<model::PhaseSample> samples = model::phase_step(parameters, 26, 14, -200e-12, 0.1e-6);
+        expect_near(samples.front().error, -200e-12, 2e-12, "first error after the step");
+        expect(samples[5].error > samples.front().error, "error does not shrink toward zero");
+    });
+
     suite.add("loop: phase step follows the type-II closed form within 2 %", [] {
         model::Loop loop = locked_loop();
         const double step = 200e-12;

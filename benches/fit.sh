@@ -1,0 +1,1195 @@
+#!/usr/bin/env bash
+# Block measurements and the loop model's parameters
+
+root=${root:-$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)}
+header=${header:-${SIGNOFF_HEADER:-}}
+netlist=${netlist:-${SIGNOFF_NETLIST:-}}
+vdd=${vdd:-${SIGNOFF_VDD:-}}
+corner=${corner:-${SIGNOFF_CORNER:-tt}}
+measure=${measure:-$root/build/measure/bin}
+oscillator_parents=${oscillator_parents:-"vco prescaler clock_switch"}
+ref_period=${ref_period:-4n}
+
+fit_log() { echo "fit: $*" >&2; }
+
+# Give the start of a transient that begins from these node voltages, not from an operating point.
+# The latches of the divider and the switch leave ngspice no operating point at some corners, so
+# every run starts from the supplies, the ring's six nodes, the header filter and the band
+# capacitors' bottom plates, which are all slow or bistable.
+start_nodes() {
+    local code=$1 vco=${2:-xpll.xvco}
+    local nodes="v(vdd)=$vdd v(vbench)=$vdd v($vco.head)=$head_start"
+    local stage node bank level plate
+    for stage in p1:1p:0.6 n1:1n:0.1 p2:2p:0.1 n2:2n:0.6 p3:3p:0.6 n3:3n:0.1; do
+        IFS=: read -r node bank level <<< "$stage"
+        nodes="$nodes v($vco.$node)=$level"
+        for bit in 0 1 2 3 4 5 6; do
+            # Start an open capacitor's plate where the ring's mean of about 0.35 V leaves it
+            plate=$(awk -v v="$level" -v d="$vdd" 'BEGIN { printf "%.3f", v + d - 0.35 }')
+            (( (code >> bit) & 1 )) && plate=0
+            nodes="$nodes v($vco.xbank$bank.s$bit)=$plate"
+        done
+    done
+    echo ".ic $nodes"
+}
+
+# Write the lines that every deck shares: models, cells, supplies and the bench's inverter
+kit() {
+    echo ".include $header"
+    echo ".include $netlist"
+    for part in $1; do echo ".include $root/spice/$part.sp"; done
+    echo ".option method=trap rshunt=1e10 itl1=500 klu"
+    echo ".subckt bench_inv a y vdd vss"
+    echo "Nn y a vss vss nmos_rvt nfin=4 l=20n asej=4.4e-15 adej=4.4e-15"
+    echo "Np y a vdd vdd pmos_rvt nfin=4 l=20n asej=4.4e-15 adej=4.4e-15"
+    echo ".ends bench_inv"
+    echo "vdd vdd 0 {vdd}"
+    echo "vbench vbench 0 {vdd}"
+}
+
+# Write the kit's lines, the band pins, the oscillator's controls and the tile's loads
+common() {
+    local code=$1 levels=$2
+    kit "$levels"
+    local index=0
+    for bit in b0 b1 b2 b3 b4 b5 b6; do
+        if (( (code >> index) & 1 )); then echo "r$bit $bit vbench 1k"; else echo "r$bit $bit 0 1k"; fi
+        index=$((index + 1))
+    done
+    echo "rpd pd 0 1k"
+    echo "rsel sel_ref 0 1k"
+    # Release the divider at 3 ns, so that the first pair of edges lies more than half a reference
+    # period after the start, where the measurement tools pair and judge it
+    echo "vrstb rstb_src 0 pwl(0 0 3n 0 3.02n {vdd})"
+    echo "rrstb rstb_src rstb 200"
+    echo "ctile clk_tile 0 20f"
+    echo "con_ref on_ref 0 1f"
+}
+
+# Write a deck of the oscillator with the loads that it drives in the PLL: the prescaler with its
+# modulus-control retiming, the clock switch and the tile load, and the bias that feeds its header.
+# The prescaler divides by 4 throughout. The counters are left out, and seven inverters of six
+# fins stand for the clock pins of their seven flip-flops on the prescaler's output.
+oscillator_deck() {
+    local name=$1 code=$2 body=$3
+    {
+        echo "portile $name"
+        common "$code" "$oscillator_parents"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
+        echo "rib_pump ib_pump vdd 30k"
+        echo "rib_amp ib_amp vdd 30k"
+        echo "xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 b4 b5 b6 clk_p clk_n clk_pll vco"
+        echo "rmc mc vbench 1k"
+        echo "xretime vdd 0 clk_p mc mc_retimed tspc_dff"
+        echo "xprescaler vdd 0 clk_p clk_n mc_retimed prescaled prescaler"
+        for pin in 1 2 3 4 5 6 7; do
+            echo "Ncounter_n$pin counter$pin prescaled 0 0 nmos_lvt nfin=3 l=20n asej=3.3e-15 adej=3.3e-15"
+            echo "Ncounter_p$pin counter$pin prescaled vdd vdd pmos_lvt nfin=3 l=20n asej=3.3e-15 adej=3.3e-15"
+        done
+        echo "xswitch vdd 0 clk_pll ref sel_ref rstb clk_tile on_ref clock_switch"
+        for net in ib_vco clk_p clk_n clk_pll prescaled; do echo "c$net $net 0 {1f*wire_scale}"; done
+        echo "$body"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Reference through a source resistance and two inverters
+reference() {
+    local delay=$1
+    echo "vref_src ref_src 0 pulse(0 {vdd} $delay 20p 20p {$ref_period/2-20p} $ref_period)"
+    echo "rref ref_src ref_a 100"
+    echo "xref1 ref_a ref_b vbench 0 bench_inv"
+    echo "xref2 ref_b ref vbench 0 bench_inv"
+    echo "cref ref 0 1f"
+}
+
+simulate() {
+    local name=$1
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+    if grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated" "$name.log" || ! [ -s "$name.txt" ]; then
+        echo "fit: ngspice failed in $name, see $PWD/$name.log" >&2
+        exit 1
+    fi
+}
+
+# Print a node's voltage at the operating point of the deck on standard input, or fail
+operating_point() {
+    local name=$1 node=$2 what=$3 value
+    {
+        cat
+        echo ".control"
+        echo "op"
+        echo "let value = v($node)"
+        echo "print value"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+    value=$(sed -n 's/^value = //p' "$name.log")
+    if [ -z "$value" ] || grep -q "could not be simulated" "$name.log"; then
+        echo "fit: no operating point for $what, see $PWD/$name.log" >&2
+        exit 1
+    fi
+    echo "$value"
+}
+
+# Smooth sources
+#
+# Every source that moves in the decks below is a B source of time, which sets no breakpoint.
+# ngspice cuts its step at each breakpoint of a PULSE or PWL source, and one of those cuts in a
+# long oscillator run ended in "Timestep too small" at 2.5e-24 s.
+
+# Give a B source's expression that starts at a level and steps by tanh edges of about 20 ps,
+# centred on the given times, to the given levels ("time level" pairs)
+smooth_steps() {
+    local start=$1
+    shift
+    awk -v start="$start" -v steps="$*" 'BEGIN {
+        count = split(steps, field, " ")
+        printf "v = %s", start
+        previous = start
+        for (i = 1; i < count; i += 2) {
+            printf "\n+ + (%s - (%s)) * (1 + tanh((time - %.6e) / 5e-12)) / 2", field[i + 1], previous, field[i]
+            previous = field[i + 1]
+        }
+        printf "\n" }'
+}
+
+# Give a B source's expression of a square wave between 0 and vdd at a frequency, rising at the
+# given time, with edges of about 20 ps at 250 MHz
+smooth_clock() {
+    local frequency=$1 delay=$2 sharpness=${3:-60}
+    echo "v = {vdd} / 2 * (1 + tanh($sharpness * sin(2 * pi * $frequency * (time - $delay))))"
+}
+
+# Write the reference as the function reference does, from a smooth source rising at 0
+smooth_reference() {
+    echo "bref_src ref_src 0 $(smooth_clock 250e6 0)"
+    echo "rref ref_src ref_a 100"
+    echo "xref1 ref_a ref_b vbench 0 bench_inv"
+    echo "xref2 ref_b ref vbench 0 bench_inv"
+    echo "cref ref 0 1f"
+}
+
+# Replace the clock switch's reset in an oscillator deck with a smooth source rising at 3 ns
+smooth_reset() {
+    local deck=$1
+    replacement="brstb rstb_src 0 $(smooth_steps 0 3.01e-9 "{vdd}")" \
+        awk '/^vrstb / { print ENVIRON["replacement"]; next } { print }' "$deck" > "$deck.part"
+    mv "$deck.part" "$deck"
+}
+
+# Give a smooth source's expression that falls at 1 ns + 4 ns k + the k-th offset (in ps) and
+# rises 1.92 ns later, for an inverter that turns it into the divider's output
+divider_edges() {
+    smooth_steps "{vdd}" $(awk -v offsets="$*" 'BEGIN {
+        count = split(offsets, offset, " ")
+        for (k = 1; k <= count; k++) {
+            t = 1e-9 + 4e-9 * (k - 1) + offset[k] * 1e-12
+            printf "%.6e 0 %.6e {vdd} ", t + 10e-12, t + 1.93e-9
+        } }')
+}
+
+# Write a deck of the bias, PFD, pump and filter, with the divider's output offset from the
+# reference by the given ps in each cycle and vctrl forced through 1 ohm
+pump_deck() {
+    local name=$1 vctrl=$2 offsets=$3 pump=$4 body=$5
+    {
+        echo "portile $name"
+        echo ".include $header"
+        echo ".include $netlist"
+        echo ".option method=trap rshunt=1e10 itl1=500"
+        echo "vdd vdd 0 {vdd}"
+        echo "vdrive vdd_drive 0 {vdd}"
+        echo "rpd pd 0 1k"
+        echo "rhold hold 0 1k"
+        echo "rtrim0 trim0 vdd_drive 1k"
+        echo "rtrim1 trim1 0 1k"
+        # Give ref the same edges as div, whose shape moves the PFD's timing by several ps
+        echo "bref_src ref_src 0 $(divider_edges $(for offset in $offsets; do echo 0; done))"
+        echo "rref ref_src ref_gate 1k"
+        echo "Npref ref ref_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "Nnref ref ref_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "bdiv_src div_src 0 $(divider_edges $offsets)"
+        echo "rdiv div_src div_gate 1k"
+        echo "Npdiv div div_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "Nndiv div div_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
+        echo "xpfd vdd 0 ref div up upb dn dnb pfd"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl $pump"
+        echo "xfilter vctrl 0 filter"
+        echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "rforce vctrl vctrl_force 1"
+        echo "vforce vctrl_force 0 $vctrl"
+        for net in ref div up upb dn dnb ib_pump ib_amp ib_vco vmid vctrl; do
+            echo "c$net $net 0 {1f*wire_scale}"
+        done
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4 v(xpump.vdum)=$vctrl"
+        echo "$body"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Write the pump's subcircuit again as pump_mismatch, with a threshold offset drawn for each
+# transistor of each instance. The offset's sigma is vt_sigma over the root of the device's fins,
+# and .param mismatch of 0 turns it off.
+pump_mismatch_cell() {
+    awk '
+        /^\.subckt pump / { inside = 1; sub(/^\.subckt pump /, ".subckt pump_mismatch ") }
+        inside && /^N/ {
+            fins = ""
+            for (field = 1; field <= NF; field++)
+                if ($field ~ /^nfin=/) fins = substr($field, 6)
+            if (fins == "") { print "fit: no nfin on " $1 " of the pump" > "/dev/stderr"; exit 1 }
+            $0 = $0 " delvtrand={mismatch*agauss(0, vt_sigma/sqrt(" fins "), 1)}"
+        }
+        inside && /^\.ends/ { $0 = ".ends pump_mismatch"; inside = 0; found = 1; print; next }
+        inside { print }
+        END { if (!found) { print "fit: no pump subcircuit in the netlist" > "/dev/stderr"; exit 1 } }
+    ' "$netlist"
+}
+
+# Write a deck of the bias, PFD, pump and lock window, with the divider's output offset from the
+# reference by the given ps in each cycle, vctrl held at 0.35 V, and clear driven as the logic does
+lock_window_deck() {
+    local name=$1 select=$2 offsets=$3 body=$4
+    {
+        echo "portile $name"
+        echo ".include $header"
+        echo ".include $netlist"
+        echo ".option method=trap rshunt=1e10 itl1=500"
+        echo "vdd vdd 0 {vdd}"
+        echo "vdrive vdd_drive 0 {vdd}"
+        echo "rpd pd 0 1k"
+        echo "rhold hold 0 1k"
+        echo "rtrim0 trim0 vdd_drive 1k"
+        echo "rtrim1 trim1 0 1k"
+        # Raise wide_sel after the start, because the operating point at ff fails with it high
+        echo "bsel wide_sel 0 $(smooth_steps 0 0.51e-9 "{$select*vdd}")"
+        # Give ref the same edges as div, whose shape moves the PFD's timing by several ps
+        echo "bref_src ref_src 0 $(divider_edges $(for offset in $offsets; do echo 0; done))"
+        echo "rref ref_src ref_gate 1k"
+        echo "Npref ref ref_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "Nnref ref ref_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "bdiv_src div_src 0 $(divider_edges $offsets)"
+        echo "rdiv div_src div_gate 1k"
+        echo "Npdiv div div_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "Nndiv div div_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "bclear_src clear_src 0 $(smooth_clock 250e6 1.11e-9)"
+        echo "rclear clear_src clear_gate 1k"
+        echo "Npclear clear clear_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "Nnclear clear clear_gate 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
+        echo "xpfd vdd 0 ref div up upb dn dnb pfd"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
+        echo "xlock vdd 0 up dn clear wide_sel wide lock_window"
+        echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "rforce vctrl vctrl_force 1"
+        echo "vforce vctrl_force 0 0.35"
+        echo "Npsample sample wide vdd_drive vdd_drive pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "Nnsample sample wide 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "csample sample 0 {0.15f*wire_scale}"
+        for net in ref div clear wide up upb dn dnb ib_pump ib_amp ib_vco vmid vctrl; do
+            echo "c$net $net 0 {1f*wire_scale}"
+        done
+        # Without the pump's inner nodes the operating point fails at ff with the lock window in place
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4 v(xpump.vdum)=0.35"
+        echo ".nodeset v(xpump.ddum)=0.31 v(xpump.udum)=0.41 v(xpump.sn)=0.25 v(xpump.sp)=0.5 v(xpump.dout)=0.35 v(xpump.uout)=0.35"
+        echo "$body"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Write a deck of the bias, pump and filter in hold, with the PFD's outputs idle
+hold_deck() {
+    local name=$1 body=$2
+    {
+        echo "portile $name"
+        echo ".include $header"
+        echo ".include $netlist"
+        echo ".option method=trap rshunt=1e10 itl1=500"
+        echo "vdd vdd 0 {vdd}"
+        echo "vdrive vdd_drive 0 {vdd}"
+        echo "rpd pd 0 1k"
+        echo "rhold hold vdd_drive 1k"
+        echo "rtrim0 trim0 vdd_drive 1k"
+        echo "rtrim1 trim1 0 1k"
+        echo "rup up 0 1k"
+        echo "rupb upb vdd_drive 1k"
+        echo "rdn dn 0 1k"
+        echo "rdnb dnb vdd_drive 1k"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
+        echo "xfilter vctrl 0 filter"
+        echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        for net in hold ib_pump ib_amp ib_vco vmid vctrl; do
+            echo "c$net $net 0 {1f*wire_scale}"
+        done
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4"
+        echo "$body"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Write a deck of the bias, PFD, pump and filter with the reference and the divider's output in
+# phase, and hold falling through an inverter at the given time (s)
+release_deck() {
+    local name=$1 release=$2 body=$3
+    {
+        echo "portile $name"
+        echo ".include $header"
+        echo ".include $netlist"
+        echo ".option method=trap rshunt=1e10 itl1=500"
+        echo "vdd vdd 0 {vdd}"
+        echo "vdrive vdd_drive 0 {vdd}"
+        echo "rpd pd 0 1k"
+        echo "rtrim0 trim0 vdd_drive 1k"
+        echo "rtrim1 trim1 0 1k"
+        echo "bhold_src hold_src 0 $(smooth_steps 0 "$release" "{vdd}")"
+        echo "rhold hold_src hold_gate 1k"
+        echo "Nphold hold hold_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "Nnhold hold hold_gate 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "bref_src ref_src 0 $(smooth_clock 250e6 -0.99e-9)"
+        echo "rref ref_src ref_gate 1k"
+        echo "Npref ref ref_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "Nnref ref ref_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "bdiv_src div_src 0 $(smooth_clock 250e6 -0.99e-9)"
+        echo "rdiv div_src div_gate 1k"
+        echo "Npdiv div div_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "Nndiv div div_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
+        echo "xpfd vdd 0 ref div up upb dn dnb pfd"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
+        echo "vsense vctrl filtered 0"
+        echo "xfilter filtered 0 filter"
+        echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        for net in ref div hold up upb dn dnb ib_pump ib_amp ib_vco vmid vctrl; do
+            echo "c$net $net 0 {1f*wire_scale}"
+        done
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4"
+        echo "$body"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Write a deck of the divider at N = 26 (P = 6, S = 2), clocked at the given frequency through
+# inverter pairs sized like the oscillator's buffers, with a PFD-like load on div
+divider_deck() {
+    local name=$1 frequency=$2 body=$3
+    {
+        echo "portile $name"
+        echo ".include $header"
+        echo ".include $netlist"
+        for part in prescaler program_counter swallow_counter divider; do echo ".include $root/spice/$part.sp"; done
+        echo ".option method=trap rshunt=1e10 itl1=500"
+        echo ".param period={1/$frequency}"
+        echo "vdd vdd 0 {vdd}"
+        echo "vdrive vdd_drive 0 {vdd}"
+        # Start clk_p low and clk_n high, so that the operating point finds the latches settled
+        echo "bsource_p source_p 0 $(smooth_clock "$frequency" "{period/4}" 3)"
+        echo "bsource_n source_n 0 $(smooth_clock "$frequency" "{3*period/4}" 3)"
+        echo "rsource_p source_p gate_p 200"
+        echo "rsource_n source_n gate_n 200"
+        echo "Nprepp pre_n gate_p vdd_drive vdd_drive pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "Nprepn pre_n gate_p 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "Nprenp pre_p gate_n vdd_drive vdd_drive pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "Nprenn pre_p gate_n 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        echo "Nbufpp clk_p pre_n vdd_drive vdd_drive pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15"
+        echo "Nbufpn clk_p pre_n 0 0 nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15"
+        echo "Nbufnp clk_n pre_p vdd_drive vdd_drive pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15"
+        echo "Nbufnn clk_n pre_p 0 0 nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15"
+        echo "cpre_p pre_p 0 {0.15f*wire_scale}"
+        echo "cpre_n pre_n 0 {0.15f*wire_scale}"
+        echo "rp0 p0 0 1k"
+        echo "rp1 p1 vdd_drive 1k"
+        echo "rp2 p2 vdd_drive 1k"
+        echo "rs0 s0 0 1k"
+        echo "rs1 s1 vdd_drive 1k"
+        echo "breset reset_src 0 $(smooth_steps 0 0.31e-9 "{vdd}")"
+        echo "rreset reset_src rstb 1k"
+        echo "xdivider vdd 0 clk_p clk_n p0 p1 p2 s0 s1 rstb div divider"
+        echo "Nppfd pfd_in div vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "Nnpfd pfd_in div 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        echo "cpfd_in pfd_in 0 {0.15f*wire_scale}"
+        for net in clk_p clk_n div p0 rstb; do echo "c$net $net 0 {1f*wire_scale}"; done
+        # Start the prescaler off its symmetric point
+        echo ".ic v(xdivider.xprescaler.q1_p)=0 v(xdivider.xprescaler.q2_p)=0"
+        echo "$body"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Run the oscillator with its loads and vctrl forced, from a given code, into the table NAME.txt.
+# A step of 2 ps is 77 a cycle at 6.5 GHz, which is enough for frequency. The preset on the whole PLL
+# at the loop run's own step, then corrects what this leaves in vctrl.
+oscillator_run() {
+    local name=$1 code=$2 vctrl=$3 stop=$4
+    oscillator_deck "$name" "$code" "$(reference 0)
+vforce vctrl 0 $vctrl
+$(start_nodes "$code" xvco)
+.tran 2p $stop uic
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_pll) v(xvco.head)
+run
+wrdata $name.txt v(clk_pll) v(xvco.head)
+.endc"
+    [ -s "$name.txt" ] || simulate "$name"
+}
+
+# Print the header filter's settled voltage from the operating point of the bias and the oscillator,
+# at a supply and a temperature other than the corner's if given
+header_operating_point() {
+    local name=$1 supply=${2:-$vdd} temperature=${3:-}
+    {
+        echo "portile header bias"
+        echo ".include $header"
+        echo ".include $netlist"
+        echo ".include $root/spice/vco.sp"
+        if [ -n "$temperature" ]; then echo ".temp $temperature"; fi
+        echo ".option rshunt=1e10 itl1=500"
+        echo "vdd vdd 0 $supply"
+        echo "vctrl vctrl 0 0.35"
+        echo "xbias vdd 0 0 ib_pump ib_amp ib_vco vmid bias"
+        echo "rpump ib_pump vdd 100k"
+        echo "ramp ib_amp vdd 100k"
+        echo "xvco vdd 0 vctrl ib_vco 0 0 0 0 0 0 0 clk_p clk_n clk_pll vco"
+        echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
+    } | operating_point "$name" xvco.head "the header bias"
+}
+
+# Set head to the header filter's settled voltage, and head_start below it by the kick that the
+# ring's rails give it through the header's gate in the first nanosecond, which the filter would
+# take microseconds to lose
+header_start() {
+    head=$(header_operating_point header_bias)
+    head_start=$head
+    oscillator_run kick 0 0.35 1n
+    head_start=$(awk -v h="$head" 'NR > 1 { last = $3 } END { printf "%.5f", 2 * h - last }' kick.txt)
+}
+
+# Measurements, each run as a job that writes its figures to NAME.fig as "name value" lines
+
+# Check that a table's header names the given columns after time, or fail
+table_columns() {
+    local table=$1 columns=$2
+    if [ "$(head -n 1 "$table" | xargs)" != "time $columns" ]; then
+        echo "fit: $table does not hold time $columns" >&2
+        exit 1
+    fi
+}
+
+# Run one code with vctrl stepped through the given levels (comma separated), and write the
+# frequency in GHz and the header gate's offset from its bias in mV at each. A level lasts a
+# settling time and a window of four estimated periods, and the frequency is taken over an even
+# number of periods, because the prescaler's load alternates from cycle to cycle. A supply, a
+# temperature and the header's start may replace the corner's (- keeps the corner's).
+oscillator_sweep() {
+    local name=$1 code=$2 period=$3 levels=${4//,/ } supply=${5:--} temperature=${6:--} plan source stop
+    if [ "$supply" = - ]; then supply=$vdd; fi
+    if [ "$temperature" = - ]; then temperature=""; fi
+    if [ -n "${7:-}" ]; then head_start=$7; fi
+    plan=$(awk -v p="$period" -v levels="$levels" 'BEGIN {
+        count = split(levels, level, " ")
+        for (i = 1; i <= count; i++) {
+            settle = (i == 1) ? 1e-9 : 0.4e-9 + p
+            from = t + settle
+            t = from + 4 * p
+            printf "%s %.4e %.4e\n", level[i], from, t
+        } }')
+    source=$(smooth_steps $(awk '{ if (NR == 1) printf "%s", $1; else printf " %.6e %s", last + 10e-12, $1; last = $3 }' <<< "$plan"))
+    stop=$(tail -n 1 <<< "$plan" | awk '{ printf "%.4e", $3 }')
+    oscillator_deck "$name" "$code" "$(smooth_reference)
+bforce vctrl 0 $source
+$(if [ -n "$temperature" ]; then echo ".temp $temperature"; fi)
+$(start_nodes "$code" xvco | sed "s/ v(vdd)=[^ ]*/ v(vdd)=$supply/")
+.tran 2p $stop uic
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_pll) v(xvco.head) v(ib_vco)
+alter vdd = $supply
+run
+wrdata $name.txt v(clk_pll) v(xvco.head) v(ib_vco)
+.endc"
+    smooth_reset "$name.sp"
+    simulate "$name"
+    if [ -n "$temperature" ] && ! grep -q "^Doing analysis at TEMP = $temperature" "$name.log"; then
+        echo "fit: $name did not run at $temperature C, see $PWD/$name.log" >&2
+        exit 1
+    fi
+    table_columns "$name.txt" "v(clk_pll) v(xvco.head) v(ib_vco)"
+    awk -v plan="$plan" -v half="$(awk -v s="$supply" 'BEGIN { print s / 2 }')" -v name="$name" '
+        BEGIN {
+            count = split(plan, line, "\n")
+            for (i = 1; i <= count; i++) { split(line[i], field, " "); level[i] = field[1]; from[i] = field[2]; to[i] = field[3] }
+        }
+        NR == 1 { next }
+        {
+            t = $1; v = $2
+            for (i = 1; i <= count; i++)
+                if (t > from[i] && t <= to[i]) { offset[i] += ($3 - $4) * (t - last); span[i] += t - last }
+            if (NR > 2 && previous < half && v >= half) {
+                edge = last + (half - previous) / (v - previous) * (t - last)
+                for (i = 1; i <= count; i++)
+                    if (edge >= from[i] && edge <= to[i]) edges[i, ++found[i]] = edge
+            }
+            last = t; previous = v
+        }
+        END {
+            for (i = 1; i <= count; i++) {
+                periods = 2 * int((found[i] - 1) / 2)
+                if (periods < 2 || span[i] == 0) {
+                    printf "fit: %s has %d rising edges at %s V\n", name, found[i], level[i] > "/dev/stderr"
+                    exit 1
+                }
+                printf "frequency_at_%s %.6g\n", level[i], periods / (edges[i, found[i]] - edges[i, found[i] - periods]) / 1e9
+                printf "header_offset_at_%s %.3f\n", level[i], 1e3 * offset[i] / span[i]
+            }
+        }' "$name.txt" > "$name.part"
+    mv "$name.part" "$name.fig"
+}
+
+# Run one code and vctrl with the header started the given shift away from its usual start, and
+# write the header gate's mean offset from its bias in mV from 1.5 to 2.5 ns and from 5 to 6 ns
+header_decay() {
+    local name=$1 code=$2 vctrl=$3 shift=$4
+    head_start=$(awk -v h="$head_start" -v s="$shift" 'BEGIN { printf "%.5f", h + s }')
+    oscillator_deck "$name" "$code" "$(smooth_reference)
+vforce vctrl 0 $vctrl
+$(start_nodes "$code" xvco)
+.tran 2p 6n uic
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_pll) v(xvco.head) v(ib_vco)
+run
+wrdata $name.txt v(clk_pll) v(xvco.head) v(ib_vco)
+.endc"
+    smooth_reset "$name.sp"
+    simulate "$name"
+    table_columns "$name.txt" "v(clk_pll) v(xvco.head) v(ib_vco)"
+    {
+        awk 'NR > 1 && $1 > 1.5e-9 && $1 <= 2.5e-9 { early += ($3 - $4) * ($1 - last); early_span += $1 - last }
+             NR > 1 && $1 > 5e-9 { late += ($3 - $4) * ($1 - last); late_span += $1 - last }
+             NR > 1 { last = $1 }
+             END { printf "offset_early %.5f\noffset_late %.5f\n", 1e3 * early / early_span, 1e3 * late / late_span }' "$name.txt"
+        "$measure/freq_measure" --table "$name.txt" --column "v(clk_pll)" --from 1.5e-9 --to 6e-9 |
+            sed -n 's/^f_ghz = /frequency /p'
+    } > "$name.part"
+    [ "$(wc -l < "$name.part")" = 3 ] || { echo "fit: no figures from $name" >&2; exit 1; }
+    mv "$name.part" "$name.fig"
+}
+
+# Integrate a table's current column over reference cycles, in fC. Cycle k runs from the given
+# start plus 4 ns k for 4 ns.
+cycle_charges() {
+    local table=$1 start=$2 cycles=$3
+    awk -v start="$start" -v cycles="$cycles" '
+        NR == 1 { next }
+        {
+            t = $1; i = $2
+            if (NR > 2)
+                for (k = 0; k < cycles; k++) {
+                    a = start + 4e-9 * k; b = a + 4e-9
+                    low = (last > a) ? last : a; high = (t < b) ? t : b
+                    if (high > low) charge[k] += (high - low) * (previous + i) / 2
+                }
+            last = t; previous = i
+        }
+        END { for (k = 0; k < cycles; k++) printf "%.6f\n", 1e15 * charge[k] }' "$table"
+}
+
+# Run the pump at one vctrl with div in phase for two cycles and then 100 and 200 ps late and
+# early, and write the up and down currents in uA from the charge's slope between 100 and 200 ps,
+# where turn-on and the reset's overlap cancel. A seed draws the pump's mismatch. Without one, div
+# also steps 10 and 20 ps either side of ref for the phase of zero net charge, and vmid, the net
+# charge in phase and the shortest up or dn pulse in phase (the PFD's reset delay) are written too.
+pump_currents() {
+    local name=$1 vctrl=$2 seed=${3:-} cell=pump extra="" offsets="0 0 -20 -10 10 20 100 200 -100 -200"
+    if [ -n "$seed" ]; then
+        cell=pump_mismatch
+        extra="$(pump_mismatch_cell)
+.param mismatch=1"
+        offsets="0 0 100 200 -100 -200"
+    fi
+    pump_deck "$name" "$vctrl" "$offsets" "$cell" "$extra
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let middle = v(vmid)
+echo \"vmid = \$&middle\"
+tran 2p $(( 4 * $(wc -w <<< "$offsets") + 1 ))n 0 5p
+wrdata $name.txt i(vforce) v(up) v(dn)
+.endc"
+    # Give the seed ahead of the corner's header, because ngspice keeps the first seed option that it reads
+    if [ -n "$seed" ]; then sed -i "1a .option seed=$seed" "$name.sp"; fi
+    simulate "$name"
+    table_columns "$name.txt" "i(vforce) v(up) v(dn)"
+    {
+        cycle_charges "$name.txt" 0.5e-9 "$(wc -w <<< "$offsets")" | awk -v offsets="$offsets" -v seed="$seed" '
+            { charge[NR] = $1 }
+            END {
+                count = split(offsets, offset, " ")
+                for (k = 1; k <= count; k++) at[offset[k] + 0] = charge[k]
+                printf "up_current %.4f\ndown_current %.4f\n", 10 * (at[200] - at[100]), 10 * (at[-100] - at[-200])
+                if (seed != "") exit
+                printf "charge_in_phase %.4f\n", at[0]
+                split("-20 -10 0 10 20", small, " ")
+                for (i = 1; i < 5; i++) {
+                    a = small[i] + 0; b = small[i + 1] + 0
+                    if (at[a] <= 0 && at[b] > 0) { printf "zero_charge_phase %.3f\n", a - at[a] * (b - a) / (at[b] - at[a]); exit }
+                }
+            }'
+        if [ -z "$seed" ]; then
+            sed -n 's/^vmid = /vmid /p' "$name.log"
+            awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" '
+                NR == 1 { next }
+                $1 >= 4.5e-9 && $1 <= 8.5e-9 {
+                    for (c = 3; c <= 4; c++) {
+                        if (started && previous[c] < half && $c >= half) rise[c] = last + (half - previous[c]) / ($c - previous[c]) * ($1 - last)
+                        if (started && previous[c] >= half && $c < half) fall[c] = last + (half - previous[c]) / ($c - previous[c]) * ($1 - last)
+                    }
+                    started = 1
+                }
+                { last = $1; previous[3] = $3; previous[4] = $4 }
+                END {
+                    if (!rise[3] || !fall[3] || !rise[4] || !fall[4]) exit 1
+                    up = fall[3] - rise[3]; down = fall[4] - rise[4]
+                    printf "pfd_pulse %.3f\n", 1e12 * (up < down ? up : down)
+                }' "$name.txt"
+        fi
+    } > "$name.part"
+    [ "$(wc -l < "$name.part")" = "$([ -n "$seed" ] && echo 2 || echo 6)" ] || { echo "fit: no figures from $name" >&2; exit 1; }
+    mv "$name.part" "$name.fig"
+}
+
+# Run the lock window on a ladder of differences, one step a cycle after two cycles in phase, with
+# dn the later (polarity 1) or the earlier (-1). The width is the midpoint between the widest
+# difference that left wide clear and the narrowest that set it, each taken between the 50 %
+# crossings of up and dn, with wide read 50 ps before the reference falls, where the logic samples it.
+lock_window_width() {
+    local name=$1 select=$2 polarity=$3 ladder offsets
+    if [ "$select" = 0 ]; then ladder=$(seq 12 4 72); else ladder=$(seq 560 20 860); fi
+    offsets="0 0 $(for step in $ladder; do echo $((polarity * step)); done | xargs)"
+    lock_window_deck "$name" "$select" "$offsets" ".control
+set wr_singlescale
+set wr_vecnames
+tran 2p $(( 4 * $(wc -w <<< "$offsets") + 1 ))n 0 5p
+wrdata $name.txt v(up) v(dn) v(wide)
+.endc"
+    simulate "$name"
+    table_columns "$name.txt" "v(up) v(dn) v(wide)"
+    awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" -v cycles="$(wc -w <<< "$offsets")" -v name="$name" '
+        NR == 1 { next }
+        {
+            t = $1
+            if (NR > 2) {
+                k = int((t + 0.5e-9) / 4e-9)
+                if (previous_up < half && $2 >= half) up[k] = last + (half - previous_up) / ($2 - previous_up) * (t - last)
+                if (previous_dn < half && $3 >= half) dn[k] = last + (half - previous_dn) / ($3 - previous_dn) * (t - last)
+                for (k = 2; k < cycles; k++) {
+                    read = 2.95e-9 + 4e-9 * k
+                    if (last < read && t >= read) wide[k] = (previous_wide + ($4 - previous_wide) * (read - last) / (t - last) > half)
+                }
+            }
+            last = t; previous_up = $2; previous_dn = $3; previous_wide = $4
+        }
+        END {
+            narrowest = 1e9; widest = -1
+            for (k = 2; k < cycles; k++) {
+                if (!(k in up) || !(k in dn)) { printf "fit: %s has no up or dn edge in cycle %d\n", name, k > "/dev/stderr"; exit 1 }
+                difference = 1e12 * (dn[k] - up[k]); if (difference < 0) difference = -difference
+                if (wide[k] && difference < narrowest) narrowest = difference
+                if (!wide[k] && difference > widest) widest = difference
+            }
+            if (widest < 0 || narrowest == 1e9 || narrowest < widest) {
+                printf "fit: %s does not split its ladder once (clear up to %.1f ps, set from %.1f ps)\n", name, widest, narrowest > "/dev/stderr"
+                exit 1
+            }
+            printf "clear %.2f\nset %.2f\nwidth %.2f\n", widest, narrowest, (widest + narrowest) / 2
+        }' "$name.txt" > "$name.part"
+    mv "$name.part" "$name.fig"
+}
+
+# Run the hold from vctrl and the filter's zero at 0.20 V, and write the time constant of vctrl's
+# slow tail toward vmid from three points 150 ns apart, and the filter's elements at the corner
+hold_constant() {
+    local name=$1
+    hold_deck "$name" ".ic v(vctrl)=0.20 v(xfilter.zero)=0.20
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let resistance = @r.xfilter.r1[resistance]
+let zero_capacitance = @c.xfilter.c1[capacitance]
+let shunt_capacitance = @c.xfilter.c2[capacitance]
+echo \"filter_resistance = \$&resistance\"
+echo \"filter_c1 = \$&zero_capacitance\"
+echo \"filter_c2 = \$&shunt_capacitance\"
+tran 0.1n 451n 0 100p
+wrdata $name.txt v(vctrl)
+.endc"
+    simulate "$name"
+    table_columns "$name.txt" "v(vctrl)"
+    {
+        sed -n 's/^\(filter_[a-z0-9]*\) = /\1 /p' "$name.log"
+        awk 'NR == 1 { next }
+             { for (k = 1; k <= 3; k++) { at = 150e-9 * k; if (last < at && $1 >= at) v[k] = previous + ($2 - previous) * (at - last) / ($1 - last) }
+               last = $1; previous = $2 }
+             END { ratio = (v[2] - v[1]) / (v[3] - v[2]); if (!(ratio > 1)) exit 1
+                   printf "time_constant %.2f\n", 150 / log(ratio) }' "$name.txt"
+    } > "$name.part"
+    [ "$(wc -l < "$name.part")" = 4 ] || { echo "fit: no figures from $name" >&2; exit 1; }
+    mv "$name.part" "$name.fig"
+}
+
+# Run the pump with ref and div in phase and hold falling at 11 ns, and write the mean net charge
+# of the ten cycles after it in fC, positive up, each cycle from 2 ns before a reference edge
+release_charge() {
+    local name=$1
+    release_deck "$name" 11.01e-9 ".control
+set wr_singlescale
+set wr_vecnames
+tran 2p 51n 0 5p
+wrdata $name.txt i(vsense)
+.endc"
+    simulate "$name"
+    table_columns "$name.txt" "i(vsense)"
+    cycle_charges "$name.txt" 11e-9 10 |
+        awk '{ sum += $1; if (NR == 1) first = $1 } END { printf "charge %.4f\nfirst %.4f\n", sum / NR, first }' > "$name.part"
+    mv "$name.part" "$name.fig"
+}
+
+# Run the divider at N = 26 and write the delay from clk_p rising to div rising in ps at the
+# second div edge, split at the prescaler's output
+divider_delay() {
+    local name=$1 frequency=$2
+    # Start from the deck's set nodes, because the counters' latches leave ngspice no operating
+    # point at ff and -40 C
+    divider_deck "$name" "$frequency" ".control
+set wr_singlescale
+set wr_vecnames
+tran 1p 5.2n 0 2p uic
+wrdata $name.txt v(clk_p) v(xdivider.prescaled) v(div)
+.endc"
+    simulate "$name"
+    table_columns "$name.txt" "v(clk_p) v(xdivider.prescaled) v(div)"
+    awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" -v name="$name" '
+        NR == 1 { next }
+        {
+            for (c = 2; c <= 4; c++) {
+                if (NR > 2 && previous[c] < half && $c >= half) {
+                    edge = last + (half - previous[c]) / ($c - previous[c]) * ($1 - last)
+                    if (c == 2) clock = edge
+                    if (c == 3) { launch = clock; prescaled = edge }
+                    if (c == 4) { edges++; first = prescaled - launch; second = edge - prescaled }
+                }
+                previous[c] = $c
+            }
+            last = $1
+        }
+        END {
+            if (edges < 2) { printf "fit: %s has %d div edges\n", name, edges > "/dev/stderr"; exit 1 }
+            printf "delay %.2f\nto_prescaled %.2f\nto_div %.2f\n", 1e12 * (first + second), 1e12 * first, 1e12 * second
+        }' "$name.txt" > "$name.part"
+    mv "$name.part" "$name.fig"
+}
+
+# Job pool
+
+fit_cores=${fit_cores:-3}
+
+# Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed.
+fit_start() {
+    local name=$1
+    shift
+    while (( $(jobs -rp | wc -l) >= fit_cores )); do wait -n || true; done
+    ( ( ( "$@" ) && fit_log "$name: $(paste -s -d ' ' "$name.fig")" ) || touch "$name.failed" ) &
+}
+
+# Wait for the given figure files, or fail when a job fails or none is left to write them
+fit_wait_for() {
+    local file missing
+    while :; do
+        if compgen -G "*.failed" > /dev/null; then
+            fit_log "failed: $(ls -- *.failed | sed 's/\.failed$//' | xargs)"
+            wait
+            return 1
+        fi
+        missing=0
+        for file in "$@"; do [ -s "$file" ] || missing=1; done
+        (( missing )) || return 0
+        if (( $(jobs -rp | wc -l) == 0 )); then
+            fit_log "no job left to write $*"
+            return 1
+        fi
+        wait -n || true
+    done
+}
+
+# Run the queued jobs, one line "NAME FUNCTION ARGUMENTS" each, and wait for their figures
+fit_run_queue() {
+    local line spec names=()
+    while read -r line; do
+        [ -n "$line" ] || continue
+        read -r -a spec <<< "$line"
+        if compgen -G "*.failed" > /dev/null; then break; fi
+        fit_start "${spec[@]}"
+        names+=("${spec[0]}.fig")
+    done <<< "$1"
+    fit_wait_for "${names[@]}"
+}
+
+# Print a figure from a job's file. A missing one leaves figures.missing, because the table is
+# written through command substitutions, whose failures do not end the script.
+figure() {
+    local value
+    value=$(awk -v key="$2" '$1 == key { print $2 }' "$1.fig" 2> /dev/null)
+    if [ -z "$value" ]; then
+        echo "fit: no $2 in $PWD/$1.fig" >&2
+        touch figures.missing
+        exit 1
+    fi
+    echo "$value"
+}
+
+# Band curves
+
+# Codes that the fit measures besides code 0, the single bits and code 127, to check it
+check_codes="13 31 85"
+
+# Levels of vctrl at which every band is given. The gain of a band changes threefold across the
+# window, because the tuning leg's two knees straddle its centre, so three levels would miss it.
+band_levels="0.20 0.25 0.30 0.35 0.40 0.45 0.50"
+
+# Print the band lines of every code from measured "code level GHz" lines on standard input, and
+# write the fit's largest error at the measured codes outside it to the given file. Codes 0 and
+# 127 and each single bit are measured, and every other code is fitted from them. The band bank's
+# capacitors add, so at each level the period is T0 plus the set bits' own steps s_i, plus k times
+# the sum of s_i s_j over pairs of set bits for the ring's slight bend with load. Code 127 sets k.
+# The largest error at the check codes was 0.20 % at tt and 0.33 % at ss, both at code 31, where
+# the fit runs fast.
+band_lines() {
+    local error_file=$1 deck=$2
+    awk -v error_file="$error_file" -v deck="$deck" -v levels="$band_levels" '
+        { frequency[$1, $2] = $3 }
+        END {
+            count = split(levels, level, " ")
+            for (bit = 0; bit < 7; bit++) basis[2 ^ bit] = 1
+            basis[0] = 1; basis[127] = 1
+            for (j = 1; j <= count; j++) {
+                v = level[j]
+                for (code in basis)
+                    if (!((code, v) in frequency)) { print "fit: no code " code " at " v " V" > "/dev/stderr"; exit 1 }
+                base[v] = 1 / frequency[0, v]; sum = 0; squares = 0
+                for (bit = 0; bit < 7; bit++) {
+                    step[v, bit] = 1 / frequency[2 ^ bit, v] - base[v]
+                    sum += step[v, bit]; squares += step[v, bit] ^ 2
+                }
+                pairs[v] = (1 / frequency[127, v] - base[v] - sum) / ((sum * sum - squares) / 2)
+            }
+            worst = 0; checked = 0
+            for (code = 0; code < 128; code++)
+                for (j = 1; j <= count; j++) {
+                    v = level[j]; sum = 0; squares = 0
+                    for (bit = 0; bit < 7; bit++)
+                        if (int(code / 2 ^ bit) % 2) { sum += step[v, bit]; squares += step[v, bit] ^ 2 }
+                    model = 1 / (base[v] + sum + pairs[v] * (sum * sum - squares) / 2)
+                    if ((code, v) in frequency) {
+                        printf "band_%03d_at_%s %.6g GHz  # %s, measured\n", code, v, frequency[code, v], deck
+                        if (code in basis) continue
+                        error = 100 * (model - frequency[code, v]) / frequency[code, v]
+                        checked++
+                        if (error * error > worst * worst) { worst = error; at = code " at " v " V" }
+                    } else
+                        printf "band_%03d_at_%s %.6g GHz  # %s, fitted\n", code, v, model, deck
+                }
+            if (checked) printf "%.3f %s\n", worst, at > error_file
+        }'
+}
+
+# Print the band that the sequencer's search keeps for the target at vmid, and the vctrl at which
+# it runs at the target, from band lines on standard input, each curve linear between its levels
+# as in the model. A trial bit is kept while the band still reaches the target, and the kept code
+# and its slower neighbour are then compared.
+band_search() {
+    local target=$1 middle=$2
+    awk -v target="$target" -v middle="$middle" -v levels="$band_levels" '
+        { split($1, part, "_"); frequency[part[2] + 0, part[4] + 0] = $2 }
+        function at(code, v,    i) {
+            for (i = 2; i < count && v > level[i]; i++) ;
+            return frequency[code, level[i - 1]] + (frequency[code, level[i]] - frequency[code, level[i - 1]]) * (v - level[i - 1]) / (level[i] - level[i - 1])
+        }
+        END {
+            count = split(levels, level, " ")
+            for (i = 1; i <= count; i++) level[i] += 0
+            code = 0
+            for (bit = 64; bit >= 1; bit /= 2) if (at(code + bit, middle) >= target) code += bit
+            if (code < 127 && target - at(code + 1, middle) < at(code, middle) - target) code++
+            low = 0; high = 0.7
+            for (i = 0; i < 40; i++) { v = (low + high) / 2; if (at(code, v) < target) low = v; else high = v }
+            printf "%d %.4f\n", code, (low + high) / 2
+        }'
+}
+
+# Check the measurement tools and the corner's files
+fit_tools() {
+    [ -x "$measure/freq_measure" ] || { echo "fit: $measure/freq_measure is missing, build it with make" >&2; exit 1; }
+    [ -s "$header" ] || { echo "fit: no corner header, set SIGNOFF_HEADER" >&2; exit 1; }
+    [ -s "$netlist" ] || { echo "fit: no cell netlist, set SIGNOFF_NETLIST" >&2; exit 1; }
+    [ -n "$vdd" ] || { echo "fit: no supply, set SIGNOFF_VDD" >&2; exit 1; }
+}
+
+# Print the temperature that the corner's header sets
+corner_temperature() {
+    local temperature
+    temperature=$(awk '$1 == ".temp" { print $2 }' "$header")
+    if [ -z "$temperature" ]; then
+        echo "fit: no .temp in $header" >&2
+        exit 1
+    fi
+    echo "$temperature"
+}
+
+# Give a period estimate for a code from code 0's period at 0.35 V, with a margin for the window's
+# low end. The band bank spans 5:1 to 7:1 at the corners.
+period_estimate() {
+    awk -v p="$1" -v code="$2" -v margin="${3:-1.2}" 'BEGIN { printf "%.4e", p * margin * (1 + 5 * code / 127) }'
+}
+
+# Measure every block at the corner and write the loop model's parameter table FILE in SIGNOFF_DIR
+fit_corner() (
+    set -euo pipefail
+    local file=$1 started=$SECONDS temperature period
+    case $file in /*) ;; *) file=${SIGNOFF_DIR:?}/$file ;; esac
+    local work=${SIGNOFF_DIR:?}/fit
+    fit_tools
+    rm -rf "$work"
+    mkdir -p "$work"
+    cd "$work"
+    temperature=$(corner_temperature)
+    fit_log "corner $corner at $vdd V and $temperature C, $fit_cores runs at once, decks in $work"
+
+    # Find the header's start and the ring's period at code 0
+    header_start
+    period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0.3e-9 | awk '$1 == "f_ghz" { printf "%.4e", 1e-9 / $3 }')
+    [ -n "$period" ] || { echo "fit: no period in $work/kick.txt" >&2; exit 1; }
+    fit_log "header filter settles at $head V and starts at $head_start V, code 0 runs near $period s"
+
+    # Queue the codes that the band fit is made from, then vmid, then everything else
+    local basis="127 64 32 16 8 4 2 1 0" queue=() code seed select polarity
+    for code in $basis; do
+        queue+=("band_$code oscillator_sweep band_$code $code $(period_estimate "$period" "$code") ${band_levels// /,}")
+    done
+    queue+=("pump_0.35 pump_currents pump_0.35 0.35")
+    for select in 0 1; do
+        for polarity in 1 -1; do
+            queue+=("window_${select}_$polarity lock_window_width window_${select}_$polarity $select $polarity")
+        done
+    done
+    for code in $check_codes; do
+        queue+=("band_$code oscillator_sweep band_$code $code $(period_estimate "$period" "$code") ${band_levels// /,}")
+    done
+    queue+=("pump_0.20 pump_currents pump_0.20 0.20" "pump_0.50 pump_currents pump_0.50 0.50")
+    for seed in 1 2 3 4 5 6 7 8; do queue+=("seed_$seed pump_currents seed_$seed 0.35 $seed"); done
+    queue+=("hold hold_constant hold" "release release_charge release" "divider divider_delay divider 6.5e9")
+
+    # Run the queue. Once the fit's codes and vmid are in, put the runs at the band that the search
+    # keeps for 6.5 GHz at the head of what is left.
+    local index=0 target="" spec=() figures=() middle band vband offset
+    while :; do
+        if compgen -G "*.failed" > /dev/null; then
+            fit_log "failed: $(ls -- *.failed | sed 's/\.failed$//' | xargs)"
+            wait
+            exit 1
+        fi
+        if [ -z "$target" ] && [ -s pump_0.35.fig ] && all_present $(for code in $basis; do echo "band_$code.fig"; done); then
+            middle=$(figure pump_0.35 vmid)
+            for code in $basis; do band_figures "band_$code" "$code"; done | band_lines /dev/null "" > search.lines
+            target=$(band_search 6.5 "$middle" < search.lines)
+            read -r band vband <<< "$target"
+            fit_log "search at vmid = $middle V keeps band $band, which runs at 6.5 GHz at $vband V"
+            offset=$(awk -v a="$head_start" -v b="$head" 'BEGIN { printf "%.5f", a - b }')
+            local supply_low supply_high head_low head_high cold hot head_cold head_hot
+            supply_low=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.0175 }')
+            supply_high=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v + 0.0175 }')
+            cold=$(awk -v t="$temperature" 'BEGIN { print t - 10 }')
+            hot=$(awk -v t="$temperature" 'BEGIN { print t + 10 }')
+            head_low=$(header_operating_point header_supply_low "$supply_low")
+            head_high=$(header_operating_point header_supply_high "$supply_high")
+            head_cold=$(header_operating_point header_cold "$vdd" "$cold")
+            head_hot=$(header_operating_point header_hot "$vdd" "$hot")
+            read -r head_low head_high head_cold head_hot <<< "$(awk -v o="$offset" -v list="$head_low $head_high $head_cold $head_hot" \
+                'BEGIN { count = split(list, value, " "); for (i = 1; i <= count; i++) printf "%.5f ", value[i] + o }')"
+            local estimate
+            estimate=$(period_estimate "$period" "$band")
+            queue=("${queue[@]:0:index}"
+                "target oscillator_sweep target $band $(period_estimate "$period" "$band" 1.8) ${band_levels// /,},0.00"
+                "supply_low oscillator_sweep supply_low $band $estimate $vband $supply_low - $head_low"
+                "supply_high oscillator_sweep supply_high $band $estimate $vband $supply_high - $head_high"
+                "cold oscillator_sweep cold $band $estimate $vband - $cold $head_cold"
+                "hot oscillator_sweep hot $band $estimate $vband - $hot $head_hot"
+                "header_low header_decay header_low $band $vband -0.05"
+                "header_high header_decay header_high $band $vband 0.05"
+                "${queue[@]:index}")
+        fi
+        if (( index < ${#queue[@]} )) && (( $(jobs -rp | wc -l) < fit_cores )); then
+            read -r -a spec <<< "${queue[index]}"
+            fit_start "${spec[@]}"
+            figures+=("${spec[0]}.fig")
+            index=$((index + 1))
+            continue
+        fi
+        if (( $(jobs -rp | wc -l) == 0 )); then
+            break
+        fi
+        wait -n || true
+    done
+    if [ -z "$target" ]; then
+        echo "fit: the band fit's codes or vmid are missing" >&2
+        exit 1
+    fi
+    all_present "${figures[@]}" || { echo "fit: figures missing" >&2; exit 1; }
+
+    fit_assemble "$file" "$band" "$vband" "$temperature"
+    fit_log "fit_corner took $((SECONDS - started)) s of wall-clock time, table in $file"
+)
+
+# Check that no figure was missing and that every line of a table reads "name number unit  # source"
+table_check() {
+    if [ -e figures.missing ]; then
+        echo "fit: figures are missing, $1 is not written" >&2
+        exit 1
+    fi
+    awk '/^#/ || NF == 0 { next }
+         { split($0, part, "#"); count = split(part[2], source, " "); fields = split(part[1], field, " ")
+           if (fields != 3 || field[2] !~ /^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/ || count == 0 || seen[field[1]]++) {
+               print "fit: bad line " NR " of " FILENAME ": " $0 > "/dev/stderr"; bad = 1 } }
+         END { exit bad }' "$1"
+}
+
+# Tell whether every given file exists and is not empty
+all_present() {
+    local file
+    for file in "$@"; do [ -s "$file" ] || return 1; done
+}
+
+# Print a sweep's frequencies as "code level GHz" lines
+band_figures() {
+    awk -v code="$2" '$1 ~ /^frequency_at_/ { sub(/^frequency_at_/, "", $1); print code, $1, $2 }' "$1.fig"
+}
+
+# Write the parameter table from the jobs' figures
+fit_assemble() {
+    local file=$1 band=$2 vband=$3 temperature=$4 at="at $corner" error seed worst=0 worst_seed=0 up down share
+    local deck="fit.sh oscillator deck $at"
+
+    # Find the seed with the largest (up - down) / mean
+    for seed in 1 2 3 4 5 6 7 8; do
+        up=$(figure "seed_$seed" up_current)
+        down=$(figure "seed_$seed" down_current)
+        share=$(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.3f", 200 * (u - d) / (u + d) }')
+        if awk -v a="$share" -v b="$worst" 'BEGIN { exit !(a * a > b * b) }'; then worst=$share; worst_seed=$seed; fi
+    done
+
+    # Fit the bands and find the fit's error at the check codes
+    {
+        for line in band_*.fig; do band_figures "${line%.fig}" "$(sed 's/^band_//; s/\.fig$//' <<< "$line")"; done
+        band_figures target "$band" | awk '$2 != "0.00"'
+    } > bands.measured
+    band_lines band.error "$deck" < bands.measured > /dev/null
+    [ -s band.error ] || { echo "fit: no check code measured" >&2; exit 1; }
+    error=$(cat band.error)
+    fit_log "band fit's largest error at the measured check codes is ${error%% *} % (code ${error#* })"
+
+    {
+        echo "# Loop model parameters at $corner ($vdd V, $temperature C)"
+        echo "# Generated by fit_corner in benches/fit.sh"
+        echo "reference_frequency 250 MHz  # specification, the shared reference"
+        echo "supply $vdd V  # corner $corner header"
+        echo "temperature $temperature C  # corner $corner header"
+        awk -v r="$(figure hold filter_resistance)" -v a="$(figure hold filter_c1)" -v b="$(figure hold filter_c2)" -v at="$at" 'BEGIN {
+            printf "filter_resistance %.5g kohm  # fit.sh hold deck %s, R1 of the filter as netlisted\n", r / 1e3, at
+            printf "filter_c1 %.5g pF  # fit.sh hold deck %s, C1 of the filter as netlisted\n", a * 1e12, at
+            printf "filter_c2 %.5g pF  # fit.sh hold deck %s, C2 of the filter as netlisted\n", b * 1e12, at }'
+        echo "pump_up_current $(figure pump_0.35 up_current) uA  # fit.sh pump deck $at, i_up at 0.35 V, trim 01"
+        echo "pump_down_current $(figure pump_0.35 down_current) uA  # fit.sh pump deck $at, i_dn at 0.35 V, trim 01"
+        for level in 0.20 0.50; do
+            echo "pump_up_current_at_$level $(figure "pump_$level" up_current) uA  # fit.sh pump deck $at, i_up at $level V, trim 01"
+            echo "pump_down_current_at_$level $(figure "pump_$level" down_current) uA  # fit.sh pump deck $at, i_dn at $level V, trim 01"
+        done
+        echo "pump_mismatch_worst $worst %  # fit.sh pump deck $at with mismatch, (i_up - i_dn) / mean at 0.35 V, largest of seeds 1 to 8"
+        echo "pump_mismatch_seed $worst_seed seed  # fit.sh pump deck $at with mismatch, the seed of pump_mismatch_worst"
+        echo "pfd_reset_delay $(figure pump_0.35 pfd_pulse) ps  # fit.sh pump deck $at, shortest up or dn pulse with ref and div in phase"
+        echo "zero_charge_phase $(figure pump_0.35 zero_charge_phase) ps  # fit.sh pump deck $at, div after ref where the net charge per cycle is zero at 0.35 V"
+        echo "divider_delay $(figure divider delay) ps  # fit.sh divider deck $at, clk_p rising to div rising at 6.5 GHz and N = 26 ($(figure divider to_prescaled) ps to prescaled, $(figure divider to_div) ps to div)"
+        echo "vmid $(figure pump_0.35 vmid) V  # fit.sh pump deck $at, operating point"
+        echo "hold_time_constant $(figure hold time_constant) ns  # fit.sh hold deck $at, slow tail of vctrl pulled from 0.20 V toward vmid"
+        echo "hold_release_charge $(figure release charge) fC  # fit.sh release deck $at, mean of the first ten cycles after hold falls with ref and div in phase (first $(figure release first) fC, $(figure pump_0.35 charge_in_phase) fC in phase when running)"
+        awk -v a="$(figure window_0_1 width)" -v b="$(figure window_0_-1 width)" -v c="$(figure window_1_1 width)" -v d="$(figure window_1_-1 width)" -v at="$at" 'BEGIN {
+            printf "lock_window_narrow %.1f ps  # fit.sh lock window deck %s, mean of %.1f ps with up wider and %.1f ps with dn wider, ladder of 4 ps\n", (a + b) / 2, at, a, b
+            printf "lock_window_wide %.1f ps  # fit.sh lock window deck %s, mean of %.1f ps with up wider and %.1f ps with dn wider, ladder of 20 ps\n", (c + d) / 2, at, c, d }'
+        awk -v zero="$(figure target frequency_at_0.00)" -v middle="$(figure target frequency_at_0.35)" -v band="$band" -v at="$at" 'BEGIN {
+            printf "vco_ratio_at_zero %.4f ratio  # fit.sh oscillator deck %s, f at vctrl = 0 V over f at 0.35 V in band %d\n", zero / middle, at, band }'
+        echo "vco_band_for_target $band code  # fit.sh oscillator deck $at, the sequencer's search for 6.5 GHz at vmid, 6.5 GHz at $vband V"
+        awk -v a="$(figure header_low offset_early)" -v b="$(figure header_low offset_late)" \
+            -v c="$(figure header_high offset_early)" -v d="$(figure header_high offset_late)" -v band="$band" -v v="$vband" -v at="$at" 'BEGIN {
+            slope_low = (b - a) / 3.5; slope_high = (d - c) / 3.5
+            if (!(slope_low > slope_high)) { print "fit: the header runs do not decay toward each other" > "/dev/stderr"; exit 1 }
+            printf "header_time_constant %.1f ns  # fit.sh oscillator deck %s, decay of the header gate with the ring running in band %d at %s V, started 50 mV either side of its settled value\n",
+                -((c + d) / 2 - (a + b) / 2) / (slope_high - slope_low), at, band, v }'
+        awk -v low="$(figure supply_low "frequency_at_$vband")" -v high="$(figure supply_high "frequency_at_$vband")" -v band="$band" -v v="$vband" -v at="$at" 'BEGIN {
+            printf "supply_pushing %.3f GHz/V  # fit.sh oscillator deck %s, band %d at %s V, supply 17.5 mV either side of the corner\n", (high - low) / 0.035, at, band, v }'
+        awk -v low="$(figure cold "frequency_at_$vband")" -v high="$(figure hot "frequency_at_$vband")" -v band="$band" -v v="$vband" -v at="$at" 'BEGIN {
+            printf "temperature_drift %.3f MHz/K  # fit.sh oscillator deck %s, band %d at %s V, 10 K either side of the corner\n", (high - low) / 20 * 1e3, at, band, v }'
+        echo
+        echo "# Band curves, frequency at vctrl from 0.20 to 0.50 V in steps of 50 mV"
+        band_lines /dev/null "$deck" < bands.measured |
+            sed "s/, fitted\$/, fitted from code 0, the single bits and code 127 (largest error ${error%% *} % at the measured check codes)/"
+    } > "$file.part"
+    table_check "$file.part"
+    mv "$file.part" "$file"
+}
+
+# Measure what the loop bench's comparison needs for one band at one vctrl into FILE in
+# SIGNOFF_DIR: the band's curve in steps of 25 mV to 50 mV either side of vctrl, the pump and its
+# phase of zero charge at vctrl, and the PFD's and the divider's delays
+fit_band() (
+    set -euo pipefail
+    local code=$1 vctrl=$2 file=$3 started=$SECONDS period levels at="at $corner"
+    case $file in /*) ;; *) file=${SIGNOFF_DIR:?}/$file ;; esac
+    local work=${SIGNOFF_DIR:?}/fit_band
+    fit_tools
+    rm -rf "$work"
+    mkdir -p "$work"
+    cd "$work"
+    fit_log "band $code at $vctrl V, corner $corner, decks in $work"
+
+    header_start
+    period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0.3e-9 | awk '$1 == "f_ghz" { printf "%.4e", 1e-9 / $3 }')
+    [ -n "$period" ] || { echo "fit: no period in $work/kick.txt" >&2; exit 1; }
+    levels=$(awk -v v="$vctrl" 'BEGIN { printf "%.4f,%.4f,%.4f,%.4f,%.4f", v - 0.05, v - 0.025, v, v + 0.025, v + 0.05 }')
+    fit_run_queue "band oscillator_sweep band $code $(period_estimate "$period" "$code") $levels
+pump pump_currents pump $vctrl
+divider divider_delay divider 6.5e9"
+
+    {
+        echo "# Band $code of the loop model at $corner ($vdd V)"
+        echo "# Generated by fit_band in benches/fit.sh"
+        for level in ${levels//,/ }; do
+            printf "band_%03d_at_%s %s GHz  # fit.sh oscillator deck %s, measured\n" "$code" "$level" "$(figure band "frequency_at_$level")" "$at"
+        done
+        echo "pump_up_current $(figure pump up_current) uA  # fit.sh pump deck $at, i_up at $vctrl V, trim 01"
+        echo "pump_down_current $(figure pump down_current) uA  # fit.sh pump deck $at, i_dn at $vctrl V, trim 01"
+        echo "pfd_reset_delay $(figure pump pfd_pulse) ps  # fit.sh pump deck $at, shortest up or dn pulse with ref and div in phase"
+        echo "zero_charge_phase $(figure pump zero_charge_phase) ps  # fit.sh pump deck $at, div after ref where the net charge per cycle is zero at $vctrl V"
+        echo "divider_delay $(figure divider delay) ps  # fit.sh divider deck $at, clk_p rising to div rising at 6.5 GHz and N = 26"
+    } > "$file.part"
+    table_check "$file.part"
+    mv "$file.part" "$file"
+    fit_log "fit_band took $((SECONDS - started)) s of wall-clock time, table in $file"
+)
+

@@ -1,0 +1,126 @@
+// Loop rows of the fitted model
+#include "analysis.hpp"
+#include "noise.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+void print_extreme(const char* name, const char* unit, double value, const model::LockPoint& point)
+{
+    std::printf("%s_%s = %.4g\n", name, unit, value);
+    std::printf("%s_n = %d\n", name, point.ratio);
+    std::printf("%s_band = %d\n", name, point.band);
+}
+
+void write_spectra(const std::string& path, const model::PhaseNoise& noise)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+    file << "# Output phase noise at " << noise.carrier() / 1e9 << " GHz by source, an estimate, dBc/Hz\n";
+    file << "offset_hz";
+    for (model::Source source : model::sources)
+        file << ' ' << model::source_name(source);
+    file << " total\n";
+
+    // Write 50 points a decade from 10 kHz to half the reference
+    const double from = model::integration_low;
+    const double to = noise.loop().reference() / 2;
+    const int steps = static_cast<int>(std::ceil(50 * std::log10(to / from)));
+    char text[32];
+    for (int i = 0; i <= steps; ++i) {
+        const double offset = from * std::pow(to / from, static_cast<double>(i) / steps);
+        std::snprintf(text, sizeof text, "%.6g", offset);
+        file << text;
+        for (model::Source source : model::sources) {
+            std::snprintf(text, sizeof text, " %.3f", model::dbc_from_density(noise.output(source, offset)));
+            file << text;
+        }
+        std::snprintf(text, sizeof text, " %.3f\n", model::dbc_from_density(noise.total(offset)));
+        file << text;
+    }
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> tables;
+    std::string spectra;
+    bool understood = true;
+    for (int i = 1; i < argc; ++i) {
+        const std::string argument = argv[i];
+        if (argument == "--spectra" && i + 1 < argc)
+            spectra = argv[++i];
+        else if (argument.empty() || argument[0] == '-')
+            understood = false;
+        else
+            tables.push_back(argument);
+    }
+    if (!understood || tables.empty() || tables.size() > 2 || (!spectra.empty() && tables.size() != 2)) {
+        std::fprintf(stderr, "usage: model_rows PARAMS [NOISE] [--spectra FILE]\n");
+        return 2;
+    }
+
+    try {
+        const model::Parameters parameters = model::Parameters::read(tables[0]);
+        model::NoiseTable table;
+        if (tables.size() == 2)
+            table = model::NoiseTable::read(tables[1]);
+
+        // Sweep every lock point for the loop's extremes
+        const model::Sweep sweep = model::sweep_lock_points(parameters);
+        std::fprintf(stderr, "model_rows: %d lock points for N of 13 to 26 within 0.20 to 0.50 V\n",
+                     sweep.bandwidth.count);
+        if (!sweep.ratios_without_band.empty()) {
+            std::string missing;
+            for (int ratio : sweep.ratios_without_band)
+                missing += " " + std::to_string(ratio);
+            throw std::runtime_error("no band reaches N =" + missing + " within 0.20 to 0.50 V");
+        }
+        print_extreme("bandwidth_min", "mhz", sweep.bandwidth.least / 1e6, sweep.bandwidth.at_least);
+        print_extreme("bandwidth_max", "mhz", sweep.bandwidth.greatest / 1e6, sweep.bandwidth.at_greatest);
+        print_extreme("phase_margin_min", "deg", sweep.phase_margin.least, sweep.phase_margin.at_least);
+        std::printf("loop_gain_spread = %.4g\n", sweep.loop_gain_spread());
+        std::printf("loop_gain_min_n = %d\n", sweep.loop_gain.at_least.ratio);
+        std::printf("loop_gain_min_band = %d\n", sweep.loop_gain.at_least.band);
+        std::printf("loop_gain_max_n = %d\n", sweep.loop_gain.at_greatest.ratio);
+        std::printf("loop_gain_max_band = %d\n", sweep.loop_gain.at_greatest.band);
+        std::printf("lock_points = %d\n", sweep.bandwidth.count);
+
+        // Give the loop at 6.5 GHz in the band of the search
+        const model::LockPoint target = model::lock_point(parameters, model::ratio_high, parameters.vco_band_for_target);
+        const model::LinearLoop loop = model::linear_loop_at(parameters, target);
+        std::printf("bandwidth_target_mhz = %.4g\n", loop.crossover() / 1e6);
+        std::printf("phase_margin_target_deg = %.4g\n", loop.phase_margin());
+        std::printf("phase_margin_target_undelayed_deg = %.4g\n", loop.phase_margin(false));
+        std::printf("vco_gain_target_ghz_per_v = %.4g\n", target.gain / 1e9);
+        std::printf("pump_current_target_ua = %.4g\n", target.current * 1e6);
+        if (tables.size() < 2)
+            return 0;
+
+        // Integrate the noise table through the loop at the carrier
+        const model::PhaseNoise noise = model::phase_noise_at_target(parameters, table);
+        const model::JitterEstimate jitter = model::estimate_jitter(noise);
+        std::printf("jitter_ps = %.4g  # estimate, 10 kHz to %.4g MHz at %.4g GHz\n", jitter.total * 1e12,
+                    noise.loop().reference() / 2e6, noise.carrier() / 1e9);
+        for (model::Source source : model::sources)
+            std::printf("jitter_%s_ps = %.4g  # estimate, %.1f %% of the variance\n", model::source_name(source),
+                        jitter.of(source) * 1e12, 100 * jitter.share(source));
+        if (!spectra.empty())
+            write_spectra(spectra, noise);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "model_rows: %s\n", error.what());
+        return 1;
+    }
+    return 0;
+}

@@ -36,6 +36,22 @@ The model reads one table per corner, `params/tt.txt` at tt. Each line is `name 
 
 The divider delay was read from a single run of the divider bench at 6.5 GHz. The ring's gain in band 14 from the oscillator bench is 4.77 GHz/V over the window, against 5.93 GHz/V measured on the transistor loop near its lock point.
 
+The fitted model adds these names. A temperature takes no prefix, and a count is a whole number.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| `temperature` | C | corner temperature |
+| `pump_up_current_at_0.20`, `pump_up_current_at_0.50` | A | up current at the window's ends, trim 01 |
+| `pump_down_current_at_0.20`, `pump_down_current_at_0.50` | A | down current at the window's ends, trim 01 |
+| `pump_mismatch_worst`, `pump_mismatch_seed` | %, seed | worst signed (up − down)/mean at 0.35 V over the mismatch seeds, and its seed |
+| `header_time_constant` | s | header filter's settling from power-up, as a time constant of the ring's frequency |
+| `hold_release_charge` | C | mean net charge per cycle over the first ten cycles after `hold` falls, positive up |
+| `supply_pushing` | Hz/V | ring frequency per volt of vdd in the band for 6.5 GHz, at its vctrl |
+| `temperature_drift` | Hz/K | ring frequency per kelvin in that band, at that vctrl |
+| `vco_band_for_target` | code | the band that the search chooses for 6.5 GHz |
+
+Between 0.20, 0.35 and 0.50 V the pump's currents are interpolated linearly, and beyond them they are held.
+
 ## Tests
 
 `make -C model test` prints each test as it runs and the totals last.
@@ -47,7 +63,14 @@ The divider delay was read from a single run of the divider bench at 6.5 GHz. Th
 | Divider | exactly N ring edges between `div` edges for N = 13 to 26, the divider delay after the ring edge, and `div` high for four ring cycles |
 | Clock switch | a hand-over both ways between running clocks with no pulse shorter than half the ring's period, and no move to the reference while the ring is stopped |
 | Filter | charge I·t and the step I·R·C1/(C1 + C2), steps that add up, the hold's time constant, and the rail |
-| Parameter table | the tt table reads, and ten broken tables fail with their file and line |
+| Parameter table | the tt table and a complete table of test values read in their units, the pump's currents between their points, and sixteen broken tables fail with their file and line |
+| Crossover, C2 = 0 | \|G\| = 1 at 10 MHz and a phase margin of atan(ωRC1) − ωT/2, 72.03° (79.23° before the delay) |
+| Crossover with C2 | \|G\| = 1 and atan(ωRC1) − atan(ωRC1C2/(C1 + C2)) − ωT/2 at the crossover found |
+| Band gain and lock point | the slope b + 2cv of a parabola through three points, and the lock vctrl and mean current of a straight band with a sloping pump |
+| Extremes and sweep | the first least and greatest in four orders and a tie, and the sweep's extremes with the gain rising and falling with the code |
+| Integrated jitter | a flat −120 dBc/Hz gives 0.3872 ps, and −90 dBc/Hz at 1 MHz falling as 1/f² gives 10.950 ps, from 10 kHz to 125 MHz at 6.5 GHz |
+| Noise through the loop | the ring's and the bias's closed forms above a slow loop, N² times the pump, divider and reference inside the loop, and the resistor's noise against a nodal solution of the loop |
+| Noise table | a complete table reads, its parts add up, and six broken tables fail |
 
 The response tests use a loop with ωn = 2π·0.5 MHz and ζ = 0.7, far below the reference, so that the sampled loop follows the continuous one. In the last run the phase step differed from its closed form by at most 0.78 ps and the frequency step by 0.61 ps of a 146 ps peak.
 
@@ -56,6 +79,82 @@ You can print the response of the tt loop to a phase step with
     build/model/bin/phase_step model/params/tt.txt 26 14 200
 
 which starts the loop locked at N = 26 in band 14 and prints `div` minus the reference at each reference edge for 1 µs.
+
+## Loop rows
+
+`model_rows PARAMS [NOISE] [--spectra FILE]` prints the loop's rows of a corner from its parameter table, one `name = value` line each.
+
+    build/model/bin/model_rows model/params/tt.txt
+
+The loop is the linear charge-pump loop at each lock point. The pump's current is the mean of up and down at the lock vctrl. The ring's gain is the slope of the band's curve at that vctrl, which for three points is the derivative of the parabola through them. The open-loop gain is
+
+    G(s) = I·K·Z(s) / (N·s) · e^(−sT/2),   Z(s) = (1 + sRC1) / (s·(C1 + C2)·(1 + sR·C1C2/(C1 + C2)))
+
+with K in Hz/V and T the reference period, so the PFD's sampling costs ωT/2 of phase, 6.8° at 9.5 MHz. The bandwidth is the crossover, where |G| = 1, and the phase margin is 180° plus the phase of G there, with the delay.
+
+Every N from 13 to 26 is taken in every band whose curve reaches N × 250 MHz between 0.20 and 0.50 V, which at tt is about 190 lock points. An N that no band reaches stops the tool with an error, because the rows would then not cover the range.
+
+| Row | Meaning |
+|---|---|
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | least and greatest crossover over the lock points |
+| `phase_margin_min_deg` | least phase margin, with the sampling delay |
+| `loop_gain_spread` | greatest over least K·I/N, against the budget of 2.0:1 |
+| `..._n`, `..._band` | N and band of each extreme above |
+| `lock_points` | lock points swept |
+| `bandwidth_target_mhz`, `phase_margin_target_deg`, `phase_margin_target_undelayed_deg` | the loop at N = 26 in `vco_band_for_target` |
+| `vco_gain_target_ghz_per_v`, `pump_current_target_ua` | its gain and mean pump current |
+
+The budget's own loop (6 GHz/V, 40 µA, N = 26) gives a crossover of 8.83 MHz and phase margins of 67.9° and 61.5° before and after the delay, against the 9.5 MHz, 67° and 60° of the architecture's budget.
+
+The last run used the present tt table with the names of the fitted model added as test values (pump currents at the window's ends of 43.1 and 40.3 µA up, 39.9 and 42.9 µA down, band 14 for the target). Its figures change when the fitted table replaces them.
+
+| Row (tt, test values for the added names) | Value |
+|---|---|
+| Bandwidth | 6.42 MHz (N = 24, band 13) to 8.24 MHz (N = 13, band 69) |
+| Least phase margin | 61.6° (N = 24, band 13) |
+| Loop gain spread | 1.31 |
+| Loop at 6.5 GHz, band 14 | 7.43 MHz, 67.2° before and 61.9° after the delay, 4.80 GHz/V, 41.5 µA |
+
+The least bandwidth is only 7 % above the specification's 6 MHz at tt, because the oscillator bench's gain of about 4.8 GHz/V is below the 6 GHz/V that the filter was sized for.
+
+## Jitter estimate
+
+With a noise table, `model_rows` adds the rms jitter at 6.5 GHz from 10 kHz to 125 MHz and each source's part. Every one of these lines is an estimate and says so after its value. The table has the format of the parameter table.
+
+    build/model/bin/model_rows params.txt noise.txt --spectra spectra.txt
+
+| Name | Unit | Meaning |
+|---|---|---|
+| `carrier` | Hz | frequency of the estimate, N times the reference |
+| `ring_thermal_at_1mhz`, `ring_flicker_corner` | dBc/Hz, Hz | ring's 1/f² phase noise at 1 MHz, and the offset below which its 1/f³ part is larger |
+| `bias_at_1mhz`, `bias_flicker_corner` | dBc/Hz, Hz | the same for the bias leg through the header, after the header's RC |
+| `pump_current_noise`, `pump_flicker_corner` | A/rtHz, Hz | the pump's white output noise current in lock, averaged over the reference cycle, and its flicker corner |
+| `divider_jitter` | s | white rms jitter of a `div` edge from the divider and the PFD |
+| `reference_floor` | dBc/Hz | the reference's floor, an assumption |
+
+The loop is the one at the carrier, N = 26 in `vco_band_for_target`. Each source is turned into a one-sided phase density S(f) = 2·10^(L/10) rad²/Hz and passed to the output as below. The densities add, and the jitter is √∫S df / (2π·6.5 GHz).
+
+| Source | Density at its input | To the output |
+|---|---|---|
+| Ring | L₁·(1 MHz/f)²·(1 + f_corner/f) | 1/(1 + G) |
+| Bias | as the ring, times (1 + (1 MHz/f_p)²)/(1 + (f/f_p)²) | 1/(1 + G) |
+| Pump | (2π·i_n/I)²·(1 + f_corner/f) | N·G/(1 + G) |
+| Divider and PFD | (2π·f_ref·σ)²·2/f_ref, white up to half the reference | N·G/(1 + G) |
+| Reference | 2·10^(floor/10) | N·G/(1 + G) |
+| Filter resistor | 4kTR, at the corner's temperature | to vctrl through C2 as C1/(C1 + C2)/(1 + sR·C1C2/(C1 + C2)), then 2πK/s, inside 1/(1 + G) |
+
+The bias part falls as 1/f⁴ above the header's pole f_p, which is taken as 1/(2π·`header_time_constant`). The table's level at 1 MHz fixes it, so any pole below 0.5 MHz moves the part above 1 MHz by less than 25 %, and the loop suppresses the part below.
+
+| Row | Meaning |
+|---|---|
+| `jitter_ps` | rms jitter, estimate |
+| `jitter_ring_ps`, `jitter_bias_ps`, `jitter_pump_ps`, `jitter_divider_ps`, `jitter_reference_ps`, `jitter_resistor_ps` | each source alone, estimate, with its share of the variance after the value |
+
+`--spectra FILE` writes the output phase noise of each source and the total in dBc/Hz at 50 offsets a decade. You draw it with
+
+    gnuplot -e "spectra='spectra.txt'; corner='tt'; out='doc/plots/phase_noise_tt.png'" doc/plots/phase_noise.gp
+
+No noise table from the circuit has been run through the model yet. With the test table of `tests/cases/model/noise_complete.txt` at the tt loop above, the estimate was 1.58 ps (ring 0.78, bias 0.81, pump 0.95, divider 0.04, reference 0.12, filter resistor 0.58 ps). Those are test values, not the circuit's noise, except the resistor's, which follows from the filter.
 
 ## Logic testbench
 
@@ -99,4 +198,62 @@ The planted fault `tests/faults/ref_monitor_toggle.patch` makes the monitor samp
 
 ## Limits of the model
 
-The model has the tt corner only. The pump's currents do not change with vctrl, the supply and the temperature are fixed, and the header filter's settling after power-up is not modelled. The lock window's widths are budgets, not measurements.
+The model takes every figure from the block runs of `benches/fit.sh` at its corner. Only the ring moves with the supply and the temperature; the pump, `vmid`, the PFD and the divider keep the table's values. The pump's net charge with `ref` and `div` in phase is spread over the reference cycle as a constant current, which gives the static offset but not the ripple. The band curves between the measured codes come from a fit in which the band bank's capacitors add, and the ring's gain over a band comes from seven points from 0.20 to 0.50 V.
+
+## Comparison with the transistor loop
+
+The loop bench runs `model_compare` on a table of the one band that its transistor run uses (`fit_band` in `benches/fit.sh`, with the corner's filter and supply), steps the model by the transistor run's first phase error, and prints `model_error_pct`: the rms difference of the two phase errors at each reference edge over the rms of the transistor one. At tt and ff the transistor run is the settling run of the two-run form, and at ss the whole PLL. `Parameters::read_band` reads such a table and leaves the hold, the lock window and the other bands idle.
+
+## Review cases
+
+`bash tb/model_cases.sh PARAMS` runs the design review's cases in the model at one corner, with the control logic in the loop. It Verilates `rtl/`, builds it with the model and runs every case with the corner's parameter table. It prints each run and its checks as it goes, then `relock_us`, `relock_back_us`, one `case_NAME = 1` or `0` line per review case with its figures in parentheses, and `cases_failed = N` last. It exits non-zero only when the bench cannot be built or run, or the table does not read, so that a miss is a figure. It builds in `$SIGNOFF_DIR/model_cases` when that is set, because the corners can run at once, and in `build/model_cases` otherwise. The whole script takes about 40 s on one core, 15 s of it for the build.
+
+You can run it at tt with
+
+    bash tb/model_cases.sh model/params/tt.txt
+
+The logic bench and this bench share their harness (`tb/harness.hpp`), the slipping cases (`tb/slip_cases.hpp`) and the build (`tb/build_bench.sh`).
+
+### What the model adds for the cases
+
+| Effect | What the model does | Table entries |
+|---|---|---|
+| Header settling | From power-up, every band's frequency is multiplied by 1 − e^(−t/τ). The ring starts from zero, a bound on the real start, where the header's gate begins at the supply with the header off. The bench switches this on for a run (`settle_header_from`), and the logic bench leaves it off. | `header_time_constant` |
+| Supply | Every band's frequency is multiplied by 1 + k·ΔV, where k is the pushing over 6.5 GHz and ΔV follows a piecewise-linear profile of steps and ramps. | `supply_pushing` |
+| Temperature | The same with the drift per kelvin and a temperature profile. | `temperature_drift`, `temperature` |
+| Pump | Up and down currents follow vctrl, linear between 0.20, 0.35 and 0.50 V and held beyond. As an option, both are scaled so that (up − down)/mean at 0.35 V is the worst mismatch seed's. | `pump_*_current_at_0.20`, `pump_*_current_at_0.50`, `pump_mismatch_worst` |
+| Release of `hold` | For ten reference cycles after `hold` falls, the pump adds the measured net charge per cycle as a steady current. | `hold_release_charge` |
+
+Only the ring moves with the supply and the temperature. The pump, `vmid`, the PFD and the divider keep the table's values.
+
+### Cases
+
+Every run of this bench, except the slipping cases, starts from power-up with the header settling. Disturbances come 1 µs after the tile is handed to the PLL. A run that loses lock is followed until it is locked again with the tile on the PLL, for up to 7.5 µs.
+
+| Case | Runs | Pass |
+|---|---|---|
+| `cold_start_header` (S3) | Cold start at every N from 13 to 26, and with the worst pump seed at 13 and 26. Each band is compared with a cold start with a settled header. | Lock within 7.5 µs, the tile on the PLL, vctrl within 0.20 to 0.50 V 1 µs later, no tile period shorter than 153.8 ps |
+| `slipping` (S2) | The logic bench's 32 pinned loops, at the corner's table | Never locked, or lock cleared within 0.52 µs |
+| `flag_excursion` (T13) | The logic bench's phase error out of the window for 0.25 µs | Lock kept |
+| `temperature_ramp_10us`, `temperature_ramp_100us` (R4) | N = 26, 100 K towards the far end of −40 to 125 °C. Once in the searched band, and once in the target's band with the ring 3.2 % off its centre (the largest search residual) in the direction that the drift worsens. | Stays locked on the PLL, or clears lock and relocks with the tile on the reference |
+| `supply_step_10ns`, `supply_step_100ns` (T12, T13) | Steps of +35 and −35 mV at N = 26 and 13, each where it stays within 0.665 to 0.735 V | As above, and no tile period shorter than 153.8 ps |
+| `supply_ramp` (T12) | N = 26, 1 mV/µs from the corner's supply to 0.665 V, to 0.735 V and back | As above |
+| `supply_step_after_request` (T12) | N = 26, a voltage-scaling request, then a 35 mV step with a 10 ns edge while the loop is held | Relock, vctrl within the window, no tile period shorter than 153.8 ps |
+
+The supply cases judge the tile period against 153.8 ps, as the logic testbench does. The temperature cases print the shortest tile period as a figure and do not judge it, because a loop that tracks a drift moves its period by a few hundredths of a picosecond.
+
+Results of the last run at tt, with a table written by `fit_corner` (pushing 13.57 GHz/V, drift −2.69 MHz/K, header 507 ns, worst pump seed 7.39 %):
+
+| Figure | Value |
+|---|---|
+| `relock_us`, `relock_back_us` | 2.336 µs, 2.464 µs |
+| Cold start with the header settling | pass, lock 4.34 to 4.59 µs, vctrl 0.337 to 0.377 V, 9 of 14 bands one code from the settled header's |
+| Slipping loops, flag excursion | pass, 0 of 32 missed, lock kept |
+| Temperature ramp over 10 µs and 100 µs | pass, rode through, vctrl up to 0.446 V off centre |
+| Supply steps with 10 ns edges | miss, rode through, shortest tile period 144.35 ps (+35 mV) and 151.04 ps (−35 mV) at N = 26 |
+| Supply steps with 100 ns edges | miss, +35 mV cleared lock after 0.15 µs and relocked, shortest tile period 150.21 ps at N = 26 (151.04 ps at −35 mV) |
+| Slow supply ramp | pass, rode through with vctrl from 0.277 to 0.475 V |
+| Step after a voltage-scaling request | pass, relock 2.86 µs after the request |
+| `cases_failed` | 2 |
+
+The two misses show why the architecture asks for a request. A 35 mV step moves the ring by about 6.8 % within its edge, faster than any lock rule can react, and after a down step the loop must win back the phase it lost, so the tile sees fast periods either way. The logic cannot mend this. Supply moves larger than about ±13 mV must come as a voltage-scaling request, which `supply_step_after_request` shows to be safe, and the datasheet must say so. `doc/notes/cases-supply-step.md` records the misses.

@@ -1,0 +1,13 @@
+# Supply steps hand the tile fast periods
+
+## What failed
+
+In the model at tt, with a table from `fit_corner` (pushing 13.57 GHz/V), steps of +35 and −35 mV on the PLL's supply with 10 ns and 100 ns edges were applied to a loop locked at N = 26. The tile saw periods down to 144.35 ps (+35 mV, 10 ns), 150.21 ps (+35 mV, 100 ns) and 151.04 ps (−35 mV, either edge), against the 154 ps limit that the bench judges at 153.8 ps. The loop itself kept to the lock rules. It rode through with the lock window's flag set in 63 to 78 reference cycles, or, at +35 mV with the 100 ns edge, cleared lock on a count miss 0.15 µs after the step and relocked 2.45 µs later. At N = 13 every step passed.
+
+## Cause
+
+The ring pushes about 2.1 of f per volt of its supply, so 35 mV moves it by about 6.8 % within the step's edge. The first fast periods reach the tile before the flag is even sampled, and the flag rule keeps lock through up to 128 flagged cycles. After a down step the loop must win back the phase that the slow ring lost, so the ring then runs up to about 1.9 % fast.
+
+## Fix
+
+None in the logic, because no lock rule can move the tile before the first fast cycle. The architecture already requires every supply move beyond about ±13 mV to come as a voltage-scaling request. The model's case with the same step inside the request's hold passes (relock 2.86 µs after the request, shortest tile period 153.84 ps), and the datasheet must state the rule and the pushing. A circuit fix would feed the ring from a regulated supply so that the pushing itself falls. The two cases stay in `tb/model_cases.sh` as misses.

@@ -1,0 +1,62 @@
+# Noise estimate at tt
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise sources of the jitter estimate are therefore computed from two kinds of simulation: transients that measure how far a small disturbance moves the edges, and `.noise` analyses of the circuit frozen at the bias points of the cycle. `benches/noise.sh` does both at tt in the band that holds 6.5 GHz and writes the noise table that the loop model reads. Every figure in it is an estimate, and its line says how it was made.
+
+`benches/loop.sh model` calls `noise_corner PARAMS NOISE` at tt after the fit. It reads `vco_band_for_target` and that band's curve from the parameter table, solves the curve for the lock `vctrl`, and works in the folder `noise/` of the bench's run folder with two ngspice jobs at a time.
+
+## Ring
+
+The ring runs on the oscillator deck of the loop bench, with the prescaler, the clock switch, the tile load and the bias in place. A short run of 3.2 ns gives the ring's period. Two runs of about 17 ns follow, one with 27 charge kicks and one without. Each kick is a triangular current pulse of 4 ps, 1 fC into one ring node (`p2`), or 10 fC into the ring's upper or lower rail (`top`, `bot`). The kicks are 3.35 measured periods apart, so that the 20 kicks into `p2` fall on the twentieths of the cycle. The shift of the rising edges of `p2` against `n2`, read where it has settled before the next kick, over the kick's charge gives the impulse sensitivity function (ISF) in seconds per coulomb. Both runs carry the same sources, with zero amplitude in the quiet run, so that they share their breakpoints. They agree exactly up to the first kick.
+
+The quiet run is then frozen at 32 phases of one cycle. Each frozen deck holds the ring's and the prescaler's nodes at their voltages of that instant with ideal sources, and `.noise` at 1 MHz gives the noise current into `p2`, `top` and `bot`, split by device into its thermal and its flicker part. KLU is left out of these decks, because it breaks `.noise`.
+
+The white part is the ISF squared times each device's thermal noise, averaged over the cycle, for the four devices that drive `p2`. It is counted six times, because every ring node is alike. The header's and the footer's devices enter through the mean ISF of the rails. The flicker part is the square of the cycle's mean of the ISF times the root of each device's flicker noise, which is the share of a slow noise current that moves the frequency. The corner is the offset at which the two parts are equal.
+
+## Other sources
+
+| Source | How it is estimated |
+|---|---|
+| Bias | `.noise` at the header's gate with the bias block, the header's diode and its RC in place, times the header's gain. A last kick of 1 fC into the gate gives the gain from the slope of the edge shift that follows it. |
+| Pump | `.noise` at `vctrl` with both switches off, and the current with both on (below), weighted by the PFD's reset delay over the reference period |
+| Divider and PFD | For each of ten stages from the ring's buffer to `dn`, the noise current of the switching node, frozen where the edge crosses mid-swing, integrated while the node moves half its swing, over the node's charging current. The stages' variances add. |
+| Reference | An assumed floor of −150 dBc/Hz for a 250 MHz crystal-derived reference after its distribution |
+
+A DC point with both pump switches on leaves the dummy node floating and the replica amplifier at a rail. With both on, the pump passes to `vctrl` the difference of its source and sink, which flows into the dummy node while both are off and the amplifier's loop is closed. That current is the dummy node's noise voltage with the loop closed, over the node's own impedance with `vbp` held, which is 32 kΩ at 1 MHz. The loop's gain corrects the noise of the sources, the sink and the bias at 1 MHz, and the amplifier's own noise remains.
+
+## Figures at tt
+
+The figures below come from one run of `noise_corner` outside `signoff`, with the functions of `benches/fit.sh` as `benches/loop.sh` sources them, the tt header and cells of a `signoff sim` loop run, and `model/params/tt.txt` with band 14 as `vco_band_for_target`. The run took 123 s of wall-clock time with two jobs, beside other work on the machine. The header's gate started at its DC point of 0.216 V, not at the fit's preset, so the ring ran at 6.475 GHz at 0.3545 V.
+
+| Name | Value |
+|---|---|
+| `ring_thermal_at_1mhz` | −82.49 dBc/Hz |
+| `ring_flicker_corner` | 0.784 MHz |
+| `bias_at_1mhz` | −86.94 dBc/Hz |
+| `bias_flicker_corner` | 0.046 MHz |
+| `pump_current_noise` | 0.069 pA/√Hz |
+| `pump_flicker_corner` | 0.164 MHz |
+| `divider_jitter` | 396 fs |
+| `reference_floor` | −150 dBc/Hz (assumed) |
+
+The ring's white part comes mostly from the stage's main NMOS (57 %) and its NMOS keeper (16 %), then the footer's fixed leg (9 %). Its flicker part comes mostly from the footer's fixed leg (75 %), then the main NMOS (15 %) and the slvt tuning leg (6 %). A charge into the lower rail delays the edges by 525 fs/fC at every phase, more than half the largest ISF of a ring node (945 fs/fC at 0.41 of the cycle), so the footer's noise reaches the ring almost unfiltered. A charge into the upper rail moves them by only −39 fs/fC.
+
+The bias part is set by the thermal noise of the header filter's 1.06 MΩ resistor, and the header's gain is −1.53 GHz/V. With both switches on the pump passes 0.67 pA/√Hz, for 1.23 % of the cycle. Holding `vbp` at its DC value with both on, and adding the amplifier's noise on `vbp` as if it were independent, gave 19 pA/√Hz with both on and 2.47 pA/√Hz over the cycle in a development run, because that form loses the loop's correction. In the divider, the PFD's `dy` node (266 fs), the ring's buffer to the prescaler (154 fs) and the flip-flop's slave node (125 fs) are the largest of the ten stages.
+
+## Checks of the method
+
+Each row is a whole run of `noise_corner` with one change.
+
+| Variation | `ring_thermal_at_1mhz` | `ring_flicker_corner` | Header's gain |
+|---|---|---|---|
+| As run: 20 kicks into `p2`, 32 phases, step 1 ps | −82.49 dBc/Hz | 0.784 MHz | −1.527 GHz/V |
+| 40 kicks into `p2` on fortieths, 64 phases | −82.44 dBc/Hz | 0.777 MHz | −1.538 GHz/V |
+| Step 0.5 ps | −82.49 dBc/Hz | 0.785 MHz | −1.505 GHz/V |
+| Kicks of half the charge | −82.48 dBc/Hz | 0.780 MHz | −1.463 GHz/V |
+
+Two earlier forms of the kicks failed. Kicks 3.618 periods of the target apart, meant to spread by the golden ratio, fell in five clusters when the ring ran 0.4 % slow, because the phase step of 0.604 is near 3/5. Linear interpolation across the gaps missed the ISF's peak and gave −83.12 dBc/Hz, and a run of 40 such kicks still gave −82.75 dBc/Hz. The short run that measures the period now sets the spacing. The phases were also first read from the quiet run's edges, which the kicked run's edges lag by up to 0.05 of a cycle after the first kicks. A kick just after an edge was then read as one just before it, and both it and the kick before it took wrong shifts. The kicked run's own edges now give the phases and the windows.
+
+## Against the budget
+
+The architecture asks for −80 dBc/Hz or lower at 1 MHz from 6.5 GHz, and 2.0 ps of the 2.3 ps rss at a 6 MHz bandwidth. With its flicker part, the ring's estimate is −79.98 dBc/Hz at 1 MHz. That misses the limit by 0.02 dB, which is inside the method's spread of about 0.05 dB, so the ring sits on the limit with no margin. Through a first-order high-pass at 6 MHz from 10 kHz to 125 MHz it integrates to 1.63 ps, of which 1.31 ps is the white part, so the jitter share is met with about 0.4 ps to spare. The rows of the loop model give the jitter through the loop's own transfer functions.
+
+The footer's fixed leg, 32 fins of one 20 nm gate, carries three quarters of the flicker part and sets the margin at 1 MHz. A stack of two gates of 64 fins each, which has four times the gate area, was tried on a copy of the tree in one run of `noise_corner`. It cut the leg's flicker to a fifth and the corner to 0.345 MHz, with the white part at −82.86 dBc/Hz, so the ring reached −81.57 dBc/Hz at 1 MHz. The copy's ring ran at 6.70 GHz in band 14, 3.5 % faster, so the band and `vctrl` for 6.5 GHz and the tuning range must be checked again before such a change. Raising the ring's current, which the white part of the main NMOS sets, is the other way to gain margin, at the cost of power.
