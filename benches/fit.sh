@@ -637,9 +637,9 @@ wrdata $name.txt i(vforce) v(up) v(dn)
                 printf "up_current %.4f\ndown_current %.4f\n", 10 * (at[200] - at[100]), 10 * (at[-100] - at[-200])
                 if (seed != "") exit
                 printf "charge_in_phase %.4f\n", at[0]
-                split("-20 -10 0 10 20", small, " ")
-                for (i = 1; i < 5; i++) {
-                    a = small[i] + 0; b = small[i + 1] + 0
+                count = split("-200 -100 -20 -10 0 10 20 100 200", ladder, " ")
+                for (i = 1; i < count; i++) {
+                    a = ladder[i] + 0; b = ladder[i + 1] + 0
                     if (at[a] <= 0 && at[b] > 0) { printf "zero_charge_phase %.3f\n", a - at[a] * (b - a) / (at[b] - at[a]); exit }
                 }
             }'

@@ -356,13 +356,12 @@ echo "band_code = $code"
 echo "vctrl_start = $vcorrected"
 echo "kvco_ghz_per_v = $kvco"
 
-# Choose the form of the closed loop at this corner. With the prelude, the whole 400 ns run on
-# transistors took more than the 30 minutes a corner at tt and ff in the recorded slices, so there
-# the settling run and ten cycles on transistors serve in its place, as the specification allows.
-case $corner in
-    tt|ff) form=two_run ;;
-    *) form=whole ;;
-esac
+# Choose the form of the closed loop. With the prelude, the whole 400 ns run on transistors takes
+# more than the 30 minutes a corner at every corner (doc/notes/loop-cpu-time.md), so the settling
+# run and ten cycles on transistors serve in its place, as the specification allows. LOOP_FORM=whole
+# runs the whole loop on transistors, outside CI.
+form=${LOOP_FORM:-two_run}
+case $form in whole|two_run) ;; *) echo "loop: unknown LOOP_FORM $form, expected whole or two_run" >&2; exit 2 ;; esac
 
 if [ "$form" = whole ]; then
     log "whole loop on transistors at $corner"

@@ -76,7 +76,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - With a header pole of 0.22 MHz at slow passives, 6 % of the header gate's swing remains after the 2 µs wait, and the ring was assumed to run 20 % slow, so the search would keep a wrong band.
      - did not hold
      - None needed in the circuit. The pole was simulated at 0.224 MHz with slow passives and 0.485 MHz with fast ones, and the ring moves 0.14 % per 10 mV of header gate. After 2 µs the gate is within about 30 mV of its final value, or 0.4 % in frequency, well inside the search's count resolution of 3 %.
-     - Oscillator header probe in ``doc/notes/vco-header-settling.md``. The model bench's cold start with the header's measured settling at every N locks at tt and ss; at ff its shortest tile period is 153.79 ps against the 153.8 ps that the bench judges, a listed miss.
+     - Oscillator header probe in ``doc/notes/vco-header-settling.md``. The model bench's cold start with the header's measured settling at every N locks and hands over at tt, ss and ff (CI run of commit 00fec54).
    * - S4
      - Only the clock switch was to be simulated with mismatch. An SCL latch pair of four-fin devices has an offset sigma near 21 mV against a swing of a few hundred millivolts, and the pump's up and down currents are the main random cause of spur and static phase offset.
      - major

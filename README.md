@@ -16,7 +16,7 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
 
 ## Results
 
-The closed-loop figures come from transistors (the schematic with stated wire loads), and the logic's from its own benches and flow. The loop model's rows and the block benches are not in `signoff run` yet, and their rows stand in `signoff/pending`.
+The closed-loop figures come from transistors (the schematic with stated wire loads), and the logic's from its own benches and flow. The block benches are not in `signoff run` yet, and their rows stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -33,6 +33,22 @@ The closed-loop figures come from transistors (the schematic with stated wire lo
 | CPU time of the loop runs (s) | 718 | 1765 | 728 | |
 
 At tt and ff the loop runs in the specification's two-run form (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. At ss the whole PLL runs for 400 ns.
+
+The loop model's rows come from the model, fitted at each corner from the block runs of `benches/fit.sh`, with the Verilated logic in the loop for the relock. The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V.
+
+| Model figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Least loop bandwidth (MHz) | 2.92 | 3.98 | 2.40 | ≥ 6, missed |
+| Greatest loop bandwidth (MHz) | 9.33 | 8.55 | 9.82 | ≤ 15 |
+| Least phase margin with the sampling delay (deg) | 51.5 | 61.3 | 35.4 | ≥ 50, missed at ff |
+| Bandwidth and phase margin at N = 26 in the band that the search keeps (MHz, deg) | 9.04, 61.4 | 8.16, 61.8 | 9.27, 58.8 | |
+| Spread of the loop gain over N and bands | 3.8 | 2.3 | 6.3 | 2.0 budgeted |
+| Relock from N = 26 to N = 13 with the band search (µs) | 2.34 | 2.59 | 2.34 | ≤ 3 |
+| Integrated jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate (ps) | 1.51 | | | ≤ 4 |
+| Model against the transistor loop on the 200 ps phase step (%) | 8.0 | MODEL_SS_ERROR | 9.3 | ≤ 20 |
+| Review cases missed of 11 | 2 | 3 | 3 | listed in `signoff/pending` |
+
+The least bandwidth and phase margin miss their limits at the ends of the window, where the ring's gain falls to about 0.3 of f per volt (`doc/notes/fit-band-gain.md`), and both rows stand in `signoff/pending`. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`), with the reference's noise an assumption. `doc/plots/phase_noise_tt.png` shows it by source, drawn by `doc/plots/phase_noise.gp` from the spectra of the model bench at tt in the run below. The model is compared with the settling run at tt and ff and with the whole transistor loop at ss.
 
 | Logic figure | Value | Limit |
 |---|---|---|
@@ -53,13 +69,17 @@ You run the closed loop at one corner with
 
     make loop CORNER=ss
 
-which searches the band that gives 6.5 GHz on the oscillator with its loads, presets the band and `vctrl` from a short run of the whole PLL, and closes the loop at N = 26 from a 200 ps phase error for 400 ns. At tt and ff, where that whole run does not fit in 30 minutes, the bench runs the specification's two runs in its place (`doc/notes/loop-cpu-time.md`). The bench prints the CPU time of each part.
+which searches the band that gives 6.5 GHz on the oscillator with its loads, presets the band and `vctrl` from a short run of the whole PLL, and closes the loop at N = 26 from a 200 ps phase error. Because the whole 400 ns run on transistors does not fit in 30 minutes at any corner, the bench runs the specification's two runs in its place (`doc/notes/loop-cpu-time.md`): a settling run with the oscillator and divider fitted at the corner, and ten cycles of the whole PLL on transistors from `div` 20 ps late and 20 ps early. `make loop CORNER=ss LOOP_FORM=whole` runs the whole PLL on transistors for 400 ns instead, in about half an hour. The bench prints the CPU time of each part, and compares the model with the transistor run.
 
 You run the logic's benches and its flow with
 
     make logic
 
-which runs the Icarus reset test, the Verilator bench around the loop model, and the OpenROAD flow. `make model` builds the loop model and runs its tests. You run everything that CI runs with
+which runs the Icarus reset test, the Verilator bench around the loop model, and the OpenROAD flow. You fit the loop model at one corner and print its rows with
+
+    make model CORNER=ff
+
+which builds the model and runs its tests, measures every block at the corner (`benches/fit.sh`: the oscillator's bands, the pump with eight mismatch seeds, the PFD, the divider, the lock window, the hold, the header's settling, the supply pushing and the drift), and runs the model for the bandwidth, the phase margin, the relock and the review's cases. At tt it also estimates the jitter from device noise (`benches/noise.sh`). You run everything that CI runs with
 
     make test
 

@@ -1,0 +1,13 @@
+# Slow supply ramp hands the tile a fast clock at ss
+
+## What failed
+
+In the model bench at ss (the CI run of commit 00fec54), the case that ramps the PLL's supply at 1 mV/µs across the ±5 % band with the loop locked at N = 26 drove `vctrl` down to 0.001 V. The tile then received periods down to 122.7 ps, 20.5 % fast, and lock was cleared only 65.3 µs into the ramp, with 5 flagged reference cycles in all. At tt the same case rode through, and at ff its shortest period was 153.79 ps.
+
+## Cause
+
+The ramp moves the ring by the measured pushing of 14.2 GHz/V, about 1 GHz over the ramp, more than the fine range that the loop can take back at ss, so `vctrl` rails. Why the lock window's flag stays clear in nearly every cycle while the ring runs away has not been found yet. The model's PFD and lock window were not traced through this case.
+
+## Fix
+
+None yet. The architecture already requires supply moves beyond about ±13 mV to come as a voltage-scaling request, so a ramp across the whole band is outside its operating rules, but a slipping loop must still never keep lock. The case stays in `tb/model_cases.sh` as a listed miss, and the lock rules must be traced and mended.
