@@ -21,18 +21,18 @@ The closed-loop figures come from transistors (the schematic with stated wire lo
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Closed loop locks at N = 26, 6.5 GHz, and has settled | yes | yes | yes | locks |
-| Form of the loop run | two runs | whole | two runs | |
-| Largest phase error over the last 20 reference cycles (ps) | 6.6 | 3.9 | 5.4 | within ±10 |
-| Difference of the means of the window's two halves (ps) | 0.20 | 0.78 | 0.01 | within 1 |
-| Untrimmed static phase offset, last ten cycles, `div` after `ref` (ps) | 6.2 | 2.6 | 5.3 | reported |
-| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps) | 19.8, 6.2 | | 19.5, 2.0 | shrinks, exact count |
-| Ten cycles on transistors from `div` 20 ps early: first and tenth error (ps) | −20.1, 9.1 | | −20.4, 6.7 | shrinks, exact count |
-| Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.19 | 0.85 | 1.74 | 20 at tt |
+| Form of the loop run | two runs | two runs | two runs | |
+| Largest phase error over the last 20 reference cycles (ps) | 6.6 | 9.6 | 5.4 | within ±10 |
+| Difference of the means of the window's two halves (ps) | 0.20 | 0.60 | 0.01 | within 1 |
+| Untrimmed static phase offset, last ten cycles, `div` after `ref` (ps) | 6.2 | 8.7 | 5.3 | reported |
+| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps) | 19.8, 6.2 | 19.4, 11.9 | 19.5, 2.0 | shrinks, exact count |
+| Ten cycles on transistors from `div` 20 ps early: first and tenth error (ps) | −20.1, 9.1 | −20.6, 13.1 | −20.4, 6.7 | shrinks, exact count |
+| Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.19 | 0.83 | 1.74 | 20 at tt |
 | Band code and preset `vctrl` (V) for 6.5 GHz | 14, 0.353 | 1, 0.359 | 41, 0.350 | |
 | Oscillator gain at that band (GHz/V) | 5.93 | 5.31 | 6.19 | |
-| CPU time of the loop runs (s) | 718 | 1765 | 728 | |
+| CPU time of the three loop runs (s) | 955 | 914 | 970 | |
 
-At tt and ff the loop runs in the specification's two-run form (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. At ss the whole PLL runs for 400 ns.
+The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. The whole PLL on transistors at ss for 400 ns (`LOOP_FORM=whole`, in the CI run of commit 00fec54, before the form changed) locked and settled with a largest error of 3.9 ps, halves within 0.78 ps, an offset of 2.6 ps, 0.85 mW, and the model within 15.2 % of it.
 
 The loop model's rows come from the model, fitted at each corner from the block runs of `benches/fit.sh`, with the Verilated logic in the loop for the relock. The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V.
 
@@ -45,10 +45,10 @@ The loop model's rows come from the model, fitted at each corner from the block 
 | Spread of the loop gain over N and bands | 3.8 | 2.3 | 6.3 | 2.0 budgeted |
 | Relock from N = 26 to N = 13 with the band search (µs) | 2.34 | 2.59 | 2.34 | ≤ 3 |
 | Integrated jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate (ps) | 1.51 | | | ≤ 4 |
-| Model against the transistor loop on the 200 ps phase step (%) | 8.0 | MODEL_SS_ERROR | 9.3 | ≤ 20 |
+| Model against the transistor loop on the 200 ps phase step (%) | 8.0 | 7.4 | 9.3 | ≤ 20 |
 | Review cases missed of 11 | 2 | 3 | 3 | listed in `signoff/pending` |
 
-The least bandwidth and phase margin miss their limits at the ends of the window, where the ring's gain falls to about 0.3 of f per volt (`doc/notes/fit-band-gain.md`), and both rows stand in `signoff/pending`. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`), with the reference's noise an assumption. `doc/plots/phase_noise_tt.png` shows it by source, drawn by `doc/plots/phase_noise.gp` from the spectra of the model bench at tt in the run below. The model is compared with the settling run at tt and ff and with the whole transistor loop at ss.
+The least bandwidth and phase margin miss their limits at the ends of the window, where the ring's gain falls to about 0.3 of f per volt (`doc/notes/fit-band-gain.md`), and both rows stand in `signoff/pending`. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`), with the reference's noise an assumption. `doc/plots/phase_noise_tt.png` shows it by source, drawn by `doc/plots/phase_noise.gp` from the spectra of the model bench at tt in the CI run of commit 00fec54, whose model bench is the same. The model is compared with the settling run at every corner.
 
 | Logic figure | Value | Limit |
 |---|---|---|
@@ -59,7 +59,7 @@ The least bandwidth and phase margin miss their limits at the ends of the window
 | Routing violations | 0 | 0 |
 | Relock from N = 26 to N = 13 with the band search, model at tt, information only (µs) | 2.46 | |
 
-All of these come from one run of `.ci/run` on a clean clone of commit d24d3ae, which ran `signoff run signoff/portile.toml` (benches `loop`, `logic` and `flow`) in 32 minutes on 8 cores. The plot `doc/plots/lock_tt.png` shows an older whole run at tt (commit 6183a6e, before the lock window and the pump's hold steering), and was drawn by `doc/plots/lock.gp` from that run's folder.
+All of these come from one run of `.ci/run` on a clean clone of commit 9c4cd9c, which ran `signoff run signoff/portile.toml` (benches `model`, `loop`, `logic` and `flow`, and the two planted faults, both caught) in 25 minutes on 8 cores. The plot `doc/plots/lock_tt.png` shows an older whole run at tt (commit 6183a6e, before the lock window and the pump's hold steering), and was drawn by `doc/plots/lock.gp` from that run's folder.
 
 Some block figures measured while the blocks were designed are in the notes under `doc/notes/`, each with the deck and corner that made it. They are design records and gate nothing.
 
