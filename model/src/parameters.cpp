@@ -215,6 +215,21 @@ double Parameters::pump_down_current_at(double vctrl) const
     return pump_curve(pump_down_current_low, pump_down_current, pump_down_current_high, vctrl);
 }
 
+// Store a point of a band curve, or fail on a name that is not one
+static void store_band_point(const Table& table, const TableEntry& entry, std::vector<BandCurve>& bands)
+{
+    int band = 0;
+    double vctrl = 0;
+    if (!parse_band_name(entry.name, band, vctrl))
+        table.fail(entry, "unknown parameter '" + entry.name + "'");
+    const double frequency = table.value(entry, hertz);
+    BandCurve& curve = bands[band];
+    if (!curve.vctrl.empty() && vctrl <= curve.vctrl.back())
+        table.fail(entry, "points of band " + std::to_string(band) + " must rise in vctrl");
+    curve.vctrl.push_back(vctrl);
+    curve.frequency.push_back(frequency);
+}
+
 Parameters Parameters::read_band(const std::string& path)
 {
     static const char* const used[] = {"reference_frequency", "supply", "temperature", "filter_resistance",
@@ -242,16 +257,7 @@ Parameters Parameters::read_band(const std::string& path)
         if (scalar != std::end(scalars))
             table.fail(entry, "'" + entry.name + "' is not used by a phase step in one band");
 
-        // Store a point of the band curve
-        int band = 0;
-        double vctrl = 0;
-        if (!parse_band_name(entry.name, band, vctrl))
-            table.fail(entry, "unknown parameter '" + entry.name + "'");
-        BandCurve& curve = parameters.bands[band];
-        if (!curve.vctrl.empty() && vctrl <= curve.vctrl.back())
-            table.fail(entry, "points of band " + std::to_string(band) + " must rise in vctrl");
-        curve.vctrl.push_back(vctrl);
-        curve.frequency.push_back(table.value(entry, hertz));
+        store_band_point(table, entry, parameters.bands);
     }
 
     // Check the names and that the curve is the one band's alone
@@ -300,17 +306,7 @@ Parameters Parameters::read(const std::string& path)
             continue;
         }
 
-        // Store a point of a band curve
-        int band = 0;
-        double vctrl = 0;
-        if (!parse_band_name(entry.name, band, vctrl))
-            table.fail(entry, "unknown parameter '" + entry.name + "'");
-        const double frequency = table.value(entry, hertz);
-        BandCurve& curve = parameters.bands[band];
-        if (!curve.vctrl.empty() && vctrl <= curve.vctrl.back())
-            table.fail(entry, "points of band " + std::to_string(band) + " must rise in vctrl");
-        curve.vctrl.push_back(vctrl);
-        curve.frequency.push_back(frequency);
+        store_band_point(table, entry, parameters.bands);
     }
 
     // Check that nothing is missing or out of range
