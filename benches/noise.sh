@@ -558,7 +558,8 @@ echo deck done
         stage=$(noise_devices "ring_phase_${index}_xvco_p2.noise" n.xvco.xstage2.npmain_p n.xvco.xstage2.nnmain_p \
             n.xvco.xstage2.npkeep_p n.xvco.xstage2.nnkeep_p) || exit 1
         top=$(noise_devices "ring_phase_${index}_xvco_top.noise" n.xvco.nhead) || exit 1
-        bottom=$(noise_devices "ring_phase_${index}_xvco_bot.noise" n.xvco.nfixed n.xvco.ntunelow n.xvco.ntunehigh) || exit 1
+        bottom=$(noise_devices "ring_phase_${index}_xvco_bot.noise" n.xvco.nfixed n.xvco.ntuneshift \
+            n.xvco.ntunelow n.xvco.ntunehigh n.xvco.nshiftfol n.xvco.nshiftsrc) || exit 1
         sed "s/^/$phase p2 /" <<< "$stage" >> ring_sources.txt
         sed "s/^/$phase top /" <<< "$top" >> ring_sources.txt
         sed "s/^/$phase bot /" <<< "$bottom" >> ring_sources.txt

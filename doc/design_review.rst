@@ -26,7 +26,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A PTAT-only bias and K_VCO/f from 0.4 to 0.6 spread the loop gain 2.56:1, more than the 2.5:1 that 6 to 15 MHz allows.
      - major
      - A CTAT share holds I·R within ±10 % over temperature, K_VCO/f is held to 0.6 to 0.75, and the loop gain budget is 2.0:1.
-     - Bias bench over temperature: pending. The model bench prints ``loop_gain_spread`` at every corner, 3.8:1 at tt, 2.3:1 at ss and 6.3:1 at ff in the runs of ``doc/notes/fit-band-gain.md``, against the 2.0:1 budget, because the ring's gain falls at the window's ends. Listed in ``signoff/pending``.
+     - Bias bench over temperature: pending. The model bench prints ``loop_gain_spread`` at every corner against the 2.0:1 budget. With the oscillator's lifted tuning leg (``doc/notes/vco-tuning-leg-shifted.md``) the ring holds 0.59 to 0.75 of f per volt over every band and the window, and the spread is 1.23:1 at tt in ``make model``; the README gives every corner from the last CI run.
    * - R4
      - A PTAT header current made a locked ring drift 0.34 %/K, so 15 to 25 K of warming pinned ``vctrl`` at the floor.
      - major
@@ -100,7 +100,7 @@ Before any design work, readers who had only the requirements and the plan worke
    * - T4
      - ``vmid`` pulls the filter with a time constant near 145 ns at tt and 211 ns at ss, so the first count of the search saw 19 to 25 mV of error.
      - minor
-     - The sequencer waits 150 reference cycles (0.6 µs) with ``hold`` high before the search, and the stale comment on the ``vmid`` mirror is corrected.
+     - The sequencer waits 150 reference cycles (0.6 µs) with ``hold`` high before the search, and the stale comment on the ``vmid`` mirror is corrected. Since the filter's resistor rose to 9.0 kΩ the fitted constant is 191 ns at tt; at the lifted tuning leg's lower gain, a start 0.15 V away leaves about 0.4 % of frequency after the wait (``doc/notes/vco-tuning-leg-shifted.md``).
      - Logic bench, cold start at every N.
    * - T5
      - A run started in lock does not give the static offset, because 1 mV of preset error in ``vctrl`` still shows as 6 ps after 100 ns.

@@ -37,7 +37,7 @@ NN13 ib_vco vbn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins
 * window centre
 NN14 mid vbn vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: 20 uA into the vmid mirror
 NP5 mid mid vdd vdd pmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: diode for the vmid mirror
-NP6 vmid mid vdd vdd pmos_rvt l=20n nfin=20 asej=22e-15 adej=22e-15 $ 20 fins: 100 uA into a 3.74 kohm R3, so that vmid pulls the filter (13.5 pF behind 6.2 kohm) with a time constant near 145 ns at tt and 211 ns at ss
+NP6 vmid mid vdd vdd pmos_rvt l=20n nfin=20 asej=22e-15 adej=22e-15 $ 20 fins: 100 uA into a 3.74 kohm R3, so that vmid pulls the filter (13.5 pF behind 9.0 kohm) with a time constant near 190 ns at tt (the fit's hold deck)
 R3 vmid vss {3.74k*res_scale}
 
 * wire loads

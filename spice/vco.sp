@@ -17,13 +17,26 @@ Cfilter head vdd {0.43p*cap_scale}
 Nhead top head vdd vdd pmos_rvt l=20n nfin=700 asej=770e-15 adej=770e-15
 
 * footer
-* 32 fins: the fixed leg keeps the ring near 0.88 of its frequency at vctrl = 0 V
+* 32 fins: the fixed leg keeps the ring near 0.85 of its frequency at vctrl = 0 V
 Nfixed bot vdd vss vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15
 
-* The tuning leg is split between slvt and lvt devices, which turn on at the low and
-* the high end of the 0.2 to 0.5 V window, so the gain stays nearly constant across it.
-Ntunelow bot vctrl vss vss nmos_slvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15
-Ntunehigh bot vctrl vss vss nmos_lvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15
+* Tuning legs. A leg with its gate on vctrl is below its threshold at the window's low end, so the
+* gain there fell to 0.3 of f per volt. A PMOS follower lifts a copy of vctrl by about 0.3 V into
+* shift, whose leg carries the low end and levels off as shift nears vdd above 0.40 V, while the
+* direct legs take over in the upper half. Together they hold 0.59 to 0.75 of f per volt in
+* 50 mV steps over every band at every corner (doc/notes/vco-tuning-leg-shifted.md).
+* 2 fins on the header's filtered gate: about 20 uA, quiet below the filter's 0.32 MHz pole
+Nshiftsrc shift head vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15
+* 4 fins lvt: shift sits at 0.53, 0.64 and 0.69 V for vctrl of 0.20, 0.35 and 0.50 V at tt
+Nshiftfol vss vctrl shift vdd pmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15
+* 20 fF: holds shift against the ring's kick through the leg's gate, pole above 1 GHz
+Cshift shift vss {0.02p*cap_scale}
+* 11 fins sram on shift: the low end's gain, fading as shift levels off
+Ntuneshift bot shift vss vss nmos_sram l=20n nfin=11 asej=12.1e-15 adej=12.1e-15
+* 11 fins slvt on vctrl: fills the middle of the window
+Ntunelow bot vctrl vss vss nmos_slvt l=20n nfin=11 asej=12.1e-15 adej=12.1e-15
+* 18 fins sram on vctrl: turns on last, against the ring's saturation at the window's top
+Ntunehigh bot vctrl vss vss nmos_sram l=20n nfin=18 asej=19.8e-15 adej=19.8e-15
 
 * rail decoupling
 Ctop top vss {1p*cap_scale}
@@ -74,6 +87,7 @@ Nnbufl2 clk_pll bufl vss vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15
 
 * wire loads
 Cwirehead head vss {0.15f*wire_scale}
+Cwireshift shift vss {0.15f*wire_scale}
 Cwiretop top vss {0.15f*wire_scale}
 Cwirebot bot vss {0.15f*wire_scale}
 Cwirep1 p1 vss {0.15f*wire_scale}

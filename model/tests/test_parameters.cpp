@@ -9,9 +9,9 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
 {
     suite.add("parameters: tt table reads with the filter of the loop", [table] {
         const Parameters parameters = Parameters::read(table);
-        expect_near(parameters.filter_resistance, 6.2e3, 1e-9, "filter_resistance");
+        expect_near(parameters.filter_resistance, 9.0e3, 1e-9, "filter_resistance");
         expect_near(parameters.filter_c1, 13.5e-12, 1e-20, "filter_c1");
-        expect_near(parameters.filter_c2, 0.53e-12, 1e-20, "filter_c2");
+        expect_near(parameters.filter_c2, 0.36e-12, 1e-20, "filter_c2");
         expect_near(parameters.reference_frequency, 250e6, 1e-3, "reference_frequency");
         expect(parameters.bands.size() == 128, "band count");
         for (const auto& curve : parameters.bands)

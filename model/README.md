@@ -22,19 +22,21 @@ The testbench knobs are the ring's scale (to place a target in a chosen band), a
 
 The model reads one table per corner, `params/tt.txt` at tt. Each line is `name value unit  # source`, where the unit may carry an SI prefix (`pF`, `uA`, `ps`, `GHz`). Every name must appear exactly once and name its source, and each of the 128 bands needs three or more points named `band_NNN_at_V`. A missing file, an unknown name, a value that is not a number, a wrong unit or a missing entry stops the model with the file and line.
 
-| Parameter | tt | Source |
-|---|---|---|
-| Filter R, C1, C2 | 6.2 kΩ, 13.5 pF, 0.53 pF | `spice/filter.sp` |
-| Pump up and down current at 0.35 V, trim 01 | 41.71 µA, 41.25 µA | `benches/pump.sp` at tt |
-| PFD reset delay (shortest pulse) | 49.2 ps | `benches/pump.sp` at tt |
-| Divider delay, `clk_p` rising to `div` rising | 54.5 ps | `benches/divider.sp` at tt, cut to 6.5 GHz and N = 26 |
-| `vmid` | 0.3505 V | `benches/pump.sp` at tt |
-| Hold time constant | 145 ns | Design review of the architecture, T4 |
-| Lock window widths | 60 ps, 0.7 ns | architecture budget, not measured |
-| Ring at 0 V over ring at 0.35 V | 0.894 | `benches/vco.sp` at tt, band 14 |
-| Band curves at 0.20, 0.35 and 0.50 V | 128 bands | `benches/vco.sp` at tt |
+`params/tt.txt` is generated: `fit_corner` in `benches/fit.sh` writes it into the model bench's run folder, and the file here is a copy from `make model CORNER=tt`. Its main figures:
 
-The divider delay was read from a single run of the divider bench at 6.5 GHz. The ring's gain in band 14 from the oscillator bench is 4.77 GHz/V over the window, against 5.93 GHz/V measured on the transistor loop near its lock point.
+| Parameter | tt | Source in the table |
+|---|---|---|
+| Filter R, C1, C2 | 9.0 kΩ, 13.5 pF, 0.36 pF | `spice/filter.sp` as netlisted |
+| Pump up and down current at 0.35 V, trim 01 | 41.69 µA, 41.25 µA | pump deck |
+| PFD reset delay (shortest pulse) | 49.7 ps | pump deck |
+| Zero-charge phase | 6.30 ps | pump deck, over the whole ladder |
+| Divider delay, `clk_p` rising to `div` rising | 46.1 ps | divider deck at 6.5 GHz and N = 26 |
+| `vmid` | 0.3505 V | pump deck, operating point |
+| Hold time constant | 191 ns | hold deck |
+| Lock window widths | 32.4 ps, 671 ps | lock window deck |
+| Ring at 0 V over ring at 0.35 V | 0.854 | oscillator deck, band 16 |
+| Band curves at 0.20 to 0.50 V in 50 mV steps | 128 bands | oscillator deck, nine codes and three checks measured, the rest fitted |
+| Supply pushing, temperature drift | 15.24 GHz/V, −3.95 MHz/K | oscillator deck, band 16 at its lock point |
 
 The fitted model adds these names. A temperature takes no prefix, and a count is a whole number.
 
@@ -76,7 +78,7 @@ The response tests use a loop with ωn = 2π·0.5 MHz and ζ = 0.7, far below th
 
 You can print the response of the tt loop to a phase step with
 
-    build/model/bin/phase_step model/params/tt.txt 26 14 200
+    build/model/bin/phase_step model/params/tt.txt 26 16 200
 
 which starts the loop locked at N = 26 in band 14 and prints `div` minus the reference at each reference edge for 1 µs.
 
@@ -106,16 +108,16 @@ Every N from 13 to 26 is taken in every band whose curve reaches N × 250 MHz be
 
 The budget's own loop (6 GHz/V, 40 µA, N = 26) gives a crossover of 8.83 MHz and phase margins of 67.9° and 61.5° before and after the delay, against the 9.5 MHz, 67° and 60° of the architecture's budget.
 
-The last run used the present tt table with the names of the fitted model added as test values (pump currents at the window's ends of 43.1 and 40.3 µA up, 39.9 and 42.9 µA down, band 14 for the target). Its figures change when the fitted table replaces them.
+Run of `make model CORNER=tt` on the tree of the commit that added the oscillator's lifted tuning leg, with the table that it fitted (now `params/tt.txt`):
 
-| Row (tt, test values for the added names) | Value |
+| Row (tt, fitted table) | Value |
 |---|---|
-| Bandwidth | 6.42 MHz (N = 24, band 13) to 8.24 MHz (N = 13, band 69) |
-| Least phase margin | 61.6° (N = 24, band 13) |
-| Loop gain spread | 1.31 |
-| Loop at 6.5 GHz, band 14 | 7.43 MHz, 67.2° before and 61.9° after the delay, 4.80 GHz/V, 41.5 µA |
+| Bandwidth | 8.18 MHz (N = 20, band 24) to 9.92 MHz (N = 15, band 58), over 181 lock points |
+| Least phase margin | 64.2° (N = 15, band 58) |
+| Loop gain spread | 1.23 |
+| Loop at 6.5 GHz, band 16 | 9.39 MHz, 71.5° before and 64.8° after the delay, 4.24 GHz/V, 41.6 µA |
 
-The least bandwidth is only 7 % above the specification's 6 MHz at tt, because the oscillator bench's gain of about 4.8 GHz/V is below the 6 GHz/V that the filter was sized for.
+The rows at every corner come from the model bench of `signoff run`; the README of the repository gives them from the last CI run.
 
 ## Jitter estimate
 
@@ -154,7 +156,7 @@ The bias part falls as 1/f⁴ above the header's pole f_p, which is taken as 1/(
 
     gnuplot -e "spectra='spectra.txt'; corner='tt'; out='doc/plots/phase_noise_tt.png'" doc/plots/phase_noise.gp
 
-No noise table from the circuit has been run through the model yet. With the test table of `tests/cases/model/noise_complete.txt` at the tt loop above, the estimate was 1.58 ps (ring 0.78, bias 0.81, pump 0.95, divider 0.04, reference 0.12, filter resistor 0.58 ps). Those are test values, not the circuit's noise, except the resistor's, which follows from the filter.
+In the same run at tt the estimate was 1.38 ps: ring 1.22 ps (78 % of the variance), filter resistor 0.55 ps (16 %), bias 0.26 ps, divider 0.16 ps, reference 0.13 ps and pump 0.03 ps. The ring's 1/f² part was −83.0 dBc/Hz at 1 MHz with a flicker corner of 0.75 MHz.
 
 ## Logic testbench
 
@@ -179,16 +181,16 @@ Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its
 
 The 6.5 GHz period is 153.85 ps, so the tile check uses 153.8 ps to leave the locked clock itself inside the limit of 154 ps. The clock that it guards against, a loop locked at 0.20 V and held at `vmid`, runs near 7.2 GHz (139 ps).
 
-Results of the last run at tt:
+Results of the last run at tt, with the table of the lifted tuning leg:
 
 | Figure | Value |
 |---|---|
 | Failed checks | 0 |
-| Lock after power-on reset, every N | 4.34 to 4.46 µs |
-| Settled vctrl, N = 13 to 26 | 0.344 to 0.387 V |
-| Settled vctrl, target stepped across band 14 | 0.334 to 0.375 V |
-| `hold` after the reference stops, N = 26 | 44.4 ns (40.4 ns locked at 0.20 V) |
-| `hold` after the reference stops, N = 13 | 45.9 ns |
+| Lock after power-on reset, every N | 4.34 to 4.59 µs |
+| Settled vctrl, N = 13 to 26 | 0.345 to 0.388 V |
+| Settled vctrl, target stepped across band 14 | 0.334 to 0.381 V |
+| `hold` after the reference stops, N = 26 | 46.4 ns (42.2 ns locked at 0.20 V) |
+| `hold` after the reference stops, N = 13 | 47.0 ns |
 | Shortest tile period through a loss and relock, N = 26 | 153.8 ps |
 | Relock from N = 26 to N = 13 (`relock_us`) | 2.46 µs |
 

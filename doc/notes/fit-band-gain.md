@@ -15,3 +15,5 @@ The curve is S-shaped, because the knees of the tuning leg's slvt and lvt device
 ## Fix
 
 `fit_corner` gives every band at seven levels from 0.20 to 0.50 V, and `fit_band` gives its band in 25 mV steps up to 50 mV either side of the loop's vctrl. The model's gain at band 14's lock point, 0.3525 V, is then 5.93 GHz/V, as the loop bench measured. The spread of the gain stays in the design. With this table, `model_rows` of the present working tree gives a bandwidth of 2.9 MHz at N = 23 in band 15, 9.3 MHz at most, and a loop gain spread of 3.8:1 against the budget of 2.0:1.
+
+The S-shape itself was mended later by a lifted tuning leg (`vco-tuning-leg-shifted.md`).
