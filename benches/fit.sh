@@ -47,15 +47,20 @@ kit() {
     echo "vbench vbench 0 {vdd}"
 }
 
-# Write the kit's lines, the band pins, the oscillator's controls and the tile's loads
-common() {
-    local code=$1 levels=$2
-    kit "$levels"
-    local index=0
+# Tie each band pin high or low by the code's bits
+band_pins() {
+    local code=$1 index=0 bit
     for bit in b0 b1 b2 b3 b4 b5 b6; do
         if (( (code >> index) & 1 )); then echo "r$bit $bit vbench 1k"; else echo "r$bit $bit 0 1k"; fi
         index=$((index + 1))
     done
+}
+
+# Write the kit's lines, the band pins, the oscillator's controls and the tile's loads
+common() {
+    local code=$1 levels=$2
+    kit "$levels"
+    band_pins "$code"
     echo "rpd pd 0 1k"
     echo "rsel sel_ref 0 1k"
     # Release the divider at 3 ns, so that the first pair of edges lies more than half a reference
@@ -190,30 +195,42 @@ divider_edges() {
         } }')
 }
 
+# Write the lines that the pump's decks share: the title, models and cells, the supplies, pd held
+# low and, if given, hold tied to the given net, and trim 01
+pump_preamble() {
+    local name=$1 hold=${2:-}
+    echo "portile $name"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".option method=trap rshunt=1e10 itl1=500"
+    echo "vdd vdd 0 {vdd}"
+    echo "vdrive vdd_drive 0 {vdd}"
+    echo "rpd pd 0 1k"
+    if [ -n "$hold" ]; then echo "rhold hold $hold 1k"; fi
+    echo "rtrim0 trim0 vdd_drive 1k"
+    echo "rtrim1 trim1 0 1k"
+}
+
+# Drive a net as a logic gate would: a behavioural source through 1 kohm into an inverter of the
+# given fins
+gate_driven() {
+    local net=$1 source=$2 fins=$3 area
+    area=$(awk -v f="$fins" 'BEGIN { printf "%.1fe-15", 1.1 * f }')
+    echo "b${net}_src ${net}_src 0 $source"
+    echo "r$net ${net}_src ${net}_gate 1k"
+    echo "Np$net $net ${net}_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=$fins asej=$area adej=$area"
+    echo "Nn$net $net ${net}_gate 0 0 nmos_rvt l=20n nfin=$fins asej=$area adej=$area"
+}
+
 # Write a deck of the bias, PFD, pump and filter, with the divider's output offset from the
 # reference by the given ps in each cycle and vctrl forced through 1 ohm
 pump_deck() {
     local name=$1 vctrl=$2 offsets=$3 pump=$4 body=$5
     {
-        echo "portile $name"
-        echo ".include $header"
-        echo ".include $netlist"
-        echo ".option method=trap rshunt=1e10 itl1=500"
-        echo "vdd vdd 0 {vdd}"
-        echo "vdrive vdd_drive 0 {vdd}"
-        echo "rpd pd 0 1k"
-        echo "rhold hold 0 1k"
-        echo "rtrim0 trim0 vdd_drive 1k"
-        echo "rtrim1 trim1 0 1k"
+        pump_preamble "$name" 0
         # Give ref the same edges as div, whose shape moves the PFD's timing by several ps
-        echo "bref_src ref_src 0 $(divider_edges $(for offset in $offsets; do echo 0; done))"
-        echo "rref ref_src ref_gate 1k"
-        echo "Npref ref ref_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "Nnref ref ref_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "bdiv_src div_src 0 $(divider_edges $offsets)"
-        echo "rdiv div_src div_gate 1k"
-        echo "Npdiv div div_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "Nndiv div div_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        gate_driven ref "$(divider_edges $(for offset in $offsets; do echo 0; done))" 2
+        gate_driven div "$(divider_edges $offsets)" 2
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
         echo "xpfd vdd 0 ref div up upb dn dnb pfd"
         echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl $pump"
@@ -254,31 +271,13 @@ pump_mismatch_cell() {
 lock_window_deck() {
     local name=$1 select=$2 offsets=$3 body=$4
     {
-        echo "portile $name"
-        echo ".include $header"
-        echo ".include $netlist"
-        echo ".option method=trap rshunt=1e10 itl1=500"
-        echo "vdd vdd 0 {vdd}"
-        echo "vdrive vdd_drive 0 {vdd}"
-        echo "rpd pd 0 1k"
-        echo "rhold hold 0 1k"
-        echo "rtrim0 trim0 vdd_drive 1k"
-        echo "rtrim1 trim1 0 1k"
+        pump_preamble "$name" 0
         # Raise wide_sel after the start, because the operating point at ff fails with it high
         echo "bsel wide_sel 0 $(smooth_steps 0 0.51e-9 "{$select*vdd}")"
         # Give ref the same edges as div, whose shape moves the PFD's timing by several ps
-        echo "bref_src ref_src 0 $(divider_edges $(for offset in $offsets; do echo 0; done))"
-        echo "rref ref_src ref_gate 1k"
-        echo "Npref ref ref_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "Nnref ref ref_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "bdiv_src div_src 0 $(divider_edges $offsets)"
-        echo "rdiv div_src div_gate 1k"
-        echo "Npdiv div div_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "Nndiv div div_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "bclear_src clear_src 0 $(smooth_clock 250e6 1.11e-9)"
-        echo "rclear clear_src clear_gate 1k"
-        echo "Npclear clear clear_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
-        echo "Nnclear clear clear_gate 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
+        gate_driven ref "$(divider_edges $(for offset in $offsets; do echo 0; done))" 2
+        gate_driven div "$(divider_edges $offsets)" 2
+        gate_driven clear "$(smooth_clock 250e6 1.11e-9)" 1
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
         echo "xpfd vdd 0 ref div up upb dn dnb pfd"
         echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
@@ -304,16 +303,7 @@ lock_window_deck() {
 hold_deck() {
     local name=$1 body=$2
     {
-        echo "portile $name"
-        echo ".include $header"
-        echo ".include $netlist"
-        echo ".option method=trap rshunt=1e10 itl1=500"
-        echo "vdd vdd 0 {vdd}"
-        echo "vdrive vdd_drive 0 {vdd}"
-        echo "rpd pd 0 1k"
-        echo "rhold hold vdd_drive 1k"
-        echo "rtrim0 trim0 vdd_drive 1k"
-        echo "rtrim1 trim1 0 1k"
+        pump_preamble "$name" vdd_drive
         echo "rup up 0 1k"
         echo "rupb upb vdd_drive 1k"
         echo "rdn dn 0 1k"
@@ -336,27 +326,10 @@ hold_deck() {
 release_deck() {
     local name=$1 release=$2 body=$3
     {
-        echo "portile $name"
-        echo ".include $header"
-        echo ".include $netlist"
-        echo ".option method=trap rshunt=1e10 itl1=500"
-        echo "vdd vdd 0 {vdd}"
-        echo "vdrive vdd_drive 0 {vdd}"
-        echo "rpd pd 0 1k"
-        echo "rtrim0 trim0 vdd_drive 1k"
-        echo "rtrim1 trim1 0 1k"
-        echo "bhold_src hold_src 0 $(smooth_steps 0 "$release" "{vdd}")"
-        echo "rhold hold_src hold_gate 1k"
-        echo "Nphold hold hold_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
-        echo "Nnhold hold hold_gate 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15"
-        echo "bref_src ref_src 0 $(smooth_clock 250e6 -0.99e-9)"
-        echo "rref ref_src ref_gate 1k"
-        echo "Npref ref ref_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "Nnref ref ref_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "bdiv_src div_src 0 $(smooth_clock 250e6 -0.99e-9)"
-        echo "rdiv div_src div_gate 1k"
-        echo "Npdiv div div_gate vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-        echo "Nndiv div div_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
+        pump_preamble "$name"
+        gate_driven hold "$(smooth_steps 0 "$release" "{vdd}")" 1
+        gate_driven ref "$(smooth_clock 250e6 -0.99e-9)" 2
+        gate_driven div "$(smooth_clock 250e6 -0.99e-9)" 2
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
         echo "xpfd vdd 0 ref div up upb dn dnb pfd"
         echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"

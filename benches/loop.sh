@@ -251,8 +251,8 @@ compare_model() {
                 $1 == device {
                     value = $4; gsub(/[{}]/, "", value); sub(/\*.*/, "", value)
                     number = value + 0; suffix = substr(value, length(value))
-                    factor = (suffix == "k") ? 1 : (suffix == "p") ? 1 : 0
-                    if (!factor) exit 1
+                    # The unit's prefix must be the netlist's suffix, so that the number needs no factor
+                    if (suffix != substr(unit, 1, 1)) exit 1
                     printf "%s %.5g %s  # spice/filter.sp %s at %s, times %s\n", name, number * scale, unit, device, corner, scale
                     found = 1
                 }

@@ -224,14 +224,11 @@ noise_frozen_control() {
 # Write the ring and the prescaler frozen at one instant of the unkicked ring run. The loads and the
 # bias are left out, because every node that they reach is held.
 noise_frozen_ring() {
-    local name=$1 code=$2 vctrl=$3 time=$4 frequency=$5 free=$6 senses=$7 index=0 bit
+    local name=$1 code=$2 vctrl=$3 time=$4 frequency=$5 free=$6 senses=$7
     {
         echo "portile $name"
         noise_kit "vco prescaler"
-        for bit in b0 b1 b2 b3 b4 b5 b6; do
-            if (( (code >> index) & 1 )); then echo "r$bit $bit vbench 1k"; else echo "r$bit $bit 0 1k"; fi
-            index=$((index + 1))
-        done
+        band_pins "$code"
         echo "vforce vctrl 0 $vctrl"
         echo "xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 b4 b5 b6 clk_p clk_n clk_pll vco"
         echo "rmc mc_retimed vbench 1k"
@@ -244,7 +241,7 @@ noise_frozen_ring() {
 
 # Nodes of the divider's last flip-flop and the PFD that the edge run saves
 noise_edge_saved="prescaled end div last_b ref up upb dn dnb xlast.clk_b xlast.master xlast.master_b xlast.mnand
-xlast.master_keep xlast.slave xlast.snand xpfd.ra xpfd.rx xpfd.ry xpfd.rm xpfd.da xpfd.dx xpfd.dy xpfd.dm xpfd.ro
+xlast.master_keep xlast.slave xlast.snand xpfd.refb xpfd.refd xpfd.ra xpfd.rx xpfd.ry xpfd.rm xpfd.divb xpfd.divd xpfd.da xpfd.dx xpfd.dy xpfd.dm xpfd.ro
 xpfd.both xpfd.bothb xpfd.rst"
 
 # Write the divider's last flip-flop, which registers div on the prescaler's output, and the PFD in lock.
@@ -453,7 +450,7 @@ noise_ring_sums() {
 # The decks run in the folder noise/, in a subshell, so that a failure exits the calling script.
 noise_corner() {
     [ -s "${1:-}" ] && [ -n "${2:-}" ] || noise_fail "usage: noise_corner PARAMS NOISE, with a parameter table"
-    declare -F oscillator_deck reference start_nodes > /dev/null && [ -n "${root:-}" ] && [ -n "${header:-}" ] &&
+    declare -F oscillator_deck reference start_nodes band_pins > /dev/null && [ -n "${root:-}" ] && [ -n "${header:-}" ] &&
         [ -n "${netlist:-}" ] && [ -n "${vdd:-}" ] || noise_fail "source benches/noise.sh from benches/loop.sh"
     local params output
     params=$(realpath "$1")
@@ -531,10 +528,12 @@ echo deck done
     done
 
     # Freeze each stage from the ring to the divider's clock, and from there to the PFD's output
-    local oscillator_chain divider_chain node edge slope low high free
+    local oscillator_chain divider_chain reference_chain node edge slope low high free
     oscillator_chain=$(noise_chain ring_still.txt "$(awk -v s="$stop" 'BEGIN { print s - 1e-9 }')" xvco.bufp:-1: clk_p:1: \
         xprescaler.q1_p:1:xprescaler.xslave1.track,xprescaler.xslave1.hold xprescaler.cmos:-1:xprescaler.mirror prescaled:1:) || exit 1
-    divider_chain=$(noise_chain divider_edge.txt 8e-9 xlast.clk_b:-1: xlast.slave:-1:xlast.master_b,xlast.mnand div:1: xpfd.dy:-1:xpfd.dm dn:1:) || exit 1
+    divider_chain=$(noise_chain divider_edge.txt 8e-9 xlast.clk_b:-1: xlast.slave:-1:xlast.master_b,xlast.mnand div:1: xpfd.divb:-1: xpfd.divd:1: xpfd.dy:-1:xpfd.dm dn:1:) || exit 1
+    # The reference's own path through the PFD's input buffers to up adds to the same edge difference
+    reference_chain=$(noise_chain divider_edge.txt 8e-9 xpfd.refb:-1: xpfd.refd:1: xpfd.ry:-1:xpfd.rm up:1:) || exit 1
     while read -r node edge slope low high free; do
         noise_frozen_ring "stage_${node//./_}" "$code" "$vctrl" "$edge" "$noise_edge_frequency" "$free" "$node"
         decks+=("stage_${node//./_}")
@@ -542,7 +541,8 @@ echo deck done
     while read -r node edge slope low high free; do
         noise_frozen_edge "stage_${node//./_}" "$edge" "$free" "$node"
         decks+=("stage_${node//./_}")
-    done <<< "$divider_chain"
+    done <<< "$divider_chain
+$reference_chain"
 
     # Find the dummy node's own impedance with the amplifier's loop open
     noise_pump_deck pump_dummy "$vctrl" "$(noise_printed pump_off "v(xpump.vbp)")"
@@ -603,7 +603,8 @@ echo deck done
         noise_log "edge of $node at $edge s, $(awk -v v="$part" 'BEGIN { printf "%.1f", sqrt(v) * 1e15 }') fs"
         variance=$(awk -v a="$variance" -v b="$part" 'BEGIN { printf "%.6e", a + b }')
     done <<< "$oscillator_chain
-$divider_chain"
+$divider_chain
+$reference_chain"
     local divider
     divider=$(awk -v v="$variance" 'BEGIN { printf "%.1f", sqrt(v) * 1e15 }')
 
@@ -619,7 +620,7 @@ $divider_chain"
         echo "bias_flicker_corner $bias_corner MHz  # estimate, flicker over white of the same .noise at 1 MHz"
         echo "pump_current_noise $pump pA/rtHz  # estimate, .noise at vctrl with both switches off, and with both on from the dummy node's noise over its impedance, weighted by $reset ps of $(awk -v r="$reference" 'BEGIN { print 1e3 / r }') ns"
         echo "pump_flicker_corner $pump_corner MHz  # estimate, flicker over white of the same weighted noise at 1 MHz"
-        echo "divider_jitter $divider fs  # estimate, rss of ten stages from the ring's buffer to dn, each from .noise frozen at its edge"
+        echo "divider_jitter $divider fs  # estimate, rss of twelve stages from the ring's buffer to dn and four from ref to up, each from .noise frozen at its edge"
         echo "reference_floor -150 dBc/Hz  # assumption for a 250 MHz crystal-derived reference after its distribution, not simulated"
     } > "$output"
     awk '!/^#/ && ($2 == "" || $2 !~ /^-?[0-9.]+$/ || $2 == "nan" || $2 ~ /inf/) { bad = 1 } END { exit bad }' "$output" ||

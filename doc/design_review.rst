@@ -106,7 +106,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A run started in lock does not give the static offset, because 1 mV of preset error in ``vctrl`` still shows as 6 ps after 100 ns.
      - major
      - The offset is the mean error of the settled run's last ten cycles. The pump bench's zero-charge phase gives it at every corner with mismatch.
-     - The loop bench. The model bench's fit finds the zero-charge phase of the PFD and pump at each corner (6.3 ps at tt, 8.0 ps at ss, 5.4 ps at ff), which the model carries. The pump bench: pending.
+     - The loop bench. The model bench's fit finds the zero-charge phase of the PFD and pump at each corner, which the model carries. It was 6.3 ps at tt, 8.0 ps at ss and 5.4 ps at ff until two inverters in the PFD's ``div`` input took it to within 0.25 ps at the three corners (``doc/notes/pfd-div-delay.md``). The pump bench: pending.
    * - T6
      - The lock window's flag was sampled and cleared on the reference edge that sets it, so errors from 60 to 250 ps were wiped before they were seen.
      - major

@@ -1,15 +1,30 @@
 * TSPC phase-frequency detector
 .subckt pfd vdd vss ref div up upb dn dnb
 
+* input buffers
+* Each input passes two inverters, and div's are weaker, so that div reaches its flip-flop later by
+* about the PFD and pump's own skew and the net charge per cycle is near zero with div and ref in
+* phase: 1.4, 0.5 and 2.4 ps at tt, ss and ff against 6.3, 8.0 and 5.4 ps without the buffers, and
+* -0.5 and -2.1 ps at tt and ss with doubled wire loads (doc/notes/pfd-div-delay.md). The inverters
+* slow down with the corner as the skew does, and the two paths' wire loads offset each other.
+NPri1 refb ref vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: the faster path, sets the reference's delay
+NNri1 refb ref vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: as NPri1
+NPri2 refd refb vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: drives the ref flip-flop
+NNri2 refd refb vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: drives the ref flip-flop
+NPdi1 divb div vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: half the ref path's strength, about 5 ps later over the two stages at tt
+NNdi1 divb div vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: as NPdi1
+NPdi2 divd divb vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: drives the div flip-flop
+NNdi2 divd divb vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: drives the div flip-flop
+
 * ref flip-flop precharge
 NP1 ra rst vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: precharge only has to finish within half a reference period
-NP2 rx ref ra vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: in series with NP1
+NP2 rx refd ra vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: in series with NP1
 NN1 rx rst vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: discharges rx quickly on reset
 
 * ref flip-flop evaluate
-NP3 ry ref vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: precharges ry
+NP3 ry refd vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: precharges ry
 NP4 ry rx vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: raises ry on reset while ref is still high
-NN2 ry ref rm vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: fast fall of ry on the ref edge
+NN2 ry refd rm vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: fast fall of ry on the ref edge
 NN3 rm rx vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: in series with NN2
 NP5 up ry vdd vdd pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: drives the pump's steering gates
 NN4 up ry vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: drives the pump's steering gates
@@ -20,13 +35,13 @@ NP6 upb vss ry vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: a sl
 
 * div flip-flop precharge
 NP7 da rst vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: as NP1
-NP8 dx div da vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: as NP2
+NP8 dx divd da vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: as NP2
 NN6 dx rst vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: as NN1
 
 * div flip-flop evaluate
-NP9 dy div vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: as NP3
+NP9 dy divd vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: as NP3
 NP10 dy dx vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: as NP4
-NN7 dy div dm vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: as NN2
+NN7 dy divd dm vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: as NN2
 NN8 dm dx vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: as NN3
 NP11 dn dy vdd vdd pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: as NP5
 NN9 dn dy vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: as NN4
@@ -45,6 +60,10 @@ NP16 rst bothb vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: 
 NN14 rst bothb vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: drives both reset gates
 
 * wire loads
+Crefb refb vss {0.15f*wire_scale}
+Crefd refd vss {0.15f*wire_scale}
+Cdivb divb vss {0.15f*wire_scale}
+Cdivd divd vss {0.15f*wire_scale}
 Cra ra vss {0.15f*wire_scale}
 Crx rx vss {0.15f*wire_scale}
 Cry ry vss {0.15f*wire_scale}

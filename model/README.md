@@ -131,7 +131,7 @@ With a noise table, `model_rows` adds the rms jitter at 6.5 GHz from 10 kHz to 1
 | `ring_thermal_at_1mhz`, `ring_flicker_corner` | dBc/Hz, Hz | ring's 1/f² phase noise at 1 MHz, and the offset below which its 1/f³ part is larger |
 | `bias_at_1mhz`, `bias_flicker_corner` | dBc/Hz, Hz | the same for the bias leg through the header, after the header's RC |
 | `pump_current_noise`, `pump_flicker_corner` | A/rtHz, Hz | the pump's white output noise current in lock, averaged over the reference cycle, and its flicker corner |
-| `divider_jitter` | s | white rms jitter of a `div` edge from the divider and the PFD |
+| `divider_jitter` | s | white rms jitter of the `div` edge against the `ref` edge from the divider and both of the PFD's input paths |
 | `reference_floor` | dBc/Hz | the reference's floor, an assumption |
 
 The loop is the one at the carrier, N = 26 in `vco_band_for_target`. Each source is turned into a one-sided phase density S(f) = 2·10^(L/10) rad²/Hz and passed to the output as below. The densities add, and the jitter is √∫S df / (2π·6.5 GHz).
