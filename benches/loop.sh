@@ -245,13 +245,13 @@ compare_model() {
         echo "reference_frequency 250 MHz  # specification, the shared reference"
         echo "supply $vdd V  # corner $corner header"
         echo "temperature ${SIGNOFF_TEMP:?} C  # corner $corner header"
+        # Each value must carry the unit's prefix as its suffix, so that the number needs no factor
         for part in R1:filter_resistance:kohm:${SIGNOFF_RES_SCALE:?} C1:filter_c1:pF:${SIGNOFF_CAP_SCALE:?} C2:filter_c2:pF:$SIGNOFF_CAP_SCALE; do
             IFS=: read -r device name unit scale <<< "$part"
             awk -v device="$device" -v name="$name" -v unit="$unit" -v scale="$scale" -v corner="$corner" '
                 $1 == device {
                     value = $4; gsub(/[{}]/, "", value); sub(/\*.*/, "", value)
                     number = value + 0; suffix = substr(value, length(value))
-                    # The unit's prefix must be the netlist's suffix, so that the number needs no factor
                     if (suffix != substr(unit, 1, 1)) exit 1
                     printf "%s %.5g %s  # spice/filter.sp %s at %s, times %s\n", name, number * scale, unit, device, corner, scale
                     found = 1
