@@ -927,6 +927,12 @@ corner_temperature() {
     echo "$temperature"
 }
 
+# Print the two ends of the 100 K over which the drift is taken: from the corner's temperature up,
+# or down where up would leave the range of -40 to 125 C, as the model's temperature ramp runs
+drift_span() {
+    awk -v t="$1" 'BEGIN { if (t + 100 <= 125) print t, t + 100; else print t - 100, t }'
+}
+
 # Give a period estimate for a code from code 0's period at 0.35 V, with a margin for the window's
 # low end. The band bank spans 5:1 to 7:1 at the corners.
 period_estimate() {
@@ -989,8 +995,7 @@ fit_corner() (
             local supply_low supply_high head_low head_high cold hot head_cold head_hot
             supply_low=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.0175 }')
             supply_high=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v + 0.0175 }')
-            cold=$(awk -v t="$temperature" 'BEGIN { print t - 10 }')
-            hot=$(awk -v t="$temperature" 'BEGIN { print t + 10 }')
+            read -r cold hot <<< "$(drift_span "$temperature")"
             head_low=$(header_operating_point header_supply_low "$supply_low")
             head_high=$(header_operating_point header_supply_high "$supply_high")
             head_cold=$(header_operating_point header_cold "$vdd" "$cold")
@@ -1116,8 +1121,11 @@ fit_assemble() {
                 -((c + d) / 2 - (a + b) / 2) / (slope_high - slope_low), at, band, v }'
         awk -v low="$(figure supply_low "frequency_at_$vband")" -v high="$(figure supply_high "frequency_at_$vband")" -v band="$band" -v v="$vband" -v at="$at" 'BEGIN {
             printf "supply_pushing %.3f GHz/V  # fit.sh oscillator deck %s, band %d at %s V, supply 17.5 mV either side of the corner\n", (high - low) / 0.035, at, band, v }'
-        awk -v low="$(figure cold "frequency_at_$vband")" -v high="$(figure hot "frequency_at_$vband")" -v band="$band" -v v="$vband" -v at="$at" 'BEGIN {
-            printf "temperature_drift %.3f MHz/K  # fit.sh oscillator deck %s, band %d at %s V, 10 K either side of the corner\n", (high - low) / 20 * 1e3, at, band, v }'
+        local cold hot
+        read -r cold hot <<< "$(drift_span "$temperature")"
+        awk -v low="$(figure cold "frequency_at_$vband")" -v high="$(figure hot "frequency_at_$vband")" -v band="$band" -v v="$vband" -v at="$at" \
+            -v cold="$cold" -v hot="$hot" 'BEGIN {
+            printf "temperature_drift %.3f MHz/K  # fit.sh oscillator deck %s, band %d at %s V, from %s to %s C\n", (high - low) / (hot - cold) * 1e3, at, band, v, cold, hot }'
         echo
         echo "# Band curves, frequency at vctrl from 0.20 to 0.50 V in steps of 50 mV"
         band_lines /dev/null "$deck" < bands.measured |

@@ -49,7 +49,7 @@ The fitted model adds these names. A temperature takes no prefix, and a count is
 | `header_time_constant` | s | header filter's settling from power-up, as a time constant of the ring's frequency |
 | `hold_release_charge` | C | mean net charge per cycle over the first ten cycles after `hold` falls, positive up |
 | `supply_pushing` | Hz/V | ring frequency per volt of vdd in the band for 6.5 GHz, at its vctrl |
-| `temperature_drift` | Hz/K | ring frequency per kelvin in that band, at that vctrl |
+| `temperature_drift` | Hz/K | ring frequency per kelvin in that band, at that vctrl, over the 100 K from the corner that the temperature ramp case covers |
 | `vco_band_for_target` | code | the band that the search chooses for 6.5 GHz |
 
 Between 0.20, 0.35 and 0.50 V the pump's currents are interpolated linearly, and beyond them they are held.
