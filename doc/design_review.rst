@@ -31,7 +31,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A PTAT header current made a locked ring drift 0.34 %/K, so 15 to 25 K of warming pinned ``vctrl`` at the floor.
      - major
      - The header current comes from the temperature-flat sum, and the fine range holds 4 % for drift over 100 K.
-     - The model bench's fit measures the drift per kelvin at each corner, and its cases ramp a locked loop through 100 K over 10 µs and 100 µs, which rode through at tt, ss and ff.
+     - The model bench's fit measures the drift over the 100 K from each corner, and its cases ramp a locked loop through 100 K over 10 µs and 100 µs. In the CI run of commit 1bf66ff they ride through at tt and ss, and at ff from the searched band; locked 1.6 % off the band's centre at ff the loop runs out of the window (7.4 % of drift against the 4 % budgeted), a listed miss in ``signoff/pending`` (``doc/notes/vco-tuning-leg-shifted.md``).
    * - R5
      - The 10 µA bias leg's noise, mirrored to the ring's milliamps, gave −62 dBc/Hz at 1 MHz and 8.9 ps rms.
      - major

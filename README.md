@@ -22,33 +22,33 @@ The closed-loop figures come from transistors (the schematic with stated wire lo
 |---|---|---|---|---|
 | Closed loop locks at N = 26, 6.5 GHz, and has settled | yes | yes | yes | locks |
 | Form of the loop run | two runs | two runs | two runs | |
-| Largest phase error over the last 20 reference cycles (ps) | 6.6 | 9.6 | 5.4 | within ±10 |
-| Difference of the means of the window's two halves (ps) | 0.20 | 0.60 | 0.01 | within 1 |
-| Untrimmed static phase offset, last ten cycles, `div` after `ref` (ps) | 6.2 | 8.7 | 5.3 | reported |
-| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps) | 19.8, 6.2 | 19.4, 11.9 | 19.5, 2.0 | shrinks, exact count |
-| Ten cycles on transistors from `div` 20 ps early: first and tenth error (ps) | −20.1, 9.1 | −20.6, 13.1 | −20.4, 6.7 | shrinks, exact count |
-| Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.19 | 0.83 | 1.74 | 20 at tt |
-| Band code and preset `vctrl` (V) for 6.5 GHz | 14, 0.353 | 1, 0.359 | 41, 0.350 | |
-| Oscillator gain at that band (GHz/V) | 5.93 | 5.31 | 6.19 | |
-| CPU time of the three loop runs (s) | 955 | 914 | 970 | |
+| Largest phase error over the last 20 reference cycles (ps) | 2.25 | 2.27 | 1.69 | within ±10 |
+| Difference of the means of the window's two halves (ps) | 0.54 | 0.60 | 0.15 | within 1 |
+| Untrimmed static phase offset, last ten cycles, `div` after `ref` (ps) | 1.41 | 1.35 | 1.42 | reported |
+| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps) | 19.6, 0.9 | 19.9, 1.6 | 19.0, −0.8 | shrinks, exact count |
+| Ten cycles on transistors from `div` 20 ps early: first and tenth error (ps) | −20.3, 2.1 | −20.0, 3.5 | −21.0, 1.4 | shrinks, exact count |
+| Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.24 | 0.86 | 1.84 | 20 at tt |
+| Band code and preset `vctrl` (V) for 6.5 GHz | 16, 0.360 | 2, 0.377 | 46, 0.346 | |
+| Oscillator gain at that band (GHz/V) | 4.27 | 4.25 | 4.31 | |
+| CPU time of the two runs (s) | 1188 | 1138 | 1224 | |
 
-The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. The whole PLL on transistors at ss for 400 ns (`LOOP_FORM=whole`, in the CI run of commit 00fec54, before the form changed) locked and settled with a largest error of 3.9 ps, halves within 0.78 ps, an offset of 2.6 ps, 0.85 mW, and the model within 15.2 % of it.
+The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. The whole PLL on transistors at ss for 400 ns (`LOOP_FORM=whole`, in the CI run of commit 00fec54, before the form changed and with the earlier tuning leg, filter and PFD) locked and settled with a largest error of 3.9 ps, halves within 0.78 ps, an offset of 2.6 ps, 0.85 mW, and the model within 15.2 % of it.
 
 The loop model's rows come from the model, fitted at each corner from the block runs of `benches/fit.sh`, with the Verilated logic in the loop for the relock. The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V.
 
 | Model figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Least loop bandwidth (MHz) | 2.92 | 3.98 | 2.40 | ≥ 6, missed |
-| Greatest loop bandwidth (MHz) | 9.33 | 8.55 | 9.82 | ≤ 15 |
-| Least phase margin with the sampling delay (deg) | 51.5 | 61.3 | 35.4 | ≥ 50, missed at ff |
-| Bandwidth and phase margin at N = 26 in the band that the search keeps (MHz, deg) | 9.04, 61.4 | 8.16, 61.8 | 9.27, 58.8 | |
-| Spread of the loop gain over N and bands | 3.8 | 2.3 | 6.3 | 2.0 budgeted |
-| Relock from N = 26 to N = 13 with the band search (µs) | 2.34 | 2.59 | 2.34 | ≤ 3 |
-| Integrated jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate (ps) | 1.51 | | | ≤ 4 |
-| Model against the transistor loop on the 200 ps phase step (%) | 8.0 | 7.4 | 9.3 | ≤ 20 |
-| Review cases missed of 11 | 2 | 3 | 3 | listed in `signoff/pending` |
+| Least loop bandwidth (MHz) | 8.18 | 7.61 | 8.20 | ≥ 6 |
+| Greatest loop bandwidth (MHz) | 9.92 | 9.91 | 10.15 | ≤ 15 |
+| Least phase margin with the sampling delay (deg) | 64.2 | 61.8 | 64.0 | ≥ 50 |
+| Bandwidth and phase margin at N = 26 in the band that the search keeps (MHz, deg) | 9.39, 64.8 | 9.53, 62.5 | 9.45, 64.1 | |
+| Spread of the loop gain over N and bands | 1.23 | 1.33 | 1.26 | 2.0 budgeted |
+| Relock from N = 26 to N = 13 with the band search (µs) | 2.34 | 2.59 | 2.32 | ≤ 3 |
+| Integrated jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate (ps) | 1.38 | | | ≤ 4 |
+| Model against the transistor loop on the 200 ps phase step (%) | 3.5 | 2.7 | 8.4 | ≤ 20 |
+| Review cases missed of 11 | 2 | 3 | 4 | listed in `signoff/pending` |
 
-The least bandwidth and phase margin miss their limits at the ends of the window, where the ring's gain falls to about 0.3 of f per volt (`doc/notes/fit-band-gain.md`), and both rows stand in `signoff/pending`. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`), with the reference's noise an assumption. `doc/plots/phase_noise_tt.png` shows it by source, drawn by `doc/plots/phase_noise.gp` from the spectra of the model bench at tt in the CI run of commit 00fec54, whose model bench is the same. The model is compared with the settling run at every corner.
+The ring's tuning leg holds its gain within 0.59 to 0.75 of f per volt over every band and the whole window at the three corners, because a PMOS follower lifts a copy of `vctrl` into one leg that carries the window's low end (`doc/notes/vco-tuning-leg-shifted.md`), and the filter is sized for that gain. The PFD's inputs are buffered, `div`'s more weakly, so that the pump's net charge is near zero with `div` and `ref` in phase and the untrimmed offset stays near 1.4 ps (`doc/notes/pfd-div-delay.md`). The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`), with the reference's noise an assumption. `doc/plots/phase_noise_tt.png` shows it by source, drawn by `doc/plots/phase_noise.gp` from the spectra of the model bench at tt in the same CI run. The model is compared with the settling run at every corner.
 
 | Logic figure | Value | Limit |
 |---|---|---|
@@ -59,7 +59,7 @@ The least bandwidth and phase margin miss their limits at the ends of the window
 | Routing violations | 0 | 0 |
 | Relock from N = 26 to N = 13 with the band search, model at tt, information only (µs) | 2.46 | |
 
-All of these come from one run of `.ci/run` on a clean clone of commit 9c4cd9c, which ran `signoff run signoff/portile.toml` (benches `model`, `loop`, `logic` and `flow`, and the two planted faults, both caught) in 25 minutes on 8 cores. The plot `doc/plots/lock_tt.png` shows an older whole run at tt (commit 6183a6e, before the lock window and the pump's hold steering), and was drawn by `doc/plots/lock.gp` from that run's folder.
+All of these come from one run of `.ci/run` on a clean clone of commit 1bf66ff, which ran `signoff run signoff/portile.toml` (benches `model`, `loop`, `logic` and `flow`, and the two planted faults, both caught: the pump's unit leg at half its fins moved the greatest bandwidth to 16.25 MHz at tt and 17.61 MHz at ff) in 29 minutes 48 seconds on 8 cores, with other runs on the machine for part of it. The plot `doc/plots/lock_tt.png` shows an older whole run at tt (commit 6183a6e, before the lock window and the pump's hold steering), and was drawn by `doc/plots/lock.gp` from that run's folder.
 
 Some block figures measured while the blocks were designed are in the notes under `doc/notes/`, each with the deck and corner that made it. They are design records and gate nothing.
 

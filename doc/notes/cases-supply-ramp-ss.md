@@ -11,3 +11,5 @@ The ramp moves the ring by the measured pushing of 14.2 GHz/V, about 1 GHz over 
 ## Fix
 
 None yet. The architecture already requires supply moves beyond about ±13 mV to come as a voltage-scaling request, so a ramp across the whole band is outside its operating rules, but a slipping loop must still never keep lock. The case stays in `tb/model_cases.sh` as a listed miss, and the lock rules must be traced and mended.
+
+With the lifted tuning leg and the retuned filter (`vco-tuning-leg-shifted.md`), in the CI run of commit 1bf66ff, the same case at ss rode through with `vctrl` down to 0.090 V, no flagged cycle, and a shortest tile period of 153.79 ps, 0.01 ps under the bench's 153.8 ps, so it stays a listed miss. The lock rules were not traced in that run either.

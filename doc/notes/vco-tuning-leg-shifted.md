@@ -45,3 +45,5 @@ With the gain about 0.7 of its old value, the filter's resistor rose from 6.2 to
 - The follower draws 20 µA more, about 14 µW.
 - The drift at a fixed code and `vctrl` grew: −3.94 MHz/K at tt against −2.67 before, and at ff at −40 °C a 100 K rise slows band 40 by 7.5 % against 5.6 % before, both beyond the 4 % that the fine range's budget gives drift. The model's 100 K ramps at tt ride through with `vctrl` moving from 0.360 to 0.456 V.
 - `vmid` now pulls the filter through 9.0 kΩ, with a fitted time constant of 191 ns at tt against 154 ns before. After the sequencer's 150 reference cycles, a start 0.15 V away leaves about 6.5 mV at tt, which at the lower gain is 0.4 % of frequency, about what 2.4 mV was before. The wait is unchanged.
+- Taken over the 100 K that the model's ramp covers, as the fit does since commit 1bf66ff, the drift in the CI run of that commit was −2.34 MHz/K at tt and −1.47 MHz/K at ss from 25 to 125 °C (3.6 % and 2.3 %), and −4.83 MHz/K at ff from −40 to 60 °C (7.4 %, against 4 %). With the 20 K slope at −40 °C (−7.19 MHz/K), the model's ff ramps in the CI run of commit 2d8b3c1 ran the loop out of the window even from the searched band; with the 100 K figure they ride through from it, `vctrl` rising from 0.358 to 0.478 V. Locked 1.6 % off the band's centre under the band override, the loop still runs out of the window at ff, clears lock and cannot relock in the overridden band, so the ff ramp cases stand as listed misses. The earlier tuning leg's higher gain near the window's top had let the same cases ride through at ff. The ring's drift at ff is the design item left.
+
