@@ -13,19 +13,6 @@
 
 namespace measure {
 
-double NormalSource::uniform()
-{
-    // Keep 53 bits and offset by half a step, so the value is never 0 or 1
-    return (static_cast<double>(engine_() >> 11) + 0.5) * 0x1p-53;
-}
-
-double NormalSource::next()
-{
-    const double pi = 3.14159265358979323846;
-    const double radius = std::sqrt(-2.0 * std::log(uniform()));
-    return radius * std::cos(2.0 * pi * uniform());
-}
-
 namespace {
 
 enum class LineKind { blank, comment, continuation, statement };
@@ -130,14 +117,10 @@ int fin_count(const std::vector<std::string>& tokens, const std::string& where)
 
 }
 
-MismatchResult apply_mismatch(const std::string& netlist, std::uint64_t seed, double vt_sigma)
+MismatchResult apply_mismatch(const std::string& netlist)
 {
-    if (!(vt_sigma > 0.0) || !std::isfinite(vt_sigma))
-        throw std::runtime_error("vt_sigma must be a positive number of volts");
-
     bool final_newline = false;
     std::vector<std::string> lines = split_lines(netlist, final_newline);
-    NormalSource normal(seed);
     MismatchResult result;
     int depth = 0;
     std::size_t subckt_line = 0;
@@ -179,12 +162,11 @@ MismatchResult apply_mismatch(const std::string& netlist, std::uint64_t seed, do
             }
         }
 
-        // Draw the offset and put it ahead of any end-of-line comment
+        // Write the draw ahead of any end-of-line comment. ngspice evaluates agauss() once for
+        // each instance of the subcircuit, so every instance gets its own offsets.
         const std::string device = where + "device " + head.front() + " ";
         const int fins = fin_count(tokens_of(text), device);
-        const double offset = vt_sigma / std::sqrt(static_cast<double>(fins)) * normal.next();
-        char value[64];
-        std::snprintf(value, sizeof value, " delvtrand=%.6e", offset);
+        const std::string value = " delvtrand={mismatch*agauss(0, vt_sigma/sqrt(" + std::to_string(fins) + "), 1)}";
 
         std::string& target = lines[last];
         const std::size_t body_start = last == i ? 0 : first_visible(target) + 1;

@@ -357,25 +357,24 @@ void add_tool_tests(Suite& suite, const Paths& paths)
                        "no column 'v(clk_p)'");
     });
 
-    suite.add("mismatch: tool writes the known offsets", [=] {
+    suite.add("mismatch: tool writes the known lines", [=] {
         const std::string output = work + "/cell_out.sp";
-        const Run run = signals::run_tool(mismatch, work, "--seed 7 --vt-sigma 0.03 " + cases + "cell.sp " + output);
+        const Run run = signals::run_tool(mismatch, work, cases + "cell.sp " + output);
         expect(figure(run, "devices") == 3, "devices is not 3");
-        expect(signals::read_text(output) == signals::read_text(cases + "cell_seed7.sp"),
-               "output differs from cell_seed7.sp");
+        expect(signals::read_text(output) == signals::read_text(cases + "cell_mismatch.sp"),
+               "output differs from cell_mismatch.sp");
     });
 
     suite.add("mismatch: tool fails on a device without nfin and writes nothing", [=] {
         const std::string output = work + "/no_nfin_out.sp";
-        expect_failure(signals::run_tool(mismatch, work, "--seed 7 --vt-sigma 0.03 " + cases + "no_nfin.sp " + output),
+        expect_failure(signals::run_tool(mismatch, work, cases + "no_nfin.sp " + output),
                        "no_nfin.sp: line 3: device N1 has no nfin");
         expect(!std::filesystem::exists(output), "output was written");
     });
 
-    suite.add("mismatch: tool fails on a missing input or bad seed", [=] {
-        expect_failure(signals::run_tool(mismatch, work, "--seed 7 --vt-sigma 0.03 " + work + "/absent.sp " + work + "/x.sp"),
-                       "cannot open");
-        expect_failure(signals::run_tool(mismatch, work, "--seed -7 --vt-sigma 0.03 " + cases + "cell.sp " + work + "/x.sp"),
-                       "not an unsigned integer");
+    suite.add("mismatch: tool fails on a missing input or a stray option", [=] {
+        expect_failure(signals::run_tool(mismatch, work, work + "/absent.sp " + work + "/x.sp"), "cannot open");
+        expect_failure(signals::run_tool(mismatch, work, "--seed 7 " + cases + "cell.sp " + work + "/x.sp"),
+                       "unknown option --seed");
     });
 }

@@ -2,7 +2,6 @@
 #include "command_line.hpp"
 #include "mismatch.hpp"
 
-#include <cstdint>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -11,17 +10,15 @@ using namespace measure;
 
 namespace {
 
-const char* usage = "mismatch --seed S --vt-sigma V INPUT OUTPUT";
+const char* usage = "mismatch INPUT OUTPUT";
 
 void write_mismatch(int argc, char** argv)
 {
-    const Options options(argc, argv, {"seed", "vt-sigma"});
+    const Options options(argc, argv, {});
     if (options.arguments().size() != 2)
         throw UsageError("needs an input and an output netlist");
     const std::string& input = options.arguments()[0];
     const std::string& output = options.arguments()[1];
-    const std::uint64_t seed = options.seed("seed");
-    const double vt_sigma = options.number("vt-sigma");
 
     std::ifstream source(input);
     if (!source)
@@ -33,10 +30,10 @@ void write_mismatch(int argc, char** argv)
     if (text.str().find_first_not_of(" \t\r\n") == std::string::npos)
         throw std::runtime_error("netlist " + input + " is empty");
 
-    // Draw every offset before writing, so an error leaves no half-written netlist
+    // Mark every device before writing, so an error leaves no half-written netlist
     MismatchResult result;
     try {
-        result = apply_mismatch(text.str(), seed, vt_sigma);
+        result = apply_mismatch(text.str());
     } catch (const std::exception& error) {
         throw std::runtime_error(input + ": " + error.what());
     }

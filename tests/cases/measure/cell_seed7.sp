@@ -1,20 +1,0 @@
-* Mismatch writer case
-.param vt_sigma=0.03
-
-.subckt inverter vdd vss a y
-* pull-up
-N1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 delvtrand=1.512565e-02 $ 2 fins: drives 1 fF
-N2 y a vss vss nmos_rvt l=20n
-* n side, sized with its pull-up
-+ nfin = 4
-+ asej=4.4e-15 adej=4.4e-15 delvtrand=2.415834e-02 $ 4 fins: balances N1
-C1 y vss {0.15f*wire_scale}
-.ends inverter
-
-.subckt buffer vdd vss a y
-n3 mid a vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 delvtrand=5.583192e-02
-Xfirst vdd vss a mid inverter
-.ends buffer
-
-N9 out in vss vss nmos_rvt l=20n nfin=1
-.end

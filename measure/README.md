@@ -18,7 +18,7 @@ The benches must set `wr_singlescale` and `wr_vecnames` before `wrdata`, so that
 | Correction | `correction_measure --table FILE --ref COL --div COL --osc COL --control COL --supply-current COL --vdd V --n N [--cycles K] [--threshold V]` | `corrects`, `error_first_ps`, `error_last_ps`, `control_change_mv`, `count_min`, `count_max`, `missed_edges`, `power_mw`, `cycles` |
 | Pulse width | `pulse_measure --table FILE [--table FILE ...] --column COL --period-ps P [--from S --to S] [--threshold V]` | `min_high_ps`, `min_low_ps`, `min_pulse_pct` |
 | Frequency | `freq_measure --table FILE --column COL [--from S --to S] [--threshold V]` | `f_ghz`, `first_rise_s` |
-| Mismatch | `mismatch --seed S --vt-sigma V INPUT OUTPUT` | `devices` |
+| Mismatch | `mismatch INPUT OUTPUT` | `devices` |
 
 Times are in seconds and voltages in volts. The defaults are K = 20 cycles, T = 10 ps, S = 1 ps and a threshold of vdd/2 for `loop_measure`, and K = 10 cycles and a threshold of vdd/2 for `correction_measure`. `pulse_measure` and `freq_measure` take halfway between the lowest and highest sample of the window as their default threshold, and the whole table as their default window.
 
@@ -44,8 +44,8 @@ Only a pulse that starts and ends within the window counts. `min_pulse_pct` is t
 
 ## Mismatch
 
-`mismatch` copies the netlist and appends `delvtrand=VALUE` to every device line inside a `.subckt` whose name starts with `N` (continuation lines starting with `+` belong to the line above). The value is drawn from a normal distribution with sigma `vt_sigma/sqrt(nfin)`. It is written ahead of any end-of-line comment on the last line of the device. Every other line is copied unchanged, including device lines outside a `.subckt`. A device without `nfin`, with a fractional or non-numeric `nfin`, or with `delvtrand` already, is an error, and so is a `.subckt` without `.ends`.
+`mismatch` copies the netlist and appends `delvtrand={mismatch*agauss(0, vt_sigma/sqrt(NFIN), 1)}` to every device line inside a `.subckt` whose name starts with `N` (continuation lines starting with `+` belong to the line above), with the device's own fin count for NFIN. It is written ahead of any end-of-line comment on the last line of the device. Every other line is copied unchanged, including device lines outside a `.subckt`. A device without `nfin`, with a fractional or non-numeric `nfin`, or with `delvtrand` already, is an error, and so is a `.subckt` without `.ends`.
 
-The values come from `std::mt19937_64` seeded with the given seed, turned into normal values by Box-Muller on two 53-bit uniform draws per device, in netlist order. `std::normal_distribution` is not used because it gives different values from one standard library to another. The same seed and netlist therefore give the same offsets on every machine.
+ngspice draws `agauss()` anew for each instance of a subcircuit, so every instance of a cell gets its own offsets, and `.option seed=N` repeats the same draws from run to run. The deck that includes the netlist sets `.param mismatch` (1, or 0 for none) and takes `vt_sigma` from the corner. It must give its `.option seed=N` ahead of the corner's header, because ngspice keeps the first seed option that it reads and the header of `signoff` carries one of its own.
 
 Note that the offset is written on the device line inside the subcircuit definition. Every instance of that subcircuit therefore gets the same offsets. A bench that needs independent offsets for two copies of one subcircuit must give each copy its own definition.
