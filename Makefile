@@ -33,9 +33,15 @@ test: check
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG)
 
-blocks wires2x datasheet:
+blocks wires2x:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# datasheet and its plots from the last signoff run in build/signoff/portile
+datasheet:
+	command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	command -v jq > /dev/null || { apt-get update -qq && apt-get install -y -qq jq; }
+	bash doc/datasheet.sh
 
 clean:
 	rm -rf build
