@@ -209,7 +209,8 @@ tables=""
 [ -d "$run/spec/vco" ] && tables=$(find "$run/spec/vco" -name tuning.txt | sort | tr '\n' ' ')
 if [ -f $plots/tuning.gp ] && [ -n "$tables" ]; then
     log "drawing $plots/tuning.png from $(echo $tables | wc -w) tables"
-    gnuplot -e "tables='${tables% }'; out='$plots/tuning.png'" $plots/tuning.gp || fail "gnuplot failed on $plots/tuning.gp"
+    # Give the tables both as a variable and as arguments, so that the script may read either
+    gnuplot -e "tables='${tables% }'; out='$plots/tuning.png'" -c $plots/tuning.gp $tables || fail "gnuplot failed on $plots/tuning.gp"
     drawn "tuning|From the oscillator bench's tuning tables in $(echo $tables | wc -w) runs."
 elif [ -f $plots/tuning.gp ]; then
     rm -f $plots/tuning.png
@@ -276,7 +277,7 @@ spec_table() {
 # Give the reasons of rows that are set at fewer corners
 corner_reasons() {
     awk -F '\t' '$10 != "" { names[$10] = names[$10] (names[$10] == "" ? "" : ", ") "`" $1 "`" }
-        END { for (reason in names) print "- " names[reason] ": " reason "." }' "$work/rows.tsv" | sort
+        END { for (reason in names) print "- " names[reason] ", because " reason "." }' "$work/rows.tsv" | sort
 }
 
 # Give the rows that the run did not measure, with the reason it printed
@@ -428,7 +429,9 @@ log "writing $out"
     for corner in $corner_list; do shares+=("$(pushing_share "$corner")"); ranges+=("$(drift_range "$corner")"); done
     span=$(printf "%s\n" "${ranges[@]}" | awk 'NF { x = sprintf("%.0f", $1); if (low == "" || x + 0 < low + 0) low = x; if (x + 0 > high + 0) high = x }
         END { if (low == "") print "about ±13 mV, which this run does not measure"; else if (low == high) print "about ±" low " mV"; else print "about ±" low " to ±" high " mV" }')
-    echo "The PLL has its own supply pin, and the ring's frequency follows that supply as well as \`vctrl\`, by about 2.2 of f per volt. The model bench's fit measures this pushing on the oscillator with its real loads, at the band and \`vctrl\` that give 6.5 GHz and 17.5 mV either side of the corner's supply. A locked loop follows only slow supply drift, because the budget gives supply drift 2.8 % of the ±10 % fine range. With the measured pushing that is $span. Every larger move of the supply must come as a voltage-scaling request (VSCALE in CTRL), which moves the tile to the reference, holds the loop at \`vmid\` while the supply settles, and relocks."
+    pushing=$(printf "%s\n" "${shares[@]}" | awk 'NF { if (low == "" || $1 + 0 < low + 0) low = $1; if ($1 + 0 > high + 0) high = $1 }
+        END { if (low == "") print "by about 2.2 of f per volt, which this run does not measure"; else if (low == high) print "by " low " of f per volt in this run"; else print "by " low " to " high " of f per volt in this run" }')
+    echo "The PLL has its own supply pin, and the ring's frequency follows that supply as well as \`vctrl\`, $pushing. The model bench's fit measures this pushing on the oscillator with its real loads, at the band and \`vctrl\` that give 6.5 GHz, with the supply moved 17.5 mV either side of the corner's value. A locked loop follows only slow supply drift, because the fine-range budget (portile architecture, Budgets) gives slow supply drift 2.8 % of the ±10 % fine range. With the measured pushing that is $span. Every larger move of the supply must come as a voltage-scaling request (VSCALE in CTRL), which moves the tile to the reference, holds the loop at \`vmid\` while the supply settles, and relocks."
     echo
     echo "| Figure | $(echo $corner_list | sed 's/ / | /g') | Unit | Source |"
     echo "|---|$(for corner in $corner_list; do printf -- '---|'; done)---|---|"
