@@ -209,8 +209,7 @@ tables=""
 [ -d "$run/spec/vco" ] && tables=$(find "$run/spec/vco" -name tuning.txt | sort | tr '\n' ' ')
 if [ -f $plots/tuning.gp ] && [ -n "$tables" ]; then
     log "drawing $plots/tuning.png from $(echo $tables | wc -w) tables"
-    # Give the tables both as a variable and as arguments, so that the script may read either
-    gnuplot -e "tables='${tables% }'; out='$plots/tuning.png'" -c $plots/tuning.gp $tables || fail "gnuplot failed on $plots/tuning.gp"
+    gnuplot -c $plots/tuning.gp $tables || fail "gnuplot failed on $plots/tuning.gp"
     drawn "tuning|From the oscillator bench's tuning tables in $(echo $tables | wc -w) runs."
 elif [ -f $plots/tuning.gp ]; then
     rm -f $plots/tuning.png
