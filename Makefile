@@ -1,8 +1,9 @@
 # portile
 CORNER ?= tt
 CONFIG := signoff/portile.toml
+JOBS ?= 4
 
-.PHONY: all measure model test check loop logic blocks wires2x datasheet clean
+.PHONY: all measure model test check loop logic blocks crossings wires2x datasheet clean
 
 all: measure
 	$(MAKE) -C model all
@@ -33,7 +34,15 @@ test: check
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG)
 
-blocks wires2x datasheet:
+# each block's shortest bench at the corner crossings, into doc/crossings.md
+crossings: all
+	bash benches/crossings.sh -j $(JOBS)
+
+# every bench with doubled wire loads against the usual ones, into doc/wires2x.md
+wires2x: all
+	bash benches/wires2x.sh -j $(JOBS)
+
+blocks datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -1,0 +1,254 @@
+#!/usr/bin/env bash
+# Runs of signoff sim outside CI, and their tables
+
+config=signoff/portile.toml
+limits=signoff/portile.limits.toml
+
+sweep_log() { echo "$sweep_name: $*" >&2; }
+
+# Give the estimated CPU minutes of one run of a bench. The block benches' figures are the
+# architecture's budgets, and the model's and the loop's come from the CPU that they printed in CI.
+sweep_cpu_estimate() {
+    case $1:$2 in
+        model:tt) echo 19 ;;
+        model:*) echo 15 ;;
+        loop:*) echo 25 ;;
+        divider:*) echo 10 ;;
+        vco:*|pump:*|switch:*) echo 5 ;;
+        *) echo 10 ;;
+    esac
+}
+
+# Give the cores that one run of a bench keeps busy. The model's fit runs fit_cores decks at once,
+# and the loop runs three.
+sweep_weight() {
+    case $1 in
+        model) echo "${fit_cores:-3}" ;;
+        loop) echo 3 ;;
+        *) echo 1 ;;
+    esac
+}
+
+# List the corners and rows of the limits file, a line each, with - for an empty field
+#   corner NAME VDD TEMP RES_SCALE CAP_SCALE WIRE_SCALE
+#   row NAME BENCH FIGURE MIN MAX UNIT STRETCH CORNERS TEMPERATURES
+sweep_limits() {
+    [ -s "$limits" ] || { sweep_log "$limits is missing"; return 1; }
+    awk '
+        function flush() {
+            if (kind == "corner") print "corner", name, vdd, temp, res, cap, wire
+            if (kind == "spec") {
+                split(figure, part, ".")
+                print "row", name, part[1], part[2], low, high, unit, stretch, corners, temps
+            }
+            kind = ""
+        }
+        function text(value) { gsub(/^[ \t]*"|"[ \t]*$/, "", value); return value == "" ? "-" : value }
+        function param(list, key,    found) {
+            if (match(list, key "[ \t]*=[ \t]*[-0-9.eE+]+")) {
+                found = substr(list, RSTART, RLENGTH); sub(/.*=[ \t]*/, "", found); return found
+            }
+            return "-"
+        }
+        /^\[\[corner\]\]/ { flush(); kind = "corner"; name = vdd = temp = res = cap = wire = "-"; next }
+        /^\[\[spec\]\]/ {
+            flush(); kind = "spec"
+            name = figure = unit = corners = temps = low = high = "-"; stretch = 0; next
+        }
+        /^\[/ { flush(); next }
+        kind == "" || !/=/ { next }
+        {
+            key = $0; sub(/[ \t]*=.*/, "", key); gsub(/[ \t]/, "", key)
+            value = $0; sub(/^[^=]*=[ \t]*/, "", value)
+            if (value !~ /^"/) sub(/[ \t]*#.*/, "", value)
+        }
+        key == "name" { name = text(value) }
+        key == "figure" { figure = text(value) }
+        key == "unit" { unit = text(value) }
+        key == "min" { low = value + 0 }
+        key == "max" { high = value + 0 }
+        key == "stretch" { stretch = value == "true" }
+        key == "vdd" { vdd = value + 0 }
+        key == "temp" { temp = value + 0 }
+        key == "params" { res = param(value, "res_scale"); cap = param(value, "cap_scale"); wire = param(value, "wire_scale") }
+        key == "corners" { corners = value; gsub(/[][" \t]/, "", corners) }
+        key == "at" {
+            if (match(value, /temp[ \t]*=[ \t]*\[[^]]*\]/)) {
+                temps = substr(value, RSTART, RLENGTH); sub(/^[^[]*\[/, "", temps); sub(/\]$/, "", temps); gsub(/[ \t]/, "", temps)
+            } else if (match(value, /temp[ \t]*=[ \t]*[-0-9.]+/)) {
+                temps = substr(value, RSTART, RLENGTH); sub(/.*=[ \t]*/, "", temps)
+            }
+        }
+        END { flush() }' "$limits"
+}
+
+# Run one bench at one point into its own folder, and write beside the run its state, CPU and figures.
+# Arguments: FOLDER BENCH CORNER [NAME=VALUE ...]
+sweep_run() {
+    local folder=$1 bench=$2 corner=$3 setting
+    shift 3
+    local at=()
+    for setting in "$@"; do at+=(--at "$setting"); done
+
+    # Start from an empty folder, so that nothing of an earlier run is read as this one's
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    printf '%s\t%s\t%s\n' "$bench" "$corner" "$*" > "$folder/point.txt"
+    git rev-parse --short HEAD > "$folder/commit.txt"
+    git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> "$folder/commit.txt"
+    date -u '+%Y-%m-%d %H:%M UTC' > "$folder/date.txt"
+
+    # Run it, counting the CPU of signoff and every process below it
+    /usr/bin/time -f "cpu %U %S" -o "$folder/time.txt" \
+        signoff sim "$config" "$bench" --corner "$corner" "${at[@]}" -j 1 --out "$folder/signoff" \
+        > "$folder/sim.log" 2>&1 < /dev/null
+    echo $? > "$folder/exit.txt"
+    sweep_judge "$folder" "$bench"
+}
+
+# Write state.txt (ran, failed or voided, and the reason), cpu.txt and figures.txt of a run folder
+sweep_judge() {
+    local folder=$1 bench=$2 log summary state reason
+    awk '$1 == "cpu" { printf "%.0f\n", $2 + $3 }' "$folder/time.txt" > "$folder/cpu.txt" 2> /dev/null || true
+    log=$(find "$folder/signoff/spec/$bench" -name command.log 2> /dev/null | head -1)
+
+    # Read every line "name = number" as signoff reads it, and the fit's vmid from the model's table
+    : > "$folder/figures.txt"
+    if [ -n "$log" ]; then
+        awk '
+            match($0, /^[ \t]*[A-Za-z_][A-Za-z0-9_]*[ \t]*=[ \t]*[^ \t]*/) {
+                line = substr($0, RSTART, RLENGTH); name = line; sub(/[ \t]*=.*/, "", name); gsub(/[ \t]/, "", name)
+                value = line; sub(/^[^=]*=[ \t]*/, "", value)
+                if (value !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) value = "nan"
+                print tolower(name), value
+            }' "$log" > "$folder/figures.txt"
+        if [ -s "$(dirname "$log")/params.txt" ]; then
+            awk '$1 == "vmid" && $2 ~ /^[0-9.]+$/ { print "fit_vmid", $2 }' "$(dirname "$log")/params.txt" >> "$folder/figures.txt"
+        fi
+    fi
+
+    # Take the run's line from signoff, "BENCH POINT: figures" or "BENCH POINT: why it failed"
+    summary=$(awk -v bench="$bench" 'index($0, bench " ") == 1 && /: / { sub(/^[^:]*: /, ""); print; exit }' "$folder/sim.log")
+    if [ -z "$summary" ]; then
+        state=failed
+        reason=$(grep -v '^[[:space:]]*$' "$folder/sim.log" | tail -1)
+        [ -n "$reason" ] || reason="signoff sim printed nothing"
+    elif [[ $summary =~ ^[A-Za-z_][A-Za-z0-9_]*= ]]; then
+        state=ran
+        reason=""
+    else
+        state=failed
+        reason=$summary
+    fi
+    if [ "$state" = failed ] && grep -qE 'simulation\(s\) aborted|Timestep too small' "$folder/sim.log" ${log:+"$log"}; then
+        state=voided
+    fi
+    [ -s "$folder/cpu.txt" ] || { state=failed; reason="no CPU time was recorded${reason:+; $reason}"; }
+    printf '%s\t%s\n' "$state" "$(sweep_clean "$reason")" > "$folder/state.txt"
+}
+
+# Shorten a message for a table, with paths from the project's root and no bars
+sweep_clean() {
+    local root
+    root=$(pwd)
+    printf '%s' "$1" | tr '\n\t' '  ' | sed -e "s|$root/||g" -e 's/|/\\|/g' | cut -c 1-300
+}
+
+# Run the listed runs, a line "FOLDER BENCH CORNER [NAME=VALUE ...]" each, with at most CORES busy
+sweep_pool() {
+    local cores=$1 list=$2 line weight busy=0 finished
+    local -A weights=() names=()
+    local -a run
+    while read -r line; do
+        [ -n "$line" ] || continue
+        read -r -a run <<< "$line"
+        weight=$(sweep_weight "${run[1]}")
+        (( weight > cores )) && weight=$cores
+
+        # Wait for cores to come free
+        while (( busy + weight > cores )); do
+            wait -n -p finished || true
+            busy=$((busy - weights[$finished]))
+            sweep_log "done ${names[$finished]}: $(cut -f 1 "${names[$finished]}/state.txt" 2> /dev/null || echo failed), $(cat "${names[$finished]}/cpu.txt" 2> /dev/null || echo '?') s of CPU"
+            unset "weights[$finished]" "names[$finished]"
+        done
+
+        sweep_log "start ${run[*]}"
+        sweep_run "${run[@]}" &
+        weights[$!]=$weight
+        names[$!]=${run[0]}
+        busy=$((busy + weight))
+    done <<< "$list"
+
+    # Wait for the last runs
+    while (( ${#weights[@]} > 0 )); do
+        wait -n -p finished || true
+        sweep_log "done ${names[$finished]}: $(cut -f 1 "${names[$finished]}/state.txt" 2> /dev/null || echo failed), $(cat "${names[$finished]}/cpu.txt" 2> /dev/null || echo '?') s of CPU"
+        unset "weights[$finished]" "names[$finished]"
+    done
+}
+
+# Print the planned runs with their estimated CPU, and the total
+sweep_plan() {
+    local cores=$1 list=$2
+    awk -v cores="$cores" '
+        { bench = $2; corner = $3; at = ""; for (i = 4; i < NF; i++) at = at " " $i
+          printf "%-44s %-8s %-4s%-40s %4d min\n", $1, bench, corner, at, $NF; total += $NF; count++ }
+        END {
+            printf "%d runs, about %.1f hours of CPU, at least %.1f hours on %d cores\n", count, total / 60, total / 60 / cores, cores
+        }' <<< "$(while read -r line; do
+            [ -n "$line" ] || continue
+            read -r -a run <<< "$line"
+            echo "$line $(sweep_cpu_estimate "${run[1]}" "${run[2]}")"
+        done <<< "$list")"
+}
+
+# Print "COMMITS|DATES" of the given run folders
+sweep_origin() {
+    local folder commits dates
+    commits=$(for folder in "$@"; do paste -s -d ' ' "$folder/commit.txt" 2> /dev/null; done | sort -u | paste -s -d ',' | sed 's/,/, /g')
+    dates=$(for folder in "$@"; do cat "$folder/date.txt" 2> /dev/null; done | sort | sed -n '1p;$p' | uniq | paste -s -d ',' | sed 's/,/ to /')
+    echo "${commits:-unknown}|${dates:-unknown}"
+}
+
+# Print "VALUE MARGIN SHARE" for a quantity in a figure file: the printed value nearest its limit,
+# its distance to the limit in the row's unit (negative when missed), and that distance over the
+# limit in percent. A figure that is absent or not a number prints nothing.
+sweep_value() {
+    local figures=$1 quantity=$2 low=$3 high=$4
+    [ -s "$figures" ] || return 0
+    awk -v quantity="$quantity" -v low="$low" -v high="$high" '
+        function margin(v,    m) {
+            m = ""
+            if (low != "-") m = v - low
+            if (high != "-" && (m == "" || high - v < m)) m = high - v
+            return m
+        }
+        function bar(v) {
+            if (low != "-" && (high == "-" || v - low <= high - v)) return low
+            if (high != "-") return high
+            return ""
+        }
+        $1 == quantity {
+            if ($2 == "nan") { broken = 1; next }
+            m = margin($2 + 0)
+            if (!found || (m != "" && m < best)) { value = $2; best = m; found = 1 }
+        }
+        END {
+            if (!found || broken) exit
+            limit = bar(value + 0)
+            share = (best == "" || limit == "" || limit + 0 == 0) ? "-" : sprintf("%.4g", 100 * best / (limit < 0 ? -limit : limit))
+            printf "%s %s %s\n", value, best == "" ? "-" : sprintf("%.6g", best), share
+        }' "$figures"
+}
+
+# Print a row's limits as text
+sweep_limit_text() {
+    local low=$1 high=$2 unit=$3 words=()
+    [ "$unit" = - ] && unit=""
+    [ "$low" != - ] && words+=("at least $low${unit:+ $unit}")
+    [ "$high" != - ] && words+=("at most $high${unit:+ $unit}")
+    (( ${#words[@]} )) || words=("no limit")
+    local IFS=,
+    echo "${words[*]}" | sed 's/,/, /'
+}
