@@ -201,7 +201,7 @@ usual_figures() {
             [ "$temp" != - ] && place="$corner, $temp C"
             label=$row
             (( stretch )) && label="$row (stretch)"
-            show() { [[ ${1:-x} =~ ^-?[0-9] ]] && echo "$1${unit:+ $unit}" || echo "${1:-}"; }
+            show() { [[ ${1:-x} =~ ^[-+]?[0-9] ]] && echo "$1${unit:+ $unit}" || echo "${1:-}"; }
             share_text() { [[ ${1:-x} =~ ^-?[0-9] ]] && echo " ($1 %)"; }
             echo "| $label | $bench | $place | $(sweep_limit_text "$low" "$high" "$unit") | $(show "$value1") | $(show "$value2") | $(show "$margin1")$(share_text "$share1") | $(show "$margin2")$(share_text "$share2") | $(show "$move") | $share_move |"
         done <<< "$(grep '^row ' <<< "$rows")"
