@@ -203,12 +203,24 @@ sweep_plan() {
         done <<< "$list")"
 }
 
-# Print "COMMITS|DATES" of the given run folders
+# Join words with commas and a last "and"
+sweep_join() {
+    awk '{ for (i = 1; i <= NF; i++) printf "%s%s", $i, (i == NF) ? "\n" : (i == NF - 1) ? " and " : ", " }' <<< "$*"
+}
+
+# Print "commit X|DATES" of the given run folders, or "commits X and Y|DATES"
 sweep_origin() {
     local folder commits dates
-    commits=$(for folder in "$@"; do paste -s -d ' ' "$folder/commit.txt" 2> /dev/null; done | sort -u | paste -s -d ',' | sed 's/,/, /g')
+    commits=$(for folder in "$@"; do paste -s -d '+' "$folder/commit.txt" 2> /dev/null; done | sort -u)
+    if [ -z "$commits" ]; then
+        commits="an unknown commit"
+    elif [ "$(wc -l <<< "$commits")" = 1 ]; then
+        commits="commit $commits"
+    else
+        commits="commits $(sweep_join $commits)"
+    fi
     dates=$(for folder in "$@"; do cat "$folder/date.txt" 2> /dev/null; done | sort | sed -n '1p;$p' | uniq | paste -s -d ',' | sed 's/,/ to /')
-    echo "${commits:-unknown}|${dates:-unknown}"
+    echo "${commits//+/ }|${dates:-an unknown date}"
 }
 
 # Print "VALUE MARGIN SHARE" for a quantity in a figure file: the printed value nearest its limit,
