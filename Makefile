@@ -1,8 +1,9 @@
 # portile
 CORNER ?= tt
 CONFIG := signoff/portile.toml
+JOBS ?= 4
 
-.PHONY: all measure model test check loop logic blocks wires2x datasheet clean
+.PHONY: all measure model test check loop logic blocks crossings wires2x datasheet clean
 
 all: measure
 	$(MAKE) -C model all
@@ -33,9 +34,17 @@ test: check
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG)
 
-blocks wires2x:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# each block's bench at one corner, at both ends of temperature where its rows run there
+blocks: measure
+	for bench in vco divider pump switch; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# each block's shortest bench at the corner crossings, into doc/crossings.md
+crossings: all
+	bash benches/crossings.sh -j $(JOBS)
+
+# every bench with doubled wire loads against the usual ones, into doc/wires2x.md
+wires2x: all
+	bash benches/wires2x.sh -j $(JOBS)
 
 # datasheet and its plots from the last signoff run in build/signoff/portile
 datasheet:
