@@ -21,14 +21,14 @@ NN6 vgn pd vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: over
 NN7 vbn pd vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: shuts the output mirror
 
 * CTAT share
-* R2 takes V_GS/R2 from five times the PTAT current, and NN9 returns the remainder, so that vbn carries PTAT plus V_GS/R2.
-NP3 vgs pg vdd vdd pmos_rvt l=20n nfin=10 asej=11e-15 adej=11e-15 $ 10 fins: five times the core current keeps NN8 on at -40 C
-NN8 vgs vgs vss vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: low density, so V_GS falls with temperature though its current rises
-R2 vgs vss {36k*res_scale}
-NN9 vbn vgs vss vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: copies NN8
+* R2 takes V_GS/R2 from eight times the core current, and NN9 returns the remainder, so that vbn carries V_GS/R2 less about one core current.
+NP3 vgs pg vdd vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins: eight times the core current keeps NN8 on at -40 C, with 3.4 uA beside the 14 uA in R2 at tt
+NN8 vgs vgs vss vss nmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins lvt: the low V_GS makes the threshold's shift a larger share of V_GS/R2, so that the slow corner makes up for its low supply and the fast corner for its high one
+R2 vgs vss {19.1k*res_scale} $ 19.1 kohm: sets vmid to 0.350 V at tt
+NN9 vbn vgs vss vss nmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins lvt: copies NN8
 
 * output mirror
-NP4 vbn pg vdd vdd pmos_rvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins: six times the core current
+NP4 vbn pg vdd vdd pmos_rvt l=20n nfin=14 asej=15.4e-15 adej=15.4e-15 $ 14 fins: seven times the core current, one less than NP3, so that vbn loses one core current, which cancels the rise of V_GS with NN8's PTAT current
 NN10 vbn vbn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: reference for the 10 uA sinks
 NN11 ib_pump vbn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: copies NN10
 NN12 ib_amp vbn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: copies NN10
