@@ -63,6 +63,19 @@ With the functions of `benches/fit.sh` at tt, `pump_currents` at 0.35 V and `hea
 | Ring in band 14 at 0.35 V, 25 to 125 °C (GHz) | 6.788 to 6.543 (−3.6 %) | 6.788 to 6.523 (−3.9 %) |
 | Ring in band 46 at 0.35 V, ff, −40 to 60 °C (GHz) | 6.528 to 6.042 (−7.4 %) | 6.533 to 6.033 (−7.7 %) |
 
+`pump_currents` at 0.35 V on the corners' crossings with −40 and 125 °C (each corner's own supply and passive scale) gave the pump's up current and `vmid` below. At the slow corner and −40 °C the pump now gives 32.7 µA against the 33.3 µA that the resistor spread asks for.
+
+| Crossing | Up current before (µA) | vmid before (V) | Up current after (µA) | vmid after (V) |
+|---|---|---|---|---|
+| tt, −40 °C | 38.37 | 0.3309 | 40.38 | 0.3465 |
+| tt, 125 °C | 46.17 | 0.3747 | 43.03 | 0.3511 |
+| ss, −40 °C | 30.47 | 0.3221 | 32.74 | 0.3437 |
+| ss, 125 °C | 36.03 | 0.3590 | 34.40 | 0.3439 |
+| ff, −40 °C | 50.62 | 0.3416 | 52.03 | 0.3502 |
+| ff, 125 °C | 60.95 | 0.3902 | 56.05 | 0.3608 |
+
+The model bench was run once on this bias at the slow corner and −40 °C (`signoff sim signoff/portile.toml model --corner ss --at temp=-40`, one fit deck at a time, 747 s for the fit). It gave a least bandwidth of 8.15 MHz (N = 15, band 20), a greatest of 9.95 MHz, a least phase margin of 61.8 deg, a loop gain spread of 1.24 and a relock of 2.46 µs. The earlier 5.68 MHz came from an older commit with other blocks changed since, so the two runs do not isolate the bias. The jitter rows gave no value in this run, and the three supply cases that already stand as misses failed again.
+
 ## Limits
 
-The balance between process and supply holds at the corners as they are paired. At a fixed process `vmid` still moves by about 0.38 mV per mV of supply, so ss at 0.735 V or ff at 0.665 V would leave the window (0.316 to 0.381 V over every pairing of process and supply). The cause is the output conductance of the 20 nm mirrors, which stacked devices or a cascode would reduce. The model bench at the crossings, and the oscillator's drift rows, have not been rerun on this bias.
+The balance between process and supply holds at the corners as they are paired. At a fixed process `vmid` still moves by about 0.38 mV per mV of supply, so ss at 0.735 V or ff at 0.665 V would leave the window (0.316 to 0.381 V over every pairing of process and supply). The cause is the output conductance of the 20 nm mirrors, which stacked devices or a cascode would reduce. The model bench at the other crossings, the pump bench and the oscillator's drift rows have not been rerun on this bias.
