@@ -74,7 +74,7 @@ With the functions of `benches/fit.sh` at tt, `pump_currents` at 0.35 V and `hea
 | ff, −40 °C | 50.62 | 0.3416 | 52.03 | 0.3502 |
 | ff, 125 °C | 60.95 | 0.3902 | 56.05 | 0.3608 |
 
-The model bench was run once on this bias at the slow corner and −40 °C (`signoff sim signoff/portile.toml model --corner ss --at temp=-40`, one fit deck at a time, 747 s for the fit). It gave a least bandwidth of 8.15 MHz (N = 15, band 20), a greatest of 9.95 MHz, a least phase margin of 61.8 deg, a loop gain spread of 1.24 and a relock of 2.46 µs. The earlier 5.68 MHz came from an older commit with other blocks changed since, so the two runs do not isolate the bias. The jitter rows gave no value in this run, and the three supply cases that already stand as misses failed again.
+The model bench was run once on this bias at the slow corner and −40 °C (`signoff sim signoff/portile.toml model --corner ss --at temp=-40`, one fit deck at a time, 747 s for the fit). It gave a least bandwidth of 8.15 MHz (N = 15, band 20), a greatest of 9.95 MHz, a least phase margin of 61.8 deg, a loop gain spread of 1.24 and a relock of 2.46 µs. The earlier 5.68 MHz came from an older commit with other blocks changed since, so the two runs do not isolate the bias. The jitter rows gave no value in this run. Three review cases failed: the supply steps of 10 and 100 ns, which stand as misses at the corners, and the slow supply ramp, which rides through at ss and 125 °C but here clears lock at 54 µs and relocks 2.32 µs later with the ring up to 24 % fast. No run of that case on the old bias at this crossing was made to compare.
 
 ## Limits
 
