@@ -7,7 +7,7 @@ noise_edge_frequency=1e9
 noise_phases=32
 
 # Nodes that the ring runs save, and that the frozen decks hold
-noise_saved="xvco.p1 xvco.n1 xvco.p2 xvco.n2 xvco.p3 xvco.n3 xvco.top xvco.bot xvco.head xvco.bufp xvco.bufn
+noise_saved="xvco.p1 xvco.n1 xvco.p2 xvco.n2 xvco.p3 xvco.n3 xvco.top xvco.bot xvco.head xvco.xbuffer.bufp xvco.xbuffer.bufn
 clk_p clk_n xprescaler.m1_p xprescaler.m1_n xprescaler.q1_p xprescaler.q1_n xprescaler.xslave1.track
 xprescaler.xslave1.hold xprescaler.m2_p xprescaler.m2_n xprescaler.q2_p xprescaler.q2_n xprescaler.m3_p xprescaler.m3_n
 xprescaler.x_p xprescaler.x_n xprescaler.mirror xprescaler.cmos prescaled"
@@ -529,7 +529,7 @@ echo deck done
 
     # Freeze each stage from the ring to the divider's clock, and from there to the PFD's output
     local oscillator_chain divider_chain reference_chain node edge slope low high free
-    oscillator_chain=$(noise_chain ring_still.txt "$(awk -v s="$stop" 'BEGIN { print s - 1e-9 }')" xvco.bufp:-1: clk_p:1: \
+    oscillator_chain=$(noise_chain ring_still.txt "$(awk -v s="$stop" 'BEGIN { print s - 1e-9 }')" xvco.xbuffer.bufp:-1: clk_p:1: \
         xprescaler.q1_p:1:xprescaler.xslave1.track,xprescaler.xslave1.hold xprescaler.cmos:-1:xprescaler.mirror prescaled:1:) || exit 1
     divider_chain=$(noise_chain divider_edge.txt 8e-9 xlast.clk_b:-1: xlast.slave:-1:xlast.master_b,xlast.mnand div:1: xpfd.divb:-1: xpfd.divd:1: xpfd.dy:-1:xpfd.dm dn:1:) || exit 1
     # The reference's own path through the PFD's input buffers to up adds to the same edge difference
