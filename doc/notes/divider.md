@@ -41,16 +41,33 @@ The first `div` period after reset follows the reset state. Every later period f
 
 ## Measured results
 
-The results below come from `benches/divider.sp` on the schematic, run one frequency at a time.
-The whole ladder in one run takes about 40 minutes of CPU at one corner, and it has not been run in one piece yet.
+The divider bench (`benches/divider.sh`) clocks the divider through the oscillator's own buffer cell, `vco_buffer`, whose ring inputs are driven through 100 ohm from sources of the ring's swing and edges.
+At each corner, a 4 ns run of the oscillator in band 0 at `vctrl` = 0.50 V, its highest frequency, gives the swing and the mean 20-80 % edge.
+The edge keeps its share of the cycle below that frequency, as a ring's edges do from band to band, and its length in ps above it.
+Every N from 13 to 26 then runs in one transient at each frequency of the ladder, up to the first miscount.
+The pins change two input cycles after a rising edge of `div`, while `div` is high, and every period of `div` is checked against its count.
+The period in which the pins change counts one cycle less going into N = 15 and one more coming out of it, because N = 15 (P = S = 3) ends on a divide-by-5 cycle.
+A short run to the second edge of `div` after reset places the pin changes.
+Seed 1 of the mismatch (every transistor of the buffer and the divider, each instance drawn on its own) then runs from 7.8 GHz up as far as the nominal run passed.
+`f_max_ghz` is the lower of the two, and a seed that miscounts at 7.8 GHz gives 6.5 GHz.
+
+| Figure | ss, -40 C | ss, 125 C |
+|---|---|---|
+| Ring in band 0 at 0.50 V | 8.19 GHz, 0.12 to 0.65 V, 13.4 ps edges | 7.54 GHz, 0.15 to 0.65 V, 15.9 ps edges |
+| Every N counts right, nominal, up to | 9.6 GHz | 9.6 GHz |
+| Every N counts right, seed 1, up to | 9.6 GHz | miscounts at 7.8 GHz |
+| `f_max_ghz` | 9.6 GHz | 6.5 GHz |
+| `mc_slack_ps` at 7.8 GHz, nominal | 210 ps | 204 ps |
+| `mc` slack at 9.6 GHz, nominal | 162 ps | 156 ps |
+| CPU time of the bench | 545 s | 405 s |
+
+The range at ss, 125 C with mismatch misses the specification, as the note "Divider miscounts with mismatch at ss, 125 C" describes.
+A second seed costs about 170 s of CPU when it passes up to 9.6 GHz, which would take the bench past its 10 minutes at ss, -40 C, so the bench runs one.
+
+The figures below came from the bench's earlier deck, which clocked the divider from ideal complementary pulses through inverters, one frequency at a time.
 
 | Figure | Corner | Value |
 |---|---|---|
-| Every N counts right at 9.6 GHz | tt 25 C, ss 125 C, ss -40 C | yes |
-| Every N counts right at 6.5 GHz | tt 25 C | yes |
-| N = 13, 15, 16, 25, 26 count right at 3.25, 5.0 and 10.5 to 15 GHz | ss 125 C, ss -40 C | yes |
-| `mc` slack at 7.8 GHz | ss 125 C | 206 ps |
-| `mc` slack at 7.8 GHz | ss -40 C | 213 ps |
 | Divider supply current at 6.5 GHz, N = 26 | tt 25 C | 0.30 mA (0.21 mW) |
 | Latency from `rstb` rising to the first `div` rising edge, N = 26, 6.5 GHz | tt 25 C | 4.4 input cycles |
 | `div` high time at 6.5 GHz, N = 26 | tt 25 C | 615 ps, one prescaler cycle of 4 |
