@@ -15,7 +15,7 @@ In the stopped state of seed 2, the first master (the OR of q2 and x) held `m1_p
 Its outputs swung 0.29 to 0.52 V and 0.15 to 0.57 V, in place of about 0.13 V to vdd.
 The OR latch has one-fin loads and one-fin NOR-side devices, whose threshold sigma is the full 30 mV of the corner.
 In the first master of seed 2 the two NOR-side devices drew -51 and -40 mV, and its loads +32 and -20 mV.
-At ss, 125 C the latch's 3 to 1 ratio and the hold pair's gain leave too little margin for offsets of that size.
+The likely cause is that at ss, 125 C the latch's 3 to 1 ratio and the hold pair's gain leave too little margin for offsets of that size. No device has yet been shown to be the one that decides.
 
 ## Fix
 
