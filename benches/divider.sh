@@ -13,8 +13,8 @@ measure=$root/build/measure/bin
 ladder="3.25 5.0 6.5 7.8 8.4 9.0 9.6"
 counts="13 14 15 16 17 18 19 20 21 22 23 24 25 26"
 slack_ghz=7.8
-# One seed costs about 170 s of CPU up the ladder, so one fits the bench's 10 minutes
-seeds=1
+# One seed costs about 50 s of CPU at 7.8 GHz, so five fit the bench's 10 minutes with the ladder
+seeds=5
 # Runs with a step of 9 ps or more aborted in the buffer's keepers, so every frequency runs at 6 ps
 step=6e-12
 parents="prescaler program_counter swallow_counter divider"
@@ -289,36 +289,41 @@ for ghz in $ladder; do
 done
 log "nominal run counts every N up to $f_max GHz"
 
-# Run each seed up the ladder from the slack frequency as far as the nominal run passed. A seed that
-# miscounts at the first of them keeps the ladder frequency below it.
+# Run each seed at the slack frequency. Every seed must count right there, or the range falls to the
+# ladder frequency below it.
+below=$(tr ' ' '\n' <<< "$ladder" | awk -v b="$slack_ghz" '$1 < b { last = $1 } END { print last }')
+seeds_failed=0
 worst_seed=0
-worst_f_max=$f_max
+worst_slack=""
 if awk -v a="$f_max" -v b="$slack_ghz" 'BEGIN { exit !(a >= b) }'; then
     for (( seed = 1; seed <= seeds; seed++ )); do
-        seed_f_max=$(tr ' ' '\n' <<< "$ladder" | awk -v b="$slack_ghz" '$1 < b { last = $1 } END { print last }')
-        for ghz in $ladder; do
-            awk -v a="$ghz" -v b="$slack_ghz" -v m="$f_max" 'BEGIN { exit !(a >= b && a <= m) }' || continue
-            result=$(divider_run "seed_${seed}_$ghz" "$ghz" "$seed")
-            [ "${result%% *}" = pass ] || break
-            seed_f_max=$ghz
-        done
-        if awk -v a="$seed_f_max" -v b="$slack_ghz" 'BEGIN { exit !(a < b) }'; then
-            log "seed $seed miscounts at $slack_ghz GHz and takes $seed_f_max GHz, which it did not run"
-        else
-            log "seed $seed counts every N up to $seed_f_max GHz"
-        fi
-        if [ "$worst_seed" = 0 ] || awk -v a="$seed_f_max" -v b="$worst_f_max" 'BEGIN { exit !(a < b) }'; then
+        result=$(divider_run "seed_${seed}_$slack_ghz" "$slack_ghz" "$seed")
+        seed_slack=${result##* }
+
+        # Keep the first seed that miscounts, or the least slack while every seed counts right
+        if [ "${result%% *}" != pass ]; then
+            seeds_failed=$((seeds_failed + 1))
+            if [ "$seeds_failed" = 1 ]; then worst_seed=$seed; worst_slack=$seed_slack; fi
+        elif [ "$seeds_failed" = 0 ] && { [ "$worst_seed" = 0 ] || awk -v a="$seed_slack" -v b="$worst_slack" 'BEGIN { exit !(a < b) }'; }; then
             worst_seed=$seed
-            worst_f_max=$seed_f_max
+            worst_slack=$seed_slack
         fi
     done
+    log "$seeds_failed of $seeds seeds miscount at $slack_ghz GHz, worst seed $worst_seed"
+    if [ "$seeds_failed" -gt 0 ]; then f_mismatch=$below; else f_mismatch=$f_max; fi
 else
+    # Count every seed as failed, because none was run
     log "no seeds run, because the nominal run miscounts below $slack_ghz GHz"
+    seeds_failed=$seeds
+    f_mismatch=$f_max
+    worst_slack=-1000.0
 fi
 
 echo "f_max_nominal_ghz = $f_max"
+echo "seeds = $seeds"
+echo "seeds_failed = $seeds_failed"
 echo "worst_seed = $worst_seed"
-echo "worst_seed_f_max_ghz = $worst_f_max"
-echo "f_max_ghz = $(awk -v a="$f_max" -v b="$worst_f_max" 'BEGIN { print (a < b) ? a : b }')"
+echo "f_max_ghz = $(awk -v a="$f_max" -v b="$f_mismatch" 'BEGIN { print (a < b) ? a : b }')"
 echo "mc_slack_ps = $slack"
+echo "mc_slack_mismatch_ps = $worst_slack"
 echo "cpu_seconds = $(( $(cpu_children $$) - cpu_start ))"
