@@ -19,7 +19,7 @@ Ntrack_bn q_p b_n track_nor vss nmos_lvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 
 Nclock_nor track_nor ck vss vss nmos_lvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: carries both NOR-side devices with their inputs low
 
 * hold pair
-Nhold_p q_n q_p hold vss nmos_lvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: regenerates the one-high state, which starts with a third of the plain latch's swing, against the loads' offsets at ss, 125 C
+Nhold_p q_n q_p hold vss nmos_lvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins: regenerates the one-high state, which starts from under half the plain latch's swing, against the one-fin loads' offsets at ss, 125 C
 Nhold_n q_p q_n hold vss nmos_lvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ matches hold_p
 Nclock_hold hold ckb vss vss nmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: as clock_or, under the wider hold pair
 

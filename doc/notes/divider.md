@@ -16,6 +16,8 @@ The first master is an OR latch on q2 and x = not y, and the first slave takes i
 The third master is an OR latch on (not q2) and `mc`.
 The OR latch has three-fin devices on its OR side and one-fin devices, gated by the complements, on the other side.
 With one input high, the OR side wins 3 to 1.
+Each side has its own tail device, because with one input high a shared tail joins the two outputs while the latch holds.
+Its hold pair is 3 fins, against 2 in the plain latch, so that it regenerates the one-high state against the loads' offsets.
 
 | `mc` | Prescaler divides by |
 |---|---|
@@ -48,21 +50,28 @@ Every N from 13 to 26 then runs in one transient at each frequency of the ladder
 The pins change two input cycles after a rising edge of `div`, while `div` is high, and every period of `div` is checked against its count.
 The period in which the pins change counts one cycle less going into N = 15 and one more coming out of it, because N = 15 (P = S = 3) ends on a divide-by-5 cycle.
 A short run to the second edge of `div` after reset places the pin changes.
-Seed 1 of the mismatch (every transistor of the buffer and the divider, each instance drawn on its own) then runs from 7.8 GHz up as far as the nominal run passed.
-`f_max_ghz` is the lower of the two, and a seed that miscounts at 7.8 GHz gives 6.5 GHz.
+
+Seeds 1 to 5 of the mismatch (every transistor of the buffer and the divider, each instance drawn on its own) then run every N at 7.8 GHz.
+`f_max_ghz` is the nominal run's result when every seed counts right, and 6.5 GHz, the ladder frequency below 7.8 GHz, when any seed miscounts.
+`seeds_failed` counts the seeds that miscount. `worst_seed` is the first of them, or the seed with the least `mc` slack when none does.
 
 | Figure | ss, -40 C | ss, 125 C |
 |---|---|---|
 | Ring in band 0 at 0.50 V | 8.19 GHz, 0.12 to 0.65 V, 13.4 ps edges | 7.54 GHz, 0.15 to 0.65 V, 15.9 ps edges |
 | Every N counts right, nominal, up to | 9.6 GHz | 9.6 GHz |
-| Every N counts right, seed 1, up to | 9.6 GHz | miscounts at 7.8 GHz |
-| `f_max_ghz` | 9.6 GHz | 6.5 GHz |
+| Seeds that miscount at 7.8 GHz | 0 of 5 | 0 of 5 |
+| `f_max_ghz` | 9.6 GHz | 9.6 GHz |
 | `mc_slack_ps` at 7.8 GHz, nominal | 210 ps | 204 ps |
+| Least `mc` slack at 7.8 GHz, seeds 1 to 5 | 208 ps (seed 1) | 201 ps (seed 1) |
 | `mc` slack at 9.6 GHz, nominal | 162 ps | 156 ps |
-| CPU time of the bench | 545 s | 405 s |
+| CPU time of the bench | 527 s | 500 s |
 
-The range at ss, 125 C with mismatch misses the specification, as the note "Divider miscounts with mismatch at ss, 125 C" describes.
-A second seed costs about 170 s of CPU when it passes up to 9.6 GHz, which would take the bench past its 10 minutes at ss, -40 C, so the bench runs one.
+`mc_slack_mismatch_ps` is the least `mc` slack over the seeds at 7.8 GHz.
+Five seeds screen the prescaler coarsely.
+A prescaler-only deck at 3.25 GHz, run over seeds 1 to 20 dividing by 4 and by 5, counted right in all 40 runs at ss, 125 C, ss, -40 C and tt, as the note "Divider miscounts with mismatch at ss, 125 C" describes.
+The prescaler draws 0.29 mA at tt, 6.5 GHz (0.30 mA dividing by 5), about the same as before its OR latches changed.
+
+With the OR latch's NOR side drawn like its OR side (the planted fault `tests/faults/or_latch_ratio.patch`), `div` never rises twice at 3.25 GHz, and the bench prints an `f_max_ghz` of 0 at ss, 125 C.
 
 The figures below came from the bench's earlier deck, which clocked the divider from ideal complementary pulses through inverters, one frequency at a time.
 
