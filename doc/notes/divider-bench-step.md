@@ -18,3 +18,10 @@ Not found. The failure needs the divider behind the buffer. The buffer's keepers
 
 The bench runs every frequency at a fixed largest step of 6 ps, about 20 steps a cycle at 7.8 GHz and 51 at 3.25 GHz.
 Against a step of 2.6 ps, a step of 6.4 ps moved the edges of `div` by 1.2 ps at the start and changed no period by more than 0.05 ps, which is far inside the half input cycle that the count allows and small against the modulus-control slack.
+
+## Open at tt and ff, -40 C
+
+At the 6 ps step the bench aborts again with "Timestep too small" at `ring_p`, at tt, -40 C in the 5.0 GHz run and at ff, -40 C in the first 3.25 GHz run.
+The ring's edges there are 9.8 ps and shorter.
+The same runs at tt, 125 C and ff, 125 C count every N to 9.6 GHz, with every seed right at 7.8 GHz.
+No smaller step has been tried at these corners yet.

@@ -66,6 +66,8 @@ Seeds 1 to 5 of the mismatch (every transistor of the buffer and the divider, ea
 | `mc` slack at 9.6 GHz, nominal | 162 ps | 156 ps |
 | CPU time of the bench | 527 s | 500 s |
 
+At tt, 125 C and ff, 125 C the bench counts every N to 9.6 GHz, no seed miscounts at 7.8 GHz, and it takes 579 and 577 s of CPU.
+At tt, -40 C and ff, -40 C it aborts, as the note "Divider bench aborted at a largest step above 7 ps" describes.
 `mc_slack_mismatch_ps` is the least `mc` slack over the seeds at 7.8 GHz.
 Five seeds screen the prescaler coarsely.
 A prescaler-only deck at 3.25 GHz, run over seeds 1 to 20 dividing by 4 and by 5, counted right in all 40 runs at ss, 125 C, ss, -40 C and tt, as the note "Divider miscounts with mismatch at ss, 125 C" describes.
