@@ -10,4 +10,4 @@ Not found. The same deck aborted at steps of 6, 7, 8 and 10 ps and ran at 5 ps o
 
 ## Fix
 
-The bench keeps its step at 4 ps or less. The slowest groups then take about 70 to 130 steps a cycle. This costs CPU time, which the bench prints as `cpu_s`.
+The bench keeps its step at 4 ps or less below 25 °C, and at 8 ps or less above, where runs at up to 10.5 ps at tt and 125 °C did not abort. At -40 °C the slowest groups then take 100 to 200 steps a cycle, and the runs take 60 to 120 s of CPU more than at 125 °C. No run of the six corner and temperature pairs aborted with these limits.
