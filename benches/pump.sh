@@ -1,0 +1,302 @@
+#!/usr/bin/env bash
+# Charge pump at lock and the reference spur
+set -euo pipefail
+
+root=$(pwd)
+dir=${SIGNOFF_DIR:?run from signoff, or set SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:-tt}
+measure=$root/build/measure/bin
+
+target_ghz=6.5
+reference_hz=250e6
+seeds=8
+window="0.20 0.35 0.50"
+
+source "$root/benches/fit.sh"
+fit_tools
+[ -x "$measure/mismatch" ] || { echo "pump: $measure/mismatch is missing, build it with make" >&2; exit 1; }
+
+cd "$dir"
+log() { echo "pump: $*" >&2; }
+
+# Give the CPU seconds of this shell's finished child processes so far, from /proc, because a
+# command substitution's own count of children starts at zero
+cpu_children() {
+    awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$$/stat"
+}
+
+# Oscillator
+
+# Run a code at 0.35 V and keep its frequency. Every sweep leads in with its first level written
+# with a trailing zero, which gives that level's figure a name of its own, because the ring is still
+# slowing from its start up to 2.2 ns at ss and -40 C, after the sweep's first level has begun.
+declare -A frequency
+trial() {
+    local code=$1
+    oscillator_sweep "band_$code" "$code" "$(period_estimate "$period" "$code")" 0.350,0.35
+    frequency[$code]=$(figure "band_$code" frequency_at_0.35)
+    log "code $code runs at ${frequency[$code]} GHz at 0.35 V"
+}
+
+# Tell whether a frequency in GHz reaches the target
+reaches() {
+    awk -v f="$1" -v t="$target_ghz" 'BEGIN { exit !(f >= t) }'
+}
+
+cpu_start=$(cpu_children)
+log "corner $corner at $vdd V and $(corner_temperature) C, target $target_ghz GHz"
+header_start
+period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0.3e-9 | awk '$1 == "f_ghz" { printf "%.4e", 1e-9 / $3 }')
+[ -n "$period" ] || { echo "pump: no period in $dir/kick.txt" >&2; exit 1; }
+log "header filter starts at $head_start V, code 0 runs near $period s"
+
+# Close in on the fastest code below the target and its faster neighbour. The first code is
+# guessed from code 0's period with a step of a fifth of it over 127 codes, and each next code
+# from the periods of the last two codes run (of code 0 and the last, after the first).
+code=$(awk -v p="$period" -v t="$target_ghz" 'BEGIN {
+    c = int(127 / 5 * (1 / (t * 1e9 * p) - 1) + 0.5); print (c < 0) ? 0 : (c > 127) ? 127 : c }')
+fast=-1
+slow=128
+trials=0
+previous=""
+while :; do
+    trial "$code"
+    trials=$((trials + 1))
+    if reaches "${frequency[$code]}"; then fast=$code; else slow=$code; fi
+    (( slow == fast + 1 || slow == 0 || fast == 127 )) && break
+    (( trials < 8 )) || { echo "pump: no band found for $target_ghz GHz in 8 trials" >&2; exit 1; }
+    next=$(awk -v c="$code" -v f="${frequency[$code]}" -v b="${previous:-0}" -v g="${frequency[${previous:-x}]:-0}"         -v p="$period" -v t="$target_ghz" -v low="$fast" -v high="$slow" 'BEGIN {
+        if (g > 0 && b != c) step = (1 / f - 1 / g) * 1e-9 / (c - b)
+        else if (c > 0) step = (1e-9 / f - p) / c
+        else step = p * 5 / 127
+        if (!(step > 0)) step = p * 5 / 127
+        n = c + (1 / t - 1 / f) * 1e-9 / step; n = (n < 0) ? int(n - 0.5) : int(n + 0.5)
+        if (n <= low) n = low + 1
+        if (n >= high) n = high - 1
+        print n }')
+    previous=$code
+    code=$next
+done
+
+# Keep the nearer of the two codes to the target, as the sequencer does
+if (( slow == 0 )); then
+    code=0
+elif (( fast == 127 )); then
+    code=127
+else
+    code=$(awk -v a="${frequency[$fast]}" -v b="${frequency[$slow]}" -v t="$target_ghz" -v fast="$fast" -v slow="$slow" \
+        'BEGIN { print (t - b < a - t) ? slow : fast }')
+fi
+
+# Guess vctrl for the target from a gain of 0.65 of f per volt, the middle of its budget
+vstart=$(awk -v f="${frequency[$code]}" -v t="$target_ghz" 'BEGIN { printf "%.4f", 0.35 + (t - f) / (0.65 * t) }')
+log "band $code after $trials trials, $target_ghz GHz near $vstart V"
+
+# Take the gain 25 mV either side, and move vctrl onto the target by it. A second sweep is centred
+# on that vctrl when it lies more than 10 mV from the first's centre.
+for sweep in 1 2; do
+    levels=$(awk -v v="$vstart" 'BEGIN { printf "%.4f,%.4f,%.4f", v - 0.025, v, v + 0.025 }')
+    oscillator_sweep "gain_$sweep" "$code" "$(period_estimate "$period" "$code")" "${levels%%,*}0,$levels"
+    IFS=, read -r low middle high <<< "$levels"
+    at_low=$(figure "gain_$sweep" "frequency_at_$low")
+    at_middle=$(figure "gain_$sweep" "frequency_at_$middle")
+    at_high=$(figure "gain_$sweep" "frequency_at_$high")
+    kvco=$(awk -v a="$at_low" -v c="$at_high" 'BEGIN { k = (c - a) / 0.05; if (!(k > 0)) exit 1; printf "%.4f", k }') ||
+        { echo "pump: the oscillator gain is not positive ($at_low to $at_high GHz)" >&2; exit 1; }
+    vlock=$(awk -v b="$at_middle" -v k="$kvco" -v v="$middle" -v t="$target_ghz" 'BEGIN { printf "%.4f", v + (t - b) / k }')
+    log "band $code runs at $at_middle GHz at $middle V with $kvco GHz/V, and at $target_ghz GHz at $vlock V"
+    awk -v a="$vlock" -v b="$middle" 'BEGIN { exit !((a - b) ^ 2 > 0.01 ^ 2) }' || break
+    vstart=$vlock
+done
+log "oscillator took $(( $(cpu_children) - cpu_start )) s of CPU"
+
+# Pump
+
+# Write a pump deck whose divider edges follow the given offsets (ps), from a netlist, with vctrl
+# forced through 1 ohm, or released from the force at 0.5 ns when free is set
+pump_run() {
+    local name=$1 vctrl=$2 offsets=$3 cells=$4 seed=$5 free=$6 body=$7
+    netlist=$cells pump_deck "$name" "$vctrl" "$offsets" pump "$body"
+    if [ -n "$seed" ]; then
+        # Give the seed ahead of the corner's header, because ngspice keeps the first seed option that it reads
+        sed -i "1a .option seed=$seed\n.param mismatch=1" "$name.sp"
+    fi
+    if [ -n "$free" ]; then
+        # Release with a smooth source, which sets no breakpoint and leaves the filter at vctrl
+        sed -i 's/^rforce vctrl vctrl_force 1$/bforce vctrl vctrl_force i = v(vctrl, vctrl_force) * (1 - tanh((time - 0.5e-9) \/ 50e-12)) \/ 2/' "$name.sp"
+        grep -q "^bforce " "$name.sp" || { echo "pump: no force to release in $name.sp" >&2; exit 1; }
+    fi
+    simulate "$name"
+}
+
+# Print the up and down currents in uA at one vctrl, from the charge's slope between one-sided
+# pulses of 100 and 200 ps, where turn-on and the reset's overlap cancel
+currents() {
+    local name=$1 vctrl=$2
+    pump_run "$name" "$vctrl" "0 0 100 200 -100 -200" "$netlist" "" "" ".control
+set wr_singlescale
+set wr_vecnames
+tran 2p 25n 0 5p
+wrdata $name.txt i(vforce)
+.endc"
+    table_columns "$name.txt" "i(vforce)"
+    cycle_charges "$name.txt" 0.5e-9 6 | awk '{ charge[NR] = $1 } END {
+        if (NR != 6) exit 1
+        printf "%.4f %.4f\n", 10 * (charge[4] - charge[3]), 10 * (charge[5] - charge[6]) }'
+}
+
+# Print the phase (ps, div after ref) at which the net charge per cycle is zero, from a ladder of
+# seven offsets 5 ps apart after two cycles at its centre. A ladder that misses the crossing is run
+# again 30 ps further, three times at most.
+zero_phase() {
+    local name=$1 vctrl=$2 cells=$3 seed=$4 centre=0 attempt offsets result
+    for attempt in 1 2 3; do
+        offsets=$(awk -v c="$centre" 'BEGIN { printf "%d %d", c, c; for (o = c - 15; o <= c + 15; o += 5) printf " %d", o }')
+        pump_run "$name" "$vctrl" "$offsets" "$cells" "$seed" "" ".control
+set wr_singlescale
+set wr_vecnames
+op
+let middle = v(vmid)
+echo \"vmid = \$&middle\"
+tran 2p 37n 0 5p
+wrdata $name.txt i(vforce)
+.endc"
+        table_columns "$name.txt" "i(vforce)"
+        result=$(cycle_charges "$name.txt" 0.5e-9 9 | awk -v offsets="$offsets" '
+            { charge[NR] = $1 }
+            END {
+                split(offsets, offset, " ")
+                if (NR != 9) { print "none"; exit }
+                for (k = 3; k < 9; k++)
+                    if (charge[k] <= 0 && charge[k + 1] > 0) {
+                        printf "%.3f\n", offset[k] - charge[k] * (offset[k + 1] - offset[k]) / (charge[k + 1] - charge[k]); exit }
+                print (charge[3] > 0) ? "below" : (charge[9] <= 0) ? "above" : "none" }')
+        case $result in
+            below) log "$name: net charge is positive from $((centre - 15)) ps, next ladder 30 ps earlier"; centre=$((centre - 30)) ;;
+            above) log "$name: net charge is negative up to $((centre + 15)) ps, next ladder 30 ps later"; centre=$((centre + 30)) ;;
+            none) echo "pump: no crossing of zero charge in $dir/$name.txt" >&2; exit 1 ;;
+            *) echo "$result"; return ;;
+        esac
+    done
+    echo "pump: no zero charge within 75 ps in $dir/$name.txt" >&2
+    exit 1
+}
+
+# Print the 250 MHz and 500 MHz amplitudes of vctrl (uV), its peak-to-peak ripple (mV) and its drift
+# per cycle (uV), with the filter free and div offset by the given phase in every cycle. The last
+# two of five cycles are taken, with their drift removed.
+ripple() {
+    local name=$1 vctrl=$2 phase=$3 cells=$4 seed=$5
+    pump_run "$name" "$vctrl" "$phase $phase $phase $phase $phase" "$cells" "$seed" free ".control
+set wr_singlescale
+set wr_vecnames
+tran 2p 21n 0 2p
+wrdata $name.txt v(vctrl)
+.endc"
+    table_columns "$name.txt" "v(vctrl)"
+    awk -v f="$reference_hz" -v name="$name" -v start=12.5e-9 -v middle=16.5e-9 -v stop=20.5e-9 '
+        NR == 1 { next }
+        { time[NR] = $1; value[NR] = $2 }
+        function integrate(from, to, kind,    i, a, b, va, vb, total) {
+            total = 0
+            for (i = 3; i <= NR; i++) {
+                a = time[i - 1]; b = time[i]
+                if (b <= from || a >= to) continue
+                va = value[i - 1]; vb = value[i]
+                if (a < from) { va += (vb - va) * (from - a) / (b - a); a = from }
+                if (b > to) { vb = va + (vb - va) * (to - a) / (b - a); b = to }
+                va = level(a, va); vb = level(b, vb)
+                if (kind == 0) total += (b - a) * (va + vb) / 2
+                else if (kind > 0) total += (b - a) * (va * cos(w * kind * a) + vb * cos(w * kind * b)) / 2
+                else total += (b - a) * (va * sin(-w * kind * a) + vb * sin(-w * kind * b)) / 2
+                if (kind == 0 && from >= middle) { if (va < low) low = va; if (vb > high) high = vb; if (vb < low) low = vb; if (va > high) high = va }
+            }
+            return total
+        }
+        function level(t, v) { return v - mean - slope * (t - middle) }
+        END {
+            if (time[NR] < stop) { printf "pump: %s stops before its last cycle\n", name > "/dev/stderr"; exit 1 }
+            w = 2 * atan2(0, -1) * f; mean = 0; slope = 0
+            early = integrate(start, middle, 0) / (middle - start); late = integrate(middle, stop, 0) / (stop - middle)
+            mean = (early + late) / 2; slope = (late - early) / (middle - start)
+            low = 1e9; high = -1e9
+            integrate(middle, stop, 0)
+            for (h = 1; h <= 2; h++)
+                amplitude[h] = 2 / (stop - start) * sqrt(integrate(start, stop, h) ^ 2 + integrate(start, stop, -h) ^ 2) * 1e6
+            printf "%.4f %.4f %.5f %.3f\n", amplitude[1], amplitude[2], (high - low) * 1e3, slope * (middle - start) * 1e6
+        }' "$name.txt"
+}
+
+# Give the spur in dBc from the amplitude of a harmonic of vctrl (uV) and its harmonic number, by
+# narrow-band FM with the measured gain
+spur() {
+    awk -v v="$1" -v h="$2" -v k="$kvco" -v f="$reference_hz" 'BEGIN {
+        x = k * 1e9 * v * 1e-6 / (2 * h * f)
+        if (!(x > 0)) { print "pump: no ripple to judge" > "/dev/stderr"; exit 1 }
+        printf "%.2f", 20 * log(x) / log(10) }'
+}
+
+# Measure the currents over the window without mismatch
+cpu_start=$(cpu_children)
+for level in $window; do
+    read -r up down <<< "$(currents "window_$level" "$level")"
+    [ -n "$down" ] || { echo "pump: no currents at $level V" >&2; exit 1; }
+    tag=${level/./}
+    echo "i_up_ua_$tag = $up"
+    echo "i_dn_ua_$tag = $down"
+    echo "mismatch_pct_$tag = $(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.3f", 200 * (u - d) / (u + d) }')"
+done
+log "window currents took $(( $(cpu_children) - cpu_start )) s of CPU"
+
+# Find the nominal zero-charge phase and the ripple at lock
+cpu_start=$(cpu_children)
+offset=$(zero_phase nominal_phase "$vlock" "$netlist" "")
+middle=$(sed -n 's/^vmid = //p' nominal_phase.log)
+[ -n "$middle" ] || { echo "pump: no vmid in $dir/nominal_phase.log" >&2; exit 1; }
+read -r first second peak drift <<< "$(ripple nominal_ripple "$vlock" "$offset" "$netlist" "")"
+[ -n "$drift" ] || { echo "pump: no ripple from $dir/nominal_ripple.txt" >&2; exit 1; }
+nominal_spur=$(spur "$first" 1)
+log "nominal: zero charge at $offset ps, ripple $peak mV, 250 MHz $first uV, 500 MHz $second uV, drift $drift uV a cycle, spur $nominal_spur dBc"
+log "nominal lock took $(( $(cpu_children) - cpu_start )) s of CPU"
+
+# Repeat with each seed's mismatch on the bias, PFD and pump
+cpu_start=$(cpu_children)
+"$measure/mismatch" "$netlist" mismatch.spice > mismatch.log
+worst_spur=""
+worst_offset=$offset
+worst_offset_seed=0
+for seed in $(seq 1 $seeds); do
+    seed_offset=$(zero_phase "seed_${seed}_phase" "$vlock" "$dir/mismatch.spice" "$seed")
+    read -r seed_first seed_second seed_peak seed_drift <<< "$(ripple "seed_${seed}_ripple" "$vlock" "$seed_offset" "$dir/mismatch.spice" "$seed")"
+    [ -n "$seed_drift" ] || { echo "pump: no ripple from $dir/seed_${seed}_ripple.txt" >&2; exit 1; }
+    seed_spur=$(spur "$seed_first" 1)
+    log "seed $seed: zero charge at $seed_offset ps, ripple $seed_peak mV, 250 MHz $seed_first uV, drift $seed_drift uV a cycle, spur $seed_spur dBc"
+    if [ -z "$worst_spur" ] || awk -v a="$seed_spur" -v b="$worst_spur" 'BEGIN { exit !(a > b) }'; then
+        worst_spur=$seed_spur; worst_seed=$seed; worst_peak=$seed_peak; worst_first=$seed_first
+    fi
+    if awk -v a="$seed_offset" -v b="$worst_offset" 'BEGIN { exit !(a * a > b * b) }'; then
+        worst_offset=$seed_offset; worst_offset_seed=$seed
+    fi
+done
+log "mismatch seeds took $(( $(cpu_children) - cpu_start )) s of CPU"
+
+echo "lock_code = $code"
+echo "lock_vctrl_v = $vlock"
+echo "kvco_ghz_per_v = $kvco"
+echo "vmid_v = $middle"
+echo "static_offset_ps = $offset"
+echo "static_offset_worst_ps = $worst_offset"
+echo "static_offset_worst_seed = $worst_offset_seed"
+echo "ripple_mv = $peak"
+echo "ripple_fundamental_uv = $first"
+echo "ripple_second_uv = $second"
+echo "spur_nominal_dbc = $nominal_spur"
+echo "spur_second_dbc = $(spur "$second" 2)"
+echo "ripple_worst_mv = $worst_peak"
+echo "ripple_worst_fundamental_uv = $worst_first"
+echo "spur_seed = $worst_seed"
+echo "spur_dbc = $worst_spur"
+echo "cpu_s = $(cpu_children)"
