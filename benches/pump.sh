@@ -54,10 +54,11 @@ period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0
 log "header filter starts at $head_start V, code 0 runs near $period s"
 
 # Close in on the fastest code below the target and its faster neighbour. The first code is
-# guessed from code 0's period with a step of a fifth of it over 127 codes, and each next code
-# from the periods of the last two codes run (of code 0 and the last, after the first).
+# guessed from code 0's period with a step of a fortieth of it a code, near what the bank gives
+# towards the target at the corners, and each next code from the periods of the last two codes
+# run (of code 0 and the last, after the first).
 code=$(awk -v p="$period" -v t="$target_ghz" 'BEGIN {
-    c = int(127 / 5 * (1 / (t * 1e9 * p) - 1) + 0.5); print (c < 0) ? 0 : (c > 127) ? 127 : c }')
+    c = int(40 * (1 / (t * 1e9 * p) - 1) + 0.5); print (c < 0) ? 0 : (c > 127) ? 127 : c }')
 fast=-1
 slow=128
 trials=0
