@@ -31,8 +31,8 @@ cpu_children() {
 # Oscillator
 
 # Run a code at 0.35 V and keep its frequency. Every sweep leads in with its first level written
-# with a trailing zero, which gives that level's figure a name of its own, because the ring is still
-# slowing from its start up to 2.2 ns at ss and -40 C, after the sweep's first level has begun.
+# with a trailing zero, which gives that level's figure a name of its own, because at ss and -40 C
+# the ring is still speeding up from its start until 2.2 ns, after the sweep's first level has begun.
 declare -A frequency
 trial() {
     local code=$1

@@ -15,23 +15,30 @@ NN6 sn trim1 s7 vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: tw
 NN7 s7 vbr vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: two units of 10 uA
 
 * down steering
-NN8 dout dn sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: 30 mV drop at 60 uA leaves the sink near saturation at 0.20 V
-NN9 ddum dnb sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: matches NN8
+NN8 vctrl dn_gate sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: 30 mV drop at 60 uA leaves the sink near saturation at 0.20 V
+NN9 vdum dnb_gate sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: matches NN8
 
 * up source, its gate set by the replica amplifier
 NP3 sp vbp vdd vdd pmos_lvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins lvt: its gate stays between 0.27 and 0.44 V over the window and corners, inside the amplifier's output range
-NP4 uout upb sp vdd pmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: 30 mV drop at 60 uA and ss
-NP5 udum up sp vdd pmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: matches NP4
+NP4 vctrl upb_gate sp vdd pmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: 30 mV drop at 60 uA and ss
+NP5 vdum up_gate sp vdd pmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: matches NP4
 
-* hold steering
-* Hold moves each output branch from vctrl to vdum, so that the sources and the amplifier keep their running bias.
-* Every path from a source to vctrl or vdum passes two equal switches, so that the source nodes do not move when hold changes.
-NP14 vctrl hold uout vdd pmos_lvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins lvt: adds 35 mV at 40 uA and 0.50 V at tt
-NP16 vdum holdb uout vdd pmos_lvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins lvt: matches NP14, carries the up current in hold
-NP15 vdum vss udum vdd pmos_lvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins lvt: matches NP14 in the dummy path
-NN17 vctrl holdb dout vss nmos_lvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins lvt: adds 21 mV at 40 uA and 0.20 V at tt
-NN19 vdum hold dout vss nmos_lvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins lvt: matches NN17, carries the down current in hold
-NN18 vdum vdd ddum vss nmos_lvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins lvt: matches NN17 in the dummy path
+* steering gated by hold
+* Hold opens the four pass gates and pulls each steering gate so that both currents flow into vdum, while the sources
+* and the amplifier keep their running bias. No switch stands in series with vctrl, which keeps the window's headroom,
+* and every steering gate passes an equal pass gate, so that no edge gains a delay of its own.
+NN20 up_gate holdb up vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: pass gate, closed unless hold
+NP17 up_gate hold up vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: pass gate
+NN21 up_gate hold vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: turns NP5 on in hold
+NN22 upb_gate holdb upb vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: pass gate
+NP18 upb_gate hold upb vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: pass gate
+NP19 upb_gate holdb vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: turns NP4 off in hold
+NN23 dn_gate holdb dn vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: pass gate
+NP20 dn_gate hold dn vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: pass gate
+NN24 dn_gate hold vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: turns NN8 off in hold
+NN25 dnb_gate holdb dnb vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: pass gate
+NP21 dnb_gate hold dnb vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: pass gate
+NP22 dnb_gate holdb vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: turns NN9 on in hold
 
 * replica amplifier
 * Both pairs drive vbp, so that the amplifier works from 0.20 to 0.50 V. It sets the up current equal to the down current at vdum = vctrl.
@@ -62,10 +69,10 @@ Cs5 s5 vss {0.15f*wire_scale}
 Cs7 s7 vss {0.15f*wire_scale}
 Csp sp vss {0.15f*wire_scale}
 Cvdum vdum vss {0.15f*wire_scale}
-Cuout uout vss {0.15f*wire_scale}
-Cudum udum vss {0.15f*wire_scale}
-Cdout dout vss {0.15f*wire_scale}
-Cddum ddum vss {0.15f*wire_scale}
+Cup_gate up_gate vss {0.15f*wire_scale}
+Cupb_gate upb_gate vss {0.15f*wire_scale}
+Cdn_gate dn_gate vss {0.15f*wire_scale}
+Cdnb_gate dnb_gate vss {0.15f*wire_scale}
 Cvbp vbp vss {0.15f*wire_scale}
 Ctp tp vss {0.15f*wire_scale}
 Cpa pa vss {0.15f*wire_scale}
