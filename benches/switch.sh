@@ -1,56 +1,207 @@
-#!/bin/bash
-# Clock switch over mismatch seeds
+#!/usr/bin/env bash
+# Clock switch with mismatch
 set -euo pipefail
 
-bench=benches/switch.sp
-mismatch=build/measure/bin/mismatch
-work=${SIGNOFF_DIR:?}
-seeds=30
+root=$(pwd)
+dir=${SIGNOFF_DIR:?run from signoff, or set SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+measure=$root/build/measure/bin
+seeds=5
+copies=6
+stop=14.8n
+step=5p
+pll_period=153.846e-12
+ref_period=4e-9
 
-# compose one deck from the header, a netlist and the bench with its select offsets
-compose() {
-    local netlist=$1 offsets=$2 deck=$3
+[ -x "$measure/mismatch" ] || { echo "switch: $measure/mismatch is missing, build it with make measure" >&2; exit 1; }
+
+cd "$dir"
+log() { echo "switch: $*" >&2; }
+
+# Give the CPU seconds of this shell's finished child processes so far. Read them from /proc,
+# because a command substitution runs in a subshell, whose own count of children starts at zero.
+cpu_children() {
+    awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$$/stat"
+}
+
+# Give every device of the switch and its flip-flops a threshold offset of its own
+"$measure/mismatch" "$netlist" cells_mismatch.sp > /dev/null
+"$measure/mismatch" "$root/spice/clock_switch.sp" clock_switch_mismatch.sp > /dev/null
+
+# List one deck's cases as "copy kind delay t_up t_stop" lines
+# The deck's seed sets the PLL's phase against the reference, and each copy's own select time.
+# The first copies of a deck stop the PLL clock high or low, in turn, once the tile runs on it,
+# and raise the select within the next reference cycle.
+cases() {
+    local seed=$1 count=$2 stopped=$3
+    awk -v seed="$seed" -v count="$count" -v stopped="$stopped" -v tpll="$pll_period" 'BEGIN {
+        delay = ((seed * 0.618034) % 1) * tpll
+        for (k = 0; k < count; k++) {
+            sweep = ((seed * count + k) * 0.381966 + 0.1) % 1
+            if (k >= stopped) {
+                printf "%d normal %.6g %.6g 1\n", k, delay, 5.1e-9 + sweep * 3.2e-9
+            } else {
+                high = (seed + k) % 2 == 0
+                t_stop = delay + (int(5.3e-9 / tpll) + (high ? 0.25 : 0.75)) * tpll
+                printf "%d %s %.6g %.6g %.6g\n", k, high ? "high" : "low", delay, t_stop + 0.1e-9 + sweep * 2.6e-9, t_stop
+            }
+        } }'
+}
+
+# Write one deck of the cases in NAME.cases under one seed, with no mismatch for seed 0
+deck() {
+    local name=$1 seed=$2 stop=$3 columns="" copy kind delay t_up t_stop level
     {
-        head -n 1 "$bench"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $netlist"
-        tail -n +2 "$bench" | sed "s/^\.param offset_up=.*/.param $offsets/"
-    } > "$deck"
+        echo "portile clock switch, seed $seed"
+        echo ".option seed=$(( seed > 0 ? seed : 1 ))"
+        echo ".include $header"
+        echo ".include $dir/cells_mismatch.sp"
+        echo ".include $dir/clock_switch_mismatch.sp"
+        echo ".include $root/benches/switch.sp"
+        echo ".param mismatch=$(( seed > 0 ? 1 : 0 ))"
+        # Put 0.01 fF on every node, because ngspice aborted with "Timestep too small" at a reference
+        # edge in two of the six decks at ff without it
+        echo ".option method=trap rshunt=1e10 cshunt=1e-17 itl1=500 klu"
+        # Ramp the supply from 0 V over the first 0.1 ns, because a start at full supply from nodes at
+        # 0 V aborted at ff
+        echo "bsup vdd 0 v = {vdd}*(1 + tanh((time - 50p)/10p))/2"
+        echo "bref ref_src 0 v = {vdd}/2*(1 + tanh(60*sin(2*pi*250e6*(time + 1.5n))))"
+        echo "brst rst_src 0 v = {vdd}*(1 + tanh((time - 0.2n)/5p))/2"
+        while read -r copy kind delay t_up t_stop; do
+            level=0
+            [ "$kind" = high ] && level="{vdd}"
+            echo "xcase$copy vdd ref_src rst_src tile$copy switch_case delay=$delay t_up=$t_up t_stop=$t_stop level=$level"
+            columns="$columns v(tile$copy)"
+        done < "$name.cases"
+        echo ".tran $step $stop uic"
+        echo ".control"
+        echo "set num_threads=1"
+        echo "run"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "wrdata $name.txt$columns"
+        # Measure the supply current of the copy that stays longest on the PLL, over whole periods
+        awk -v tpll="$pll_period" '$2 == "normal" && $4 > latest { latest = $4; copy = $1 }
+            END { printf "meas tran switch_current avg i(v.xcase%d.vsense) from=5e-9 to=%.6g\n", copy, 5e-9 + int((latest - 5e-9) / tpll) * tpll }' "$name.cases"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
 }
 
-# run one deck and print its narrowest pulse, failing on any simulator error
-run() {
-    local deck=$1 log=$2
-    ngspice -b "$deck" > "$log" 2>&1 || true
-    if grep -qi "timestep too small\|op failed\|simulation interrupted" "$log"; then
-        echo "simulation failed: $log" >&2
+# Run one deck, failing on any simulator error
+simulate() {
+    local name=$1
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+    if grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated" "$name.log" || ! [ -s "$name.txt" ]; then
+        log "ngspice failed in $name, see $PWD/$name.log"
         exit 1
     fi
-    local value
-    value=$(awk '/^min_pulse_pct/ {print $3}' "$log" | tail -n 1)
-    if [ -z "$value" ]; then
-        echo "no pulse figure in $log" >&2
-        exit 1
-    fi
-    echo "$value"
 }
 
-# nominal run
-compose "$SIGNOFF_NETLIST" "offset_up=1.07n offset_down=2.31n" "$work/switch_nominal.sp"
-nominal=$(run "$work/switch_nominal.sp" "$work/switch_nominal.log")
-echo "nominal: $nominal %"
-awk '/^supply_current_ua/ {print "supply_current_ua = " $3}' "$work/switch_nominal.log"
+# Measure every tile clock of one deck, one line per copy: the narrowest pulse, the narrowest
+# pulse that ends after the select rises, and the first rise after it, all at half the supply.
+# A copy fails when a level of 20 or 80 % is crossed a different number of times (a runt), when
+# the tile shows no PLL pulse, or when its last edge is not the reference rising.
+measure_deck() {
+    local name=$1
+    awk -v vdd="$vdd" -v from=0.3e-9 -v cases="$name.cases" -v table="$name.txt" '
+        BEGIN {
+            while ((getline line < cases) > 0) { split(line, f, " "); t_up[f[1]] = f[4] }
+            level[1] = 0.2 * vdd; level[2] = 0.5 * vdd; level[3] = 0.8 * vdd
+        }
+        FNR == 1 { columns = NF; next }
+        {
+            time = $1
+            for (c = 2; c <= columns; c++) {
+                if (time >= from && (c in last)) {
+                    for (l = 1; l <= 3; l++) {
+                        if (($c - level[l]) * (last[c] - level[l]) < 0) {
+                            at = last_time + (time - last_time) * (level[l] - last[c]) / ($c - last[c])
+                            count[c, l]++
+                            if (l == 2) { crossing[c, count[c, l]] = at; rising[c, count[c, l]] = ($c > last[c]) }
+                        }
+                    }
+                }
+                last[c] = $c
+            }
+            last_time = time
+        }
+        END {
+            if (columns < 2 || NR < 2) { print "no table rows in " table > "/dev/stderr"; exit 1 }
+            for (c = 2; c <= columns; c++) {
+                copy = c - 2
+                n = count[c, 2]
+                if (count[c, 1] != n || count[c, 3] != n) {
+                    printf "copy %d: %d, %d and %d crossings at 20, 50 and 80 %%\n", copy, count[c, 1], n, count[c, 3] > "/dev/stderr"
+                    failed = 1; continue
+                }
+                narrowest = 1; after = 1; first_rise = -1
+                for (i = 1; i < n; i++) {
+                    width = crossing[c, i + 1] - crossing[c, i]
+                    if (width < narrowest) narrowest = width
+                    if (crossing[c, i + 1] > t_up[copy] && width < after) after = width
+                }
+                for (i = n; i >= 1 && crossing[c, i] > t_up[copy]; i--) if (rising[c, i]) first_rise = crossing[c, i]
+                # Require the reference rising, 2.5 ns into its period, as the last edge
+                late = (crossing[c, n] - 2.5e-9) % 4e-9
+                if (narrowest > 0.2e-9 || !rising[c, n] || late > 0.2e-9 || first_rise < 0) {
+                    printf "copy %d: no PLL pulse or no reference edge at the end (narrowest %.4g s, last edge at %.4g s)\n", copy, narrowest, crossing[c, n] > "/dev/stderr"
+                    failed = 1; continue
+                }
+                printf "%d %.6g %.6g %.6g\n", copy, narrowest, after, first_rise
+            }
+            exit failed
+        }' "$name.txt" > "$name.widths" || { log "$name: a tile clock could not be measured, see $PWD/$name.txt"; exit 1; }
+}
 
-# mismatch seeds, each with its own select offsets
-worst=$nominal
-for seed in $(seq 1 $seeds); do
-    "$mismatch" --seed "$seed" --vt-sigma "${SIGNOFF_VT_SIGMA:?}" "$SIGNOFF_NETLIST" "$work/netlist_$seed.sp"
-    offsets=$(awk -v s="$seed" 'BEGIN { printf "offset_up=%.4gp offset_down=%.4gp", (s*136.7) % 4000, (s*293.1 + 1700) % 4000 }')
-    compose "$work/netlist_$seed.sp" "$offsets" "$work/switch_$seed.sp"
-    value=$(run "$work/switch_$seed.sp" "$work/switch_$seed.log")
-    echo "seed $seed: $value %"
-    worst=$(awk -v a="$worst" -v b="$value" 'BEGIN { print (b < a) ? b : a }')
+cpu_start=$(cpu_children)
+worst=""
+worst_seed=""
+worst_copy=""
+stopped_pct=""
+stopped_cycles=""
+
+# Run one deck and fold its widths into the figures
+run_deck() {
+    local name=$1 seed=$2 count=$3 stopped=$4 copy narrowest after first_rise kind t_up pct
+    cases "$seed" "$count" "$stopped" > "$name.cases"
+    deck "$name" "$seed" "$stop"
+    simulate "$name"
+    measure_deck "$name"
+    while read -r copy narrowest after first_rise; do
+        pct=$(awk -v w="$narrowest" -v t="$pll_period" 'BEGIN { printf "%.2f", 100 * w / t }')
+        log "$name copy $copy: narrowest pulse $pct %"
+        if [ -z "$worst" ] || awk -v a="$pct" -v b="$worst" 'BEGIN { exit !(a < b) }'; then
+            worst=$pct; worst_seed=$seed; worst_copy=$copy
+        fi
+        read -r kind t_up < <(awk -v c="$copy" '$1 == c { print $2, $4 }' "$name.cases")
+        if [ "$kind" != normal ]; then
+            pct=$(awk -v w="$after" -v t="$pll_period" 'BEGIN { printf "%.2f", 100 * w / t }')
+            cycles=$(awk -v r="$first_rise" -v u="$t_up" -v t="$ref_period" 'BEGIN { printf "%.2f", (r - u) / t }')
+            log "$name copy $copy, PLL stopped $kind: after the select, narrowest pulse $pct %, first reference rise after $cycles cycles"
+            if [ -z "$stopped_pct" ] || awk -v a="$pct" -v b="$stopped_pct" 'BEGIN { exit !(a < b) }'; then stopped_pct=$pct; fi
+            if [ -z "$stopped_cycles" ] || awk -v a="$cycles" -v b="$stopped_cycles" 'BEGIN { exit !(a > b) }'; then stopped_cycles=$cycles; fi
+        fi
+    done < "$name.widths"
+}
+
+# Run the nominal deck, then the mismatch decks
+run_deck nominal 0 4 2
+nominal=$worst
+current=$(awk '/^switch_current *=/ { printf "%.1f", 1e6 * $3 }' nominal.log)
+[ -n "$current" ] || { log "no supply current in nominal.log"; exit 1; }
+log "nominal took $(( $(cpu_children) - cpu_start )) s of CPU"
+for seed in $(seq 1 "$seeds"); do
+    run_deck "seed$seed" "$seed" "$copies" 1
 done
 
-echo "min_pulse_pct_nominal = $nominal"
 echo "min_pulse_pct = $worst"
+echo "min_pulse_nominal_pct = $nominal"
+echo "worst_seed = $worst_seed"
+echo "worst_copy = $worst_copy"
+echo "stopped_pll_pct = $stopped_pct"
+echo "stopped_pll_cycles = $stopped_cycles"
+echo "supply_current_ua = $current"
+echo "cpu_seconds = $(( $(cpu_children) - cpu_start ))"
