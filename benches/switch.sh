@@ -10,7 +10,8 @@ vdd=${SIGNOFF_VDD:?}
 measure=$root/build/measure/bin
 seeds=5
 copies=6
-stop=14.8n
+nominal_stop=14.6n
+stop=12.6n
 step=5p
 pll_period=153.846e-12
 ref_period=4e-9
@@ -33,7 +34,8 @@ cpu_children() {
 # List one deck's cases as "copy kind delay t_up t_stop" lines
 # The deck's seed sets the PLL's phase against the reference, and each copy's own select time.
 # The first copies of a deck stop the PLL clock high or low, in turn, once the tile runs on it,
-# and raise the select within the next reference cycle.
+# and raise the select within the next reference cycle. The reference falls at 0.3 ns and every
+# 4 ns after, so the tile goes to the PLL at 4.7 ns and back to the reference at 12.3 ns.
 cases() {
     local seed=$1 count=$2 stopped=$3
     awk -v seed="$seed" -v count="$count" -v stopped="$stopped" -v tpll="$pll_period" 'BEGIN {
@@ -41,10 +43,10 @@ cases() {
         for (k = 0; k < count; k++) {
             sweep = ((seed * count + k) * 0.381966 + 0.1) % 1
             if (k >= stopped) {
-                printf "%d normal %.6g %.6g 1\n", k, delay, 5.1e-9 + sweep * 3.2e-9
+                printf "%d normal %.6g %.6g 1\n", k, delay, 4.9e-9 + sweep * 3.2e-9
             } else {
                 high = (seed + k) % 2 == 0
-                t_stop = delay + (int(5.3e-9 / tpll) + (high ? 0.25 : 0.75)) * tpll
+                t_stop = delay + (int(5.1e-9 / tpll) + (high ? 0.25 : 0.75)) * tpll
                 printf "%d %s %.6g %.6g %.6g\n", k, high ? "high" : "low", delay, t_stop + 0.1e-9 + sweep * 2.6e-9, t_stop
             }
         } }'
@@ -61,19 +63,19 @@ deck() {
         echo ".include $dir/clock_switch_mismatch.sp"
         echo ".include $root/benches/switch.sp"
         echo ".param mismatch=$(( seed > 0 ? 1 : 0 ))"
-        # Put 0.01 fF on every node, because ngspice aborted with "Timestep too small" at a reference
-        # edge in two of the six decks at ff without it
-        echo ".option method=trap rshunt=1e10 cshunt=1e-17 itl1=500 klu"
+        # Damp the trapezoidal rule (xmu 0.4) and put 0.01 fF on every node, because ngspice aborted
+        # with "Timestep too small" just after reference edges at ff without them
+        echo ".option method=trap xmu=0.4 rshunt=1e10 cshunt=1e-17 itl1=500 klu"
         # Ramp the supply from 0 V over the first 0.1 ns, because a start at full supply from nodes at
         # 0 V aborted at ff
-        echo "bsup vdd 0 v = {vdd}*(1 + tanh((time - 50p)/10p))/2"
-        echo "bref ref_src 0 v = {vdd}/2*(1 + tanh(60*sin(2*pi*250e6*(time + 1.5n))))"
-        echo "brst rst_src 0 v = {vdd}*(1 + tanh((time - 0.2n)/5p))/2"
+        echo "bsup vdd 0 v = {vdd}*(1 + tanh((time - 40p)/10p))/2"
+        echo "bref ref_src 0 v = {vdd}/2*(1 + tanh(60*sin(2*pi*250e6*(time + 1.7n))))"
+        echo "brst rst_src 0 v = {vdd}*(1 + tanh((time - 0.12n)/5p))/2"
         while read -r copy kind delay t_up t_stop; do
             level=0
             [ "$kind" = high ] && level="{vdd}"
             echo "xcase$copy vdd ref_src rst_src tile$copy switch_case delay=$delay t_up=$t_up t_stop=$t_stop level=$level"
-            columns="$columns v(tile$copy)"
+            columns="$columns v(tile$copy) v(xcase$copy.on_ref)"
         done < "$name.cases"
         echo ".tran $step $stop uic"
         echo ".control"
@@ -84,7 +86,7 @@ deck() {
         echo "wrdata $name.txt$columns"
         # Measure the supply current of the copy that stays longest on the PLL, over whole periods
         awk -v tpll="$pll_period" '$2 == "normal" && $4 > latest { latest = $4; copy = $1 }
-            END { printf "meas tran switch_current avg i(v.xcase%d.vsense) from=5e-9 to=%.6g\n", copy, 5e-9 + int((latest - 5e-9) / tpll) * tpll }' "$name.cases"
+            END { printf "meas tran switch_current avg i(v.xcase%d.vsense) from=4.8e-9 to=%.6g\n", copy, 4.8e-9 + int((latest - 4.8e-9) / tpll) * tpll }' "$name.cases"
         echo ".endc"
         echo ".end"
     } > "$name.sp"
@@ -102,11 +104,13 @@ simulate() {
 
 # Measure every tile clock of one deck, one line per copy: the narrowest pulse, the narrowest
 # pulse that ends after the select rises, and the first rise after it, all at half the supply.
-# A copy fails when a level of 20 or 80 % is crossed a different number of times (a runt), when
-# the tile shows no PLL pulse, or when its last edge is not the reference rising.
+# A copy fails when a level of 20 or 80 % is crossed a different number of times (a runt) or when
+# the tile shows no PLL pulse. A deck that runs to the reference's rising edge must end on that
+# edge. A shorter deck must end with on_ref high and the tile low since its last PLL pulse, and
+# the reference gate then opens with the reference low.
 measure_deck() {
-    local name=$1
-    awk -v vdd="$vdd" -v from=0.3e-9 -v cases="$name.cases" -v table="$name.txt" '
+    local name=$1 whole=$2
+    awk -v vdd="$vdd" -v from=1e-9 -v whole="$whole" -v cases="$name.cases" -v table="$name.txt" '
         BEGIN {
             while ((getline line < cases) > 0) { split(line, f, " "); t_up[f[1]] = f[4] }
             level[1] = 0.2 * vdd; level[2] = 0.5 * vdd; level[3] = 0.8 * vdd
@@ -114,7 +118,7 @@ measure_deck() {
         FNR == 1 { columns = NF; next }
         {
             time = $1
-            for (c = 2; c <= columns; c++) {
+            for (c = 2; c <= columns; c += 2) {
                 if (time >= from && (c in last)) {
                     for (l = 1; l <= 3; l++) {
                         if (($c - level[l]) * (last[c] - level[l]) < 0) {
@@ -125,13 +129,14 @@ measure_deck() {
                     }
                 }
                 last[c] = $c
+                on_ref[c] = $(c + 1)
             }
             last_time = time
         }
         END {
-            if (columns < 2 || NR < 2) { print "no table rows in " table > "/dev/stderr"; exit 1 }
-            for (c = 2; c <= columns; c++) {
-                copy = c - 2
+            if (columns < 3 || NR < 2) { print "no table rows in " table > "/dev/stderr"; exit 1 }
+            for (c = 2; c <= columns; c += 2) {
+                copy = (c - 2) / 2
                 n = count[c, 2]
                 if (count[c, 1] != n || count[c, 3] != n) {
                     printf "copy %d: %d, %d and %d crossings at 20, 50 and 80 %%\n", copy, count[c, 1], n, count[c, 3] > "/dev/stderr"
@@ -144,10 +149,12 @@ measure_deck() {
                     if (crossing[c, i + 1] > t_up[copy] && width < after) after = width
                 }
                 for (i = n; i >= 1 && crossing[c, i] > t_up[copy]; i--) if (rising[c, i]) first_rise = crossing[c, i]
-                # Require the reference rising, 2.5 ns into its period, as the last edge
-                late = (crossing[c, n] - 2.5e-9) % 4e-9
-                if (narrowest > 0.2e-9 || !rising[c, n] || late > 0.2e-9 || first_rise < 0) {
-                    printf "copy %d: no PLL pulse or no reference edge at the end (narrowest %.4g s, last edge at %.4g s)\n", copy, narrowest, crossing[c, n] > "/dev/stderr"
+                # Require the reference rising, 2.3 ns into its period, as the last edge of a whole deck
+                late = (crossing[c, n] - 2.3e-9) % 4e-9
+                if (whole) ended = rising[c, n] && late < 0.2e-9 && first_rise > 0
+                else ended = !rising[c, n] && on_ref[c] > level[3] && last[c] < level[1]
+                if (narrowest > 0.2e-9 || !ended) {
+                    printf "copy %d: no PLL pulse or not on the reference at the end (narrowest %.4g s, last edge at %.4g s)\n", copy, narrowest, crossing[c, n] > "/dev/stderr"
                     failed = 1; continue
                 }
                 printf "%d %.6g %.6g %.6g\n", copy, narrowest, after, first_rise
@@ -165,11 +172,11 @@ stopped_cycles=""
 
 # Run one deck and fold its widths into the figures
 run_deck() {
-    local name=$1 seed=$2 count=$3 stopped=$4 copy narrowest after first_rise kind t_up pct
+    local name=$1 seed=$2 count=$3 stopped=$4 end=$5 copy narrowest after first_rise kind t_up pct
     cases "$seed" "$count" "$stopped" > "$name.cases"
-    deck "$name" "$seed" "$stop"
+    deck "$name" "$seed" "$end"
     simulate "$name"
-    measure_deck "$name"
+    measure_deck "$name" "$([ "$end" = "$nominal_stop" ] && echo 1 || echo 0)"
     while read -r copy narrowest after first_rise; do
         pct=$(awk -v w="$narrowest" -v t="$pll_period" 'BEGIN { printf "%.2f", 100 * w / t }')
         log "$name copy $copy: narrowest pulse $pct %"
@@ -177,7 +184,7 @@ run_deck() {
             worst=$pct; worst_seed=$seed; worst_copy=$copy
         fi
         read -r kind t_up < <(awk -v c="$copy" '$1 == c { print $2, $4 }' "$name.cases")
-        if [ "$kind" != normal ]; then
+        if [ "$kind" != normal ] && [ "$seed" = 0 ]; then
             pct=$(awk -v w="$after" -v t="$pll_period" 'BEGIN { printf "%.2f", 100 * w / t }')
             cycles=$(awk -v r="$first_rise" -v u="$t_up" -v t="$ref_period" 'BEGIN { printf "%.2f", (r - u) / t }')
             log "$name copy $copy, PLL stopped $kind: after the select, narrowest pulse $pct %, first reference rise after $cycles cycles"
@@ -187,14 +194,15 @@ run_deck() {
     done < "$name.widths"
 }
 
-# Run the nominal deck, then the mismatch decks
-run_deck nominal 0 4 2
+# Run the nominal deck up to the reference's first pulse on the tile, then the mismatch decks up
+# to the rise of on_ref
+run_deck nominal 0 4 2 "$nominal_stop"
 nominal=$worst
 current=$(awk '/^switch_current *=/ { printf "%.1f", 1e6 * $3 }' nominal.log)
 [ -n "$current" ] || { log "no supply current in nominal.log"; exit 1; }
 log "nominal took $(( $(cpu_children) - cpu_start )) s of CPU"
 for seed in $(seq 1 "$seeds"); do
-    run_deck "seed$seed" "$seed" "$copies" 1
+    run_deck "seed$seed" "$seed" "$copies" 1 "$stop"
 done
 
 echo "min_pulse_pct = $worst"

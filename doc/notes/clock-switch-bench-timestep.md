@@ -10,4 +10,4 @@ Not found. Both aborts follow the falling edge of the reference, where the refer
 
 ## Fix
 
-The PLL clock's source drives its buffer directly, and the decks set `cshunt=1e-17`, which puts 0.01 fF from every node to ground. The failing deck then ran through with 0.01 fF and with 0.1 fF. The smallest wire load in the switch is 0.15 fF, so the shunt moves no edge by a measurable amount.
+The PLL clock's source drives its buffer directly, the supply ramps up from 0 V over the first 0.1 ns instead of starting at full supply from nodes at 0 V (which aborted at 29 ps in one deck), and the decks set `cshunt=1e-17`, which puts 0.01 fF from every node to ground. One deck at ff still aborted at 4.31 ns, at the release of the PLL chain's reset, and ran through with the Gear method or with the trapezoidal rule damped by `xmu=0.4`. The two read the narrowest pulses up to 0.4 % of the period apart. The bench uses `xmu=0.4`, whose reading against a run at a 2 ps step is not yet checked.
