@@ -10,4 +10,4 @@ Not found. Both aborts follow the falling edge of the reference, where the refer
 
 ## Fix
 
-The PLL clock's source drives its buffer directly, the supply ramps up from 0 V over the first 0.1 ns instead of starting at full supply from nodes at 0 V (which aborted at 29 ps in one deck), and the decks set `cshunt=1e-17`, which puts 0.01 fF from every node to ground. One deck at ff still aborted at 4.31 ns, at the release of the PLL chain's reset, and ran through with the Gear method or with the trapezoidal rule damped by `xmu=0.4`. The two read the narrowest pulses up to 0.4 % of the period apart. The bench uses `xmu=0.4`, whose reading against a run at a 2 ps step is not yet checked.
+The PLL clock's source drives its buffer directly, the supply ramps up from 0 V over the first 0.1 ns instead of starting at full supply from nodes at 0 V (which aborted at 29 ps in one deck), and the decks set `cshunt=1e-17`, which puts 0.01 fF from every node to ground. One deck at ff still aborted at 4.31 ns, at the release of the PLL chain's reset, and ran through with the Gear method or with the trapezoidal rule damped by `xmu=0.4`. The two read the narrowest pulses up to 0.4 % of the period apart. The bench uses `xmu=0.4`. On that deck it read the six narrowest pulses 0.3 to 0.6 % of the period narrower than the same deck at a 2 ps step, so its figures err on the low side.
