@@ -13,6 +13,8 @@ copies=6
 nominal_stop=14.6n
 stop=12.6n
 step=5p
+# Cold devices turn the Newton solution to NaN at 5 ps steps just after a reference edge
+if awk -v t="${SIGNOFF_TEMP:?}" 'BEGIN { exit !(t < 25) }'; then step=4p; fi
 pll_period=153.846e-12
 ref_period=4e-9
 
