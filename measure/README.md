@@ -47,5 +47,3 @@ Only a pulse that starts and ends within the window counts. `min_pulse_pct` is t
 `mismatch` copies the netlist and appends `delvtrand={mismatch*agauss(0, vt_sigma/sqrt(NFIN), 1)}` to every device line inside a `.subckt` whose name starts with `N` (continuation lines starting with `+` belong to the line above), with the device's own fin count for NFIN. It is written ahead of any end-of-line comment on the last line of the device. Every other line is copied unchanged, including device lines outside a `.subckt`. A device without `nfin`, with a fractional or non-numeric `nfin`, or with `delvtrand` already, is an error, and so is a `.subckt` without `.ends`.
 
 ngspice draws `agauss()` anew for each instance of a subcircuit, so every instance of a cell gets its own offsets, and `.option seed=N` repeats the same draws from run to run. The deck that includes the netlist sets `.param mismatch` (1, or 0 for none) and takes `vt_sigma` from the corner. It must give its `.option seed=N` ahead of the corner's header, because ngspice keeps the first seed option that it reads and the header of `signoff` carries one of its own.
-
-Note that the offset is written on the device line inside the subcircuit definition. Every instance of that subcircuit therefore gets the same offsets. A bench that needs independent offsets for two copies of one subcircuit must give each copy its own definition.

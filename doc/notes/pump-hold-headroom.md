@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the hold switches of 12 fins, `benches/pump.sp` at ss (0.665 V, 125 °C) gives a current mismatch of 5.37, 2.05 and −7.96 % at `vctrl` = 0.20, 0.35 and 0.50 V, against 4.32, 1.72 and −1.00 % for the pump before the hold change. The window's budget is 5 %. At tt the same pump gives 1.90, 1.12 and 2.88 %.
+With the hold switches of 12 fins, the pump deck of the time (`benches/pump.sp`, since replaced by `benches/pump.sh`) at ss (0.665 V, 125 °C) gives a current mismatch of 5.37, 2.05 and −7.96 % at `vctrl` = 0.20, 0.35 and 0.50 V, against 4.32, 1.72 and −1.00 % for the pump before the hold change. The window's budget is 5 %. At tt the same pump gives 1.90, 1.12 and 2.88 %.
 
 ## Cause
 

@@ -23,5 +23,5 @@ Hold no longer touches the bias. The sources, the sinks and the amplifier run in
 
 The bench requires every one of the first ten cycles to lie within 0.1 fC of the settled charge (the mean of cycles 21 to 30), which is 2.5 ps of phase at 40 µA.
 
-The price of the two switches in every path is headroom. At tt and 40 µA they add 35 mV at `vctrl` = 0.50 V on the up side and 21 mV at 0.20 V on the down side. `benches/pump.sp` at tt gives a current mismatch of 1.90, 1.12 and 2.88 % at 0.20, 0.35 and 0.50 V, against 1.61, 1.14 and 2.78 % before.
+The price of the two switches in every path is headroom. At tt and 40 µA they add 35 mV at `vctrl` = 0.50 V on the up side and 21 mV at 0.20 V on the down side. The pump deck of the time (`benches/pump.sp`, since replaced by `benches/pump.sh`) at tt gave a current mismatch of 1.90, 1.12 and 2.88 % at 0.20, 0.35 and 0.50 V, against 1.61, 1.14 and 2.78 % before.
 At ss the same change puts the mismatch at 0.50 V outside the 5 % budget, which the note on the hold switches' headroom records.
