@@ -70,18 +70,21 @@ points=$(awk -v benches=" $benches " -v chosen=",$chosen_corners," '
 where() {
     local corner=$1 temp=$2 wire=${3:-}
     local words=("$corner")
-    [ "$temp" != - ] && words+=("temp=$(awk -v t="$temp" 'BEGIN { printf (t == int(t)) ? "%d.0" : "%s", t }')")
+    [ "$temp" != - ] && words+=("temp=$(awk -v t="$temp" 'BEGIN { printf "%g", t }')")
     [ -n "$wire" ] && words+=("wire_scale=$wire.0")
     echo "${words[*]}"
 }
+
+# Read a place of the baseline as where() writes it, since signoff run writes temp=-40 and signoff sim temp=-40.0
+place_rule='function place_of(text) { if (match(text, /temp=-?[0-9]+\.0$/)) text = substr(text, 1, length(text) - 2); return text }'
 
 # Tell whether the baseline file holds every row of a bench at a point
 in_baseline() {
     local bench=$1 corner=$2 temp=$3 place
     [ -n "$baseline" ] || return 1
     place=$(where "$corner" "$temp")
-    awk -F, -v bench="$bench" -v corner="$corner" -v temp="$temp" -v place="$place" -v csv="$baseline" '
-        FILENAME == csv { if (FNR > 1) held[$1 "|" $2] = 1; next }
+    awk -F, -v bench="$bench" -v corner="$corner" -v temp="$temp" -v place="$place" -v csv="$baseline" "$place_rule"'
+        FILENAME == csv { if (FNR > 1) held[$1 "|" place_of($2)] = 1; next }
         { split($0, f, " ") }
         f[1] == "row" && f[3] == bench && (f[9] == "-" || index("," f[9] ",", "," corner ",")) && (temp == "-" || index("," f[10] ",", "," temp ",")) {
             if (!((f[2] "|" place) in held)) missing = 1
@@ -127,8 +130,8 @@ usual_figures() {
         cat "$folder/figures.txt"
         return
     fi
-    awk -F, -v bench="$bench" -v place="$(where "$corner" "$temp")" -v csv="$baseline" '
-        FILENAME == csv { if (FNR > 1 && $2 == place) value[$1] = $3; next }
+    awk -F, -v bench="$bench" -v place="$(where "$corner" "$temp")" -v csv="$baseline" "$place_rule"'
+        FILENAME == csv { if (FNR > 1 && place_of($2) == place) value[$1] = $3; next }
         { split($0, f, " ") }
         f[1] == "row" && f[3] == bench && (f[2] in value) { print f[4], value[f[2]] }' "$baseline" - <<< "$rows"
 }
