@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures in the last column are from the CI run of commit 1bf66ff, which ran the model, loop, logic and flow benches. The oscillator, divider, pump and switch benches, ``make crossings`` and ``make wires2x`` are being built, and a case that waits for one of them says so and stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures in the last column are from the CI run of commit 1bf66ff, which ran the model, loop, logic and flow benches, except those of the oscillator, divider, pump and switch benches, which are from the CI run of commit eaac5cd. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - At ss, 0.665 V and N = 26, ``vmid`` at vdd/2 sat 0.13 V above the floor of the pump's window, and the search could end up to 9 % fast, leaving ``vctrl`` where the pump's currents no longer match.
      - blocker
      - ``vmid`` at 0.35 V at every corner, a seven-bit bank with a largest step of 3.2 %, a final count of the kept code and its slower neighbour, and a fine range of ±10 %.
-     - The logic bench's ``band_edges`` steps the target by 0.5 % across band 14 at tt and requires lock with ``vctrl`` within 0.20 to 0.50 V. The model case ``cold_start_header`` (``tb/model_cases.cpp``) starts cold at every N at every corner with the same check, and ``vctrl`` settled within 0.306 to 0.395 V. The model bench's fit prints ``vmid`` at each corner (0.342 to 0.359 V). The oscillator bench's rows ``band_low``, ``band_high`` and ``band_overlap`` are being built and are not in ``signoff run`` yet, nor is ``vmid`` at the crossings (``make crossings``, being built, ``bias_vmid_crossings`` in ``signoff/pending``).
+     - The logic bench's ``band_edges`` steps the target by 0.5 % across band 14 at tt and requires lock with ``vctrl`` within 0.20 to 0.50 V. The model case ``cold_start_header`` (``tb/model_cases.cpp``) starts cold at every N at every corner with the same check, and ``vctrl`` settled within 0.306 to 0.395 V. The model bench's fit prints ``vmid`` at each corner (0.342 to 0.359 V). The oscillator bench's rows ``band_low``, ``band_high`` and ``band_overlap`` run at every corner at −40 and 125 °C (lowest frequency 1.03 to 3.01 GHz, highest 7.54 to 15.33 GHz, least overlap 17.0 %), and its ``step_max_pct`` gives the largest step (3.1 % at tt, 4.1 % at ss, ``vco_step_ss`` in ``signoff/pending``). ``vmid`` at the crossings is in ``doc/crossings.md`` (``bias_vmid_crossings`` in ``signoff/pending``).
    * - R2
      - The search judged the end codes at ``vmid``, so a target that code 0 reaches only near 0.45 V was declared a failed calibration.
      - major
@@ -26,7 +26,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A PTAT-only bias and K_VCO/f from 0.4 to 0.6 spread the loop gain 2.56:1, more than the 2.5:1 that 6 to 15 MHz allows.
      - major
      - A CTAT share holds I·R within ±10 % over temperature, K_VCO/f is held to 0.6 to 0.75, and the loop gain budget is 2.0:1.
-     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the model bench at every corner, met with 7.61 to 10.15 MHz and at least 61.8°. The model bench prints ``loop_gain_spread`` against the 2.0:1 budget (1.23 at tt, 1.33 at ss and 1.26 at ff). The planted fault ``tests/faults/pump_unit_leg.patch`` must move ``bandwidth_high`` past its limit, and did (17.61 MHz at ff). The oscillator bench's gain (``kvco_per_v``) and the bias at the crossings (``make crossings``) are being built.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the model bench at every corner, met with 7.61 to 10.15 MHz and at least 61.8°. The model bench prints ``loop_gain_spread`` against the 2.0:1 budget (1.23 at tt, 1.33 at ss and 1.26 at ff). The planted fault ``tests/faults/pump_unit_leg.patch`` must move ``bandwidth_high`` past its limit, and did (17.61 MHz at ff). The oscillator bench prints the gain at the band nearest 6.5 GHz (``kvco_per_v``, 0.62 to 0.68 of f per volt at every corner and both temperatures), and ``doc/crossings.md`` gives the model's rows at the crossings.
    * - R4
      - A PTAT header current made a locked ring drift 0.34 %/K, so 15 to 25 K of warming pinned ``vctrl`` at the floor.
      - major
@@ -56,7 +56,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - The modulus-control path had 56 to 73 ps at 7.8 GHz at ss for a static clock-to-output and a two-gate decode.
      - major
      - The counters' ends are decoded one prescaler cycle early and registered on the prescaler's output.
-     - The divider bench's modulus-control slack (``mc_slack_ps``) at ss at both temperatures, beside row ``divider_range``, is being built and is not in ``signoff run`` yet. Its move with doubled wires comes from ``make wires2x``, also being built.
+     - The divider bench prints the modulus-control slack (``mc_slack_ps``) at 7.8 GHz at ss at both temperatures beside row ``divider_range`` (about 210 ps at −40 °C and 204 ps at 125 °C), and the worst of five mismatch seeds (``mc_slack_mismatch_ps``). Its move with doubled wires is in ``doc/wires2x.md`` where that sweep ran.
    * - R10
      - About 550 to 600 devices and 400 ns put the closed loop at 10 to 40 minutes a corner, and the whole run at 46 to 99 minutes on 8 cores.
      - major
@@ -81,7 +81,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - Only the clock switch was to be simulated with mismatch. An SCL latch pair of four-fin devices has an offset sigma near 21 mV against a swing of a few hundred millivolts, and the pump's up and down currents are the main random cause of spur and static phase offset.
      - major
      - Short fixed-seed mismatch runs in the divider bench at 7.8 GHz and in the pump bench, with the worst seed in the rows and the pump's mismatch passed to the model and the datasheet.
-     - The model bench's fit runs the pump with eight fixed seeds and passes the worst to the model (``pump_mismatch_worst``, 7.3 % at tt, 13.3 % at ss and 5.8 % at ff, all above the 5 % budget, ``pump_mismatch_budget`` in ``signoff/pending``), and ``cold_start_header`` locks with that seed at N = 13 and 26. The pump bench with mismatch (``spur_dbc`` and ``static_offset_worst_ps`` over seeds) and the divider bench with mismatch at 7.8 GHz are being built and are not in ``signoff run`` yet.
+     - The model bench's fit runs the pump with eight fixed seeds and passes the worst to the model (``pump_mismatch_worst``, 7.3 % at tt, 13.3 % at ss and 5.8 % at ff, all above the 5 % budget, ``pump_mismatch_budget`` in ``signoff/pending``), and ``cold_start_header`` locks with that seed at N = 13 and 26. The pump bench runs eight mismatch seeds on the bias, PFD and pump at every corner (``spur_dbc`` and ``static_offset_worst_ps``), and stops at ff because seed 7 leaves the bias in its zero state (``doc/notes/bias-mismatch.md``, ``reference_spur`` and ``bias_mismatch`` in ``signoff/pending``). The divider bench runs five mismatch seeds at 7.8 GHz at ss at both temperatures, all counting right (``seeds_failed``).
    * - T1
      - The 400 ns loop run stopped at a fixed time, and at ss its slow closed-loop pole near 97 ns still decayed through the last 20 cycles, so the 8.7 ps error and 7.2 ps offset there were a tail.
      - major
@@ -106,7 +106,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A run started in lock does not give the static offset, because 1 mV of preset error in ``vctrl`` still shows as 6 ps after 100 ns.
      - major
      - The offset is the mean error of the settled run's last ten cycles. The pump bench's zero-charge phase gives it at every corner with mismatch.
-     - Row ``phase_offset`` of the loop bench, the mean of the settling run's last ten cycles at every corner (1.41, 1.35 and 1.42 ps). The model bench's fit finds the zero-charge phase of the PFD and pump without mismatch at each corner (``zero_charge_phase``, 1.36, 0.46 and 2.37 ps), which the model carries. The pump bench's offset with mismatch (``static_offset_ps`` and ``static_offset_worst_ps``) is being built and is not in ``signoff run`` yet. The datasheet gives all three.
+     - Row ``phase_offset`` of the loop bench, the mean of the settling run's last ten cycles at every corner (1.41, 1.35 and 1.42 ps). The model bench's fit finds the zero-charge phase of the PFD and pump without mismatch at each corner (``zero_charge_phase``, 1.36, 0.46 and 2.37 ps), which the model carries. The pump bench finds the same phase with mismatch (``static_offset_ps`` and ``static_offset_worst_ps``, −16.2 ps at tt and −20.0 ps at ss for the worst seed, ``pump_mismatch_budget`` in ``signoff/pending``). The datasheet gives all three.
    * - T6
      - The lock window's flag was sampled and cleared on the reference edge that sets it, so errors from 60 to 250 ps were wiped before they were seen.
      - major
@@ -126,17 +126,17 @@ Before any design work, readers who had only the requirements and the plan worke
      - Power-down waited for ``on_ref``, which needs reference edges, so it never completed during a loss.
      - minor
      - Power-down may also follow the park of a lost reference.
-     - The logic bench's ``power_down``, with a power-down request in lock and during a loss of the reference. The datasheet states that a loss of the reference while powered down stops the tile clock.
+     - The logic bench's ``power_down``, with a power-down request in lock and during a loss of the reference. The datasheet states that a loss of the reference while powered down stops the tile clock. The clock switch also leaves a stopped PLL clock, through a reset of its PLL chain from the reference side, and the switch bench's stopped cases reach the reference within about 2.2 reference cycles with no short pulse (``stopped_pll_cycles``, ``doc/notes/clock-switch-stopped-pll.md``).
    * - T10
      - The pump bench fails at ss at −40 °C and then prints stale values as figures, prints no ``spur_dbc``, and names its window figures with a dot.
      - major
      - A failed analysis fails the bench, the figures are renamed, and the spur is computed at lock with the corner's oscillator gain.
-     - The pump bench's row ``reference_spur`` at every corner and its run at ss at −40 °C are being built, and are not in ``signoff run`` yet. So is ``make crossings``.
+     - The pump bench's row ``reference_spur`` at every corner fails its analysis with a message rather than printing stale values; it gave −69.2 dBc at tt and −67.0 dBc at ss for the worst seed, and stops at ff on the bias's zero state under mismatch (``reference_spur`` in ``signoff/pending``). ``make crossings`` runs it at ss at −40 °C, where the same seed stops it.
    * - T11
      - The worst of 30 mismatch seeds gives a 45.9 % pulse at ss against the 45 % limit, and the bench takes 15 to 17 minutes a corner.
      - major
      - Widen the margin to the 47 % budget and bring the bench within 5 minutes.
-     - The switch bench's row ``switch_pulse`` at every corner with mismatch seeds, and its doubled wires in ``make wires2x``, are being built and are not in ``signoff run`` yet.
+     - The switch bench's row ``switch_pulse`` at every corner over 30 mismatch cases (worst 48.9 %, 48.0 % and 49.0 % at tt, ss and ff, in 4 to 6 minutes of CPU a corner), and its doubled wires in ``doc/wires2x.md`` where that sweep ran.
    * - T12
      - The ring moves 2.2 of f per volt of its own supply, so a 35 mV step moves it 7.7 %, more than a locked loop can follow.
      - major

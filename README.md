@@ -79,7 +79,20 @@ which runs the Icarus reset test, the Verilator bench around the loop model, and
 
     make model CORNER=ff
 
-which builds the model and runs its tests, measures every block at the corner (`benches/fit.sh`: the oscillator's bands, the pump with eight mismatch seeds, the PFD, the divider, the lock window, the hold, the header's settling, the supply pushing and the drift), and runs the model for the bandwidth, the phase margin, the relock and the review's cases. At tt it also estimates the jitter from device noise (`benches/noise.sh`). You run everything that CI runs with
+which builds the model and runs its tests, measures every block at the corner (`benches/fit.sh`: the oscillator's bands, the pump with eight mismatch seeds, the PFD, the divider, the lock window, the hold, the header's settling, the supply pushing and the drift), and runs the model for the bandwidth, the phase margin, the relock and the review's cases. At tt it also estimates the jitter from device noise (`benches/noise.sh`). You run each block's bench at one corner with
+
+    make blocks CORNER=ss
+
+which runs the oscillator bench (every band at both ends of the control window, with the prescaler, the switch and the tile as loads), the divider bench (every N up the ladder from 3.25 to 9.6 GHz through the oscillator's own buffers, and five mismatch seeds at 7.8 GHz), the pump bench (the spur at lock from the ripple and the oscillator gain of the corner, and the static phase offset over eight mismatch seeds) and the clock switch bench (hand-overs at swept phases over 30 mismatch cases, and the hand-over from a stopped PLL clock). Each runs at both ends of temperature where its rows do. The divider's rows are set at ss, and at tt and ff the divider bench aborts at −40 °C (`signoff/pending`).
+
+Two sweeps are run once, outside CI, and their tables are committed with their generators:
+
+    make crossings JOBS=8
+    make wires2x JOBS=8
+
+The first runs each block's shortest bench at the crossings that the specification's ranges allow (`doc/crossings.md`), and the second runs every bench with its wire loads doubled and tabulates how each row's margin moves (`doc/wires2x.md`). On ASAP7 no analog block is drawn, so the doubled wire loads are the project's layout step, and the specification's layout fault has no layout to act on. `make datasheet` writes `doc/datasheet.md` and redraws its plots from the last `signoff run` in the tree.
+
+You run everything that CI runs with
 
     make test
 
@@ -87,7 +100,7 @@ which builds the measurement tools and the model from source, runs their tests, 
 
 ## Tools
 
-The project needs these tools on the machine: ngspice with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, g++, make and patch, Verilator, Icarus Verilog, Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, and `signoff`, the sign-off command. `signoff` runs the project's benches at each corner of `signoff/portile.limits.toml` and holds each figure to its limit. Its last line alone says what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints, and is not a sign-off.
+The project needs these tools on the machine: ngspice with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, g++, make and patch, Verilator, Icarus Verilog, Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, and `signoff`, the sign-off command. `make datasheet` also needs gnuplot (the Debian package `gnuplot-nox`) and jq, which it installs when they are missing. `signoff` runs the project's benches at each corner of `signoff/portile.limits.toml` and holds each figure to its limit. Its last line alone says what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints, and is not a sign-off.
 
 ## Layout of the repository
 
@@ -100,5 +113,5 @@ The project needs these tools on the machine: ngspice with OSDI, the ASAP7 model
 | `flow/` | OpenROAD flow script and constraints of the logic |
 | `measure/` | Measurement tools in C++ and their tests |
 | `signoff/` | `portile.toml`, the copy of the locked limits, and `pending` |
-| `doc/` | `design_review.rst`, `registers.md`, `notes/` of design failures and `plots/` |
+| `doc/` | `datasheet.md` and its generator, `crossings.md` and `wires2x.md` with theirs in `benches/`, `design_review.rst`, `registers.md`, `notes/` of design failures and `plots/` |
 | `tests/cases/`, `tests/faults/` | Inputs that the project writes for its own tests, and planted faults |
