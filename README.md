@@ -16,52 +16,43 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
 
 ## Results
 
-The closed-loop figures come from transistors (the schematic with stated wire loads), and the logic's from its own benches and flow. The block benches are not in `signoff run` yet, and their rows stand in `signoff/pending`.
+All figures below come from the CI run of commit eaac5cd on a clean clone, which ran `signoff run signoff/portile.toml` with every bench of the configuration (the oscillator, divider, pump, switch, model, loop, logic and flow benches). Other runs shared the machine in that run, and its model bench at tt ran past the 20-minute time-out after it had printed its rows, so signoff took no value from it there and the tt figures of the model are the ones that bench printed in its log. The time-out is now 40 minutes. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
 
-| Figure | tt | ss | ff | Limit |
+| Row | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| band_low: lowest frequency in the window (GHz) | 1.81 / 1.68 | 1.10 / 1.03 | 3.01 / 2.76 | ≤ 3.25 | oscillator bench |
+| band_high: highest frequency in the window (GHz) | 11.38 / 10.26 | 8.20 / 7.54 | 15.33 / 13.60 | ≥ 6.5 | oscillator bench |
+| band_overlap: least overlap of adjacent bands (%) | 18.7 / 17.6 | 17.9 / 17.0 | 20.1 / 18.5 | ≥ 3 | oscillator bench |
+| divider_range: every N counts right up to (GHz) | | 9.6 / 9.6 | | ≥ 7.8 at ss (stretch 8.4) | divider bench, worst of nominal and five seeds |
+| reference_spur, worst of eight mismatch seeds (dBc) | −69.2 | −67.0 | no figure | ≤ −35 | pump bench, in `signoff/pending` |
+| switch_pulse, worst of 30 mismatch cases (%) | 48.9 | 48.0 | 49.0 | ≥ 45 | switch bench |
+| bandwidth_low (MHz) | 8.35 | 7.74 | 8.41 | ≥ 6 | model |
+| bandwidth_high (MHz) | 10.04 | 9.82 | 10.49 | ≤ 15 | model |
+| phase_margin, with the sampling delay (deg) | 64.1 | 62.0 | 63.8 | ≥ 50 | model |
+| relock from N = 26 to N = 13 with the search (µs) | 2.34 | 2.72 | 2.19 | ≤ 3 | model with the Verilated logic |
+| jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate (ps) | 1.37 | | | ≤ 4 (stretch 3) | model, from device noise and sensitivities |
+| power at 6.5 GHz, divider and switch included (mW) | 1.26 | 0.85 | 1.87 | ≤ 20 at tt | ten cycles of the whole PLL on transistors |
+| lock_typical and lock_corners | locked | locked | locked | locks | settling run |
+| model_agreement on the 200 ps phase step (%) | 2.0 | 1.2 | 5.1 | ≤ 20 | model against the settling run |
+| phase_offset, untrimmed, `div` after `ref` (ps) | 1.73 | 3.13 | 2.51 | reported | settling run, last ten cycles |
+
+| Closed-loop detail | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Closed loop locks at N = 26, 6.5 GHz, and has settled | yes | yes | yes | locks |
-| Form of the loop run | two runs | two runs | two runs | |
-| Largest phase error over the last 20 reference cycles (ps) | 2.25 | 2.27 | 1.69 | within ±10 |
-| Difference of the means of the window's two halves (ps) | 0.54 | 0.60 | 0.15 | within 1 |
-| Untrimmed static phase offset, last ten cycles, `div` after `ref` (ps) | 1.41 | 1.35 | 1.42 | reported |
-| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps) | 19.6, 0.9 | 19.9, 1.6 | 19.0, −0.8 | shrinks, exact count |
-| Ten cycles on transistors from `div` 20 ps early: first and tenth error (ps) | −20.3, 2.1 | −20.0, 3.5 | −21.0, 1.4 | shrinks, exact count |
-| Power of the whole PLL at 6.5 GHz, divider and switch included (mW) | 1.24 | 0.86 | 1.84 | 20 at tt |
-| Band code and preset `vctrl` (V) for 6.5 GHz | 16, 0.360 | 2, 0.377 | 46, 0.346 | |
-| Oscillator gain at that band (GHz/V) | 4.27 | 4.25 | 4.31 | |
-| CPU time of the two runs (s) | 1188 | 1138 | 1224 | |
+| Largest phase error over the last 20 reference cycles (ps) | 3.28 | 4.54 | 3.04 | within ±10 |
+| Difference of the means of the window's two halves (ps) | 0.95 | 0.94 | 0.33 | within 1 |
+| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps) | 19.2, 2.6 | 19.1, 6.5 | 18.9, 0.9 | shrinks, exact count |
+| Ten cycles on transistors from `div` 20 ps early: first and tenth error (ps) | −20.7, 2.4 | −20.9, 6.8 | −21.1, 2.2 | shrinks, exact count |
+| Band code and preset `vctrl` (V) for 6.5 GHz | 16, 0.360 | 1, 0.324 | 46, 0.343 | |
+| Oscillator gain at that band (GHz/V) | 4.27 | 4.40 | 4.30 | |
+| Static offset of the pump bench, nominal and worst seed (ps) | 2.18, −16.2 | 2.01, −20.0 | no figure | |
+| Divider's modulus-control slack at 7.8 GHz, nominal and worst seed (ps) | | 210.1, 208.1 / 203.6, 201.2 | | |
+| Switch's hand-over from a stopped PLL clock (reference cycles) | 2.22 | 2.22 | 2.21 | |
 
-The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. The whole PLL on transistors at ss for 400 ns (`LOOP_FORM=whole`, in the CI run of commit 00fec54, before the form changed and with the earlier tuning leg, filter and PFD) locked and settled with a largest error of 3.9 ps, halves within 0.78 ps, an offset of 2.6 ps, 0.85 mW, and the model within 15.2 % of it.
+The logic's rows were met as before (0 of 94 failed cases of the Verilator bench, no unknown output after reset in Icarus, routed with no violation and positive setup and hold slack at the slow and fast library corners). Three planted faults come with the parts that they test (`tests/faults/`): the reference monitor sampling a toggle (logic bench), the pump's unit leg at half its fins (greatest bandwidth) and the OR latch drawn with matched halves (divider range). On ASAP7 no analog block is drawn, so the layout fault of the specification has no layout to act on.
 
-The loop model's rows come from the model, fitted at each corner from the block runs of `benches/fit.sh`, with the Verilated logic in the loop for the relock. The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V.
+The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`). `doc/plots/tuning.png` shows the bands at both ends of the window at every corner and both ends of temperature, from the oscillator bench runs named in `doc/notes/vco-bench-cpu.md`. `doc/plots/phase_noise_tt.png` and `doc/plots/lock_tt.png` are from the CI run of commit 1bf66ff, before the bias, the pump's steering and the switch changed, and `doc/datasheet.md` is generated from that same run.
 
-| Model figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Least loop bandwidth (MHz) | 8.18 | 7.61 | 8.20 | ≥ 6 |
-| Greatest loop bandwidth (MHz) | 9.92 | 9.91 | 10.15 | ≤ 15 |
-| Least phase margin with the sampling delay (deg) | 64.2 | 61.8 | 64.0 | ≥ 50 |
-| Bandwidth and phase margin at N = 26 in the band that the search keeps (MHz, deg) | 9.39, 64.8 | 9.53, 62.5 | 9.45, 64.1 | |
-| Spread of the loop gain over N and bands | 1.23 | 1.33 | 1.26 | 2.0 budgeted |
-| Relock from N = 26 to N = 13 with the band search (µs) | 2.34 | 2.59 | 2.32 | ≤ 3 |
-| Integrated jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate (ps) | 1.38 | | | ≤ 4 |
-| Model against the transistor loop on the 200 ps phase step (%) | 3.5 | 2.7 | 8.4 | ≤ 20 |
-| Review cases missed of 11 | 2 | 3 | 4 | listed in `signoff/pending` |
-
-The ring's tuning leg holds its gain within 0.59 to 0.75 of f per volt over every band and the whole window at the three corners, because a PMOS follower lifts a copy of `vctrl` into one leg that carries the window's low end (`doc/notes/vco-tuning-leg-shifted.md`), and the filter is sized for that gain. The PFD's inputs are buffered, `div`'s more weakly, so that the pump's net charge is near zero with `div` and `ref` in phase and the untrimmed offset stays near 1.4 ps (`doc/notes/pfd-div-delay.md`). The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`), with the reference's noise an assumption. `doc/plots/phase_noise_tt.png` shows it by source, drawn by `doc/plots/phase_noise.gp` from the spectra of the model bench at tt in the same CI run. The model is compared with the settling run at every corner.
-
-| Logic figure | Value | Limit |
-|---|---|---|
-| Failed cases of the Verilator bench around the loop model | 0 of 94 | 0 |
-| Outputs of `pll_ctrl` unknown after reset in Icarus | 0 | 0 |
-| Worst setup slack, routed, slow and fast library corners with 5 % derate (ps) | 345.4 | ≥ 0 |
-| Worst hold slack (ps) | 20.1 | ≥ 0 |
-| Routing violations | 0 | 0 |
-| Relock from N = 26 to N = 13 with the band search, model at tt, information only (µs) | 2.46 | |
-
-All of these come from one run of `.ci/run` on a clean clone of commit 1bf66ff, which ran `signoff run signoff/portile.toml` (benches `model`, `loop`, `logic` and `flow`, and the two planted faults, both caught: the pump's unit leg at half its fins moved the greatest bandwidth to 16.25 MHz at tt and 17.61 MHz at ff) in 29 minutes 48 seconds on 8 cores, with other runs on the machine for part of it. The plot `doc/plots/lock_tt.png` shows an older whole run at tt (commit 6183a6e, before the lock window and the pump's hold steering), and was drawn by `doc/plots/lock.gp` from that run's folder.
-
-Some block figures measured while the blocks were designed are in the notes under `doc/notes/`, each with the deck and corner that made it. They are design records and gate nothing.
+What is not met stands in `signoff/pending`: the reference spur at ff, where mismatch leaves the bias in its zero-current state (`doc/notes/bias-mismatch.md`), the model's supply and temperature cases, the ring's drift, `vmid` at the fast and hot crossing with low supply, and the parts of the crossing and doubled-wire sweeps that were not run. `doc/crossings.md` and `doc/wires2x.md` give those sweeps as far as they ran.
 
 ## Using it
 
