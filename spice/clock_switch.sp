@@ -59,7 +59,7 @@ Nnm2 mgx gate_ref vss vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fi
 * tile clock buffer
 Npb1 tile_drive merged vdd vdd pmos_rvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins: fanout of 7 into the output stage
 Nnb1 tile_drive merged vss vss nmos_rvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins: same as the PMOS
-Npb2 clk_tile tile_drive vdd vdd pmos_rvt l=20n nfin=38 asej=41.8e-15 adej=41.8e-15 $ 38 fins: with the NMOS, high and low within 1.7 ps of each other at tt, ss and ff
+Npb2 clk_tile tile_drive vdd vdd pmos_rvt l=20n nfin=38 asej=41.8e-15 adej=41.8e-15 $ 38 fins: with the NMOS, high and low within 0.7, 2.3 and 1.5 ps of each other at tt, ss and ff in the switch bench without mismatch
 Nnb2 clk_tile tile_drive vss vss nmos_rvt l=20n nfin=48 asej=52.8e-15 adej=52.8e-15 $ 48 fins: 10 more than the PMOS to match the stacked gates' slower falls
 
 * wire loads
