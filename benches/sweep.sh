@@ -188,6 +188,24 @@ sweep_pool() {
     done
 }
 
+# Run the listed runs on at most CORES, with their folders under OUT
+sweep_start() {
+    local cores=$1 runs=$2 out=$3
+    command -v signoff > /dev/null || { sweep_log "signoff is not installed"; return 1; }
+    sweep_log "$(wc -l <<< "$runs") runs on $cores cores, folders under $out"
+    sweep_pool "$cores" "$runs"
+}
+
+# Mark every listed run that left no state as failed, so the table shows it
+sweep_settle() {
+    local folder rest
+    while read -r folder rest; do
+        [ -s "$folder/state.txt" ] && continue
+        mkdir -p "$folder"
+        printf 'failed\tthe run left no state; run the target again\n' > "$folder/state.txt"
+    done <<< "$1"
+}
+
 # Print the planned runs with their estimated CPU, and the total
 sweep_plan() {
     local cores=$1 list=$2

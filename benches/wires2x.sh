@@ -108,17 +108,10 @@ if (( dry_run )); then
 fi
 
 if (( ! table_only )); then
-    command -v signoff > /dev/null || { sweep_log "signoff is not installed"; exit 1; }
-    sweep_log "$(wc -l <<< "$runs") runs on $cores cores, folders under $out"
-    sweep_pool "$cores" "$runs"
+    sweep_start "$cores" "$runs" "$out" || exit 1
 fi
-
-# Check that every run folder is there before writing the table
-folders=()
-while read -r folder _; do
-    [ -s "$folder/state.txt" ] || { mkdir -p "$folder"; printf 'failed\tthe run left no state; run the target again\n' > "$folder/state.txt"; }
-    folders+=("$folder")
-done <<< "$runs"
+sweep_settle "$runs"
+mapfile -t folders < <(awk '{ print $1 }' <<< "$runs")
 
 IFS='|' read -r commits dates <<< "$(sweep_origin "${folders[@]}")"
 problems=0
