@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures in the last column are from the CI run of commit 1bf66ff, which ran the model, loop, logic and flow benches, except those of the oscillator, divider, pump and switch benches, which are from the CI run of commit eaac5cd. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
+Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures in the last column are from the CI run of commit 1bf66ff, which ran the model, loop, logic and flow benches, except those of the oscillator, divider, pump and switch benches, which are from the CI run of commit 056dc4b. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
 
 .. list-table::
    :header-rows: 1

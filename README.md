@@ -16,7 +16,7 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
 
 ## Results
 
-All figures below come from the CI run of commit eaac5cd on a clean clone, which ran `signoff run signoff/portile.toml` with every bench of the configuration (the oscillator, divider, pump, switch, model, loop, logic and flow benches). Other runs shared the machine in that run, and its model bench at tt ran past the 20-minute time-out after it had printed its rows, so signoff took no value from it there and the tt figures of the model are the ones that bench printed in its log. The time-out is now 40 minutes. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
+All figures below come from the CI run of commit 056dc4b on a clean clone, which ran `signoff run signoff/portile.toml` with every bench of the configuration (the oscillator, divider, pump, switch, model, loop, logic and flow benches) and the three planted faults, all caught, and ended SIGNOFF OPEN in 40 minutes 49 seconds on 8 cores. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|

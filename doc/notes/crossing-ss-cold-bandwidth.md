@@ -22,4 +22,4 @@ The least bandwidth lies where the loop locks low in the control window. N = 17 
 
 ## Fix
 
-No fix has been made yet. The bias's current is about 8 % low at −40 °C. `vmid`, which is that current through a resistor scaled with `res_scale`, is 0.322 V against 0.35 V, and the pump's 30.5 µA is 9 % under the 33.3 µA that 40 µA over a `res_scale` of 1.2 would give. A larger CTAT share in the bias would raise `vmid` and the pump's current together, and with them the least bandwidth. The other lever is the tuning leg's gain at the window's low end when cold. Any change must be checked with the model bench at this crossing as well as at tt, ss and ff.
+The bias's CTAT share was resized so that its current stays flat over temperature (doc/notes/bias-vmid-temperature.md). `make crossings` on commit eaac5cd then gave a least bandwidth of 8.3 MHz and `vmid` of 0.344 V at this crossing (doc/crossings.md). Before that change no fix had been made. The bias's current is about 8 % low at −40 °C. `vmid`, which is that current through a resistor scaled with `res_scale`, is 0.322 V against 0.35 V, and the pump's 30.5 µA is 9 % under the 33.3 µA that 40 µA over a `res_scale` of 1.2 would give. A larger CTAT share in the bias would raise `vmid` and the pump's current together, and with them the least bandwidth. The other lever is the tuning leg's gain at the window's low end when cold. Any change must be checked with the model bench at this crossing as well as at tt, ss and ff.
