@@ -613,9 +613,10 @@ $reference_chain"
     ghz=$(awk -v f="$frequency" 'BEGIN { printf "%.4f", f / 1e9 }')
     {
         echo "# Noise sources at tt, estimates from device noise and simulated sensitivities (benches/noise.sh)"
+        echo "# Flicker comes from the BSIM-CMG model's default NOIA, NOIB and NOIC, the same for every flavour and type, because the kit's cards set none"
         echo "carrier $noise_target_ghz GHz  # target, with the ring at $ghz GHz in band $code at vctrl $vctrl V"
         echo "ring_thermal_at_1mhz $ring_thermal dBc/Hz  # estimate, ISF of 20 charge kicks into a ring node and 3 into each rail in one transient times .noise of the ring's, header's and footer's devices at $noise_phases phases of a cycle"
-        echo "ring_flicker_corner $ring_corner MHz  # estimate, the same runs with each device's flicker through the cycle's mean of the ISF"
+        echo "ring_flicker_corner $ring_corner MHz  # estimate, the same runs with each device's default flicker through the cycle's mean of the ISF"
         echo "bias_at_1mhz $bias dBc/Hz  # estimate, white .noise at the header's gate after its RC times the header's gain of $(awk -v k="$k_head" 'BEGIN { printf "%.3f", k / 1e9 }') GHz/V from a kick of the gate"
         echo "bias_flicker_corner $bias_corner MHz  # estimate, flicker over white of the same .noise at 1 MHz"
         echo "pump_current_noise $pump pA/rtHz  # estimate, .noise at vctrl with both switches off, and with both on from the dummy node's noise over its impedance, weighted by $reset ps of $(awk -v r="$reference" 'BEGIN { print 1e3 / r }') ns"
@@ -626,4 +627,5 @@ $reference_chain"
     awk '!/^#/ && ($2 == "" || $2 !~ /^-?[0-9.]+$/ || $2 == "nan" || $2 ~ /inf/) { bad = 1 } END { exit bad }' "$output" ||
         noise_fail "a figure is missing from $output"
     noise_log "wrote $output: $(awk '!/^#/ { printf "%s %s %s, ", $1, $2, $3 }' "$output")"
+    noise_log "every figure is an estimate from device noise and sensitivities, with flicker from the BSIM-CMG model's default parameters because the kit's cards set none"
 }

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace model {
 
@@ -189,6 +190,68 @@ JitterEstimate estimate_jitter(const PhaseNoise& noise)
     }
     estimate.total = jitter_from_variance(variance, noise.carrier());
     return estimate;
+}
+
+NoiseTable scale_flicker(const NoiseTable& table, double factor)
+{
+    if (!(factor > 0 && std::isfinite(factor)))
+        throw std::runtime_error("flicker scale must be a finite number above 0, not " + std::to_string(factor));
+    NoiseTable scaled = table;
+    scaled.ring_flicker_corner *= factor;
+    scaled.bias_flicker_corner *= factor;
+    scaled.pump_flicker_corner *= factor;
+    return scaled;
+}
+
+namespace {
+
+void check_supply(double pushing, const SupplyNoise& supply)
+{
+    if (!(pushing > 0 && std::isfinite(pushing)))
+        throw std::runtime_error("supply pushing must be a finite number above 0 Hz/V");
+    if (!(supply.density >= 0 && std::isfinite(supply.density)))
+        throw std::runtime_error("supply noise density must be a finite number of at least 0 V/rtHz");
+    if (!(supply.low > 0 && supply.high > supply.low && std::isfinite(supply.high)))
+        throw std::runtime_error("supply noise band needs 0 < low < high");
+}
+
+}
+
+double supply_output(const LinearLoop& loop, double pushing, const SupplyNoise& supply, double offset)
+{
+    check_supply(pushing, supply);
+    if (offset < supply.low || offset > supply.high)
+        return 0;
+    const double frequency = pushing * supply.density / offset;
+    return frequency * frequency * squared_magnitude(loop.high_pass(offset));
+}
+
+double supply_jitter(const PhaseNoise& noise, double pushing, const SupplyNoise& supply, double from, double to)
+{
+    check_supply(pushing, supply);
+
+    // Integrate only where the supply noise lies, so that its band's edges fall on the end points
+    const double low = std::max(from, supply.low);
+    const double high = std::min(to, supply.high);
+    if (!(high > low))
+        return 0;
+    const double variance = integrate_log(
+        [&](double offset) { return supply_output(noise.loop(), pushing, supply, offset); }, low, high);
+    return jitter_from_variance(variance, noise.carrier());
+}
+
+JitterBrackets bracket_jitter(const Parameters& parameters, const NoiseTable& table)
+{
+    const PhaseNoise noise = phase_noise_at_target(parameters, table);
+    const SupplyNoise& supply = stated_supply_noise;
+    JitterBrackets brackets;
+    brackets.estimate = estimate_jitter(noise);
+    brackets.flicker_x10 = estimate_jitter(phase_noise_at_target(parameters, scale_flicker(table, 10)));
+    brackets.supply_share =
+        supply_jitter(noise, parameters.supply_pushing, supply, integration_low, noise.loop().reference() / 2);
+    brackets.supply_share_wide = supply_jitter(noise, parameters.supply_pushing, supply, supply.low, supply.high);
+    brackets.with_supply = std::hypot(brackets.estimate.total, brackets.supply_share);
+    return brackets;
 }
 
 }

@@ -80,4 +80,35 @@ struct JitterEstimate {
 
 JitterEstimate estimate_jitter(const PhaseNoise& noise);
 
+// The same table with every flicker part scaled in power, so each flicker corner scales by the factor
+NoiseTable scale_flicker(const NoiseTable& table, double factor);
+
+// White noise on the PLL's supply over a band, in V/rtHz
+struct SupplyNoise {
+    double density = 0;  // V/rtHz
+    double low = 0;      // Hz
+    double high = 0;     // Hz
+};
+
+// Supply noise that the datasheet states the jitter under
+constexpr SupplyNoise stated_supply_noise{100e-9, 10e3, 1e9};
+
+// Output phase noise in rad^2/Hz of supply noise pushing the ring by a flat pushing in Hz/V,
+// (k/f)^2 S_v through 1/(1 + G), and zero outside the supply noise's band
+double supply_output(const LinearLoop& loop, double pushing, const SupplyNoise& supply, double offset);
+
+// Rms jitter of the supply noise integrated from one offset to another
+double supply_jitter(const PhaseNoise& noise, double pushing, const SupplyNoise& supply, double from, double to);
+
+// The estimate beside the figures that bracket it, all rms in seconds
+struct JitterBrackets {
+    JitterEstimate estimate;
+    JitterEstimate flicker_x10;      // every device's flicker ten times larger in power
+    double supply_share = 0;         // stated supply noise, 10 kHz to half the reference
+    double supply_share_wide = 0;    // stated supply noise over its whole band
+    double with_supply = 0;          // estimate and supply share in rss
+};
+
+JitterBrackets bracket_jitter(const Parameters& parameters, const NoiseTable& table);
+
 }

@@ -139,7 +139,127 @@ void add_noise_tests(Suite& suite, const std::string& cases)
         }
     });
 
+    suite.add("noise: ten times the flicker gives the closed forms of ring, bias and pump", [] {
+        // Ring in a slow loop: 2 L1 1e12 ((1/f1 - 1/f2) + 10 corner (1/f1^2 - 1/f2^2) / 2)
+        const model::LinearLoop slow(resistance, c1, c2, 1e-12, 1e9, 26, reference);
+        model::NoiseTable table = quiet_table();
+        table.ring_thermal_at_1mhz = -95;
+        table.ring_flicker_corner = 2e6;
+        const model::NoiseTable louder = model::scale_flicker(table, 10);
+        expect_near(louder.ring_flicker_corner, 20e6, 1e-6, "ring corner");
+        expect_near(louder.ring_thermal_at_1mhz, -95, 1e-12, "ring white part");
+        const double level = model::density_from_dbc(-95) * 1e12;
+        const double white = level * (1 / low - 1 / high);
+        const double flicker = level * 10 * 2e6 * (1 / (low * low) - 1 / (high * high)) / 2;
+        const double ring = model::estimate_jitter(model::PhaseNoise(louder, slow, 300, 0.3e6)).of(Source::ring);
+        expect_near(ring, picoseconds(white + flicker) * 1e-12, 1e-3 * picoseconds(white + flicker) * 1e-12, "ring jitter");
+        std::printf("      ring %.3f ps with ten times the flicker, %.3f ps with it as given\n", ring * 1e12,
+                    model::estimate_jitter(model::PhaseNoise(table, slow, 300, 0.3e6)).of(Source::ring) * 1e12);
+
+        // Pump inside a fast loop at 10 kHz: (2 pi i / I)^2 (1 + 10 corner / f) N^2
+        const int ratio = 26;
+        const model::LinearLoop fast(resistance, c1, c2, current, 6e9, ratio, reference);
+        table = quiet_table();
+        table.pump_current_noise = 3e-12;
+        table.pump_flicker_corner = 0.5e6;
+        table.bias_at_1mhz = -85;
+        table.bias_flicker_corner = 0.1e6;
+        table.divider_jitter = 200e-15;
+        const model::PhaseNoise given(table, fast, 300, 0.3e6);
+        const model::PhaseNoise scaled(model::scale_flicker(table, 10), fast, 300, 0.3e6);
+        const double pump = std::pow(2 * M_PI * 3e-12 / current, 2) * (1 + 10 * 0.5e6 / 10e3) * ratio * ratio;
+        expect_near(scaled.output(Source::pump, 10e3), pump, 1e-3 * pump, "pump at 10 kHz");
+
+        // Bias: the flicker term alone grows tenfold
+        for (double offset : {30e3, 3e6}) {
+            const double before = given.output(Source::bias, offset);
+            const double after = scaled.output(Source::bias, offset);
+            const double white_part = before / (1 + 0.1e6 / offset);
+            expect_near(after, white_part * (1 + 1e6 / offset), 1e-9 * after, "bias at " + show(offset) + " Hz");
+        }
+
+        // White sources are left as they were
+        for (Source source : {Source::divider, Source::reference, Source::resistor})
+            expect_near(scaled.output(source, 1e6), given.output(source, 1e6), 1e-12 * given.output(source, 1e6),
+                        std::string(model::source_name(source)) + " at 1 MHz");
+    });
+
+    suite.add("noise: flat supply noise through a slow loop gives k^2 S (1/f1 - 1/f2)", [] {
+        // 15 GHz/V and 100 nV/rtHz give 2.25e6 rad^2 Hz, so 224.98 rad^2 over 10 kHz to 125 MHz
+        const model::LinearLoop slow(resistance, c1, c2, 1e-12, 1e9, 26, reference);
+        const model::PhaseNoise noise(quiet_table(), slow, 300, 0.3e6);
+        const double pushing = 15e9;
+        const model::SupplyNoise supply{100e-9, 10e3, 1e9};
+        const double variance = pushing * pushing * 1e-14 * (1 / low - 1 / high);
+        const double jitter = model::supply_jitter(noise, pushing, supply, low, high);
+        expect_near(jitter, picoseconds(variance) * 1e-12, 1e-3 * picoseconds(variance) * 1e-12, "supply jitter");
+        expect_near(jitter * 1e12, 367.26, 0.4, "supply jitter in ps");
+
+        // A supply band inside the integration ends the integral at its edge
+        const model::SupplyNoise narrow{100e-9, 10e3, 1e6};
+        const double narrow_variance = pushing * pushing * 1e-14 * (1 / low - 1 / 1e6);
+        expect_near(model::supply_jitter(noise, pushing, narrow, low, high), picoseconds(narrow_variance) * 1e-12,
+                    1e-3 * picoseconds(narrow_variance) * 1e-12, "supply jitter to 1 MHz");
+        expect_near(model::supply_output(slow, pushing, narrow, 2e6), 0, 0, "supply noise above its band");
+        std::printf("      %.2f ps over 10 kHz to 125 MHz, %.2f ps with the noise ending at 1 MHz\n", jitter * 1e12,
+                    model::supply_jitter(noise, pushing, narrow, low, high) * 1e12);
+    });
+
+    suite.add("noise: supply noise passes the loop as the ring's own 1/f^2 part", [] {
+        // The ring's white level L1 = 10 log10((k S / 1 MHz)^2 / 2) gives the same density
+        const model::LinearLoop loop(resistance, c1, c2, current, 6e9, 26, reference);
+        const double pushing = 15e9;
+        const model::SupplyNoise supply{100e-9, 10e3, 1e9};
+        model::NoiseTable table = quiet_table();
+        table.ring_thermal_at_1mhz = model::dbc_from_density(std::pow(pushing * 100e-9 / 1e6, 2));
+        const model::PhaseNoise ring(table, loop, 300, 0.3e6);
+        for (double offset : {30e3, 3e6, 30e6, 120e6}) {
+            const double expected = ring.output(Source::ring, offset);
+            expect_near(model::supply_output(loop, pushing, supply, offset), expected, 1e-9 * expected,
+                        "supply at " + show(offset) + " Hz");
+        }
+
+        // The loop suppresses it at 30 kHz and passes it at 120 MHz
+        const double unfiltered = std::pow(pushing * 100e-9, 2);
+        expect(model::supply_output(loop, pushing, supply, 30e3) < 0.01 * unfiltered / (30e3 * 30e3), "not high-passed");
+        expect_near(model::supply_output(loop, pushing, supply, 120e6), unfiltered / (120e6 * 120e6),
+                    0.05 * unfiltered / (120e6 * 120e6), "supply at 120 MHz");
+    });
+
     const std::string folder = cases + "/";
+    suite.add("noise: the brackets of the complete tables add up", [folder] {
+        const model::Parameters parameters = model::Parameters::read(folder + "complete.txt");
+        const model::NoiseTable table = model::NoiseTable::read(folder + "noise_complete.txt");
+        const model::JitterBrackets brackets = model::bracket_jitter(parameters, table);
+        const model::PhaseNoise noise = model::phase_noise_at_target(parameters, table);
+        expect_near(brackets.estimate.total, model::estimate_jitter(noise).total, 1e-18, "estimate");
+        expect(brackets.flicker_x10.total > brackets.estimate.total, "ten times the flicker did not raise the jitter");
+        expect_near(brackets.flicker_x10.of(Source::divider), brackets.estimate.of(Source::divider), 1e-18,
+                    "divider with more flicker");
+        const double share = model::supply_jitter(noise, 14e9, model::SupplyNoise{100e-9, 10e3, 1e9}, 10e3, 125e6);
+        expect_near(brackets.supply_share, share, 1e-9 * share, "supply share at 14 GHz/V");
+        expect(brackets.supply_share_wide > brackets.supply_share, "the supply noise above 125 MHz added nothing");
+        expect_near(brackets.with_supply, std::hypot(brackets.estimate.total, share), 1e-9 * brackets.with_supply,
+                    "total with the supply");
+        std::printf("      %.3f ps, %.3f ps with ten times the flicker, supply %.2f ps, %.2f ps in all (test values)\n",
+                    brackets.estimate.total * 1e12, brackets.flicker_x10.total * 1e12, brackets.supply_share * 1e12,
+                    brackets.with_supply * 1e12);
+    });
+
+    suite.add("noise: a bad flicker scale or supply noise fails", [] {
+        const model::LinearLoop loop(resistance, c1, c2, current, 6e9, 26, reference);
+        const model::PhaseNoise noise(quiet_table(), loop, 300, 0.3e6);
+        const model::SupplyNoise supply{100e-9, 10e3, 1e9};
+        for (double factor : {0.0, -10.0, std::nan("")})
+            expect_error([&] { model::scale_flicker(quiet_table(), factor); }, "flicker scale must be");
+        for (double pushing : {0.0, -15e9, std::nan("")})
+            expect_error([&] { model::supply_jitter(noise, pushing, supply, low, high); }, "supply pushing must be");
+        expect_error([&] { model::supply_jitter(noise, 15e9, {-1e-9, 10e3, 1e9}, low, high); }, "density must be");
+        expect_error([&] { model::supply_jitter(noise, 15e9, {std::nan(""), 10e3, 1e9}, low, high); }, "density must be");
+        expect_error([&] { model::supply_jitter(noise, 15e9, {100e-9, 1e9, 10e3}, low, high); }, "band needs");
+        expect_error([&] { model::supply_output(loop, 15e9, {100e-9, 0, 1e9}, 1e6); }, "band needs");
+    });
+
     suite.add("noise: complete table reads in its units and the parts add up to the total", [folder] {
         const model::NoiseTable table = model::NoiseTable::read(folder + "noise_complete.txt");
         expect_near(table.carrier, 6.5e9, 1e-3, "carrier");
@@ -184,6 +304,26 @@ void add_noise_tests(Suite& suite, const std::string& cases)
     for (const auto& failure : failures) {
         suite.add(std::string("noise: ") + failure.name + " fails", [=] {
             expect_error([&] { model::NoiseTable::read(folder + failure.file); }, failure.fragment);
+        });
+    }
+
+    // The supply share reads its pushing from the parameter table
+    const struct {
+        const char* name;
+        const char* file;
+        const char* fragment;
+    } pushing_failures[] = {
+        {"garbled supply pushing", "pushing_garbled.txt", "pushing_garbled.txt:26: value '14GHz' of 'supply_pushing' is not a number"},
+        {"missing supply pushing", "pushing_missing.txt", "no 'supply_pushing'"},
+    };
+    for (const auto& failure : pushing_failures) {
+        suite.add(std::string("noise: ") + failure.name + " fails", [=] {
+            expect_error(
+                [&] {
+                    const model::Parameters parameters = model::Parameters::read(folder + failure.file);
+                    model::bracket_jitter(parameters, model::NoiseTable::read(folder + "noise_complete.txt"));
+                },
+                failure.fragment);
         });
     }
 }

@@ -110,12 +110,29 @@ int main(int argc, char** argv)
 
         // Integrate the noise table through the loop at the carrier
         const model::PhaseNoise noise = model::phase_noise_at_target(parameters, table);
-        const model::JitterEstimate jitter = model::estimate_jitter(noise);
-        std::printf("jitter_ps = %.4g  # estimate, 10 kHz to %.4g MHz at %.4g GHz\n", jitter.total * 1e12,
-                    noise.loop().reference() / 2e6, noise.carrier() / 1e9);
+        const model::JitterBrackets brackets = model::bracket_jitter(parameters, table);
+        const model::JitterEstimate& jitter = brackets.estimate;
+        const double band_top = noise.loop().reference() / 2;
+        std::printf("jitter_ps = %.4g  # estimate from device noise and sensitivities, 10 kHz to %.4g MHz at %.4g GHz, "
+                    "flicker from the BSIM-CMG model's default parameters because the kit's cards set none\n",
+                    jitter.total * 1e12, band_top / 1e6, noise.carrier() / 1e9);
         for (model::Source source : model::sources)
             std::printf("jitter_%s_ps = %.4g  # estimate, %.1f %% of the variance\n", model::source_name(source),
                         jitter.of(source) * 1e12, 100 * jitter.share(source));
+
+        // Bracket the estimate, with figures that gate nothing
+        const model::SupplyNoise& supply = model::stated_supply_noise;
+        std::printf("jitter_flicker_x10_ps = %.4g  # estimate, gates nothing, every device's default flicker ten times "
+                    "larger in power (ring alone %.3g ps)\n",
+                    brackets.flicker_x10.total * 1e12, brackets.flicker_x10.of(model::Source::ring) * 1e12);
+        std::printf("jitter_supply_share_ps = %.4g  # estimate, gates nothing, white supply noise of %.0f nV/rtHz from "
+                    "%.0f kHz to %.0f GHz on the ring's pushing of %.4g GHz/V, taken flat from its DC value, through "
+                    "1/(1 + G) over 10 kHz to %.4g MHz (%.3g ps to %.0f GHz)\n",
+                    brackets.supply_share * 1e12, supply.density * 1e9, supply.low / 1e3, supply.high / 1e9,
+                    parameters.supply_pushing / 1e9, band_top / 1e6, brackets.supply_share_wide * 1e12,
+                    supply.high / 1e9);
+        std::printf("jitter_with_supply_ps = %.4g  # estimate, gates nothing, jitter_ps and the supply share in rss\n",
+                    brackets.with_supply * 1e12);
         if (!spectra.empty())
             write_spectra(spectra, noise);
     } catch (const std::exception& error) {
