@@ -361,6 +361,13 @@ jitter_sources() {
     }' "$file"
 }
 
+# Give a sentence with a bracket of the jitter estimate at tt, or the given text when the run has none
+jitter_bracket() {
+    local value
+    value=$(logged model tt "$1")
+    if [ -n "$value" ]; then printf "$2" "$(printf "%.2f ps" "$value")"; else printf "%s" "${3:-}"; fi
+}
+
 reference_floor=$(awk '$1 == "reference_floor" { print $2 }' "$run/spec/model/tt/noise.txt" 2> /dev/null || true)
 
 # Write the datasheet
@@ -400,6 +407,12 @@ log "writing $out"
     echo "|---|$(for corner in $corner_list; do printf -- '---|'; done)---|---|"
     figure_from "Integrated jitter from 10 kHz to 125 MHz at 6.5 GHz, an estimate from device noise and sensitivities" ps \
         "model, with noise and sensitivities from the schematic (\`model\` bench)" "not estimated" row "" jitter
+    figure_from "Integrated jitter as above with ten times the default flicker of every device, an estimate that gates nothing" ps \
+        "model, the same noise table with its flicker scaled (\`model\` bench)" "not estimated" log model jitter_flicker_x10_ps
+    figure_from "Jitter of a white supply noise of 100 nV/√Hz from 10 kHz to 1 GHz, 10 kHz to 125 MHz, an estimate that gates nothing" ps \
+        "model, with the ring's supply pushing from the schematic (\`model\` bench)" "not estimated" log model jitter_supply_share_ps
+    figure_from "Integrated jitter with that supply noise, an estimate that gates nothing" ps \
+        "model, the estimate and the supply's share in rss (\`model\` bench)" "not estimated" log model jitter_with_supply_ps
     figure_from "Power of the whole PLL at 6.5 GHz, divider, switch and tile load included" mW "$power_source" "not measured" log loop power_mw
     figure_from "Relock from N = 26 to N = 13" µs "model with the Verilated logic (\`model\` bench)" "not measured" row "" relock
     figure_from "Relock from N = 13 back to N = 26" µs "model with the Verilated logic (\`model\` bench)" "not measured" log model relock_back_us
@@ -410,7 +423,7 @@ log "writing $out"
     figure_from "Zero-charge phase of the PFD and pump, no mismatch" ps "schematic, pump deck of the model bench's fit" "not measured" parameter "" zero_charge_phase
     figure_from "Untrimmed static phase offset, worst mismatch seed" ps "schematic, pump bench" "not measured" log pump static_offset_worst_ps
     echo
-    echo "The power row of the specification is set at tt, and the ss and ff figures are printed by the same bench for information. The jitter is estimated at tt alone. The static phase offset with mismatch comes from the pump bench, and a cell that reads not measured means that this run did not hold that bench."
+    echo "The power row of the specification is set at tt, and the ss and ff figures are printed by the same bench for information. The jitter is estimated at tt alone. The kit's model cards set no flicker parameters, so the flicker in every jitter figure comes from the default parameters of the BSIM-CMG model, the same for every flavour and type, and the two figures below the estimate bracket it (see Jitter by source). The static phase offset with mismatch comes from the pump bench, and a cell that reads not measured means that this run did not hold that bench."
     echo
     echo "### Jitter by source"
     echo
@@ -421,6 +434,12 @@ log "writing $out"
         echo "| Source | Jitter (ps rms) | Share of the variance |"
         echo "|---|---|---|"
         echo "$sources"
+        echo
+        echo "The kit's model cards leave their noise sections empty, so the flicker of every device comes from the default NOIA, NOIB and NOIC of the BSIM-CMG model. These defaults are the same for every flavour and type and are fitted to no process, so the estimate is bracketed by two figures that gate nothing."
+        echo
+        echo "With the flicker part of every device's noise ten times larger in power, each source's flicker corner grows tenfold, while the white parts, the divider's edges, the reference and the filter resistor stay as they are. $(jitter_bracket jitter_flicker_x10_ps "The estimate is then %s." "This run holds no such figure.")"
+        echo
+        echo "A white noise of 100 nV/√Hz from 10 kHz to 1 GHz on the PLL's supply moves the ring's frequency through the supply pushing k, which the fit measures at DC at the band for 6.5 GHz and which is taken as flat over frequency. Its phase noise (k·v_n/f)² is high-passed by the loop as the ring's own noise is, through 1/(1 + G), and it is integrated over the row's band of 10 kHz to 125 MHz, so that it adds in rss to the estimate. $(jitter_bracket jitter_supply_share_ps "It gives %s alone" "This run holds no such figure.")$(jitter_bracket jitter_with_supply_ps " and %s with the estimate.")"
     else
         echo "The run holds no jitter estimate by source, because it has no model bench at tt."
     fi
@@ -433,7 +452,7 @@ log "writing $out"
         END { if (low == "") print "about ±13 mV, which this run does not measure"; else if (low == high) print "about ±" low " mV"; else print "about ±" low " to ±" high " mV" }')
     pushing=$(printf "%s\n" "${shares[@]}" | awk 'NF { if (low == "" || $1 + 0 < low + 0) low = $1; if ($1 + 0 > high + 0) high = $1 }
         END { if (low == "") print "by about 2.2 of f per volt, which this run does not measure"; else if (low == high) print "by " low " of f per volt in this run"; else print "by " low " to " high " of f per volt in this run" }')
-    echo "The PLL has its own supply pin, and the ring's frequency follows that supply as well as \`vctrl\`, $pushing. The model bench's fit measures this pushing on the oscillator with its real loads, at the band and \`vctrl\` that give 6.5 GHz, with the supply moved 17.5 mV either side of the corner's value. A locked loop follows only slow supply drift, because the fine-range budget (portile architecture, Budgets) gives slow supply drift 2.8 % of the ±10 % fine range. With the measured pushing that is $span. Every larger move of the supply must come as a voltage-scaling request (VSCALE in CTRL), which moves the tile to the reference, holds the loop at \`vmid\` while the supply settles, and relocks."
+    echo "The PLL has its own supply pin, and the ring's frequency follows that supply as well as \`vctrl\`, $pushing. The model bench's fit measures this pushing on the oscillator with its real loads, at the band and \`vctrl\` that give 6.5 GHz, with the supply moved 17.5 mV either side of the corner's value. A locked loop follows only slow supply drift, because the fine-range budget (portile architecture, Budgets) gives slow supply drift 2.8 % of the ±10 % fine range. With the measured pushing that is $span. Every larger move of the supply must come as a voltage-scaling request (VSCALE in CTRL), which moves the tile to the reference, holds the loop at \`vmid\` while the supply settles, and relocks. Supply noise reaches the ring through the same pushing, and Jitter by source gives the jitter under a white supply noise of 100 nV/√Hz from 10 kHz to 1 GHz."
     echo
     echo "| Figure | $(echo $corner_list | sed 's/ / | /g') | Unit | Source |"
     echo "|---|$(for corner in $corner_list; do printf -- '---|'; done)---|---|"
