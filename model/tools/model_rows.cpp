@@ -127,7 +127,7 @@ int main(int argc, char** argv)
                     brackets.flicker_x10.total * 1e12, brackets.flicker_x10.of(model::Source::ring) * 1e12);
         std::printf("jitter_supply_share_ps = %.4g  # estimate, gates nothing, white supply noise of %.0f nV/rtHz from "
                     "%.0f kHz to %.0f GHz on the ring's pushing of %.4g GHz/V, taken flat from its DC value, through "
-                    "1/(1 + G) over 10 kHz to %.4g MHz (%.3g ps to %.0f GHz)\n",
+                    "1/(1 + G) over 10 kHz to %.4g MHz (%.4g ps to %.0f GHz)\n",
                     brackets.supply_share * 1e12, supply.density * 1e9, supply.low / 1e3, supply.high / 1e9,
                     parameters.supply_pushing / 1e9, band_top / 1e6, brackets.supply_share_wide * 1e12,
                     supply.high / 1e9);

@@ -73,6 +73,9 @@ Between 0.20, 0.35 and 0.50 V the pump's currents are interpolated linearly, and
 | Integrated jitter | a flat −120 dBc/Hz gives 0.3872 ps, and −90 dBc/Hz at 1 MHz falling as 1/f² gives 10.950 ps, from 10 kHz to 125 MHz at 6.5 GHz |
 | Noise through the loop | the ring's and the bias's closed forms above a slow loop, N² times the pump, divider and reference inside the loop, and the resistor's noise against a nodal solution of the loop |
 | Noise table | a complete table reads, its parts add up, and six broken tables fail |
+| Ten times the flicker | the ring's 2L₁·10¹²·((1/f₁ − 1/f₂) + 10·f_c·(1/f₁² − 1/f₂²)/2) above a slow loop, the pump's (2π·i_n/I)²·(1 + 10·f_c/f)·N² at 10 kHz, the bias's flicker term ten times larger, and the white sources unchanged |
+| Supply noise | k²·v_n²·(1/f₁ − 1/f₂) above a slow loop, 367.3 ps for 15 GHz/V and 100 nV/√Hz, ended at the noise's own band edge, and through a real loop equal to a ring part of the same level |
+| Brackets | the complete tables' total with the supply is the rss of its parts, and a zero, negative or NaN scale, pushing or density, an inverted band, and a garbled or missing `supply_pushing` fail |
 
 The response tests use a loop with ωn = 2π·0.5 MHz and ζ = 0.7, far below the reference, so that the sampled loop follows the continuous one. In the last run the phase step differed from its closed form by at most 0.78 ps and the frequency step by 0.61 ps of a 146 ps peak.
 
@@ -121,7 +124,7 @@ The rows at every corner come from the model bench of `signoff run`; the README 
 
 ## Jitter estimate
 
-With a noise table, `model_rows` adds the rms jitter at 6.5 GHz from 10 kHz to 125 MHz and each source's part. Every one of these lines is an estimate and says so after its value. The table has the format of the parameter table.
+With a noise table, `model_rows` adds the rms jitter at 6.5 GHz from 10 kHz to 125 MHz and each source's part. Every one of these lines is an estimate from device noise and sensitivities and says so after its value. The kit's model cards set no flicker parameters, so the flicker in the table comes from the default NOIA, NOIB and NOIC of the BSIM-CMG model, the same for every flavour and type, and `model_rows` prints two brackets of the estimate beside it (below). The table has the format of the parameter table.
 
     build/model/bin/model_rows params.txt noise.txt --spectra spectra.txt
 
@@ -151,12 +154,19 @@ The bias part falls as 1/f⁴ above the header's pole f_p, which is taken as 1/(
 |---|---|
 | `jitter_ps` | rms jitter, estimate |
 | `jitter_ring_ps`, `jitter_bias_ps`, `jitter_pump_ps`, `jitter_divider_ps`, `jitter_reference_ps`, `jitter_resistor_ps` | each source alone, estimate, with its share of the variance after the value |
+| `jitter_flicker_x10_ps` | rms jitter with every flicker part ten times larger in power, estimate, gates nothing |
+| `jitter_supply_share_ps` | rms jitter of a white supply noise of 100 nV/√Hz from 10 kHz to 1 GHz, over 10 kHz to 125 MHz, estimate, gates nothing |
+| `jitter_with_supply_ps` | `jitter_ps` and the supply share in rss, estimate, gates nothing |
+
+The table gives each source's white part and its flicker corner apart, because `benches/noise.sh` reads every device's 1/f generator from its own column of the `.noise` output. Ten times the flicker in power is therefore ten times each flicker corner of the ring, the bias and the pump. The divider's edges, the reference and the filter resistor are white in the table and stay as they are.
+
+The supply noise moves the ring's frequency through `supply_pushing` k, which the fit measures at DC at the band for 6.5 GHz. The pushing is taken as flat over frequency, because nothing measures it above DC. The supply's phase noise is then S(f) = (k·v_n/f)² with v_n = 100 nV/√Hz, and the loop high-passes it as it does the ring's own noise, through 1/(1 + G). It is integrated over the row's band of 10 kHz to 125 MHz, so that it adds in rss to `jitter_ps` over the same offsets. The comment of its line gives it over the noise's whole band to 1 GHz as well, which at tt adds 1.5 %, because the noise above the loop's bandwidth falls as 1/f².
 
 `--spectra FILE` writes the output phase noise of each source and the total in dBc/Hz at 50 offsets a decade. You draw it with
 
     gnuplot -e "spectra='spectra.txt'; corner='tt'; out='doc/plots/phase_noise_tt.png'" doc/plots/phase_noise.gp
 
-In the same run at tt the estimate was 1.38 ps: ring 1.22 ps (78 % of the variance), filter resistor 0.55 ps (16 %), bias 0.26 ps, divider 0.16 ps, reference 0.13 ps and pump 0.03 ps. The ring's 1/f² part was −83.0 dBc/Hz at 1 MHz with a flicker corner of 0.75 MHz.
+In the same run at tt the estimate was 1.38 ps: ring 1.22 ps (78 % of the variance), filter resistor 0.55 ps (16 %), bias 0.26 ps, divider 0.16 ps, reference 0.13 ps and pump 0.03 ps. The ring's 1/f² part was −83.0 dBc/Hz at 1 MHz with a flicker corner of 0.75 MHz. A run of `signoff sim signoff/portile.toml model --corner tt` on the tree that added the brackets gave 1.37 ps, 1.78 ps with ten times the flicker, a supply share of 17.54 ps at the fit's pushing of 15.19 GHz/V, and 17.59 ps with the supply (`doc/notes/noise-estimate.md`).
 
 ## Logic testbench
 

@@ -1,6 +1,6 @@
 # Noise estimate at tt
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise sources of the jitter estimate are therefore computed from two kinds of simulation: transients that measure how far a small disturbance moves the edges, and `.noise` analyses of the circuit frozen at the bias points of the cycle. `benches/noise.sh` does both at tt in the band that holds 6.5 GHz and writes the noise table that the loop model reads. Every figure in it is an estimate, and its line says how it was made.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise sources of the jitter estimate are therefore computed from two kinds of simulation: transients that measure how far a small disturbance moves the edges, and `.noise` analyses of the circuit frozen at the bias points of the cycle. `benches/noise.sh` does both at tt in the band that holds 6.5 GHz and writes the noise table that the loop model reads. Every figure in it is an estimate from device noise and sensitivities, and its line says how it was made. The kit's model cards leave their noise sections empty, so every device's flicker comes from the default NOIA, NOIB and NOIC of the BSIM-CMG model (6.25e39, 3.125e24 and 8.75e7), the same for every flavour and type. The table's header and the bench's log say so, and the loop model prints two brackets of the estimate beside it (Brackets of the estimate, below).
 
 `benches/loop.sh model` calls `noise_corner PARAMS NOISE` at tt after the fit. It reads `vco_band_for_target` and that band's curve from the parameter table, solves the curve for the lock `vctrl`, and works in the folder `noise/` of the bench's run folder with two ngspice jobs at a time.
 
@@ -60,3 +60,45 @@ Two earlier forms of the kicks failed. Kicks 3.618 periods of the target apart, 
 The architecture asks for −80 dBc/Hz or lower at 1 MHz from 6.5 GHz, and 2.0 ps of the 2.3 ps rss at a 6 MHz bandwidth. With its flicker part, the ring's estimate is −79.98 dBc/Hz at 1 MHz. That misses the limit by 0.02 dB, which is inside the method's spread of about 0.05 dB, so the ring sits on the limit with no margin. Through a first-order high-pass at 6 MHz from 10 kHz to 125 MHz it integrates to 1.63 ps, of which 1.31 ps is the white part, so the jitter share is met with about 0.4 ps to spare. The rows of the loop model give the jitter through the loop's own transfer functions.
 
 The footer's fixed leg, 32 fins of one 20 nm gate, carries three quarters of the flicker part and sets the margin at 1 MHz. A stack of two gates of 64 fins each, which has four times the gate area, was tried on a copy of the tree in one run of `noise_corner`. It cut the leg's flicker to a fifth and the corner to 0.345 MHz, with the white part at −82.86 dBc/Hz, so the ring reached −81.57 dBc/Hz at 1 MHz. The copy's ring ran at 6.70 GHz in band 14, 3.5 % faster, so the band and `vctrl` for 6.5 GHz and the tuning range must be checked again before such a change. Raising the ring's current, which the white part of the main NMOS sets, is the other way to gain margin, at the cost of power.
+
+## Brackets of the estimate
+
+The flicker defaults are fitted to no process, and the ring has no regulator yet, so `model_rows` prints the jitter under two changed conditions beside `jitter_ps`. Neither figure has a row, and neither gates anything.
+
+### Ten times the flicker
+
+The table gives the white part and the flicker corner of the ring, the bias and the pump apart. ngspice writes each device's 1/f generator in its own column of the `.noise` output (`onoise_DEVICE_1overf`), and the bench takes the flicker from those columns and the white part as the rest of the device's density. Ten times the flicker in power is therefore ten times each of the three flicker corners, with the white parts as they are. The divider's stages use their white part alone, as in the estimate, and the reference and the filter resistor are white.
+
+The separation was checked on one source, a single `nmos_rvt` of 32 fins and one gate as in the footer's fixed leg, at 0.7 V on its gate and 0.15 V on its drain, with the tt card at 25 °C. `.noise` of its drain current ran at 1 MHz and 10 MHz, once with the kit's card and once with a copy of the card that adds NOIA, NOIB and NOIC ten times the defaults to `nmos_rvt`. Each density is the device's total and its `_1overf` column, squared.
+
+| Card | Offset | Total (A²/Hz) | Flicker column (A²/Hz) | Total less flicker (A²/Hz) |
+|---|---|---|---|---|
+| Kit | 1 MHz | 5.239e-22 | 4.362e-22 | 8.766e-23 |
+| Kit | 10 MHz | 1.313e-22 | 4.362e-23 | 8.766e-23 |
+| NOIA, NOIB, NOIC × 10 | 1 MHz | 4.450e-21 | 4.362e-21 | 8.766e-23 |
+| NOIA, NOIB, NOIC × 10 | 10 MHz | 5.239e-22 | 4.362e-22 | 8.766e-23 |
+
+The flicker column falls exactly as 1/f and grows exactly tenfold with the parameters, while the rest does not move with either, so the column is the whole flicker and the rest is white. This device's own corner is 4.98 MHz with the defaults.
+
+### Supply noise
+
+The supply noise is white at 100 nV/√Hz from 10 kHz to 1 GHz. It moves the ring's frequency through the pushing k of the fit's table (`supply_pushing`, at the band and `vctrl` for 6.5 GHz), which is measured at DC alone, from the supply 17.5 mV either side of the corner. It is taken as flat over frequency, because nothing measures it above DC. Above the header filter's pole near 0.32 MHz the header's gate follows the supply through its capacitor rather than through the bias leg, so the pushing there may differ from its DC value in either direction. The ring's phase noise from the supply is then S(f) = (k·v_n/f)², and the loop high-passes it as the ring's own noise, through 1/(1 + G) at N = 26 in the band for 6.5 GHz. Only the ring's pushing is counted, and the bias, the pump and the divider are taken as quiet to their supply.
+
+The share is integrated over the row's band of 10 kHz to 125 MHz, so that it adds in rss to `jitter_ps` over the same offsets and the same loop model. The comment on its line also gives it over the noise's whole band to 1 GHz. Above the loop's bandwidth the density falls as 1/f², so the part above 125 MHz is small.
+
+### Figures at tt
+
+These come from `signoff sim signoff/portile.toml model --corner tt` on this tree, in `build/signoff/portile.sim.model/spec/model/tt`. The ring ran at 6.450 GHz in band 16 at 0.3598 V, the loop at 6.5 GHz had a bandwidth of 9.50 MHz and 64.6° of margin, and the fit's pushing was 15.19 GHz/V.
+
+| Figure | Value |
+|---|---|
+| `ring_thermal_at_1mhz`, `ring_flicker_corner` | −83.05 dBc/Hz, 0.747 MHz |
+| `bias_at_1mhz`, `bias_flicker_corner` | −83.68 dBc/Hz, 0.046 MHz |
+| `pump_current_noise`, `pump_flicker_corner` | 0.065 pA/√Hz, 0.165 MHz |
+| `divider_jitter` | 459 fs |
+| `jitter_ps` | 1.37 ps (ring 1.21 ps, resistor 0.54 ps, bias 0.26 ps, divider 0.18 ps, reference 0.13 ps, pump 0.03 ps) |
+| `jitter_flicker_x10_ps` | 1.78 ps, of which the ring alone 1.66 ps |
+| `jitter_supply_share_ps` | 17.54 ps over 10 kHz to 125 MHz, 17.8 ps to 1 GHz |
+| `jitter_with_supply_ps` | 17.59 ps |
+
+Ten times the flicker keeps the estimate inside the specification's 4 ps and its stretch of 3 ps. The supply's share does not fit the architecture's budget of 1.0 ps for this supply noise, which assumes a regulator that holds the pushing to 0.1 of f per volt (`ring-supply-noise.md`).
