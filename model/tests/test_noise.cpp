@@ -5,6 +5,10 @@
 #include <cmath>
 #include <complex>
 #include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <string>
+#include <unistd.h>
 
 using namespace check;
 using model::Source;
@@ -307,23 +311,45 @@ void add_noise_tests(Suite& suite, const std::string& cases)
         });
     }
 
-    // The supply share reads its pushing from the parameter table
+    // Break the pushing line of the complete table, so that every other line stays as that table has it
     const struct {
         const char* name;
-        const char* file;
+        const char* line;
         const char* fragment;
     } pushing_failures[] = {
-        {"garbled supply pushing", "pushing_garbled.txt", "pushing_garbled.txt:26: value '14GHz' of 'supply_pushing' is not a number"},
-        {"missing supply pushing", "pushing_missing.txt", "no 'supply_pushing'"},
+        {"garbled supply pushing", "supply_pushing 14GHz GHz/V  # test value\n", "value '14GHz' of 'supply_pushing' is not a number"},
+        {"missing supply pushing", "", "no 'supply_pushing'"},
     };
     for (const auto& failure : pushing_failures) {
         suite.add(std::string("noise: ") + failure.name + " fails", [=] {
-            expect_error(
-                [&] {
-                    const model::Parameters parameters = model::Parameters::read(folder + failure.file);
-                    model::bracket_jitter(parameters, model::NoiseTable::read(folder + "noise_complete.txt"));
-                },
-                failure.fragment);
+            std::ifstream complete(folder + "complete.txt");
+            expect(bool(complete), "cannot read " + folder + "complete.txt");
+            std::string text;
+            int replaced = 0;
+            for (std::string line; std::getline(complete, line);) {
+                if (line.rfind("supply_pushing ", 0) == 0) {
+                    text += failure.line;
+                    ++replaced;
+                } else {
+                    text += line + "\n";
+                }
+            }
+            expect(replaced == 1, "complete.txt holds " + std::to_string(replaced) + " supply_pushing lines");
+            const std::string path = (std::filesystem::temp_directory_path() /
+                                      ("model_tests_" + std::to_string(::getpid()) + "_pushing.txt")).string();
+            std::ofstream(path) << text;
+            try {
+                expect_error(
+                    [&] {
+                        const model::Parameters parameters = model::Parameters::read(path);
+                        model::bracket_jitter(parameters, model::NoiseTable::read(folder + "noise_complete.txt"));
+                    },
+                    failure.fragment);
+            } catch (...) {
+                std::filesystem::remove(path);
+                throw;
+            }
+            std::filesystem::remove(path);
         });
     }
 }
