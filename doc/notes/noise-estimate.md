@@ -101,4 +101,4 @@ These come from `signoff sim signoff/portile.toml model --corner tt` on this tre
 | `jitter_supply_share_ps` | 17.54 ps over 10 kHz to 125 MHz, 17.8 ps to 1 GHz |
 | `jitter_with_supply_ps` | 17.59 ps |
 
-Ten times the flicker keeps the estimate inside the specification's 4 ps and its stretch of 3 ps. The supply's share does not fit the architecture's budget of 1.0 ps for this supply noise, which assumes a regulator that holds the pushing to 0.1 of f per volt (`ring-supply-noise.md`).
+Ten times the flicker keeps the estimate inside the specification's 4 ps and its stretch of 3 ps. The ring's part grows only from 1.21 to 1.66 ps, because the loop's 1/(1 + G) falls as f² below its bandwidth and leaves little of the 1/f³ part. Through the first-order high-pass at 6 MHz of Against the budget, the same table's ring part would grow from 1.51 to 3.06 ps. The supply's share does not fit the architecture's budget of 1.0 ps for this supply noise, which assumes a regulator that holds the pushing to 0.1 of f per volt (`ring-supply-noise.md`).
