@@ -82,11 +82,11 @@ The flicker column falls exactly as 1/f and grows exactly tenfold with the param
 
 ### Supply noise
 
-The supply noise is white at 100 nV/√Hz from 10 kHz to 1 GHz. It moves the ring's frequency through the pushing k of the fit's table (`supply_pushing`, at the band and `vctrl` for 6.5 GHz), which is measured at DC alone, from the supply 17.5 mV either side of the corner. It is taken as flat over frequency, because nothing measures it above DC. Above the header filter's pole near 0.32 MHz the header's gate follows the supply through its capacitor rather than through the bias leg, so the pushing there may differ from its DC value in either direction. The ring's phase noise from the supply is then S(f) = (k·v_n/f)², and the loop high-passes it as the ring's own noise, through 1/(1 + G) at N = 26 in the band for 6.5 GHz. Only the ring's pushing is counted, and the bias, the pump and the divider are taken as quiet to their supply.
+The supply noise is white at 100 nV/√Hz from 10 kHz to 1 GHz. It moves the ring's frequency through the pushing k of the fit's table (`supply_pushing`, at the band and `vctrl` for 6.5 GHz), which is measured at DC alone, from the supply 17.5 mV either side of the corner. It is taken as flat over frequency, because nothing measures it above DC. The ring's phase noise from the supply is then S(f) = (k·v_n/f)², and the loop high-passes it as the ring's own noise, through 1/(1 + G) at N = 26 in the band for 6.5 GHz. Note that above the header filter's pole near 0.32 MHz the header's gate follows the supply through the filter's capacitor rather than through the bias leg, so the pushing there may differ from its DC value in either direction. Only the ring's pushing is counted, and the bias, the pump and the divider are taken as quiet to their supply.
 
-The share is integrated over the row's band of 10 kHz to 125 MHz, so that it adds in rss to `jitter_ps` over the same offsets and the same loop model. The comment on its line also gives it over the noise's whole band to 1 GHz. Above the loop's bandwidth the density falls as 1/f², so the part above 125 MHz is small.
+The share is integrated over the row's band of 10 kHz to 125 MHz, so that it adds in rss to `jitter_ps` over the same offsets and the same loop model. The comment on the figure's line in the bench's log also gives it over the noise's whole band to 1 GHz. Above the loop's bandwidth the density falls as 1/f², so the part above 125 MHz is small.
 
-### Figures at tt
+### Brackets at tt
 
 These come from `signoff sim signoff/portile.toml model --corner tt` on this tree, in `build/signoff/portile.sim.model/spec/model/tt`. The ring ran at 6.450 GHz in band 16 at 0.3598 V, the loop at 6.5 GHz had a bandwidth of 9.50 MHz and 64.6° of margin, and the fit's pushing was 15.19 GHz/V.
 
