@@ -24,7 +24,8 @@ void write_spectra(const std::string& path, const model::PhaseNoise& noise)
     std::ofstream file(path);
     if (!file)
         throw std::runtime_error("cannot write " + path);
-    file << "# Output phase noise at " << noise.carrier() / 1e9 << " GHz by source, an estimate, dBc/Hz\n";
+    file << "# Output phase noise at " << noise.carrier() / 1e9
+         << " GHz by source, an estimate with the BSIM-CMG model's default flicker, dBc/Hz\n";
     file << "offset_hz";
     for (model::Source source : model::sources)
         file << ' ' << model::source_name(source);
