@@ -233,8 +233,8 @@ pump_deck() {
         gate_driven div "$(divider_edges $offsets)" 2
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
         echo "xpfd vdd 0 ref div up upb dn dnb pfd"
-        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl $pump"
-        echo "xfilter vctrl 0 filter"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl zero $pump"
+        echo "xfilter vctrl 0 zero filter"
         echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
         echo "rforce vctrl vctrl_force 1"
         echo "vforce vctrl_force 0 $vctrl"
@@ -280,7 +280,7 @@ lock_window_deck() {
         gate_driven clear "$(smooth_clock 250e6 1.11e-9)" 1
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
         echo "xpfd vdd 0 ref div up upb dn dnb pfd"
-        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl vctrl pump"
         echo "xlock vdd 0 up dn clear wide_sel wide lock_window"
         echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
         echo "rforce vctrl vctrl_force 1"
@@ -309,8 +309,8 @@ hold_deck() {
         echo "rdn dn 0 1k"
         echo "rdnb dnb vdd_drive 1k"
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
-        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
-        echo "xfilter vctrl 0 filter"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl zero pump"
+        echo "xfilter vctrl 0 zero filter"
         echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
         for net in hold ib_pump ib_amp ib_vco vmid vctrl; do
             echo "c$net $net 0 {1f*wire_scale}"
@@ -332,9 +332,10 @@ release_deck() {
         gate_driven div "$(smooth_clock 250e6 -0.99e-9)" 2
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
         echo "xpfd vdd 0 ref div up upb dn dnb pfd"
-        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
-        echo "vsense vctrl filtered 0"
-        echo "xfilter filtered 0 filter"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl zero pump"
+        # Sense at the filter's ground, which carries the charge of both of its pins
+        echo "xfilter vctrl filter_ground zero filter"
+        echo "vsense filter_ground 0 0"
         echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
         for net in ref div hold up upb dn dnb ib_pump ib_amp ib_vco vmid vctrl; do
             echo "c$net $net 0 {1f*wire_scale}"
@@ -691,7 +692,7 @@ wrdata $name.txt v(up) v(dn) v(wide)
 # slow tail toward vmid from three points 150 ns apart, and the filter's elements at the corner
 hold_constant() {
     local name=$1
-    hold_deck "$name" ".ic v(vctrl)=0.20 v(xfilter.zero)=0.20
+    hold_deck "$name" ".ic v(vctrl)=0.20 v(zero)=0.20
 .control
 set wr_singlescale
 set wr_vecnames

@@ -61,7 +61,7 @@ NNclear clear clear_gate 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15
 * blocks
 xbias vdd_bias 0 pd ib_pump ib_amp ib_vco vmid bias
 xpfd vdd_pfd 0 ref div up upb dn dnb pfd
-xpump vdd_pump 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump
+xpump vdd_pump 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl vctrl pump
 xlock vdd_lock 0 up dn clear wide_sel wide lock_window
 
 * oscillator header diode on ib_vco

@@ -225,7 +225,7 @@ vbp=$({
     echo "vdd vdd 0 {vdd}"
     echo "vctrl vctrl 0 $vcorrected"
     echo "xbias vdd 0 0 ib_pump ib_amp ib_vco vmid bias"
-    echo "xpump vdd 0 0 vdd 0 vdd ib_pump ib_amp 0 vdd 0 vmid vctrl pump"
+    echo "xpump vdd 0 0 vdd 0 vdd ib_pump ib_amp 0 vdd 0 vmid vctrl vctrl pump"
     echo "xvco vdd 0 vctrl ib_vco 0 0 0 0 0 0 0 clk_p clk_n clk_pll vco"
     echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
 } | operating_point pump_bias xpump.vbp "the pump's bias")
@@ -276,7 +276,7 @@ closed_run() {
     deck "$name" "$code" "$(reference "$delay")
 $(lock_clear "$delay")
 rhold hold 0 1k
-$(start_nodes "$code") v(xpll.vctrl)=$vcorrected v(xpll.xfilter.zero)=$vcorrected v(xpll.xpump.vbp)=$vbp
+$(start_nodes "$code") v(xpll.vctrl)=$vcorrected v(xpll.zero)=$vcorrected v(xpll.xpump.vbp)=$vbp
 .tran $step $stop uic
 .control
 set wr_singlescale
@@ -320,8 +320,8 @@ settling_run() {
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
         echo "rib_vco ib_vco vdd 30k"
         echo "xpfd vdd 0 ref div up upb dn dnb pfd"
-        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump"
-        echo "xfilter vctrl 0 filter"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl zero pump"
+        echo "xfilter vctrl 0 zero filter"
         echo "xlock vdd 0 up dn clear wide_sel wide lock_window"
         for net in ib_pump ib_amp ib_vco vmid div up upb dn dnb vctrl clear wide_sel wide; do
             echo "c$net $net 0 {1f*wire_scale}"
@@ -333,7 +333,7 @@ settling_run() {
         echo "bdiv div_src 0 v = {vdd} / 2 * (1 + tanh(150 * (cos(2 * pi * (v(phase) / 26 - $start_phase - 2 / 26)) - cos(2 * pi * 2 / 26))))"
         echo "xdiv1 div_src div_b vbench 0 bench_inv"
         echo "xdiv2 div_b div vbench 0 bench_inv"
-        echo ".ic v(vdd)=$vdd v(vbench)=$vdd v(phase)=0 v(vctrl)=$vcorrected v(xfilter.zero)=$vcorrected v(xpump.vbp)=$vbp"
+        echo ".ic v(vdd)=$vdd v(vbench)=$vdd v(phase)=0 v(vctrl)=$vcorrected v(zero)=$vcorrected v(xpump.vbp)=$vbp"
         echo ".tran $step $stop uic"
         echo ".control"
         echo "set wr_singlescale"

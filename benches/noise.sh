@@ -314,7 +314,7 @@ noise_pump_deck() {
         noise_kit ""
         echo "xbias vdd 0 0 ib_pump ib_amp ib_vco vmid bias"
         echo "rib_vco ib_vco vdd 30k"
-        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp 0 vbench 0 vmid vctrl pump"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp 0 vbench 0 vmid vctrl vctrl pump"
         echo "vup up 0 0"
         echo "vdn dn 0 0"
         echo "vupb upb 0 {vdd}"

@@ -31,14 +31,14 @@ NNdiv div div_gate 0 0 nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15
 * blocks
 xbias vdd_bias 0 pd ib_pump ib_amp ib_vco vmid bias
 xpfd vdd_pfd 0 ref div up upb dn dnb pfd
-xpump vdd_pump 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl pump
-xfilter vfilter 0 filter
+xpump vdd_pump 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl zero pump
+xfilter vctrl vfilter zero filter
 
 * oscillator header diode on ib_vco
 NPvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15
 
-* pump current into the filter
-vsense vctrl vfilter 0
+* pump current into the filter, sensed at its ground, which carries the charge of both of its pins
+vsense vfilter 0 0
 
 * wires between blocks
 Cref ref 0 {1f*wire_scale}

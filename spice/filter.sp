@@ -1,5 +1,5 @@
 * Loop filter
-.subckt filter vctrl vss
+.subckt filter vctrl vss zero
 * 9.0 kohm: bandwidth near 9.4 MHz at N = 26 with the measured 4.2 GHz/V and 42 uA at tt, and
 * 7.6 to 10.2 MHz over every N, band and corner in the fitted model, inside 6 to 15 MHz
 R1 vctrl zero {9.0k*res_scale}

@@ -1,5 +1,5 @@
 * Current-steering charge pump
-.subckt pump vdd vss up upb dn dnb ib ib_amp hold trim0 trim1 vmid vctrl
+.subckt pump vdd vss up upb dn dnb ib ib_amp hold trim0 trim1 vmid vctrl zero
 
 * sink reference
 NP1 ib ib vdd vdd pmos_rvt l=20n nfin=7 asej=7.7e-15 adej=7.7e-15 $ 7 fins: takes the 10 uA of the bias sink
@@ -61,6 +61,9 @@ NP12 holdb hold vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin:
 NN15 holdb hold vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: static inverter
 NN16 vctrl hold vmid vss nmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins lvt: with NP13 about 2 kohm near 0.35 V
 NP13 vctrl holdb vmid vdd pmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins lvt: with NN16 about 2 kohm near 0.35 V
+* Hold also pulls the filter's capacitor straight to vmid, because through the filter's resistor alone the pull is too slow at ss.
+NN26 zero hold vmid vss nmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins lvt: with NP23 about 2 kohm near 0.35 V
+NP23 zero holdb vmid vdd pmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins lvt: with NN26 about 2 kohm near 0.35 V
 
 * wire loads
 Cvbr vbr vss {0.15f*wire_scale}

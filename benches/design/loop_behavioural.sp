@@ -35,8 +35,8 @@ aout [up_d dn_d] [up dn] dac
 
 * pump
 bpump 0 vctrl i = {icp}*(v(up) - v(dn))/{vdd}
-xfilter vctrl 0 filter
-.ic v(vctrl)={vstart} v(xfilter.zero)={vstart}
+xfilter vctrl 0 zero filter
+.ic v(vctrl)={vstart} v(zero)={vstart}
 
 .tran 2p 400n uic
 .control
