@@ -247,25 +247,6 @@ pump_deck() {
     } > "$name.sp"
 }
 
-# Write the pump's subcircuit again as pump_mismatch, with a threshold offset drawn for each
-# transistor of each instance. The offset's sigma is vt_sigma over the root of the device's fins,
-# and .param mismatch of 0 turns it off.
-pump_mismatch_cell() {
-    awk '
-        /^\.subckt pump / { inside = 1; sub(/^\.subckt pump /, ".subckt pump_mismatch ") }
-        inside && /^N/ {
-            fins = ""
-            for (field = 1; field <= NF; field++)
-                if ($field ~ /^nfin=/) fins = substr($field, 6)
-            if (fins == "") { print "fit: no nfin on " $1 " of the pump" > "/dev/stderr"; exit 1 }
-            $0 = $0 " delvtrand={mismatch*agauss(0, vt_sigma/sqrt(" fins "), 1)}"
-        }
-        inside && /^\.ends/ { $0 = ".ends pump_mismatch"; inside = 0; found = 1; print; next }
-        inside { print }
-        END { if (!found) { print "fit: no pump subcircuit in the netlist" > "/dev/stderr"; exit 1 } }
-    ' "$netlist"
-}
-
 # Write a deck of the bias, PFD, pump and lock window, with the divider's output offset from the
 # reference by the given ps in each cycle, vctrl held at 0.35 V, and clear driven as the logic does
 lock_window_deck() {
@@ -577,19 +558,23 @@ cycle_charges() {
 
 # Run the pump at one vctrl with div in phase for two cycles and then 100 and 200 ps late and
 # early, and write the up and down currents in uA from the charge's slope between 100 and 200 ps,
-# where turn-on and the reset's overlap cancel. A seed draws the pump's mismatch. Without one, div
-# also steps 10 and 20 ps either side of ref for the phase of zero net charge, and vmid, the net
-# charge in phase and the shortest up or dn pulse in phase (the PFD's reset delay) are written too.
+# where turn-on and the reset's overlap cancel. Without a seed, div also steps 10 and 20 ps either
+# side of ref for the phase of zero net charge, and vmid, the net charge in phase and the shortest
+# up or dn pulse in phase (the PFD's reset delay) are written too. A seed draws the mismatch of
+# every device in the cells (mismatch.spice of the fit's folder), and a ladder given with it adds
+# those steps and 40 ps either side for the phase of zero net charge alone.
 pump_currents() {
-    local name=$1 vctrl=$2 seed=${3:-} cell=pump extra="" offsets="0 0 -20 -10 10 20 100 200 -100 -200"
+    local name=$1 vctrl=$2 seed=${3:-} ladder=${4:-} offsets="0 0 -20 -10 10 20 100 200 -100 -200" cells=$netlist extra=""
     if [ -n "$seed" ]; then
-        cell=pump_mismatch
-        extra="$(pump_mismatch_cell)
-.param mismatch=1"
+        cells=$PWD/mismatch.spice
+        [ -s "$cells" ] || { echo "fit: no mismatch netlist $cells" >&2; exit 1; }
+        extra=".param mismatch=1"
         offsets="0 0 100 200 -100 -200"
+        if [ -n "$ladder" ]; then offsets="0 0 -40 -20 -10 10 20 40 100 200 -100 -200"; fi
     fi
-    pump_deck "$name" "$vctrl" "$offsets" "$cell" "$extra
+    netlist=$cells pump_deck "$name" "$vctrl" "$offsets" pump "$extra
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
@@ -603,17 +588,22 @@ wrdata $name.txt i(vforce) v(up) v(dn)
     simulate "$name"
     table_columns "$name.txt" "i(vforce) v(up) v(dn)"
     {
-        cycle_charges "$name.txt" 0.5e-9 "$(wc -w <<< "$offsets")" | awk -v offsets="$offsets" -v seed="$seed" '
+        cycle_charges "$name.txt" 0.5e-9 "$(wc -w <<< "$offsets")" | awk -v offsets="$offsets" -v seed="$seed" -v ladder="$ladder" '
             { charge[NR] = $1 }
             END {
                 count = split(offsets, offset, " ")
                 for (k = 1; k <= count; k++) at[offset[k] + 0] = charge[k]
                 printf "up_current %.4f\ndown_current %.4f\n", 10 * (at[200] - at[100]), 10 * (at[-100] - at[-200])
-                if (seed != "") exit
-                printf "charge_in_phase %.4f\n", at[0]
-                count = split("-200 -100 -20 -10 0 10 20 100 200", ladder, " ")
-                for (i = 1; i < count; i++) {
-                    a = ladder[i] + 0; b = ladder[i + 1] + 0
+                if (seed != "" && ladder == "") exit
+                if (seed == "") printf "charge_in_phase %.4f\n", at[0]
+
+                # Sort the offsets run and take the first rise of the charge through zero
+                steps = 0
+                for (value in at) step[++steps] = value + 0
+                for (i = 2; i <= steps; i++)
+                    for (j = i; j > 1 && step[j - 1] > step[j]; j--) { swap = step[j]; step[j] = step[j - 1]; step[j - 1] = swap }
+                for (i = 1; i < steps; i++) {
+                    a = step[i]; b = step[i + 1]
                     if (at[a] <= 0 && at[b] > 0) { printf "zero_charge_phase %.3f\n", a - at[a] * (b - a) / (at[b] - at[a]); exit }
                 }
             }'
@@ -636,7 +626,8 @@ wrdata $name.txt i(vforce) v(up) v(dn)
                 }' "$name.txt"
         fi
     } > "$name.part"
-    [ "$(wc -l < "$name.part")" = "$([ -n "$seed" ] && echo 2 || echo 6)" ] || { echo "fit: no figures from $name" >&2; exit 1; }
+    [ "$(wc -l < "$name.part")" = "$(if [ -z "$seed" ]; then echo 6; elif [ -n "$ladder" ]; then echo 3; else echo 2; fi)" ] ||
+        { echo "fit: no figures from $name" >&2; exit 1; }
     mv "$name.part" "$name.fig"
 }
 
@@ -940,6 +931,9 @@ period_estimate() {
     awk -v p="$1" -v code="$2" -v margin="${3:-1.2}" 'BEGIN { printf "%.4e", p * margin * (1 + 5 * code / 127) }'
 }
 
+# Seeds of the mismatch runs, fixed so that every corner draws the same dies
+mismatch_seeds="1 2 3 4 5 6 7 8"
+
 # Measure every block at the corner and write the loop model's parameter table FILE in SIGNOFF_DIR
 fit_corner() (
     set -euo pipefail
@@ -952,6 +946,11 @@ fit_corner() (
     cd "$work"
     temperature=$(corner_temperature)
     fit_log "corner $corner at $vdd V and $temperature C, $fit_cores runs at once, decks in $work"
+
+    # Draw a threshold offset on every device of the cells for the mismatch seeds
+    [ -x "$measure/mismatch" ] || { echo "fit: $measure/mismatch is missing, build it with make" >&2; exit 1; }
+    "$measure/mismatch" "$netlist" mismatch.spice > mismatch.log
+    fit_log "mismatch netlist: $(cat mismatch.log)"
 
     # Find the header's start and the ring's period at code 0
     header_start
@@ -974,7 +973,10 @@ fit_corner() (
         queue+=("band_$code oscillator_sweep band_$code $code $(period_estimate "$period" "$code") ${band_levels// /,}")
     done
     queue+=("pump_0.20 pump_currents pump_0.20 0.20" "pump_0.50 pump_currents pump_0.50 0.50")
-    for seed in 1 2 3 4 5 6 7 8; do queue+=("seed_$seed pump_currents seed_$seed 0.35 $seed"); done
+    for seed in $mismatch_seeds; do
+        queue+=("seed_${seed}_0.35 pump_currents seed_${seed}_0.35 0.35 $seed ladder")
+        for level in 0.20 0.50; do queue+=("seed_${seed}_$level pump_currents seed_${seed}_$level $level $seed"); done
+    done
     queue+=("hold hold_constant hold" "release release_charge release" "divider divider_delay divider 6.5e9")
 
     # Run the queue. Once the fit's codes and vmid are in, put the runs at the band that the search
@@ -1061,18 +1063,41 @@ band_figures() {
     awk -v code="$2" '$1 ~ /^frequency_at_/ { sub(/^frequency_at_/, "", $1); print code, $1, $2 }' "$1.fig"
 }
 
+# Print the table lines of one mismatch seed under a die's name: its seed, its currents at the
+# window's centre and ends, and its zero-charge phase
+die_lines() {
+    local die=$1 seed=$2 at=$3 why=$4 level
+    local deck="fit.sh pump deck $at with the mismatch of seed $seed"
+    echo "${die}_seed $seed seed  # $deck, $why"
+    echo "${die}_up_current $(figure "seed_${seed}_0.35" up_current) uA  # $deck, i_up at 0.35 V, trim 01"
+    echo "${die}_down_current $(figure "seed_${seed}_0.35" down_current) uA  # $deck, i_dn at 0.35 V, trim 01"
+    for level in 0.20 0.50; do
+        echo "${die}_up_current_at_$level $(figure "seed_${seed}_$level" up_current) uA  # $deck, i_up at $level V, trim 01"
+        echo "${die}_down_current_at_$level $(figure "seed_${seed}_$level" down_current) uA  # $deck, i_dn at $level V, trim 01"
+    done
+    echo "${die}_zero_charge_phase $(figure "seed_${seed}_0.35" zero_charge_phase) ps  # $deck, div after ref where the net charge per cycle is zero at 0.35 V"
+}
+
 # Write the parameter table from the jobs' figures
 fit_assemble() {
     local file=$1 band=$2 vband=$3 temperature=$4 at="at $corner" error seed worst=0 worst_seed=0 up down share
     local deck="fit.sh oscillator deck $at"
 
-    # Find the seed with the largest (up - down) / mean
-    for seed in 1 2 3 4 5 6 7 8; do
-        up=$(figure "seed_$seed" up_current)
-        down=$(figure "seed_$seed" down_current)
+    # Find the seed with the largest (up - down) / mean, the seeds with the lowest and highest
+    # down current and the seed with the largest zero-charge phase either way, all at 0.35 V
+    local low_seed="" high_seed="" offset_seed="" low high offset phase
+    for seed in $mismatch_seeds; do
+        up=$(figure "seed_${seed}_0.35" up_current)
+        down=$(figure "seed_${seed}_0.35" down_current)
+        phase=$(figure "seed_${seed}_0.35" zero_charge_phase)
         share=$(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.3f", 200 * (u - d) / (u + d) }')
+        fit_log "seed $seed: i_up $up uA, i_dn $down uA at 0.35 V, mismatch $share %, zero charge at $phase ps"
         if awk -v a="$share" -v b="$worst" 'BEGIN { exit !(a * a > b * b) }'; then worst=$share; worst_seed=$seed; fi
+        if [ -z "$low_seed" ] || awk -v a="$down" -v b="$low" 'BEGIN { exit !(a < b) }'; then low=$down; low_seed=$seed; fi
+        if [ -z "$high_seed" ] || awk -v a="$down" -v b="$high" 'BEGIN { exit !(a > b) }'; then high=$down; high_seed=$seed; fi
+        if [ -z "$offset_seed" ] || awk -v a="$phase" -v b="$offset" 'BEGIN { exit !(a * a > b * b) }'; then offset=$phase; offset_seed=$seed; fi
     done
+    fit_log "lowest down current in seed $low_seed, highest in seed $high_seed, largest zero-charge phase in seed $offset_seed"
 
     # Fit the bands and find the fit's error at the check codes
     {
@@ -1102,6 +1127,9 @@ fit_assemble() {
         done
         echo "pump_mismatch_worst $worst %  # fit.sh pump deck $at with mismatch, (i_up - i_dn) / mean at 0.35 V, largest of seeds 1 to 8"
         echo "pump_mismatch_seed $worst_seed seed  # fit.sh pump deck $at with mismatch, the seed of pump_mismatch_worst"
+        die_lines low_die "$low_seed" "$at" "lowest i_dn at 0.35 V of seeds 1 to 8"
+        die_lines high_die "$high_seed" "$at" "highest i_dn at 0.35 V of seeds 1 to 8"
+        die_lines offset_die "$offset_seed" "$at" "largest zero-charge phase either way of seeds 1 to 8"
         echo "pfd_reset_delay $(figure pump_0.35 pfd_pulse) ps  # fit.sh pump deck $at, shortest up or dn pulse with ref and div in phase"
         echo "zero_charge_phase $(figure pump_0.35 zero_charge_phase) ps  # fit.sh pump deck $at, div after ref where the net charge per cycle is zero at 0.35 V"
         echo "divider_delay $(figure divider delay) ps  # fit.sh divider deck $at, clk_p rising to div rising at 6.5 GHz and N = 26 ($(figure divider to_prescaled) ps to prescaled, $(figure divider to_div) ps to div)"
