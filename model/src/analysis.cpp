@@ -197,4 +197,28 @@ Sweep sweep_lock_points(const Parameters& parameters)
     return sweep;
 }
 
+std::vector<DieSweep> sweep_dies(const Parameters& parameters)
+{
+    std::vector<DieSweep> dies = {{"nominal", 0, sweep_lock_points(parameters)}};
+    for (const Die& die : parameters.dies)
+        dies.push_back({die.name, die.seed, sweep_lock_points(parameters.with_die(die))});
+    return dies;
+}
+
+WorstDies worst_dies(const std::vector<DieSweep>& dies)
+{
+    if (dies.empty())
+        throw std::runtime_error("no die to take the worst of");
+    WorstDies worst{&dies.front(), &dies.front(), &dies.front()};
+    for (const DieSweep& die : dies) {
+        if (die.sweep.bandwidth.least < worst.lowest_bandwidth->sweep.bandwidth.least)
+            worst.lowest_bandwidth = &die;
+        if (die.sweep.bandwidth.greatest > worst.highest_bandwidth->sweep.bandwidth.greatest)
+            worst.highest_bandwidth = &die;
+        if (die.sweep.phase_margin.least < worst.least_margin->sweep.phase_margin.least)
+            worst.least_margin = &die;
+    }
+    return worst;
+}
+
 }

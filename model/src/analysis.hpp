@@ -107,4 +107,23 @@ struct Sweep {
 
 Sweep sweep_lock_points(const Parameters& parameters);
 
+// Sweep of one die, seed 0 for the nominal die
+struct DieSweep {
+    std::string name;
+    int seed = 0;
+    Sweep sweep;
+};
+
+// Sweeps of the nominal die and then of each die of the table
+std::vector<DieSweep> sweep_dies(const Parameters& parameters);
+
+// Dies of the least and greatest bandwidth and of the least phase margin, the first on a tie
+struct WorstDies {
+    const DieSweep* lowest_bandwidth = nullptr;
+    const DieSweep* highest_bandwidth = nullptr;
+    const DieSweep* least_margin = nullptr;
+};
+
+WorstDies worst_dies(const std::vector<DieSweep>& dies);
+
 }

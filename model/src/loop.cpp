@@ -20,6 +20,16 @@ constexpr int release_cycles = 10;
 
 }
 
+double pulse_charge(double up, double down, double reset_delay, double phase)
+{
+    return up * (reset_delay + std::max(phase, 0.0)) - down * (reset_delay + std::max(-phase, 0.0));
+}
+
+double zero_charge_correction(double up, double down, double reset_delay, double zero_charge_phase)
+{
+    return -pulse_charge(up, down, reset_delay, zero_charge_phase);
+}
+
 Loop::Loop(const Parameters& parameters)
     : parameters_(parameters),
       hold_resistance_(Filter::hold_resistance_for(parameters.hold_time_constant, parameters.filter_resistance,
@@ -213,12 +223,16 @@ Drive Loop::drive() const
         const double trim = trim_factor[controls_.trim & 3];
         drive.current = trim * ((up_ ? up_current() : 0) - (down_ ? down_current() : 0)) + extra_current_;
 
-        // The release charge was measured with ref and div in phase, so it holds the charge that
-        // the end of each PFD pulse adds already
-        const double mean = (up_current() + down_current()) / 2;
-        if (time_ < release_end_)
-            drive.current += (parameters_.hold_release_charge + trim * mean * parameters_.zero_charge_phase) *
-                             parameters_.reference_frequency;
+        // The release charge was measured with ref and div in phase, so it holds what the pulses
+        // and the correction at their end give in phase already
+        if (time_ < release_end_) {
+            const double up = up_current();
+            const double down = down_current();
+            const double delay = parameters_.pfd_reset_delay;
+            const double in_phase = pulse_charge(up, down, delay, 0) +
+                                    zero_charge_correction(up, down, delay, parameters_.zero_charge_phase);
+            drive.current += (parameters_.hold_release_charge - trim * in_phase) * parameters_.reference_frequency;
+        }
     }
     return drive;
 }
@@ -414,11 +428,13 @@ void Loop::run_until(double stop)
             up_ = down_ = false;
             reset_at_ = never;
 
-            // Add the net charge that the pump gives with ref and div in phase, at the end of the
-            // pulses where the pump gives it, so that the loop settles at the zero-charge phase
+            // Add the pump's correction at the end of the pulses, where the pump gives it, so that
+            // the loop settles at the zero-charge phase
             if (!forced_ && !controls_.hold && !controls_.pd) {
                 const double trim = trim_factor[controls_.trim & 3];
-                const double charge = -trim * (up_current() + down_current()) / 2 * parameters_.zero_charge_phase;
+                const double charge = trim * zero_charge_correction(up_current(), down_current(),
+                                                                    parameters_.pfd_reset_delay,
+                                                                    parameters_.zero_charge_phase);
                 filter_.set(filter_.vctrl() + charge / parameters_.filter_c2, filter_.vzero());
             }
         } else if (window_deadline_ <= time_) {

@@ -63,6 +63,15 @@ struct TileRecord {
     double shortest_low = std::numeric_limits<double>::infinity();
 };
 
+// Net charge of one pair of PFD pulses with div after ref by the phase, each pulse ending one
+// reset delay after the later edge, with the up and down currents on while their pulses last
+double pulse_charge(double up, double down, double reset_delay, double phase);
+
+// Charge that the pump gives at the end of each pair of pulses besides its currents, so that the
+// net charge of a cycle is zero at the die's zero-charge phase. The measured phase already holds
+// the overlap of the die's own unequal currents, so the correction takes that overlap out.
+double zero_charge_correction(double up, double down, double reset_delay, double zero_charge_phase);
+
 class Loop {
 public:
     explicit Loop(const Parameters& parameters);

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iterator>
 #include <sstream>
 #include <stdexcept>
 
@@ -103,6 +104,36 @@ const Count counts[] = {
     {"pump_mismatch_seed", seed, &Parameters::pump_mismatch_seed},
     {"vco_band_for_target", code, &Parameters::vco_band_for_target},
 };
+
+// Fields of a die's lines, each after the die's name and an underscore
+struct DieField {
+    const char* name;
+    const Quantity& quantity;
+    double Die::*field;
+};
+
+const DieField die_fields[] = {
+    {"up_current", amperes, &Die::up_current},
+    {"down_current", amperes, &Die::down_current},
+    {"up_current_at_0.20", amperes, &Die::up_current_low},
+    {"up_current_at_0.50", amperes, &Die::up_current_high},
+    {"down_current_at_0.20", amperes, &Die::down_current_low},
+    {"down_current_at_0.50", amperes, &Die::down_current_high},
+    {"zero_charge_phase", offset, &Die::zero_charge_phase},
+};
+
+// Index of the die that a name belongs to and the field after its prefix, or -1
+int die_of(const std::string& name, std::string& field)
+{
+    for (std::size_t i = 0; i < std::size(die_names); ++i) {
+        const std::string prefix = std::string(die_names[i]) + "_";
+        if (name.compare(0, prefix.size(), prefix) == 0) {
+            field = name.substr(prefix.size());
+            return static_cast<int>(i);
+        }
+    }
+    return -1;
+}
 
 // Band curve points are named band_NNN_at_V, for example band_014_at_0.35
 bool parse_band_name(const std::string& name, int& band, double& vctrl)
@@ -285,13 +316,46 @@ Parameters Parameters::read_band(const std::string& path)
     return parameters;
 }
 
-Parameters Parameters::read(const std::string& path)
+Parameters Parameters::with_die(const Die& die) const
+{
+    Parameters result = *this;
+    result.pump_up_current = die.up_current;
+    result.pump_down_current = die.down_current;
+    result.pump_up_current_low = die.up_current_low;
+    result.pump_up_current_high = die.up_current_high;
+    result.pump_down_current_low = die.down_current_low;
+    result.pump_down_current_high = die.down_current_high;
+    result.zero_charge_phase = die.zero_charge_phase;
+    result.dies.clear();
+    return result;
+}
+
+Parameters Parameters::read(const std::string& path, DieLines die_lines)
 {
     const Table table(path, "parameter table");
     Parameters parameters;
     parameters.bands.resize(band_count);
+    std::vector<Die> dies(std::size(die_names));
+    bool any_die = false;
 
     for (const TableEntry& entry : table.entries()) {
+        // Store a field of a die
+        std::string field_name;
+        const int die = die_of(entry.name, field_name);
+        if (die >= 0) {
+            any_die = true;
+            if (field_name == "seed") {
+                dies[die].seed = static_cast<int>(table.value(entry, seed));
+                continue;
+            }
+            const auto field = std::find_if(std::begin(die_fields), std::end(die_fields),
+                                            [&](const DieField& item) { return field_name == item.name; });
+            if (field == std::end(die_fields))
+                table.fail(entry, "unknown parameter '" + entry.name + "'");
+            dies[die].*(field->field) = table.value(entry, field->quantity);
+            continue;
+        }
+
         // Store a scalar or a count
         const auto scalar = std::find_if(std::begin(scalars), std::end(scalars),
                                          [&](const Scalar& item) { return entry.name == item.name; });
@@ -320,6 +384,18 @@ Parameters Parameters::read(const std::string& path)
             throw std::runtime_error(path + ": band " + std::to_string(band) + " has " +
                                      std::to_string(curve.vctrl.size()) + " points, expected 3 or more");
     }
+
+    // Check that every die is whole, or that none is given where none is needed
+    if (!any_die && die_lines == DieLines::optional)
+        return parameters;
+    for (std::size_t i = 0; i < dies.size(); ++i) {
+        const std::string prefix = std::string(die_names[i]) + "_";
+        table.find(prefix + "seed");
+        for (const DieField& field : die_fields)
+            table.find(prefix + field.name);
+        dies[i].name = die_names[i];
+    }
+    parameters.dies = dies;
     return parameters;
 }
 

@@ -13,6 +13,24 @@ struct BandCurve {
     std::vector<double> frequency;
 };
 
+// Pump of one mismatch seed, with its own currents at trim 01 and its own zero-charge phase
+struct Die {
+    std::string name;
+    int seed = 0;
+    double up_current = 0;
+    double down_current = 0;
+    double up_current_low = 0;
+    double up_current_high = 0;
+    double down_current_low = 0;
+    double down_current_high = 0;
+    double zero_charge_phase = 0;
+};
+
+// Dies that a table carries as "DIE_FIELD value unit" lines, in this order
+constexpr const char* die_names[] = {"low_die", "high_die", "offset_die"};
+
+enum class DieLines { optional, required };
+
 struct Parameters {
     double reference_frequency = 0;
     double supply = 0;
@@ -46,12 +64,19 @@ struct Parameters {
     int vco_band_for_target = 0;
     std::vector<BandCurve> bands;
 
+    // Mismatch seeds of lowest and highest down current and of largest zero-charge phase
+    std::vector<Die> dies;
+
+    // The same loop with a die's pump and zero-charge phase in place of the nominal die's
+    Parameters with_die(const Die& die) const;
+
     // Pump currents at any vctrl, linear between the three points and held beyond them
     double pump_up_current_at(double vctrl) const;
     double pump_down_current_at(double vctrl) const;
 
-    // Read a table of "name value unit  # source" lines, every name exactly once
-    static Parameters read(const std::string& path);
+    // Read a table of "name value unit  # source" lines, every name exactly once. The dies'
+    // lines are all there or, where optional, all absent.
+    static Parameters read(const std::string& path, DieLines dies = DieLines::optional);
 
     // Read a table of one band for a phase step with hold low: the reference, supply, temperature,
     // filter, pump at the lock point, PFD and divider delays, the pump's zero-charge phase, the

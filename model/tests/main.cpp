@@ -49,5 +49,6 @@ int main(int argc, char** argv)
     add_response_tests(suite);
     add_analysis_tests(suite);
     add_noise_tests(suite, cases);
+    add_mismatch_tests(suite, cases);
     return suite.run();
 }

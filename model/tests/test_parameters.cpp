@@ -37,6 +37,27 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         expect_near(parameters.bands[127].frequency[2], 3.95e9, 1, "band 127 at 0.50 V");
     });
 
+    suite.add("parameters: complete table reads its three dies in order", [folder] {
+        const Parameters parameters = Parameters::read(folder + "complete.txt", model::DieLines::required);
+        expect(parameters.dies.size() == 3, "dies read: " + std::to_string(parameters.dies.size()));
+        const model::Die& low = parameters.dies[0];
+        const model::Die& high = parameters.dies[1];
+        const model::Die& offset = parameters.dies[2];
+        expect(low.name == "low_die" && high.name == "high_die" && offset.name == "offset_die", "die names");
+        expect(low.seed == 3 && high.seed == 5 && offset.seed == 7, "die seeds");
+        expect_near(low.down_current, 29.5e-6, 1e-12, "low_die_down_current");
+        expect_near(low.up_current_low, 31.5e-6, 1e-12, "low_die_up_current_at_0.20");
+        expect_near(low.down_current_high, 31.0e-6, 1e-12, "low_die_down_current_at_0.50");
+        expect_near(high.up_current_high, 50e-6, 1e-12, "high_die_up_current_at_0.50");
+        expect_near(high.zero_charge_phase, 3.5e-12, 1e-18, "high_die_zero_charge_phase");
+        expect_near(offset.zero_charge_phase, -18e-12, 1e-18, "offset_die_zero_charge_phase");
+    });
+
+    suite.add("parameters: a table without dies reads where they are optional and fails where required", [folder] {
+        expect(Parameters::read(folder + "no_dies.txt").dies.empty(), "dies read from a table without them");
+        expect_error([&] { Parameters::read(folder + "no_dies.txt", model::DieLines::required); }, "no 'low_die_seed'");
+    });
+
     suite.add("parameters: band table reads one band, with a flat pump and the rest idle", [folder] {
         const Parameters parameters = Parameters::read_band(folder + "band_table.txt");
         expect(parameters.vco_band_for_target == 14, "band");
@@ -95,6 +116,12 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         {"band code that is not whole", "band_code_fraction.txt", "band_code_fraction.txt:2: 'vco_band_for_target' must be a band code"},
         {"band code beyond the bank", "band_code_beyond.txt", "band_code_beyond.txt:2: 'vco_band_for_target' must be a band code"},
         {"missing band for the target", "missing_band_code.txt", "no 'vco_band_for_target'"},
+        {"die without its zero-charge phase", "die_missing_line.txt", "no 'offset_die_zero_charge_phase'"},
+        {"die current that is not a number", "die_garbled_value.txt", "die_garbled_value.txt:18: value '29,5' of 'low_die_down_current' is not a number"},
+        {"die seed that is not whole", "die_seed_fraction.txt", "die_seed_fraction.txt:24: 'high_die_seed' must be a whole number"},
+        {"die line of no field", "die_unknown_field.txt", "die_unknown_field.txt:31: unknown parameter 'high_die_zero_charge'"},
+        {"die phase in volts", "die_wrong_unit.txt", "unit 'mV' of 'offset_die_zero_charge_phase', expected s"},
+        {"negative die current", "die_negative_current.txt", "'low_die_down_current_at_0.50' must be positive"},
     };
     for (const auto& failure : failures) {
         suite.add(std::string("parameters: ") + failure.name + " fails", [=] {

@@ -19,6 +19,15 @@ void print_extreme(const char* name, const char* unit, double value, const model
     std::printf("%s_band = %d\n", name, point.band);
 }
 
+void print_die(const model::DieSweep& die)
+{
+    const model::Sweep& sweep = die.sweep;
+    std::printf("%s_seed = %d\n", die.name.c_str(), die.seed);
+    std::printf("%s_bandwidth_min_mhz = %.4g\n", die.name.c_str(), sweep.bandwidth.least / 1e6);
+    std::printf("%s_bandwidth_max_mhz = %.4g\n", die.name.c_str(), sweep.bandwidth.greatest / 1e6);
+    std::printf("%s_phase_margin_min_deg = %.4g\n", die.name.c_str(), sweep.phase_margin.least);
+}
+
 void write_spectra(const std::string& path, const model::PhaseNoise& noise)
 {
     std::ofstream file(path);
@@ -72,12 +81,12 @@ int main(int argc, char** argv)
     }
 
     try {
-        const model::Parameters parameters = model::Parameters::read(tables[0]);
+        const model::Parameters parameters = model::Parameters::read(tables[0], model::DieLines::required);
         model::NoiseTable table;
         if (tables.size() == 2)
             table = model::NoiseTable::read(tables[1]);
 
-        // Sweep every lock point for the loop's extremes
+        // Sweep every lock point for the loop's extremes, at the nominal die and at each seed's
         const model::Sweep sweep = model::sweep_lock_points(parameters);
         std::fprintf(stderr, "model_rows: %d lock points for N of 13 to 26 within 0.20 to 0.50 V\n",
                      sweep.bandwidth.count);
@@ -87,9 +96,21 @@ int main(int argc, char** argv)
                 missing += " " + std::to_string(ratio);
             throw std::runtime_error("no band reaches N =" + missing + " within 0.20 to 0.50 V");
         }
-        print_extreme("bandwidth_min", "mhz", sweep.bandwidth.least / 1e6, sweep.bandwidth.at_least);
-        print_extreme("bandwidth_max", "mhz", sweep.bandwidth.greatest / 1e6, sweep.bandwidth.at_greatest);
-        print_extreme("phase_margin_min", "deg", sweep.phase_margin.least, sweep.phase_margin.at_least);
+        const std::vector<model::DieSweep> dies = model::sweep_dies(parameters);
+        const model::WorstDies worst = model::worst_dies(dies);
+        const model::DieSweep* lowest = worst.lowest_bandwidth;
+        const model::DieSweep* highest = worst.highest_bandwidth;
+        const model::DieSweep* least_margin = worst.least_margin;
+        print_extreme("bandwidth_min", "mhz", lowest->sweep.bandwidth.least / 1e6, lowest->sweep.bandwidth.at_least);
+        std::printf("bandwidth_min_seed = %d\n", lowest->seed);
+        print_extreme("bandwidth_max", "mhz", highest->sweep.bandwidth.greatest / 1e6,
+                      highest->sweep.bandwidth.at_greatest);
+        std::printf("bandwidth_max_seed = %d\n", highest->seed);
+        print_extreme("phase_margin_min", "deg", least_margin->sweep.phase_margin.least,
+                      least_margin->sweep.phase_margin.at_least);
+        std::printf("phase_margin_min_seed = %d\n", least_margin->seed);
+        for (const model::DieSweep& die : dies)
+            print_die(die);
         std::printf("loop_gain_spread = %.4g\n", sweep.loop_gain_spread());
         std::printf("loop_gain_min_n = %d\n", sweep.loop_gain.at_least.ratio);
         std::printf("loop_gain_min_band = %d\n", sweep.loop_gain.at_least.band);
