@@ -10,7 +10,7 @@ You build the library and the tools with `make -C model`, and run the tests with
 |---|---|
 | Filter | R in series with C1, C2 across them. A constant current adds charge to C1·vzero + C2·vctrl, and the voltage across R settles with τ = R·C1·C2/(C1 + C2). vctrl stops at ground or the supply while the pump pushes into the rail. |
 | Pump | Up and down currents from the table, times the trim (×0.75, ×1.0, ×1.25, ×1.5). Under `hold` both currents go to the dummy and vctrl is tied to `vmid` through the switch resistance that gives the table's hold time constant. Under `pd` no current flows. |
-| PFD | `up` rises on the reference, `dn` on `div`. Both fall one reset delay after the later of the two, so each pulse lasts at least the reset delay. |
+| PFD | `up` rises on the reference, `dn` on `div`. Both fall one reset delay after the later of the two, so each pulse lasts at least the reset delay. At the end of each pair of pulses the pump adds a correction charge, so that the net charge of a cycle is zero with `div` after the reference by the table's zero-charge phase (below). |
 | Lock window | `wide` is set when one pulse has run alone for longer than the width (60 ps, or 0.7 ns with `wide_sel`), and is cleared by the rising edge of `clear`. |
 | Ring | Frequency against vctrl in each band, interpolated between the measured points. Below the lowest point it falls linearly to the measured share at 0 V. Above the highest point it is held, because nothing above the pump's window was measured. `pd` stops the ring. |
 | Divider | Counts ring cycles. `div` rises one divider delay after the ring edge that completes the count and stays high for one prescaler cycle of four ring cycles. P and S are loaded on the edge that ends `div`, so N = 4P + S applies from the next period. `div_rstb` clears the count, and the first `div` follows four ring cycles after release. |
@@ -46,6 +46,28 @@ The fitted model adds these names. A temperature takes no prefix, and a count is
 | `pump_up_current_at_0.20`, `pump_up_current_at_0.50` | A | up current at the window's ends, trim 01 |
 | `pump_down_current_at_0.20`, `pump_down_current_at_0.50` | A | down current at the window's ends, trim 01 |
 | `pump_mismatch_worst`, `pump_mismatch_seed` | %, seed | worst signed (up − down)/mean at 0.35 V over the mismatch seeds, and its seed |
+| `DIE_seed` | seed | the mismatch seed of a die |
+| `DIE_up_current`, `DIE_down_current` | A | the die's currents at 0.35 V, trim 01 |
+| `DIE_up_current_at_0.20`, `DIE_up_current_at_0.50`, `DIE_down_current_at_0.20`, `DIE_down_current_at_0.50` | A | the die's currents at the window's ends, trim 01 |
+| `DIE_zero_charge_phase` | s | the die's own phase of zero net charge at 0.35 V, `div` after the reference |
+
+## Mismatch dies
+
+The fit draws a threshold offset on every device of the cells over seeds 1 to 8 (the bias, the PFD and the pump all mismatched at once) and measures each seed's currents at 0.20, 0.35 and 0.50 V and its zero-charge phase. It passes three seeds to the model as dies, each with its own currents and zero-charge phase. One seed can stand for more than one die.
+
+| Die | Seed chosen |
+|---|---|
+| `low_die` | lowest down current at 0.35 V |
+| `high_die` | highest down current at 0.35 V |
+| `offset_die` | largest zero-charge phase, either sign |
+
+`Parameters::read` accepts a table with all three dies or with none, and a table with a die's line missing, garbled or unknown fails with its file and line. `model_rows` requires the dies. `Parameters::with_die` gives the loop with a die's pump and zero-charge phase in place of the nominal die's.
+
+The zero-charge phase that the pump deck measures on a die already holds the overlap of that die's own unequal currents during the reset delay. The model's pulses give that overlap too, so the correction charge at the end of each pair of pulses is the negative of the pulses' net charge at the zero-charge phase φ0:
+
+    Q = −(I_up·(τ + max(φ0, 0)) − I_dn·(τ + max(−φ0, 0)))
+
+with τ the reset delay. A die then settles at its own φ0 whatever its currents. Adding the overlap to φ0 instead would count it twice, for example 5.0 ps at 10 % mismatch and 50 ps. The release of `hold` takes the pulses' and the correction's charge in phase out of the measured release charge in the same way.
 | `header_time_constant` | s | header filter's settling from power-up, as a time constant of the ring's frequency |
 | `hold_release_charge` | C | mean net charge per cycle over the first ten cycles after `hold` falls, positive up |
 | `supply_pushing` | Hz/V | ring frequency per volt of vdd in the band for 6.5 GHz, at its vctrl |
@@ -65,7 +87,11 @@ Between 0.20, 0.35 and 0.50 V the pump's currents are interpolated linearly, and
 | Divider | exactly N ring edges between `div` edges for N = 13 to 26, the divider delay after the ring edge, and `div` high for four ring cycles |
 | Clock switch | a hand-over both ways between running clocks with no pulse shorter than half the ring's period, and no move to the reference while the ring is stopped |
 | Filter | charge I·t and the step I·R·C1/(C1 + C2), steps that add up, the hold's time constant, and the rail |
-| Parameter table | the tt table and a complete table of test values read in their units, the pump's currents between their points, and sixteen broken tables fail with their file and line |
+| Parameter table | the tt table and a complete table of test values read in their units, the pump's currents between their points, and 22 broken tables fail with their file and line, six of them in a die's lines. A table without dies reads where they are optional and fails where they are required |
+| Mismatch, closed form | with I_up = 1.1·I_dn and τ = 50 ps, the pulses' net charge at 0 and ±10 ps and the correction at 0, −16 and +9 ps and with the currents swapped, to 1e-21 C |
+| Mismatch, pulses alone | with the correction cancelled by a steady current, the loop settles where the later up pulse of τ balances the down pulse, −τ·(I_up − I_dn)/I_dn = −5.0 ps, within 0.2 ps |
+| Mismatch, a die's own phase | the same die settles at its zero-charge phase of 0, −16 and +9 ps within 0.2 ps, and at −16 ps the overlap's −5.0 ps and the correction's 0.44 fC / 40 µA = 11.0 ps add to it |
+| Mismatch, dies | a die's pump and phase replace the nominal die's, the sweep of every die follows each die's current, and the worst die of each row is picked in both orders and the first on a tie |
 | Crossover, C2 = 0 | \|G\| = 1 at 10 MHz and a phase margin of atan(ωRC1) − ωT/2, 72.03° (79.23° before the delay) |
 | Crossover with C2 | \|G\| = 1 and atan(ωRC1) − atan(ωRC1C2/(C1 + C2)) − ωT/2 at the crossover found |
 | Band gain and lock point | the slope b + 2cv of a parabola through three points, and the lock vctrl and mean current of a straight band with a sloping pump |
@@ -88,19 +114,23 @@ which starts the loop locked at N = 26 in band 14 and prints `div` minus the ref
 
     build/model/bin/model_rows model/params/tt.txt
 
+The table must hold the mismatch dies. The copy in `params/tt.txt` was written before the fit measured them, so `model_rows` stops on it with "no 'low_die_seed'" until it is copied again from `make model CORNER=tt`. The table that the model bench fits at each corner holds them.
+
 The loop is the linear charge-pump loop at each lock point. The pump's current is the mean of up and down at the lock vctrl. The ring's gain is the slope of the band's curve at that vctrl, which for three points is the derivative of the parabola through them. The open-loop gain is
 
     G(s) = I·K·Z(s) / (N·s) · e^(−sT/2),   Z(s) = (1 + sRC1) / (s·(C1 + C2)·(1 + sR·C1C2/(C1 + C2)))
 
 with K in Hz/V and T the reference period, so the PFD's sampling costs ωT/2 of phase, 6.8° at 9.5 MHz. The bandwidth is the crossover, where |G| = 1, and the phase margin is 180° plus the phase of G there, with the delay.
 
-Every N from 13 to 26 is taken in every band whose curve reaches N × 250 MHz between 0.20 and 0.50 V, which at tt is about 190 lock points. An N that no band reaches stops the tool with an error, because the rows would then not cover the range.
+Every N from 13 to 26 is taken in every band whose curve reaches N × 250 MHz between 0.20 and 0.50 V, which at tt is about 190 lock points. An N that no band reaches stops the tool with an error, because the rows would then not cover the range. The sweep runs for the nominal die and again for each mismatch die with its own currents, and the three loop rows are the worst over the four.
 
 | Row | Meaning |
 |---|---|
-| `bandwidth_min_mhz`, `bandwidth_max_mhz` | least and greatest crossover over the lock points |
-| `phase_margin_min_deg` | least phase margin, with the sampling delay |
-| `loop_gain_spread` | greatest over least K·I/N, against the budget of 2.0:1 |
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | least and greatest crossover over the lock points and the dies |
+| `phase_margin_min_deg` | least phase margin, with the sampling delay, over the lock points and the dies |
+| `..._seed` | seed of the die of each of the three rows above, 0 for the nominal die |
+| `DIE_seed`, `DIE_bandwidth_min_mhz`, `DIE_bandwidth_max_mhz`, `DIE_phase_margin_min_deg` | each die's own figures, with `nominal` for the nominal die |
+| `loop_gain_spread` | greatest over least K·I/N of the nominal die, against the budget of 2.0:1 |
 | `..._n`, `..._band` | N and band of each extreme above |
 | `lock_points` | lock points swept |
 | `bandwidth_target_mhz`, `phase_margin_target_deg`, `phase_margin_target_undelayed_deg` | the loop at N = 26 in `vco_band_for_target` |
@@ -200,7 +230,7 @@ The planted fault `tests/faults/ref_monitor_toggle.patch` makes the monitor samp
 
 ## Limits of the model
 
-The model takes every figure from the block runs of `benches/fit.sh` at its corner. Only the ring moves with the supply and the temperature; the pump, `vmid`, the PFD and the divider keep the table's values. The pump's net charge with `ref` and `div` in phase is spread over the reference cycle as a constant current, which gives the static offset but not the ripple. The band curves between the measured codes come from a fit in which the band bank's capacitors add, and the ring's gain over a band comes from seven points from 0.20 to 0.50 V.
+The model takes every figure from the block runs of `benches/fit.sh` at its corner. Only the ring moves with the supply and the temperature; the pump, `vmid`, the PFD and the divider keep the table's values. The pump's charge beyond its current pulses is added at the end of each pair of pulses, which gives the static offset but not the ripple. The band curves between the measured codes come from a fit in which the band bank's capacitors add, and the ring's gain over a band comes from seven points from 0.20 to 0.50 V.
 
 ## Comparison with the transistor loop
 
