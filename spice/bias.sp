@@ -2,50 +2,206 @@
 .subckt bias vdd vss pd ib_pump ib_amp ib_vco vmid
 
 * core mirror
-NP1 pg pg vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: 2.5 uA near threshold leaves 0.25 V for the NMOS side at 0.665 V
-NP2 vgn pg vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: matches NP1
+RP1 vdd sp1 {40k*res_scale}
+NP1a pg pg sp1 vdd pmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins: degenerated core mirror, wide for matching
+RP2 vdd sp2 {40k*res_scale}
+NP2a vgn pg sp2 vdd pmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins: degenerated core mirror, wide for matching
 
 * beta multiplier
-NN1 vgn vgn vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: unit device of the PTAT pair
-NN2 pg vgn src vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: ratio 8 sets the PTAT voltage on R1
+NN1a vgn vgn nn1_1 vss nmos_rvt l=20n nfin=32 asej=3.52e-14 adej=3.52e-14 $ 32 fins, 1 of 8 in series: PTAT unit device, in series for matching
+NN1b nn1_1 vgn nn1_2 vss nmos_rvt l=20n nfin=32 asej=3.52e-14 adej=3.52e-14 $ 32 fins, 2 of 8 in series: PTAT unit device, in series for matching
+NN1c nn1_2 vgn nn1_3 vss nmos_rvt l=20n nfin=32 asej=3.52e-14 adej=3.52e-14 $ 32 fins, 3 of 8 in series: PTAT unit device, in series for matching
+NN1d nn1_3 vgn nn1_4 vss nmos_rvt l=20n nfin=32 asej=3.52e-14 adej=3.52e-14 $ 32 fins, 4 of 8 in series: PTAT unit device, in series for matching
+NN1e nn1_4 vgn nn1_5 vss nmos_rvt l=20n nfin=32 asej=3.52e-14 adej=3.52e-14 $ 32 fins, 5 of 8 in series: PTAT unit device, in series for matching
+NN1f nn1_5 vgn nn1_6 vss nmos_rvt l=20n nfin=32 asej=3.52e-14 adej=3.52e-14 $ 32 fins, 6 of 8 in series: PTAT unit device, in series for matching
+NN1g nn1_6 vgn nn1_7 vss nmos_rvt l=20n nfin=32 asej=3.52e-14 adej=3.52e-14 $ 32 fins, 7 of 8 in series: PTAT unit device, in series for matching
+NN1h nn1_7 vgn vss vss nmos_rvt l=20n nfin=32 asej=3.52e-14 adej=3.52e-14 $ 32 fins, 8 of 8 in series: PTAT unit device, in series for matching
+NN2a pg vgn nn2_1 vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 1 of 8 in series: eight times NN1, sets the PTAT voltage on R1
+NN2b nn2_1 vgn nn2_2 vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 2 of 8 in series: eight times NN1, sets the PTAT voltage on R1
+NN2c nn2_2 vgn nn2_3 vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 3 of 8 in series: eight times NN1, sets the PTAT voltage on R1
+NN2d nn2_3 vgn nn2_4 vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 4 of 8 in series: eight times NN1, sets the PTAT voltage on R1
+NN2e nn2_4 vgn nn2_5 vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 5 of 8 in series: eight times NN1, sets the PTAT voltage on R1
+NN2f nn2_5 vgn nn2_6 vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 6 of 8 in series: eight times NN1, sets the PTAT voltage on R1
+NN2g nn2_6 vgn nn2_7 vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 7 of 8 in series: eight times NN1, sets the PTAT voltage on R1
+NN2h nn2_7 vgn src vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 8 of 8 in series: eight times NN1, sets the PTAT voltage on R1
 R1 src vss {29k*res_scale}
 
 * start-up leg
+RPS vdd sps {80k*res_scale}
+NPSa sense pg sps vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: a share of the core current into sense
+Rsense sense vss {2Meg*res_scale}
 Rstart vdd start {2Meg*res_scale}
-NN3 pg start vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: pulls the mirror gate until the core carries current
-NN4 start vgn vss vss nmos_lvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin lvt: releases start-up near 0.25 V on vgn, below the running level
-NN5 start pd vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: holds start-up off in power-down
+NN4 start sense vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: turns on once the copy of the core current lifts sense
+NN3 vdd start vgn vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: lifts vgn until the core current releases it, and leaves pg to the core, so that the sense sees the core alone
+NN5 start pd vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: holds the start-up leg off in power-down
 
 * power-down
-NN6 vgn pd vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: overpowers the core near threshold
-NN7 vbn pd vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: shuts the output mirror
+NN6 vgn pd vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: overpowers the core diode in power-down
+NN7 vbn pd vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: shuts the output mirror
 
 * CTAT share
-* R2 takes V_GS/R2 from eight times the core current, and NN9 returns the remainder, so that vbn carries V_GS/R2 less about one core current.
-NP3 vgs pg vdd vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins: eight times the core current keeps NN8 on at -40 C, with 3.4 uA beside the 14 uA in R2 at tt
-NN8 vgs vgs vss vss nmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins lvt: the low V_GS makes the threshold's shift a larger share of V_GS/R2, so that the slow corner makes up for its low supply and the fast corner for its high one
-R2 vgs vss {19.1k*res_scale} $ 19.1 kohm: sets vmid to 0.350 V at tt
-NN9 vbn vgs vss vss nmos_lvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins lvt: copies NN8
+RP3 vdd sp3 {40k/8*res_scale}
+NP3a vgs pg sp3 vdd pmos_rvt l=20n nfin=512 asej=5.632e-13 adej=5.632e-13 $ 512 fins: eight core currents into NN8 and R2
+RD8 s8 vss {10k*res_scale}
+NN8a vgs vgs nn8_1 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 1 of 8 in series: lvt diode whose V_GS sets the CTAT share
+NN8b nn8_1 vgs nn8_2 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 2 of 8 in series: lvt diode whose V_GS sets the CTAT share
+NN8c nn8_2 vgs nn8_3 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 3 of 8 in series: lvt diode whose V_GS sets the CTAT share
+NN8d nn8_3 vgs nn8_4 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 4 of 8 in series: lvt diode whose V_GS sets the CTAT share
+NN8e nn8_4 vgs nn8_5 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 5 of 8 in series: lvt diode whose V_GS sets the CTAT share
+NN8f nn8_5 vgs nn8_6 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 6 of 8 in series: lvt diode whose V_GS sets the CTAT share
+NN8g nn8_6 vgs nn8_7 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 7 of 8 in series: lvt diode whose V_GS sets the CTAT share
+NN8h nn8_7 vgs s8 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 8 of 8 in series: lvt diode whose V_GS sets the CTAT share
+R2 vgs vss {25.2k*res_scale}
+RD9 s9 vss {10k*res_scale}
+NN9a vbn vgs nn9_1 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 1 of 8 in series: copies NN8, degenerated like it
+NN9b nn9_1 vgs nn9_2 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 2 of 8 in series: copies NN8, degenerated like it
+NN9c nn9_2 vgs nn9_3 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 3 of 8 in series: copies NN8, degenerated like it
+NN9d nn9_3 vgs nn9_4 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 4 of 8 in series: copies NN8, degenerated like it
+NN9e nn9_4 vgs nn9_5 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 5 of 8 in series: copies NN8, degenerated like it
+NN9f nn9_5 vgs nn9_6 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 6 of 8 in series: copies NN8, degenerated like it
+NN9g nn9_6 vgs nn9_7 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 7 of 8 in series: copies NN8, degenerated like it
+NN9h nn9_7 vgs s9 vss nmos_lvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 8 of 8 in series: copies NN8, degenerated like it
 
 * output mirror
-NP4 vbn pg vdd vdd pmos_rvt l=20n nfin=14 asej=15.4e-15 adej=15.4e-15 $ 14 fins: seven times the core current, one less than NP3, so that vbn loses one core current, which cancels the rise of V_GS with NN8's PTAT current
-NN10 vbn vbn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: reference for the 10 uA sinks
-NN11 ib_pump vbn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: copies NN10
-NN12 ib_amp vbn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: copies NN10
-NN13 ib_vco vbn vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: copies NN10
+RP4 vdd sp4 {40k/7*res_scale}
+NP4a vbn pg sp4 vdd pmos_rvt l=20n nfin=448 asej=4.928e-13 adej=4.928e-13 $ 448 fins: seven core currents into vbn
+RN10 s10 vss {5k*res_scale}
+NN10a vbn vbn nn10_1 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 1 of 8 in series: reference of the 10 uA sinks, in series for matching
+NN10b nn10_1 vbn nn10_2 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 2 of 8 in series: reference of the 10 uA sinks, in series for matching
+NN10c nn10_2 vbn nn10_3 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 3 of 8 in series: reference of the 10 uA sinks, in series for matching
+NN10d nn10_3 vbn nn10_4 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 4 of 8 in series: reference of the 10 uA sinks, in series for matching
+NN10e nn10_4 vbn nn10_5 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 5 of 8 in series: reference of the 10 uA sinks, in series for matching
+NN10f nn10_5 vbn nn10_6 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 6 of 8 in series: reference of the 10 uA sinks, in series for matching
+NN10g nn10_6 vbn nn10_7 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 7 of 8 in series: reference of the 10 uA sinks, in series for matching
+NN10h nn10_7 vbn s10 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 8 of 8 in series: reference of the 10 uA sinks, in series for matching
+RN11 s11 vss {5k*res_scale}
+NN11a ib_pump vbn nn11_1 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 1 of 8 in series: copies NN10
+NN11b nn11_1 vbn nn11_2 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 2 of 8 in series: copies NN10
+NN11c nn11_2 vbn nn11_3 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 3 of 8 in series: copies NN10
+NN11d nn11_3 vbn nn11_4 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 4 of 8 in series: copies NN10
+NN11e nn11_4 vbn nn11_5 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 5 of 8 in series: copies NN10
+NN11f nn11_5 vbn nn11_6 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 6 of 8 in series: copies NN10
+NN11g nn11_6 vbn nn11_7 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 7 of 8 in series: copies NN10
+NN11h nn11_7 vbn s11 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 8 of 8 in series: copies NN10
+RN12 s12 vss {5k*res_scale}
+NN12a ib_amp vbn nn12_1 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 1 of 8 in series: copies NN10
+NN12b nn12_1 vbn nn12_2 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 2 of 8 in series: copies NN10
+NN12c nn12_2 vbn nn12_3 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 3 of 8 in series: copies NN10
+NN12d nn12_3 vbn nn12_4 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 4 of 8 in series: copies NN10
+NN12e nn12_4 vbn nn12_5 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 5 of 8 in series: copies NN10
+NN12f nn12_5 vbn nn12_6 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 6 of 8 in series: copies NN10
+NN12g nn12_6 vbn nn12_7 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 7 of 8 in series: copies NN10
+NN12h nn12_7 vbn s12 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 8 of 8 in series: copies NN10
+RN13 s13 vss {5k*res_scale}
+NN13a ib_vco vbn nn13_1 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 1 of 8 in series: copies NN10
+NN13b nn13_1 vbn nn13_2 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 2 of 8 in series: copies NN10
+NN13c nn13_2 vbn nn13_3 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 3 of 8 in series: copies NN10
+NN13d nn13_3 vbn nn13_4 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 4 of 8 in series: copies NN10
+NN13e nn13_4 vbn nn13_5 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 5 of 8 in series: copies NN10
+NN13f nn13_5 vbn nn13_6 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 6 of 8 in series: copies NN10
+NN13g nn13_6 vbn nn13_7 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 7 of 8 in series: copies NN10
+NN13h nn13_7 vbn s13 vss nmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins, 8 of 8 in series: copies NN10
 
 * window centre
-NN14 mid vbn vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: 20 uA into the vmid mirror
-NP5 mid mid vdd vdd pmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: diode for the vmid mirror
-NP6 vmid mid vdd vdd pmos_rvt l=20n nfin=20 asej=22e-15 adej=22e-15 $ 20 fins: 100 uA into a 3.74 kohm R3, so that vmid pulls the filter (13.5 pF behind 9.0 kohm) with a time constant near 190 ns at tt (the fit's hold deck)
+RN14 s14 vss {5k/2*res_scale}
+NN14a mid vbn nn14_1 vss nmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 1 of 8 in series: twice NN10, 20 uA into the vmid mirror
+NN14b nn14_1 vbn nn14_2 vss nmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 2 of 8 in series: twice NN10, 20 uA into the vmid mirror
+NN14c nn14_2 vbn nn14_3 vss nmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 3 of 8 in series: twice NN10, 20 uA into the vmid mirror
+NN14d nn14_3 vbn nn14_4 vss nmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 4 of 8 in series: twice NN10, 20 uA into the vmid mirror
+NN14e nn14_4 vbn nn14_5 vss nmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 5 of 8 in series: twice NN10, 20 uA into the vmid mirror
+NN14f nn14_5 vbn nn14_6 vss nmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 6 of 8 in series: twice NN10, 20 uA into the vmid mirror
+NN14g nn14_6 vbn nn14_7 vss nmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 7 of 8 in series: twice NN10, 20 uA into the vmid mirror
+NN14h nn14_7 vbn s14 vss nmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 8 of 8 in series: twice NN10, 20 uA into the vmid mirror
+RP5 vdd sp5 {5k*res_scale}
+NP5a mid mid sp5 vdd pmos_rvt l=20n nfin=64 asej=7.04e-14 adej=7.04e-14 $ 64 fins: diode of the vmid mirror
+RP6 vdd sp6 {5k/5*res_scale}
+NP6a vmid mid sp6 vdd pmos_rvt l=20n nfin=320 asej=3.52e-13 adej=3.52e-13 $ 320 fins: five times NP5, 100 uA into R3
 R3 vmid vss {3.74k*res_scale}
 
 * wire loads
+Csp1 sp1 vss {0.15f*wire_scale}
 Cpg pg vss {0.15f*wire_scale}
+Csp2 sp2 vss {0.15f*wire_scale}
 Cvgn vgn vss {0.15f*wire_scale}
+Cnn1_1 nn1_1 vss {0.15f*wire_scale}
+Cnn1_2 nn1_2 vss {0.15f*wire_scale}
+Cnn1_3 nn1_3 vss {0.15f*wire_scale}
+Cnn1_4 nn1_4 vss {0.15f*wire_scale}
+Cnn1_5 nn1_5 vss {0.15f*wire_scale}
+Cnn1_6 nn1_6 vss {0.15f*wire_scale}
+Cnn1_7 nn1_7 vss {0.15f*wire_scale}
+Cnn2_1 nn2_1 vss {0.15f*wire_scale}
+Cnn2_2 nn2_2 vss {0.15f*wire_scale}
+Cnn2_3 nn2_3 vss {0.15f*wire_scale}
+Cnn2_4 nn2_4 vss {0.15f*wire_scale}
+Cnn2_5 nn2_5 vss {0.15f*wire_scale}
+Cnn2_6 nn2_6 vss {0.15f*wire_scale}
+Cnn2_7 nn2_7 vss {0.15f*wire_scale}
 Csrc src vss {0.15f*wire_scale}
+Csps sps vss {0.15f*wire_scale}
+Csense sense vss {0.15f*wire_scale}
 Cstart start vss {0.15f*wire_scale}
-Cvgs vgs vss {0.15f*wire_scale}
 Cvbn vbn vss {0.15f*wire_scale}
+Csp3 sp3 vss {0.15f*wire_scale}
+Cvgs vgs vss {0.15f*wire_scale}
+Cs8 s8 vss {0.15f*wire_scale}
+Cnn8_1 nn8_1 vss {0.15f*wire_scale}
+Cnn8_2 nn8_2 vss {0.15f*wire_scale}
+Cnn8_3 nn8_3 vss {0.15f*wire_scale}
+Cnn8_4 nn8_4 vss {0.15f*wire_scale}
+Cnn8_5 nn8_5 vss {0.15f*wire_scale}
+Cnn8_6 nn8_6 vss {0.15f*wire_scale}
+Cnn8_7 nn8_7 vss {0.15f*wire_scale}
+Cs9 s9 vss {0.15f*wire_scale}
+Cnn9_1 nn9_1 vss {0.15f*wire_scale}
+Cnn9_2 nn9_2 vss {0.15f*wire_scale}
+Cnn9_3 nn9_3 vss {0.15f*wire_scale}
+Cnn9_4 nn9_4 vss {0.15f*wire_scale}
+Cnn9_5 nn9_5 vss {0.15f*wire_scale}
+Cnn9_6 nn9_6 vss {0.15f*wire_scale}
+Cnn9_7 nn9_7 vss {0.15f*wire_scale}
+Csp4 sp4 vss {0.15f*wire_scale}
+Cs10 s10 vss {0.15f*wire_scale}
+Cnn10_1 nn10_1 vss {0.15f*wire_scale}
+Cnn10_2 nn10_2 vss {0.15f*wire_scale}
+Cnn10_3 nn10_3 vss {0.15f*wire_scale}
+Cnn10_4 nn10_4 vss {0.15f*wire_scale}
+Cnn10_5 nn10_5 vss {0.15f*wire_scale}
+Cnn10_6 nn10_6 vss {0.15f*wire_scale}
+Cnn10_7 nn10_7 vss {0.15f*wire_scale}
+Cs11 s11 vss {0.15f*wire_scale}
+Cnn11_1 nn11_1 vss {0.15f*wire_scale}
+Cnn11_2 nn11_2 vss {0.15f*wire_scale}
+Cnn11_3 nn11_3 vss {0.15f*wire_scale}
+Cnn11_4 nn11_4 vss {0.15f*wire_scale}
+Cnn11_5 nn11_5 vss {0.15f*wire_scale}
+Cnn11_6 nn11_6 vss {0.15f*wire_scale}
+Cnn11_7 nn11_7 vss {0.15f*wire_scale}
+Cs12 s12 vss {0.15f*wire_scale}
+Cnn12_1 nn12_1 vss {0.15f*wire_scale}
+Cnn12_2 nn12_2 vss {0.15f*wire_scale}
+Cnn12_3 nn12_3 vss {0.15f*wire_scale}
+Cnn12_4 nn12_4 vss {0.15f*wire_scale}
+Cnn12_5 nn12_5 vss {0.15f*wire_scale}
+Cnn12_6 nn12_6 vss {0.15f*wire_scale}
+Cnn12_7 nn12_7 vss {0.15f*wire_scale}
+Cs13 s13 vss {0.15f*wire_scale}
+Cnn13_1 nn13_1 vss {0.15f*wire_scale}
+Cnn13_2 nn13_2 vss {0.15f*wire_scale}
+Cnn13_3 nn13_3 vss {0.15f*wire_scale}
+Cnn13_4 nn13_4 vss {0.15f*wire_scale}
+Cnn13_5 nn13_5 vss {0.15f*wire_scale}
+Cnn13_6 nn13_6 vss {0.15f*wire_scale}
+Cnn13_7 nn13_7 vss {0.15f*wire_scale}
+Cs14 s14 vss {0.15f*wire_scale}
 Cmid mid vss {0.15f*wire_scale}
+Cnn14_1 nn14_1 vss {0.15f*wire_scale}
+Cnn14_2 nn14_2 vss {0.15f*wire_scale}
+Cnn14_3 nn14_3 vss {0.15f*wire_scale}
+Cnn14_4 nn14_4 vss {0.15f*wire_scale}
+Cnn14_5 nn14_5 vss {0.15f*wire_scale}
+Cnn14_6 nn14_6 vss {0.15f*wire_scale}
+Cnn14_7 nn14_7 vss {0.15f*wire_scale}
+Csp5 sp5 vss {0.15f*wire_scale}
+Csp6 sp6 vss {0.15f*wire_scale}
 .ends bias
