@@ -50,10 +50,17 @@ The fitted model adds these names. A temperature takes no prefix, and a count is
 | `DIE_up_current`, `DIE_down_current` | A | the die's currents at 0.35 V, trim 01 |
 | `DIE_up_current_at_0.20`, `DIE_up_current_at_0.50`, `DIE_down_current_at_0.20`, `DIE_down_current_at_0.50` | A | the die's currents at the window's ends, trim 01 |
 | `DIE_zero_charge_phase` | s | the die's own phase of zero net charge at 0.35 V, `div` after the reference |
+| `header_time_constant` | s | header filter's settling from power-up, as a time constant of the ring's frequency |
+| `hold_release_charge` | C | mean net charge per cycle over the first ten cycles after `hold` falls, positive up |
+| `supply_pushing` | Hz/V | ring frequency per volt of vdd in the band for 6.5 GHz, at its vctrl |
+| `temperature_drift` | Hz/K | ring frequency per kelvin in that band, at that vctrl, over the 100 K from the corner that the temperature ramp case covers |
+| `vco_band_for_target` | code | the band that the search chooses for 6.5 GHz |
+
+Between 0.20, 0.35 and 0.50 V the pump's currents are interpolated linearly, and beyond them they are held.
 
 ## Mismatch dies
 
-The fit draws a threshold offset on every device of the cells over seeds 1 to 8 (the bias, the PFD and the pump all mismatched at once) and measures each seed's currents at 0.20, 0.35 and 0.50 V and its zero-charge phase. It passes three seeds to the model as dies, each with its own currents and zero-charge phase. One seed can stand for more than one die.
+The fit draws a threshold offset on every device of the cells over seeds 1 to 8 (the bias, the PFD and the pump all mismatched at once) and measures each seed's currents at 0.20, 0.35 and 0.50 V and its zero-charge phase. It passes three seeds to the model as dies, each with its own currents and zero-charge phase. One seed can stand for more than one die. The 24 pump runs of the seeds took 358 s of job time at tt with the bias before its matching and 637 s with the matched bias on a loaded machine, about 4 times the eight runs at 0.35 V alone that they replace, and add 1.5 to 3 minutes of wall-clock time a corner at three runs at once.
 
 | Die | Seed chosen |
 |---|---|
@@ -68,13 +75,6 @@ The zero-charge phase that the pump deck measures on a die already holds the ove
     Q = −(I_up·(τ + max(φ0, 0)) − I_dn·(τ + max(−φ0, 0)))
 
 with τ the reset delay. A die then settles at its own φ0 whatever its currents. Adding the overlap to φ0 instead would count it twice, for example 5.0 ps at 10 % mismatch and 50 ps. The release of `hold` takes the pulses' and the correction's charge in phase out of the measured release charge in the same way.
-| `header_time_constant` | s | header filter's settling from power-up, as a time constant of the ring's frequency |
-| `hold_release_charge` | C | mean net charge per cycle over the first ten cycles after `hold` falls, positive up |
-| `supply_pushing` | Hz/V | ring frequency per volt of vdd in the band for 6.5 GHz, at its vctrl |
-| `temperature_drift` | Hz/K | ring frequency per kelvin in that band, at that vctrl, over the 100 K from the corner that the temperature ramp case covers |
-| `vco_band_for_target` | code | the band that the search chooses for 6.5 GHz |
-
-Between 0.20, 0.35 and 0.50 V the pump's currents are interpolated linearly, and beyond them they are held.
 
 ## Tests
 
