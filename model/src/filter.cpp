@@ -8,13 +8,14 @@ namespace model {
 
 namespace {
 
-// Eigenvalues of the filter tied to vmid through the hold switch, slow one first
+// Eigenvalues of the filter with vctrl and the zero node each tied to vmid through an equal hold
+// switch, slow one first
 void hold_eigenvalues(double resistance, double c1, double c2, double hold_resistance, double& slow, double& fast)
 {
     const double g = 1 / resistance;
     const double g_hold = 1 / hold_resistance;
-    const double trace = -(g + g_hold) / c2 - g / c1;
-    const double determinant = g * g_hold / (c1 * c2);
+    const double trace = -(g + g_hold) / c2 - (g + g_hold) / c1;
+    const double determinant = g_hold * (2 * g + g_hold) / (c1 * c2);
     const double root = std::sqrt(trace * trace - 4 * determinant);
     slow = (trace + root) / 2;
     fast = (trace - root) / 2;
@@ -36,9 +37,8 @@ void Filter::set(double vctrl, double vzero)
 
 double Filter::hold_resistance_for(double time_constant, double resistance, double c1, double c2)
 {
-    // The slow mode cannot be faster than C1 through R into a stiff vmid
-    if (!(time_constant > resistance * c1))
-        throw std::runtime_error("hold time constant must exceed R*C1 of the filter");
+    if (!(time_constant > 0) || !std::isfinite(time_constant))
+        throw std::runtime_error("hold time constant must be positive");
     double low = 1e-3;
     double high = 1e12;
     for (int i = 0; i < 200; ++i) {
@@ -137,7 +137,7 @@ Filter Filter::held(double dt, double vmid, double hold_resistance) const
     const double a11 = -(g + 1 / hold_resistance) / c2_;
     const double a12 = g / c2_;
     const double a21 = g / c1_;
-    const double a22 = -g / c1_;
+    const double a22 = -(g + 1 / hold_resistance) / c1_;
     const double y1 = vctrl_ - vmid;
     const double y2 = vzero_ - vmid;
     const double e_slow = std::exp(slow * dt);

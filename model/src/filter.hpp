@@ -23,7 +23,8 @@ public:
     // State after dt under a constant drive, in closed form
     Filter advanced(double dt, const Drive& drive) const;
 
-    // Switch resistance that gives the hold its slow time constant
+    // Resistance of each of the two hold switches, on vctrl and on the zero node, that gives the
+    // hold its slow time constant
     static double hold_resistance_for(double time_constant, double resistance, double c1, double c2);
 
 private:

@@ -52,6 +52,27 @@ void add_filter_tests(Suite& suite)
         expect_near(filter.advanced(5e-6, drive).vctrl(), 0.35, 1e-9, "settled vctrl");
     });
 
+    suite.add("filter: hold faster than R*C1 pulls the zero node through its own switch", [] {
+        // 40 ns against R*C1 of 83.7 ns, which a switch on vctrl alone cannot reach
+        const double time_constant = 40e-9;
+        const double hold = model::Filter::hold_resistance_for(time_constant, resistance, c1, c2);
+        model::Filter filter(resistance, c1, c2, 0.7, hold);
+        filter.set(0.20, 0.20);
+        model::Drive drive;
+        drive.kind = model::Drive::hold;
+        drive.target = 0.35;
+        const model::Filter first = filter.advanced(60e-9, drive);
+        const model::Filter second = first.advanced(time_constant, drive);
+        expect_near((second.vzero() - 0.35) / (first.vzero() - 0.35), std::exp(-1), 1e-4, "zero node over one time constant");
+        expect_near((second.vctrl() - 0.35) / (first.vctrl() - 0.35), std::exp(-1), 1e-4, "vctrl over one time constant");
+        expect_near(filter.advanced(2e-6, drive).vzero(), 0.35, 1e-9, "settled zero node");
+    });
+
+    suite.add("filter: a hold time constant that is not positive fails", [] {
+        expect_error([] { model::Filter::hold_resistance_for(0, resistance, c1, c2); }, "positive");
+        expect_error([] { model::Filter::hold_resistance_for(-1e-9, resistance, c1, c2); }, "positive");
+    });
+
     suite.add("filter: a pump held against a rail leaves vctrl on the rail", [] {
         model::Filter filter(resistance, c1, c2, 0.7, 10e3);
         filter.set(0.05, 0.05);

@@ -9,7 +9,7 @@ You build the library and the tools with `make -C model`, and run the tests with
 | Block | What the model does |
 |---|---|
 | Filter | R in series with C1, C2 across them. A constant current adds charge to C1·vzero + C2·vctrl, and the voltage across R settles with τ = R·C1·C2/(C1 + C2). vctrl stops at ground or the supply while the pump pushes into the rail. |
-| Pump | Up and down currents from the table, times the trim (×0.75, ×1.0, ×1.25, ×1.5). Under `hold` both currents go to the dummy and vctrl is tied to `vmid` through the switch resistance that gives the table's hold time constant. Under `pd` no current flows. |
+| Pump | Up and down currents from the table, times the trim (×0.75, ×1.0, ×1.25, ×1.5). Under `hold` both currents go to the dummy and vctrl and the filter's zero node are each tied to `vmid` through an equal switch resistance, fitted so that the slow mode gives the table's hold time constant. Under `pd` no current flows. |
 | PFD | `up` rises on the reference, `dn` on `div`. Both fall one reset delay after the later of the two, so each pulse lasts at least the reset delay. At the end of each pair of pulses the pump adds a correction charge, so that the net charge of a cycle is zero with `div` after the reference by the table's zero-charge phase (below). |
 | Lock window | `wide` is set when one pulse has run alone for longer than the width (60 ps, or 0.7 ns with `wide_sel`), and is cleared by the rising edge of `clear`. |
 | Ring | Frequency against vctrl in each band, interpolated between the measured points. Below the lowest point it falls linearly to the measured share at 0 V. Above the highest point it is held, because nothing above the pump's window was measured. `pd` stops the ring. |

@@ -10,4 +10,4 @@ The model's hold ties vctrl alone to `vmid` through one switch resistance, which
 
 ## Fix
 
-None yet. The model's hold needs a second switch from the zero node to `vmid`, fitted so that the slow mode gives the measured time constant.
+The model's hold now ties vctrl and the zero node to `vmid` through two equal switch resistances, as the pump's two pass gates of equal size do, and fits that resistance so that the slow mode gives the table's time constant. Any positive time constant can then be fitted. The model's filter tests pull both nodes with a time constant of 40 ns, under R·C1 of 83.7 ns, and check the decay of each over one time constant.
