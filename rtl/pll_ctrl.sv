@@ -100,7 +100,8 @@ module pll_ctrl (
     assign park_rst_n = por_n && !enable && !monitor_off;
 
     // Count reference edges for the monitor
-    gray_counter #(.WIDTH(3)) u_ref_count (
+    // The count steps on the falling edge, half a period away from the rising edge of div in lock.
+    gray_counter #(.WIDTH(3), .FALLING(1'b1)) u_ref_count (
         .clk  (ref_clk),
         .rst_n(ref_rst_n),
         .gray (ref_gray)
@@ -111,12 +112,13 @@ module pll_ctrl (
         .rst_n     (div_rst_n),
         .park_rst_n(park_sync_rst_n),
         .ref_gray  (ref_gray),
+        .locked    (locked),
         .lost      (lost),
         .park      (park)
     );
 
     // Release the park's reset on div, because enable and monitor_off come from the reference domain
-    sync_cell #(.FALLING(1'b1)) u_park_reset (
+    sync_cell u_park_reset (
         .clk  (div),
         .rst_n(park_rst_n),
         .d    (1'b1),

@@ -16,6 +16,7 @@
 #include <random>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace harness {
@@ -32,7 +33,8 @@ constexpr double aperture = 10 * ps;
 // clock itself inside the limit; the fast clocks it guards against are 138 to 141 ps.
 constexpr double shortest_tile_period = 153.8 * ps;
 
-enum Edge { ref_rising, ref_falling, div_falling, no_edge };
+enum Edge { ref_rising, ref_falling, div_rising, div_falling, no_edge };
+constexpr int edge_kinds = 4;
 
 enum Register { ctrl = 0, ndiv = 1, band_register = 2, trim_register = 3, status = 4, code = 5 };
 
@@ -43,7 +45,7 @@ struct SyncCell {
     bool last_d = false;
     bool old_d = false;
     double changed_at = -1;
-    int votes[3] = {0, 0, 0};
+    int votes[edge_kinds] = {0, 0, 0, 0};
 };
 
 struct Access {
@@ -136,7 +138,7 @@ private:
     std::unique_ptr<Vpll_ctrl> top_;
     std::vector<SyncCell> cells_;
     std::vector<Access> accesses_;
-    double last_edge_[3];
+    double last_edge_[edge_kinds];
     bool por_n_ = false;
     model::Controls last_controls_;
 
@@ -193,7 +195,7 @@ private:
             if (edge != no_edge && *cell.stage1 != stage1_before[i] && *cell.stage1 == cell.last_d)
                 ++cell.votes[edge];
             int domain = -1;
-            for (int k = 0; k < 3; ++k)
+            for (int k = 0; k < edge_kinds; ++k)
                 if (cell.votes[k] >= 2 && (domain < 0 || cell.votes[k] > cell.votes[domain]))
                     domain = k;
 
@@ -233,8 +235,8 @@ private:
         Edge edge = no_edge;
         if (changes & model::ref_moved)
             edge = loop.reference() ? ref_rising : ref_falling;
-        else if ((changes & model::div_moved) && !loop.div_logic())
-            edge = div_falling;
+        else if (changes & model::div_moved)
+            edge = loop.div_logic() ? div_rising : div_falling;
         if (edge == ref_falling)
             step_access();
 
@@ -388,6 +390,85 @@ inline double first_after(const std::vector<double>& times, double start)
         if (time >= start)
             return time;
     return -1;
+}
+
+// Wait for the switch to hand the tile to the PLL, in steps of 0.1 ns
+inline bool run_until_on_pll(Bench& bench, double limit)
+{
+    while (!bench.loop.on_pll()) {
+        if (bench.loop.time() >= limit)
+            return false;
+        bench.loop.run_until(std::min(limit, bench.loop.time() + 0.1 * ns));
+    }
+    return true;
+}
+
+// Write N and return the time from the request to the hand-back, or a negative value
+inline double relock_to(Bench& bench, int ratio)
+{
+    const double request = bench.loop.time();
+    check(!bench.write(ndiv, ratio), "NDIV write of " + std::to_string(ratio) + " accepted");
+    const bool ok = bench.run_until_true([&] { return locked(bench) && divider_is(bench, ratio); },
+                                         request + lock_limit);
+    check(ok, "lock at N = " + std::to_string(ratio) + format(" (%.3f us after the request)", (bench.loop.time() - request) / us));
+    const bool handed = ok && run_until_on_pll(bench, bench.loop.time() + 0.5 * us);
+    check(handed, "tile handed back to the PLL");
+    return handed ? bench.loop.time() - request : -1;
+}
+
+// Ends of the control window for a lock that has drifted there
+// The model holds each band's frequency above its last point at 0.50 V, so a loop settled exactly
+// there has no gain above it and creeps up. The top end is taken 5 mV inside to avoid that.
+constexpr double window_floor = 0.20;
+constexpr double window_top = 0.495;
+
+// Lock at N = 26 by the search, then drift the ring slowly until vctrl settles at the target
+// The drift moves the ring's scale in 1000 steps over 10 us, each under 0.01 % of frequency.
+inline bool lock_at_window_end(Bench& bench, double vctrl)
+{
+    const bool ok = start(bench, 26);
+    check(ok, format("locked at N = 26 by %.2f us", bench.loop.time() / us));
+    if (!ok)
+        return false;
+    run_until_on_pll(bench, bench.loop.time() + 0.5 * us);
+    bench.run_for(1 * us);
+    const double begin = bench.loop.time();
+
+    // Drift the ring
+    const double from = bench.loop.oscillator().scale();
+    const double to = scale_for(bench.top().band, vctrl, 26);
+    constexpr int steps = 1000;
+    for (int step = 1; step <= steps; ++step) {
+        bench.loop.set_oscillator_scale(from + (to - from) * step / steps);
+        bench.run_for(10 * ns);
+    }
+    bench.run_for(1 * us);
+
+    const double settled = bench.loop.vctrl();
+    check(std::fabs(settled - vctrl) < 0.005, format("vctrl drifted to %.3f V", settled) + format(", within 5 mV of %.3f V", vctrl));
+    check(locked(bench) && first_after(bench.trace.locked_falls, begin) < 0 && bench.loop.on_pll(),
+          "lock held through the drift");
+    return true;
+}
+
+// Print the relock times from N = 26 to 13, and their worst as the row's figure
+// A relock that did not complete has already failed its check, and leaves the row without a figure.
+inline void report_relock(double search, double low, double high)
+{
+    const std::pair<const char*, double> times[] = {
+        {"relock_search_us", search}, {"relock_low_us", low}, {"relock_high_us", high}};
+    bool complete = true;
+    for (const auto& [name, time] : times) {
+        if (time > 0) {
+            std::printf("%s = %.3f\n", name, time / us);
+        } else {
+            complete = false;
+            info(std::string(name) + " not measured, because its relock did not complete");
+        }
+    }
+    if (complete)
+        std::printf("relock_us = %.3f\n", std::max({search, low, high}) / us);
+    std::fflush(stdout);
 }
 
 // Lock at N and check what lock means

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <limits>
 #include <memory>
 #include <string>
 #include <vector>
@@ -91,6 +92,51 @@ void divider_offsets()
             check(!bench->loop.on_ref(), "tile stays on the PLL");
             info("synchronizer samples settled at random: " + std::to_string(bench->aperture_hits));
         });
+    }
+
+    // Swing div's phase 1.3 ns either way for 0.25 us in lock, as far as the fractional mode's steps
+    // A leak holds the error while the wide window keeps the flag rule from clearing lock. The lock
+    // detector's own count may still clear lock when div runs early, and the loop must then relock.
+    for (int ratio : {13, 26}) {
+        for (double error : {-1.3 * ns, 1.3 * ns}) {
+            run_case(format("phase excursion of %+.1f ns", error / ns) + " for 0.25 us at N = " + std::to_string(ratio) +
+                         ", wide window",
+                     [=] {
+                         auto bench = new_bench();
+                         check(!bench->write(ctrl, 0x05), "CTRL write of WIDE_SEL accepted");
+                         check(start(*bench, ratio), "locked");
+                         bench->run_for(1 * us);
+                         const double begin = bench->loop.time();
+                         bench->loop.set_extra_current(-error * table.pump_up_current / reference_period);
+                         double early = 0, late = 0;
+                         bench->loop.record_edges(true);
+                         bench->run_for(0.25 * us);
+                         bench->loop.set_extra_current(0);
+                         bench->run_for(2 * us);
+                         bench->loop.record_edges(false);
+
+                         // Measure the swing from the PFD's edges
+                         const auto& references = bench->loop.reference_rises;
+                         const auto& dividers = bench->loop.divider_rises;
+                         for (double divider : dividers) {
+                             const auto next = std::lower_bound(references.begin(), references.end(), divider - reference_period / 2);
+                             if (next != references.end()) {
+                                 early = std::min(early, divider - *next);
+                                 late = std::max(late, divider - *next);
+                             }
+                         }
+                         info(format("div from %+.2f", early / ns) + format(" to %+.2f ns of the reference", late / ns));
+                         check(std::fabs(error > 0 ? late : early) > 1.2 * ns, "phase swung past 1.2 ns");
+                         const double cleared = first_after(bench->trace.locked_falls, begin);
+                         if (cleared >= 0) {
+                             info(format("lock cleared %.3f us after the swing began", (cleared - begin) / us));
+                             bench->run_until_true([&] { return locked(*bench) && bench->loop.on_pll(); },
+                                                   bench->loop.time() + lock_limit);
+                         }
+                         check(locked(*bench) && bench->loop.on_pll(), cleared < 0 ? "lock kept" : "locked again on the PLL");
+                         check(!bench->top().ref_lost && bench->trace.ref_lost_rises.empty(), "no lost-reference flag");
+                     });
+        }
     }
 
     // A static phase error from a leak on the filter shows whether the flag is read. The loop
@@ -186,6 +232,68 @@ void lost_references()
     lost_reference(26, 2 * us, true);
 }
 
+// Stop the reference in lock for one to eleven periods, from 16 phases of a reference period
+// Every gap must set the sticky bit, and no tile period may fall below 154 ps until the loop has
+// relocked and handed the clock back.
+void reference_gaps()
+{
+    constexpr int phases = 16;
+    const int started = runs_started;
+    const int missed = runs_failed;
+    double shortest = std::numeric_limits<double>::infinity();
+    double hold_first = std::numeric_limits<double>::infinity();
+    double hold_last = 0;
+
+    for (int periods = 1; periods <= 11; ++periods) {
+        for (int phase = 0; phase < phases; ++phase) {
+            const std::string name = "reference gap of " + std::to_string(periods) + " periods at N = 26, phase " +
+                                     std::to_string(phase) + "/" + std::to_string(phases);
+            run_case(name, [&] {
+                auto bench = new_bench();
+                check(start(*bench, 26), "locked before the gap");
+                run_until_on_pll(*bench, bench->loop.time() + 0.5 * us);
+                bench->run_for(1 * us);
+
+                // Start the gap at its phase of a reference period
+                // Whole periods of two per phase also move the gap across the lock detector's window of 32.
+                const double origin = 1 * ns;
+                const double edge = origin + std::ceil((bench->loop.time() - origin) / reference_period) * reference_period;
+                const double stop = edge + (1 + 2 * phase) * reference_period + (phase + 0.5) * reference_period / phases;
+                const double missing = edge + (2 + 2 * phase) * reference_period;
+                const double gap = periods * reference_period;
+                bench->loop.stop_reference(stop, stop + gap);
+                bench->run_until(stop);
+                bench->loop.reset_tile_record();
+                bench->run_until(stop + gap + 100 * ns);
+
+                // Follow the relock to the hand-back
+                const bool relocked = bench->run_until_true(
+                    [&] { return locked(*bench) && bench->loop.on_pll(); }, bench->loop.time() + lock_limit);
+                bench->run_for(0.5 * us);
+                const double relock = first_after(bench->trace.locked_rises, missing);
+                const double hold = first_after(bench->trace.hold_rises, missing);
+                const double period = bench->loop.tile_record().shortest_period;
+                if (hold >= 0) {
+                    hold_first = std::min(hold_first, hold - missing);
+                    hold_last = std::max(hold_last, hold - missing);
+                    info(format("hold %.1f ns after the first missing edge", (hold - missing) / ns));
+                } else {
+                    info("hold never rose");
+                }
+                check(relocked && relock >= 0,
+                      relock >= 0 ? format("relocked %.2f us after the first missing edge, tile on the PLL", (relock - missing) / us)
+                                  : "relocked after the gap (lock was never cleared)");
+                check(bench->top().ref_lost, "sticky lost-reference bit set");
+                check(period >= shortest_tile_period,
+                      format("no tile period shorter than 153.8 ps (shortest %.2f ps)", period / ps));
+                shortest = std::min(shortest, period);
+            });
+        }
+    }
+    info(format("reference gaps: %.0f runs", runs_started - started) + format(", %.0f missed", runs_failed - missed) +
+         format(", shortest tile period %.2f ps", shortest / ps) + format(", hold %.1f", hold_first / ns) +
+         format(" to %.1f ns after the first missing edge", hold_last / ns));
+}
 
 void power_down()
 {
@@ -299,21 +407,25 @@ void relock_requests()
 
 void relock_time()
 {
-    run_case("step from N = 26 to N = 13 with the band search", [] {
+    double search = -1, low = -1, high = -1;
+    run_case("step from N = 26 to N = 13 with the band search", [&] {
         auto bench = new_bench();
         check(start(*bench, 26), "locked at N = 26");
         bench->run_for(1 * us);
-        const double request = bench->loop.time();
-        check(!bench->write(ndiv, 13), "NDIV write of 13 accepted");
-        const bool ok = bench->run_until_true([&] { return locked(*bench) && divider_is(*bench, 13); },
-                                              request + lock_limit);
-        check(ok, "lock at N = 13");
-        const double relock = bench->loop.time() - request;
-        std::printf("relock_us = %.3f\n", relock / us);
-        bench->run_until_true([&] { return !bench->loop.on_ref(); }, bench->loop.time() + 0.5 * us);
-        info(format("tile handed back %.3f us after the write", (bench->loop.time() - request) / us));
+        search = relock_to(*bench, 13);
         check_lock(*bench, 13);
     });
+
+    for (double vctrl : {window_floor, window_top}) {
+        run_case(format("step from N = 26 at %.3f V", vctrl) + " to N = 13 with the band search", [&] {
+            auto bench = new_bench();
+            if (!lock_at_window_end(*bench, vctrl))
+                return;
+            (vctrl < table.vmid ? low : high) = relock_to(*bench, 13);
+            check_lock(*bench, 13);
+        });
+    }
+    report_relock(search, low, high);
 }
 
 }
@@ -337,6 +449,7 @@ int main(int argc, char** argv)
     end_codes();
     divider_offsets();
     lost_references();
+    reference_gaps();
     slips();
     power_down();
     relock_requests();

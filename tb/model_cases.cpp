@@ -58,17 +58,6 @@ std::unique_ptr<Bench> powered_bench(bool worst_pump = false)
     });
 }
 
-// Wait for the switch to hand the tile to the PLL, in steps of 0.1 ns
-bool run_until_on_pll(Bench& bench, double limit)
-{
-    while (!bench.loop.on_pll()) {
-        if (bench.loop.time() >= limit)
-            return false;
-        bench.loop.run_until(std::min(limit, bench.loop.time() + 0.1 * ns));
-    }
-    return true;
-}
-
 double frequency_error(Bench& bench, int ratio)
 {
     return bench.loop.frequency() / (ratio * table.reference_frequency) - 1;
@@ -76,29 +65,18 @@ double frequency_error(Bench& bench, int ratio)
 
 // Relock
 
-// Write N and return the time from the request to the hand-back, or a negative value
-double relock_to(Bench& bench, int ratio)
-{
-    const double request = bench.loop.time();
-    check(!bench.write(ndiv, ratio), "NDIV write of " + std::to_string(ratio) + " accepted");
-    const bool ok = bench.run_until_true([&] { return locked(bench) && divider_is(bench, ratio); },
-                                         request + lock_limit);
-    check(ok, "lock at N = " + std::to_string(ratio) + format(" (%.3f us after the request)", (bench.loop.time() - request) / us));
-    const bool handed = ok && run_until_on_pll(bench, bench.loop.time() + 0.5 * us);
-    check(handed, "tile handed back to the PLL");
-    return handed ? bench.loop.time() - request : -1;
-}
-
+// Step from N = 26 to 13 and back from a lock by the search, then step to 13 from locks at both
+// ends of the window, where the hold has the most to pull back to vmid before the search
 void relock()
 {
-    run_case("relock from N = 26 to N = 13 and back, with the band search", [] {
+    const int before = failures;
+    double search = -1, low = -1, high = -1;
+    run_case("relock from N = 26 to N = 13 and back, with the band search", [&] {
         auto bench = powered_bench();
         check(start(*bench, 26), "locked at N = 26");
         bench->run_for(1 * us);
 
-        const double down = relock_to(*bench, 13);
-        if (down > 0)
-            std::printf("relock_us = %.3f\n", down / us);
+        search = relock_to(*bench, 13);
         bench->run_for(1 * us);
         check(std::fabs(frequency_error(*bench, 13)) < 1e-4, "ring at 13 times the reference");
 
@@ -111,6 +89,25 @@ void relock()
         const double shortest = bench->loop.tile_record().shortest_period;
         check(shortest >= shortest_tile_period, format("no tile period shorter than 153.8 ps (shortest %.2f ps)", shortest / ps));
     });
+
+    for (double vctrl : {window_floor, window_top}) {
+        run_case(format("relock from N = 26 at %.3f V", vctrl) + " to N = 13, with the band search", [&] {
+            auto bench = powered_bench();
+            if (!lock_at_window_end(*bench, vctrl))
+                return;
+            bench->loop.reset_tile_record();
+            const double time = relock_to(*bench, 13);
+            (vctrl < table.vmid ? low : high) = time;
+            bench->run_for(1 * us);
+            check(std::fabs(frequency_error(*bench, 13)) < 1e-4, "ring at 13 times the reference");
+            const double shortest = bench->loop.tile_record().shortest_period;
+            check(shortest >= shortest_tile_period, format("no tile period shorter than 153.8 ps (shortest %.2f ps)", shortest / ps));
+        });
+    }
+    report_relock(search, low, high);
+    report("relock", failures == before,
+           text("from the search's lock %.3f us, from %.3f V %.3f us, from %.3f V %.3f us, hold time constant %.0f ns",
+                search / us, window_floor, low / us, window_top, high / us, table.hold_time_constant / ns));
 }
 
 // Cold start with the header settling (design review S3)

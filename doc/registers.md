@@ -73,6 +73,6 @@ When you write EN to 0, the sequencer first moves the tile to the reference and 
 
 ## Loss of the reference
 
-The reference monitor runs on `div` and flags a lost reference when it sees more than 8 `div` cycles without a reference edge, which takes about 45 ns in lock. `hold` and `sel_ref` then rise at once, and the sequencer, band search and lock detector are reset. The band code in use is kept, so the ring runs near its last frequency. REF_LOST is set when the reference returns and stays set until you write 1 to it. After the return the sequencer relocks at the stored N with your trims and hands the tile clock back only when lock is declared again.
+The reference monitor runs on `div` and flags a lost reference when it sees more than 8 `div` cycles without a reference edge. While LOCKED is 1, every `div` cycle holds a reference edge, and the monitor flags the first cycle without one, about 14 ns after the missing edge, because even one missing edge makes the loop slip and then recover with a fast clock. `hold` and `sel_ref` then rise at once, and the sequencer, band search and lock detector are reset. The band code in use is kept, so the ring runs near its last frequency. REF_LOST is set when the reference returns and stays set until you write 1 to it. Note that a locked loop whose `div` gains a whole cycle on the reference looks the same to the monitor, so a fast slip of a few percent (for example a ring pinned 3 % fast) also sets REF_LOST and relocks. After the return the sequencer relocks at the stored N with your trims and hands the tile clock back only when lock is declared again.
 
 If you wrote EN to 0 just before the loss, the monitor raises `pd` itself, because the sequencer has no clock to do so. It waits one `div` cycle after flagging the loss, which leaves the switch time to park the tile. While the PLL is powered down the monitor is off, so a loss of the reference stops the tile clock and is not recorded in REF_LOST.

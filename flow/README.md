@@ -27,7 +27,7 @@ The constraints are in `flow/constraints.sdc`, in ps and fF.
 | Clock or ports | How they are timed |
 |---|---|
 | `ref_clk` | 4000 ps, both edges in use (the falling edge samples `wide` and starts `clear`) |
-| `div` | 870 ps, the fastest that any band gives at N = 13, high for 270 ps, with the logic on its falling edge |
+| `div` | 870 ps, the fastest that any band gives at N = 13, high for 270 ps, with the Gray counter on its falling edge and the reference monitor on its rising edge |
 | APB inputs and outputs | Input and output delays of 1000 ps against `ref_clk` |
 | `por_n`, `wide`, `on_ref` | Bounded to 500 ps into their synchronizers, with no hold check |
 | Outputs to the analog blocks | Bounded to 1000 ps from the launching edge, because some come from the `div` domain |
@@ -37,12 +37,12 @@ The crossings are not cut with clock groups, so the bits of each Gray count are 
 
 ## Results
 
-One run of `flow/run.sh` on two cores, on the RTL of the commit that adds the park's reset synchronizer, gave these figures.
+One run of `flow/run.sh` on two cores, on the RTL of the commit that gives the reference monitor its short limit in lock, gave these figures.
 
 | Figure | Slow | Fast | Reported |
 |---|---|---|---|
-| Setup slack (ps) | 345.4 | 469.7 | 345.4 |
-| Hold slack (ps) | 49.8 | 20.1 | 20.1 |
+| Setup slack (ps) | 346.0 | 466.5 | 346.0 |
+| Hold slack (ps) | 49.8 | 20.0 | 20.0 |
 | Route violations | | | 0 |
 
-The routed design holds 1298 logic cells, 198 of them registers, besides the tie cells, tap cells and fillers. The run took 281 s of wall-clock time on a shared machine.
+The routed design holds 1308 logic cells, 200 of them registers, besides the tie cells, tap cells and fillers. The worst setup path is the recovery of the monitor's flip-flops, on the rising edge of `div`, from the `div` reset synchronizer on the falling edge, which has the 600 ps low half of `div`. The run took 518 s of wall-clock time on a shared machine.
