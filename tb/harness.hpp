@@ -423,7 +423,7 @@ constexpr double window_floor = 0.20;
 constexpr double window_top = 0.495;
 
 // Lock at N = 26 by the search, then drift the ring slowly until vctrl settles at the target
-// The drift moves the ring's scale in 1000 steps over 10 us, each under 0.01 % of frequency.
+// The drift moves the ring's scale in 1000 steps over 10 us, about 0.01 % of frequency each.
 inline bool lock_at_window_end(Bench& bench, double vctrl)
 {
     const bool ok = start(bench, 26);

@@ -108,17 +108,21 @@ void divider_offsets()
                          bench->run_for(1 * us);
                          const double begin = bench->loop.time();
                          bench->loop.set_extra_current(-error * table.pump_up_current / reference_period);
-                         double early = 0, late = 0;
+                         double early = std::numeric_limits<double>::infinity();
+                         double late = -early;
                          bench->loop.record_edges(true);
                          bench->run_for(0.25 * us);
                          bench->loop.set_extra_current(0);
-                         bench->run_for(2 * us);
                          bench->loop.record_edges(false);
+                         bench->run_for(2 * us);
 
-                         // Measure the swing from the PFD's edges
+                         // Measure the swing from the PFD's edges while lock lasts
+                         const double cleared = first_after(bench->trace.locked_falls, begin);
                          const auto& references = bench->loop.reference_rises;
                          const auto& dividers = bench->loop.divider_rises;
                          for (double divider : dividers) {
+                             if (cleared >= 0 && divider > cleared)
+                                 break;
                              const auto next = std::lower_bound(references.begin(), references.end(), divider - reference_period / 2);
                              if (next != references.end()) {
                                  early = std::min(early, divider - *next);
@@ -126,8 +130,7 @@ void divider_offsets()
                              }
                          }
                          info(format("div from %+.2f", early / ns) + format(" to %+.2f ns of the reference", late / ns));
-                         check(std::fabs(error > 0 ? late : early) > 1.2 * ns, "phase swung past 1.2 ns");
-                         const double cleared = first_after(bench->trace.locked_falls, begin);
+                         check(std::fabs(error > 0 ? late : early) > 1.2 * ns, "phase swung past 1.2 ns in lock");
                          if (cleared >= 0) {
                              info(format("lock cleared %.3f us after the swing began", (cleared - begin) / us));
                              bench->run_until_true([&] { return locked(*bench) && bench->loop.on_pll(); },

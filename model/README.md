@@ -160,9 +160,9 @@ In the same run at tt the estimate was 1.38 ps: ring 1.22 ps (78 % of the varian
 
 ## Logic testbench
 
-`bash tb/logic_bench.sh`, run from the repository root, Verilates `rtl/` from `rtl/files.f`, builds it with the model under `build/tb`, and runs every case at tt. It prints each check as it runs and then `failures = N`, the number of failed checks. It exits non-zero only when the bench cannot be built or run, so that the figure is what fails a case. The 94 cases take about 14 s on one core, and the whole script about 23 s with the build.
+`bash tb/logic_bench.sh`, run from the repository root, Verilates `rtl/` from `rtl/files.f`, builds it with the model under `build/tb`, and runs every case at tt. It prints each check as it runs and then `failures = N`, the number of failed checks. It exits non-zero only when the bench cannot be built or run, so that the figure is what fails a case. The 276 cases take about 100 s on one core, and the whole script about 2 min with the build.
 
-Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its sampling edge, `stage1` is overwritten with the old or the new value, drawn from a fixed-seed `std::mt19937_64`. The bench learns each cell's clock from the edges at which its first flip-flop takes `d`. A move of `wide` caused by the logic's own `clear` at the same edge is not settled at random, because it comes a clock-to-output after the edge.
+Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its sampling edge, `stage1` is overwritten with the old or the new value, drawn from a fixed-seed `std::mt19937_64`. The bench learns each cell's clock (either edge of the reference or of `div`) from the edges at which its first flip-flop takes `d`. A move of `wide` caused by the logic's own `clear` at the same edge is not settled at random, because it comes a clock-to-output after the edge.
 
 | Case | Checks |
 |---|---|
@@ -171,17 +171,19 @@ Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its
 | Target in codes 0, 1, 126 and 127, at `vmid` and beyond it | lock in or next to the code, vctrl within the window |
 | Target beyond the fastest band | CAL_FAIL, lock never reported, the tile on the reference |
 | `div` to the logic offset by −300 to +300 ps | lock held for 20 µs, no lost-reference flag |
+| `div` swung 1.3 ns early and 1.3 ns late for 0.25 µs in lock at N = 13 and 26, wide window | the swing measured past 1.2 ns, no lost-reference flag, locked on the PLL at the end (kept, or cleared by the lock detector and relocked) |
 | Static phase error of ±30, ±100 and ±300 ps | lock only where the error is inside the window's width |
 | Reference lost for 50 ns, 200 ns and 2 µs at N = 26, 1 µs at N = 13, and 2 µs at N = 26 locked at 0.20 V | `hold` within 50 ns of the stop, the tile parked low, relock at the stored N with its trim, the sticky bit, no tile period shorter than 153.8 ps |
+| Reference stopped in lock at N = 26 for 1 to 11 periods, from 16 start times spread over one reference period (and two periods apart, across the lock detector's window) | relock and hand-back after the gap, the sticky bit, no tile period shorter than 153.8 ps from the gap to 0.5 µs after the hand-back |
 | vctrl pinned with the ring 0.5, 1, 2 and 3 % off at N = 13 and 26, both window widths | never locked, or lock cleared within 0.52 µs (the flag rule's 128 cycles and two for the synchronizer) |
 | Phase error out of the window for 0.25 µs | lock kept |
 | Power-down in lock and during a loss | the tile on the reference before `pd`, or parked during the loss |
 | New N during the search and during acquisition, voltage-scaling request, unused address | relock at the new N, the loop held at least 1 µs, an error and no change |
-| Step from N = 26 to N = 13 | prints `relock_us` |
+| Step from N = 26 to N = 13 from the search's lock, and from locks drifted to 0.20 V and 0.495 V | lock and hand-back at N = 13, prints `relock_search_us`, `relock_low_us`, `relock_high_us` and their worst as `relock_us` |
 
 The 6.5 GHz period is 153.85 ps, so the tile check uses 153.8 ps to leave the locked clock itself inside the limit of 154 ps. The clock that it guards against, a loop locked at 0.20 V and held at `vmid`, runs near 7.2 GHz (139 ps).
 
-Results of the last run at tt, with the table of the lifted tuning leg:
+Results of the last run at tt, with the table of the lifted tuning leg and the monitor's short limit in lock:
 
 | Figure | Value |
 |---|---|
@@ -189,14 +191,16 @@ Results of the last run at tt, with the table of the lifted tuning leg:
 | Lock after power-on reset, every N | 4.34 to 4.59 µs |
 | Settled vctrl, N = 13 to 26 | 0.345 to 0.388 V |
 | Settled vctrl, target stepped across band 14 | 0.334 to 0.381 V |
-| `hold` after the reference stops, N = 26 | 46.4 ns (42.2 ns locked at 0.20 V) |
-| `hold` after the reference stops, N = 13 | 47.0 ns |
+| `hold` after the reference stops, N = 26 | 17.4 ns (16.1 ns locked at 0.20 V) |
+| `hold` after the reference stops, N = 13 | 17.3 ns |
+| `hold` after the first missing edge of a gap, N = 26 | 13.6 to 13.7 ns |
+| Shortest tile period through the 176 gaps and their relocks | 153.81 ps |
 | Shortest tile period through a loss and relock, N = 26 | 153.8 ps |
-| Relock from N = 26 to N = 13 (`relock_us`) | 2.46 µs |
+| Relock from N = 26 to N = 13: search's lock, 0.20 V, 0.495 V | 2.464, 2.464, 2.592 µs |
 
-The stop is placed 0.5 ns after the last rising edge of the reference. An earlier reference monitor raised `lost` one `div` cycle later than its rule of more than eight quiet cycles, and `hold` then came 50.4 ns after the stop at N = 13, where the ring slows as the pump drives vctrl towards ground. `doc/notes/ref-monitor-quiet-count.md` records it.
+The stop is placed 0.5 ns after the last rising edge of the reference, so the first missing edge comes 3.5 ns after it. In lock the monitor trips at the first `div` cycle without a reference edge (`doc/notes/ref-monitor-gap-in-lock.md`), and before lock after nine. An earlier reference monitor raised `lost` one `div` cycle later than its rule of more than eight quiet cycles, and `hold` then came 50.4 ns after the stop at N = 13, where the ring slows as the pump drives vctrl towards ground. `doc/notes/ref-monitor-quiet-count.md` records it.
 
-The planted fault `tests/faults/ref_monitor_toggle.patch` makes the monitor sample a toggle of the reference. With it applied to a copy of the repository, the monitor reported a lost reference during the search in cold starts at N = 23, 24 and 25, among other cases, and the bench printed `failures = 64`.
+The planted fault `tests/faults/ref_monitor_toggle.patch` makes the monitor sample a toggle of the reference. With it applied to a copy of the repository, the monitor reported a lost reference during the search, no cold start from N = 13 to 26 locked, and the bench printed `failures = 613` (243 of 276 cases failed).
 
 ## Limits of the model
 
@@ -208,7 +212,7 @@ The loop bench runs `model_compare` on a table of the one band that its transist
 
 ## Review cases
 
-`bash tb/model_cases.sh PARAMS` runs the design review's cases in the model at one corner, with the control logic in the loop. It Verilates `rtl/`, builds it with the model and runs every case with the corner's parameter table. It prints each run and its checks as it goes, then `relock_us`, `relock_back_us`, one `case_NAME = 1` or `0` line per review case with its figures in parentheses, and `cases_failed = N` last. It exits non-zero only when the bench cannot be built or run, or the table does not read, so that a miss is a figure. It builds in `$SIGNOFF_DIR/model_cases` when that is set, because the corners can run at once, and in `build/model_cases` otherwise. The whole script takes about 40 s on one core, 15 s of it for the build.
+`bash tb/model_cases.sh PARAMS` runs the design review's cases in the model at one corner, with the control logic in the loop. It Verilates `rtl/`, builds it with the model and runs every case with the corner's parameter table. It prints each run and its checks as it goes, then `relock_back_us`, the relock times `relock_search_us`, `relock_low_us` and `relock_high_us` with their worst as `relock_us`, one `case_NAME = 1` or `0` line per review case with its figures in parentheses, and `cases_failed = N` last. It exits non-zero only when the bench cannot be built or run, or the table does not read, so that a miss is a figure. It builds in `$SIGNOFF_DIR/model_cases` when that is set, because the corners can run at once, and in `build/model_cases` otherwise. The whole script takes about 40 s on one core, 15 s of it for the build.
 
 You can run it at tt with
 
@@ -234,6 +238,7 @@ Every run of this bench, except the slipping cases, starts from power-up with th
 
 | Case | Runs | Pass |
 |---|---|---|
+| `relock` (U5) | N = 26 to 13 with the band search from the search's own lock and back, and from locks drifted to 0.20 V and to 0.495 V (`doc/notes/relock-window-top.md`) | Lock and hand-back at each N, the ring at N times the reference, no tile period shorter than 153.8 ps |
 | `cold_start_header` (S3) | Cold start at every N from 13 to 26, and with the worst pump seed at 13 and 26. Each band is compared with a cold start with a settled header. | Lock within 7.5 µs, the tile on the PLL, vctrl within 0.20 to 0.50 V 1 µs later, no tile period shorter than 153.8 ps |
 | `slipping` (S2) | The logic bench's 32 pinned loops, at the corner's table | Never locked, or lock cleared within 0.52 µs |
 | `flag_excursion` (T13) | The logic bench's phase error out of the window for 0.25 µs | Lock kept |
