@@ -263,6 +263,6 @@ Results of the last run at tt, with a table written by `fit_corner` (pushing 13.
 | Step after a voltage-scaling request | pass, relock 2.86 µs after the request |
 | `cases_failed` | 2 |
 
-The relock case was added later. In one run of the `model` bench at tt on the tree that adds it, with a hold time constant of 191 ns from the fit, the relock from N = 26 to 13 took 2.336 µs from the search's lock, 2.464 µs from 0.20 V and 2.336 µs from 0.495 V (`relock_us` 2.464 µs), and `relock_back_us` was 2.592 µs.
+The relock case did not exist in that run. In one run of the `model` bench at tt on the tree that adds it, with a hold time constant of 191 ns from the fit, the relock from N = 26 to 13 took 2.336 µs from the search's lock, 2.464 µs from 0.20 V and 2.336 µs from 0.495 V (`relock_us` 2.464 µs), and `relock_back_us` was 2.592 µs.
 
 The two misses show why the architecture asks for a request. A 35 mV step moves the ring by about 6.8 % within its edge, faster than any lock rule can react, and after a down step the loop must win back the phase it lost, so the tile sees fast periods either way. The logic cannot mend this. Supply moves larger than about ±13 mV must come as a voltage-scaling request, which `supply_step_after_request` shows to be safe, and the datasheet must say so. `doc/notes/cases-supply-step.md` records the misses.
