@@ -32,7 +32,7 @@ cpu_children() {
 deck() {
     local name=$1 seed=$2 ramp=$3 settle=$4 largest=$5
     awk -v vdd="$vdd" -v ramp="$ramp" -v settle="$settle" -v largest="$largest" -v step="$step_mv" -v name="$name" -v seed="$seed" 'BEGIN {
-        t1 = 1.7 * ramp + settle; t2 = t1 + 80e-9; t3 = t2 + 80e-9
+        t1 = 1.7 * ramp + settle; t2 = t1 + 200e-9; t3 = t2 + 200e-9
         low = vdd - step / 1000; high = vdd + step / 1000
         printf "portile bias, seed %d, supply ramp of %g s\n", seed, ramp
         printf ".option seed=%d\n", (seed > 0) ? seed : 1
@@ -40,7 +40,8 @@ deck() {
         printf ".include bias_mismatch.sp\n"
         printf ".param mismatch=%d\n", (seed > 0) ? 1 : 0
         printf ".option method=trap\n"
-        # Ramp the supply as a smooth edge, and step it with 20 ns edges once the bias has settled
+        # Ramp the supply as a smooth edge, and step it with 20 ns edges once the bias has settled.
+        # Each level is read over 20 ns that end 25 ns before the centre of the next edge.
         printf "bsup vdd 0 v = %g*(1 + tanh((time - %g)/%g))/2 + %g*((1 + tanh((time - %g)/5n))/2) + %g*((1 + tanh((time - %g)/5n))/2)\n",
             vdd, ramp / 2, ramp / 4.4, low - vdd, t1, high - low, t2
         printf "vsup vdd_core vdd 0\n"
@@ -50,17 +51,16 @@ deck() {
         printf "vpump pump_load ib_pump 0\nNload_pump pump_load pump_load vdd vdd pmos_rvt l=20n nfin=7\n"
         printf "vamp amp_load ib_amp 0\nNload_amp amp_load amp_load vdd vdd pmos_rvt l=20n nfin=4\n"
         printf "vvco vco_load ib_vco 0\nNload_vco vco_load vco_load vdd vdd pmos_rvt l=20n nfin=1\n"
-        # Hold the step to a fraction of a fast ramp, because the kit aborted near half the supply
-        # with 2 ns steps on ramps of 5 ns and 1 us
+        # Hold the step to 0.5 ns, because the kit aborted near half the supply with 2 ns steps
         printf ".tran 1n %g 0 %s uic\n", t3, largest
         printf ".control\nset num_threads=1\nrun\n"
-        printf "meas tran vmid_run avg v(vmid) from=%g to=%g\n", t1 - 20e-9, t1
-        printf "meas tran vmid_low avg v(vmid) from=%g to=%g\n", t2 - 20e-9, t2
-        printf "meas tran vmid_high avg v(vmid) from=%g to=%g\n", t3 - 20e-9, t3
-        printf "meas tran pump_run avg i(vpump) from=%g to=%g\n", t1 - 20e-9, t1
-        printf "meas tran amp_run avg i(vamp) from=%g to=%g\n", t1 - 20e-9, t1
-        printf "meas tran vco_run avg i(vvco) from=%g to=%g\n", t1 - 20e-9, t1
-        printf "meas tran supply_run avg i(vsup) from=%g to=%g\n", t1 - 20e-9, t1
+        printf "meas tran vmid_run avg v(vmid) from=%g to=%g\n", t1 - 45e-9, t1 - 25e-9
+        printf "meas tran vmid_low avg v(vmid) from=%g to=%g\n", t2 - 45e-9, t2 - 25e-9
+        printf "meas tran vmid_high avg v(vmid) from=%g to=%g\n", t3 - 25e-9, t3 - 5e-9
+        printf "meas tran pump_run avg i(vpump) from=%g to=%g\n", t1 - 45e-9, t1 - 25e-9
+        printf "meas tran amp_run avg i(vamp) from=%g to=%g\n", t1 - 45e-9, t1 - 25e-9
+        printf "meas tran vco_run avg i(vvco) from=%g to=%g\n", t1 - 45e-9, t1 - 25e-9
+        printf "meas tran supply_run avg i(vsup) from=%g to=%g\n", t1 - 45e-9, t1 - 25e-9
         printf ".endc\n.end\n"
     }' > "$name.sp"
 }
@@ -89,7 +89,7 @@ log "corner $corner at $vdd V and ${SIGNOFF_TEMP:-} C, $seeds seeds"
 : > seeds.txt
 for seed in $(seq 0 "$seeds"); do
     for ramp in fast slow; do
-        if [ "$ramp" = fast ]; then deck "${ramp}_$seed" "$seed" 5e-9 100e-9 0.2n; else deck "${ramp}_$seed" "$seed" 1e-6 100e-9 0.5n; fi
+        if [ "$ramp" = fast ]; then deck "${ramp}_$seed" "$seed" 5e-9 400e-9 0.5n; else deck "${ramp}_$seed" "$seed" 1e-6 400e-9 0.5n; fi
         read -r vmid low high pump amp vco supply < <(simulate "${ramp}_$seed")
         echo "$seed $ramp $vmid $low $high $pump $amp $vco $supply" >> seeds.txt
         log "seed $seed, $ramp ramp: vmid $vmid V, outputs $pump $amp $vco A, vmid $low and $high V at -/+$step_mv mV"
