@@ -79,3 +79,15 @@ The model bench was run once on this bias at the slow corner and −40 °C (`sig
 ## Limits
 
 The balance between process and supply holds at the corners as they are paired. At a fixed process `vmid` still moves by about 0.38 mV per mV of supply, so ss at 0.735 V or ff at 0.665 V would leave the window (0.316 to 0.381 V over every pairing of process and supply). The cause is the output conductance of the 20 nm mirrors, which stacked devices or a cascode would reduce. The model bench at the other crossings, the pump bench and the oscillator's drift rows have not been rerun on this bias.
+
+## Resized bias
+
+The bias was later resized for matching (see the note Bias current under mismatch). Its CTAT share keeps the same form, and RD8 with R2 were set again for a flat `vmid`. The operating point with the same loads, each corner at its own supply and `res_scale`, gave:
+
+| Corner | vmid (V) at −40, 25, 125 °C | ib_pump (µA) at −40, 25, 125 °C | vmid (V) at 25 °C, supply −35 and +35 mV |
+|---|---|---|---|
+| tt | 0.3493, 0.3501, 0.3494 | 10.03, 10.03, 9.95 | 0.3484, 0.3516 |
+| ss | 0.3569, 0.3586, 0.3568 | 8.55, 8.58, 8.50 | 0.3563, 0.3603 |
+| ff | 0.3451, 0.3458, 0.3470 | 12.37, 12.36, 12.33 | 0.3443, 0.3473 |
+
+`vmid` spans 0.345 to 0.359 V and I·R of `ib_pump` −1.3 to +2.6 % against tt at 25 °C. The process now sets the corners apart more than the supply does. At `res_scale` 0.8 and 1.2 away from the corners' own values, `vmid` leaves the window (see the note Bias: vmid follows res_scale).
