@@ -36,12 +36,14 @@ The bias bench (`signoff sim signoff/portile.toml bias`) runs seed 0 without mis
 
 | Corner | vmid seed 0 (V) | Mean (V) | Sigma (mV) | Min to max (V) | vmid spread (mV) | ib_pump, ib_amp, ib_vco sigma (%) | Output spread (%) | Start failures | Bias power (µW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3501 | 0.3497 | 2.44 | 0.3469 to 0.3536 | 7.4 | 1.49, 1.44, 1.23 | 4.46 | 0 | 129 |
+| tt | 0.3501 | 0.3496 | 2.44 | 0.3469 to 0.3535 | 7.4 | 1.49, 1.44, 1.23 | 4.46 | 0 | 129 |
 | ss | 0.3568 | 0.3565 | 2.26 | 0.3540 to 0.3599 | 13.6 | 1.37, 1.32, 1.07 | 4.11 | 0 | 116 |
-| ff | 0.3451 | 0.3446 | 2.48 | 0.3417 to 0.3488 | 12.3 | 1.56, 1.52, 1.30 | 4.68 | 0 | 154 |
+| ff | 0.3451 | 0.3446 | 2.48 | 0.3416 to 0.3488 | 12.4 | 1.56, 1.52, 1.30 | 4.68 | 0 | 154 |
+| ff, 125 °C, 0.665 V | 0.3431 | 0.3427 | 2.26 | 0.3402 to 0.3462 | 13.7 | 1.42, 1.37, 1.15 | 4.24 | 0 | 170 |
+| ss, −40 °C | 0.3568 | 0.3563 | 2.42 | 0.3533 to 0.3603 | 14.0 | 1.49, 1.46, 1.23 | 4.48 | 0 | 95 |
 
-Every seed settles within 0.1 mV about 300 ns after the supply at tt, and the two ramps agree within 0.01 mV. The power does not include the 10 µA that each output sinks from its load.
+The last two rows are the crossings of the fast corner with 125 °C and 0.665 V and of the slow corner with −40 °C (`--at temp=125 --at vdd=0.665`, `--at temp=-40`). Every seed settles within 0.1 mV about 300 ns after the supply at tt, and the two ramps agree within 0.01 mV. The bias bench takes 105 to 115 s of CPU a corner. The power does not include the 10 µA that each output sinks from its load.
 
 ## Limits
 
-Eight seeds set the sigma within about ±25 %, so a 3σ figure of 13.6 mV against 15 mV leaves little margin at ss, where seed 0 already sits 6.8 mV high. The model bench and the pump bench have not been rerun on this bias. `vmid` now follows `res_scale` and the supply more than the nominal window allows at some crossings, as the notes Bias: vmid follows res_scale and Bias: vmid follows the supply at ss describe.
+Eight seeds set the sigma within about ±25 %, so a 3σ figure of 13.6 mV against 15 mV leaves little margin at ss, where seed 0 already sits 6.8 mV high. An operating point of 32 copies of the bias in one deck, each with its own draws, gave a sigma of 3.5 mV for `vmid` and 0.8 to 1.0 % for the outputs at tt, more than seeds 1 to 8 give. With that sigma `vmid` would reach 17 mV at ss. Split by group over 16 copies, the core gives 0.46 %, the vmid mirror 0.43 %, the CTAT share 0.34 %, the output mirror 0.32 % and NP4 0.26 % of `vmid`. Doubling the PTAT pair and the vmid mirror lowered the 32 copies' sigma only from 3.5 to 3.3 mV, so it was not kept. The model bench and the pump bench have not been rerun on this bias. `vmid` now follows `res_scale` and the supply more than the nominal window allows at some crossings, as the notes Bias: vmid follows res_scale and Bias: vmid follows the supply at ss describe.
