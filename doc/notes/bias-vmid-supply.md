@@ -2,7 +2,17 @@
 
 ## What failed
 
-`vmid` must move by at most 0.05 mV per mV of supply. The bias bench steps the supply by 20 mV either side of the corner's value once the bias has settled, and reads `vmid` on each level. The bias sized for matching gives 0.045 mV/mV at tt, 0.042 at ff and 0.082 at ss (seed 0), and 0.086 at ss for the worst seed. The bias before the resizing gave about 0.38 mV/mV.
+`vmid` must move by at most 0.05 mV per mV of supply. The bias bench steps the supply by 20 mV either side of the corner's value once the bias has settled, and reads `vmid` on each level. The bias sized for matching gives the figures below (seed 0, and the worst of seeds 0 to 8). The bias before the resizing gave about 0.38 mV/mV.
+
+| Corner | Seed 0 (mV/mV) | Worst seed (mV/mV) |
+|---|---|---|
+| tt | 0.045 | 0.046 |
+| ss | 0.082 | 0.086 |
+| ff | 0.042 | 0.043 |
+| ff, 125 °C, 0.665 V | 0.070 | 0.073 |
+| ss, −40 °C | 0.046 | 0.048 |
+
+The miss is hot and at the low supply, where `vmid` itself stays within 15 mV of 0.35 V (0.343 V at ff, 125 °C and 0.665 V, 0.357 V at ss).
 
 ## Cause
 
