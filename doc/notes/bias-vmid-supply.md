@@ -27,7 +27,16 @@ The operating point at ss, 125 °C and 0.645 and 0.685 V splits the 0.91 % rise 
 | Four gates in series (as built) | 0.043 at tt, 0.080 at ss and 125 °C |
 | Eight gates in series for NP5 and NP6 | 0.077 at ss and 125 °C |
 
-Each figure is from the operating point at ±20 mV. The core mirror with eight gates in series aborted the supply-ramp transient (see the note Bias bench: time step too small in the PMOS diode stack), so it was not carried on.
+At ss and 125 °C, further stacking moved `vmid` over the same 40 mV as follows (as built: 3.23 mV, of which the core current 0.40 %).
+
+| Change from the built bias | vmid over 40 mV (mV) | Core current over 40 mV (%) |
+|---|---|---|
+| Six gates in series in the core, CTAT and output PMOS mirrors | 3.28 | 0.47 |
+| Twelve gates in series in NN1 and NN2 | 4.09 | 0.63 |
+| Twelve gates in series in NN10 to NN14 | 3.55 | 0.40 |
+| Six gates in series in NP5 and NP6 | 3.15 | 0.40 |
+
+Each figure is from the operating point at ±20 mV. The sensitivity grows with temperature at ss (0.046 mV/mV at −40 °C, 0.057 at 25 °C and 0.082 at 125 °C), and longer stacks do not lower the core's share, so a leakage path of the wide devices may set it. That was not isolated. The core mirror with eight gates in series aborted the supply-ramp transient (see the note Bias bench: time step too small in the PMOS diode stack), so it was not carried on.
 
 ## Fix
 
