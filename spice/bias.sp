@@ -132,12 +132,12 @@ NP5a mid mid np5_1 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 
 NP5b np5_1 mid np5_2 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 2 of 4 in series: diode of the vmid mirror, wide for matching
 NP5c np5_2 mid np5_3 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 3 of 4 in series: diode of the vmid mirror, wide for matching
 NP5d np5_3 mid sp5 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 4 of 4 in series: diode of the vmid mirror, wide for matching
-RP6 vdd sp6 {1.602k*res_scale} $ scaled with NP6
-NP6a vmid mid np6_1 vdd pmos_rvt l=20n nfin=4795 asej=5.274e-12 adej=5.274e-12 $ 4795 fins, 1 of 4 in series: 4.68 times NP5, 94 uA into R3
-NP6b np6_1 mid np6_2 vdd pmos_rvt l=20n nfin=4795 asej=5.274e-12 adej=5.274e-12 $ 4795 fins, 2 of 4 in series: 4.68 times NP5, 94 uA into R3
-NP6c np6_2 mid np6_3 vdd pmos_rvt l=20n nfin=4795 asej=5.274e-12 adej=5.274e-12 $ 4795 fins, 3 of 4 in series: 4.68 times NP5, 94 uA into R3
-NP6d np6_3 mid sp6 vdd pmos_rvt l=20n nfin=4795 asej=5.274e-12 adej=5.274e-12 $ 4795 fins, 4 of 4 in series: 4.68 times NP5, 94 uA into R3
-R3 vmid vss {3.74k*res_scale} $ 100 uA into 3.74 kohm, so that vmid pulls the filter with a time constant near 190 ns at tt
+RP6 vdd sp6 {1.332k*res_scale} $ scaled with NP6
+NP6a vmid mid np6_1 vdd pmos_rvt l=20n nfin=5767 asej=6.344e-12 adej=6.344e-12 $ 5767 fins, 1 of 4 in series: 5.63 times NP5, 112 uA into R3
+NP6b np6_1 mid np6_2 vdd pmos_rvt l=20n nfin=5767 asej=6.344e-12 adej=6.344e-12 $ 5767 fins, 2 of 4 in series: 5.63 times NP5, 112 uA into R3
+NP6c np6_2 mid np6_3 vdd pmos_rvt l=20n nfin=5767 asej=6.344e-12 adej=6.344e-12 $ 5767 fins, 3 of 4 in series: 5.63 times NP5, 112 uA into R3
+NP6d np6_3 mid sp6 vdd pmos_rvt l=20n nfin=5767 asej=6.344e-12 adej=6.344e-12 $ 5767 fins, 4 of 4 in series: 5.63 times NP5, 112 uA into R3
+R3 vmid vss {3.11k*res_scale} $ 112 uA into 3.11 kohm, which gives vmid the output resistance that 3.74 kohm beside the old 20-fin mirror gave, so that the hold time constant stays near 190 ns at tt
 
 * wire loads
 Csp1 sp1 vss {0.15f*wire_scale}
