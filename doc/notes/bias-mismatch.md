@@ -24,9 +24,10 @@ Every pair whose offset sets a current is now wide, and every mirror is degenera
 | CTAT feed NP3, output feed NP4 | 16 and 14 fins | 4096 and 3584 fins, 4 in series, 7.5 and 8.57 kΩ |
 | CTAT pair NN8, NN9 (lvt) | 4 fins | 1024 fins, 8 in series, 8.1 kΩ each |
 | Output mirror NN10 to NN13 | 2 fins | 512 fins, 8 in series, 5 kΩ each |
-| vmid mirror NN14, NP5, NP6 | 4, 4 and 20 fins | 1024 fins (8 in series, 2.5 kΩ), 1024 and 4795 fins (4 in series, 7.5 and 1.60 kΩ) |
+| vmid mirror NN14, NP5, NP6 | 4, 4 and 20 fins | 1024 fins (8 in series, 2.5 kΩ), 1024 and 5767 fins (4 in series, 7.5 and 1.33 kΩ) |
+| R3 | 3.74 kΩ at 94 µA | 3.11 kΩ at 112 µA |
 
-The CTAT share keeps its form (NP3 feeds NN8 and R2, NP4 feeds `vbn`, NN9 takes NN8's current back), now with four and 3.5 core currents. RD8 and RD9 also set its temperature coefficient, because their drop rises with NN8's current while V_GS falls, and 8.1 kΩ with R2 of 20.1 kΩ makes `vmid` flat. NP6 is 4.68 times NP5, which puts `vmid` at 0.350 V with `ib_pump` at 10.03 µA at tt.
+The CTAT share keeps its form (NP3 feeds NN8 and R2, NP4 feeds `vbn`, NN9 takes NN8's current back), now with four and 3.5 core currents. RD8 and RD9 also set its temperature coefficient, because their drop rises with NN8's current while V_GS falls, and 8.1 kΩ with R2 of 20.1 kΩ makes `vmid` flat. NP6 is 5.63 times NP5, which puts `vmid` at 0.350 V with `ib_pump` at 10.03 µA at tt. The wide, stacked NP6 no longer lowers the output resistance of `vmid` below R3, so R3 was lowered to 3.11 kΩ. With the bias settled and `vmid` switched at tt onto 9 kΩ and 13.5 pF charged to 0.20 V, the time constant is 162.6 ns, against 163.5 ns for the bias before the resizing and 170.8 ns with R3 at 3.74 kΩ.
 
 The kick (NN3) now lifts `vgn` from the supply and no longer touches `pg`, so the PMOS mirror carries only the current of NN2 and R1. NPS copies half of it into 2 MΩ, and NN4 pulls the kick's gate down once 0.15 µA flows, about 6 % of that copy. The kick therefore stays on until the core itself conducts, whatever the offsets of the sense devices.
 
@@ -36,13 +37,13 @@ The bias bench (`signoff sim signoff/portile.toml bias`) runs seed 0 without mis
 
 | Corner | vmid seed 0 (V) | Mean (V) | Sigma (mV) | Min to max (V) | vmid spread (mV) | ib_pump, ib_amp, ib_vco sigma (%) | Output spread (%) | Start failures | Bias power (µW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3501 | 0.3496 | 2.44 | 0.3469 to 0.3535 | 7.4 | 1.49, 1.44, 1.23 | 4.46 | 0 | 129 |
-| ss | 0.3568 | 0.3565 | 2.26 | 0.3540 to 0.3599 | 13.6 | 1.37, 1.32, 1.07 | 4.11 | 0 | 116 |
-| ff | 0.3451 | 0.3446 | 2.48 | 0.3416 to 0.3488 | 12.4 | 1.56, 1.52, 1.30 | 4.68 | 0 | 154 |
-| ff, 125 °C, 0.665 V | 0.3431 | 0.3427 | 2.26 | 0.3402 to 0.3462 | 13.7 | 1.42, 1.37, 1.15 | 4.24 | 0 | 170 |
-| ss, −40 °C | 0.3568 | 0.3563 | 2.42 | 0.3533 to 0.3603 | 14.0 | 1.49, 1.46, 1.23 | 4.48 | 0 | 95 |
+| tt | 0.3501 | 0.3497 | 2.47 | 0.3469 to 0.3536 | 7.5 | 1.49, 1.44, 1.23 | 4.46 | 0 | 142 |
+| ss | 0.3569 | 0.3565 | 2.29 | 0.3540 to 0.3600 | 13.7 | 1.37, 1.32, 1.07 | 4.11 | 0 | 127 |
+| ff | 0.3451 | 0.3446 | 2.51 | 0.3416 to 0.3489 | 12.4 | 1.56, 1.52, 1.30 | 4.68 | 0 | 171 |
+| ff, 125 °C, 0.665 V | 0.3432 | 0.3428 | 2.28 | 0.3402 to 0.3463 | 13.7 | 1.42, 1.37, 1.15 | 4.24 | 0 | 186 |
+| ss, −40 °C | 0.3568 | 0.3563 | 2.44 | 0.3533 to 0.3604 | 14.2 | 1.49, 1.46, 1.23 | 4.48 | 0 | 106 |
 
-The last two rows are the crossings of the fast corner with 125 °C and 0.665 V and of the slow corner with −40 °C (`--at temp=125 --at vdd=0.665`, `--at temp=-40`). Every seed settles within 0.1 mV about 300 ns after the supply at tt, and the two ramps agree within 0.01 mV. The bias bench takes 105 to 115 s of CPU a corner. The power does not include the 10 µA that each output sinks from its load.
+The last two rows are the crossings of the fast corner with 125 °C and 0.665 V and of the slow corner with −40 °C (`--at temp=125 --at vdd=0.665`, `--at temp=-40`). Every seed settles within 0.1 mV about 300 ns after the supply at tt, and the two ramps agree within 0.01 mV. The bias bench takes 104 to 115 s of CPU a corner. The power does not include the 10 µA that each output sinks from its load.
 
 ## Limits
 

@@ -86,8 +86,8 @@ The bias was later resized for matching (see the note Bias current under mismatc
 
 | Corner | vmid (V) at −40, 25, 125 °C | ib_pump (µA) at −40, 25, 125 °C | vmid (V) at 25 °C, supply −35 and +35 mV |
 |---|---|---|---|
-| tt | 0.3493, 0.3501, 0.3494 | 10.03, 10.03, 9.95 | 0.3484, 0.3516 |
-| ss | 0.3569, 0.3586, 0.3568 | 8.55, 8.58, 8.50 | 0.3563, 0.3603 |
-| ff | 0.3451, 0.3458, 0.3470 | 12.37, 12.36, 12.33 | 0.3443, 0.3473 |
+| tt | 0.3494, 0.3501, 0.3494 | 10.03, 10.03, 9.95 | 0.3484, 0.3516 |
+| ss | 0.3569, 0.3587, 0.3569 | 8.55, 8.58, 8.50 | 0.3563, 0.3603 |
+| ff | 0.3451, 0.3459, 0.3471 | 12.37, 12.36, 12.33 | 0.3443, 0.3473 |
 
 `vmid` spans 0.345 to 0.359 V and I·R of `ib_pump` −1.3 to +2.6 % against tt at 25 °C. The process now sets the corners apart more than the supply does. At `res_scale` 0.8 and 1.2 away from the corners' own values, `vmid` leaves the window (see the note Bias: vmid follows res_scale).
