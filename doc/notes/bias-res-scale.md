@@ -6,15 +6,15 @@
 
 | Corner | Temp (°C) | vmid (V) at res_scale 0.8, 1.2 |
 |---|---|---|
-| tt | −40 | 0.3575, 0.3432 |
-| tt | 25 | 0.3602, 0.3424 |
-| tt | 125 | 0.3617, 0.3401 |
-| ss | −40 | 0.3726, 0.3569 |
-| ss | 25 | 0.3777, 0.3586 |
-| ss | 125 | 0.3791, 0.3568 |
+| tt | −40 | 0.3576, 0.3432 |
+| tt | 25 | 0.3603, 0.3424 |
+| tt | 125 | 0.3618, 0.3402 |
+| ss | −40 | 0.3727, 0.3569 |
+| ss | 25 | 0.3777, 0.3587 |
+| ss | 125 | 0.3791, 0.3569 |
 | ff | −40 | 0.3451, 0.3319 |
-| ff | 25 | 0.3458, 0.3293 |
-| ff | 125 | 0.3470, 0.3277 |
+| ff | 25 | 0.3459, 0.3293 |
+| ff | 125 | 0.3471, 0.3278 |
 
 `vmid` spans 0.328 to 0.379 V. The crossing of small passives at ss and 125 °C (0.379 V) and of large ones at ff and −40 °C (0.332 V) lie outside 0.35 V within 15 mV. The bias before the resizing spanned 0.339 to 0.361 V over the same grid.
 
@@ -26,7 +26,7 @@ Every current of the bias scales with 1/R, so the devices run at a current densi
 
 | Attempt | vmid at tt and 25 °C, res_scale 0.8 and 1.2 (V) | Result |
 |---|---|---|
-| As built (lvt NN8 and NN9, RD8 8.1 kΩ, NP3 at four core currents) | 0.3602, 0.3424 | ±2.6 % |
+| As built (lvt NN8 and NN9, RD8 8.1 kΩ, NP3 at four core currents) | 0.3603, 0.3424 | ±2.6 % |
 | NP3 at 4.5 core currents and RD8 of 12 kΩ, a larger resistive share on R2 | 0.3424, 0.3256 around 0.3329 | ±2.5 %, and the temperature drift rose to 23 mV |
 | rvt NN8 and NN9, RD8 8.1 kΩ, R2 25.4 kΩ | 0.3599, 0.3451 around 0.3515 | ±2.1 %, but ss rose to 0.370 V at 125 °C |
 
