@@ -22,7 +22,7 @@ While `ib_vco` carries no current, the oscillator's bias diode pulls `ib` toward
 | Change | ib_pump at 20, 30, 40 and 60 ns (µA) | Bias bench |
 |---|---|---|
 | Kick of 8 fins | 0.001 at 40 ns, 9.26 at 100 ns | not run |
-| A kick-driven 4-fin NMOS across R1, release at 40 % of the core current (Rsense 300 kΩ) | 0.00, not read, 9.69, 9.92 | not run |
+| A kick-driven 4-fin NMOS across R1, release at 40 % of the core current (Rsense 300 kΩ) | 0.00, 8.71, 9.69, 9.92 | not run |
 | As above, with NPS at 32 fins and 960 kΩ and Rsense 4.8 MΩ | 0.00, 10.03, 10.34, 10.16 | "Timestep too small" at `sp1` at ff, seed 2, 5 ns ramp |
 | As above, with a kick of 8 fins | 10.53, 10.93, 10.60, 10.23 | "Timestep too small" at `sp1` at ff, seed 0, 5 ns ramp, with a largest step of 0.5 ns (passed at 0.2 ns) |
 
