@@ -19,6 +19,7 @@ model: measure
 check: measure
 	$(MAKE) -C measure test
 	$(MAKE) -C model all test
+	python3 tests/results_test.py
 
 # closed loop on transistors at one corner
 loop: all
@@ -34,9 +35,9 @@ test: check
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG)
 
-# each block's bench at one corner, at both ends of temperature where its rows run there
+# each block's bench at one corner, at both ends of temperature where its rows run there, past any that fails
 blocks: measure
-	for bench in vco divider pump switch; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	bash benches/blocks.sh $(CORNER)
 
 # each block's shortest bench at the corner crossings, into doc/crossings.md
 crossings: all
@@ -46,10 +47,11 @@ crossings: all
 wires2x: all
 	bash benches/wires2x.sh -j $(JOBS)
 
-# datasheet and its plots from the last signoff run in build/signoff/portile
+# record of the last signoff run in build/signoff/portile, and the datasheet and its plots
 datasheet:
 	command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	command -v jq > /dev/null || { apt-get update -qq && apt-get install -y -qq jq; }
+	python3 doc/results.py
 	bash doc/datasheet.sh
 
 clean:
