@@ -6,15 +6,18 @@ limits=signoff/portile.limits.toml
 
 sweep_log() { echo "$sweep_name: $*" >&2; }
 
-# Give the estimated CPU minutes of one run of a bench. The block benches' figures are the
-# architecture's budgets, and the model's and the loop's come from the CPU that they printed in CI.
+# Give the estimated CPU minutes of one run of a bench, rounded up from the longest that each printed
+# in the crossing runs of commit eaac5cd, and the bias's from the architecture's budget of a block.
+# The loop's two-run form took about 15 minutes at tt and ff beside one other run, and the loop's
+# whole run at ss rose by 1.4 times on the loaded machine of CI, so 30 minutes are allowed a corner.
 sweep_cpu_estimate() {
     case $1:$2 in
-        model:tt) echo 19 ;;
-        model:*) echo 15 ;;
-        loop:*) echo 25 ;;
-        divider:*) echo 10 ;;
-        vco:*|pump:*|switch:*) echo 5 ;;
+        model:*) echo 20 ;;
+        loop:*) echo 30 ;;
+        divider:*) echo 15 ;;
+        vco:*) echo 8 ;;
+        pump:*|switch:*) echo 6 ;;
+        bias:*) echo 5 ;;
         *) echo 10 ;;
     esac
 }
@@ -29,11 +32,46 @@ sweep_weight() {
     esac
 }
 
-# List the corners and rows of the limits file, a line each, with - for an empty field
+# List the benches of the configuration that run at a corner, one a line
+sweep_corner_benches() {
+    [ -s "$config" ] || { sweep_log "$config is missing"; return 1; }
+    awk '
+        function flush() { if (inside && name != "" && !flat) print name; inside = 0; name = ""; flat = 0 }
+        /^\[\[bench\]\]/ { flush(); inside = 1; next }
+        /^\[/ { flush(); next }
+        inside && /^[ \t]*name[ \t]*=/ { name = $0; sub(/^[^=]*=[ \t]*"/, "", name); sub(/".*/, "", name) }
+        inside && /^[ \t]*no_corners[ \t]*=/ { flat = 1 }
+        END { flush() }' "$config"
+}
+
+# Give the benches to sweep: the named ones, each of which must be in the configuration, and every
+# other bench there that runs at a corner, so that a bench added later is never left out. A chosen
+# list in place of all of them must name benches of the configuration too.
+sweep_benches() {
+    local named=$1 chosen=${2:-} found bench missing=""
+    found=$(sweep_corner_benches) || return 1
+    [ -n "$chosen" ] && named=${chosen//,/ }
+    for bench in $named; do
+        grep -qx "$bench" <<< "$found" || missing+=" $bench"
+    done
+    if [ -n "$missing" ]; then
+        sweep_log "no [[bench]] with corners named$missing in $config"
+        return 1
+    fi
+    if [ -n "$chosen" ]; then
+        echo $named
+        return 0
+    fi
+    { for bench in $named; do echo "$bench"; done; grep -vxF -f <(tr ' ' '\n' <<< "$named" | grep .) <<< "$found" || true; } | xargs
+}
+
+# List the corners of the limits file and the rows of the limits file and the configuration, a line
+# each, with - for an empty field
 #   corner NAME VDD TEMP RES_SCALE CAP_SCALE WIRE_SCALE
 #   row NAME BENCH FIGURE MIN MAX UNIT STRETCH CORNERS TEMPERATURES
 sweep_limits() {
     [ -s "$limits" ] || { sweep_log "$limits is missing"; return 1; }
+    [ -s "$config" ] || { sweep_log "$config is missing"; return 1; }
     awk '
         function flush() {
             if (kind == "corner") print "corner", name, vdd, temp, res, cap, wire
@@ -50,6 +88,7 @@ sweep_limits() {
             }
             return "-"
         }
+        FNR == 1 { flush() }
         /^\[\[corner\]\]/ { flush(); kind = "corner"; name = vdd = temp = res = cap = wire = "-"; next }
         /^\[\[spec\]\]/ {
             flush(); kind = "spec"
@@ -79,7 +118,7 @@ sweep_limits() {
                 temps = substr(value, RSTART, RLENGTH); sub(/.*=[ \t]*/, "", temps)
             }
         }
-        END { flush() }' "$limits"
+        END { flush() }' "$limits" "$config"
 }
 
 # Run one bench at one point into its own folder, and write beside the run its state, CPU and figures.
@@ -156,9 +195,19 @@ sweep_clean() {
 
 # Run the listed runs, a line "FOLDER BENCH CORNER [NAME=VALUE ...]" each, with at most CORES busy
 sweep_pool() {
-    local cores=$1 list=$2 line weight busy=0 finished
+    local cores=$1 list=$2 line weight busy=0 finished total started=0 ended=0
     local -A weights=() names=()
     local -a run
+    total=$(grep -c . <<< "$list")
+
+    # Log a finished run with its state and CPU
+    sweep_finished() {
+        ended=$((ended + 1))
+        busy=$((busy - weights[$finished]))
+        sweep_log "done $ended of $total, ${names[$finished]}: $(cut -f 1 "${names[$finished]}/state.txt" 2> /dev/null || echo "no state"), $(cat "${names[$finished]}/cpu.txt" 2> /dev/null || echo '?') s of CPU"
+        unset "weights[$finished]" "names[$finished]"
+    }
+
     while read -r line; do
         [ -n "$line" ] || continue
         read -r -a run <<< "$line"
@@ -168,12 +217,11 @@ sweep_pool() {
         # Wait for cores to come free
         while (( busy + weight > cores )); do
             wait -n -p finished || true
-            busy=$((busy - weights[$finished]))
-            sweep_log "done ${names[$finished]}: $(cut -f 1 "${names[$finished]}/state.txt" 2> /dev/null || echo failed), $(cat "${names[$finished]}/cpu.txt" 2> /dev/null || echo '?') s of CPU"
-            unset "weights[$finished]" "names[$finished]"
+            sweep_finished
         done
 
-        sweep_log "start ${run[*]}"
+        started=$((started + 1))
+        sweep_log "start $started of $total, ${run[*]}"
         sweep_run "${run[@]}" &
         weights[$!]=$weight
         names[$!]=${run[0]}
@@ -183,8 +231,7 @@ sweep_pool() {
     # Wait for the last runs
     while (( ${#weights[@]} > 0 )); do
         wait -n -p finished || true
-        sweep_log "done ${names[$finished]}: $(cut -f 1 "${names[$finished]}/state.txt" 2> /dev/null || echo failed), $(cat "${names[$finished]}/cpu.txt" 2> /dev/null || echo '?') s of CPU"
-        unset "weights[$finished]" "names[$finished]"
+        sweep_finished
     done
 }
 
@@ -192,33 +239,85 @@ sweep_pool() {
 sweep_start() {
     local cores=$1 runs=$2 out=$3
     command -v signoff > /dev/null || { sweep_log "signoff is not installed"; return 1; }
-    sweep_log "$(wc -l <<< "$runs") runs on $cores cores, folders under $out"
+    command -v /usr/bin/time > /dev/null || { sweep_log "/usr/bin/time is not installed (apt-get install time)"; return 1; }
+    sweep_log "$(sweep_estimate "$cores" "$runs"), folders under $out"
     sweep_pool "$cores" "$runs"
 }
 
-# Mark every listed run that left no state as failed, so the table shows it
+# Mark every listed run that left no state, as not run where it never began and as stopped where
+# it began and did not finish, so the table shows it and never as a failure of the design
 sweep_settle() {
     local folder rest
     while read -r folder rest; do
+        [ -n "$folder" ] || continue
         [ -s "$folder/state.txt" ] && continue
         mkdir -p "$folder"
-        printf 'failed\tthe run left no state; run the target again\n' > "$folder/state.txt"
+        if [ -s "$folder/point.txt" ]; then
+            printf 'stopped\tthe run began and was stopped before it finished; run the target again\n' > "$folder/state.txt"
+        else
+            printf 'not run\tthe sweep was stopped before this run began\n' > "$folder/state.txt"
+        fi
     done <<< "$1"
 }
 
-# Print the planned runs with their estimated CPU, and the total
+# Give the estimated CPU minutes of each listed run, appended to its line
+sweep_costs() {
+    local line
+    local -a run
+    while read -r line; do
+        [ -n "$line" ] || continue
+        read -r -a run <<< "$line"
+        echo "$line $(sweep_weight "${run[1]}") $(sweep_cpu_estimate "${run[1]}" "${run[2]}")"
+    done <<< "$1"
+}
+
+# Estimate the sweep's CPU and its wall time on CORES. The wall time replays the pool's order with
+# each run spreading its CPU evenly over the cores that it holds, so it is a lower bound.
+sweep_estimate() {
+    local cores=$1
+    sweep_costs "$2" | awk -v cores="$cores" '
+        {
+            weight = $(NF - 1) > cores ? cores : $(NF - 1); cpu = $NF
+            while (busy + weight > cores) {
+                first = 0
+                for (i in end) if (!first || end[i] < end[first]) first = i
+                now = end[first]; busy -= held[first]; delete end[first]; delete held[first]
+            }
+            end[NR] = now + cpu / weight; held[NR] = weight; busy += weight
+            if (end[NR] > last) last = end[NR]
+            total += cpu; count++
+        }
+        END {
+            printf "%d run%s, about %.1f hours of CPU and at least %.1f hours of wall time on %d core%s", count, count == 1 ? "" : "s", total / 60, last / 60, cores, cores == 1 ? "" : "s"
+        }'
+}
+
+# Print the planned runs with their estimated CPU, and the estimate of the whole sweep
 sweep_plan() {
     local cores=$1 list=$2
-    awk -v cores="$cores" '
-        { bench = $2; corner = $3; at = ""; for (i = 4; i < NF; i++) at = at " " $i
-          printf "%-44s %-8s %-4s%-40s %4d min\n", $1, bench, corner, at, $NF; total += $NF; count++ }
+    sweep_costs "$list" | awk '
+        { at = ""; for (i = 4; i < NF - 1; i++) at = at " " $i
+          printf "%-44s %-8s %-4s%-40s %4d min\n", $1, $2, $3, at, $NF }'
+    sweep_estimate "$cores" "$list"
+    echo
+}
+
+# Print a sentence of the runs' counts, read from the state column (COLUMN, from 1) of a table
+sweep_tally() {
+    awk -F ' [|] ' -v column="$2" '
+        /^\| / && !/^\|---/ && NR > 1 {
+            state = $column; sub(/:.*/, "", state)
+            count[state]++; total++
+        }
         END {
-            printf "%d runs, about %.1f hours of CPU, at least %.1f hours on %d cores\n", count, total / 60, total / 60 / cores, cores
-        }' <<< "$(while read -r line; do
-            [ -n "$line" ] || continue
-            read -r -a run <<< "$line"
-            echo "$line $(sweep_cpu_estimate "${run[1]}" "${run[2]}")"
-        done <<< "$list")"
+            if (!total) { print "The table holds no run."; exit }
+            text = sprintf("Of the %d runs of the sweep, %d ran to their end", total, count["ran"])
+            n = split("failed voided stopped", kind, " ")
+            for (i = 1; i <= n; i++) if (count[kind[i]]) text = text sprintf(", %d %s", count[kind[i]], kind[i] == "stopped" ? "were stopped while running" : kind[i] == "voided" ? "were voided" : "failed")
+            if (count["not run"]) text = text sprintf(", and %d were not run", count["not run"])
+            for (state in count) if (state !~ /^(ran|failed|voided|stopped|not run)$/) text = text sprintf(", %d read %s", count[state], state)
+            print text "."
+        }' <<< "$1"
 }
 
 # Join words with commas and a last "and"
