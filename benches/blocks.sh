@@ -4,7 +4,7 @@ set -uo pipefail
 
 cd "$(dirname "$0")/.."
 sweep_name=blocks
-source benches/sweep.sh
+source benches/sweep.sh || exit 1
 
 corner=${1:-tt}
 benches="vco divider pump switch bias"

@@ -4,7 +4,7 @@ set -uo pipefail
 
 cd "$(dirname "$0")/.."
 sweep_name=crossings
-source benches/sweep.sh
+source benches/sweep.sh || exit 1
 
 usage() {
     echo "usage: benches/crossings.sh [-j CORES] [--dry-run] [--table] [--bench LIST] [--crossing LIST]" >&2
@@ -211,6 +211,6 @@ mv "$document.part" "$document"
 problems=$(cat "$out/problems.txt")
 sweep_log "wrote $document"
 if (( problems )); then
-    sweep_log "$problems runs or figures could not be made; see $document"
+    sweep_log "$problems of the runs and figures were not made; see $document"
     exit 1
 fi

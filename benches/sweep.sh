@@ -255,7 +255,7 @@ sweep_settle() {
         if [ -s "$folder/point.txt" ]; then
             printf 'stopped\tthe run began and was stopped before it finished; run the target again\n' > "$folder/state.txt"
         else
-            printf 'not run\tthe sweep was stopped before this run began\n' > "$folder/state.txt"
+            printf 'not run\tthe sweep never began this run\n' > "$folder/state.txt"
         fi
     done <<< "$1"
 }
@@ -305,17 +305,19 @@ sweep_plan() {
 # Print a sentence of the runs' counts, read from the state column (COLUMN, from 1) of a table
 sweep_tally() {
     awk -F ' [|] ' -v column="$2" '
+        function were(n) { return n == 1 ? "was" : "were" }
         /^\| / && !/^\|---/ && NR > 1 {
             state = $column; sub(/:.*/, "", state)
             count[state]++; total++
         }
         END {
             if (!total) { print "The table holds no run."; exit }
-            text = sprintf("Of the %d runs of the sweep, %d ran to their end", total, count["ran"])
-            n = split("failed voided stopped", kind, " ")
-            for (i = 1; i <= n; i++) if (count[kind[i]]) text = text sprintf(", %d %s", count[kind[i]], kind[i] == "stopped" ? "were stopped while running" : kind[i] == "voided" ? "were voided" : "failed")
-            if (count["not run"]) text = text sprintf(", and %d were not run", count["not run"])
+            text = total == 1 ? sprintf("The sweep holds one run, and %d ran to its end", count["ran"]) : sprintf("%d of the %d runs of the sweep ran to their end", count["ran"], total)
+            if (count["failed"]) text = text sprintf(", %d failed", count["failed"])
+            if (count["voided"]) text = text sprintf(", %d %s voided", count["voided"], were(count["voided"]))
+            if (count["stopped"]) text = text sprintf(", %d %s stopped while running", count["stopped"], were(count["stopped"]))
             for (state in count) if (state !~ /^(ran|failed|voided|stopped|not run)$/) text = text sprintf(", %d read %s", count[state], state)
+            if (count["not run"]) text = text sprintf(", and %d %s not run", count["not run"], were(count["not run"]))
             print text "."
         }' <<< "$1"
 }

@@ -4,7 +4,7 @@ set -uo pipefail
 
 cd "$(dirname "$0")/.."
 sweep_name=wires2x
-source benches/sweep.sh
+source benches/sweep.sh || exit 1
 
 usage() {
     echo "usage: benches/wires2x.sh [-j CORES] [--dry-run] [--table] [--bench LIST] [--corner LIST] [--baseline FILE | --own-baseline]" >&2
@@ -226,6 +226,6 @@ rm -f "$out/usual.txt"
 problems=$(cat "$out/problems.txt")
 sweep_log "wrote $document"
 if (( problems )); then
-    sweep_log "$problems runs or figures could not be made; see $document"
+    sweep_log "$problems of the runs and figures were not made; see $document"
     exit 1
 fi
