@@ -21,3 +21,7 @@ The codes are visited in Gray order inside groups of 8 to 16, so that each chang
 With these changes the bench ran in 301 s at tt and 125 °C with 7 groups. Splitting the two groups whose periods spread by 1.3:1 into groups of 8 and 16, scaling the settling time constants with the corner's capacitors, and giving the bands that lie above or below the range at both ends a tolerance of 1 % brought the same run to 251 s. The step limit that the runs at -40 °C need (`vco-bench-cold-step.md`) costs 60 to 130 s more there, so the runs at -40 °C remain over the budget, at 315 s at tt, 388 s at ss and 267 s at ff, on a machine shared with other runs.
 
 A check at tt and 125 °C against single-code runs at a 2 ps step, settled for several ns, agreed within 0.1 % at `vctrl` = 0.50 V and within 0.3 % at 0.20 V, where the bench's bands ran fast. The steps on either side of a code agree between the two ends of the window within about 0.3 %, which is the precision of the largest step that the bench prints. The single points carry this spread from the settling tolerance and from the prescaler's load, which varies over its four cycles.
+
+## Runs of the tuning plot
+
+`doc/plots/tuning.png` was committed in 52355df from the tuning tables of six oscillator bench runs (tt, ss and ff at −40 and 125 °C) on the bench of commit b297dc3, the runs whose CPU times are given above. Those runs predate the bias whose output is V_GS/R2 less one core current (eab6642) and the oscillator buffer cell (ab6a720), so the plot does not show the present band bank. The largest band step was not recorded from them. `make datasheet` redraws the plot from the tuning tables of the oscillator bench in the sign-off run that `doc/results.md` names.
