@@ -166,7 +166,13 @@ usual_figures() {
     echo "The logic bench and the flow have no wire loads. The logic bench simulates the logic cycle by cycle around the loop model, and the flow times the routed logic with the kit's own parasitics, so neither is run here."
     echo
     if [ -n "$baseline" ]; then
-        echo "The figures at wire_scale = 1 come from $baseline, of $(date -u -r "$baseline" '+%Y-%m-%d %H:%M UTC'), where it holds every row of a point, and from the target's own runs elsewhere."
+        baseline_run=$(dirname "$(dirname "$baseline")")
+        if naming=$(python3 doc/results.py --run "$baseline_run" --name 2> /dev/null); then
+            baseline_name="the sign-off run of commit $(cut -f 1 <<< "$naming")"
+        else
+            baseline_name="a run whose commit can't be named from this tree"
+        fi
+        echo "The figures at wire_scale = 1 come from $baseline, written by $baseline_name at $(date -u -r "$baseline" '+%Y-%m-%d %H:%M UTC'), where it holds every row of a point, and from the target's own runs elsewhere."
     else
         echo "The figures at wire_scale = 1 come from the target's own runs."
     fi
