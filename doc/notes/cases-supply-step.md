@@ -11,3 +11,7 @@ The ring pushes about 2.1 of f per volt of its supply, so 35 mV moves it by abou
 ## Fix
 
 None in the logic, because no lock rule can move the tile before the first fast cycle. The architecture already requires every supply move beyond about ±13 mV to come as a voltage-scaling request. The model's case with the same step inside the request's hold passes (relock 2.86 µs after the request, shortest tile period 153.84 ps), and the datasheet must state the rule and the pushing. A circuit fix would feed the ring from a regulated supply so that the pushing itself falls. The two cases stay in `tb/model_cases.sh` as misses.
+
+## At ff
+
+The model bench at ff on the design of commit 39a1ed2 (`signoff sim signoff/portile.toml model --corner ff -j 1`, fit with pushing 13.89 GHz/V) ran the −35 mV steps alone, because +35 mV lies outside the supply range there. With the 10 ns edge the loop at N = 26 cleared lock 0.53 µs after the step and relocked 2.32 µs later with a shortest tile period of 153.83 ps, which passes. With the 100 ns edge it cleared at 0.53 µs and relocked 2.45 µs later, and the tile saw 150.22 ps, so `supply_step_100ns` fails at ff. At N = 13 both steps rode through. The step inside a voltage-scaling request passed (relock 2.86 µs after the request, shortest period 153.83 ps), and the slow supply ramp cleared lock at 34.42 µs and relocked with a shortest period of 153.80 ps, which passes. No run at tt or ss was made for this section.
