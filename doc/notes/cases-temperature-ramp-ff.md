@@ -2,7 +2,7 @@
 
 ## What failed
 
-The model bench at ff (`signoff sim signoff/portile.toml model --corner ff -j 1` with `fit_cores=1`, on the design of commit 39a1ed2, 1264 s of CPU) ramps the temperature by +100 K from −40 °C with the loop locked at N = 26 in its band from the search. The fit gave the ring a drift of −4.970 MHz/K in band 47 at 0.3567 V from −40 to 60 °C (`temperature_drift` in the model's table), so the ramp moves the ring by about 7.6 % of 6.5 GHz. Both ramps cleared lock, against the rule that a locked loop rides through 100 K.
+The model bench at ff (`signoff sim signoff/portile.toml model --corner ff -j 1` with `fit_cores=1`, on the design of commit 39a1ed2, 1264 s of CPU) ramps the temperature by +100 K from −40 °C with the loop locked at N = 26 in its band from the search. The fit gave the ring a drift of −4.970 MHz/K in band 47 at 0.3567 V from −40 to 60 °C (`temperature_drift` in the model's table), so the ramp moves the ring by about 7.6 % of 6.5 GHz. Both ramps cleared lock, and each case requires the loop to hold lock through the ramp.
 
 | Case | Searched band | Off centre |
 |---|---|---|
