@@ -4,7 +4,7 @@
 
 The model bench at ff (`signoff sim signoff/portile.toml model --corner ff -j 1` with `fit_cores=1`, on the design of commit 39a1ed2, 1264 s of CPU) ramps the temperature by +100 K from −40 °C with the loop locked at N = 26 in its band from the search. The fit gave the ring a drift of −4.970 MHz/K in band 47 at 0.3567 V from −40 to 60 °C (`temperature_drift` in the model's table), so the ramp moves the ring by about 7.6 % of 6.5 GHz. Both ramps cleared lock, and each case requires the loop to hold lock through the ramp.
 
-| Case | Searched band | Off centre |
+| Case | Band from the search | Locked off the band centre by the search residual |
 |---|---|---|
 | `temperature_ramp_10us` | cleared at 10.01 µs, relocked 2.45 µs later, `vctrl` up to 0.726 V, shortest tile period 153.74 ps | cleared and not relocked, `vctrl` up to 0.735 V, shortest period 153.74 ps |
 | `temperature_ramp_100us` | cleared at 95.16 µs, relocked 2.45 µs later, `vctrl` up to 0.594 V, shortest tile period 153.82 ps | cleared and not relocked, `vctrl` up to 0.735 V, shortest period 153.83 ps |
