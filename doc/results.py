@@ -12,6 +12,7 @@ import sys
 import tomllib
 
 OUTPUTS = ["doc/results.md", "doc/datasheet.md", "doc/plots"]
+PROSE = ["README.md", "doc/notes", "doc/design_review.rst"]
 NETLISTS = {
     "schematic": "schematic",
     "layout": "extracted layout",
@@ -287,12 +288,12 @@ def run_commit(run):
     if changed:
         raise RecordError("the tree has uncommitted changes to tracked files, so no commit names the run:\n" + changed)
 
-    # Step back over commits after the run's start that changed only the generated records
+    # Step back over commits after the run's start that changed only the records and the prose
     head = git("rev-parse", "--short", "HEAD")
     before = git("rev-list", "-1", f"--before=@{int(run['started'])}", "HEAD")
     if not before:
         raise RecordError("no commit was made before the run started")
-    later = git("diff", "--name-only", before, "HEAD", "--", ".", *excluded)
+    later = git("diff", "--name-only", before, "HEAD", "--", ".", *excluded, *[f":(exclude){path}" for path in PROSE])
     if later:
         raise RecordError(f"commits after the run's start changed {', '.join(later.split())}, so the run is not of commit {head}")
     commit = git("rev-parse", "--short", before)
