@@ -39,7 +39,7 @@ test: check
 blocks: measure
 	bash benches/blocks.sh $(CORNER)
 
-# each block's shortest bench at the corner crossings, into doc/crossings.md
+# every bench with corners at the corner crossings, into doc/crossings.md (--dry-run prints the runs and estimates)
 crossings: all
 	bash benches/crossings.sh -j $(JOBS)
 
