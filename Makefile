@@ -39,7 +39,7 @@ test: check
 blocks: measure
 	bash benches/blocks.sh $(CORNER)
 
-# every bench with corners at the corner crossings, into doc/crossings.md (--dry-run prints the runs and estimates)
+# every bench with corners at the corner crossings, into doc/crossings.md
 crossings: all
 	bash benches/crossings.sh -j $(JOBS)
 
