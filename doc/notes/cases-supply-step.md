@@ -14,8 +14,8 @@ None in the logic, because no lock rule can move the tile before the first fast 
 
 ## At ff
 
-The model bench at ff on the design of commit 39a1ed2 (`signoff sim signoff/portile.toml model --corner ff -j 1`, fit with pushing 13.89 GHz/V) ran the −35 mV steps alone, because +35 mV lies outside the supply range there. With the 10 ns edge the loop at N = 26 cleared lock 0.53 µs after the step and relocked 2.32 µs later with a shortest tile period of 153.83 ps, which passes. With the 100 ns edge it cleared at 0.53 µs and relocked 2.45 µs later, and the tile saw 150.22 ps, so `supply_step_100ns` fails at ff. At N = 13 both steps rode through. The step inside a voltage-scaling request passed (relock 2.86 µs after the request, shortest period 153.83 ps), and the slow supply ramp cleared lock at 34.42 µs and relocked with a shortest period of 153.80 ps, which passes. No run at tt or ss was made for this section.
+The model bench at ff on the design of commit 39a1ed2 (`signoff sim signoff/portile.toml model --corner ff -j 1`, fit with pushing 13.89 GHz/V) ran the −35 mV steps alone, because +35 mV lies outside the supply range there. With the 10 ns edge the loop at N = 26 cleared lock 0.53 µs after the step and relocked 2.32 µs later with a shortest tile period of 153.83 ps, which passes. With the 100 ns edge it cleared at 0.53 µs and relocked 2.45 µs later, and the tile saw 150.22 ps, so `supply_step_100ns` fails at ff. At N = 13 both steps rode through. The step inside a voltage-scaling request passed (relock 2.86 µs after the request, shortest period 153.83 ps), and the slow supply ramp cleared lock at 34.42 µs and relocked with a shortest period of 153.80 ps, which passes.
 
 ## At ss
 
-The model bench at ss on the same design (fit with pushing 15.71 GHz/V) ran the +35 mV steps alone, because −35 mV lies outside the supply range there. At N = 26 the 10 ns edge cleared lock 0.15 µs after the step and relocked 2.58 µs later, with the ring up to 7.06 % fast and a shortest tile period of 143.08 ps. The 100 ns edge cleared at 0.15 µs and relocked 2.70 µs later, with a shortest period of 149.94 ps. At N = 13 both steps cleared lock and relocked. Both cases fail at ss. The step inside a voltage-scaling request passed (relock 2.99 µs after the request, shortest period 153.81 ps).
+The model bench at ss on the same design (fit with pushing 15.71 GHz/V) ran the +35 mV steps alone, because −35 mV lies outside the supply range there. At N = 26 the 10 ns edge cleared lock 0.15 µs after the step and relocked 2.58 µs later, with the ring up to 7.06 % fast and a shortest tile period of 143.08 ps. The 100 ns edge cleared at 0.15 µs and relocked 2.70 µs later, with a shortest period of 149.94 ps. At N = 13 both steps cleared lock and relocked. Both cases fail at ss. The step inside a voltage-scaling request passed (relock 2.99 µs after the request, shortest period 153.81 ps). No model bench run at tt was made for these sections.
