@@ -2,24 +2,130 @@
 .subckt pump vdd vss up upb dn dnb ib ib_amp hold trim0 trim1 vmid vctrl zero
 
 * sink reference
-NP1 ib ib vdd vdd pmos_rvt l=20n nfin=7 asej=7.7e-15 adej=7.7e-15 $ 7 fins: takes the 10 uA of the bias sink
-NP2 vbr ib vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: ratio 8/7 makes up the loss of the two mirrors, so that trim 01 gives 40 uA at tt
-NN1 vbr vbr vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: unit leg of 10 uA
+NP1_1 ib ib p1_1 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ 72 fins, 24 gates: takes the 10 uA of the bias sink, 1728 fin-gates for the mirror's spread
+NP1_2 p1_1 ib p1_2 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 2 of 24
+NP1_3 p1_2 ib p1_3 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 3 of 24
+NP1_4 p1_3 ib p1_4 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 4 of 24
+NP1_5 p1_4 ib p1_5 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 5 of 24
+NP1_6 p1_5 ib p1_6 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 6 of 24
+NP1_7 p1_6 ib p1_7 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 7 of 24
+NP1_8 p1_7 ib p1_8 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 8 of 24
+NP1_9 p1_8 ib p1_9 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 9 of 24
+NP1_10 p1_9 ib p1_10 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 10 of 24
+NP1_11 p1_10 ib p1_11 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 11 of 24
+NP1_12 p1_11 ib p1_12 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 12 of 24
+NP1_13 p1_12 ib p1_13 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 13 of 24
+NP1_14 p1_13 ib p1_14 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 14 of 24
+NP1_15 p1_14 ib p1_15 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 15 of 24
+NP1_16 p1_15 ib p1_16 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 16 of 24
+NP1_17 p1_16 ib p1_17 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 17 of 24
+NP1_18 p1_17 ib p1_18 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 18 of 24
+NP1_19 p1_18 ib p1_19 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 19 of 24
+NP1_20 p1_19 ib p1_20 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 20 of 24
+NP1_21 p1_20 ib p1_21 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 21 of 24
+NP1_22 p1_21 ib p1_22 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 22 of 24
+NP1_23 p1_22 ib p1_23 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 23 of 24
+NP1_24 p1_23 ib vdd vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 24 of 24
+NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ 76 fins, 24 gates: the ratio to NP1 makes up the loss of the two mirrors, so that trim 01 gives 41 uA at tt
+NP2_2 p2_1 ib p2_2 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 2 of 24
+NP2_3 p2_2 ib p2_3 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 3 of 24
+NP2_4 p2_3 ib p2_4 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 4 of 24
+NP2_5 p2_4 ib p2_5 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 5 of 24
+NP2_6 p2_5 ib p2_6 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 6 of 24
+NP2_7 p2_6 ib p2_7 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 7 of 24
+NP2_8 p2_7 ib p2_8 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 8 of 24
+NP2_9 p2_8 ib p2_9 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 9 of 24
+NP2_10 p2_9 ib p2_10 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 10 of 24
+NP2_11 p2_10 ib p2_11 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 11 of 24
+NP2_12 p2_11 ib p2_12 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 12 of 24
+NP2_13 p2_12 ib p2_13 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 13 of 24
+NP2_14 p2_13 ib p2_14 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 14 of 24
+NP2_15 p2_14 ib p2_15 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 15 of 24
+NP2_16 p2_15 ib p2_16 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 16 of 24
+NP2_17 p2_16 ib p2_17 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 17 of 24
+NP2_18 p2_17 ib p2_18 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 18 of 24
+NP2_19 p2_18 ib p2_19 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 19 of 24
+NP2_20 p2_19 ib p2_20 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 20 of 24
+NP2_21 p2_20 ib p2_21 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 21 of 24
+NP2_22 p2_21 ib p2_22 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 22 of 24
+NP2_23 p2_22 ib p2_23 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 23 of 24
+NP2_24 p2_23 ib vdd vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 24 of 24
+NN1_1 vbr vbr n1_1 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins, 16 gates: unit leg of 10 uA, 512 fin-gates for the legs' spread
+NN1_2 n1_1 vbr n1_2 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 2 of 16
+NN1_3 n1_2 vbr n1_3 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 3 of 16
+NN1_4 n1_3 vbr n1_4 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 4 of 16
+NN1_5 n1_4 vbr n1_5 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 5 of 16
+NN1_6 n1_5 vbr n1_6 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 6 of 16
+NN1_7 n1_6 vbr n1_7 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 7 of 16
+NN1_8 n1_7 vbr n1_8 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 8 of 16
+NN1_9 n1_8 vbr n1_9 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 9 of 16
+NN1_10 n1_9 vbr n1_10 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 10 of 16
+NN1_11 n1_10 vbr n1_11 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 11 of 16
+NN1_12 n1_11 vbr n1_12 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 12 of 16
+NN1_13 n1_12 vbr n1_13 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 13 of 16
+NN1_14 n1_13 vbr n1_14 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 14 of 16
+NN1_15 n1_14 vbr n1_15 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 15 of 16
+NN1_16 n1_15 vbr vss vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 16 of 16
 
 * sink legs
 * Only the trim legs carry an enable switch. Its drop lowers their share by a few percent, which the trim steps tolerate.
-NN3 sn vbr vss vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins: three units of 10 uA, with no enable switch so that it keeps about 0.14 V at vctrl = 0.20 V behind two switches
-NN4 sn trim0 s5 vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: one unit on trim0
-NN5 s5 vbr vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: one unit of 10 uA
-NN6 sn trim1 s7 vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: two units on trim1
-NN7 s7 vbr vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: two units of 10 uA
+NN3_1 sn vbr n3_1 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ 96 fins, 16 gates: three units, with no enable switch so that it keeps its headroom at vctrl = 0.20 V
+NN3_2 n3_1 vbr n3_2 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 2 of 16
+NN3_3 n3_2 vbr n3_3 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 3 of 16
+NN3_4 n3_3 vbr n3_4 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 4 of 16
+NN3_5 n3_4 vbr n3_5 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 5 of 16
+NN3_6 n3_5 vbr n3_6 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 6 of 16
+NN3_7 n3_6 vbr n3_7 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 7 of 16
+NN3_8 n3_7 vbr n3_8 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 8 of 16
+NN3_9 n3_8 vbr n3_9 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 9 of 16
+NN3_10 n3_9 vbr n3_10 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 10 of 16
+NN3_11 n3_10 vbr n3_11 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 11 of 16
+NN3_12 n3_11 vbr n3_12 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 12 of 16
+NN3_13 n3_12 vbr n3_13 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 13 of 16
+NN3_14 n3_13 vbr n3_14 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 14 of 16
+NN3_15 n3_14 vbr n3_15 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 15 of 16
+NN3_16 n3_15 vbr vss vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 16 of 16
+NN4 sn trim0 s5 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: one unit on trim0
+NN5_1 s5 vbr n5_1 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins, 16 gates: one unit
+NN5_2 n5_1 vbr n5_2 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 2 of 16
+NN5_3 n5_2 vbr n5_3 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 3 of 16
+NN5_4 n5_3 vbr n5_4 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 4 of 16
+NN5_5 n5_4 vbr n5_5 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 5 of 16
+NN5_6 n5_5 vbr n5_6 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 6 of 16
+NN5_7 n5_6 vbr n5_7 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 7 of 16
+NN5_8 n5_7 vbr n5_8 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 8 of 16
+NN5_9 n5_8 vbr n5_9 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 9 of 16
+NN5_10 n5_9 vbr n5_10 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 10 of 16
+NN5_11 n5_10 vbr n5_11 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 11 of 16
+NN5_12 n5_11 vbr n5_12 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 12 of 16
+NN5_13 n5_12 vbr n5_13 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 13 of 16
+NN5_14 n5_13 vbr n5_14 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 14 of 16
+NN5_15 n5_14 vbr n5_15 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 15 of 16
+NN5_16 n5_15 vbr vss vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 16 of 16
+NN6 sn trim1 s7 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins: two units on trim1
+NN7_1 s7 vbr n7_1 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ 64 fins, 16 gates: two units
+NN7_2 n7_1 vbr n7_2 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 2 of 16
+NN7_3 n7_2 vbr n7_3 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 3 of 16
+NN7_4 n7_3 vbr n7_4 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 4 of 16
+NN7_5 n7_4 vbr n7_5 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 5 of 16
+NN7_6 n7_5 vbr n7_6 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 6 of 16
+NN7_7 n7_6 vbr n7_7 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 7 of 16
+NN7_8 n7_7 vbr n7_8 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 8 of 16
+NN7_9 n7_8 vbr n7_9 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 9 of 16
+NN7_10 n7_9 vbr n7_10 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 10 of 16
+NN7_11 n7_10 vbr n7_11 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 11 of 16
+NN7_12 n7_11 vbr n7_12 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 12 of 16
+NN7_13 n7_12 vbr n7_13 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 13 of 16
+NN7_14 n7_13 vbr n7_14 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 14 of 16
+NN7_15 n7_14 vbr n7_15 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 15 of 16
+NN7_16 n7_15 vbr vss vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 16 of 16
 
 * down steering
 NN8 vctrl dn_gate sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: 30 mV drop at 60 uA leaves the sink near saturation at 0.20 V
 NN9 vdum dnb_gate sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: matches NN8
 
 * up source, its gate set by the replica amplifier
-NP3 sp vbp vdd vdd pmos_lvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins lvt: its gate stays between 0.27 and 0.44 V over the window and corners, inside the amplifier's output range
+NP3 sp vbp vdd vdd pmos_lvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins lvt, 1 gates: its gate stays inside the amplifier's output range over the window and corners
 NP4 vctrl upb_gate sp vdd pmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: 30 mV drop at 60 uA and ss
 NP5 vdum up_gate sp vdd pmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: matches NP4
 
@@ -42,19 +148,81 @@ NP22 dnb_gate holdb vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 
 
 * replica amplifier
 * Both pairs drive vbp, so that the amplifier works from 0.20 to 0.50 V. It sets the up current equal to the down current at vdum = vctrl.
-NP6 ib_amp ib_amp vdd vdd pmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: takes the 10 uA of the bias sink, twice the PMOS tail
-NP7 tp ib_amp vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: 5 uA tail of the PMOS pair
-NP8 pa vdum tp vdd pmos_lvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins lvt: active at the low end of the window
-NP9 vbp vctrl tp vdd pmos_lvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins lvt: matches NP8
-NN10 pa pa vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: load of the PMOS pair
-NN11 vbp pa vss vss nmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: mirror of NN10
-NN12 na vdum tn vss nmos_lvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins lvt: active at the high end of the window
-NN13 vbp vctrl tn vss nmos_lvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins lvt: matches NN12
-NN14 tn vbr vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: 5 uA tail of the NMOS pair
-NP10 na na vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: load of the NMOS pair
-NP11 vbp na vdd vdd pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15 $ 2 fins: mirror of NP10
+NP6_1 ib_amp ib_amp p6_1 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins, 4 gates: takes the 10 uA of the bias sink, twice the PMOS tail
+NP6_2 p6_1 ib_amp p6_2 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 2 of 4
+NP6_3 p6_2 ib_amp p6_3 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 3 of 4
+NP6_4 p6_3 ib_amp vdd vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 4 of 4
+NP7_1 tp ib_amp p7_1 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins, 4 gates: 5 uA tail of the PMOS pair
+NP7_2 p7_1 ib_amp p7_2 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 4
+NP7_3 p7_2 ib_amp p7_3 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 4
+NP7_4 p7_3 ib_amp vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 4
+NP8_1 pa vdum p8_1 vdd pmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins lvt, 4 gates: active at the low end of the window, 32 fin-gates for the offset
+NP8_2 p8_1 vdum p8_2 vdd pmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 4
+NP8_3 p8_2 vdum p8_3 vdd pmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 4
+NP8_4 p8_3 vdum tp vdd pmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 4
+NP9_1 vbp vctrl p9_1 vdd pmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins lvt, 4 gates: matches NP8
+NP9_2 p9_1 vctrl p9_2 vdd pmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 4
+NP9_3 p9_2 vctrl p9_3 vdd pmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 4
+NP9_4 p9_3 vctrl tp vdd pmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 4
+NN10_1 pa pa n10_1 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins, 8 gates: load of the PMOS pair, long so that its offset counts less than the pair's
+NN10_2 n10_1 pa n10_2 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 8
+NN10_3 n10_2 pa n10_3 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 8
+NN10_4 n10_3 pa n10_4 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 8
+NN10_5 n10_4 pa n10_5 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 5 of 8
+NN10_6 n10_5 pa n10_6 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 6 of 8
+NN10_7 n10_6 pa n10_7 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 7 of 8
+NN10_8 n10_7 pa vss vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 8 of 8
+NN11_1 vbp pa n11_1 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins, 8 gates: mirror of NN10
+NN11_2 n11_1 pa n11_2 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 8
+NN11_3 n11_2 pa n11_3 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 8
+NN11_4 n11_3 pa n11_4 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 8
+NN11_5 n11_4 pa n11_5 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 5 of 8
+NN11_6 n11_5 pa n11_6 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 6 of 8
+NN11_7 n11_6 pa n11_7 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 7 of 8
+NN11_8 n11_7 pa vss vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 8 of 8
+NN12_1 na vdum n12_1 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins lvt, 4 gates: active at the high end of the window, 32 fin-gates for the offset
+NN12_2 n12_1 vdum n12_2 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 4
+NN12_3 n12_2 vdum n12_3 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 4
+NN12_4 n12_3 vdum tn vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 4
+NN13_1 vbp vctrl n13_1 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins lvt, 4 gates: matches NN12
+NN13_2 n13_1 vctrl n13_2 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 4
+NN13_3 n13_2 vctrl n13_3 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 4
+NN13_4 n13_3 vctrl tn vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 4
+NN14_1 tn vbr n14_1 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins, 16 gates: 5 uA tail of the NMOS pair, half a unit
+NN14_2 n14_1 vbr n14_2 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 2 of 16
+NN14_3 n14_2 vbr n14_3 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 3 of 16
+NN14_4 n14_3 vbr n14_4 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 4 of 16
+NN14_5 n14_4 vbr n14_5 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 5 of 16
+NN14_6 n14_5 vbr n14_6 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 6 of 16
+NN14_7 n14_6 vbr n14_7 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 7 of 16
+NN14_8 n14_7 vbr n14_8 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 8 of 16
+NN14_9 n14_8 vbr n14_9 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 9 of 16
+NN14_10 n14_9 vbr n14_10 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 10 of 16
+NN14_11 n14_10 vbr n14_11 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 11 of 16
+NN14_12 n14_11 vbr n14_12 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 12 of 16
+NN14_13 n14_12 vbr n14_13 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 13 of 16
+NN14_14 n14_13 vbr n14_14 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 14 of 16
+NN14_15 n14_14 vbr n14_15 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 15 of 16
+NN14_16 n14_15 vbr vss vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 16 of 16
+NP10_1 na na p10_1 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins, 8 gates: load of the NMOS pair, long so that its offset counts less than the pair's
+NP10_2 p10_1 na p10_2 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 8
+NP10_3 p10_2 na p10_3 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 8
+NP10_4 p10_3 na p10_4 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 8
+NP10_5 p10_4 na p10_5 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 5 of 8
+NP10_6 p10_5 na p10_6 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 6 of 8
+NP10_7 p10_6 na p10_7 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 7 of 8
+NP10_8 p10_7 na vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 8 of 8
+NP11_1 vbp na p11_1 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins, 8 gates: mirror of NP10
+NP11_2 p11_1 na p11_2 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 8
+NP11_3 p11_2 na p11_3 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 8
+NP11_4 p11_3 na p11_4 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 8
+NP11_5 p11_4 na p11_5 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 5 of 8
+NP11_6 p11_5 na p11_6 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 6 of 8
+NP11_7 p11_6 na p11_7 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 7 of 8
+NP11_8 p11_7 na vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 8 of 8
 * Keep the slew of vbp near 2.5 mV/ns, so that one-sided pulses of a few hundred ps barely move the up current.
 Ccomp vbp vdd {2p*cap_scale}
+Cdum vdum vss {50f*cap_scale}
 
 * hold switch
 NP12 holdb hold vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: static inverter
@@ -82,4 +250,173 @@ Cpa pa vss {0.15f*wire_scale}
 Cna na vss {0.15f*wire_scale}
 Ctn tn vss {0.15f*wire_scale}
 Choldb holdb vss {0.15f*wire_scale}
+
+* stack nodes
+Cp1_1 p1_1 vss {0.15f*wire_scale}
+Cp1_2 p1_2 vss {0.15f*wire_scale}
+Cp1_3 p1_3 vss {0.15f*wire_scale}
+Cp1_4 p1_4 vss {0.15f*wire_scale}
+Cp1_5 p1_5 vss {0.15f*wire_scale}
+Cp1_6 p1_6 vss {0.15f*wire_scale}
+Cp1_7 p1_7 vss {0.15f*wire_scale}
+Cp1_8 p1_8 vss {0.15f*wire_scale}
+Cp1_9 p1_9 vss {0.15f*wire_scale}
+Cp1_10 p1_10 vss {0.15f*wire_scale}
+Cp1_11 p1_11 vss {0.15f*wire_scale}
+Cp1_12 p1_12 vss {0.15f*wire_scale}
+Cp1_13 p1_13 vss {0.15f*wire_scale}
+Cp1_14 p1_14 vss {0.15f*wire_scale}
+Cp1_15 p1_15 vss {0.15f*wire_scale}
+Cp1_16 p1_16 vss {0.15f*wire_scale}
+Cp1_17 p1_17 vss {0.15f*wire_scale}
+Cp1_18 p1_18 vss {0.15f*wire_scale}
+Cp1_19 p1_19 vss {0.15f*wire_scale}
+Cp1_20 p1_20 vss {0.15f*wire_scale}
+Cp1_21 p1_21 vss {0.15f*wire_scale}
+Cp1_22 p1_22 vss {0.15f*wire_scale}
+Cp1_23 p1_23 vss {0.15f*wire_scale}
+Cp2_1 p2_1 vss {0.15f*wire_scale}
+Cp2_2 p2_2 vss {0.15f*wire_scale}
+Cp2_3 p2_3 vss {0.15f*wire_scale}
+Cp2_4 p2_4 vss {0.15f*wire_scale}
+Cp2_5 p2_5 vss {0.15f*wire_scale}
+Cp2_6 p2_6 vss {0.15f*wire_scale}
+Cp2_7 p2_7 vss {0.15f*wire_scale}
+Cp2_8 p2_8 vss {0.15f*wire_scale}
+Cp2_9 p2_9 vss {0.15f*wire_scale}
+Cp2_10 p2_10 vss {0.15f*wire_scale}
+Cp2_11 p2_11 vss {0.15f*wire_scale}
+Cp2_12 p2_12 vss {0.15f*wire_scale}
+Cp2_13 p2_13 vss {0.15f*wire_scale}
+Cp2_14 p2_14 vss {0.15f*wire_scale}
+Cp2_15 p2_15 vss {0.15f*wire_scale}
+Cp2_16 p2_16 vss {0.15f*wire_scale}
+Cp2_17 p2_17 vss {0.15f*wire_scale}
+Cp2_18 p2_18 vss {0.15f*wire_scale}
+Cp2_19 p2_19 vss {0.15f*wire_scale}
+Cp2_20 p2_20 vss {0.15f*wire_scale}
+Cp2_21 p2_21 vss {0.15f*wire_scale}
+Cp2_22 p2_22 vss {0.15f*wire_scale}
+Cp2_23 p2_23 vss {0.15f*wire_scale}
+Cn1_1 n1_1 vss {0.15f*wire_scale}
+Cn1_2 n1_2 vss {0.15f*wire_scale}
+Cn1_3 n1_3 vss {0.15f*wire_scale}
+Cn1_4 n1_4 vss {0.15f*wire_scale}
+Cn1_5 n1_5 vss {0.15f*wire_scale}
+Cn1_6 n1_6 vss {0.15f*wire_scale}
+Cn1_7 n1_7 vss {0.15f*wire_scale}
+Cn1_8 n1_8 vss {0.15f*wire_scale}
+Cn1_9 n1_9 vss {0.15f*wire_scale}
+Cn1_10 n1_10 vss {0.15f*wire_scale}
+Cn1_11 n1_11 vss {0.15f*wire_scale}
+Cn1_12 n1_12 vss {0.15f*wire_scale}
+Cn1_13 n1_13 vss {0.15f*wire_scale}
+Cn1_14 n1_14 vss {0.15f*wire_scale}
+Cn1_15 n1_15 vss {0.15f*wire_scale}
+Cn3_1 n3_1 vss {0.15f*wire_scale}
+Cn3_2 n3_2 vss {0.15f*wire_scale}
+Cn3_3 n3_3 vss {0.15f*wire_scale}
+Cn3_4 n3_4 vss {0.15f*wire_scale}
+Cn3_5 n3_5 vss {0.15f*wire_scale}
+Cn3_6 n3_6 vss {0.15f*wire_scale}
+Cn3_7 n3_7 vss {0.15f*wire_scale}
+Cn3_8 n3_8 vss {0.15f*wire_scale}
+Cn3_9 n3_9 vss {0.15f*wire_scale}
+Cn3_10 n3_10 vss {0.15f*wire_scale}
+Cn3_11 n3_11 vss {0.15f*wire_scale}
+Cn3_12 n3_12 vss {0.15f*wire_scale}
+Cn3_13 n3_13 vss {0.15f*wire_scale}
+Cn3_14 n3_14 vss {0.15f*wire_scale}
+Cn3_15 n3_15 vss {0.15f*wire_scale}
+Cn5_1 n5_1 vss {0.15f*wire_scale}
+Cn5_2 n5_2 vss {0.15f*wire_scale}
+Cn5_3 n5_3 vss {0.15f*wire_scale}
+Cn5_4 n5_4 vss {0.15f*wire_scale}
+Cn5_5 n5_5 vss {0.15f*wire_scale}
+Cn5_6 n5_6 vss {0.15f*wire_scale}
+Cn5_7 n5_7 vss {0.15f*wire_scale}
+Cn5_8 n5_8 vss {0.15f*wire_scale}
+Cn5_9 n5_9 vss {0.15f*wire_scale}
+Cn5_10 n5_10 vss {0.15f*wire_scale}
+Cn5_11 n5_11 vss {0.15f*wire_scale}
+Cn5_12 n5_12 vss {0.15f*wire_scale}
+Cn5_13 n5_13 vss {0.15f*wire_scale}
+Cn5_14 n5_14 vss {0.15f*wire_scale}
+Cn5_15 n5_15 vss {0.15f*wire_scale}
+Cn7_1 n7_1 vss {0.15f*wire_scale}
+Cn7_2 n7_2 vss {0.15f*wire_scale}
+Cn7_3 n7_3 vss {0.15f*wire_scale}
+Cn7_4 n7_4 vss {0.15f*wire_scale}
+Cn7_5 n7_5 vss {0.15f*wire_scale}
+Cn7_6 n7_6 vss {0.15f*wire_scale}
+Cn7_7 n7_7 vss {0.15f*wire_scale}
+Cn7_8 n7_8 vss {0.15f*wire_scale}
+Cn7_9 n7_9 vss {0.15f*wire_scale}
+Cn7_10 n7_10 vss {0.15f*wire_scale}
+Cn7_11 n7_11 vss {0.15f*wire_scale}
+Cn7_12 n7_12 vss {0.15f*wire_scale}
+Cn7_13 n7_13 vss {0.15f*wire_scale}
+Cn7_14 n7_14 vss {0.15f*wire_scale}
+Cn7_15 n7_15 vss {0.15f*wire_scale}
+Cp6_1 p6_1 vss {0.15f*wire_scale}
+Cp6_2 p6_2 vss {0.15f*wire_scale}
+Cp6_3 p6_3 vss {0.15f*wire_scale}
+Cp7_1 p7_1 vss {0.15f*wire_scale}
+Cp7_2 p7_2 vss {0.15f*wire_scale}
+Cp7_3 p7_3 vss {0.15f*wire_scale}
+Cp8_1 p8_1 vss {0.15f*wire_scale}
+Cp8_2 p8_2 vss {0.15f*wire_scale}
+Cp8_3 p8_3 vss {0.15f*wire_scale}
+Cp9_1 p9_1 vss {0.15f*wire_scale}
+Cp9_2 p9_2 vss {0.15f*wire_scale}
+Cp9_3 p9_3 vss {0.15f*wire_scale}
+Cn10_1 n10_1 vss {0.15f*wire_scale}
+Cn10_2 n10_2 vss {0.15f*wire_scale}
+Cn10_3 n10_3 vss {0.15f*wire_scale}
+Cn10_4 n10_4 vss {0.15f*wire_scale}
+Cn10_5 n10_5 vss {0.15f*wire_scale}
+Cn10_6 n10_6 vss {0.15f*wire_scale}
+Cn10_7 n10_7 vss {0.15f*wire_scale}
+Cn11_1 n11_1 vss {0.15f*wire_scale}
+Cn11_2 n11_2 vss {0.15f*wire_scale}
+Cn11_3 n11_3 vss {0.15f*wire_scale}
+Cn11_4 n11_4 vss {0.15f*wire_scale}
+Cn11_5 n11_5 vss {0.15f*wire_scale}
+Cn11_6 n11_6 vss {0.15f*wire_scale}
+Cn11_7 n11_7 vss {0.15f*wire_scale}
+Cn12_1 n12_1 vss {0.15f*wire_scale}
+Cn12_2 n12_2 vss {0.15f*wire_scale}
+Cn12_3 n12_3 vss {0.15f*wire_scale}
+Cn13_1 n13_1 vss {0.15f*wire_scale}
+Cn13_2 n13_2 vss {0.15f*wire_scale}
+Cn13_3 n13_3 vss {0.15f*wire_scale}
+Cn14_1 n14_1 vss {0.15f*wire_scale}
+Cn14_2 n14_2 vss {0.15f*wire_scale}
+Cn14_3 n14_3 vss {0.15f*wire_scale}
+Cn14_4 n14_4 vss {0.15f*wire_scale}
+Cn14_5 n14_5 vss {0.15f*wire_scale}
+Cn14_6 n14_6 vss {0.15f*wire_scale}
+Cn14_7 n14_7 vss {0.15f*wire_scale}
+Cn14_8 n14_8 vss {0.15f*wire_scale}
+Cn14_9 n14_9 vss {0.15f*wire_scale}
+Cn14_10 n14_10 vss {0.15f*wire_scale}
+Cn14_11 n14_11 vss {0.15f*wire_scale}
+Cn14_12 n14_12 vss {0.15f*wire_scale}
+Cn14_13 n14_13 vss {0.15f*wire_scale}
+Cn14_14 n14_14 vss {0.15f*wire_scale}
+Cn14_15 n14_15 vss {0.15f*wire_scale}
+Cp10_1 p10_1 vss {0.15f*wire_scale}
+Cp10_2 p10_2 vss {0.15f*wire_scale}
+Cp10_3 p10_3 vss {0.15f*wire_scale}
+Cp10_4 p10_4 vss {0.15f*wire_scale}
+Cp10_5 p10_5 vss {0.15f*wire_scale}
+Cp10_6 p10_6 vss {0.15f*wire_scale}
+Cp10_7 p10_7 vss {0.15f*wire_scale}
+Cp11_1 p11_1 vss {0.15f*wire_scale}
+Cp11_2 p11_2 vss {0.15f*wire_scale}
+Cp11_3 p11_3 vss {0.15f*wire_scale}
+Cp11_4 p11_4 vss {0.15f*wire_scale}
+Cp11_5 p11_5 vss {0.15f*wire_scale}
+Cp11_6 p11_6 vss {0.15f*wire_scale}
+Cp11_7 p11_7 vss {0.15f*wire_scale}
 .ends pump
