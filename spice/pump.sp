@@ -26,7 +26,7 @@ NP1_21 p1_20 ib p1_21 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ g
 NP1_22 p1_21 ib p1_22 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 22 of 24
 NP1_23 p1_22 ib p1_23 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 23 of 24
 NP1_24 p1_23 ib vdd vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 24 of 24
-NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ 76 fins, 24 gates: the ratio to NP1 makes up the loss of the two mirrors, so that trim 01 gives 41 uA at tt
+NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ 76 fins, 24 gates: the ratio to NP1 makes up the loss of the two mirrors, so that trim 01 gives about 41 uA at tt
 NP2_2 p2_1 ib p2_2 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 2 of 24
 NP2_3 p2_2 ib p2_3 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 3 of 24
 NP2_4 p2_3 ib p2_4 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 4 of 24
@@ -85,7 +85,7 @@ NN3_13 n3_12 vbr n3_13 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 
 NN3_14 n3_13 vbr n3_14 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 14 of 16
 NN3_15 n3_14 vbr n3_15 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 15 of 16
 NN3_16 n3_15 vbr vss vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 16 of 16
-NN4 sn trim0 s5 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: one unit on trim0
+NN4 sn trim0 s5 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: one unit on trim0, wide so that its drop stays small
 NN5_1 s5 vbr n5_1 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins, 16 gates: one unit
 NN5_2 n5_1 vbr n5_2 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 2 of 16
 NN5_3 n5_2 vbr n5_3 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 3 of 16
@@ -125,7 +125,7 @@ NN8 vctrl dn_gate sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fin
 NN9 vdum dnb_gate sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: matches NN8
 
 * up source, its gate set by the replica amplifier
-NP3 sp vbp vdd vdd pmos_lvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins lvt, 1 gates: its gate stays inside the amplifier's output range over the window and corners
+NP3 sp vbp vdd vdd pmos_lvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins lvt: its gate stays between 0.27 and 0.44 V over the window and corners, inside the amplifier's output range
 NP4 vctrl upb_gate sp vdd pmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: 30 mV drop at 60 uA and ss
 NP5 vdum up_gate sp vdd pmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: matches NP4
 
@@ -222,6 +222,8 @@ NP11_7 p11_6 na p11_7 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate
 NP11_8 p11_7 na vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 8 of 8
 * Keep the slew of vbp near 2.5 mV/ns, so that one-sided pulses of a few hundred ps barely move the up current.
 Ccomp vbp vdd {2p*cap_scale}
+* Hold vdum within tens of mV during one-sided pulses, so that the long sink stacks do not empty and then refill from vctrl
+* at the next reset pulse. A larger capacitor slows the amplifier's recovery and raises the up current after long up pulses.
 Cdum vdum vss {50f*cap_scale}
 
 * hold switch
