@@ -26,99 +26,47 @@ NP1_21 p1_20 ib p1_21 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ g
 NP1_22 p1_21 ib p1_22 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 22 of 24
 NP1_23 p1_22 ib p1_23 vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 23 of 24
 NP1_24 p1_23 ib vdd vdd pmos_rvt l=20n nfin=72 asej=79.2e-15 adej=79.2e-15 $ gate 24 of 24
-NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ 76 fins, 24 gates: the ratio to NP1 makes up the loss of the two mirrors, so that trim 01 gives about 41 uA at tt
-NP2_2 p2_1 ib p2_2 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 2 of 24
-NP2_3 p2_2 ib p2_3 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 3 of 24
-NP2_4 p2_3 ib p2_4 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 4 of 24
-NP2_5 p2_4 ib p2_5 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 5 of 24
-NP2_6 p2_5 ib p2_6 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 6 of 24
-NP2_7 p2_6 ib p2_7 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 7 of 24
-NP2_8 p2_7 ib p2_8 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 8 of 24
-NP2_9 p2_8 ib p2_9 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 9 of 24
-NP2_10 p2_9 ib p2_10 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 10 of 24
-NP2_11 p2_10 ib p2_11 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 11 of 24
-NP2_12 p2_11 ib p2_12 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 12 of 24
-NP2_13 p2_12 ib p2_13 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 13 of 24
-NP2_14 p2_13 ib p2_14 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 14 of 24
-NP2_15 p2_14 ib p2_15 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 15 of 24
-NP2_16 p2_15 ib p2_16 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 16 of 24
-NP2_17 p2_16 ib p2_17 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 17 of 24
-NP2_18 p2_17 ib p2_18 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 18 of 24
-NP2_19 p2_18 ib p2_19 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 19 of 24
-NP2_20 p2_19 ib p2_20 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 20 of 24
-NP2_21 p2_20 ib p2_21 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 21 of 24
-NP2_22 p2_21 ib p2_22 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 22 of 24
-NP2_23 p2_22 ib p2_23 vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 23 of 24
-NP2_24 p2_23 ib vdd vdd pmos_rvt l=20n nfin=76 asej=83.6e-15 adej=83.6e-15 $ gate 24 of 24
-NN1_1 vbr vbr n1_1 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins, 16 gates: unit leg of 10 uA, 512 fin-gates for the legs' spread
-NN1_2 n1_1 vbr n1_2 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 2 of 16
-NN1_3 n1_2 vbr n1_3 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 3 of 16
-NN1_4 n1_3 vbr n1_4 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 4 of 16
-NN1_5 n1_4 vbr n1_5 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 5 of 16
-NN1_6 n1_5 vbr n1_6 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 6 of 16
-NN1_7 n1_6 vbr n1_7 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 7 of 16
-NN1_8 n1_7 vbr n1_8 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 8 of 16
-NN1_9 n1_8 vbr n1_9 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 9 of 16
-NN1_10 n1_9 vbr n1_10 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 10 of 16
-NN1_11 n1_10 vbr n1_11 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 11 of 16
-NN1_12 n1_11 vbr n1_12 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 12 of 16
-NN1_13 n1_12 vbr n1_13 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 13 of 16
-NN1_14 n1_13 vbr n1_14 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 14 of 16
-NN1_15 n1_14 vbr n1_15 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 15 of 16
-NN1_16 n1_15 vbr vss vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 16 of 16
+NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ 80 fins, 24 gates: the ratio to NP1 makes up the loss of the two mirrors, so that trim 01 gives about 41 uA at tt
+NP2_2 p2_1 ib p2_2 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 2 of 24
+NP2_3 p2_2 ib p2_3 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 3 of 24
+NP2_4 p2_3 ib p2_4 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 4 of 24
+NP2_5 p2_4 ib p2_5 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 5 of 24
+NP2_6 p2_5 ib p2_6 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 6 of 24
+NP2_7 p2_6 ib p2_7 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 7 of 24
+NP2_8 p2_7 ib p2_8 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 8 of 24
+NP2_9 p2_8 ib p2_9 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 9 of 24
+NP2_10 p2_9 ib p2_10 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 10 of 24
+NP2_11 p2_10 ib p2_11 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 11 of 24
+NP2_12 p2_11 ib p2_12 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 12 of 24
+NP2_13 p2_12 ib p2_13 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 13 of 24
+NP2_14 p2_13 ib p2_14 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 14 of 24
+NP2_15 p2_14 ib p2_15 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 15 of 24
+NP2_16 p2_15 ib p2_16 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 16 of 24
+NP2_17 p2_16 ib p2_17 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 17 of 24
+NP2_18 p2_17 ib p2_18 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 18 of 24
+NP2_19 p2_18 ib p2_19 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 19 of 24
+NP2_20 p2_19 ib p2_20 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 20 of 24
+NP2_21 p2_20 ib p2_21 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 21 of 24
+NP2_22 p2_21 ib p2_22 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 22 of 24
+NP2_23 p2_22 ib p2_23 vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 23 of 24
+NP2_24 p2_23 ib vdd vdd pmos_rvt l=20n nfin=80 asej=88.0e-15 adej=88.0e-15 $ gate 24 of 24
+NN1_1 vbr vbr n1_1 vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins, 3 gates: unit leg of 10 uA, no longer because a long stack's charge upsets one-sided pulses (doc/notes/pump-sink-stack-charge.md)
+NN1_2 n1_1 vbr n1_2 vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ gate 2 of 3
+NN1_3 n1_2 vbr vss vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ gate 3 of 3
 
 * sink legs
 * Only the trim legs carry an enable switch. Its drop lowers their share by a few percent, which the trim steps tolerate.
-NN3_1 sn vbr n3_1 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ 96 fins, 16 gates: three units, with no enable switch so that it keeps its headroom at vctrl = 0.20 V
-NN3_2 n3_1 vbr n3_2 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 2 of 16
-NN3_3 n3_2 vbr n3_3 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 3 of 16
-NN3_4 n3_3 vbr n3_4 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 4 of 16
-NN3_5 n3_4 vbr n3_5 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 5 of 16
-NN3_6 n3_5 vbr n3_6 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 6 of 16
-NN3_7 n3_6 vbr n3_7 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 7 of 16
-NN3_8 n3_7 vbr n3_8 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 8 of 16
-NN3_9 n3_8 vbr n3_9 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 9 of 16
-NN3_10 n3_9 vbr n3_10 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 10 of 16
-NN3_11 n3_10 vbr n3_11 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 11 of 16
-NN3_12 n3_11 vbr n3_12 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 12 of 16
-NN3_13 n3_12 vbr n3_13 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 13 of 16
-NN3_14 n3_13 vbr n3_14 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 14 of 16
-NN3_15 n3_14 vbr n3_15 vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 15 of 16
-NN3_16 n3_15 vbr vss vss nmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 16 of 16
-NN4 sn trim0 s5 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: one unit on trim0, wide so that its drop stays small
-NN5_1 s5 vbr n5_1 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins, 16 gates: one unit
-NN5_2 n5_1 vbr n5_2 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 2 of 16
-NN5_3 n5_2 vbr n5_3 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 3 of 16
-NN5_4 n5_3 vbr n5_4 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 4 of 16
-NN5_5 n5_4 vbr n5_5 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 5 of 16
-NN5_6 n5_5 vbr n5_6 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 6 of 16
-NN5_7 n5_6 vbr n5_7 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 7 of 16
-NN5_8 n5_7 vbr n5_8 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 8 of 16
-NN5_9 n5_8 vbr n5_9 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 9 of 16
-NN5_10 n5_9 vbr n5_10 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 10 of 16
-NN5_11 n5_10 vbr n5_11 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 11 of 16
-NN5_12 n5_11 vbr n5_12 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 12 of 16
-NN5_13 n5_12 vbr n5_13 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 13 of 16
-NN5_14 n5_13 vbr n5_14 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 14 of 16
-NN5_15 n5_14 vbr n5_15 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 15 of 16
-NN5_16 n5_15 vbr vss vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 16 of 16
-NN6 sn trim1 s7 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins: two units on trim1
-NN7_1 s7 vbr n7_1 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ 64 fins, 16 gates: two units
-NN7_2 n7_1 vbr n7_2 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 2 of 16
-NN7_3 n7_2 vbr n7_3 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 3 of 16
-NN7_4 n7_3 vbr n7_4 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 4 of 16
-NN7_5 n7_4 vbr n7_5 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 5 of 16
-NN7_6 n7_5 vbr n7_6 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 6 of 16
-NN7_7 n7_6 vbr n7_7 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 7 of 16
-NN7_8 n7_7 vbr n7_8 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 8 of 16
-NN7_9 n7_8 vbr n7_9 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 9 of 16
-NN7_10 n7_9 vbr n7_10 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 10 of 16
-NN7_11 n7_10 vbr n7_11 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 11 of 16
-NN7_12 n7_11 vbr n7_12 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 12 of 16
-NN7_13 n7_12 vbr n7_13 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 13 of 16
-NN7_14 n7_13 vbr n7_14 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 14 of 16
-NN7_15 n7_14 vbr n7_15 vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 15 of 16
-NN7_16 n7_15 vbr vss vss nmos_rvt l=20n nfin=64 asej=70.4e-15 adej=70.4e-15 $ gate 16 of 16
+NN3_1 sn vbr n3_1 vss nmos_rvt l=20n nfin=18 asej=19.8e-15 adej=19.8e-15 $ 18 fins, 3 gates: three units, with no enable switch so that it keeps its headroom at vctrl = 0.20 V
+NN3_2 n3_1 vbr n3_2 vss nmos_rvt l=20n nfin=18 asej=19.8e-15 adej=19.8e-15 $ gate 2 of 3
+NN3_3 n3_2 vbr vss vss nmos_rvt l=20n nfin=18 asej=19.8e-15 adej=19.8e-15 $ gate 3 of 3
+NN4 sn trim0 s5 vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: one unit on trim0, wide so that its drop stays small
+NN5_1 s5 vbr n5_1 vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins, 3 gates: one unit
+NN5_2 n5_1 vbr n5_2 vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ gate 2 of 3
+NN5_3 n5_2 vbr vss vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ gate 3 of 3
+NN6 sn trim1 s7 vss nmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins: two units on trim1
+NN7_1 s7 vbr n7_1 vss nmos_rvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ 12 fins, 3 gates: two units
+NN7_2 n7_1 vbr n7_2 vss nmos_rvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ gate 2 of 3
+NN7_3 n7_2 vbr vss vss nmos_rvt l=20n nfin=12 asej=13.2e-15 adej=13.2e-15 $ gate 3 of 3
 
 * down steering
 NN8 vctrl dn_gate sn vss nmos_lvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15 $ 6 fins lvt: 30 mV drop at 60 uA leaves the sink near saturation at 0.20 V
@@ -188,22 +136,9 @@ NN13_1 vbp vctrl n13_1 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 f
 NN13_2 n13_1 vctrl n13_2 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 4
 NN13_3 n13_2 vctrl n13_3 vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 4
 NN13_4 n13_3 vctrl tn vss nmos_lvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 4
-NN14_1 tn vbr n14_1 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins, 16 gates: 5 uA tail of the NMOS pair, half a unit
-NN14_2 n14_1 vbr n14_2 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 2 of 16
-NN14_3 n14_2 vbr n14_3 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 3 of 16
-NN14_4 n14_3 vbr n14_4 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 4 of 16
-NN14_5 n14_4 vbr n14_5 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 5 of 16
-NN14_6 n14_5 vbr n14_6 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 6 of 16
-NN14_7 n14_6 vbr n14_7 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 7 of 16
-NN14_8 n14_7 vbr n14_8 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 8 of 16
-NN14_9 n14_8 vbr n14_9 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 9 of 16
-NN14_10 n14_9 vbr n14_10 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 10 of 16
-NN14_11 n14_10 vbr n14_11 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 11 of 16
-NN14_12 n14_11 vbr n14_12 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 12 of 16
-NN14_13 n14_12 vbr n14_13 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 13 of 16
-NN14_14 n14_13 vbr n14_14 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 14 of 16
-NN14_15 n14_14 vbr n14_15 vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 15 of 16
-NN14_16 n14_15 vbr vss vss nmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 16 of 16
+NN14_1 tn vbr n14_1 vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ 3 fins, 3 gates: 5 uA tail of the NMOS pair, half a unit
+NN14_2 n14_1 vbr n14_2 vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ gate 2 of 3
+NN14_3 n14_2 vbr vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15 $ gate 3 of 3
 NP10_1 na na p10_1 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fins, 8 gates: load of the NMOS pair, long so that its offset counts less than the pair's
 NP10_2 p10_1 na p10_2 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 8
 NP10_3 p10_2 na p10_3 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 8
@@ -222,9 +157,6 @@ NP11_7 p11_6 na p11_7 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate
 NP11_8 p11_7 na vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 8 of 8
 * Keep the slew of vbp near 2.5 mV/ns, so that one-sided pulses of a few hundred ps barely move the up current.
 Ccomp vbp vdd {2p*cap_scale}
-* Hold vdum within tens of mV during one-sided pulses, so that the long sink stacks do not empty and then refill from vctrl
-* at the next reset pulse. A larger capacitor slows the amplifier's recovery and raises the up current after long up pulses.
-Cdum vdum vss {50f*cap_scale}
 
 * hold switch
 NP12 holdb hold vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: static inverter
@@ -302,64 +234,12 @@ Cp2_22 p2_22 vss {0.15f*wire_scale}
 Cp2_23 p2_23 vss {0.15f*wire_scale}
 Cn1_1 n1_1 vss {0.15f*wire_scale}
 Cn1_2 n1_2 vss {0.15f*wire_scale}
-Cn1_3 n1_3 vss {0.15f*wire_scale}
-Cn1_4 n1_4 vss {0.15f*wire_scale}
-Cn1_5 n1_5 vss {0.15f*wire_scale}
-Cn1_6 n1_6 vss {0.15f*wire_scale}
-Cn1_7 n1_7 vss {0.15f*wire_scale}
-Cn1_8 n1_8 vss {0.15f*wire_scale}
-Cn1_9 n1_9 vss {0.15f*wire_scale}
-Cn1_10 n1_10 vss {0.15f*wire_scale}
-Cn1_11 n1_11 vss {0.15f*wire_scale}
-Cn1_12 n1_12 vss {0.15f*wire_scale}
-Cn1_13 n1_13 vss {0.15f*wire_scale}
-Cn1_14 n1_14 vss {0.15f*wire_scale}
-Cn1_15 n1_15 vss {0.15f*wire_scale}
 Cn3_1 n3_1 vss {0.15f*wire_scale}
 Cn3_2 n3_2 vss {0.15f*wire_scale}
-Cn3_3 n3_3 vss {0.15f*wire_scale}
-Cn3_4 n3_4 vss {0.15f*wire_scale}
-Cn3_5 n3_5 vss {0.15f*wire_scale}
-Cn3_6 n3_6 vss {0.15f*wire_scale}
-Cn3_7 n3_7 vss {0.15f*wire_scale}
-Cn3_8 n3_8 vss {0.15f*wire_scale}
-Cn3_9 n3_9 vss {0.15f*wire_scale}
-Cn3_10 n3_10 vss {0.15f*wire_scale}
-Cn3_11 n3_11 vss {0.15f*wire_scale}
-Cn3_12 n3_12 vss {0.15f*wire_scale}
-Cn3_13 n3_13 vss {0.15f*wire_scale}
-Cn3_14 n3_14 vss {0.15f*wire_scale}
-Cn3_15 n3_15 vss {0.15f*wire_scale}
 Cn5_1 n5_1 vss {0.15f*wire_scale}
 Cn5_2 n5_2 vss {0.15f*wire_scale}
-Cn5_3 n5_3 vss {0.15f*wire_scale}
-Cn5_4 n5_4 vss {0.15f*wire_scale}
-Cn5_5 n5_5 vss {0.15f*wire_scale}
-Cn5_6 n5_6 vss {0.15f*wire_scale}
-Cn5_7 n5_7 vss {0.15f*wire_scale}
-Cn5_8 n5_8 vss {0.15f*wire_scale}
-Cn5_9 n5_9 vss {0.15f*wire_scale}
-Cn5_10 n5_10 vss {0.15f*wire_scale}
-Cn5_11 n5_11 vss {0.15f*wire_scale}
-Cn5_12 n5_12 vss {0.15f*wire_scale}
-Cn5_13 n5_13 vss {0.15f*wire_scale}
-Cn5_14 n5_14 vss {0.15f*wire_scale}
-Cn5_15 n5_15 vss {0.15f*wire_scale}
 Cn7_1 n7_1 vss {0.15f*wire_scale}
 Cn7_2 n7_2 vss {0.15f*wire_scale}
-Cn7_3 n7_3 vss {0.15f*wire_scale}
-Cn7_4 n7_4 vss {0.15f*wire_scale}
-Cn7_5 n7_5 vss {0.15f*wire_scale}
-Cn7_6 n7_6 vss {0.15f*wire_scale}
-Cn7_7 n7_7 vss {0.15f*wire_scale}
-Cn7_8 n7_8 vss {0.15f*wire_scale}
-Cn7_9 n7_9 vss {0.15f*wire_scale}
-Cn7_10 n7_10 vss {0.15f*wire_scale}
-Cn7_11 n7_11 vss {0.15f*wire_scale}
-Cn7_12 n7_12 vss {0.15f*wire_scale}
-Cn7_13 n7_13 vss {0.15f*wire_scale}
-Cn7_14 n7_14 vss {0.15f*wire_scale}
-Cn7_15 n7_15 vss {0.15f*wire_scale}
 Cp6_1 p6_1 vss {0.15f*wire_scale}
 Cp6_2 p6_2 vss {0.15f*wire_scale}
 Cp6_3 p6_3 vss {0.15f*wire_scale}
@@ -394,19 +274,6 @@ Cn13_2 n13_2 vss {0.15f*wire_scale}
 Cn13_3 n13_3 vss {0.15f*wire_scale}
 Cn14_1 n14_1 vss {0.15f*wire_scale}
 Cn14_2 n14_2 vss {0.15f*wire_scale}
-Cn14_3 n14_3 vss {0.15f*wire_scale}
-Cn14_4 n14_4 vss {0.15f*wire_scale}
-Cn14_5 n14_5 vss {0.15f*wire_scale}
-Cn14_6 n14_6 vss {0.15f*wire_scale}
-Cn14_7 n14_7 vss {0.15f*wire_scale}
-Cn14_8 n14_8 vss {0.15f*wire_scale}
-Cn14_9 n14_9 vss {0.15f*wire_scale}
-Cn14_10 n14_10 vss {0.15f*wire_scale}
-Cn14_11 n14_11 vss {0.15f*wire_scale}
-Cn14_12 n14_12 vss {0.15f*wire_scale}
-Cn14_13 n14_13 vss {0.15f*wire_scale}
-Cn14_14 n14_14 vss {0.15f*wire_scale}
-Cn14_15 n14_15 vss {0.15f*wire_scale}
 Cp10_1 p10_1 vss {0.15f*wire_scale}
 Cp10_2 p10_2 vss {0.15f*wire_scale}
 Cp10_3 p10_3 vss {0.15f*wire_scale}
