@@ -2,12 +2,29 @@
 
 ## What failed
 
-The fit's mismatch run gives each transistor of the pump a threshold offset with a sigma of vt_sigma over the root of its fins (30 mV at one fin) and measures the up and down currents at 0.35 V over seeds 1 to 8. The worst (up - down) / mean is +7.4 % at tt and +13.2 % at ss, both at seed 3, against the 5 % to which the currents must match over the window.
+The fit's mismatch run gives each transistor of the pump a threshold offset with a sigma of vt_sigma over the root of its fins (30 mV at one fin) and measures the up and down currents at 0.35 V over seeds 1 to 8. The worst (up - down) / mean is +7.4 % at tt and +13.2 % at ss, both at seed 3, against the 5 % to which the currents must match over the window. The down current itself spread from 31.6 to 85.9 µA at tt with trim 01 (Review of the corners, U2), against ±10 % (3σ) of its trim value with the bias's own spread.
 
 ## Cause
 
-At ss with seed 3, `vdum` settled 49 mV above vctrl, against less than 1 mV without mismatch. The replica amplifier makes the up current equal to the down current at `vdum`, not at vctrl, and its input pairs of two fins (about 21 mV sigma a device) let `vdum` stand off vctrl by tens of millivolts. The output conductance of the source and the sink then turns that offset into a current difference. A split of the offset between the amplifier and the current sources was not simulated with the same draws, because ngspice draws the offsets in netlist order.
+At ss with seed 3, `vdum` settled 49 mV above vctrl, against less than 1 mV without mismatch. The replica amplifier makes the up current equal to the down current at `vdum`, not at vctrl, and its input pairs of two fins (about 21 mV sigma a device) let `vdum` stand off vctrl by tens of millivolts. The output conductance of the source and the sink then turns that offset into a current difference.
+
+The down current is set by two mirrors in moderate inversion, the reference mirror NP1 and NP2 (7 and 8 fins, gm/I near 19 /V at tt) and the sink mirror from NN1 to the legs (2 fins a unit, gm/I near 13 /V). Their threshold offsets of 15 and 25 mV (σ of the difference) each move the current by a third.
 
 ## Fix
 
-Not made in the pump. The offset of a pair falls as the root of its fins, so input pairs of eight fins would halve it. The model takes the worst seed's mismatch as `pump_mismatch_worst`.
+The amplifier's input pairs are 8 fins by 4 gates, its loads 8 fins by 8 gates and its tails 4 gates long, which brings the seeds' (up − down)/mean within a few tenths of a percent of the nominal die. The reference mirror is 72 and 80 fins by 24 gates. The sink's unit is 6 fins by 3 gates, because longer stacks broke the match of the nominal pump over the window (see the note on long sink stacks), and the sink mirror now sets most of the remaining spread.
+
+Fit pump deck at 0.35 V, trim 01, mismatch on the pump alone, eight seeds, σ from their standard deviation:
+
+| Pump | Corner | Down current over seeds (µA) | Down current against nominal, σ and 3σ (%) | (up − down)/mean, mean, σ and 3σ (%) |
+|---|---|---|---|---|
+| before | tt | 31.6 to 85.9 | | worst +7.4 |
+| before | ss | 27.9 to 62.1 | | worst +13.2 |
+| sink 6 × 3, mirror 60 and 66 by 20, earlier bias | tt | 35.2 to 44.0 | 8.95, 26.8 | −1.24, 0.75, 2.24 |
+| sink 24 × 12 with 50 fF on `vdum`, earlier bias | tt | 40.0 to 44.1 | 3.11, 9.32 | +0.76, 0.58, 1.74 |
+
+The second of these rows shows what a sink of 288 fin-gates a unit gives, which the window's match did not allow.
+
+## Status
+
+Open. The pump alone spreads the down current by 27 % (3σ) at tt, against ±10 % with the bias's spread, and the up and down currents match within about 2.2 % (3σ) about a mean of −1.2 %. A sink that keeps long stacks needs `vdum` held by a driven node.
