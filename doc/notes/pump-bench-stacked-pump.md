@@ -16,4 +16,9 @@ The time grows with the pump's transistors, because every gate of a stack is a d
 
 ## Fix
 
-The sink's stacks were shortened to three gates and the dummy capacitor removed (see the note on long sink stacks), which leaves 144 transistors. The bench's time limit still counts against the stacked reference mirror, and the ladder search can start each ladder with more cycles at its first offset, so that the state of the cycles before it no longer counts. Neither was done.
+The sink's stacks were shortened to three gates and the dummy capacitor removed (see the note on long sink stacks), which leaves 144 transistors. On that pump the bench finished at tt and ss. It took 988 s of CPU at tt and 1012 s at ss, near its 20 minutes on a loaded machine. The ladder search was not changed. It can start each ladder with more cycles at its first offset, so that the state of the cycles before it no longer counts.
+
+| Corner | Nominal zero-charge phase (ps) | Worst seed's phase (ps) | Nominal spur (dBc) | Worst seed's spur (dBc) |
+|---|---|---|---|---|
+| tt | 2.96 | 13.49 (seed 7) | −73.43 | −70.03 (seed 7) |
+| ss | 3.22 | 17.91 (seed 7) | −79.32 | −75.00 (seed 1) |

@@ -18,5 +18,7 @@ The filter brings its node `zero` out as a port, and the pump ties it to `vmid` 
 | before the port | ss | 283.6 | −0.036 |
 | with the port, earlier pump and bias | tt | 65.3 | −0.057 |
 | with the port, earlier pump and bias | ss | 97.8 | −0.037 |
+| with the port, pump and bias as drawn | tt | 70.2 | −0.115 |
+| with the port, pump and bias as drawn | ss | 106.7 | −0.125 |
 
-The time constant is the slow tail of `vctrl` pulled from 0.20 V, and the release charge is the mean net charge of the ten cycles after hold falls with `ref` and `div` in phase, both from the fit's decks.
+The time constant is the slow tail of `vctrl` pulled from 0.20 V, and the release charge is the mean net charge of the ten cycles after hold falls with `ref` and `div` in phase, both from the fit's decks. The release charge grew with the resized pump and the bias sized for matching. The second pass gate alone moved it by 0.003 fC on the earlier pump. The leakage of the open pass gate was not measured on its own.
