@@ -12,7 +12,7 @@ The down current is set by two mirrors in moderate inversion, the reference mirr
 
 ## Fix
 
-The amplifier's input pairs are 8 fins by 4 gates, its loads 8 fins by 8 gates and its tails 4 gates long, which brings the seeds' (up − down)/mean within a few tenths of a percent of the nominal die. The reference mirror is 72 and 80 fins by 24 gates. The sink's unit is 6 fins by 3 gates, because longer stacks broke the match of the nominal pump over the window (see the note on long sink stacks), and the sink mirror now sets most of the remaining spread.
+The amplifier's input pairs are 8 fins by 4 gates, its loads 8 fins by 8 gates and its tails 4 gates long, which keeps the seeds' (up − down)/mean within 3.2 % at tt. The reference mirror is 72 and 80 fins by 24 gates. The sink's unit is 6 fins by 3 gates, because longer stacks broke the match of the nominal pump over the window (see the note on long sink stacks), and the sink mirror now sets most of the remaining spread.
 
 Fit pump deck at 0.35 V, trim 01, mismatch on the pump alone, eight seeds, σ from their standard deviation:
 
@@ -22,9 +22,10 @@ Fit pump deck at 0.35 V, trim 01, mismatch on the pump alone, eight seeds, σ fr
 | before | ss | 27.9 to 62.1 | | worst +13.2 |
 | sink 6 × 3, mirror 60 and 66 by 20, earlier bias | tt | 35.2 to 44.0 | 8.95, 26.8 | −1.24, 0.75, 2.24 |
 | sink 24 × 12 with 50 fF on `vdum`, earlier bias | tt | 40.0 to 44.1 | 3.11, 9.32 | +0.76, 0.58, 1.74 |
+| as drawn (sink 6 × 3, mirror 72 and 80 by 24) | tt | 38.8 to 48.1 | 7.47, 22.4 | −1.36, 1.41, 4.24 |
 
-The second of these rows shows what a sink of 288 fin-gates a unit gives, which the window's match did not allow.
+The nominal down current of the pump as drawn is 41.13 µA (pump bench at tt), and its seeds lie 7.3 % above it on average. The row with 50 fF on `vdum` shows what a sink of 288 fin-gates a unit gives, which the window's match did not allow. Only tt was run over seeds on the pump as drawn, and no run drew the bias and the pump together in the fit's deck.
 
 ## Status
 
-Open. The pump alone spreads the down current by 27 % (3σ) at tt, against ±10 % with the bias's spread, and the up and down currents match within about 2.2 % (3σ) about a mean of −1.2 %. A sink that keeps long stacks needs `vdum` held by a driven node.
+Open. The pump alone spreads the down current by 22 % (3σ) at tt, against ±10 % with the bias's spread, and the up and down currents match within 4.2 % (3σ) about a mean of −1.4 %. A sink that keeps long stacks needs `vdum` held by a driven node.
