@@ -274,7 +274,7 @@ lock_window_deck() {
         done
         # Without the pump's inner nodes the operating point fails at ff with the lock window in place
         echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4 v(xpump.vdum)=0.35"
-        echo ".nodeset v(xpump.ddum)=0.31 v(xpump.udum)=0.41 v(xpump.sn)=0.25 v(xpump.sp)=0.5 v(xpump.dout)=0.35 v(xpump.uout)=0.35"
+        echo ".nodeset v(xpump.sn)=0.25 v(xpump.sp)=0.5"
         echo "$body"
         echo ".end"
     } > "$name.sp"

@@ -94,7 +94,7 @@ Cvctrl vctrl 0 {1f*wire_scale}
 * help the operating point find the running bias and amplifier
 * Without the pump's inner nodes the operating point fails at ff with the lock window in place.
 .nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4 v(xpump.vdum)=0.35
-.nodeset v(xpump.ddum)=0.31 v(xpump.udum)=0.41 v(xpump.sn)=0.25 v(xpump.sp)=0.5 v(xpump.dout)=0.35 v(xpump.uout)=0.35
+.nodeset v(xpump.sn)=0.25 v(xpump.sp)=0.5
 .options method=trap
 .control
 set noaskquit
