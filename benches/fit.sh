@@ -14,10 +14,16 @@ fit_log() { echo "fit: $*" >&2; }
 
 # Give the start of a transient that begins from these node voltages, not from an operating point.
 # The latches of the divider and the switch leave ngspice no operating point at some corners, so
-# every run starts from the supplies, the ring's six nodes, the header filter and the band
-# capacitors' bottom plates, which are all slow or bistable.
+# every run starts from the supplies, the ring's six nodes, the header filter, the band
+# capacitors' bottom plates and the bias's internal nodes, which are all slow or bistable. The
+# bias sits beside the oscillator (xbias beside xvco, xpll.xbias beside xpll.xvco), and its nodes
+# come from the given file of bias_operating_point, bias_start.op by default.
+#
+# Note that uic leaves the devices' own internal nodes (NAME#di), which .ic cannot reach, at 0 V,
+# and their charge at the first step moves the preset bias off its operating point
+# (doc/notes/bias-start-time.md).
 start_nodes() {
-    local code=$1 vco=${2:-xpll.xvco}
+    local code=$1 vco=${2:-xpll.xvco} nodes_file=${3:-bias_start.op}
     local nodes="v(vdd)=$vdd v(vbench)=$vdd v($vco.head)=$head_start"
     local stage node bank level plate
     for stage in p1:1p:0.6 n1:1n:0.1 p2:2p:0.1 n2:2n:0.6 p3:3p:0.6 n3:3n:0.1; do
@@ -31,6 +37,72 @@ start_nodes() {
         done
     done
     echo ".ic $nodes"
+    bias_nodes "${vco%xvco}xbias" "$nodes_file"
+}
+
+# Write the bias alone at its operating point into NAME.op, one "node volts" line for each of its
+# internal nodes, at a supply and a temperature other than the corner's if given. Its sinks feed
+# the oscillator's 1-fin bias diode and 30 kohm to the supply, as in the oscillator deck, and pd is
+# low. The wide devices of the bias take about 200 ns to start from 0 V, so every transient with
+# the bias presets them from this file. The stack nodes under the sinks move by less than 5 mV
+# between a drain at 0.21 V and one at 0.40 V, so they are preset too.
+bias_operating_point() {
+    local name=$1 supply=${2:-$vdd} temperature=${3:-}
+    {
+        echo "portile bias start"
+        echo ".include $header"
+        echo ".include $netlist"
+        if [ -n "$temperature" ]; then echo ".temp $temperature"; fi
+        echo ".option rshunt=1e10 itl1=500"
+        echo "vdd vdd 0 $supply"
+        echo "xbias vdd 0 0 ib_pump ib_amp ib_vco vmid bias"
+        echo "rpump ib_pump vdd 30k"
+        echo "ramp ib_amp vdd 30k"
+        echo "Nload ib_vco ib_vco vdd vdd pmos_rvt nfin=1 l=20n asej=1.1e-15 adej=1.1e-15"
+        echo ".control"
+        echo "set num_threads=1"
+        echo "op"
+        echo "print all"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+    if grep -q -E "^Error|could not be simulated|interrupted due to error|simulation\(s\) aborted" "$name.log"; then
+        echo "fit: no operating point for the bias, see $PWD/$name.log" >&2
+        exit 1
+    fi
+    if [ -n "$temperature" ] && ! grep -q "^Doing analysis at TEMP = $temperature" "$name.log"; then
+        echo "fit: the bias did not run at $temperature C, see $PWD/$name.log" >&2
+        exit 1
+    fi
+
+    # Keep the instance's own nodes, not the devices' internal ones (NAME#di)
+    awk '$1 ~ /^xbias\.[a-z0-9_]+$/ && $2 == "=" { printf "%s %s\n", substr($1, 7), $3 }' "$name.log" > "$name.part"
+    if ! grep -q "^pg " "$name.part" || ! grep -q "^vbn " "$name.part"; then
+        echo "fit: no bias nodes in $PWD/$name.log" >&2
+        exit 1
+    fi
+    mv "$name.part" "$name.op"
+    fit_log "bias operating point at $supply V${temperature:+ and $temperature C}: $(wc -l < "$name.op") nodes, pg $(awk '$1 == "pg" { printf "%.4f", $2 }' "$name.op") V, vbn $(awk '$1 == "vbn" { printf "%.4f", $2 }' "$name.op") V"
+}
+
+# Give the .ic line of the bias instance at a path from a file of bias_operating_point
+bias_nodes() {
+    local path=$1 nodes_file=$2
+    if ! [ -s "$nodes_file" ]; then
+        echo "fit: no bias operating point $PWD/$nodes_file" >&2
+        return 1
+    fi
+    awk -v path="$path" 'BEGIN { printf ".ic" } { printf " v(%s.%s)=%s", path, $1, $2 } END { printf "\n" }' "$nodes_file"
+}
+
+# Fail when a transient holds the bias without presetting its nodes
+bias_preset_check() {
+    local deck=$1
+    if grep -q -E "^\.?tran " "$deck" && grep -q -E "^x[^ ]* .* (bias|pll)$" "$deck" && ! grep -q -E "xbias\.pg\)=" "$deck"; then
+        echo "fit: $PWD/$deck starts the bias from 0 V, without its operating point" >&2
+        exit 1
+    fi
 }
 
 # Write the lines that every deck shares: models, cells, supplies and the bench's inverter
@@ -110,6 +182,7 @@ reference() {
 
 simulate() {
     local name=$1
+    bias_preset_check "$name.sp"
     ngspice -b "$name.sp" > "$name.log" 2>&1 || true
     if grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated" "$name.log" || ! [ -s "$name.txt" ]; then
         echo "fit: ngspice failed in $name, see $PWD/$name.log" >&2
@@ -418,6 +491,7 @@ header_operating_point() {
 # ring's rails give it through the header's gate in the first nanosecond, which the filter would
 # take microseconds to lose
 header_start() {
+    bias_operating_point bias_start
     head=$(header_operating_point header_bias)
     head_start=$head
     oscillator_run kick 0 0.35 1n
@@ -439,9 +513,10 @@ table_columns() {
 # frequency in GHz and the header gate's offset from its bias in mV at each. A level lasts a
 # settling time and a window of four estimated periods, and the frequency is taken over an even
 # number of periods, because the prescaler's load alternates from cycle to cycle. A supply, a
-# temperature and the header's start may replace the corner's (- keeps the corner's).
+# temperature and the header's start may replace the corner's (- keeps the corner's), and then a
+# file of bias_operating_point at that supply and temperature replaces bias_start.op.
 oscillator_sweep() {
-    local name=$1 code=$2 period=$3 levels=${4//,/ } supply=${5:--} temperature=${6:--} plan source stop
+    local name=$1 code=$2 period=$3 levels=${4//,/ } supply=${5:--} temperature=${6:--} nodes_file=${8:-bias_start.op} plan source stop
     if [ "$supply" = - ]; then supply=$vdd; fi
     if [ "$temperature" = - ]; then temperature=""; fi
     if [ -n "${7:-}" ]; then head_start=$7; fi
@@ -458,7 +533,7 @@ oscillator_sweep() {
     oscillator_deck "$name" "$code" "$(smooth_reference)
 bforce vctrl 0 $source
 $(if [ -n "$temperature" ]; then echo ".temp $temperature"; fi)
-$(start_nodes "$code" xvco | sed "s/ v(vdd)=[^ ]*/ v(vdd)=$supply/")
+$(start_nodes "$code" xvco "$nodes_file" | sed "s/ v(vdd)=[^ ]*/ v(vdd)=$supply/")
 .tran 2p $stop uic
 .control
 set wr_singlescale
@@ -1003,16 +1078,20 @@ fit_corner() (
             head_high=$(header_operating_point header_supply_high "$supply_high")
             head_cold=$(header_operating_point header_cold "$vdd" "$cold")
             head_hot=$(header_operating_point header_hot "$vdd" "$hot")
+            bias_operating_point bias_supply_low "$supply_low"
+            bias_operating_point bias_supply_high "$supply_high"
+            bias_operating_point bias_cold "$vdd" "$cold"
+            bias_operating_point bias_hot "$vdd" "$hot"
             read -r head_low head_high head_cold head_hot <<< "$(awk -v o="$offset" -v list="$head_low $head_high $head_cold $head_hot" \
                 'BEGIN { count = split(list, value, " "); for (i = 1; i <= count; i++) printf "%.5f ", value[i] + o }')"
             local estimate
             estimate=$(period_estimate "$period" "$band")
             queue=("${queue[@]:0:index}"
                 "target oscillator_sweep target $band $(period_estimate "$period" "$band" 1.8) ${band_levels// /,},0.00"
-                "supply_low oscillator_sweep supply_low $band $estimate $vband $supply_low - $head_low"
-                "supply_high oscillator_sweep supply_high $band $estimate $vband $supply_high - $head_high"
-                "cold oscillator_sweep cold $band $estimate $vband - $cold $head_cold"
-                "hot oscillator_sweep hot $band $estimate $vband - $hot $head_hot"
+                "supply_low oscillator_sweep supply_low $band $estimate $vband $supply_low - $head_low bias_supply_low.op"
+                "supply_high oscillator_sweep supply_high $band $estimate $vband $supply_high - $head_high bias_supply_high.op"
+                "cold oscillator_sweep cold $band $estimate $vband - $cold $head_cold bias_cold.op"
+                "hot oscillator_sweep hot $band $estimate $vband - $hot $head_hot bias_hot.op"
                 "header_low header_decay header_low $band $vband -0.05"
                 "header_high header_decay header_high $band $vband 0.05"
                 "${queue[@]:index}")

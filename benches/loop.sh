@@ -334,6 +334,7 @@ settling_run() {
         echo "xdiv1 div_src div_b vbench 0 bench_inv"
         echo "xdiv2 div_b div vbench 0 bench_inv"
         echo ".ic v(vdd)=$vdd v(vbench)=$vdd v(phase)=0 v(vctrl)=$vcorrected v(zero)=$vcorrected v(xpump.vbp)=$vbp"
+        bias_nodes xbias bias_start.op
         echo ".tran $step $stop uic"
         echo ".control"
         echo "set wr_singlescale"

@@ -49,6 +49,7 @@ noise_at() {
 # Run the decks, two at a time, and fail on any that ngspice did not finish
 noise_simulate() {
     local name
+    for name in "$@"; do bias_preset_check "$name.sp"; done
     printf '%s\n' "$@" | xargs -P "$noise_jobs" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1' || true
     for name in "$@"; do
         if grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated|doAnalyses" "$name.log" ||
