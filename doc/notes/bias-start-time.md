@@ -28,6 +28,20 @@ While `ib_vco` carries no current, the oscillator's bias diode pulls `ib` toward
 
 None was kept, because each shortened start aborted the bias bench at ff.
 
+## Preset from the operating point
+
+Every transient deck with the bias now presets its 106 internal nodes. The function `bias_operating_point` in `benches/fit.sh` runs the bias alone at the corner (pd low, `ib_pump` and `ib_amp` into 30 kΩ to the supply, `ib_vco` into a 1-fin PMOS diode like the oscillator's) and writes every node of the instance to `bias_start.op` in the folder of the bench run, and `start_nodes` adds them under the instance's path (`xbias` or `xpll.xbias`). The output pins are left out. The stack nodes under the sinks move by less than 5 mV between a drain at 0.21 V and one at 0.40 V, so they are preset too. The fit runs it again at the supplies and temperatures of its pushing and drift runs. A failed operating point stops the bench, and a transient that holds the bias without these presets fails before it runs. The operating point takes 0.6 s of CPU.
+
+The preset does not hold under `uic`. The devices' own internal nodes (`n.xbias.nn1a#di` and `#t` in ngspice's listing) start at 0 V, and `.ic` cannot reach them ("IC on non-existent node"). Their charge moves the bias within the first 50 fs: at tt `pg` went from 0.327 to 0.476 V, `sense` from 0.679 to 0.161 V and the sink stacks' nodes to −0.09 V. The bias alone, started this way with the loads above, then falls towards its zero-current state:
+
+| Time (ns) | 1 | 5 | 20 |
+|---|---|---|---|
+| `ib_pump` (V, 0.399 at the operating point) | 0.312 | 0.615 | 0.678 |
+
+Five rounds of correcting the preset by what the first 50 fs moved did not converge, because `sp6` stayed 0.6 to 0.7 V off.
+
+A start from the operating point of the whole deck with the same nodes held (no `uic`) keeps the bias in place. In the oscillator deck at code 0 and 0.35 V at tt, `ib_vco` and `vbn` stayed at 0.2092 and 0.3205 V for 6 ns and the header gate's mean from 1.5 to 2.5 ns was 1.2 mV above its operating point, against 0.2412 V (32 mV above) with `uic`. That operating point was found by source stepping at tt, ss and ff. It was not found for the whole PLL at ff, as before (doc/notes/loop-operating-point.md), nor for the fit's sweep deck of code 64 at tt, with or without the bias presets, without the plate presets, or with the sparse solver. The decks therefore still start with `uic`.
+
 ## Fix
 
-None yet in the bias. A deck that starts the bias with `uic` should preset the bias's nodes from its operating point, or let it run for 200 ns before it reads anything that depends on it. The loop bench and the fit were not rerun on this bias.
+None yet. The benches preset the bias, which is not enough under `uic`. A start that holds the bias in place needs either an operating point of the oscillator decks at every code, or a bias that recovers within a few ns from its devices' internal nodes at 0 V.

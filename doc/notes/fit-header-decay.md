@@ -6,8 +6,22 @@ With the bias sized for matching and started from a copy of its core current, th
 
 ## Cause
 
-Not found. The transient's header gate does not start at the operating point of the header deck, which the fit takes as the settled value, so the kick correction of `header_start` no longer places it. A bias that starts differently in a transient from `uic` than in an operating point would do this.
+The bias does not run in these decks. They start with `uic`, and the bias sized for matching takes about 200 ns to start from 0 V (doc/notes/bias-start-time.md). While `ib_vco` carries little current, the oscillator's bias diode pulls the header's gate up and the ring's supply down, so the header gate leaves the value that the operating point of the bias and the oscillator gives.
+
+## Preset of the bias
+
+The decks now preset the bias's internal nodes from its own operating point at the corner (`bias_operating_point` and `start_nodes` in `benches/fit.sh`). The preset does not hold under `uic`, because the devices' internal nodes start at 0 V, and the bias then falls towards its zero-current state within a few ns (doc/notes/bias-start-time.md). The model bench at tt (`signoff sim signoff/portile.toml model --corner tt`) with the preset gave:
+
+| Figure | Value |
+|---|---|
+| Header gate's start below its operating point, from the kick run | 31.8 mV (1.2 mV with the bias held at its operating point) |
+| Header offsets in band 32 from 0.20 to 0.50 V | −24.9 to −149.7 mV |
+| Header offsets in band 64 from 0.20 to 0.50 V | −38.1 to −161.3 mV |
+| Run started 50 mV below, mean offset at 1.5 to 2.5 ns and 5 to 6 ns | −91.5 and −156.7 mV |
+| Run started 50 mV above, the same | +1.0 and −65.5 mV |
+
+Both runs fall by about 19 mV/ns, and their gap closes by 1.4 mV in 3.5 ns. The fit's check (the lower run's slope above the upper run's) passes on that margin, so the bench no longer stops there, but the header time constant and every figure taken with the header in these decks still carry the bias's fall.
 
 ## Fix
 
-None yet.
+None yet. The preset is in place. The decks need a start that holds the bias at its operating point (doc/notes/bias-start-time.md).
