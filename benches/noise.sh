@@ -470,6 +470,7 @@ noise_estimate() {
     awk '$1 == "pfd_reset_delay" && $3 != "ps" || $1 == "reference_frequency" && $3 != "MHz" { exit 1 }' "$params" ||
         noise_fail "pfd_reset_delay must be in ps and reference_frequency in MHz"
     noise_log "band $code at vctrl $vctrl V for $noise_target_ghz GHz, from $params"
+    bias_operating_point bias_start
 
     # Run the header's gate, then the pump with both switches off, the divider's edge and the ring's start
     local senses="xvco.p2 xvco.top xvco.bot"
