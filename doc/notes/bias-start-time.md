@@ -42,6 +42,8 @@ Five rounds of correcting the preset by what the first 50 fs moved did not conve
 
 A start from the operating point of the whole deck with the same nodes held (no `uic`) keeps the bias in place. In the oscillator deck at code 0 and 0.35 V at tt, `ib_vco` and `vbn` stayed at 0.2092 and 0.3205 V for 6 ns and the header gate's mean from 1.5 to 2.5 ns was 1.2 mV above its operating point, against 0.2412 V (32 mV above) with `uic`. That operating point was found by source stepping at tt, ss and ff. It was not found for the whole PLL at ff, as before (doc/notes/loop-operating-point.md), nor for the fit's sweep deck of code 64 at tt, with or without the bias presets, without the plate presets, or with the sparse solver. The decks therefore still start with `uic`.
 
+The larger bias costs CPU in every oscillator deck. The fit's sweep of band 16 (10.5 ns at tt) took 68.7 s of CPU with the resized bias against 50.6 s with the bias before the resizing, and the 1 ns kick run 6.9 s against 5.3 s. The model bench at tt took 2367 s of CPU in all (937 s of wall-clock time). The oscillator bench and the loop bench were not run on this change.
+
 ## Fix
 
 None yet. The benches preset the bias, which is not enough under `uic`. A start that holds the bias in place needs either an operating point of the oscillator decks at every code, or a bias that recovers within a few ns from its devices' internal nodes at 0 V.

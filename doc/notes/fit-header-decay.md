@@ -20,7 +20,17 @@ The decks now preset the bias's internal nodes from its own operating point at t
 | Run started 50 mV below, mean offset at 1.5 to 2.5 ns and 5 to 6 ns | −91.5 and −156.7 mV |
 | Run started 50 mV above, the same | +1.0 and −65.5 mV |
 
-Both runs fall by about 19 mV/ns, and their gap closes by 1.4 mV in 3.5 ns. The fit's check (the lower run's slope above the upper run's) passes on that margin, so the bench no longer stops there, but the header time constant and every figure taken with the header in these decks still carry the bias's fall.
+Both runs fall by about 19 mV/ns, and their gap closes by 1.4 mV in 3.5 ns. The fit's check (the lower run's slope above the upper run's) passes on that margin, so the bench no longer stops there, but the header time constant and every figure taken with the header in these decks still carry the bias's fall. The fit gave a header time constant of 231.3 ns, against 506.2 ns in the table of an earlier tree (`model/params/tt.txt`), band 16 for 6.5 GHz at 0.3577 V, a supply pushing of 15.06 GHz/V and a drift of −2.46 MHz/K from 25 to 125 °C. The fit took 1893 s of CPU, the noise estimate 411 s and the review cases 70 s, and the bench met its rows at tt:
+
+| Row | Figure |
+|---|---|
+| bandwidth_min_mhz | 6.095 |
+| bandwidth_max_mhz | 14.11 |
+| phase_margin_min_deg | 58.9 |
+| relock_us | 2.592 |
+| jitter_ps | 1.386 |
+
+These figures carry the header's drift described above and are not a sign-off of the fit.
 
 ## Fix
 
