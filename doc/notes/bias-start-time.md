@@ -42,7 +42,7 @@ Five rounds of correcting the preset by what the first 50 fs moved did not conve
 
 A start from the operating point of the whole deck with the same nodes held (no `uic`) keeps the bias in place. In the oscillator deck at code 0 and 0.35 V at tt, `ib_vco` and `vbn` stayed at 0.2092 and 0.3205 V for 6 ns and the header gate's mean from 1.5 to 2.5 ns was 1.2 mV above its operating point, against 0.2412 V (32 mV above) with `uic`. That operating point was found by source stepping at tt, ss and ff. It was not found for the whole PLL at ff, as before (doc/notes/loop-operating-point.md), nor for the fit's sweep deck of code 64 at tt, with or without the bias presets, without the plate presets, or with the sparse solver. The decks therefore still start with `uic`.
 
-The larger bias costs CPU in every oscillator deck. The fit's sweep of band 16 (10.5 ns at tt) took 68.7 s of CPU with the resized bias against 50.6 s with the bias before the resizing, and the 1 ns kick run 6.9 s against 5.3 s. The model bench at tt took 2367 s of CPU in all (937 s of wall-clock time). The oscillator bench and the loop bench were not run on this change.
+The larger bias costs CPU in every oscillator deck. The fit's sweep of band 16 (10.5 ns at tt) took 68.7 s of CPU with the resized bias against 50.6 s with the bias before the resizing, and the 1 ns kick run 6.9 s against 5.3 s. The model bench at tt took 2367 s of CPU in all (937 s of wall-clock time). The oscillator bench at tt was stopped after codes 0 to 31 at both ends of temperature (203 and 191 s of CPU so far at −40 and 125 °C), so it gave no rows, and the loop bench was not run on this change.
 
 ## Fix
 
