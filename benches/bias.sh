@@ -51,7 +51,7 @@ deck() {
         printf "vpump pump_load ib_pump 0\nNload_pump pump_load pump_load vdd vdd pmos_rvt l=20n nfin=7\n"
         printf "vamp amp_load ib_amp 0\nNload_amp amp_load amp_load vdd vdd pmos_rvt l=20n nfin=4\n"
         printf "vvco vco_load ib_vco 0\nNload_vco vco_load vco_load vdd vdd pmos_rvt l=20n nfin=1\n"
-        # Hold the step to 0.5 ns, because the kit aborted near half the supply with 2 ns steps
+        # Hold the step to 0.2 ns, because the start-up kick that shunts R1 aborted the fast ramp at ff with 0.5 ns steps
         printf ".tran 1n %g 0 %s uic\n", t3, largest
         printf ".control\nset num_threads=1\nrun\n"
         printf "meas tran vmid_run avg v(vmid) from=%g to=%g\n", t1 - 45e-9, t1 - 25e-9
@@ -89,7 +89,7 @@ log "corner $corner at $vdd V and ${SIGNOFF_TEMP:-} C, $seeds seeds"
 : > seeds.txt
 for seed in $(seq 0 "$seeds"); do
     for ramp in fast slow; do
-        if [ "$ramp" = fast ]; then deck "${ramp}_$seed" "$seed" 5e-9 400e-9 0.5n; else deck "${ramp}_$seed" "$seed" 1e-6 400e-9 0.5n; fi
+        if [ "$ramp" = fast ]; then deck "${ramp}_$seed" "$seed" 5e-9 400e-9 0.2n; else deck "${ramp}_$seed" "$seed" 1e-6 400e-9 0.2n; fi
         read -r vmid low high pump amp vco supply < <(simulate "${ramp}_$seed")
         echo "$seed $ramp $vmid $low $high $pump $amp $vco $supply" >> seeds.txt
         log "seed $seed, $ramp ramp: vmid $vmid V, outputs $pump $amp $vco A, vmid $low and $high V at -/+$step_mv mV"

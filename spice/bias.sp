@@ -3,15 +3,15 @@
 
 * core mirror
 RP1 vdd sp1 {30k*res_scale} $ 0.15 V at the core current, so that the mirror copies through its resistors more than through its thresholds
-NP1a pg pg np1_1 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 1 of 4 in series: diode of the core mirror, wide for matching
-NP1b np1_1 pg np1_2 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 2 of 4 in series: diode of the core mirror, wide for matching
-NP1c np1_2 pg np1_3 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 3 of 4 in series: diode of the core mirror, wide for matching
-NP1d np1_3 pg sp1 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 4 of 4 in series: diode of the core mirror, wide for matching
+NP1a pg pg np1_1 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 1 of 4 in series: diode of the core mirror, 1024 fin-gates like the other pg mirrors, so that pg starts within tens of ns
+NP1b np1_1 pg np1_2 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 2 of 4 in series: diode of the core mirror, 1024 fin-gates like the other pg mirrors, so that pg starts within tens of ns
+NP1c np1_2 pg np1_3 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 3 of 4 in series: diode of the core mirror, 1024 fin-gates like the other pg mirrors, so that pg starts within tens of ns
+NP1d np1_3 pg sp1 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 4 of 4 in series: diode of the core mirror, 1024 fin-gates like the other pg mirrors, so that pg starts within tens of ns
 RP2 vdd sp2 {7.5k*res_scale} $ scaled with NP2
-NP2a vgn pg np2_1 vdd pmos_rvt l=20n nfin=4096 asej=4.506e-12 adej=4.506e-12 $ 4096 fins, 1 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
-NP2b np2_1 pg np2_2 vdd pmos_rvt l=20n nfin=4096 asej=4.506e-12 adej=4.506e-12 $ 4096 fins, 2 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
-NP2c np2_2 pg np2_3 vdd pmos_rvt l=20n nfin=4096 asej=4.506e-12 adej=4.506e-12 $ 4096 fins, 3 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
-NP2d np2_3 pg sp2 vdd pmos_rvt l=20n nfin=4096 asej=4.506e-12 adej=4.506e-12 $ 4096 fins, 4 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
+NP2a vgn pg np2_1 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 1 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
+NP2b np2_1 pg np2_2 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 2 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
+NP2c np2_2 pg np2_3 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 3 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
+NP2d np2_3 pg sp2 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 4 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
 
 * beta multiplier
 NN1a vgn vgn nn1_1 vss nmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 1 of 8 in series: PTAT unit device, wide and in series for matching
@@ -34,14 +34,15 @@ R1 src vss {18k*res_scale} $ sets the core current to 5 uA from the PTAT voltage
 
 * start-up leg
 RPS vdd sps {60k*res_scale} $ scaled with NPS
-NPSa sense pg nps_1 vdd pmos_rvt l=20n nfin=512 asej=5.632e-13 adej=5.632e-13 $ 512 fins, 1 of 4 in series: half of NP1 into sense
-NPSb nps_1 pg nps_2 vdd pmos_rvt l=20n nfin=512 asej=5.632e-13 adej=5.632e-13 $ 512 fins, 2 of 4 in series: half of NP1 into sense
-NPSc nps_2 pg nps_3 vdd pmos_rvt l=20n nfin=512 asej=5.632e-13 adej=5.632e-13 $ 512 fins, 3 of 4 in series: half of NP1 into sense
-NPSd nps_3 pg sps vdd pmos_rvt l=20n nfin=512 asej=5.632e-13 adej=5.632e-13 $ 512 fins, 4 of 4 in series: half of NP1 into sense
-Rsense sense vss {2Meg*res_scale} $ half the core current lifts sense to the rail, and 0.15 uA already releases the kick
+NPSa sense pg nps_1 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 1 of 4 in series: half of NP1 into sense
+NPSb nps_1 pg nps_2 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 2 of 4 in series: half of NP1 into sense
+NPSc nps_2 pg nps_3 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 3 of 4 in series: half of NP1 into sense
+NPSd nps_3 pg sps vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 4 of 4 in series: half of NP1 into sense
+Rsense sense vss {1Meg*res_scale} $ half the core current lifts sense to the rail, and about 0.2 uA already releases the kick, while sense falls within about 2 ns once the power-on surge through NPS ends
 Rstart vdd start {2Meg*res_scale} $ pull-up of the kick's gate
 NN4 start sense vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: turns on once the copy of the core current lifts sense
-NN3 vdd start vgn vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: lifts vgn until the core current releases it, and leaves pg to the core, so that the sense sees the core alone
+NN3 vdd start vgn vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: lifts vgn until the core current releases it, and leaves pg to the core, so that the sense sees the core alone
+NN15 src start vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: shorts R1 while the kick is on, so that NN2 pulls pg down from the rail within a few ns
 NN5 start pd vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: holds the start-up leg off in power-down
 
 * power-down
@@ -50,10 +51,10 @@ NN7 vbn pd vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: shu
 
 * CTAT share
 RP3 vdd sp3 {7.5k*res_scale} $ scaled with NP3
-NP3a vgs pg np3_1 vdd pmos_rvt l=20n nfin=4096 asej=4.506e-12 adej=4.506e-12 $ 4096 fins, 1 of 4 in series: four core currents into NN8 and R2, enough to keep NN8 on at -40 C
-NP3b np3_1 pg np3_2 vdd pmos_rvt l=20n nfin=4096 asej=4.506e-12 adej=4.506e-12 $ 4096 fins, 2 of 4 in series: four core currents into NN8 and R2, enough to keep NN8 on at -40 C
-NP3c np3_2 pg np3_3 vdd pmos_rvt l=20n nfin=4096 asej=4.506e-12 adej=4.506e-12 $ 4096 fins, 3 of 4 in series: four core currents into NN8 and R2, enough to keep NN8 on at -40 C
-NP3d np3_3 pg sp3 vdd pmos_rvt l=20n nfin=4096 asej=4.506e-12 adej=4.506e-12 $ 4096 fins, 4 of 4 in series: four core currents into NN8 and R2, enough to keep NN8 on at -40 C
+NP3a vgs pg np3_1 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 1 of 4 in series: four core currents into NN8 and R2, enough to keep NN8 on at -40 C, 4096 fin-gates because its error reaches the outputs doubled
+NP3b np3_1 pg np3_2 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 2 of 4 in series: four core currents into NN8 and R2, enough to keep NN8 on at -40 C, 4096 fin-gates because its error reaches the outputs doubled
+NP3c np3_2 pg np3_3 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 3 of 4 in series: four core currents into NN8 and R2, enough to keep NN8 on at -40 C, 4096 fin-gates because its error reaches the outputs doubled
+NP3d np3_3 pg sp3 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 4 of 4 in series: four core currents into NN8 and R2, enough to keep NN8 on at -40 C, 4096 fin-gates because its error reaches the outputs doubled
 RD8 s8 vss {8.1k*res_scale} $ degenerates NN8 and NN9 for matching, and its PTAT drop balances the fall of V_GS with temperature
 NN8a vgs vgs nn8_1 vss nmos_lvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 1 of 8 in series: lvt diode whose V_GS sets the CTAT share, wide for matching
 NN8b nn8_1 vgs nn8_2 vss nmos_lvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 2 of 8 in series: lvt diode whose V_GS sets the CTAT share, wide for matching
@@ -76,10 +77,10 @@ NN9h nn9_7 vgs s9 vss nmos_lvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1
 
 * output mirror
 RP4 vdd sp4 {8.571k*res_scale} $ scaled with NP4
-NP4a vbn pg np4_1 vdd pmos_rvt l=20n nfin=3584 asej=3.942e-12 adej=3.942e-12 $ 3584 fins, 1 of 4 in series: 3.5 core currents into vbn, so that vbn keeps V/R2 less half a core current
-NP4b np4_1 pg np4_2 vdd pmos_rvt l=20n nfin=3584 asej=3.942e-12 adej=3.942e-12 $ 3584 fins, 2 of 4 in series: 3.5 core currents into vbn, so that vbn keeps V/R2 less half a core current
-NP4c np4_2 pg np4_3 vdd pmos_rvt l=20n nfin=3584 asej=3.942e-12 adej=3.942e-12 $ 3584 fins, 3 of 4 in series: 3.5 core currents into vbn, so that vbn keeps V/R2 less half a core current
-NP4d np4_3 pg sp4 vdd pmos_rvt l=20n nfin=3584 asej=3.942e-12 adej=3.942e-12 $ 3584 fins, 4 of 4 in series: 3.5 core currents into vbn, so that vbn keeps V/R2 less half a core current
+NP4a vbn pg np4_1 vdd pmos_rvt l=20n nfin=896 asej=9.856e-13 adej=9.856e-13 $ 896 fins, 1 of 4 in series: 3.5 core currents into vbn, so that vbn keeps V/R2 less half a core current, 3584 fin-gates because its error reaches the outputs nearly doubled
+NP4b np4_1 pg np4_2 vdd pmos_rvt l=20n nfin=896 asej=9.856e-13 adej=9.856e-13 $ 896 fins, 2 of 4 in series: 3.5 core currents into vbn, so that vbn keeps V/R2 less half a core current, 3584 fin-gates because its error reaches the outputs nearly doubled
+NP4c np4_2 pg np4_3 vdd pmos_rvt l=20n nfin=896 asej=9.856e-13 adej=9.856e-13 $ 896 fins, 3 of 4 in series: 3.5 core currents into vbn, so that vbn keeps V/R2 less half a core current, 3584 fin-gates because its error reaches the outputs nearly doubled
+NP4d np4_3 pg sp4 vdd pmos_rvt l=20n nfin=896 asej=9.856e-13 adej=9.856e-13 $ 896 fins, 4 of 4 in series: 3.5 core currents into vbn, so that vbn keeps V/R2 less half a core current, 3584 fin-gates because its error reaches the outputs nearly doubled
 RN10 s10 vss {5k*res_scale} $ 50 mV at 10 uA, the most that ib_vco's 1-fin load leaves at ss and -40 C
 NN10a vbn vbn nn10_1 vss nmos_rvt l=20n nfin=512 asej=5.632e-13 adej=5.632e-13 $ 512 fins, 1 of 8 in series: reference of the 10 uA sinks, wide and in series for matching
 NN10b nn10_1 vbn nn10_2 vss nmos_rvt l=20n nfin=512 asej=5.632e-13 adej=5.632e-13 $ 512 fins, 2 of 8 in series: reference of the 10 uA sinks, wide and in series for matching
