@@ -38,7 +38,7 @@ NPSa sense pg nps_1 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 
 NPSb nps_1 pg nps_2 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 2 of 4 in series: half of NP1 into sense
 NPSc nps_2 pg nps_3 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 3 of 4 in series: half of NP1 into sense
 NPSd nps_3 pg sps vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 4 of 4 in series: half of NP1 into sense
-Rsense sense vss {1Meg*res_scale} $ half the core current lifts sense to the rail, and about 0.2 uA already releases the kick, while sense falls within about 2 ns once the power-on surge through NPS ends
+Rsense sense vss {300k*res_scale} $ half the core current lifts sense to the rail, and about a quarter of it releases the kick, low enough at -40 C and high enough that leakage of NPS at 125 C does not hold the kick off
 Rstart vdd start {2Meg*res_scale} $ pull-up of the kick's gate
 NN4 start sense vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: turns on once the copy of the core current lifts sense
 NN3 vdd start vgn vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: lifts vgn until the core current releases it, and leaves pg to the core, so that the sense sees the core alone
