@@ -3,10 +3,10 @@
 
 * core mirror
 RP1 vdd sp1 {30k*res_scale} $ 0.15 V at the core current, so that the mirror copies through its resistors more than through its thresholds
-NP1a pg pg np1_1 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 1 of 4 in series: diode of the core mirror, 1024 fin-gates like the other pg mirrors, so that pg starts within tens of ns
-NP1b np1_1 pg np1_2 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 2 of 4 in series: diode of the core mirror, 1024 fin-gates like the other pg mirrors, so that pg starts within tens of ns
-NP1c np1_2 pg np1_3 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 3 of 4 in series: diode of the core mirror, 1024 fin-gates like the other pg mirrors, so that pg starts within tens of ns
-NP1d np1_3 pg sp1 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 4 of 4 in series: diode of the core mirror, 1024 fin-gates like the other pg mirrors, so that pg starts within tens of ns
+NP1a pg pg np1_1 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 1 of 4 in series: diode of the core mirror, 1024 fin-gates, matched enough for the core and light enough that pg settles within about 20 ns
+NP1b np1_1 pg np1_2 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 2 of 4 in series: diode of the core mirror, 1024 fin-gates, matched enough for the core and light enough that pg settles within about 20 ns
+NP1c np1_2 pg np1_3 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 3 of 4 in series: diode of the core mirror, 1024 fin-gates, matched enough for the core and light enough that pg settles within about 20 ns
+NP1d np1_3 pg sp1 vdd pmos_rvt l=20n nfin=256 asej=2.816e-13 adej=2.816e-13 $ 256 fins, 4 of 4 in series: diode of the core mirror, 1024 fin-gates, matched enough for the core and light enough that pg settles within about 20 ns
 RP2 vdd sp2 {7.5k*res_scale} $ scaled with NP2
 NP2a vgn pg np2_1 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 1 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
 NP2b np2_1 pg np2_2 vdd pmos_rvt l=20n nfin=1024 asej=1.126e-12 adej=1.126e-12 $ 1024 fins, 2 of 4 in series: four times NP1, so that NN1 runs at four core currents and the PTAT voltage grows by ln 4
@@ -38,7 +38,7 @@ NPSa sense pg nps_1 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 
 NPSb nps_1 pg nps_2 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 2 of 4 in series: half of NP1 into sense
 NPSc nps_2 pg nps_3 vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 3 of 4 in series: half of NP1 into sense
 NPSd nps_3 pg sps vdd pmos_rvt l=20n nfin=128 asej=1.408e-13 adej=1.408e-13 $ 128 fins, 4 of 4 in series: half of NP1 into sense
-Rsense sense vss {300k*res_scale} $ half the core current lifts sense to the rail, and about a quarter of it releases the kick, low enough at -40 C and high enough that leakage of NPS at 125 C does not hold the kick off
+Rsense sense vss {300k*res_scale} $ half the core current lifts sense to the rail, and about a quarter of it releases the kick, so that the kick releases at -40 C and fires at 125 C, where 1 Mohm held it off
 Rstart vdd start {2Meg*res_scale} $ pull-up of the kick's gate
 NN4 start sense vss vss nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 fin: turns on once the copy of the core current lifts sense
 NN3 vdd start vgn vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15 $ 4 fins: lifts vgn until the core current releases it, and leaves pg to the core, so that the sense sees the core alone

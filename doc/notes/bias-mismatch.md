@@ -19,9 +19,9 @@ Every pair whose offset sets a current is now wide, and every mirror is degenera
 | Pair | Before | After |
 |---|---|---|
 | PTAT pair NN1, NN2 | 1 and 8 fins | 256 and 2048 fins, each 8 gates in series |
-| Core mirror NP1, NP2 | 2 and 2 fins, 1:1 | 1024 and 4096 fins, each 4 gates in series, 1:4 with 30 and 7.5 kΩ |
+| Core mirror NP1, NP2 | 2 and 2 fins, 1:1 | 256 and 1024 fins, each 4 gates in series, 1:4 with 30 and 7.5 kΩ |
 | Core current, PTAT voltage | 2.5 µA, 54 mV | 5 µA, about 90 mV (ratio 8 × 4) |
-| CTAT feed NP3, output feed NP4 | 16 and 14 fins | 4096 and 3584 fins, 4 in series, 7.5 and 8.57 kΩ |
+| CTAT feed NP3, output feed NP4 | 16 and 14 fins | 1024 and 896 fins, 4 in series, 7.5 and 8.57 kΩ |
 | CTAT pair NN8, NN9 (lvt) | 4 fins | 1024 fins, 8 in series, 8.1 kΩ each |
 | Output mirror NN10 to NN13 | 2 fins | 512 fins, 8 in series, 5 kΩ each |
 | vmid mirror NN14, NP5, NP6 | 4, 4 and 20 fins | 1024 fins (8 in series, 2.5 kΩ), 1024 and 5767 fins (4 in series, 7.5 and 1.33 kΩ) |
@@ -29,7 +29,9 @@ Every pair whose offset sets a current is now wide, and every mirror is degenera
 
 The CTAT share keeps its form (NP3 feeds NN8 and R2, NP4 feeds `vbn`, NN9 takes NN8's current back), now with four and 3.5 core currents. RD8 and RD9 also set its temperature coefficient, because their drop rises with NN8's current while V_GS falls, and 8.1 kΩ with R2 of 20.1 kΩ makes `vmid` flat. NP6 is 5.63 times NP5, which puts `vmid` at 0.350 V with `ib_pump` at 10.03 µA at tt. The wide, stacked NP6 no longer lowers the output resistance of `vmid` below R3, so R3 was lowered to 3.11 kΩ. With the bias settled and `vmid` switched at tt onto 9 kΩ and 13.5 pF charged to 0.20 V, the time constant is 162.6 ns, against 163.5 ns for the bias before the resizing and 170.8 ns with R3 at 3.74 kΩ.
 
-The kick (NN3) now lifts `vgn` from the supply and no longer touches `pg`, so the PMOS mirror carries only the current of NN2 and R1. NPS copies half of it into 2 MΩ, and NN4 pulls the kick's gate down once 0.15 µA flows, about 6 % of that copy. The kick therefore stays on until the core itself conducts, whatever the offsets of the sense devices.
+The kick (NN3) now lifts `vgn` from the supply and no longer touches `pg`, so the PMOS mirror carries only the current of NN2 and R1. NPS copies half of it into 300 kΩ, and NN4 pulls the kick's gate down once about 0.7 µA flows, a quarter of that copy. The kick therefore stays on until the core itself conducts, whatever the offsets of the sense devices. While the kick is on, NN15 shorts R1, so that NN2 pulls `pg` down quickly from a start at zero nodes.
+
+The PMOS mirrors on `pg` (NP1 to NP4 and NPS) first had four times the fins given in the table. They were cut to a quarter, with the same resistors and stacks, so that every ratio holds and the bias runs within 40 ns of a start from zero nodes (see the note Bias: slow start from zero nodes at full supply). The mirror's error rises by two, which moved the sigma of `vmid` over seeds 1 to 8 from 2.47 to 2.74 mV at tt, from 2.29 to 2.54 mV at ss and from 2.51 to 2.84 mV at ff. Seed 0 moved by −0.6, −2.4 and −0.4 mV, because the denser mirror changes its drain voltages a little. The outputs, the vmid mirror and the PTAT pair keep their sizes, because a smaller output mirror raises `vbn` into the headroom of `ib_vco`, a denser PTAT pair moved the outputs by 3 to 5 % in a trial, and the spread of `vmid` leaves no margin for a larger vmid mirror.
 
 ## Figures
 
@@ -37,14 +39,14 @@ The bias bench (`signoff sim signoff/portile.toml bias`) runs seed 0 without mis
 
 | Corner | vmid seed 0 (V) | Mean (V) | Sigma (mV) | Min to max (V) | vmid spread (mV) | ib_pump, ib_amp, ib_vco sigma (%) | Output spread (%) | Start failures | Bias power (µW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3501 | 0.3497 | 2.47 | 0.3469 to 0.3536 | 7.5 | 1.49, 1.44, 1.23 | 4.46 | 0 | 142 |
-| ss | 0.3569 | 0.3565 | 2.29 | 0.3540 to 0.3600 | 13.7 | 1.37, 1.32, 1.07 | 4.11 | 0 | 127 |
-| ff | 0.3451 | 0.3446 | 2.51 | 0.3416 to 0.3489 | 12.4 | 1.56, 1.52, 1.30 | 4.68 | 0 | 171 |
-| ff, 125 °C, 0.665 V | 0.3432 | 0.3428 | 2.28 | 0.3402 to 0.3463 | 13.7 | 1.42, 1.37, 1.15 | 4.24 | 0 | 186 |
-| ss, −40 °C | 0.3568 | 0.3563 | 2.44 | 0.3533 to 0.3604 | 14.2 | 1.49, 1.46, 1.23 | 4.48 | 0 | 106 |
+| tt | 0.3495 | 0.3481 | 2.74 | 0.3444 to 0.3525 | 8.7 | 1.38, 1.25, 1.05 | 4.15 | 0 | 143 |
+| ss | 0.3545 | 0.3532 | 2.54 | 0.3498 to 0.3572 | 12.1 | 1.29, 1.17, 0.92 | 3.87 | 0 | 127 |
+| ff | 0.3447 | 0.3433 | 2.84 | 0.3394 to 0.3479 | 13.8 | 1.44, 1.30, 1.13 | 4.33 | 0 | 172 |
+| ff, 125 °C, 0.665 V | 0.3407 | 0.3394 | 2.58 | 0.3359 to 0.3434 | 17.0 | 1.34, 1.21, 1.00 | 4.01 | 0 | 186 |
+| ss, −40 °C | 0.3565 | 0.3552 | 2.72 | 0.3515 to 0.3596 | 14.7 | 1.39, 1.27, 1.04 | 4.16 | 0 | 106 |
 
-The last two rows are the crossings of the fast corner with 125 °C and 0.665 V and of the slow corner with −40 °C (`--at temp=125 --at vdd=0.665`, `--at temp=-40`). Every seed settles within 0.1 mV about 300 ns after the supply at tt, and the two ramps agree within 0.01 mV. The bias bench takes 104 to 115 s of CPU a corner. The power does not include the 10 µA that each output sinks from its load.
+The last two rows are the crossings of the fast corner with 125 °C and 0.665 V and of the slow corner with −40 °C (`--at temp=125 --at vdd=0.665`, `--at temp=-40`). The fast crossing misses the 15 mV of `vmid`, because the denser PMOS mirrors on `pg` leave less headroom at 0.665 V and 125 °C, so seed 0 sits 9.3 mV low (6.8 mV before the cut, when that crossing gave 13.7 mV). Raising `vmid` to meet it would push the slow crossing, already 6.5 mV high, over its limit. Every seed settles within 0.1 mV about 300 ns after the supply at tt, and the two ramps agree within 0.01 mV. The bias bench takes about 230 s of CPU a corner with its largest step of 0.2 ns. The power does not include the 10 µA that each output sinks from its load.
 
 ## Limits
 
-Eight seeds set the sigma within about ±25 %, so a 3σ figure of 13.6 mV against 15 mV leaves little margin at ss, where seed 0 already sits 6.8 mV high. An operating point of 32 copies of the bias in one deck, each with its own draws, gave a sigma of 3.5 mV for `vmid` and 0.8 to 1.0 % for the outputs at tt, more than seeds 1 to 8 give. With that sigma `vmid` would reach 17 mV at ss. Split by group over 16 copies, the core gives 0.46 %, the vmid mirror 0.43 %, the CTAT share 0.34 %, the output mirror 0.32 % and NP4 0.26 % of `vmid`. Doubling the PTAT pair and the vmid mirror lowered the 32 copies' sigma only from 3.5 to 3.3 mV, so it was not kept. The model bench and the pump bench have not been rerun on this bias. `vmid` now follows `res_scale` and the supply more than the nominal window allows at some crossings, as the notes Bias: vmid follows res_scale and Bias: vmid follows the supply at ss describe. From zero nodes at full supply it takes about 130 ns to run (see the note Bias: slow start from zero nodes at full supply).
+Eight seeds set the sigma within about ±25 %, so a 3σ figure of 13.8 mV against 15 mV leaves little margin at ff, where seed 0 already sits 5.3 mV low. The rest of this section was measured with the PMOS mirrors on `pg` at four times their present fins. An operating point of 32 copies of the bias in one deck, each with its own draws, gave a sigma of 3.5 mV for `vmid` and 0.8 to 1.0 % for the outputs at tt, more than seeds 1 to 8 give. With that sigma `vmid` would reach 17 mV at ss. Split by group over 16 copies, the core gives 0.46 %, the vmid mirror 0.43 %, the CTAT share 0.34 %, the output mirror 0.32 % and NP4 0.26 % of `vmid`. Doubling the PTAT pair and the vmid mirror lowered the 32 copies' sigma only from 3.5 to 3.3 mV, so it was not kept. The model bench and the pump bench have not been rerun on this bias. `vmid` now follows `res_scale` and the supply more than the nominal window allows at some crossings, as the notes Bias: vmid follows res_scale and Bias: vmid follows the supply at ss describe. From zero nodes at full supply its outputs are within 1 % by 24 ns at tt and 40 ns at ss (see the note Bias: slow start from zero nodes at full supply).

@@ -46,10 +46,12 @@ From `uic` every output is within 1 % of its final value by these times:
 
 | Loads | tt (ns) | ss, 125 °C (ns) | ff, −40 °C (ns) |
 |---|---|---|---|
-| Bias bench | 26.7 | 39.6 | 22.5 |
+| Bias bench | 23.5 | 39.6 | 21.5 |
 | Fit (30 kΩ and 1-fin diode) | 24.5 | 40.4 | 22.5 |
 
-`vmid` follows about 6 ns later (32, 46 and 29 ns with the fit's loads). The times in the first row at tt and ff were measured with Rsense 1 MΩ, where the kick also fires at once, and the rest with 300 kΩ.
+`vmid` follows about 6 ns later (32, 46 and 29 ns with the fit's loads). With the fit's loads the crossing of ss with −40 °C takes 43.2 ns and the crossing of ff with 125 °C and 0.665 V 39.1 ns. With the threshold offsets of the bias bench's seeds 1 to 8 at ss, the outputs are within 1 % by 29 to 60 ns, and every seed reaches the operating point that the bench gives it.
+
+The bias bench meets its rows at tt, ss and ff with these sizes (see the note Bias current under mismatch), but the spread of `vmid` at the crossing of ff with 125 °C and 0.665 V rose from 13.7 to 17.0 mV.
 
 ## Limits
 
