@@ -37,6 +37,8 @@ Each row gives the last time at which an output lies more than 1 % from its fina
 | Cut by four on `pg`, the output and vmid mirrors cut by four | 28 to 38 | not run | not run | `vbn` 43 mV higher, `ib_vco` 1 % below `ib_pump` and `vmid` 346.2 mV |
 | Cut by four on `pg`, Rsense 1 MΩ (fit) | 27.5 | 64.8 | 23.5 | at ss the kick never fires, because `sense` stays high while `pg` sits near the rail at 125 °C |
 | Cut by four on `pg`, Rsense 300 kΩ (fit) | 24.5 | 40.4 | 22.5 | kept |
+| As above, cut by two instead of four (fit) | 36.1 | 78.2 | not run | ff at 125 °C and 0.665 V 64.1 ns with `vmid` at 342.0 mV, not run on the bias bench |
+| Cut by four in fin-gates as two gates of twice the fins, so that each mirror keeps its old current density (fit) | 21.1 | 57.2 | not run | bias bench: `vmid` spread 19.5 mV at ss and 18.1 mV at ff at 125 °C and 0.665 V, with a sigma of 4.1 mV |
 
 ## Fix
 
