@@ -314,7 +314,7 @@ pump_deck() {
         for net in ref div up upb dn dnb ib_pump ib_amp ib_vco vmid vctrl; do
             echo "c$net $net 0 {1f*wire_scale}"
         done
-        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4 v(xpump.vdum)=$vctrl"
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29 v(xpump.vbp)=0.4 v(xpump.vdum)=$vctrl"
         echo "$body"
         echo ".end"
     } > "$name.sp"
@@ -346,7 +346,7 @@ lock_window_deck() {
             echo "c$net $net 0 {1f*wire_scale}"
         done
         # Without the pump's inner nodes the operating point fails at ff with the lock window in place
-        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4 v(xpump.vdum)=0.35"
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29 v(xpump.vbp)=0.4 v(xpump.vdum)=0.35"
         echo ".nodeset v(xpump.sn)=0.25 v(xpump.sp)=0.5"
         echo "$body"
         echo ".end"
@@ -369,7 +369,7 @@ hold_deck() {
         for net in hold ib_pump ib_amp ib_vco vmid vctrl; do
             echo "c$net $net 0 {1f*wire_scale}"
         done
-        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4"
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29 v(xpump.vbp)=0.4"
         echo "$body"
         echo ".end"
     } > "$name.sp"
@@ -394,7 +394,7 @@ release_deck() {
         for net in ref div hold up upb dn dnb ib_pump ib_amp ib_vco vmid vctrl; do
             echo "c$net $net 0 {1f*wire_scale}"
         done
-        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.36 v(xpump.vbp)=0.4"
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29 v(xpump.vbp)=0.4"
         echo "$body"
         echo ".end"
     } > "$name.sp"
