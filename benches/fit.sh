@@ -86,14 +86,46 @@ bias_operating_point() {
     fit_log "bias operating point at $supply V${temperature:+ and $temperature C}: $(wc -l < "$name.op") nodes, pg $(awk '$1 == "pg" { printf "%.4f", $2 }' "$name.op") V, vbn $(awk '$1 == "vbn" { printf "%.4f", $2 }' "$name.op") V"
 }
 
-# Give the .ic line of the bias instance at a path from a file of bias_operating_point
+# Give the .nodeset line of the bias in the block decks, from bias_start.op where the fit has written
+# it. At ff and -40 C the operating point of mismatch seed 8 at 0.50 V failed from a guess of vgn
+# and pg alone, and converges from the bias's own nodes (doc/notes/fit-seed-operating-point.md).
+bias_nodeset() {
+    if [ -s bias_start.op ]; then
+        awk 'BEGIN { printf ".nodeset" } { printf " v(xbias.%s)=%s", $1, $2 } END { printf "\n" }' bias_start.op
+    else
+        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29"
+    fi
+}
+
+# Give the .ic line of the bias instance at a path from a file of bias_operating_point, and hold
+# each of those nodes there until bias_hold_release. Under uic the devices' own internal nodes start
+# at 0 V, and their charge at the first step would move the preset bias off its operating point,
+# from which it takes 22 to 60 ns to recover (doc/notes/bias-start-time.md). The hold keeps the bias
+# at its operating point while those nodes charge, which takes a few ps, so that the deck starts
+# with the bias running as it does long after power-up. The bias's own start is the bias bench's.
+bias_hold_release=${bias_hold_release:-1.5n}
 bias_nodes() {
     local path=$1 nodes_file=$2
     if ! [ -s "$nodes_file" ]; then
         echo "fit: no bias operating point $PWD/$nodes_file" >&2
         return 1
     fi
-    awk -v path="$path" 'BEGIN { printf ".ic" } { printf " v(%s.%s)=%s", path, $1, $2 } END { printf "\n" }' "$nodes_file"
+    awk -v path="$path" -v release="$bias_hold_release" '
+        { node[NR] = path "." $1; level[NR] = $2 }
+        END {
+            # Hold each node at its level through 20 ohm, released linearly over the last half
+            # nanosecond before the release time. The .ic line comes last, because a caller may
+            # append nodes of its own to it.
+            for (i = 1; i <= NR; i++) {
+                name = node[i]
+                gsub(/\./, "_", name)
+                printf "bhold_%s %s 0 i = (v(%s) - %s) * 0.05 * max(0, min(1, (%s - time) / 0.5n))\n",
+                    name, node[i], node[i], level[i], release
+            }
+            printf ".ic"
+            for (i = 1; i <= NR; i++) printf " v(%s)=%s", node[i], level[i]
+            printf "\n"
+        }' "$nodes_file"
 }
 
 # Fail when a transient holds the bias without presetting its nodes
@@ -314,7 +346,8 @@ pump_deck() {
         for net in ref div up upb dn dnb ib_pump ib_amp ib_vco vmid vctrl; do
             echo "c$net $net 0 {1f*wire_scale}"
         done
-        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29 v(xpump.vbp)=0.4 v(xpump.vdum)=$vctrl"
+        bias_nodeset
+        echo ".nodeset v(xpump.vbp)=0.4 v(xpump.vdum)=$vctrl"
         echo "$body"
         echo ".end"
     } > "$name.sp"
@@ -346,7 +379,8 @@ lock_window_deck() {
             echo "c$net $net 0 {1f*wire_scale}"
         done
         # Without the pump's inner nodes the operating point fails at ff with the lock window in place
-        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29 v(xpump.vbp)=0.4 v(xpump.vdum)=0.35"
+        bias_nodeset
+        echo ".nodeset v(xpump.vbp)=0.4 v(xpump.vdum)=0.35"
         echo ".nodeset v(xpump.sn)=0.25 v(xpump.sp)=0.5"
         echo "$body"
         echo ".end"
@@ -369,7 +403,8 @@ hold_deck() {
         for net in hold ib_pump ib_amp ib_vco vmid vctrl; do
             echo "c$net $net 0 {1f*wire_scale}"
         done
-        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29 v(xpump.vbp)=0.4"
+        bias_nodeset
+        echo ".nodeset v(xpump.vbp)=0.4"
         echo "$body"
         echo ".end"
     } > "$name.sp"
@@ -394,7 +429,8 @@ release_deck() {
         for net in ref div hold up upb dn dnb ib_pump ib_amp ib_vco vmid vctrl; do
             echo "c$net $net 0 {1f*wire_scale}"
         done
-        echo ".nodeset v(xbias.vgn)=0.37 v(xbias.pg)=0.29 v(xpump.vbp)=0.4"
+        bias_nodeset
+        echo ".nodeset v(xpump.vbp)=0.4"
         echo "$body"
         echo ".end"
     } > "$name.sp"

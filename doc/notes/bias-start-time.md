@@ -73,4 +73,4 @@ The bias bench meets its rows at tt, ss and ff with these sizes (see the note Bi
 
 ## Limits
 
-The target of 1 % by 10 ns is not met at any corner. At tt the kick takes about 9 ns to bring `pg` down, and `vbn` (24 576 fin-gates of the output and vmid mirrors) and the output stacks then settle for another 15 ns. At ss the core runs about 10 ns after power-on and then settles with a time constant of about 7 ns. A faster start needs the output and vmid mirrors cut too, which the spread of `vmid` (13.8 mV against 15 mV at ff) does not allow at these currents, or more current in every mirror. A deck that reads anything that depends on the bias should let it run for 80 ns from `uic`, because a die with mismatch took up to 60 ns at ss. The loop bench and the fit were not rerun on this bias. The benches also preset the bias from its own operating point, which under `uic` is not enough on its own (above).
+The target of 1 % by 10 ns is not met at any corner. At tt the kick takes about 9 ns to bring `pg` down, and `vbn` (24 576 fin-gates of the output and vmid mirrors) and the output stacks then settle for another 15 ns. At ss the core runs about 10 ns after power-on and then settles with a time constant of about 7 ns. A faster start needs the output and vmid mirrors cut too, which the spread of `vmid` (13.8 mV against 15 mV at ff) does not allow at these currents, or more current in every mirror. A deck that reads anything that depends on the bias should let it run for 80 ns from `uic`, because a die with mismatch took up to 60 ns at ss. The loop bench and the fit ran on this bias in the sign-off run of commit 1ec7be9 (see the note Benches: the preset bias moved at the first step). The benches also preset the bias from its own operating point, which under `uic` is not enough on its own (above), so they now hold it there for the first nanosecond (see the note Benches: the preset bias moved at the first step).

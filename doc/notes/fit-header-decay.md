@@ -34,4 +34,4 @@ These figures carry the header's drift described above and are not a sign-off of
 
 ## Fix
 
-None yet. The preset is in place. The decks need a start that holds the bias at its operating point (doc/notes/bias-start-time.md).
+The decks now also hold the preset bias at its operating point for the first nanosecond, while the devices' internal nodes charge (see the note Benches: the preset bias moved at the first step). With the hold the header runs at ss no longer drift together, the band curves' header offsets are about +1.5 mV, and the fit gives a header time constant of 518.4 ns at ss and 336.4 ns at ff.

@@ -1,0 +1,13 @@
+# Fit: no operating point for a mismatch seed at ff
+
+## What failed
+
+In the sign-off run of commit 1ec7be9 the fit at ff stopped at the pump deck of mismatch seed 8 at 0.50 V: "Transient op failed, timestep too small", after gmin and source stepping had failed, with trouble at the bias's `pd`. The model therefore printed no bandwidth, phase-margin or relock figure at ff.
+
+## Cause
+
+The pump decks start from an operating point, guessed only at the bias's `vgn` and `pg` and the pump's `vbp` and `vdum`. With the offsets of seed 8, at −40 °C where the model bench runs the fast corner, that guess did not lead Newton's method to the running state of the bias's 106 devices.
+
+## Fix
+
+The pump, lock-window and hold decks guess every node of the bias at its operating point without mismatch (`bias_nodeset` in `benches/fit.sh`, from the fit's own `bias_start.op`). With that guess the same deck of seed 8 found its operating point (`vmid` 0.3414 V), and the fit at ff ran all eight seeds (`signoff sim signoff/portile.toml model --corner ff`).
