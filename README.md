@@ -16,43 +16,50 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
 
 ## Results
 
-All figures below come from the CI run of commit 056dc4b on a clean clone, which ran `signoff run signoff/portile.toml` with every bench of the configuration (the oscillator, divider, pump, switch, model, loop, logic and flow benches) and the three planted faults, all caught, and ended SIGNOFF OPEN in 40 minutes 49 seconds on 8 cores. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
+All figures below come from the CI run recorded in `doc/results.md`, which ran `signoff run signoff/portile.toml` on a clean clone with every bench of the configuration (the oscillator, divider, pump, switch, bias, model, loop, logic and flow benches) and the three planted faults. It ended SIGNOFF OPEN, with every failure on the list in `signoff/pending`, after CI_ELAPSED on 8 cores. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| band_low: lowest frequency in the window (GHz) | 1.81 / 1.68 | 1.10 / 1.03 | 3.01 / 2.76 | ≤ 3.25 | oscillator bench |
-| band_high: highest frequency in the window (GHz) | 11.38 / 10.26 | 8.20 / 7.54 | 15.33 / 13.60 | ≥ 6.5 | oscillator bench |
-| band_overlap: least overlap of adjacent bands (%) | 18.7 / 17.6 | 17.9 / 17.0 | 20.1 / 18.5 | ≥ 3 | oscillator bench |
+| band_low: lowest frequency in the window (GHz) | 1.81 / 1.69 | 1.10 / 1.04 | 3.02 / 2.76 | ≤ 3.25 | oscillator bench |
+| band_high: highest frequency in the window (GHz) | 11.39 / 10.27 | 8.22 / 7.55 | 15.35 / 13.61 | ≥ 6.5 | oscillator bench |
+| band_overlap: least overlap of adjacent bands (%) | 18.6 / 17.4 | 17.8 / 16.9 | 20.0 / 18.5 | ≥ 3 | oscillator bench |
 | divider_range: every N counts right up to (GHz) | | 9.6 / 9.6 | | ≥ 7.8 at ss (stretch 8.4) | divider bench, worst of nominal and five seeds |
-| reference_spur, worst of eight mismatch seeds (dBc) | −69.2 | −67.0 | no figure | ≤ −35 | pump bench, in `signoff/pending` |
+| reference_spur, worst of eight mismatch seeds of the bias, PFD and pump (dBc) | −70.08 | −74.02 | −64.22 | ≤ −35 | pump bench |
 | switch_pulse, worst of 30 mismatch cases (%) | 48.9 | 48.0 | 49.0 | ≥ 45 | switch bench |
-| bandwidth_low (MHz) | 8.35 | 7.74 | 8.41 | ≥ 6 | model |
-| bandwidth_high (MHz) | 10.04 | 9.82 | 10.49 | ≤ 15 | model |
-| phase_margin, with the sampling delay (deg) | 64.1 | 62.0 | 63.8 | ≥ 50 | model |
-| relock from N = 26 to N = 13 with the search (µs) | 2.34 | 2.72 | 2.19 | ≤ 3 | model with the Verilated logic |
-| jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate (ps) | 1.37 | | | ≤ 4 (stretch 3) | model, from device noise and sensitivities |
-| power at 6.5 GHz, divider and switch included (mW) | 1.26 | 0.85 | 1.87 | ≤ 20 at tt | ten cycles of the whole PLL on transistors |
-| lock_typical and lock_corners | locked | locked | locked | locks | settling run |
-| model_agreement on the 200 ps phase step (%) | 2.0 | 1.2 | 5.1 | ≤ 20 | model against the settling run |
-| phase_offset, untrimmed, `div` after `ref` (ps) | 1.73 | 3.13 | 2.51 | reported | settling run, last ten cycles |
+| bandwidth_low, nominal die and three mismatch dies (MHz) | 7.79 | 7.29 | 7.88 | ≥ 6 | model |
+| bandwidth_high, the same (MHz) | 11.58 | 10.98 | 12.38 | ≤ 15 | model |
+| phase_margin, with the sampling delay, the same (deg) | 62.3 | 60.0 | 62.8 | ≥ 50 | model |
+| relock from N = 26 to N = 13 with the search, worst of three starts (µs) | 2.59 | 2.59 | no figure | ≤ 3 | model with the Verilated logic, in `signoff/pending` at ff |
+| jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate with the simulator's default flicker (ps) | 1.37 | | | ≤ 4 (stretch 3) | model, from device noise and sensitivities |
+| power at 6.5 GHz, divider and switch included (mW) | 1.30 | 0.91 | 1.92 | ≤ 20 at tt | ten cycles of the whole PLL on transistors |
+| lock_typical and lock_corners | locked | locked | not shown | locks | settling run and ten cycles on transistors, in `signoff/pending` at ff |
+| model_agreement on the 200 ps phase step (%) | 10.6 | 12.3 | 10.4 | ≤ 20 | model against the settling run |
+| phase_offset, untrimmed, `div` after `ref` (ps) | 3.04 | 3.55 | 2.58 | reported | settling run, last ten cycles |
+| bias_vmid_spread: offset and 3σ of eight seeds (mV) | 8.7 | 12.1 | 13.8 | ≤ 15 | bias bench |
+| bias_output_spread: 3σ of eight seeds, worst output (%) | 4.15 | 3.87 | 4.33 | ≤ 6 | bias bench |
+| bias_start: seeds 0 to 8 that fail to start | 0 | 0 | 0 | 0 | bias bench, 5 ns and 1 µs supply ramps |
+| bias_vmid_supply (mV/mV) | 0.048 | 0.113 | 0.044 | ≤ 0.05 | bias bench, in `signoff/pending` at ss |
+
+The model's three loop rows are the worst over the nominal die and three dies with mismatch drawn on every device of the bias, PFD and pump: the seeds of lowest and of highest pump current and of the largest zero-charge phase (seeds 5, 6 and 2 at every corner). On the nominal die alone they are 8.74 to 10.38 MHz and 63.7° at tt.
 
 | Closed-loop detail | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 reference cycles (ps) | 3.28 | 4.54 | 3.04 | within ±10 |
-| Difference of the means of the window's two halves (ps) | 0.95 | 0.94 | 0.33 | within 1 |
-| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps) | 19.2, 2.6 | 19.1, 6.5 | 18.9, 0.9 | shrinks, exact count |
-| Ten cycles on transistors from `div` 20 ps early: first and tenth error (ps) | −20.7, 2.4 | −20.9, 6.8 | −21.1, 2.2 | shrinks, exact count |
-| Band code and preset `vctrl` (V) for 6.5 GHz | 16, 0.360 | 1, 0.324 | 46, 0.343 | |
-| Oscillator gain at that band (GHz/V) | 4.27 | 4.40 | 4.30 | |
-| Static offset of the pump bench, nominal and worst seed (ps) | 2.18, −16.2 | 2.01, −20.0 | no figure | |
-| Divider's modulus-control slack at 7.8 GHz, nominal and worst seed (ps) | | 210.1, 208.1 / 203.6, 201.2 | | |
+| Largest phase error over the last 20 reference cycles of the settling run (ps) | 3.75 | 4.48 | 2.77 | within ±10 |
+| Ten cycles on transistors from `div` 20 ps late: first and tenth error (ps), `vctrl` change over the first correction (mV) | 17.0, 1.5, +0.38 | 16.9, 2.9, +0.67 | 16.6, −0.4, −0.05 | shrinks, exact count, rises |
+| Ten cycles on transistors from `div` 20 ps early: the same | −22.9, 3.5, −0.89 | −23.1, 5.3, −0.67 | −23.4, 2.3, −1.03 | shrinks, exact count, falls |
+| Band code and preset `vctrl` (V) for 6.5 GHz | 16, 0.357 | 2, 0.376 | 47, 0.356 | |
+| Oscillator gain at that band (GHz/V) | 4.26 | 4.24 | 4.25 | |
+| Static offset of the pump bench, nominal and worst of eight seeds (ps) | 3.10, 9.52 | 3.01, 12.65 | 3.62, 8.11 | |
+| Divider's modulus-control slack at 7.8 GHz, nominal and worst seed (ps) | | 210.1, 208.1 / 203.6, 201.1 | | |
 | Switch's hand-over from a stopped PLL clock (reference cycles) | 2.22 | 2.22 | 2.21 | |
+| Hold time constant of `vctrl` towards `vmid` (ns) | 65.6 | 99.0 | 40.1 | ≤ 200 at ss |
+| Jitter with ten times the default flicker, and with 100 nV/√Hz of white supply noise to 1 GHz (ps) | 1.77, 17.3 | | | datasheet only |
 
-The logic's rows were met as before (0 of 94 failed cases of the Verilator bench, no unknown output after reset in Icarus, routed with no violation and positive setup and hold slack at the slow and fast library corners). Three planted faults come with the parts that they test (`tests/faults/`): the reference monitor sampling a toggle (logic bench), the pump's unit leg at half its fins (greatest bandwidth) and the OR latch drawn with matched halves (divider range). On ASAP7 no analog block is drawn, so the layout fault of the specification has no layout to act on.
+The logic's rows were met (0 failed cases of the Verilator bench, among them 176 reference gaps of one to eleven periods in lock, no unknown output after reset in Icarus, routed with no violation, and 346 ps of setup and 20 ps of hold slack at the slow and fast library corners). Three planted faults come with the parts that they test (`tests/faults/`): the reference monitor sampling a toggle (logic bench), the pump's unit leg drawn with three fins a gate in place of six (greatest bandwidth) and the OR latch drawn with matched halves (divider range). On ASAP7 no analog block is drawn, so the layout fault of the specification has no layout to act on.
 
-The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`). `doc/plots/tuning.png` shows the bands at both ends of the window at every corner and both ends of temperature, from the oscillator bench runs named in `doc/notes/vco-bench-cpu.md`. `doc/plots/phase_noise_tt.png` and `doc/plots/lock_tt.png` are from the CI run of commit 1bf66ff, before the bias, the pump's steering and the switch changed, and `doc/datasheet.md` is generated from that same run.
+The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. Every transient deck presets the bias at its own operating point and holds it there for the first nanosecond (`doc/notes/bench-bias-hold.md`). The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`). The kit's model cards set no flicker parameters, so its flicker comes from the BSIM-CMG model's defaults, and the ring's supply pushing of 15.06 GHz/V makes supply noise the largest term when the supply is noisy (`doc/notes/ring-supply-noise.md`). `doc/datasheet.md` and its plots are generated from the same run as `doc/results.md`.
 
-What is not met stands in `signoff/pending`: the reference spur at ff, where mismatch leaves the bias in its zero-current state (`doc/notes/bias-mismatch.md`), the model's supply and temperature cases, the ring's drift, `vmid` at the fast and hot crossing with low supply, and the parts of the crossing and doubled-wire sweeps that were not run. `doc/crossings.md` and `doc/wires2x.md` give those sweeps as far as they ran.
+What is not met stands in `signoff/pending`: the relock from the window's floor at ff (`relock`), the first correction's reading at ff (`lock_corners`), `vmid`'s supply sensitivity at ss (`bias_vmid_supply`), the pump current's spread over mismatch (`pump_mismatch_budget`), the band step at ss (`vco_step_ss`), the ring's drift (`vco_drift_budget`), the model's supply and temperature cases (`model_cases`), the ring's regulator (`ring_regulator`), the divider bench at −40 °C at tt and ff (`divider_bench_cold_step`), the lock window's own mismatch (`lock_window_mismatch`), the layout fault (`layout_fault`), and the misses of the two sweeps below (PENDING_SWEEPS).
 
 ## Using it
 
@@ -70,18 +77,18 @@ which runs the Icarus reset test, the Verilator bench around the loop model, and
 
     make model CORNER=ff
 
-which builds the model and runs its tests, measures every block at the corner (`benches/fit.sh`: the oscillator's bands, the pump with eight mismatch seeds, the PFD, the divider, the lock window, the hold, the header's settling, the supply pushing and the drift), and runs the model for the bandwidth, the phase margin, the relock and the review's cases. At tt it also estimates the jitter from device noise (`benches/noise.sh`). You run each block's bench at one corner with
+which builds the model and runs its tests, measures every block at the corner (`benches/fit.sh`: the oscillator's bands, the bias, PFD and pump over eight mismatch seeds, the PFD, the divider, the lock window, the hold, the header's settling, the supply pushing and the drift), and runs the model for the bandwidth, the phase margin, the relock and the review's cases. At tt it also estimates the jitter from device noise (`benches/noise.sh`). You run each block's bench at one corner with
 
     make blocks CORNER=ss
 
-which runs the oscillator bench (every band at both ends of the control window, with the prescaler, the switch and the tile as loads), the divider bench (every N up the ladder from 3.25 to 9.6 GHz through the oscillator's own buffers, and five mismatch seeds at 7.8 GHz), the pump bench (the spur at lock from the ripple and the oscillator gain of the corner, and the static phase offset over eight mismatch seeds) and the clock switch bench (hand-overs at swept phases over 30 mismatch cases, and the hand-over from a stopped PLL clock). Each runs at both ends of temperature where its rows do. The divider's rows are set at ss, and at tt and ff the divider bench aborts at −40 °C (`signoff/pending`).
+which runs the oscillator bench (every band at both ends of the control window, with the prescaler, the switch and the tile as loads), the divider bench (every N up the ladder from 3.25 to 9.6 GHz through the oscillator's own buffers, and five mismatch seeds at 7.8 GHz), the pump bench (the spur at lock from the ripple and the oscillator gain of the corner, and the static phase offset over eight mismatch seeds) the clock switch bench (hand-overs at swept phases over 30 mismatch cases, and the hand-over from a stopped PLL clock) and the bias bench (eight mismatch seeds started by supply ramps of 5 ns and 1 µs). Each runs at both ends of temperature where its rows do, and `make blocks` runs every one of them even when one fails, and names those that failed. The divider's rows are set at ss, and at tt and ff the divider bench aborts at −40 °C (`signoff/pending`).
 
 Two sweeps are run once, outside CI, and their tables are committed with their generators:
 
     make crossings JOBS=8
     make wires2x JOBS=8
 
-The first runs each block's shortest bench at the crossings that the specification's ranges allow (`doc/crossings.md`), and the second runs every bench with its wire loads doubled and tabulates how each row's margin moves (`doc/wires2x.md`). On ASAP7 no analog block is drawn, so the doubled wire loads are the project's layout step, and the specification's layout fault has no layout to act on. `make datasheet` writes `doc/datasheet.md` and redraws its plots from the last `signoff run` in the tree.
+The first runs each block's shortest bench at the crossings that the specification's ranges allow (`doc/crossings.md`), and the second runs every bench with its wire loads doubled and tabulates how each row's margin moves (`doc/wires2x.md`). On ASAP7 no analog block is drawn, so the doubled wire loads are the project's layout step, and the specification's layout fault has no layout to act on. `make datasheet` writes `doc/results.md`, the record of the last `signoff run` in the tree, and `doc/datasheet.md` with its plots from that same run. It refuses a tree with uncommitted changes.
 
 You run everything that CI runs with
 

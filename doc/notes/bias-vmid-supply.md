@@ -41,3 +41,7 @@ Each figure is from the operating point at ±20 mV. The sensitivity grows with t
 ## Fix
 
 None yet. NP6 and NN14 need a cascode with its own gate bias, and the core mirror a cascode on NP2, within the 0.665 V supply.
+
+## In the sign-off run of commit 6f3f7a3
+
+With the PMOS mirrors on `pg` cut to a quarter of their fins (see the note Bias current under mismatch), the bias bench gives 0.0465, 0.1078 and 0.0422 mV/mV for seed 0 and 0.0480, 0.1129 and 0.0435 mV/mV for the worst seed at tt, ss and ff, so `bias_vmid_supply` misses at ss.

@@ -15,3 +15,7 @@ None yet. The architecture already requires supply moves beyond about ±13 mV to
 With the lifted tuning leg and the retuned filter (`vco-tuning-leg-shifted.md`), in the CI run of commit 1bf66ff, the same case at ss rode through with `vctrl` down to 0.090 V, no flagged cycle, and a shortest tile period of 153.79 ps, 0.01 ps under the bench's 153.8 ps, so it stays a listed miss. The lock rules were not traced in that run either.
 
 A model bench run at ss on the design of commit 39a1ed2 (`signoff sim signoff/portile.toml model --corner ss -j 1` with `fit_cores=1`, pushing 15.71 GHz/V) cleared lock 58.98 µs into the ramp and relocked 2.45 µs later, with 2 clears, `vctrl` down to 0.000 V and a shortest tile period of 153.64 ps, so the case fails again. The lock rules were not traced in that run.
+
+## In the sign-off run of commit 6f3f7a3
+
+At ss the ramp rode through without clearing lock, with `vctrl` down to 0.089 V and a shortest tile period of 153.80 ps, just under the 153.8 ps that the case judges. At ff it cleared lock at 35.19 µs and relocked 2.45 µs later, and the case fails there because the loop did not hold lock. At tt it passed.

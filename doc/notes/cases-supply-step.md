@@ -19,3 +19,7 @@ The model bench at ff on the design of commit 39a1ed2 (`signoff sim signoff/port
 ## At ss
 
 The model bench at ss on the same design (fit with pushing 15.71 GHz/V) ran the +35 mV steps alone, because −35 mV lies outside the supply range there. At N = 26 the 10 ns edge cleared lock 0.15 µs after the step and relocked 2.58 µs later, with the ring up to 7.06 % fast and a shortest tile period of 143.08 ps. The 100 ns edge cleared at 0.15 µs and relocked 2.70 µs later, with a shortest period of 149.94 ps. At N = 13 both steps cleared lock and relocked. Both cases fail at ss. The step inside a voltage-scaling request passed (relock 2.99 µs after the request, shortest period 153.81 ps). No model bench run at tt was made for these sections.
+
+## In the sign-off run of commit 6f3f7a3
+
+The model bench (pushing 15.06, 14.38 and 13.82 GHz/V at tt, ss and ff) gave these shortest tile periods at N = 26. At tt the +35 mV steps rode through with 143.49 ps (10 ns edge) and cleared lock and relocked with 149.66 ps (100 ns edge), and the −35 mV steps rode through with 152.61 and 150.96 ps. At ss the +35 mV steps cleared lock 0.15 µs after the step and relocked with 143.93 and 150.28 ps. At ff the −35 mV step with the 100 ns edge cleared lock and relocked with 150.11 ps, and the 10 ns edge passed. The steps inside a voltage-scaling request passed at every corner.

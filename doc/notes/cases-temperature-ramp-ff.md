@@ -16,3 +16,7 @@ The architecture gives the drift of a locked loop 4 % of the ±10 % fine range o
 ## Fix
 
 None yet. The cases stay in `tb/model_cases.sh` as listed misses. A bias current that rises with temperature at the header, or a fine range wide enough for the drift, would be needed.
+
+## In the sign-off run of commit 6f3f7a3
+
+The fit gave a drift of −4.966 MHz/K in band 46 at 0.3395 V. In the searched band the 10 µs ramp cleared lock at 10.17 µs and the 100 µs ramp at 96.84 µs, each relocking about 2.5 µs later with a shortest tile period of 153.74 and 153.82 ps. Locked off the band's centre, both cleared lock and did not relock, with `vctrl` up to 0.735 V.

@@ -29,3 +29,15 @@ The nominal down current of the pump as drawn is 41.13 µA (pump bench at tt), a
 ## Status
 
 Open. The pump alone spreads the down current by 22 % (3σ) at tt, against ±10 % with the bias's spread, and the up and down currents match within 4.2 % (3σ) about a mean of −1.4 %. A sink that keeps long stacks needs `vdum` held by a driven node.
+
+## In the sign-off run of commit 6f3f7a3
+
+The fit draws every device of the bias, PFD and pump over seeds 1 to 8. At 0.35 V with trim 01 the down current spreads as below, and the up and down currents match as given at each end of the window and the centre.
+
+| Corner | Nominal down current (µA) | Seeds (µA) | 3σ of the down current over nominal (%) | 3σ of (up − down)/mean at 0.20, 0.35 and 0.50 V (%) |
+|---|---|---|---|---|
+| tt | 43.22 | 37.75 to 48.41 | 33.7 | 4.6, 2.9, 4.9 |
+| ss | 36.03 | 32.21 to 39.42 | 27.5 | 5.5, 4.5, 10.1 |
+| ff | 53.49 | 45.90 to 61.05 | 38.6 | 4.3, 2.7, 2.5 |
+
+With the bias drawn too, the spread is larger than the pump alone gave at tt (22.4 %), and the seeds of lowest and highest current (5 and 6 at every corner) set the loop's bandwidth rows.

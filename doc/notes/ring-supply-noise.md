@@ -9,3 +9,7 @@ The ring runs from the PLL's supply through its header, with no regulator. The f
 ## Fix
 
 None yet. The architecture's regulator holds the pushing to 0.1 of f per volt, 0.65 GHz/V at 6.5 GHz, which would scale the share to about 0.75 ps. Any pushing below about 0.87 GHz/V meets the 1.0 ps budget at this bandwidth. The share must be taken again on the regulated ring, whose pushing above DC must then be measured too, because the model takes the DC value as flat over frequency.
+
+## In the sign-off run of commit 6f3f7a3
+
+With the bias held at its operating point at the start of every deck, the fit gave a pushing of 15.06 GHz/V at tt, and the model gave a supply share of 17.26 ps and 17.32 ps with the device noise's 1.37 ps, and 1.77 ps with ten times the default flicker.

@@ -1,0 +1,19 @@
+# Loop: the first correction on transistors at ff
+
+## What failed
+
+The ten cycles of the whole PLL on transistors must show the right count and a correction of the right sign. `correction_measure` takes the sign from the change of `vctrl` between the first two judged reference edges. In the sign-off run of commit 6f3f7a3 (`make test` on this machine) the run from `div` 20 ps late at ff gave an exact count and an error that shrank from 16.55 to −0.44 ps, but `vctrl` fell by 0.055 mV over the first correction, so `lock_corners` read 0 at ff.
+
+| Corner | `div` late: first and tenth error (ps), `vctrl` change (mV) | `div` early: the same |
+|---|---|---|
+| tt | 17.03, 1.47, +0.383 | −22.94, 3.55, −0.893 |
+| ss | 16.87, 2.86, +0.671 | −23.12, 5.28, −0.673 |
+| ff | 16.55, −0.44, −0.055 | −23.43, 2.32, −1.030 |
+
+## Cause
+
+The two runs from either side differ only in the sign of the first error, so half the sum of their changes is what `vctrl` does on its own. At ff that is −0.54 mV over the first reference period, as large as the correction itself (±0.49 mV), while it is −0.001 mV at ss and −0.26 mV at tt. The pump's own stacks and the dummy branch start with `uic` and settle over the first tens of ns, and since the bias is held at its operating point for the first nanosecond (see the note Benches: the preset bias moved at the first step) the settling at ff runs downward. Before that hold the same drift had the other sign at ss, where the run from `div` early failed in the same way (+0.33 mV with an error of −22.8 ps) and ff passed.
+
+## Status
+
+Open. The correction is of the right sign at every corner by the error itself, which shrinks in all six runs, but the measure's reading of the first step is swamped at ff. Either the ten cycles start once the pump has settled, which costs tens of ns of the whole PLL on transistors, or the sign is read across the first pulse alone, before the drift adds up. Neither was made in this tree, because the crossings and the doubled wire loads had been run on it.
