@@ -41,3 +41,5 @@ The fit draws every device of the bias, PFD and pump over seeds 1 to 8. At 0.35 
 | ff | 53.49 | 45.90 to 61.05 | 38.6 | 4.3, 2.7, 2.5 |
 
 With the bias drawn too, the spread is larger than the pump alone gave at tt (22.4 %), and the seeds of lowest and highest current (5 and 6 at every corner) set the loop's bandwidth rows.
+
+The pump bench of the same run, which draws the same devices over its own eight seeds, gives an untrimmed static offset of 3.10, 3.01 and 3.62 ps for the nominal die and 9.52, 12.65 and 8.11 ps for its worst seed at tt, ss and ff, so the worst seed at ss lies outside the ±10 ps that the transistor loop's lock rule allows.
