@@ -111,5 +111,5 @@ The project needs these tools on the machine: ngspice with OSDI, the ASAP7 model
 | `flow/` | OpenROAD flow script and constraints of the logic |
 | `measure/` | Measurement tools in C++ and their tests |
 | `signoff/` | `portile.toml`, the copy of the locked limits, and `pending` |
-| `doc/` | `datasheet.md` and its generator, `crossings.md` and `wires2x.md` with theirs in `benches/`, `design_review.rst`, `registers.md`, `notes/` of design failures and `plots/` |
+| `doc/` | `results.md` and `datasheet.md` with their generators (`results.py`, `datasheet.sh`), `crossings.md` and `wires2x.md` with theirs in `benches/`, `design_review.rst`, `registers.md`, `notes/` of design failures and `plots/` |
 | `tests/cases/`, `tests/faults/` | Inputs that the project writes for its own tests, and planted faults |
