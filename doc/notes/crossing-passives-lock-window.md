@@ -13,3 +13,7 @@ The wide width is the delay of a 200 kohm resistor into a 68-fin gate (`lock-win
 ## Fix
 
 No fix has been made yet. The wide width must hold within the ladder at these crossings, for example with a delay whose resistor and capacitor are both passives or both devices. The pump's mismatch at 0.50 V belongs with the window budget already listed in `signoff/pending`.
+
+## In make crossings on commit 6f3f7a3
+
+The wide width's ladder again did not split: at ss with res_scale and cap_scale 0.8 the flag was set from 551.4 and 570.1 ps, and at ff with 1.2 it was still clear at 856.8 and 864.8 ps, so the fit stopped and the model's rows were not measured at either crossing (doc/crossings.md).

@@ -11,3 +11,7 @@ The pump decks start from an operating point, guessed only at the bias's `vgn` a
 ## Fix
 
 The pump, lock-window and hold decks guess every node of the bias at its operating point without mismatch (`bias_nodeset` in `benches/fit.sh`, from the fit's own `bias_start.op`). With that guess the same deck of seed 8 found its operating point (`vmid` 0.3414 V), and the fit at ff ran all eight seeds (`signoff sim signoff/portile.toml model --corner ff`).
+
+## Limits
+
+The guess is not enough everywhere. In `make crossings` on commit 6f3f7a3 the fit at ss and −40 °C stopped at the deck of seed 4 at 0.20 V with the same "Transient op failed", so the model gave no rows at that crossing (doc/crossings.md). A deck that fails its operating point could retry from a transient with the supply ramped, which was not tried.
