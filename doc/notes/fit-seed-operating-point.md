@@ -15,3 +15,4 @@ The pump, lock-window and hold decks guess every node of the bias at its operati
 ## Limits
 
 The guess is not enough everywhere. In `make crossings` on commit 6f3f7a3 the fit at ss and −40 °C stopped at the deck of seed 4 at 0.20 V with the same "Transient op failed", so the model gave no rows at that crossing (doc/crossings.md). A deck that fails its operating point could retry from a transient with the supply ramped, which was not tried.
+At ff with −40 °C and large passives the loop bench stopped at its own deck of the pump's bias (`pump_bias`) for the same reason, so the loop gave no rows at that crossing.
