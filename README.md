@@ -59,7 +59,7 @@ The logic's rows were met (0 failed cases of the Verilator bench, among them 176
 
 The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. Every transient deck presets the bias at its own operating point and holds it there for the first nanosecond (`doc/notes/bench-bias-hold.md`). The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`). The kit's model cards set no flicker parameters, so its flicker comes from the BSIM-CMG model's defaults, and the ring's supply pushing of 15.06 GHz/V makes supply noise the largest term when the supply is noisy (`doc/notes/ring-supply-noise.md`). `doc/datasheet.md` and its plots are generated from the same run as `doc/results.md`.
 
-What is not met stands in `signoff/pending`: the relock from the window's floor at ff (`relock`), the first correction's reading at ff (`lock_corners`), `vmid`'s supply sensitivity at ss (`bias_vmid_supply`), the pump current's spread over mismatch (`pump_mismatch_budget`), the band step at ss (`vco_step_ss`), the ring's drift (`vco_drift_budget`), the model's supply and temperature cases (`model_cases`), the ring's regulator (`ring_regulator`), the divider bench at −40 °C at tt and ff (`divider_bench_cold_step`), the lock window's own mismatch (`lock_window_mismatch`), the layout fault (`layout_fault`), and the misses of the two sweeps below (PENDING_SWEEPS).
+What is not met stands in `signoff/pending`: the relock from the window's floor at ff (`relock`), the first correction's reading at ff (`lock_corners`), `vmid`'s supply sensitivity at ss (`bias_vmid_supply`), the pump current's spread over mismatch (`pump_mismatch_budget`), the band step at ss (`vco_step_ss`), the ring's drift (`vco_drift_budget`), the model's supply and temperature cases (`model_cases`), the ring's regulator (`ring_regulator`), the divider bench at −40 °C at tt and ff (`divider_bench_cold_step`), the lock window's own mismatch (`lock_window_mismatch`), the layout fault (`layout_fault`), and the misses of the two sweeps below: `vmid` at the crossings (`bias_vmid_crossings`), the lock window's wide width at the passive crossings (`lock_window_crossings`), the operating points that the fit and the loop bench did not find at two crossings (`crossing_fit_operating_point`), the first correction's reading at two crossings (`crossing_first_correction`), and the narrow width with doubled wires at ss (`wires2x_lock_window`). CI itself took longer than its 45 minutes (`ci_time`).
 
 ## Using it
 
@@ -88,7 +88,7 @@ Two sweeps are run once, outside CI, and their tables are committed with their g
     make crossings JOBS=8
     make wires2x JOBS=8
 
-The first runs each block's shortest bench at the crossings that the specification's ranges allow (`doc/crossings.md`), and the second runs every bench with its wire loads doubled and tabulates how each row's margin moves (`doc/wires2x.md`). On ASAP7 no analog block is drawn, so the doubled wire loads are the project's layout step, and the specification's layout fault has no layout to act on. `make datasheet` writes `doc/results.md`, the record of the last `signoff run` in the tree, and `doc/datasheet.md` with its plots from that same run. It refuses a tree with uncommitted changes.
+The first runs each block's shortest bench at the crossings that the specification's ranges allow (`doc/crossings.md`), and the second runs every bench with its wire loads doubled and tabulates how each row's margin moves (`doc/wires2x.md`). Both ran to their end on commit 6f3f7a3: 23 of the 28 crossing runs ran and 5 failed, and 25 of the 26 doubled-wire runs ran and 1 failed, each with its reason in the tables. The runs that the tables mark as having uncommitted changes ran while `doc/crossings.md`, which no bench reads, stood rewritten by the first part of the crossing sweep. The doubled-wire table takes its figures at the usual loads from the sign-off run of commit 6f3f7a3, which was stopped during its faults and so left no report that names its commit. On ASAP7 no analog block is drawn, so the doubled wire loads are the project's layout step, and the specification's layout fault has no layout to act on. `make datasheet` writes `doc/results.md`, the record of the last `signoff run` in the tree, and `doc/datasheet.md` with its plots from that same run. It refuses a tree with uncommitted changes.
 
 You run everything that CI runs with
 
