@@ -330,7 +330,7 @@ sweep_join() {
 # Print "commit X|DATES" of the given run folders, or "commits X and Y|DATES"
 sweep_origin() {
     local folder commits dates
-    commits=$(for folder in "$@"; do paste -s -d '+' "$folder/commit.txt" 2> /dev/null; done | sort -u)
+    commits=$(for folder in "$@"; do paste -s -d '+' "$folder/commit.txt" 2> /dev/null | tr ' ' '+'; done | sort -u)
     if [ -z "$commits" ]; then
         commits="an unknown commit"
     elif [ "$(wc -l <<< "$commits")" = 1 ]; then
