@@ -26,7 +26,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A PTAT-only bias and K_VCO/f from 0.4 to 0.6 spread the loop gain 2.56:1, more than the 2.5:1 that 6 to 15 MHz allows.
      - major
      - A CTAT share holds I·R within ±10 % over temperature, K_VCO/f is held to 0.6 to 0.75, and the loop gain budget is 2.0:1.
-     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the model bench at every corner, met over the nominal die and three mismatch dies with 7.29 to 12.38 MHz and at least 60.0° (U2). The model bench prints ``loop_gain_spread`` against the 2.0:1 budget (1.20 at tt, 1.30 at ss and 1.22 at ff). The planted fault ``tests/faults/pump_unit_leg.patch`` must move ``bandwidth_high`` past its limit (FAULT_BW). The oscillator bench prints the gain at the band nearest 6.5 GHz (``kvco_per_v``, 0.62 to 0.68 of f per volt at every corner and both temperatures), and ``doc/crossings.md`` gives the model's rows at the crossings.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the model bench at every corner, met over the nominal die and three mismatch dies with 7.29 to 12.38 MHz and at least 60.0° (U2). The model bench prints ``loop_gain_spread`` against the 2.0:1 budget (1.20 at tt, 1.30 at ss and 1.22 at ff). The planted fault ``tests/faults/pump_unit_leg.patch`` must move ``bandwidth_high`` past its limit, and did in earlier CI runs (17.61 MHz at ff in the run of commit 1bf66ff). The oscillator bench prints the gain at the band nearest 6.5 GHz (``kvco_per_v``, 0.62 to 0.68 of f per volt at every corner and both temperatures), and ``doc/crossings.md`` gives the model's rows at the crossings.
    * - R4
      - A PTAT header current made a locked ring drift 0.34 %/K, so 15 to 25 K of warming pinned ``vctrl`` at the floor.
      - major
@@ -61,12 +61,12 @@ Before any design work, readers who had only the requirements and the plan worke
      - About 550 to 600 devices and 400 ns put the closed loop at 10 to 40 minutes a corner, and the whole run at 46 to 99 minutes on 8 cores.
      - major
      - CPU budgets per bench, a timed 20 ns slice of the loop deck, and the two-run form where a corner exceeds 30 minutes.
-     - The loop bench prints the CPU time of each part at every corner (1433, 1378 and 1435 s for the two runs at tt, ss and ff), the model bench that of its fit, noise estimate and cases, and ``.ci/run`` its elapsed time (CI_ELAPSED on 8 cores for the run recorded in ``doc/results.md``). ``doc/notes/loop-cpu-time.md`` keeps the timed slice.
+     - The loop bench prints the CPU time of each part at every corner (1433, 1378 and 1435 s for the two runs at tt, ss and ff), the model bench that of its fit, noise estimate and cases, and ``.ci/run`` its elapsed time (the benches of the final run took 2932 s on 8 cores before its faults). ``doc/notes/loop-cpu-time.md`` keeps the timed slice.
    * - S1
      - The reference monitor samples a 125 MHz reference toggle on ``div``. When a trial band puts ``div`` near 125 MHz (code 64 at N = 20), every sample reads the same value, the monitor flags a lost reference after nine cycles, and the search restarts forever, so 5 GHz never locks with a healthy reference.
      - major
      - The monitor samples a three-bit Gray count of reference edges on the falling edge of ``div``, which no rate of ``div`` from 36 MHz to 1.15 GHz can alias.
-     - The logic bench's ``cold_start_every_n`` starts cold at every N from 13 to 26 with the monitor active. The planted fault ``tests/faults/ref_monitor_toggle.patch`` brings the toggle back and is caught by row ``logic_bench`` (FAULT_LOGIC).
+     - The logic bench's ``cold_start_every_n`` starts cold at every N from 13 to 26 with the monitor active. The planted fault ``tests/faults/ref_monitor_toggle.patch`` brings the toggle back and is caught by row ``logic_bench`` (613 failures on the monitor of this tree, by a run of the logic bench on the patched copy).
    * - S2
      - With ``vctrl`` pinned and the ring 1 % slow at N = 26, windows of 32 reference cycles count 32, 32, 31. Two windows of 32 declare lock, and only a miss of two counts clears it, so a loop that slips cycles at up to 3 % error is reported locked.
      - major
