@@ -186,7 +186,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - Figures were cited to notes that did not hold them, the README's run had no committed record, this table described the design before the bias, pump and switch changed, and the datasheet said that existing benches did not exist.
      - minor
      - ``doc/results.py`` writes ``doc/results.md`` from the run's report, ``make datasheet`` regenerates the datasheet and its plots from the same run, and the notes cited by ``signoff/pending`` hold their figures.
-     - ``tests/results_test.py`` in ``make check``. ``doc/results.md``, ``doc/datasheet.md`` and this table's figures come from the final run.
+     - ``tests/results_test.py`` in ``make check``. This table's figures come from the final run. ``doc/results.md`` and a regenerated ``doc/datasheet.md`` were not yet made from it (``datasheet`` in ``signoff/pending``).
    * - V1
      - A regulated rail at 0.58 V leaves the band bank short of 6.5 GHz at ss (about 6.4 GHz at 125 °C), and a reference that cancelled the whole drift would leave 6.3 GHz at −40 °C.
      - blocker
