@@ -16,7 +16,7 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
 
 ## Results
 
-All figures below come from the CI run on a clean clone of commit 7abe8c4, whose figures equal those of the sign-off run of commit 6f3f7a3 value for value, and which ran `signoff run signoff/portile.toml` on a clean clone with every bench of the configuration (the oscillator, divider, pump, switch, bias, model, loop, logic and flow benches) and the three planted faults. Its benches met or listed every row exactly as the sign-off run of commit 6f3f7a3 did, in 2932 s of wall-clock time on 8 cores, and its faults then ran past the end of the working session in which it was started, so its verdict, its elapsed time, `doc/results.md` and a regenerated `doc/datasheet.md` are not recorded here. The datasheet and its plots are still those of the CI run of commit 1bf66ff. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
+All figures below come from the CI run on a clean clone of commit 7abe8c4, whose figures equal those of the sign-off run of commit 6f3f7a3 value for value, and which ran `signoff run signoff/portile.toml` on a clean clone with every bench of the configuration (the oscillator, divider, pump, switch, bias, model, loop, logic and flow benches) and the three planted faults. Its benches met or listed every row exactly as the sign-off run of commit 6f3f7a3 did, in 2932 s of wall-clock time on 8 cores, and caught all three faults. It ended SIGNOFF OPEN, with every failure on the list in `signoff/pending`, after 68 min 30 s on 8 cores. `doc/results.md` and a regenerated `doc/datasheet.md` were not made from it. The datasheet and its plots are still those of the CI run of commit 1bf66ff. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
