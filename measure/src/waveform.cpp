@@ -254,12 +254,24 @@ CorrectionResult judge_correction(const std::vector<double>& ref_edges, const st
     };
     result.control_change = value_at(time, control, earlier(samples[1])) - value_at(time, control, earlier(samples[0]));
 
+    // Read the first correction across its pulse alone, between an eighth of a period before the
+    // pair's earlier edge and an eighth to a quarter of a period after its later edge. Judged edges
+    // lie half a period inside the table, and time_average fails on a window outside it.
+    const auto later = [](const PhaseSample& sample) {
+        return sample.error_ps ? std::max(sample.ref_time, sample.ref_time + *sample.error_ps * 1e-12) : sample.ref_time;
+    };
+    const double eighth = 0.25 * half;
+    const double start = earlier(samples[0]);
+    const double stop = later(samples[0]);
+    result.pulse_change = time_average(time, control, stop + eighth, stop + 2 * eighth) -
+                          time_average(time, control, start - eighth, start);
+
     const bool counted = result.count_min && *result.count_min == ratio && *result.count_max == ratio;
     const bool shrinks = result.error_first_ps && result.error_last_ps &&
                          std::fabs(*result.error_last_ps) < std::fabs(*result.error_first_ps);
     const bool follows = result.error_first_ps && *result.error_first_ps != 0.0 &&
-                         (result.control_change > 0.0) == (*result.error_first_ps > 0.0) &&
-                         result.control_change != 0.0;
+                         (result.pulse_change > 0.0) == (*result.error_first_ps > 0.0) &&
+                         result.pulse_change != 0.0;
     result.corrects = result.missed_edges == 0 && counted && shrinks && follows;
     return result;
 }

@@ -75,6 +75,7 @@ struct CorrectionResult {
     std::optional<double> error_first_ps;
     std::optional<double> error_last_ps;
     double control_change = 0.0;
+    double pulse_change = 0.0;
     bool corrects = false;
     double window_start = 0.0;
     double window_stop = 0.0;
@@ -83,9 +84,13 @@ struct CorrectionResult {
 // Judge a run started near lock over its first K judged reference cycles. It corrects when every
 // division ratio is exact, no edge is missed, the phase error shrinks from the first cycle to the
 // last, and the first correction moves the control with the sign of the first error (a late div
-// raises the control). The control's change is its value at the earlier edge of the second judged
-// pair less its value at the earlier edge of the first, so that it holds the first correction alone
-// and not the later return of a type-II loop's control to its settled value.
+// raises the control). That sign is read across the first pulse alone: the pulse change is the
+// control's mean over an eighth of a reference period that starts an eighth of a period after the
+// later edge of the first judged pair, where the PFD and pump have turned off, less its mean over the
+// eighth of a period that ends at the pair's earlier edge, where they have not yet acted. A control
+// that still drifts from the run's start moves it by a quarter period's drift alone. The control
+// change, its value at the earlier edge of the second judged pair less its value at the earlier edge
+// of the first, is the step over the whole first cycle, and is given beside it.
 CorrectionResult judge_correction(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                                   const std::vector<double>& osc_edges, const std::vector<double>& time,
                                   const std::vector<double>& control, int cycles, int ratio);

@@ -253,6 +253,7 @@ void add_tool_tests(Suite& suite, const Paths& paths)
         expect_near(figure(run, "error_first_ps"), 20.0, 0.01, "error_first_ps");
         expect_near(figure(run, "error_last_ps"), 12.0, 0.01, "error_last_ps");
         expect_near(figure(run, "control_change_mv"), 4.0, 0.01, "control_change_mv");
+        expect_near(figure(run, "pulse_change_mv"), 0.77, 0.01, "pulse_change_mv");
         expect(figure(run, "count_min") == 26 && figure(run, "count_max") == 26, "division ratio is not 26");
         expect_near(figure(run, "power_mw"), 7.0, 1e-6, "power_mw");
     });

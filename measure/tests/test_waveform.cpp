@@ -340,6 +340,44 @@ void add_waveform_tests(Suite& suite)
         expect(result.count_min == 25 && result.count_max == 27, "miscount not seen");
     });
 
+    suite.add("correction: the first pulse read across a drift from the start", [] {
+        // div 20 ps late with a control that falls by 0.54 mV a period from the run's start, as the
+        // pump settles from its initial conditions at ff, and a 1.5 mV step after the pair's later
+        // edge that leaks from the ripple capacitor with 3.24 ns: over the whole first cycle the
+        // drift wins, across the pulse the step does
+        Correction run(20.0, 12.0, 0.0);
+        for (std::size_t i = 0; i < run.time.size(); ++i) {
+            const double t = run.time[i];
+            const double step = t < 5.03 * ns ? 0.0 : 1.5e-3 * std::exp(-(t - 5.03 * ns) / (3.24 * ns));
+            run.control[i] = 0.35 - 0.135e-3 * t / ns + step;
+        }
+        const CorrectionResult result = run.judge();
+        expect(result.control_change < 0.0, "the whole first cycle did not fall");
+        expect(result.pulse_change > 0.0, "the first pulse did not raise the control");
+        expect(result.corrects, "does not correct");
+    });
+
+    suite.add("correction: pulse change of a step, less a quarter period of drift", [] {
+        // Before: mean over 4.5 to 5.0 ns. After: mean over 5.52 to 6.02 ns, a period of 4 ns
+        Correction run(20.0, 12.0, 0.0);
+        for (std::size_t i = 0; i < run.time.size(); ++i) {
+            const double t = run.time[i];
+            run.control[i] = 0.35 - 0.1e-3 * t / ns + (t < 5.03 * ns ? 0.0 : 2e-3);
+        }
+        const CorrectionResult result = run.judge();
+        expect_near(result.pulse_change, 2e-3 - 0.1e-3 * (5.77 - 4.75), 1e-7, "pulse change (V)");
+        expect(result.corrects, "does not correct");
+    });
+
+    suite.add("correction: a drift alone against the first error does not correct", [] {
+        Correction run(20.0, 12.0, 0.0);
+        for (std::size_t i = 0; i < run.time.size(); ++i)
+            run.control[i] = 0.35 - 0.135e-3 * run.time[i] / ns;
+        const CorrectionResult result = run.judge();
+        expect(result.pulse_change < 0.0, "a falling drift read as rising");
+        expect(!result.corrects, "late div corrects with a falling drift alone");
+    });
+
     suite.add("correction: too few cycles fails", [] {
         const Correction run(20.0, 12.0, 1e-3);
         expect_error([&] { run.judge(40); }, "judged reference cycles");

@@ -46,6 +46,7 @@ void measure_correction(int argc, char** argv)
     print_figure("error_first_ps", result.error_first_ps);
     print_figure("error_last_ps", result.error_last_ps);
     print_figure("control_change_mv", 1e3 * result.control_change);
+    print_figure("pulse_change_mv", 1e3 * result.pulse_change);
     print_figure("count_min", result.count_min);
     print_figure("count_max", result.count_max);
     print_figure("missed_edges", static_cast<long>(result.missed_edges));
