@@ -876,14 +876,17 @@ wrdata $name.txt v(clk_p) v(xdivider.prescaled) v(div)
 
 # Job pool
 
-fit_cores=${fit_cores:-3}
+fit_cores=${fit_cores:-$(nproc)}
 
-# Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed.
+# Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed. Jobs run at a lower
+# priority, so that on a loaded machine the loop bench's single long settling run keeps its core and
+# the fit takes the cores left over.
 fit_start() {
     local name=$1
     shift
     while (( $(jobs -rp | wc -l) >= fit_cores )); do wait -n || true; done
-    ( ( ( "$@" ) && fit_log "$name: $(paste -s -d ' ' "$name.fig")" ) || touch "$name.failed" ) &
+    ( renice -n 5 -p "$BASHPID" > /dev/null
+      ( ( "$@" ) && fit_log "$name: $(paste -s -d ' ' "$name.fig")" ) || touch "$name.failed" ) &
 }
 
 # Wait for the given figure files, or fail when a job fails or none is left to write them

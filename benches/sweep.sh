@@ -2,6 +2,9 @@
 # Runs of signoff sim outside CI, and their tables
 
 config=signoff/portile.toml
+
+# Keep the fit to three decks at once in every run, so that the pool's weights hold
+export fit_cores=${fit_cores:-3}
 limits=signoff/portile.limits.toml
 
 sweep_log() { echo "$sweep_name: $*" >&2; }

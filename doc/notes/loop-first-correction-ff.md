@@ -14,6 +14,17 @@ The ten cycles of the whole PLL on transistors must show the right count and a c
 
 The two runs from either side differ only in the sign of the first error, so half the sum of their changes is what `vctrl` does on its own. At ff that is −0.54 mV over the first reference period, as large as the correction itself (±0.49 mV), while it is −0.001 mV at ss and −0.26 mV at tt. The pump's own stacks and the dummy branch start with `uic` and settle over the first tens of ns, and since the bias is held at its operating point for the first nanosecond (see the note Benches: the preset bias moved at the first step) the settling at ff runs downward. Before that hold the same drift had the other sign at ss, where the run from `div` early failed in the same way (+0.33 mV with an error of −22.8 ps) and ff passed.
 
+## Fix
+
+`correction_measure` now reads the sign across the first pulse alone. It compares the mean of `vctrl` over an eighth of a reference period after the first judged pair's later edge (from 0.5 to 1.0 ns after it, when the PFD and pump have turned off) with its mean over the eighth of a period before the pair's earlier edge. The charge of the first pulse sits on the filter's 0.36 pF ripple capacitor there and leaks into C1 through R1 with 3.24 ns, so the step across the pulse is a few times what is left at the next reference edge, while the start's drift adds up over a quarter of a period instead of a whole one. The change over the whole first cycle (`control_change_mv`) is still printed beside it.
+
+The loop bench at ff (`signoff sim signoff/portile.toml loop --corner ff` on commit f5bfbdb) gave the figures below. The settling run locked with a settling of 0.12 ps, and `lock_corners` read 1 at ff.
+
+| `div` | First and tenth error (ps) | `vctrl` over the first cycle (mV) | `vctrl` across the first pulse (mV) |
+|---|---|---|---|
+| late | 16.55, −0.44 | −0.055 | +1.422 |
+| early | −23.43, 2.32 | −1.030 | −2.898 |
+
 ## Status
 
-Open. The correction is of the right sign at every corner by the error itself, which shrinks in all six runs, but the measure's reading of the first step is swamped at ff. Either the ten cycles start once the pump has settled, which costs tens of ns of the whole PLL on transistors, or the sign is read across the first pulse alone, before the drift adds up. Neither was made in this tree, because the crossings and the doubled wire loads had been run on it.
+Mended at ff in that run. The crossings of `make crossings` were run before the change, with the reading over the whole first cycle.
