@@ -132,6 +132,15 @@ public:
     bool write(int address, int data) { return access(true, address, data).error; }
     int read(int address) { return access(false, address, 0).read_value; }
 
+    // Force the band search's code register, a path that only the bench has
+    // The Verilated flop is the top's band port, and the search writes it only while it runs,
+    // so the forced code stands until the next search.
+    void force_band(int code)
+    {
+        top_->band = static_cast<CData>(code & 0x7f);
+        apply_outputs();
+    }
+
 private:
     std::mt19937_64 random_;
     std::unique_ptr<VerilatedContext> context_;
@@ -422,17 +431,50 @@ inline double relock_to(Bench& bench, int ratio)
 constexpr double window_floor = 0.20;
 constexpr double window_top = 0.495;
 
-// Lock at N = 26 by the search, then drift the ring slowly until vctrl settles at the target
+// Largest drift of a locked ring at a fixed code, the fine range's 4 % over 100 K and 2.8 % for a slow supply drift
+constexpr double drift_budget = 0.04 + 0.028;
+
+// Lock at N = 26, then drift the ring slowly until vctrl settles at the target
 // The drift moves the ring's scale in 1000 steps over 10 us, about 0.01 % of frequency each.
+// Towards the top the search's code is kept. Towards the floor the search's code leaves about 10 %
+// to drift, more than a die can, so the loop closes on the fewest codes faster than the search's
+// that leave at most the drift budget.
 inline bool lock_at_window_end(Bench& bench, double vctrl)
 {
+    int forced = -1;
+    if (vctrl < table.vmid) {
+        const bool searched = bench.run_until_true([&] { return !bench.trace.hold_falls.empty(); }, lock_limit);
+        check(searched, format("band search done at N = 26 by %.2f us", bench.loop.time() / us));
+        if (!searched)
+            return false;
+
+        // Take the fewest codes faster that leave the drift within the budget
+        const int searched_band = bench.top().band;
+        const double scale = bench.loop.oscillator().scale();
+        forced = searched_band;
+        while (forced > 0 && scale_for(forced, vctrl, 26) / scale - 1 > drift_budget)
+            --forced;
+        const double drift = scale_for(forced, vctrl, 26) / scale - 1;
+        check(drift <= drift_budget, format("drift of %+.2f %% to the target", drift * 100) +
+                                         format(" within the budget of %.1f %%", drift_budget * 100));
+
+        // Close the loop on it
+        // The fall of hold is seen within a reference period, so the searched code may run closed for one cycle.
+        bench.force_band(forced);
+        info("band " + std::to_string(forced) + " forced as the loop closes, " + std::to_string(searched_band - forced) +
+             " codes faster than the search's " + std::to_string(searched_band));
+    }
+
     const bool ok = start(bench, 26);
     check(ok, format("locked at N = 26 by %.2f us", bench.loop.time() / us));
     if (!ok)
         return false;
+    if (forced >= 0)
+        check(bench.top().band == forced, "band register holds the forced code in lock");
     run_until_on_pll(bench, bench.loop.time() + 0.5 * us);
     bench.run_for(1 * us);
     const double begin = bench.loop.time();
+    info(format("vctrl %.3f V before the drift", bench.loop.vctrl()));
 
     // Drift the ring
     const double from = bench.loop.oscillator().scale();
@@ -445,6 +487,7 @@ inline bool lock_at_window_end(Bench& bench, double vctrl)
     bench.run_for(1 * us);
 
     const double settled = bench.loop.vctrl();
+    info(format("ring drifted by %+.2f %%", (to / from - 1) * 100));
     check(std::fabs(settled - vctrl) < 0.005, format("vctrl drifted to %.3f V", settled) + format(", within 5 mV of %.3f V", vctrl));
     check(locked(bench) && first_after(bench.trace.locked_falls, begin) < 0 && bench.loop.on_pll(),
           "lock held through the drift");

@@ -99,6 +99,7 @@ void relock()
             const double time = relock_to(*bench, 13);
             (vctrl < table.vmid ? low : high) = time;
             bench->run_for(1 * us);
+            info("band " + std::to_string(bench->top().band) + format(", vctrl %.3f V at N = 13", bench->loop.vctrl()));
             check(std::fabs(frequency_error(*bench, 13)) < 1e-4, "ring at 13 times the reference");
             const double shortest = bench->loop.tile_record().shortest_period;
             check(shortest >= shortest_tile_period, format("no tile period shorter than 153.8 ps (shortest %.2f ps)", shortest / ps));
