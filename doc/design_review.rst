@@ -171,7 +171,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - The hold pulled ``vctrl`` through the filter's resistor with a time constant of 284 ns at ss, so the 0.6 µs wait left 12 % of the offset and a relock from 0.20 V cost one more lock window.
      - minor
      - The hold ties both ``vctrl`` and the filter's zero node to ``vmid`` through their own pass gates, so the capacitor is pulled directly.
-     - The fit's hold deck (``hold_time_constant``, 65.6, 99.0 and 40.1 ns at tt, ss and ff). The relock row is the worst of relocks from the search's lock and from locks at 0.20 V and 0.495 V: 2.592 µs at tt and ss. At ff the relock from 0.20 V does not complete, because the case speeds the ring up by 10.2 % to reach the floor and N = 13 then lies below the slowest band (``relock`` in ``signoff/pending``, ``doc/notes/relock-floor-ff-cold.md``). ``doc/notes/relock-window-top.md`` gives the reason for 0.495 V.
+     - The fit's hold deck (``hold_time_constant``, 65.6, 99.0 and 40.1 ns at tt, ss and ff). The relock row is the worst of relocks from the search's lock and from locks at 0.20 V and 0.495 V: 2.592 µs at tt and ss. The lock at 0.20 V closes on a code that the bench writes faster than the search's, and the ring then drifts at most 6.8 %, which the fine range allows for temperature and supply. The row is 2.464 µs at ff in a model bench run on commit 6fd1952 (``doc/notes/relock-floor-ff-cold.md``). ``doc/notes/relock-window-top.md`` gives the reason for 0.495 V.
    * - U6
      - The kit's cards set no flicker parameters, so the jitter's flicker came from the simulator's defaults, and the ring's supply pushing of 13.6 GHz/V was left out.
      - major

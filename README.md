@@ -29,7 +29,7 @@ All figures below come from the CI run on a clean clone of commit 7abe8c4, whose
 | bandwidth_low, nominal die and three mismatch dies (MHz) | 7.79 | 7.29 | 7.88 | ≥ 6 | model |
 | bandwidth_high, the same (MHz) | 11.58 | 10.98 | 12.38 | ≤ 15 | model |
 | phase_margin, with the sampling delay, the same (deg) | 62.3 | 60.0 | 62.8 | ≥ 50 | model |
-| relock from N = 26 to N = 13 with the search, worst of three starts (µs) | 2.59 | 2.59 | no figure | ≤ 3 | model with the Verilated logic, in `signoff/pending` at ff |
+| relock from N = 26 to N = 13 with the search, worst of three starts (µs) | 2.59 | 2.59 | no figure | ≤ 3 | model with the Verilated logic. The case at the floor has since been rebuilt, and a model bench run at ff on commit 6fd1952 gives 2.46 (`doc/notes/relock-floor-ff-cold.md`) |
 | jitter, 10 kHz to 125 MHz at 6.5 GHz, an estimate with the simulator's default flicker (ps) | 1.37 | | | ≤ 4 (stretch 3) | model, from device noise and sensitivities |
 | power at 6.5 GHz, divider and switch included (mW) | 1.30 | 0.91 | 1.92 | ≤ 20 at tt | ten cycles of the whole PLL on transistors |
 | lock_typical and lock_corners | locked | locked | not shown | locks | settling run and ten cycles on transistors, in `signoff/pending` at ff |
@@ -59,7 +59,7 @@ The logic's rows were met (0 failed cases of the Verilator bench, among them 176
 
 The loop runs in the specification's two-run form at every corner (`doc/notes/loop-cpu-time.md`): the lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and the ten-cycle rows and the power from the whole PLL on transistors. Every transient deck presets the bias at its own operating point and holds it there for the first nanosecond (`doc/notes/bench-bias-hold.md`). The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`). The kit's model cards set no flicker parameters, so its flicker comes from the BSIM-CMG model's defaults, and the ring's supply pushing of 15.06 GHz/V makes supply noise the largest term when the supply is noisy (`doc/notes/ring-supply-noise.md`). `make datasheet` generates `doc/results.md`, `doc/datasheet.md` and its plots from one run.
 
-What is not met stands in `signoff/pending`: the relock from the window's floor at ff (`relock`), the first correction's reading at ff (`lock_corners`), `vmid`'s supply sensitivity at ss (`bias_vmid_supply`), the pump current's spread over mismatch (`pump_mismatch_budget`), the band step at ss (`vco_step_ss`), the ring's drift (`vco_drift_budget`), the model's supply and temperature cases (`model_cases`), the ring's regulator (`ring_regulator`), the divider bench at −40 °C at tt and ff (`divider_bench_cold_step`), the lock window's own mismatch (`lock_window_mismatch`), the layout fault (`layout_fault`), the datasheet not yet regenerated (`datasheet`), and the misses of the two sweeps below: `vmid` at the crossings (`bias_vmid_crossings`), the lock window's wide width at the passive crossings (`lock_window_crossings`), the operating points that the fit and the loop bench did not find at two crossings (`crossing_fit_operating_point`), the first correction's reading at two crossings (`crossing_first_correction`), and the narrow width with doubled wires at ss (`wires2x_lock_window`). CI itself took longer than its 45 minutes (`ci_time`).
+What is not met stands in `signoff/pending`: the first correction's reading at ff (`lock_corners`), `vmid`'s supply sensitivity at ss (`bias_vmid_supply`), the pump current's spread over mismatch (`pump_mismatch_budget`), the band step at ss (`vco_step_ss`), the ring's drift (`vco_drift_budget`), the model's supply and temperature cases (`model_cases`), the ring's regulator (`ring_regulator`), the divider bench at −40 °C at tt and ff (`divider_bench_cold_step`), the lock window's own mismatch (`lock_window_mismatch`), the layout fault (`layout_fault`), the datasheet not yet regenerated (`datasheet`), and the misses of the two sweeps below: `vmid` at the crossings (`bias_vmid_crossings`), the lock window's wide width at the passive crossings (`lock_window_crossings`), the operating points that the fit and the loop bench did not find at two crossings (`crossing_fit_operating_point`), the first correction's reading at two crossings (`crossing_first_correction`), and the narrow width with doubled wires at ss (`wires2x_lock_window`). CI itself took longer than its 45 minutes (`ci_time`).
 
 ## Using it
 

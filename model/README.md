@@ -219,7 +219,7 @@ Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its
 | Phase error out of the window for 0.25 µs | lock kept |
 | Power-down in lock and during a loss | the tile on the reference before `pd`, or parked during the loss |
 | New N during the search and during acquisition, voltage-scaling request, unused address | relock at the new N, the loop held at least 1 µs, an error and no change |
-| Step from N = 26 to N = 13 from the search's lock, and from locks drifted to 0.20 V and 0.495 V | lock and hand-back at N = 13, prints `relock_search_us`, `relock_low_us`, `relock_high_us` and their worst as `relock_us` |
+| Step from N = 26 to N = 13 from the search's lock, from a lock at 0.20 V on a faster code that leaves the ring at most 6.8 % to drift, and from a lock drifted to 0.495 V | lock and hand-back at N = 13, prints `relock_search_us`, `relock_low_us`, `relock_high_us` and their worst as `relock_us` |
 
 The 6.5 GHz period is 153.85 ps, so the tile check uses 153.8 ps to leave the locked clock itself inside the limit of 154 ps. The clock that it guards against, a loop locked at 0.20 V and held at `vmid`, runs near 7.2 GHz (139 ps).
 
@@ -278,7 +278,7 @@ Every run of this bench, except the slipping cases, starts from power-up with th
 
 | Case | Runs | Pass |
 |---|---|---|
-| `relock` (U5) | N = 26 to 13 with the band search from the search's own lock and back, and from locks drifted to 0.20 V and to 0.495 V (`doc/notes/relock-window-top.md`) | Lock and hand-back at each N, the ring at N times the reference, no tile period shorter than 153.8 ps |
+| `relock` (U5) | N = 26 to 13 with the band search from the search's own lock and back, from a lock at 0.20 V on a code that the bench writes faster than the search's so that the ring drifts at most 6.8 % (`doc/notes/relock-floor-ff-cold.md`), and from a lock drifted to 0.495 V (`doc/notes/relock-window-top.md`) | Lock and hand-back at each N, the ring at N times the reference, no tile period shorter than 153.8 ps |
 | `cold_start_header` (S3) | Cold start at every N from 13 to 26, and with the worst pump seed at 13 and 26. Each band is compared with a cold start with a settled header. | Lock within 7.5 µs, the tile on the PLL, vctrl within 0.20 to 0.50 V 1 µs later, no tile period shorter than 153.8 ps |
 | `slipping` (S2) | The logic bench's 32 pinned loops, at the corner's table | Never locked, or lock cleared within 0.52 µs |
 | `flag_excursion` (T13) | The logic bench's phase error out of the window for 0.25 µs | Lock kept |

@@ -10,4 +10,4 @@ The model holds each band's frequency above its last measured point at 0.50 V, b
 
 ## Fix
 
-The relock cases lock by the search, then drift the ring's scale in 1000 steps over 10 µs, about 0.01 % of frequency each, until `vctrl` settles at the window's floor of 0.20 V or at 0.495 V, 5 mV inside the top. Lock is held through the drift, and the relock then starts from there with the band search. With the committed tt table (hold time constant 191 ns) the relock from N = 26 to 13 took 2.464 µs from the search's own lock, 2.464 µs from 0.20 V and 2.592 µs from 0.495 V. In one run of the `model` bench at tt, whose fit also gave 191 ns, it took 2.336, 2.464 and 2.336 µs, so `relock_us` was 2.464 µs. The relock moves in steps of one lock window of 32 reference cycles (128 ns), so a residual offset after the `vmid` wait shows only when it costs a whole window. The other corners were not run.
+The relock cases lock by the search, then drift the ring's scale in 1000 steps over 10 µs, about 0.01 % of frequency each, until `vctrl` settles at the window's floor of 0.20 V or at 0.495 V, 5 mV inside the top. Lock is held through the drift, and the relock then starts from there with the band search. With the committed tt table (hold time constant 191 ns) the relock from N = 26 to 13 took 2.464 µs from the search's own lock, 2.464 µs from 0.20 V and 2.592 µs from 0.495 V. In one run of the `model` bench at tt, whose fit also gave 191 ns, it took 2.336, 2.464 and 2.336 µs, so `relock_us` was 2.464 µs. The relock moves in steps of one lock window of 32 reference cycles (128 ns), so a residual offset after the `vmid` wait shows only when it costs a whole window. The other corners were not run. The floor case has since closed the loop on a faster code before its drift, so that the ring drifts at most 6.8 % (doc/notes/relock-floor-ff-cold.md).
