@@ -43,3 +43,69 @@ The fit draws every device of the bias, PFD and pump over seeds 1 to 8. At 0.35 
 With the bias drawn too, the spread is larger than the pump alone gave at tt (22.4 %), and the seeds of lowest and highest current (5 and 6 at every corner) set the loop's bandwidth rows.
 
 The pump bench of the same run, which draws the same devices over its own eight seeds, gives an untrimmed static offset of 3.10, 3.01 and 3.62 ps for the nominal die and 9.52, 12.65 and 8.11 ps for its worst seed at tt, ss and ff, so the worst seed at ss lies outside the ±10 ps that the transistor loop's lock rule allows.
+
+## Redesign of the reference mirror and the sink
+
+The sizes of this section are on the branch `pump` (attempt 6 is its commit f5c7399) and not in this tree, whose pump is still the one drawn above, because the fast corner did not run to its end and the match at ss stayed outside 5 %.
+
+### Method
+
+Each attempt ran the fit's `pump_currents` from `benches/fit.sh` on the bias, PFD and pump drawn together, for the nominal die and for seeds 1 to 8 at 0.20, 0.35 and 0.50 V with trim 01, four decks at a time. The seed decks at 0.35 V ran without the ladder, which the currents do not need. The script lives outside the repository (`/tmp/pump_runs/eval.sh CORNER LABEL`) and builds its cells from the sign-off run's netlist with the pump under test in place of the committed one. Spreads are three standard deviations of the eight seeds over the nominal die's down current, which gives 33.7 % for the pump of commit f5bfbdb as the sign-off run did. The match is (up − down)/mean, given as the seeds' mean and three standard deviations.
+
+The components were split at DC first. A deck of the bias, PFD and pump with `dn` held on and vctrl at 0.35 V reads the same down current as the transient, and with mismatch kept on some devices only it gives each part's share over seeds 11 to 50.
+
+| Part drawn alone (40 seeds, DC, 0.35 V, tt) | Size | 3σ of the down current (%) |
+|---|---|---|
+| bias | as drawn | 4.0 (seeds 1 to 8) |
+| reference mirror NP1, NP2 | 72 and 320 fins by 24 gates | 4.2 |
+| reference mirror NP1, NP2 | 72 by 12 | 7.2 |
+| reference mirror NP1, NP2 | 144 by 16 | 5.0 |
+| reference mirror NP1, NP2 | 288 by 12 | 5.2 |
+| reference mirror NP1, NP2 | 576 by 6 | 6.8 |
+| reference mirror NP1, NP2 | 1152 by 6 | 5.0 |
+| reference mirror NP1, NP2 | 2304 by 6 | 3.7 |
+| reference mirror NP1, NP2 | 3456 by 4 | 3.7 |
+| sink, unit and NN1 at four units | 12 fins by 6 gates | 10.0 |
+| sink | 24 by 6 | 9.3 |
+| sink | 14 by 7 | 8.5 |
+| sink | 16 by 8 | 7.2 |
+| sink, NN1 96 by 12 | 12 by 6 | 8.2 |
+| sink, NN1 128 by 16 | 16 by 8 | 6.0 |
+
+NP1 carries only the bias's 10 µA, so fins in parallel take it into weak inversion, where the spread falls with the root of the fins. Gates in series average less than fins, because the devices near the source set most of the current. Four gates of 3456 fins match better than 24 gates of 72 and need 40 devices fewer. The sink's legs switch, so their length is held at 8 gates, while NN1 is static and is made twice as long.
+
+### Attempts
+
+Sizes are fins by gates. "Unit" is the sink's unit of 10 µA, and NN1 takes four units wherever it is sized anew. Figures are at tt unless named.
+
+| Attempt | NP1 and NP2 | NN1 and unit | Amplifier pairs, NP3 | Corner | Nominal down (µA) | 3σ of the down current (%) | Match mean, 3σ at 0.20, 0.35, 0.50 V (%) | Nominal match at 0.20, 0.35, 0.50 V (%) |
+|---|---|---|---|---|---|---|---|---|
+| as drawn, f5bfbdb | 72, 80 by 24 | 6 by 3, 6 by 3 | 8 by 4, 16 by 1 | tt | 43.22 | 33.7 | −0.24, 4.64 / −0.90, 2.93 / +0.50, 4.91 | −0.71, −1.03, +0.65 |
+| 1 | 576, 2560 by 6 | 64 by 8, 16 by 8 | 8 by 4, 16 by 1 | tt | 44.48 | 6.7 | −1.56, 3.59 / −2.64, 1.63 / 0.00, 5.40 | −2.08, −2.78, −0.86 |
+| 2 | as 1, with 20 fF on `vdum` | | | tt | 43.13 | not run | not run | −8.64, −6.00, +3.47 |
+| 3 | 576, 2560 by 6 | 48 by 6, 12 by 6 | 8 by 4, 16 by 1 | tt | 44.30 | 10.2 (DC) | not run | −0.99, −1.28, +0.62 |
+| 4 | 3456, 15360 by 4 | 128 by 16, 16 by 8 | 32 by 4, 16 by 1 | tt | 45.77 | seed 2 at 0.35 V found no operating point | | −1.26, −1.76, +1.95 |
+| 5 | 3456, 14500 by 4 | 128 by 16, 16 by 8 | 8 by 4, 16 by 1 | tt | 43.26 | 5.6 | −0.99, 5.22 / −0.91, 2.94 / +1.65, 7.68 | −0.73, −0.72, +1.21 |
+| 6, f5c7399 | 3456, 14500 by 4 | 128 by 16, 16 by 8 | 16 by 4, 32 by 2 | tt | 43.25 | 5.7 | −0.74, 2.37 / −0.91, 1.03 / +2.07, 4.51 | −1.23, −1.20, +1.03 |
+| 6, f5c7399 | | | | ss | 38.16 | 4.4 | +2.12, 3.24 / +0.19, 2.23 / +0.80, 7.13 | +1.24, −0.79, −1.18 |
+| 6, f5c7399 | | | | ff | 53.50 | seed 1 at 0.35 V found no operating point | | −0.74, −0.32, −0.58 |
+
+A capacitor on `vdum` again made the match worse. With attempt 5 the offset of the amplifier at 0.50 V over 24 seeds at DC was 8.5 mV σ, 7.0 mV of it from the NMOS pair NN12 and NN13 and 3.8 mV from its load NP10 and NP11. Pairs of 32 fins by 4 gates cost about 1 % of nominal match, so attempt 6 takes 16 by 4 and gives NP3 a second gate, which lowers its output conductance at the top of the window.
+
+### Pump bench of attempt 6
+
+`signoff sim signoff/portile.toml pump --corner tt` on commit f5c7399 gives the rows below, against the same bench on f5bfbdb. The reference spur row holds.
+
+| Figure | f5bfbdb | f5c7399 |
+|---|---|---|
+| Static offset, nominal die (ps) | 3.10 | 5.01 |
+| Static offset, worst seed (ps) | 9.52 (seed 2) | 11.96 (seed 2) |
+| Worst spur (dBc) | −70.08 | −66.54 |
+| Window match at 0.20, 0.35, 0.50 V (%) | −0.67, −1.03, +0.73 | −1.19, −1.23, +1.23 |
+| CPU of the bench (s) | 618 | 744 |
+
+One seed deck at 0.20 V (`ngspice -b seed_1_0.20.sp`, one thread) took 18.1 s of user time before and 27.5 s after, although the pump has 133 devices in place of 144.
+
+### Status
+
+Open. With attempt 6 the down current spreads by 5.7 % at tt and 4.4 % at ss, within ±10 %. The match at 0.50 V is 7.13 % (3σ) at ss against 5 %, ff has not run to its end because seed 1 at 0.35 V found no operating point from the deck's node sets, and the worst seed's static offset at tt moved out to 11.96 ps. The loop's bandwidth rows were not run with the new currents, which are 6 % higher at ss.
