@@ -876,7 +876,8 @@ wrdata $name.txt v(clk_p) v(xdivider.prescaled) v(div)
 
 # Job pool
 
-fit_cores=${fit_cores:-$(nproc)}
+# Count the machine's cores with getconf, because nproc follows OMP_NUM_THREADS, which signoff sets to 1
+fit_cores=${fit_cores:-$(getconf _NPROCESSORS_ONLN)}
 
 # Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed. Jobs run at a lower
 # priority, so that on a loaded machine the loop bench's single long settling run keeps its core and
