@@ -14,7 +14,7 @@ The ten cycles of the whole PLL on transistors must show the right count and a c
 
 The two runs from either side differ only in the sign of the first error, so half the sum of their changes is what `vctrl` does on its own. At ff that is −0.54 mV over the first reference period, as large as the correction itself (±0.49 mV), while it is −0.001 mV at ss and −0.26 mV at tt. The pump's own stacks and the dummy branch start with `uic` and settle over the first tens of ns, and since the bias is held at its operating point for the first nanosecond (see the note Benches: the preset bias moved at the first step) the settling at ff runs downward. Before that hold the same drift had the other sign at ss, where the run from `div` early failed in the same way (+0.33 mV with an error of −22.8 ps) and ff passed.
 
-## Fix
+## Reading across the first pulse
 
 `correction_measure` now reads the sign across the first pulse alone. It compares the mean of `vctrl` over an eighth of a reference period after the first judged pair's later edge (from 0.5 to 1.0 ns after it, when the PFD and pump have turned off) with its mean over the eighth of a period before the pair's earlier edge. The charge of the first pulse sits on the filter's 0.36 pF ripple capacitor there and leaks into C1 through R1 with 3.24 ns, so the step across the pulse is a few times what is left at the next reference edge, while the start's drift adds up over a quarter of a period instead of a whole one. The change over the whole first cycle (`control_change_mv`) is still printed beside it.
 
@@ -25,6 +25,18 @@ The loop bench at ff (`signoff sim signoff/portile.toml loop --corner ff` on com
 | late | 16.55, −0.44 | −0.055 | +1.422 |
 | early | −23.43, 2.32 | −1.030 | −2.898 |
 
+## The reading across the pulse at every corner
+
+The CI run on a clean clone of commit cef9d1c, whose benches all ran to their end before it was stopped in its faults, read the six runs as below. The two runs from either side start alike, so half the sum of their readings is what `vctrl` does on its own, and half the difference is the correction.
+
+| Corner | Across the pulse, late and early (mV) | Common part, correction (mV) | Over the whole cycle, late and early (mV) | Common part, correction (mV) |
+|---|---|---|---|---|
+| tt | +2.788, −0.504 | +1.14, +1.65 | +0.383, −0.893 | −0.26, +0.64 |
+| ss | +2.754, +0.103 | +1.43, +1.33 | +0.671, −0.673 | −0.00, +0.67 |
+| ff | +1.422, −2.898 | −0.74, +2.16 | −0.055, −1.030 | −0.54, +0.49 |
+
+Across the pulse the common part is as large as the correction. It is a kick of the pump's switching that is the same in both runs and has gone by the next reference edge, since the reading over the whole cycle has almost none of it at ss. The reading across the pulse therefore fails at ss from `div` early (`lock_corners` reads 0 at ss), and the reading over the whole cycle fails at ff from `div` late. The correction itself has the right sign and three times the size of the smallest common part at every corner in both readings.
+
 ## Status
 
-Mended at ff in that run. The crossings of `make crossings` were run before the change, with the reading over the whole first cycle.
+Open. The reading across the first pulse mends ff and breaks ss, so `lock_corners` stays in `signoff/pending` at ss. The sign of each run's correction has to be read net of what `vctrl` does on its own, for example against the mean of the two runs from either side, which start from the same preset. That was not built in this tree. The crossings of `make crossings` were run before the change, with the reading over the whole first cycle.
