@@ -61,7 +61,7 @@ The loop runs in the specification's two-run form at every corner (`doc/notes/lo
 
 What is not met stands in `signoff/pending`: the first correction's reading at ss (`lock_corners`), `vmid`'s supply sensitivity at ss (`bias_vmid_supply`), the pump current's spread over mismatch (`pump_mismatch_budget`), the band step at ss (`vco_step_ss`), the ring's drift (`vco_drift_budget`), the model's supply and temperature cases (`model_cases`), the ring's regulator (`ring_regulator`), the lock window's own mismatch (`lock_window_mismatch`), the layout fault (`layout_fault`), CI's time against its 45 minutes (`ci_time`), the datasheet not regenerated (`datasheet`), the divider bench at −40 °C at tt and ff (`divider_bench_cold_step`), the two sweeps' tables, which come from an earlier tree (`crossings` and `wires2x`), and the misses of those sweeps: `vmid` at the crossings (`bias_vmid_crossings`), the lock window's wide width at the passive crossings (`lock_window_crossings`), the operating points that the fit and the loop bench did not find at two crossings (`crossing_fit_operating_point`), the first correction's reading at two crossings (`crossing_first_correction`), and the narrow width with doubled wires at ss (`wires2x_lock_window`).
 
-The CI run on a clean clone of commit fa129d0 (`.ci/run` with an empty HOME) ran its benches in 2693 s and its faults in 799 s, caught all three faults, and ended SIGNOFF OPEN, with every failure on the list in `signoff/pending`, after 59 min 00 s on 8 cores. `make datasheet` on that run wrote `doc/results.md`, and then stopped at the datasheet, because its generator counts the run's stretch rows against the limits file's rows, so `doc/datasheet.md` and its plots are still those of the CI run of commit 1bf66ff (`datasheet` in `signoff/pending`). That row was put back on the list after the run.
+The CI run on a clean clone of commit fa129d0 (`.ci/run` with an empty HOME) ran its benches in 2693 s and its faults in 799 s, caught all three faults, and ended SIGNOFF OPEN, with every failure on the list in `signoff/pending`, after 59 min 00 s on 8 cores. `make datasheet` on that run wrote `doc/results.md`, and then stopped at the datasheet, because its generator found 27 rows in the run's table against the 23 that it counts in the limits file (`doc/notes/datasheet-row-count.md`), so `doc/datasheet.md` and its plots are still those of the CI run of commit 1bf66ff (`datasheet` in `signoff/pending`). That row was put back on the list after the run.
 
 ## Using it
 
