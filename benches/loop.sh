@@ -399,10 +399,14 @@ log "the two runs took $cpu_loop s of CPU"
 "$measure/loop_measure" --table settle.txt --ref "v(ref)" --div "v(div)" --osc "v(osc)" \
     --supply-current "i(vdd)" --vdd "$vdd" --n 26 --flag "v(wide)" --phase-out phase_error.txt > settle.figures
 
-# Judge the count and the sign of the correction on transistors
+# Judge the count and the sign of the correction on transistors. The two runs start from the same
+# preset, so each is read net of their mean, which holds the pump's switching kick and the drift from
+# the start that a single run would take for a correction.
 for side in late early; do
-    "$measure/correction_measure" --table $side.txt --ref "v(ref)" --div "v(xpll.div)" --osc "v(xpll.clk_pll)" \
-        --control "v(xpll.vctrl)" --supply-current "i(vdd)" --vdd "$vdd" --n 26 --cycles 10 > $side.figures
+    twin=$([ $side = late ] && echo early || echo late)
+    "$measure/correction_measure" --table $side.txt --against $twin.txt --ref "v(ref)" --div "v(xpll.div)" \
+        --osc "v(xpll.clk_pll)" --control "v(xpll.vctrl)" --supply-current "i(vdd)" --vdd "$vdd" --n 26 \
+        --cycles 10 > $side.figures
     log "ten cycles on transistors, div $side: $(tr '\n' ' ' < $side.figures)"
 done
 

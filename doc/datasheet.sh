@@ -6,6 +6,7 @@ cd "$(dirname "$0")/.."
 run=${1:-build/signoff/portile}
 out=${2:-doc/datasheet.md}
 limits=signoff/portile.limits.toml
+config=signoff/portile.toml
 work=build/datasheet
 plots=doc/plots
 
@@ -16,7 +17,7 @@ fail() { echo "datasheet: $*" >&2; exit 1; }
 for tool in jq gnuplot git awk python3; do
     command -v $tool > /dev/null || fail "$tool is not on this machine"
 done
-for file in "$run/report.json" "$run/spec/table.md" "$run/spec/values.csv" "$limits"; do
+for file in "$run/report.json" "$run/spec/table.md" "$run/spec/values.csv" "$limits" "$config"; do
     [ -s "$file" ] || fail "$file is missing or empty, so there is no sign-off run to report (run signoff run signoff/portile.toml)"
 done
 jq -e '.checks.spec.items | length > 0' "$run/report.json" > /dev/null || fail "$run/report.json holds no spec check"
@@ -39,7 +40,7 @@ head_commit=$(git rev-parse --short HEAD)
 run_name="the sign-off run of commit $commit"
 log "the run was made on commit $commit"
 
-# Read the corners and rows of the specification
+# Read the corners, and the rows of the specification and of the configuration
 awk -v corners="$work/corners.tsv" -v rows="$work/rows.tsv" '
     function value(text) {
         sub(/^[a-z_]+ *= */, "", text)
@@ -56,6 +57,7 @@ awk -v corners="$work/corners.tsv" -v rows="$work/rows.tsv" '
         split("", field)
     }
     BEGIN { OFS = "\t" }
+    FNR == 1 { flush(); kind = "" }
     /^\[\[/ { flush(); kind = $0; gsub(/[\[\] ]/, "", kind); next }
     /^\[/ { flush(); kind = ""; next }
     kind != "" && /^[a-z_]+ *=/ {
@@ -74,8 +76,8 @@ awk -v corners="$work/corners.tsv" -v rows="$work/rows.tsv" '
         else field[key] = value($0)
     }
     END { flush() }
-' "$limits"
-[ -s "$work/rows.tsv" ] && [ -s "$work/corners.tsv" ] || fail "$limits gave no rows or no corners"
+' "$limits" "$config"
+[ -s "$work/rows.tsv" ] && [ -s "$work/corners.tsv" ] || fail "$limits and $config gave no rows or no corners"
 
 # Read the values, with the corner and the temperature apart
 awk -v out="$work/values.tsv" '
@@ -114,7 +116,7 @@ touch "$work/values.tsv"
 awk -F ' [|] ' -v OFS='\t' 'NR > 2 && /^\| / { sub(/^\| /, "", $1); sub(/ \|$/, "", $8); print $1, $2, $8 }' \
     "$run/spec/table.md" > "$work/status.tsv"
 [ "$(wc -l < "$work/status.tsv")" -eq "$(wc -l < "$work/rows.tsv")" ] \
-    || fail "$run/spec/table.md has $(wc -l < "$work/status.tsv") rows and $limits has $(wc -l < "$work/rows.tsv")"
+    || fail "$run/spec/table.md has $(wc -l < "$work/status.tsv") rows and $limits and $config have $(wc -l < "$work/rows.tsv")"
 jq -r '.checks.spec.items[] | [.name, .status, .text] | @tsv' "$run/report.json" > "$work/items.tsv"
 jq -r '.checks.spec.notes[] | select(startswith("stretch row "))' "$run/report.json" \
     | sed -E 's/^stretch row ([a-z_0-9]+), ([^:]*): (.*)$/\1\t\2\t\3/' > "$work/stretch.tsv"
@@ -460,7 +462,7 @@ log "writing $out"
     fi
     echo
     case $loop_form in
-        two_run) echo "The closed loop ran in the two-run form at every corner. The settling run has the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and it gives the lock and the static phase offset. Ten reference cycles of the whole PLL on transistors, started from \`div\` 20 ps late and 20 ps early, give the count, the sign of the correction and the power. The lock rows need the settling run locked and both transistor runs correct. The model is compared with the settling run." ;;
+        two_run) echo "The closed loop ran in the two-run form at every corner. The settling run has the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner, and it gives the lock and the static phase offset. Ten reference cycles of the whole PLL on transistors, started from \`div\` 20 ps late and 20 ps early, give the count, the sign of the correction and the power. Each run's correction is read across its first pulse, net of the mean of the two runs, which start from the same preset. The lock rows need the settling run locked and both transistor runs correct. The model is compared with the settling run." ;;
         whole) echo "The closed loop ran as the whole PLL on transistors for 400 ns at every corner, and the model is compared with that run." ;;
         *) echo "The closed loop did not run in one form at every corner ($loop_forms), so each corner's figures come from the form named there." ;;
     esac

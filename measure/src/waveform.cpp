@@ -209,6 +209,26 @@ LockResult judge_lock(const std::vector<double>& ref_edges, const std::vector<do
     return result;
 }
 
+namespace {
+
+// Tell whether every ratio is exact, no edge is missed and the error shrinks over the run
+bool settles(const CorrectionResult& result)
+{
+    const bool counted = result.count_min && *result.count_min == result.ratio && *result.count_max == result.ratio;
+    const bool shrinks = result.error_first_ps && result.error_last_ps &&
+                         std::fabs(*result.error_last_ps) < std::fabs(*result.error_first_ps);
+    return result.missed_edges == 0 && counted && shrinks;
+}
+
+// Tell whether a change of the control has the sign of the first error (a late div raises it)
+bool follows(const CorrectionResult& result, double change)
+{
+    return result.error_first_ps && *result.error_first_ps != 0.0 && change != 0.0 &&
+           (change > 0.0) == (*result.error_first_ps > 0.0);
+}
+
+}
+
 CorrectionResult judge_correction(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                                   const std::vector<double>& osc_edges, const std::vector<double>& time,
                                   const std::vector<double>& control, int cycles, int ratio)
@@ -266,13 +286,23 @@ CorrectionResult judge_correction(const std::vector<double>& ref_edges, const st
     result.pulse_change = time_average(time, control, stop + eighth, stop + 2 * eighth) -
                           time_average(time, control, start - eighth, start);
 
-    const bool counted = result.count_min && *result.count_min == ratio && *result.count_max == ratio;
-    const bool shrinks = result.error_first_ps && result.error_last_ps &&
-                         std::fabs(*result.error_last_ps) < std::fabs(*result.error_first_ps);
-    const bool follows = result.error_first_ps && *result.error_first_ps != 0.0 &&
-                         (result.pulse_change > 0.0) == (*result.error_first_ps > 0.0) &&
-                         result.pulse_change != 0.0;
-    result.corrects = result.missed_edges == 0 && counted && shrinks && follows;
+    result.ratio = ratio;
+    result.corrects = settles(result) && follows(result, result.pulse_change);
+    return result;
+}
+
+CorrectionResult judge_against(const CorrectionResult& run, const CorrectionResult& twin)
+{
+    if (!run.error_first_ps || !twin.error_first_ps || *run.error_first_ps == 0.0 ||
+        (*run.error_first_ps > 0.0) == (*twin.error_first_ps > 0.0))
+        throw std::runtime_error("the twin run must start from the other side of lock");
+    if (run.cycles != twin.cycles || run.ratio != twin.ratio)
+        throw std::runtime_error("the twin run was judged over other cycles or another ratio");
+
+    CorrectionResult result = run;
+    result.common_change = 0.5 * (run.pulse_change + twin.pulse_change);
+    result.net_change = run.pulse_change - *result.common_change;
+    result.corrects = settles(result) && follows(result, *result.net_change);
     return result;
 }
 

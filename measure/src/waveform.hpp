@@ -76,6 +76,9 @@ struct CorrectionResult {
     std::optional<double> error_last_ps;
     double control_change = 0.0;
     double pulse_change = 0.0;
+    std::optional<double> common_change;
+    std::optional<double> net_change;
+    int ratio = 0;
     bool corrects = false;
     double window_start = 0.0;
     double window_stop = 0.0;
@@ -94,6 +97,12 @@ struct CorrectionResult {
 CorrectionResult judge_correction(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                                   const std::vector<double>& osc_edges, const std::vector<double>& time,
                                   const std::vector<double>& control, int cycles, int ratio);
+
+// Judge a run against its twin from the other side of lock, started from the same preset with a
+// first error of the other sign. What the control does on its own, the pump's switching kick and the
+// drift from the run's start, is the same in both, so their mean pulse change is the common part and
+// the run corrects only when its pulse change net of it follows its first error.
+CorrectionResult judge_against(const CorrectionResult& run, const CorrectionResult& twin);
 
 double time_average(const std::vector<double>& time, const std::vector<double>& value, double from,
                     double to);

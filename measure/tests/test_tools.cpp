@@ -265,6 +265,26 @@ void add_tool_tests(Suite& suite, const Paths& paths)
         expect_near(figure(run, "control_change_mv"), -4.0, 0.01, "control_change_mv");
     });
 
+    suite.add("correction_measure: judged against the run from the other side", [=] {
+        // Both runs rise from 5 ns, div late by 2 mV a ns and div early by 1 mV a ns, so div early reads
+        // a rise on its own (0.75 mV from 4.48-4.98 ns to 5.5-6.0 ns against 1.54 mV for div late), and
+        // net of the two runs' mean its change is a fall of half their difference
+        const std::string late = correction_table(paths, "twin_late", 20, 12, 2e-3);
+        const std::string early = correction_table(paths, "twin_early", -20, -12, 1e-3);
+        const Run alone = signals::run_tool(correction, work, correction_arguments(early));
+        expect(figure(alone, "corrects") == 0, "div early corrects with a rising vctrl");
+        const Run run = signals::run_tool(correction, work, correction_arguments(early) + " --against " + late);
+        expect(figure(run, "corrects") == 1, "div early does not correct against its twin");
+        expect_near(figure(run, "pulse_change_mv"), 0.75, 0.005, "pulse_change_mv");
+        expect_near(figure(run, "common_change_mv"), 1.145, 0.005, "common_change_mv");
+        expect_near(figure(run, "net_change_mv"), -0.395, 0.005, "net_change_mv");
+        expect_failure(signals::run_tool(correction, work, correction_arguments(early) + " --against " + early),
+                       "other side of lock");
+        expect_failure(signals::run_tool(correction, work,
+                                         correction_arguments(early) + " --against " + work + "/absent.txt"),
+                       "cannot open");
+    });
+
     suite.add("correction_measure: missing control column or --n fails", [=] {
         const std::string table = correction_table(paths, "plain", 20, 12, 1e-3);
         expect_failure(signals::run_tool(correction, work,

@@ -378,6 +378,51 @@ void add_waveform_tests(Suite& suite)
         expect(!result.corrects, "late div corrects with a falling drift alone");
     });
 
+    suite.add("correction: against its twin, net of a common kick", [] {
+        // A kick of +1.4 mV across the first pulse in both runs, as the pump's switching leaves at ss,
+        // and a correction of 1.3 mV with the sign of each first error: div early reads +0.1 mV on its
+        // own and fails, and net of the mean of the two runs it lowers the control by 1.3 mV
+        const auto run = [](double first_ps, double last_ps, double correction) {
+            Correction twin(first_ps, last_ps, 0.0);
+            const double after = first_ps > 0.0 ? 5.03 * ns : 5.0 * ns;
+            for (std::size_t i = 0; i < twin.time.size(); ++i)
+                twin.control[i] = 0.35 + (twin.time[i] < after ? 0.0 : 1.4e-3 + correction);
+            return twin.judge();
+        };
+        const CorrectionResult late = run(17.0, 2.9, 1.3e-3);
+        const CorrectionResult early = run(-23.0, 5.3, -1.3e-3);
+        expect(late.corrects && !early.corrects, "the kick alone should fail div early and pass div late");
+
+        const CorrectionResult late_net = judge_against(late, early);
+        const CorrectionResult early_net = judge_against(early, late);
+        expect(late_net.corrects, "div late does not correct against its twin");
+        expect(early_net.corrects, "div early does not correct against its twin");
+        expect_near(*early_net.common_change, 1.4e-3, 1e-9, "common change (V)");
+        expect_near(*early_net.net_change, -1.3e-3, 1e-9, "div early's net change (V)");
+        expect_near(*late_net.net_change, 1.3e-3, 1e-9, "div late's net change (V)");
+    });
+
+    suite.add("correction: against its twin, a wrong sign does not correct", [] {
+        // Both runs move the control the same way and by unequal steps, so the net of one of them
+        // has the wrong sign whichever order they are given in
+        const auto run = [](double first_ps, double step) {
+            Correction twin(first_ps, first_ps / 2, 0.0);
+            for (std::size_t i = 0; i < twin.time.size(); ++i)
+                twin.control[i] = 0.35 + (twin.time[i] < 5.03 * ns ? 0.0 : step);
+            return twin.judge();
+        };
+        const CorrectionResult late = run(20.0, 0.5e-3);
+        const CorrectionResult early = run(-20.0, 2.0e-3);
+        expect(!judge_against(late, early).corrects, "div late corrects with a net fall");
+        expect(!judge_against(early, late).corrects, "div early corrects with a net rise");
+    });
+
+    suite.add("correction: a twin from the same side fails", [] {
+        const CorrectionResult late = Correction(20.0, 12.0, 1e-3).judge();
+        const CorrectionResult also_late = Correction(15.0, 10.0, 1e-3).judge();
+        expect_error([&] { judge_against(late, also_late); }, "other side of lock");
+    });
+
     suite.add("correction: too few cycles fails", [] {
         const Correction run(20.0, 12.0, 1e-3);
         expect_error([&] { run.judge(40); }, "judged reference cycles");

@@ -9,13 +9,13 @@ namespace {
 
 const char* usage =
     "correction_measure --table FILE --ref COL --div COL --osc COL --control COL --supply-current COL "
-    "--vdd V --n N [--cycles K] [--threshold V]";
+    "--vdd V --n N [--cycles K] [--threshold V] [--against FILE]";
 
 void measure_correction(int argc, char** argv)
 {
     const Options options(argc, argv,
                           {"table", "ref", "div", "osc", "control", "supply-current", "vdd", "n", "cycles",
-                           "threshold"});
+                           "threshold", "against"});
     if (!options.arguments().empty())
         throw UsageError("unexpected argument " + options.arguments().front());
 
@@ -27,26 +27,32 @@ void measure_correction(int argc, char** argv)
     const int ratio = static_cast<int>(options.integer("n"));
     const int cycles = static_cast<int>(options.integer("cycles", 10));
 
-    // Read every column before measuring
-    const Table table = Table::read(options.text("table"));
-    const std::vector<double>& time = table.time();
-    const std::vector<double>& ref = table.column(options.text("ref"));
-    const std::vector<double>& div = table.column(options.text("div"));
-    const std::vector<double>& osc = table.column(options.text("osc"));
-    const std::vector<double>& control = table.column(options.text("control"));
-    const std::vector<double>& current = table.column(options.text("supply-current"));
+    // Judge the first cycles of a table
+    const auto judge = [&](const Table& table) {
+        const std::vector<double>& time = table.time();
+        return judge_correction(edges(time, table.column(options.text("ref")), threshold, Edge::rising),
+                                edges(time, table.column(options.text("div")), threshold, Edge::rising),
+                                edges(time, table.column(options.text("osc")), threshold, Edge::rising), time,
+                                table.column(options.text("control")), cycles, ratio);
+    };
 
-    // Judge the first cycles and average the supply power over them
-    const CorrectionResult result = judge_correction(
-        edges(time, ref, threshold, Edge::rising), edges(time, div, threshold, Edge::rising),
-        edges(time, osc, threshold, Edge::rising), time, control, cycles, ratio);
-    const double power = average_power_mw(time, current, vdd, result.window_start, result.window_stop);
+    // Judge the run, and net of its twin from the other side of lock where one is given
+    const Table table = Table::read(options.text("table"));
+    const std::vector<double>& current = table.column(options.text("supply-current"));
+    CorrectionResult result = judge(table);
+    if (options.has("against"))
+        result = judge_against(result, judge(Table::read(options.text("against"))));
+    const double power = average_power_mw(table.time(), current, vdd, result.window_start, result.window_stop);
 
     print_figure("corrects", static_cast<long>(result.corrects));
     print_figure("error_first_ps", result.error_first_ps);
     print_figure("error_last_ps", result.error_last_ps);
     print_figure("control_change_mv", 1e3 * result.control_change);
     print_figure("pulse_change_mv", 1e3 * result.pulse_change);
+    if (result.common_change) {
+        print_figure("common_change_mv", 1e3 * *result.common_change);
+        print_figure("net_change_mv", 1e3 * *result.net_change);
+    }
     print_figure("count_min", result.count_min);
     print_figure("count_max", result.count_max);
     print_figure("missed_edges", static_cast<long>(result.missed_edges));

@@ -15,7 +15,7 @@ The benches must set `wr_singlescale` and `wr_vecnames` before `wrdata`, so that
 | Tool | Command | Figures |
 |---|---|---|
 | Lock | `loop_measure --table FILE --ref COL --div COL --osc COL --supply-current COL --vdd V --n N [--cycles K] [--tolerance-ps T] [--settle-ps S] [--threshold V] [--flag COL] [--power-from S --power-to S] [--phase-out FILE]` | `locked`, `phase_offset_ps`, `settling_ps`, `phase_error_max_ps`, `missed_edges`, `count_min`, `count_max`, `ref_count_min`, `ref_count_max`, `power_mw`, `cycles`, `flag_cycles` (with `--flag`) |
-| Correction | `correction_measure --table FILE --ref COL --div COL --osc COL --control COL --supply-current COL --vdd V --n N [--cycles K] [--threshold V]` | `corrects`, `error_first_ps`, `error_last_ps`, `control_change_mv`, `pulse_change_mv`, `count_min`, `count_max`, `missed_edges`, `power_mw`, `cycles` |
+| Correction | `correction_measure --table FILE --ref COL --div COL --osc COL --control COL --supply-current COL --vdd V --n N [--cycles K] [--threshold V] [--against FILE]` | `corrects`, `error_first_ps`, `error_last_ps`, `control_change_mv`, `pulse_change_mv`, `common_change_mv`, `net_change_mv`, `count_min`, `count_max`, `missed_edges`, `power_mw`, `cycles` |
 | Pulse width | `pulse_measure --table FILE [--table FILE ...] --column COL --period-ps P [--from S --to S] [--threshold V]` | `min_high_ps`, `min_low_ps`, `min_pulse_pct` |
 | Frequency | `freq_measure --table FILE --column COL [--from S --to S] [--threshold V]` | `f_ghz`, `first_rise_s` |
 | Mismatch | `mismatch INPUT OUTPUT` | `devices` |
@@ -36,7 +36,9 @@ With `--phase-out`, the tool writes a header line `time phase_error_ps` and then
 
 ## Correction
 
-`correction_measure` judges a run that starts near lock with a small phase error, over its first K judged reference cycles. It pairs edges and counts division ratios as `loop_measure` does. `pulse_change_mv` reads the first correction across its pulse alone: the control's mean over an eighth of a reference period that starts an eighth of a period after the later edge of the first judged pair, where the PFD and pump have turned off, less its mean over the eighth of a period that ends at the pair's earlier edge, where they have not yet acted. A control that still drifts from the run's start (the pump's stacks settling from their initial conditions) moves it by about a quarter period's drift, where it would move a reading over the whole cycle by a period's. `control_change_mv`, the control's value at the earlier edge of the second judged pair less its value at the earlier edge of the first, is the step that the first correction leaves over the whole cycle, and is printed beside it. The run corrects (`corrects` = 1) when no edge is missed, every division ratio is exactly N, the phase error's magnitude is smaller in the last cycle than in the first, and the pulse change has the sign of the first error, because a late `div` must raise `vctrl`. `power_mw` is averaged from the first to the last of those reference edges.
+`correction_measure` judges a run that starts near lock with a small phase error, over its first K judged reference cycles. It pairs edges and counts division ratios as `loop_measure` does. `pulse_change_mv` reads the first correction across its pulse alone: the control's mean over an eighth of a reference period that starts an eighth of a period after the later edge of the first judged pair, where the PFD and pump have turned off, less its mean over the eighth of a period that ends at the pair's earlier edge, where they have not yet acted. A control that still drifts from the run's start (the pump's stacks settling from their initial conditions) moves it by about a quarter period's drift, where it would move a reading over the whole cycle by a period's. `control_change_mv`, the control's value at the earlier edge of the second judged pair less its value at the earlier edge of the first, is the step that the first correction leaves over the whole cycle, and is printed beside it. The run corrects (`corrects` = 1) when no edge is missed, every division ratio is exactly N, the phase error's magnitude is smaller in the last cycle than in the first, and the pulse change has the sign of the first error, because a late `div` must raise `vctrl`.
+
+With `--against` the run is judged beside its twin, a run from the same preset with a first error of the other sign, whose table has the same columns. The mean of the two pulse changes (`common_change_mv`) is what the control does in both runs alike, the pump's switching kick across the pulse and any drift from the start, and the run then corrects only when its pulse change less that mean (`net_change_mv`) has the sign of its first error. A twin from the same side of lock fails. `power_mw` is averaged from the first to the last of those reference edges.
 
 ## Pulse width and frequency
 
