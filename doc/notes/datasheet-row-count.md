@@ -6,8 +6,8 @@
 
 ## Cause
 
-Not traced. The run's table holds one line for each row, the two stretch rows (`divider_range_stretch` and `jitter_stretch`) among them, and the generator compares that count with the rows that it reads from the limits file. Which four lines the two counts differ by was not worked out.
+The run's table holds a line for every row that signoff judged, which are the 23 rows of the limits file and the four rows of the bias (`bias_vmid_spread`, `bias_output_spread`, `bias_start` and `bias_vmid_supply`) that the configuration adds in its own `[[spec]]` entries. `doc/datasheet.sh` read its rows from the limits file alone, so it counted 23 against 27.
 
-## Status
+## Fix
 
-Open (`datasheet` in `signoff/pending`). The generator's check must be mended and the datasheet made again from the final run of the final tree.
+The generator reads its rows from the limits file and then from the configuration (commit 620084b). With the step that names the run's commit replaced in a scratch copy, because the tree had changed since that run, it wrote a datasheet of 143 lines and its three plots from the CI run of commit fa129d0, with the bias's rows in the table. The datasheet of the release is made from the final CI run, which README names.

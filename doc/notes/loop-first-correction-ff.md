@@ -37,6 +37,18 @@ The CI run on a clean clone of commit cef9d1c, whose benches all ran to their en
 
 Across the pulse the common part is as large as the correction. It is a kick of the pump's switching that is the same in both runs and has gone by the next reference edge, since the reading over the whole cycle has almost none of it at ss. The reading across the pulse therefore fails at ss from `div` early (`lock_corners` reads 0 at ss), and the reading over the whole cycle fails at ff from `div` late. The correction itself has the right sign and three times the size of the smallest common part at every corner in both readings.
 
+## Reading net of the twin run
+
+Since commit 620084b the loop bench gives `correction_measure` the other run's table with `--against`. Each run's pulse change is taken net of the mean of the two runs' pulse changes (`common_change_mv`), and the run corrects when what is left (`net_change_mv`) has the sign of its first error. The two runs start from the same preset and differ only in the side of the first error, so the mean holds the pump's switching kick and the drift from the start, and the net changes of the two runs are equal and opposite.
+
+The tool was run with `--against` on the six tables of the CI run of commit fa129d0, outside a bench. Every run corrects.
+
+| Corner | Common part (mV) | Net change, `div` late and early (mV) |
+|---|---|---|
+| tt | +1.142 | +1.646, −1.646 |
+| ss | +1.429 | +1.326, −1.326 |
+| ff | −0.738 | +2.160, −2.160 |
+
 ## Status
 
-Open. The reading across the first pulse mends ff and breaks ss, so `lock_corners` stays in `signoff/pending` at ss. The sign of each run's correction has to be read net of what `vctrl` does on its own, for example against the mean of the two runs from either side, which start from the same preset. That was not built in this tree. The crossings of `make crossings` were run before the change, with the reading over the whole first cycle.
+Mended in commit 620084b, with tests of a common kick that fails a run read alone, of unequal steps given in both orders and of a twin from the same side. The sign-off figures come from the final CI run, which README names.
