@@ -46,7 +46,7 @@ The pump bench of the same run, which draws the same devices over its own eight 
 
 ## Redesign of the reference mirror and the sink
 
-The sizes of this section are on the branch `pump` (attempt 6 is its commit f5c7399) and not in this tree, whose pump is still the one drawn above, because the fast corner did not run to its end and the match at ss stayed outside 5 %.
+The sizes of this section are on the branch `pump` (attempt 6 is its commit f5c7399, the decks' presets from the idle operating point its commit 8a00df3 and attempt 21 its commit 0e0ca0d) and not in this tree, whose pump is still the one drawn above, because the match at ss and 0.50 V stays outside 5 % and neither the pump bench nor the loop's rows have run on the new sizes.
 
 ### Method
 
@@ -86,11 +86,61 @@ Sizes are fins by gates. "Unit" is the sink's unit of 10 µA, and NN1 takes four
 | 3 | 576, 2560 by 6 | 48 by 6, 12 by 6 | 8 by 4, 16 by 1 | tt | 44.30 | 10.2 (DC) | not run | −0.99, −1.28, +0.62 |
 | 4 | 3456, 15360 by 4 | 128 by 16, 16 by 8 | 32 by 4, 16 by 1 | tt | 45.77 | seed 2 at 0.35 V found no operating point | | −1.26, −1.76, +1.95 |
 | 5 | 3456, 14500 by 4 | 128 by 16, 16 by 8 | 8 by 4, 16 by 1 | tt | 43.26 | 5.6 | −0.99, 5.22 / −0.91, 2.94 / +1.65, 7.68 | −0.73, −0.72, +1.21 |
-| 6, f5c7399 | 3456, 14500 by 4 | 128 by 16, 16 by 8 | 16 by 4, 32 by 2 | tt | 43.25 | 5.7 | −0.74, 2.37 / −0.91, 1.03 / +2.07, 4.51 | −1.23, −1.20, +1.03 |
-| 6, f5c7399 | | | | ss | 38.16 | 4.4 | +2.12, 3.24 / +0.19, 2.23 / +0.80, 7.13 | +1.24, −0.79, −1.18 |
-| 6, f5c7399 | | | | ff | 53.50 | seed 1 at 0.35 V found no operating point | | −0.74, −0.32, −0.58 |
+| 6 | 3456, 14500 by 4 | 128 by 16, 16 by 8 | 16 by 4, 32 by 2 | tt | 43.25 | 5.7 | −0.74, 2.37 / −0.91, 1.03 / +2.07, 4.51 | −1.23, −1.20, +1.03 |
+| 6 | | | | ss | 38.16 | 4.4 | +2.12, 3.24 / +0.19, 2.23 / +0.80, 7.13 | +1.24, −0.79, −1.18 |
+| 6 | | | | ff | 53.50 | seed 1 at 0.35 V found no operating point | | −0.74, −0.32, −0.58 |
+| 21, committed | 3456, 14500 by 4 | 128 by 16, 16 by 8 | 16 by 4 and 32 by 4, 32 by 2, NN14 8 by 8, NP10 and NP11 16 by 16 | tt | 43.59 | 5.5 | −1.16, 1.96 / −0.90, 0.98 / +2.72, 3.74 | −1.69, −1.69, +1.76 |
+| 21, committed | | | | ss | 38.00 | 4.5 | +1.89, 2.49 / +0.31, 2.28 / +0.26, 6.27 | +0.91, −0.65, −1.68 |
+| 21, committed | | | | ff | 53.44 | 6.7 | −0.66, 1.37 / +1.06, 1.82 / −0.47, 1.05 | −1.15, −0.46, −0.78 |
 
 A capacitor on `vdum` again made the match worse. With attempt 5 the offset of the amplifier at 0.50 V over 24 seeds at DC was 8.5 mV σ, 7.0 mV of it from the NMOS pair NN12 and NN13 and 3.8 mV from its load NP10 and NP11. Pairs of 32 fins by 4 gates cost about 1 % of nominal match, so attempt 6 takes 16 by 4 and gives NP3 a second gate, which lowers its output conductance at the top of the window.
+
+### Replica amplifier at the top of the window
+
+At ss and vctrl = 0.50 V the replica amplifier's NMOS pair runs out of headroom. In the idle operating point of attempt 6 (both currents into `vdum`) tn sits at 0.261 V, na at 0.306 V and vbp at 0.307 V, so NN12 and NN13 have less than 50 mV across them and the pair's transconductance is low. The PMOS pair is nearly off there, because tp is held near the supply. The amplifier's output range is narrow as well. With NP3 at 24, 32, 40, 48 and 64 fins by 2 gates, the nominal up current at 0.50 V moves from 35.4 to 38.1, 39.9, 41.0 and 42.2 µA against a down current of 38.5 µA, because vbp meets a limit of that range on either side of 32 fins.
+
+You can split the match over the devices with the hook `keep` of the evaluation script, which keeps the mismatch on the pump's devices whose names match and sets it to zero on every other device of the deck. The draws of the kept devices are the same as in the full run. Attempt 6 at ss and 0.50 V gives:
+
+| Devices that keep their mismatch | Run | 3σ of the match (%) |
+|---|---|---|
+| every device | `final` | 7.13 |
+| amplifier (NP6 to NP11, NN10 to NN14) | `kamp` | 6.42 |
+| NMOS half (NN12, NN13, NN14, NP10, NP11) | `knside` | 4.48 |
+| NN14 alone | `knn14` | 2.28 |
+| PMOS half (NP6 to NP9, NN10, NN11) | `kpside` | 2.82 |
+| steering (NP4, NP5, NN8, NN9) | `ksw` | 2.79 |
+| sources, mirrors and trim switches (NP1 to NP3, NN1, NN3 to NN7) | `ksrc` | 1.87 |
+
+Each attempt below changes attempt 6 as named and ran the nominal die and seeds 1 to 8 at ss and 0.50 V alone (`levels=0.50 ./eval.sh ss RUN`).
+
+| Attempt | Change | Run | Nominal up, down (µA) | Nominal match (%) | Match mean, 3σ (%) |
+|---|---|---|---|---|---|
+| 6 | none | `final` | 38.08, 38.53 | −1.18 | +0.80, 7.13 |
+| 7 | NN12, NN13 32 by 4, NP10, NP11 16 by 8 | `a7` | 35.92, 38.53 | −7.01 | −5.27, 5.16 |
+| 8 | NN12, NN13 32 by 4 | `a7b` | 37.88, 38.47 | −1.52 | +0.41, 6.78 |
+| 9 | NP10, NP11 16 by 8 | `a7c` | 36.65, 38.58 | −5.13 | −3.25, 5.92 |
+| 10 | NP10, NP11 16 by 16 | `c7a` | 38.08, 38.56 | −1.25 | +0.89, 6.80 |
+| 11 | NP3 64 by 2 | `c7b` | 42.19, 38.53 | +9.07 | +11.83, 14.82 |
+| 12 | NP3 32 by 3 | `c7c` | 34.28, 38.52 | −11.66 | −11.69, 5.21 |
+| 13 | NP3 24 by 2 | `c7d` | 35.42, 38.53 | −8.42 | −6.57, 5.59 |
+| 14 | NP3 48 by 2 | `c7e` | 40.99, 38.53 | +6.19 | +8.52, 11.31 |
+| 15 | NP3 40 by 2 | `c7f` | 39.85, 38.53 | +3.36 | +5.49, 9.16 |
+| 16 | NP10, NP11 lvt, NP3 48 by 2 | `c8c` | 38.13, 38.57 | −1.14 | +0.86, 7.90 |
+| 17 | NP4, NP5 12 fins | `c9a` | 40.30, 38.39 | +4.84 | +6.24, 9.25 |
+| 18 | NN14 8 by 8 | `c10a` | 38.07, 38.54 | −1.23 | +0.72, 6.69 |
+| 19 | as 18, Ccomp 4 pF | `c10b` | 37.91, 38.53 | −1.62 | +0.37, 6.63 |
+| 20 | as 18, NN12, NN13 rvt | `d1` | 38.00, 38.57 | −1.49 | +0.59, 7.35 |
+| 21 | as 18, NN12, NN13 32 by 4, NP10, NP11 16 by 16 | `e1` | 37.85, 38.50 | −1.68 | +0.26, 6.27 |
+
+Wider loads (attempts 7 and 9) lower their share of the offset but raise na, and the pair's drains then stand at different levels, which shifts the nominal match by 4 to 6 %. Loads of 16 by 16 keep the current density of 8 by 8, so na stays put. In attempt 16 the lvt loads with NP3 at 48 fins put vbp and na within 3 mV of each other and the idle offset of `vdum` fell from 0.8 to 0.15 mV, yet the seeds spread more, because the loads then run deeper in weak inversion. NN14 of 3 by 3 was half a unit of the old sink, and at 8 by 8 it is half a unit of the new one. A larger Ccomp changed little, so the spread is not the slew of vbp after one-sided pulses.
+
+Attempt 21 is committed. Over the whole window it gives the rows of attempt 21 in the first table, with the best match at ss and 0.50 V of every attempt whose nominal match stayed within 2 %, but still above 5 %.
+
+### Operating point of the pump decks
+
+Seed 1 at ff and 0.35 V stopped with "Transient op failed, timestep too small". Its log shows that both gmin steppings failed and source stepping then failed as well. The other decks at ff and most at ss had reached their operating point by source stepping alone, so the failure of one seed was a matter of luck. The solver starts every node of the pump at 0 V except vbp and vdum, and at ib_pump = 0 V the reference mirror's 3456 and 14500 fins a gate carry amps against the bias's 10 µA. A preset of ib_pump and the mirror's stack nodes let seed 1 converge by source stepping, but attempt 21 then failed at ff and 0.20 V for the nominal die, so a few presets only move the failure about.
+
+The pump decks of the fit's script now preset every node of the pump, ib_pump, ib_amp and vmid from the nominal die's idle operating point at the deck's vctrl (`pump_idle_point`, one static run of about 7 s a level, written to `pump_idle_VCTRL.op` and shared by the seeds), and the PFD in its reset state with ref and div low, as the deck's sources start. At ff every one of the 27 decks of attempt 21 then converged without gmin or source stepping, seed 1 at 0.35 V included. At tt and ss most decks still reach their operating point by source stepping (26 of 27 at tt, 20 of 27 at ss), which the presets do not change. The hold, release and lock window decks keep their own presets and were not run.
 
 ### Pump bench of attempt 6
 
@@ -108,4 +158,6 @@ One seed deck at 0.20 V (`ngspice -b seed_1_0.20.sp`, one thread) took 18.1 s of
 
 ### Status
 
-Open. With attempt 6 the down current spreads by 5.7 % at tt and 4.4 % at ss, within ±10 %. The match at 0.50 V is 7.13 % (3σ) at ss against 5 %, ff has not run to its end because seed 1 at 0.35 V found no operating point from the deck's node sets, and the worst seed's static offset at tt moved out to 11.96 ps. The loop's bandwidth rows were not run with the new currents, which are 6 % higher at ss.
+Open. With attempt 21 the down current spreads by 5.5 % at tt, 4.5 % at ss and 6.7 % at ff (3σ at 0.35 V), within ±10 %. The up and down currents match within 5 % (3σ) at every level at tt and ff and at 0.20 and 0.35 V at ss, but at ss and 0.50 V they reach 6.27 % (7.13 % for attempt 6), where the NMOS pair's headroom sets the match. Every pump deck at ff now finds its operating point. The pump bench has not run on attempt 21, so the worst seed's static offset at tt (11.96 ps for attempt 6) is not known for it, and the loop's bandwidth rows have not run with the new currents. The pump has 154 devices in place of 133, and one seed deck at 0.20 V (`ngspice -b seed_1_0.20.sp`, one thread) takes 22.2 s of user time in place of 27.5 s, with the sweeps of other runs loading the machine.
+
+None of these sizes or presets is in this tree, so the sign-off runs of this tree read the pump of commit f5bfbdb.
