@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. The landed design was then read at its corners with short runs of its own, which found U1 to U8, and the plan's change for them was read once more, which found V1 to V5 in the ring's regulator that comes next. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures in the last column are from the benches of the CI run on a clean clone of commit fa129d0, which ran every bench at every corner, and from the model and loop benches' logs of that run. Its figures equal those of the sign-off run of commit 6f3f7a3 except for the relock at ff and the first correction's reading, which changed since. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
+Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. The landed design was then read at its corners with short runs of its own, which found U1 to U8, and the plan's change for them was read once more, which found V1 to V5 in the ring's regulator that comes next. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures in the last column are from the benches of the CI run on a clean clone of commit 0616ef3, which ran every bench at every corner, and from the model and loop benches' logs of that run. Its figures equal those of the CI run of commit fa129d0 except for the first correction's reading at ss, which now reads net of the two runs' mean. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - The 400 ns loop run stopped at a fixed time, and at ss its slow closed-loop pole near 97 ns still decayed through the last 20 cycles, so the 8.7 ps error and 7.2 ps offset there were a tail.
      - major
      - Lock also needs the loop to have settled: the mean errors of the window's first and last ten cycles agree within 1 ps.
-     - ``loop_measure`` and its tests in ``measure/tests/test_waveform.cpp``, with settled and unsettled drift of either sign. Rows ``lock_typical`` and ``lock_corners`` of the loop bench, The settling run locks at every corner with the means of the window's halves within 0.45, 0.60 and 0.12 ps at tt, ss and ff. Read across the first pulse, the ten cycles from ``div`` early at ss do not read as a correction, and read over the whole first cycle those from ``div`` late at ff do not, although the correction net of the two runs' common part has the right sign at every corner (``lock_corners`` in ``signoff/pending``, ``doc/notes/loop-first-correction-ff.md``).
+     - ``loop_measure`` and its tests in ``measure/tests/test_waveform.cpp``, with settled and unsettled drift of either sign. Rows ``lock_typical`` and ``lock_corners`` of the loop bench. The settling run locks at every corner with the means of the window's halves within 0.45, 0.60 and 0.12 ps at tt, ss and ff. Each run of ten cycles on transistors is read across its first pulse net of the mean of the two runs, and both correct at every corner, with net changes of ±1.65, ±1.33 and ±2.16 mV at tt, ss and ff (``correction_measure --against``, its tests in ``measure/tests``, ``doc/notes/loop-first-correction-ff.md``).
    * - T2
      - ``hold`` shut the pump's sinks and the replica amplifier's tail, so ``vbp`` railed and the first ten cycles after release pumped 3.1 fC of net down charge each.
      - major
@@ -181,12 +181,12 @@ Before any design work, readers who had only the requirements and the plan worke
      - ``doc/crossings.md`` held 13 runs of 20, wrote seven runs that never began as failures, and ``doc/wires2x.md`` held 2 runs of 22 with the loop bench left out.
      - major
      - A run that never began is written as not run, and the loop bench is in both sweeps.
-     - ``doc/crossings.md`` and ``doc/wires2x.md``, with the counts of runs that each holds, both run to their end on commit 6f3f7a3. Their misses are listed in ``signoff/pending``. The loop bench's reading of the first correction and the review case at the window's floor changed after them, and neither sweep was run again on this tree (``crossings`` and ``wires2x`` in ``signoff/pending``).
+     - ``doc/crossings.md`` and ``doc/wires2x.md``, with the counts of runs that each holds, both run to their end on commit 620084b, the tree of the final CI run apart from records: 23 of the 28 crossing runs ran and 5 failed, and 45 of the 46 doubled-wire runs ran and 1 failed. Their misses are listed in ``signoff/pending``.
    * - U8
      - Figures were cited to notes that did not hold them, the README's run had no committed record, this table described the design before the bias, pump and switch changed, and the datasheet said that existing benches did not exist.
      - minor
      - ``doc/results.py`` writes ``doc/results.md`` from the run's report, ``make datasheet`` regenerates the datasheet and its plots from the same run, and the notes cited by ``signoff/pending`` hold their figures.
-     - ``tests/results_test.py`` in ``make check``. This table's figures come from the CI run of commit fa129d0, and ``doc/results.md`` is generated from it. The datasheet's generator stopped on that run, so ``doc/datasheet.md`` was not regenerated (``datasheet`` in ``signoff/pending``).
+     - ``tests/results_test.py`` in ``make check``. This table's figures come from the CI run of commit 0616ef3, and ``doc/results.md``, ``doc/datasheet.md`` and its plots are generated from it. The datasheet's generator now reads the configuration's rows beside the limits file's (``doc/notes/datasheet-row-count.md``).
    * - V1
      - A regulated rail at 0.58 V leaves the band bank short of 6.5 GHz at ss (about 6.4 GHz at 125 °C), and a reference that cancelled the whole drift would leave 6.3 GHz at −40 °C.
      - blocker

@@ -24,6 +24,10 @@ The model bench's fit ran three decks at once at the same priority as every othe
 
 The fit's decks now run at a niceness of 19, so that they take only the cores that the other benches leave. In the CI run on a clean clone of commit fa129d0 the pump and switch benches ended sooner, the loop bench started at ss and ff 19.5 minutes after the benches began, and its three corners ended 35 to 39.5 minutes after. The model bench, whose review cases at tt ended 44 minutes after the benches began, came last, and the benches took 2693 s with the same figures as the run of commit cef9d1c, value for value. Its faults took 799 s, and `.ci/run` ended SIGNOFF OPEN after 59 min 00 s.
 
+## The run of commit 0616ef3
+
+The CI run on a clean clone of commit 0616ef3, with no change to any bench's work since commit fa129d0 beside the reading of the first correction, ran its benches in 2425 s and its faults in 810 s and took 54 min 40 s in all on 8 cores, against 59 min 00 s for commit fa129d0. No run of the same tree was made twice, so how much of the 268 s between the two bench times is the spread between runs was not measured.
+
 ## Status
 
 Open. The benches' total CPU of about 275 minutes (from the crossing runs of commit 6f3f7a3: about 25 minutes a corner for the model bench and 27 for the loop bench, 10 for the pump bench, 5 to 8 for each point of the oscillator bench and 8 for each of the divider's) needs 34 minutes of 8 cores, and the faults' reruns of the model bench need about 12 more, so CI cannot reach 45 minutes by ordering alone. The model bench's fit (against 10 minutes a corner in the architecture's budgets), the pump bench (against 5) and the loop bench's settling run are the parts to cut.
