@@ -28,6 +28,21 @@ The fit's decks now run at a niceness of 19, so that they take only the cores th
 
 The CI run on a clean clone of commit 0616ef3, with no change to any bench's work since commit fa129d0 beside the reading of the first correction, ran its benches in 2425 s and its faults in 810 s and took 54 min 40 s in all on 8 cores, against 59 min 00 s for commit fa129d0. No run of the same tree was made twice, so how much of the 268 s between the two bench times is the spread between runs was not measured.
 
+## Where the model bench's CPU goes
+
+The model bench at tt was run once on a clone of commit c093bb0 with every ngspice deck timed (`fit_cores=8 signoff sim signoff/portile.toml model --corner tt`, 466 s of wall time alone on the machine). It took 2254 s of CPU, of which the fit's decks took 1904 s, the noise estimate's 287 s and the review cases 45 s. No other corner was timed this way.
+
+| Decks | Count | CPU (s) | Longest (s) | What they simulate |
+|---|---|---|---|---|
+| `band_CODE` | 12 | 671 | 122 (code 127) | the oscillator with its loads at seven `vctrl` levels, `.tran 2p` for 7.8 to 29.6 ns |
+| `seed_*` | 24 | 600 | 46 | the bias, PFD and pump with mismatch, 25 ns, and 49 ns with the ladder at 0.35 V |
+| `window_*` | 4 | 311 | 83 | the lock window on its ladder of differences, 73 ns |
+| noise `ring_kicked`, `ring_still` | 2 | 206 | 105 | the ring at band 16 with and without 27 charge kicks, `.tran 1p` for 16.6 ns |
+| `pump_*` | 3 | 114 | 40 | the nominal pump at three levels, 41 ns |
+| every other deck | 75 | 289 | 64 (`target`) | the target search, the header, hold, release, supply, drift, divider, bias and noise points |
+
+In every transient the step stays at its cap all the way (2 ps in the oscillator decks, whose time step caps it, and 5 ps in the pump, seed and window decks), so each deck's CPU follows its simulated length over that cap. The three largest groups hold 72 % of the fit's CPU, and even with all three at zero the bench at tt would keep about 670 s, above the 600 s of the architecture's budget.
+
 ## Status
 
 Open. The benches' total CPU of about 275 minutes (from the crossing runs of commit 6f3f7a3: about 25 minutes a corner for the model bench and 27 for the loop bench, 10 for the pump bench, 5 to 8 for each point of the oscillator bench and 8 for each of the divider's) needs 34 minutes of 8 cores, and the faults' reruns of the model bench need about 12 more, so CI cannot reach 45 minutes by ordering alone. The model bench's fit (against 10 minutes a corner in the architecture's budgets), the pump bench (against 5) and the loop bench's settling run are the parts to cut.
