@@ -81,3 +81,6 @@ echo "flow: done in ${SECONDS} s" >&2
 echo "setup_slack_ps = $setup"
 echo "hold_slack_ps = $hold"
 echo "route_violations = $violations"
+
+# Print the CPU of the finished child processes, the flow and its timing runs
+echo "cpu_seconds = $(awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$$/stat")"

@@ -90,7 +90,7 @@ Two sweeps are run once, outside CI, and their tables are committed with their g
     make crossings JOBS=8
     make wires2x JOBS=8
 
-The first runs each block's shortest bench at the crossings that the specification's ranges allow (`doc/crossings.md`), and the second runs every bench with its wire loads doubled and tabulates how each row's margin moves (`doc/wires2x.md`). Both ran to their end on commit 620084b, the tree of the final CI run apart from records and `signoff/pending`: 23 of the 28 crossing runs ran and 5 failed, and 45 of the 46 doubled-wire runs ran and 1 failed, each with its reason in the tables. The doubled-wire sweep ran its points at the usual loads itself, because no sign-off run of that tree stood beside it. To keep the eight cores busy, each sweep ran as several parts at once, chosen with `--crossing` and `--bench`, and `--table` then wrote each table from every run's folder. The first crossing part was stopped during the loop run at ss and −40 °C, which was then run again from its start, and the first doubled-wire part was stopped after its first model run and the whole doubled-wire sweep begun again with more cores. Two doubled-wire pools were ended while runs of theirs were going, so that other parts could take the runs that they had still to start, and the runs that they had begun went on to their end. Every run in the tables ran whole. The runs that the tables mark as having uncommitted changes ran while one of the two tables, which no bench reads, stood rewritten by a part that had ended. On ASAP7 no analog block is drawn, so the doubled wire loads are the project's layout step, and the specification's layout fault has no layout to act on. `make datasheet` writes `doc/results.md`, the record of the last `signoff run` in the tree, and `doc/datasheet.md` with its plots from that same run. It refuses a tree with uncommitted changes.
+The first runs each block's shortest bench at the crossings that the specification's ranges allow (`doc/crossings.md`), and the second runs every bench with its wire loads doubled and tabulates how each row's margin moves (`doc/wires2x.md`). Both tables come from runs of commit 620084b, whose counts and misses they give (`doc/notes/sweep-runs-620084b.md`). On ASAP7 no analog block is drawn, so the doubled wire loads are the project's layout step. `make datasheet` writes `doc/results.md`, the record of the last `signoff run` in the tree, and `doc/datasheet.md` with its plots from that same run. It refuses a tree with uncommitted changes.
 
 You run everything that CI runs with
 
