@@ -214,4 +214,6 @@ echo "worst_copy = $worst_copy"
 echo "stopped_pll_pct = $stopped_pct"
 echo "stopped_pll_cycles = $stopped_cycles"
 echo "supply_current_ua = $current"
-echo "cpu_seconds = $(( $(cpu_children) - cpu_start ))"
+cpu=$(cpu_children)
+log "took $cpu s of CPU"
+echo "cpu_seconds = $cpu"
