@@ -13,7 +13,6 @@ measure=$root/build/measure/bin
 target_ghz=6.5
 reference_hz=250e6
 seeds=8
-window="0.20 0.35 0.50"
 
 source "$root/benches/fit.sh"
 fit_tools
@@ -30,13 +29,41 @@ cpu_children() {
 
 # Oscillator
 
+# Run the oscillator sweeps at the step in ring_step, in place of the 2 ps that the fit writes
+ring_step=2p
+eval "fit_$(declare -f smooth_reset)"
+smooth_reset() {
+    fit_smooth_reset "$1"
+    sed -i "s/^\.tran 2p /.tran $ring_step /" "$1"
+    grep -q "^\.tran $ring_step " "$1" || { echo "pump: no step to set in $1" >&2; exit 1; }
+}
+
+# Give the step (ps) for 50 steps a cycle at a frequency in GHz
+step_at() {
+    awk -v f="$1" 'BEGIN { printf "%.2fp", int(1e5 / (50 * f)) / 100 }'
+}
+
+# Run a sweep at 50 steps a cycle of the highest frequency in GHz that it should reach. A sweep
+# that reads a higher one runs again at that frequency's step.
+sweep() {
+    local name=$1 code=$2 bound=$3 levels=$4 highest
+    ring_step=$(step_at "$bound")
+    oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
+    highest=$(awk '$1 ~ /^frequency_at_/ && $2 > f { f = $2 } END { print f }' "$name.fig")
+    if awk -v f="$highest" -v b="$bound" 'BEGIN { exit !(f > b) }'; then
+        log "$name reached $highest GHz, above the $bound GHz of its step, so it runs again"
+        ring_step=$(step_at "$highest")
+        oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
+    fi
+}
+
 # Run a code at 0.35 V and keep its frequency. Every sweep leads in with its first level written
 # with a trailing zero, which gives that level's figure a name of its own, because at ss and -40 C
 # the ring is still speeding up from its start until 2.2 ns, after the sweep's first level has begun.
 declare -A frequency
 trial() {
     local code=$1
-    oscillator_sweep "band_$code" "$code" "$(period_estimate "$period" "$code")" 0.350,0.35
+    sweep "band_$code" "$code" "$(code_bound "$code")" 0.350,0.35
     frequency[$code]=$(figure "band_$code" frequency_at_0.35)
     log "code $code runs at ${frequency[$code]} GHz at 0.35 V"
 }
@@ -46,12 +73,17 @@ reaches() {
     awk -v f="$1" -v t="$target_ghz" 'BEGIN { exit !(f >= t) }'
 }
 
-cpu_start=$(cpu_children)
 log "corner $corner at $vdd V and $(corner_temperature) C, target $target_ghz GHz"
 header_start
 period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0.3e-9 | awk '$1 == "f_ghz" { printf "%.4e", 1e-9 / $3 }')
 [ -n "$period" ] || { echo "pump: no period in $dir/kick.txt" >&2; exit 1; }
 log "header filter starts at $head_start V, code 0 runs near $period s"
+
+# Bound a code's frequency at 0.35 V from code 0's period and a fortieth of it a code, with 3 % to
+# spare. A sweep that runs faster than its bound runs again.
+code_bound() {
+    awk -v p="$period" -v c="$1" 'BEGIN { printf "%.4f", 1.03e-9 / (p * (1 + c / 40)) }'
+}
 
 # Close in on the fastest code below the target and its faster neighbour. The first code is
 # guessed from code 0's period with a step of a fortieth of it a code, near what the bank gives
@@ -100,7 +132,8 @@ log "band $code after $trials trials, $target_ghz GHz near $vstart V"
 # on that vctrl when it lies more than 10 mV from the first's centre.
 for sweep in 1 2; do
     levels=$(awk -v v="$vstart" 'BEGIN { printf "%.4f,%.4f,%.4f", v - 0.025, v, v + 0.025 }')
-    oscillator_sweep "gain_$sweep" "$code" "$(period_estimate "$period" "$code")" "${levels%%,*}0,$levels"
+    bound=$(awk -v f="${frequency[$code]}" -v v="${levels##*,}" 'BEGIN { printf "%.4f", 1.03 * f * (1 + 0.65 * (v - 0.35)) }')
+    sweep "gain_$sweep" "$code" "$bound" "${levels%%,*}0,$levels"
     IFS=, read -r low middle high <<< "$levels"
     at_low=$(figure "gain_$sweep" "frequency_at_$low")
     at_middle=$(figure "gain_$sweep" "frequency_at_$middle")
@@ -112,7 +145,7 @@ for sweep in 1 2; do
     awk -v a="$vlock" -v b="$middle" 'BEGIN { exit !((a - b) ^ 2 > 0.01 ^ 2) }' || break
     vstart=$vlock
 done
-log "oscillator took $(( $(cpu_children) - cpu_start )) s of CPU"
+log "oscillator took $(cpu_children) s of CPU"
 
 # Pump
 
@@ -133,72 +166,55 @@ pump_run() {
     simulate "$name"
 }
 
-# Print the up and down currents in uA at one vctrl, from the charge's slope between one-sided
-# pulses of 100 and 200 ps, where turn-on and the reset's overlap cancel
-currents() {
-    local name=$1 vctrl=$2
-    pump_run "$name" "$vctrl" "0 0 100 200 -100 -200" "$netlist" "" "" ".control
-set wr_singlescale
-set wr_vecnames
-tran 2p 25n 0 5p
-wrdata $name.txt i(vforce)
-.endc"
-    table_columns "$name.txt" "i(vforce)"
-    cycle_charges "$name.txt" 0.5e-9 6 | awk '{ charge[NR] = $1 } END {
-        if (NR != 6) exit 1
-        printf "%.4f %.4f\n", 10 * (charge[4] - charge[3]), 10 * (charge[5] - charge[6]) }'
-}
-
 # Print the phase (ps, div after ref) at which the net charge per cycle is zero, from a ladder of
-# seven offsets 5 ps apart after two cycles at its centre. A ladder that misses the crossing is run
-# again 30 ps further, three times at most.
+# five offsets 5 ps apart around a centre on the same 5 ps grid. The first cycle after the
+# operating point already carries the settled charge within 0.003 fC, so the ladder starts at once.
+# A ladder that misses the crossing is run again 20 ps further, four times at most.
 zero_phase() {
-    local name=$1 vctrl=$2 cells=$3 seed=$4 centre=0 attempt offsets result
-    for attempt in 1 2 3; do
-        offsets=$(awk -v c="$centre" 'BEGIN { printf "%d %d", c, c; for (o = c - 15; o <= c + 15; o += 5) printf " %d", o }')
+    local name=$1 vctrl=$2 cells=$3 seed=$4 centre=${5:-0} attempt offsets result
+    for attempt in 1 2 3 4; do
+        offsets=$(awk -v c="$centre" 'BEGIN { for (o = c - 10; o <= c + 10; o += 5) printf "%d ", o }')
         pump_run "$name" "$vctrl" "$offsets" "$cells" "$seed" "" ".control
 set wr_singlescale
 set wr_vecnames
-op
-let middle = v(vmid)
-echo \"vmid = \$&middle\"
-tran 2p 37n 0 5p
+tran 2p 20.5n 0 5p
 wrdata $name.txt i(vforce)
 .endc"
         table_columns "$name.txt" "i(vforce)"
-        result=$(cycle_charges "$name.txt" 0.5e-9 9 | awk -v offsets="$offsets" '
+        result=$(cycle_charges "$name.txt" 0.5e-9 5 | awk -v offsets="$offsets" '
             { charge[NR] = $1 }
             END {
                 split(offsets, offset, " ")
-                if (NR != 9) { print "none"; exit }
-                for (k = 3; k < 9; k++)
+                if (NR != 5) { print "none"; exit }
+                for (k = 1; k < 5; k++)
                     if (charge[k] <= 0 && charge[k + 1] > 0) {
                         printf "%.3f\n", offset[k] - charge[k] * (offset[k + 1] - offset[k]) / (charge[k + 1] - charge[k]); exit }
-                print (charge[3] > 0) ? "below" : (charge[9] <= 0) ? "above" : "none" }')
+                print (charge[1] > 0) ? "below" : (charge[5] <= 0) ? "above" : "none" }')
         case $result in
-            below) log "$name: net charge is positive from $((centre - 15)) ps, next ladder 30 ps earlier"; centre=$((centre - 30)) ;;
-            above) log "$name: net charge is negative up to $((centre + 15)) ps, next ladder 30 ps later"; centre=$((centre + 30)) ;;
+            below) log "$name: net charge is positive from $((centre - 10)) ps, next ladder 20 ps earlier"; centre=$((centre - 20)) ;;
+            above) log "$name: net charge is negative up to $((centre + 10)) ps, next ladder 20 ps later"; centre=$((centre + 20)) ;;
             none) echo "pump: no crossing of zero charge in $dir/$name.txt" >&2; exit 1 ;;
             *) echo "$result"; return ;;
         esac
     done
-    echo "pump: no zero charge within 75 ps in $dir/$name.txt" >&2
+    echo "pump: no zero charge within 90 ps in $dir/$name.txt" >&2
     exit 1
 }
 
 # Print the 250 MHz and 500 MHz amplitudes of vctrl (uV), its peak-to-peak ripple (mV) and its drift
-# per cycle (uV), with the filter free and div offset by the given phase in every cycle. The last
-# two of five cycles are taken, with their drift removed.
+# per cycle (uV), with the filter free from 0.5 ns and div offset by the given phase in every cycle.
+# The first two cycles are taken, with their drift removed. Two cycles later the fundamental moved by
+# 1.3 % at most, against 5 % between steps of 2 and 1 ps.
 ripple() {
     local name=$1 vctrl=$2 phase=$3 cells=$4 seed=$5
-    pump_run "$name" "$vctrl" "$phase $phase $phase $phase $phase" "$cells" "$seed" free ".control
+    pump_run "$name" "$vctrl" "$phase $phase" "$cells" "$seed" free ".control
 set wr_singlescale
 set wr_vecnames
-tran 2p 21n 0 2p
+tran 2p 8.5n 0 2p
 wrdata $name.txt v(vctrl)
 .endc"
     table_columns "$name.txt" "v(vctrl)"
-    awk -v f="$reference_hz" -v name="$name" -v start=12.5e-9 -v middle=16.5e-9 -v stop=20.5e-9 '
+    awk -v f="$reference_hz" -v name="$name" -v start=0.5e-9 -v middle=4.5e-9 -v stop=8.5e-9 '
         NR == 1 { next }
         { time[NR] = $1; value[NR] = $2 }
         function integrate(from, to, kind,    i, a, b, va, vb, total) {
@@ -240,27 +256,11 @@ spur() {
         printf "%.2f", 20 * log(x) / log(10) }'
 }
 
-# Measure the currents over the window without mismatch
-cpu_start=$(cpu_children)
-for level in $window; do
-    read -r up down <<< "$(currents "window_$level" "$level")"
-    [ -n "$down" ] || { echo "pump: no currents at $level V" >&2; exit 1; }
-    tag=${level/./}
-    echo "i_up_ua_$tag = $up"
-    echo "i_dn_ua_$tag = $down"
-    echo "mismatch_pct_$tag = $(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.3f", 200 * (u - d) / (u + d) }')"
-done
-log "window currents took $(( $(cpu_children) - cpu_start )) s of CPU"
-
-# Find the nominal zero-charge phase and the ripple at lock
+# Find the nominal zero-charge phase, and centre the seeds' ladders on it
 cpu_start=$(cpu_children)
 offset=$(zero_phase nominal_phase "$vlock" "$netlist" "")
-middle=$(sed -n 's/^vmid = //p' nominal_phase.log)
-[ -n "$middle" ] || { echo "pump: no vmid in $dir/nominal_phase.log" >&2; exit 1; }
-read -r first second peak drift <<< "$(ripple nominal_ripple "$vlock" "$offset" "$netlist" "")"
-[ -n "$drift" ] || { echo "pump: no ripple from $dir/nominal_ripple.txt" >&2; exit 1; }
-nominal_spur=$(spur "$first" 1)
-log "nominal: zero charge at $offset ps, ripple $peak mV, 250 MHz $first uV, 500 MHz $second uV, drift $drift uV a cycle, spur $nominal_spur dBc"
+centre=$(awk -v o="$offset" 'BEGIN { c = 5 * int((o + 1000 + 2.5) / 5) - 1000; printf "%d", c }')
+log "nominal: zero charge at $offset ps, the seeds' ladders centred at $centre ps"
 log "nominal lock took $(( $(cpu_children) - cpu_start )) s of CPU"
 
 # Repeat with each seed's mismatch on the bias, PFD and pump
@@ -270,7 +270,7 @@ worst_spur=""
 worst_offset=$offset
 worst_offset_seed=0
 for seed in $(seq 1 $seeds); do
-    seed_offset=$(zero_phase "seed_${seed}_phase" "$vlock" "$dir/mismatch.spice" "$seed")
+    seed_offset=$(zero_phase "seed_${seed}_phase" "$vlock" "$dir/mismatch.spice" "$seed" "$centre")
     read -r seed_first seed_second seed_peak seed_drift <<< "$(ripple "seed_${seed}_ripple" "$vlock" "$seed_offset" "$dir/mismatch.spice" "$seed")"
     [ -n "$seed_drift" ] || { echo "pump: no ripple from $dir/seed_${seed}_ripple.txt" >&2; exit 1; }
     seed_spur=$(spur "$seed_first" 1)
@@ -287,17 +287,13 @@ log "mismatch seeds took $(( $(cpu_children) - cpu_start )) s of CPU"
 echo "lock_code = $code"
 echo "lock_vctrl_v = $vlock"
 echo "kvco_ghz_per_v = $kvco"
-echo "vmid_v = $middle"
 echo "static_offset_ps = $offset"
 echo "static_offset_worst_ps = $worst_offset"
 echo "static_offset_worst_seed = $worst_offset_seed"
-echo "ripple_mv = $peak"
-echo "ripple_fundamental_uv = $first"
-echo "ripple_second_uv = $second"
-echo "spur_nominal_dbc = $nominal_spur"
-echo "spur_second_dbc = $(spur "$second" 2)"
 echo "ripple_worst_mv = $worst_peak"
 echo "ripple_worst_fundamental_uv = $worst_first"
 echo "spur_seed = $worst_seed"
 echo "spur_dbc = $worst_spur"
-echo "cpu_s = $(cpu_children)"
+cpu=$(cpu_children)
+log "took $cpu s of CPU"
+echo "cpu_seconds = $cpu"
