@@ -166,38 +166,41 @@ pump_run() {
     simulate "$name"
 }
 
-# Print the phase (ps, div after ref) at which the net charge per cycle is zero, from a ladder of
-# five offsets 5 ps apart around a centre on the same 5 ps grid. The first cycle after the
-# operating point already carries the settled charge within 0.003 fC, so the ladder starts at once.
-# A ladder that misses the crossing is run again 20 ps further, four times at most.
+# Print the phase (ps, div after ref) at which the net charge per cycle is zero, from a pair of
+# offsets 5 ps apart on a 5 ps grid, the lower one given. A pair that misses the crossing is run
+# again at the pair of the grid that holds the crossing extrapolated from its charges, six times
+# at most. The first cycle after the operating point already carries the settled charge within
+# 0.003 fC, so a pair needs no cycle ahead of it.
 zero_phase() {
-    local name=$1 vctrl=$2 cells=$3 seed=$4 centre=${5:-0} attempt offsets result
-    for attempt in 1 2 3 4; do
-        offsets=$(awk -v c="$centre" 'BEGIN { for (o = c - 10; o <= c + 10; o += 5) printf "%d ", o }')
-        pump_run "$name" "$vctrl" "$offsets" "$cells" "$seed" "" ".control
+    local name=$1 vctrl=$2 cells=$3 seed=$4 low=${5:-0} attempt result
+    for attempt in 1 2 3 4 5 6; do
+        pump_run "$name" "$vctrl" "$low $((low + 5))" "$cells" "$seed" "" ".control
 set wr_singlescale
 set wr_vecnames
-tran 2p 20.5n 0 5p
+tran 2p 8.5n 0 5p
 wrdata $name.txt i(vforce)
 .endc"
         table_columns "$name.txt" "i(vforce)"
-        result=$(cycle_charges "$name.txt" 0.5e-9 5 | awk -v offsets="$offsets" '
+        result=$(cycle_charges "$name.txt" 0.5e-9 2 | awk -v low="$low" '
             { charge[NR] = $1 }
             END {
-                split(offsets, offset, " ")
-                if (NR != 5) { print "none"; exit }
-                for (k = 1; k < 5; k++)
-                    if (charge[k] <= 0 && charge[k + 1] > 0) {
-                        printf "%.3f\n", offset[k] - charge[k] * (offset[k + 1] - offset[k]) / (charge[k + 1] - charge[k]); exit }
-                print (charge[1] > 0) ? "below" : (charge[5] <= 0) ? "above" : "none" }')
+                if (NR != 2) { print "none"; exit }
+                a = charge[1]; b = charge[2]
+                if (a <= 0 && b > 0) { printf "%.3f\n", low - a * 5 / (b - a); exit }
+                # Step 10 ps where the pair gives no slope, and at most 30 ps
+                guess = (b > a) ? low - a * 5 / (b - a) : (a > 0) ? low - 10 : low + 10
+                if (guess < low - 30) guess = low - 30
+                if (guess > low + 35) guess = low + 35
+                next_low = 5 * int((guess + 1000) / 5) - 1000
+                if (next_low == low) next_low = (a > 0) ? low - 5 : low + 5
+                printf "miss %d\n", next_low }')
         case $result in
-            below) log "$name: net charge is positive from $((centre - 10)) ps, next ladder 20 ps earlier"; centre=$((centre - 20)) ;;
-            above) log "$name: net charge is negative up to $((centre + 10)) ps, next ladder 20 ps later"; centre=$((centre + 20)) ;;
-            none) echo "pump: no crossing of zero charge in $dir/$name.txt" >&2; exit 1 ;;
+            none) echo "pump: no charges in $dir/$name.txt" >&2; exit 1 ;;
+            miss*) log "$name: no crossing between $low and $((low + 5)) ps, next pair from ${result#miss } ps"; low=${result#miss } ;;
             *) echo "$result"; return ;;
         esac
     done
-    echo "pump: no zero charge within 90 ps in $dir/$name.txt" >&2
+    echo "pump: no zero charge in six pairs in $dir/$name.txt" >&2
     exit 1
 }
 
@@ -256,11 +259,11 @@ spur() {
         printf "%.2f", 20 * log(x) / log(10) }'
 }
 
-# Find the nominal zero-charge phase, and centre the seeds' ladders on it
+# Find the nominal zero-charge phase, and start the seeds' pairs from its pair
 cpu_start=$(cpu_children)
 offset=$(zero_phase nominal_phase "$vlock" "$netlist" "")
-centre=$(awk -v o="$offset" 'BEGIN { c = 5 * int((o + 1000 + 2.5) / 5) - 1000; printf "%d", c }')
-log "nominal: zero charge at $offset ps, the seeds' ladders centred at $centre ps"
+start=$(awk -v o="$offset" 'BEGIN { printf "%d", 5 * int((o + 1000) / 5) - 1000 }')
+log "nominal: zero charge at $offset ps, the seeds' pairs start from $start ps"
 log "nominal lock took $(( $(cpu_children) - cpu_start )) s of CPU"
 
 # Repeat with each seed's mismatch on the bias, PFD and pump
@@ -270,7 +273,7 @@ worst_spur=""
 worst_offset=$offset
 worst_offset_seed=0
 for seed in $(seq 1 $seeds); do
-    seed_offset=$(zero_phase "seed_${seed}_phase" "$vlock" "$dir/mismatch.spice" "$seed" "$centre")
+    seed_offset=$(zero_phase "seed_${seed}_phase" "$vlock" "$dir/mismatch.spice" "$seed" "$start")
     read -r seed_first seed_second seed_peak seed_drift <<< "$(ripple "seed_${seed}_ripple" "$vlock" "$seed_offset" "$dir/mismatch.spice" "$seed")"
     [ -n "$seed_drift" ] || { echo "pump: no ripple from $dir/seed_${seed}_ripple.txt" >&2; exit 1; }
     seed_spur=$(spur "$seed_first" 1)
