@@ -163,7 +163,33 @@ pump_run() {
         sed -i 's/^rforce vctrl vctrl_force 1$/bforce vctrl vctrl_force i = v(vctrl, vctrl_force) * (1 - tanh((time - 0.5e-9) \/ 50e-12)) \/ 2/' "$name.sp"
         grep -q "^bforce " "$name.sp" || { echo "pump: no force to release in $name.sp" >&2; exit 1; }
     fi
+    if [ -s pump_start.nodeset ]; then
+        # Start from the nominal deck's nodes, from which the operating point takes a few
+        # iterations in place of about 1600 of gmin stepping
+        awk '/^\.nodeset / { next } /^\.control$/ && !done { while ((getline line < "pump_start.nodeset") > 0) print line; done = 1 } { print }' \
+            "$name.sp" > "$name.part"
+        mv "$name.part" "$name.sp"
+    fi
     simulate "$name"
+}
+
+# Write every node of the nominal deck at its operating point to pump_start.nodeset as a .nodeset
+# line. The divider and the reference hold their first level until 1 ns, so the offsets do not
+# move this point.
+pump_start() {
+    pump_deck pump_start "$1" 0 pump ".control
+op
+print all
+.endc"
+    ngspice -b pump_start.sp > pump_start.log 2>&1 || true
+    if grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated" pump_start.log; then
+        echo "pump: no operating point for the nominal deck, see $dir/pump_start.log" >&2
+        exit 1
+    fi
+    awk '$2 == "=" && $1 ~ /^[a-z_][a-z0-9_.]*$/ { printf "%s v(%s)=%s", (count++ % 4) ? "" : (count == 1) ? ".nodeset" : "\n+", $1, $3 }
+        END { if (count < 100) exit 1; printf "\n" }' pump_start.log > pump_start.nodeset ||
+        { echo "pump: too few nodes in $dir/pump_start.log" >&2; exit 1; }
+    log "nominal operating point: $(grep -o "v(" pump_start.nodeset | wc -l) nodes"
 }
 
 # Print the phase (ps, div after ref) at which the net charge per cycle is zero, from a pair of
@@ -261,6 +287,7 @@ spur() {
 
 # Find the nominal zero-charge phase, and start the seeds' pairs from its pair
 cpu_start=$(cpu_children)
+pump_start "$vlock"
 offset=$(zero_phase nominal_phase "$vlock" "$netlist" "")
 start=$(awk -v o="$offset" 'BEGIN { printf "%d", 5 * int((o + 1000) / 5) - 1000 }')
 log "nominal: zero charge at $offset ps, the seeds' pairs start from $start ps"
