@@ -79,10 +79,20 @@ period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0
 [ -n "$period" ] || { echo "pump: no period in $dir/kick.txt" >&2; exit 1; }
 log "header filter starts at $head_start V, code 0 runs near $period s"
 
-# Bound a code's frequency at 0.35 V from code 0's period and a fortieth of it a code, with 3 % to
-# spare. A sweep that runs faster than its bound runs again.
+# Bound a code's frequency at 0.35 V by that of the nearest faster code already run, or else from
+# code 0's period and a fortieth of it a code with 10 % to spare. That estimate read 5 % slow at
+# ff, where a 3 % margin made every trial run twice. A sweep that runs faster than its bound runs
+# again.
 code_bound() {
-    awk -v p="$period" -v c="$1" 'BEGIN { printf "%.4f", 1.03e-9 / (p * (1 + c / 40)) }'
+    local code=$1 other nearest=-1
+    for other in "${!frequency[@]}"; do
+        if (( other < code && other > nearest )); then nearest=$other; fi
+    done
+    if (( nearest >= 0 )); then
+        echo "${frequency[$nearest]}"
+    else
+        awk -v p="$period" -v c="$code" 'BEGIN { printf "%.4f", 1.10e-9 / (p * (1 + c / 40)) }'
+    fi
 }
 
 # Close in on the fastest code below the target and its faster neighbour. The first code is
@@ -233,7 +243,7 @@ wrdata $name.txt i(vforce)
 # Print the 250 MHz and 500 MHz amplitudes of vctrl (uV), its peak-to-peak ripple (mV) and its drift
 # per cycle (uV), with the filter free from 0.5 ns and div offset by the given phase in every cycle.
 # The first two cycles are taken, with their drift removed. Two cycles later the fundamental moved by
-# 1.3 % at most, against 5 % between steps of 2 and 1 ps.
+# 1.6 % at most, against 5 % between steps of 2 and 1 ps.
 ripple() {
     local name=$1 vctrl=$2 phase=$3 cells=$4 seed=$5
     pump_run "$name" "$vctrl" "$phase $phase" "$cells" "$seed" free ".control
