@@ -13,7 +13,6 @@ measure=$root/build/measure/bin
 target_ghz=6.5
 reference_hz=250e6
 seeds=8
-window="0.20 0.35 0.50"
 
 source "$root/benches/fit.sh"
 fit_tools
@@ -30,13 +29,41 @@ cpu_children() {
 
 # Oscillator
 
+# Run the oscillator sweeps at the step in ring_step, in place of the 2 ps that the fit writes
+ring_step=2p
+eval "fit_$(declare -f smooth_reset)"
+smooth_reset() {
+    fit_smooth_reset "$1"
+    sed -i "s/^\.tran 2p /.tran $ring_step /" "$1"
+    grep -q "^\.tran $ring_step " "$1" || { echo "pump: no step to set in $1" >&2; exit 1; }
+}
+
+# Give the step (ps) for 50 steps a cycle at a frequency in GHz
+step_at() {
+    awk -v f="$1" 'BEGIN { printf "%.2fp", int(1e5 / (50 * f)) / 100 }'
+}
+
+# Run a sweep at 50 steps a cycle of the highest frequency in GHz that it should reach. A sweep
+# that reads a higher one runs again at that frequency's step.
+sweep() {
+    local name=$1 code=$2 bound=$3 levels=$4 highest
+    ring_step=$(step_at "$bound")
+    oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
+    highest=$(awk '$1 ~ /^frequency_at_/ && $2 > f { f = $2 } END { print f }' "$name.fig")
+    if awk -v f="$highest" -v b="$bound" 'BEGIN { exit !(f > b) }'; then
+        log "$name reached $highest GHz, above the $bound GHz of its step, so it runs again"
+        ring_step=$(step_at "$highest")
+        oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
+    fi
+}
+
 # Run a code at 0.35 V and keep its frequency. Every sweep leads in with its first level written
 # with a trailing zero, which gives that level's figure a name of its own, because at ss and -40 C
 # the ring is still speeding up from its start until 2.2 ns, after the sweep's first level has begun.
 declare -A frequency
 trial() {
     local code=$1
-    oscillator_sweep "band_$code" "$code" "$(period_estimate "$period" "$code")" 0.350,0.35
+    sweep "band_$code" "$code" "$(code_bound "$code")" 0.350,0.35
     frequency[$code]=$(figure "band_$code" frequency_at_0.35)
     log "code $code runs at ${frequency[$code]} GHz at 0.35 V"
 }
@@ -46,12 +73,27 @@ reaches() {
     awk -v f="$1" -v t="$target_ghz" 'BEGIN { exit !(f >= t) }'
 }
 
-cpu_start=$(cpu_children)
 log "corner $corner at $vdd V and $(corner_temperature) C, target $target_ghz GHz"
 header_start
 period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0.3e-9 | awk '$1 == "f_ghz" { printf "%.4e", 1e-9 / $3 }')
 [ -n "$period" ] || { echo "pump: no period in $dir/kick.txt" >&2; exit 1; }
 log "header filter starts at $head_start V, code 0 runs near $period s"
+
+# Bound a code's frequency at 0.35 V by that of the nearest faster code already run, or else from
+# code 0's period and a fortieth of it a code with 10 % to spare. That estimate read 5 % slow at
+# ff, where a 3 % margin made every trial run twice. A sweep that runs faster than its bound runs
+# again.
+code_bound() {
+    local code=$1 other nearest=-1
+    for other in "${!frequency[@]}"; do
+        if (( other < code && other > nearest )); then nearest=$other; fi
+    done
+    if (( nearest >= 0 )); then
+        echo "${frequency[$nearest]}"
+    else
+        awk -v p="$period" -v c="$code" 'BEGIN { printf "%.4f", 1.10e-9 / (p * (1 + c / 40)) }'
+    fi
+}
 
 # Close in on the fastest code below the target and its faster neighbour. The first code is
 # guessed from code 0's period with a step of a fortieth of it a code, near what the bank gives
@@ -100,7 +142,8 @@ log "band $code after $trials trials, $target_ghz GHz near $vstart V"
 # on that vctrl when it lies more than 10 mV from the first's centre.
 for sweep in 1 2; do
     levels=$(awk -v v="$vstart" 'BEGIN { printf "%.4f,%.4f,%.4f", v - 0.025, v, v + 0.025 }')
-    oscillator_sweep "gain_$sweep" "$code" "$(period_estimate "$period" "$code")" "${levels%%,*}0,$levels"
+    bound=$(awk -v f="${frequency[$code]}" -v v="${levels##*,}" 'BEGIN { printf "%.4f", 1.03 * f * (1 + 0.65 * (v - 0.35)) }')
+    sweep "gain_$sweep" "$code" "$bound" "${levels%%,*}0,$levels"
     IFS=, read -r low middle high <<< "$levels"
     at_low=$(figure "gain_$sweep" "frequency_at_$low")
     at_middle=$(figure "gain_$sweep" "frequency_at_$middle")
@@ -112,7 +155,7 @@ for sweep in 1 2; do
     awk -v a="$vlock" -v b="$middle" 'BEGIN { exit !((a - b) ^ 2 > 0.01 ^ 2) }' || break
     vstart=$vlock
 done
-log "oscillator took $(( $(cpu_children) - cpu_start )) s of CPU"
+log "oscillator took $(cpu_children) s of CPU"
 
 # Pump
 
@@ -130,75 +173,87 @@ pump_run() {
         sed -i 's/^rforce vctrl vctrl_force 1$/bforce vctrl vctrl_force i = v(vctrl, vctrl_force) * (1 - tanh((time - 0.5e-9) \/ 50e-12)) \/ 2/' "$name.sp"
         grep -q "^bforce " "$name.sp" || { echo "pump: no force to release in $name.sp" >&2; exit 1; }
     fi
+    if [ -s pump_start.nodeset ]; then
+        # Start from the nominal deck's nodes, from which the operating point takes a few
+        # iterations in place of about 1600 of gmin stepping
+        awk '/^\.nodeset / { next } /^\.control$/ && !done { while ((getline line < "pump_start.nodeset") > 0) print line; done = 1 } { print }' \
+            "$name.sp" > "$name.part"
+        mv "$name.part" "$name.sp"
+    fi
     simulate "$name"
 }
 
-# Print the up and down currents in uA at one vctrl, from the charge's slope between one-sided
-# pulses of 100 and 200 ps, where turn-on and the reset's overlap cancel
-currents() {
-    local name=$1 vctrl=$2
-    pump_run "$name" "$vctrl" "0 0 100 200 -100 -200" "$netlist" "" "" ".control
-set wr_singlescale
-set wr_vecnames
-tran 2p 25n 0 5p
-wrdata $name.txt i(vforce)
+# Write every node of the nominal deck at its operating point to pump_start.nodeset as a .nodeset
+# line. The divider and the reference hold their first level until 1 ns, so the offsets do not
+# move this point.
+pump_start() {
+    pump_deck pump_start "$1" 0 pump ".control
+op
+print all
 .endc"
-    table_columns "$name.txt" "i(vforce)"
-    cycle_charges "$name.txt" 0.5e-9 6 | awk '{ charge[NR] = $1 } END {
-        if (NR != 6) exit 1
-        printf "%.4f %.4f\n", 10 * (charge[4] - charge[3]), 10 * (charge[5] - charge[6]) }'
+    ngspice -b pump_start.sp > pump_start.log 2>&1 || true
+    if grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated" pump_start.log; then
+        echo "pump: no operating point for the nominal deck, see $dir/pump_start.log" >&2
+        exit 1
+    fi
+    awk '$2 == "=" && $1 ~ /^[a-z_][a-z0-9_.]*$/ { printf "%s v(%s)=%s", (count++ % 4) ? "" : (count == 1) ? ".nodeset" : "\n+", $1, $3 }
+        END { if (count < 100) exit 1; printf "\n" }' pump_start.log > pump_start.nodeset ||
+        { echo "pump: too few nodes in $dir/pump_start.log" >&2; exit 1; }
+    log "nominal operating point: $(grep -o "v(" pump_start.nodeset | wc -l) nodes"
 }
 
-# Print the phase (ps, div after ref) at which the net charge per cycle is zero, from a ladder of
-# seven offsets 5 ps apart after two cycles at its centre. A ladder that misses the crossing is run
-# again 30 ps further, three times at most.
+# Print the phase (ps, div after ref) at which the net charge per cycle is zero, from a pair of
+# offsets 5 ps apart on a 5 ps grid, the lower one given. A pair that misses the crossing is run
+# again at the pair of the grid that holds the crossing extrapolated from its charges, six times
+# at most. The first cycle after the operating point already carries the settled charge within
+# 0.003 fC, so a pair needs no cycle ahead of it.
 zero_phase() {
-    local name=$1 vctrl=$2 cells=$3 seed=$4 centre=0 attempt offsets result
-    for attempt in 1 2 3; do
-        offsets=$(awk -v c="$centre" 'BEGIN { printf "%d %d", c, c; for (o = c - 15; o <= c + 15; o += 5) printf " %d", o }')
-        pump_run "$name" "$vctrl" "$offsets" "$cells" "$seed" "" ".control
+    local name=$1 vctrl=$2 cells=$3 seed=$4 low=${5:-0} attempt result
+    for attempt in 1 2 3 4 5 6; do
+        pump_run "$name" "$vctrl" "$low $((low + 5))" "$cells" "$seed" "" ".control
 set wr_singlescale
 set wr_vecnames
-op
-let middle = v(vmid)
-echo \"vmid = \$&middle\"
-tran 2p 37n 0 5p
+tran 2p 8.5n 0 5p
 wrdata $name.txt i(vforce)
 .endc"
         table_columns "$name.txt" "i(vforce)"
-        result=$(cycle_charges "$name.txt" 0.5e-9 9 | awk -v offsets="$offsets" '
+        result=$(cycle_charges "$name.txt" 0.5e-9 2 | awk -v low="$low" '
             { charge[NR] = $1 }
             END {
-                split(offsets, offset, " ")
-                if (NR != 9) { print "none"; exit }
-                for (k = 3; k < 9; k++)
-                    if (charge[k] <= 0 && charge[k + 1] > 0) {
-                        printf "%.3f\n", offset[k] - charge[k] * (offset[k + 1] - offset[k]) / (charge[k + 1] - charge[k]); exit }
-                print (charge[3] > 0) ? "below" : (charge[9] <= 0) ? "above" : "none" }')
+                if (NR != 2) { print "none"; exit }
+                a = charge[1]; b = charge[2]
+                if (a <= 0 && b > 0) { printf "%.3f\n", low - a * 5 / (b - a); exit }
+                # Step 10 ps where the pair gives no slope, and at most 30 ps
+                guess = (b > a) ? low - a * 5 / (b - a) : (a > 0) ? low - 10 : low + 10
+                if (guess < low - 30) guess = low - 30
+                if (guess > low + 35) guess = low + 35
+                next_low = 5 * int((guess + 1000) / 5) - 1000
+                if (next_low == low) next_low = (a > 0) ? low - 5 : low + 5
+                printf "miss %d\n", next_low }')
         case $result in
-            below) log "$name: net charge is positive from $((centre - 15)) ps, next ladder 30 ps earlier"; centre=$((centre - 30)) ;;
-            above) log "$name: net charge is negative up to $((centre + 15)) ps, next ladder 30 ps later"; centre=$((centre + 30)) ;;
-            none) echo "pump: no crossing of zero charge in $dir/$name.txt" >&2; exit 1 ;;
+            none) echo "pump: no charges in $dir/$name.txt" >&2; exit 1 ;;
+            miss*) log "$name: no crossing between $low and $((low + 5)) ps, next pair from ${result#miss } ps"; low=${result#miss } ;;
             *) echo "$result"; return ;;
         esac
     done
-    echo "pump: no zero charge within 75 ps in $dir/$name.txt" >&2
+    echo "pump: no zero charge in six pairs in $dir/$name.txt" >&2
     exit 1
 }
 
 # Print the 250 MHz and 500 MHz amplitudes of vctrl (uV), its peak-to-peak ripple (mV) and its drift
-# per cycle (uV), with the filter free and div offset by the given phase in every cycle. The last
-# two of five cycles are taken, with their drift removed.
+# per cycle (uV), with the filter free from 0.5 ns and div offset by the given phase in every cycle.
+# The first two cycles are taken, with their drift removed. Two cycles later the fundamental moved by
+# 1.6 % at most, against 5 % between steps of 2 and 1 ps.
 ripple() {
     local name=$1 vctrl=$2 phase=$3 cells=$4 seed=$5
-    pump_run "$name" "$vctrl" "$phase $phase $phase $phase $phase" "$cells" "$seed" free ".control
+    pump_run "$name" "$vctrl" "$phase $phase" "$cells" "$seed" free ".control
 set wr_singlescale
 set wr_vecnames
-tran 2p 21n 0 2p
+tran 2p 8.5n 0 2p
 wrdata $name.txt v(vctrl)
 .endc"
     table_columns "$name.txt" "v(vctrl)"
-    awk -v f="$reference_hz" -v name="$name" -v start=12.5e-9 -v middle=16.5e-9 -v stop=20.5e-9 '
+    awk -v f="$reference_hz" -v name="$name" -v start=0.5e-9 -v middle=4.5e-9 -v stop=8.5e-9 '
         NR == 1 { next }
         { time[NR] = $1; value[NR] = $2 }
         function integrate(from, to, kind,    i, a, b, va, vb, total) {
@@ -240,27 +295,12 @@ spur() {
         printf "%.2f", 20 * log(x) / log(10) }'
 }
 
-# Measure the currents over the window without mismatch
+# Find the nominal zero-charge phase, and start the seeds' pairs from its pair
 cpu_start=$(cpu_children)
-for level in $window; do
-    read -r up down <<< "$(currents "window_$level" "$level")"
-    [ -n "$down" ] || { echo "pump: no currents at $level V" >&2; exit 1; }
-    tag=${level/./}
-    echo "i_up_ua_$tag = $up"
-    echo "i_dn_ua_$tag = $down"
-    echo "mismatch_pct_$tag = $(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.3f", 200 * (u - d) / (u + d) }')"
-done
-log "window currents took $(( $(cpu_children) - cpu_start )) s of CPU"
-
-# Find the nominal zero-charge phase and the ripple at lock
-cpu_start=$(cpu_children)
+pump_start "$vlock"
 offset=$(zero_phase nominal_phase "$vlock" "$netlist" "")
-middle=$(sed -n 's/^vmid = //p' nominal_phase.log)
-[ -n "$middle" ] || { echo "pump: no vmid in $dir/nominal_phase.log" >&2; exit 1; }
-read -r first second peak drift <<< "$(ripple nominal_ripple "$vlock" "$offset" "$netlist" "")"
-[ -n "$drift" ] || { echo "pump: no ripple from $dir/nominal_ripple.txt" >&2; exit 1; }
-nominal_spur=$(spur "$first" 1)
-log "nominal: zero charge at $offset ps, ripple $peak mV, 250 MHz $first uV, 500 MHz $second uV, drift $drift uV a cycle, spur $nominal_spur dBc"
+start=$(awk -v o="$offset" 'BEGIN { printf "%d", 5 * int((o + 1000) / 5) - 1000 }')
+log "nominal: zero charge at $offset ps, the seeds' pairs start from $start ps"
 log "nominal lock took $(( $(cpu_children) - cpu_start )) s of CPU"
 
 # Repeat with each seed's mismatch on the bias, PFD and pump
@@ -270,7 +310,7 @@ worst_spur=""
 worst_offset=$offset
 worst_offset_seed=0
 for seed in $(seq 1 $seeds); do
-    seed_offset=$(zero_phase "seed_${seed}_phase" "$vlock" "$dir/mismatch.spice" "$seed")
+    seed_offset=$(zero_phase "seed_${seed}_phase" "$vlock" "$dir/mismatch.spice" "$seed" "$start")
     read -r seed_first seed_second seed_peak seed_drift <<< "$(ripple "seed_${seed}_ripple" "$vlock" "$seed_offset" "$dir/mismatch.spice" "$seed")"
     [ -n "$seed_drift" ] || { echo "pump: no ripple from $dir/seed_${seed}_ripple.txt" >&2; exit 1; }
     seed_spur=$(spur "$seed_first" 1)
@@ -287,17 +327,13 @@ log "mismatch seeds took $(( $(cpu_children) - cpu_start )) s of CPU"
 echo "lock_code = $code"
 echo "lock_vctrl_v = $vlock"
 echo "kvco_ghz_per_v = $kvco"
-echo "vmid_v = $middle"
 echo "static_offset_ps = $offset"
 echo "static_offset_worst_ps = $worst_offset"
 echo "static_offset_worst_seed = $worst_offset_seed"
-echo "ripple_mv = $peak"
-echo "ripple_fundamental_uv = $first"
-echo "ripple_second_uv = $second"
-echo "spur_nominal_dbc = $nominal_spur"
-echo "spur_second_dbc = $(spur "$second" 2)"
 echo "ripple_worst_mv = $worst_peak"
 echo "ripple_worst_fundamental_uv = $worst_first"
 echo "spur_seed = $worst_seed"
 echo "spur_dbc = $worst_spur"
-echo "cpu_s = $(cpu_children)"
+cpu=$(cpu_children)
+log "took $cpu s of CPU"
+echo "cpu_seconds = $cpu"
