@@ -15,7 +15,6 @@ high=0.50
 range_low=3.25
 range_high=6.5
 steps_per_cycle=50
-least_steps_per_cycle=45
 
 # Keep the step at 4 ps or less below 25 C and 8 ps or less above. At -40 C runs at 6 to 10 ps aborted
 # with Newton's solution turned to NaN, and only with the prescaler or the switch in the deck, whose
@@ -35,9 +34,10 @@ start_settle_bare=11
 
 # After a band change, the footer's decoupling settles with a time constant of about 0.10 ns at the
 # window's top and 0.14 ns at its bottom at tt, scaled here with the corner's capacitors. Wait that
-# long (in ns) for the change's share of the period to fall below the tolerance, and less where a bit
-# is cleared, which settles faster. A band that lies above or below the range at both ends enters
-# only f_high_ghz and the table, so it is given a looser tolerance.
+# long (in ns) for the change's share of the period, averaged over the one or two periods that are
+# measured, to fall below the tolerance, and less where a bit is cleared, which settles faster. A
+# band that lies above or below the range at both ends enters only the table, so it is given a
+# looser tolerance.
 settle_top=0.11
 settle_bottom=0.15
 settle_tolerance=0.002
@@ -70,18 +70,20 @@ log "corner $corner at $vdd V and $temperature C, decks in $work"
 # Print a period in s from the table of measured "code level period" lines, or fail
 period() {
     local value
-    value=$(awk -v code="$1" -v level="$2" '$1 == code && $2 == level { print $3 }' periods.txt)
+    value=$(awk -v code="$1" -v level="$2" '$1 == code && $2 == level { value = $3 } END { print value }' periods.txt)
     [ -n "$value" ] || { echo "vco: no period for code $1 at $2 V" >&2; exit 1; }
     echo "$value"
 }
 
-# Print the codes of a group in Gray order, each with the bit that changed on the way to it (-1 first)
+# Print the codes of a group in Gray order, each with the highest bit that changed on the way to it
+# (-1 first). Codes above the one to keep are left out, which clears no bit above bit 2.
 gray_codes() {
-    local first=$1 last=$2 index gray previous=0 changed bit
+    local first=$1 last=$2 keep=${3:-$2} index gray previous=-1 changed bit
     for (( index = 0; index <= last - first; index++ )); do
         gray=$(( index ^ (index >> 1) ))
+        (( first + gray <= keep )) || continue
         bit=-1
-        if (( index > 0 )); then
+        if (( previous >= 0 )); then
             changed=$(( gray ^ previous ))
             for (( bit = 0; changed > 1; bit++ )); do changed=$(( changed >> 1 )); done
         fi
@@ -94,8 +96,8 @@ gray_codes() {
 # The estimates give the period as base + slope * (code - origin), and the codes listed last lie
 # outside the range at both ends.
 plan_run() {
-    local first=$1 last=$2 level=$3 estimates=$4 outside=$5 start=$6
-    gray_codes "$first" "$last" | awk -v estimates="$estimates" -v outside="$outside" -v start="$start" \
+    local first=$1 last=$2 level=$3 estimates=$4 outside=$5 start=$6 keep=$7
+    gray_codes "$first" "$last" "$keep" | awk -v estimates="$estimates" -v outside="$outside" -v start="$start" \
         -v periods="$window_periods" -v tolerance="$settle_tolerance" -v loose="$outside_tolerance" \
         -v tau="$(awk -v v="$level" -v a="$settle_bottom" -v b="$settle_top" -v low="$low" -v high="$high" -v scale="${SIGNOFF_CAP_SCALE:-1}" \
             'BEGIN { print scale * (a + (b - a) * (v - low) / (high - low)) }')" \
@@ -109,7 +111,9 @@ plan_run() {
             period = base + slope * (code - origin)
             if (bit < 0) wait = start * tau
             else {
-                wait = tau * log(2 ^ bit * slope / period / ((code in out) ? loose : tolerance))
+                cycle = 1e9 * period / 1.05
+                average = tau / cycle * (1 - exp(-cycle / tau))
+                wait = tau * log(2 ^ bit * slope / period * average / ((code in out) ? loose : tolerance))
                 if (int(code / 2 ^ bit) % 2 == 0) wait *= share
                 if (wait < least) wait = least
             }
@@ -174,20 +178,21 @@ shift_operating_point() {
 }
 
 # Run one group of codes at one level of vctrl, with the given step, and add its periods to
-# periods.txt. A code measured before at this level gives the footer's and the header's start.
+# periods.txt. A code measured before at this level gives the footer's and the header's start. The
+# codes above the given code to keep are left out.
 run_group() {
-    local name=$1 first=$2 last=$3 level=$4 step=$5 estimates=$6 ratio=$7 near=${8:-} plan stop start rails=""
+    local name=$1 first=$2 last=$3 level=$4 step=$5 estimates=$6 ratio=$7 near=${8:-} keep=${9:-$3} plan stop start rails=""
     step=$(awk -v step="$step" -v most="$largest_step" 'BEGIN { printf "%.3e", step < most ? step : most }')
     start=$start_settle_bare
     if [ -n "$near" ]; then
-        rails=$(awk -v code="$near" -v level="$level" '$1 == code && $2 == level { printf ".ic v(xvco.bot)=%s v(xvco.top)=%s", $5, $6 }' periods.txt)
+        rails=$(awk -v code="$near" -v level="$level" '$1 == code && $2 == level { rails = sprintf(".ic v(xvco.bot)=%s v(xvco.top)=%s", $5, $6) } END { print rails }' periods.txt)
         [ -n "$rails" ] || { echo "vco: no rails for code $near at $level V" >&2; exit 1; }
         start=$start_settle
     fi
-    plan=$(plan_run "$first" "$last" "$level" "$estimates" "$(outside_codes "$first" "$last" "$level" "$estimates" "$ratio")" "$start")
+    plan=$(plan_run "$first" "$last" "$level" "$estimates" "$(outside_codes "$first" "$last" "$level" "$estimates" "$ratio")" "$start" "$keep")
     echo "$plan" > "$name.plan"
     stop=$(tail -n 1 <<< "$plan" | awk '{ printf "%.4e", $3 }')
-    log "$name: codes $first to $last at $level V, step $step s, $stop s"
+    log "$name: codes $first to $last at $level V$( (( keep < last )) && echo ", $(wc -l <<< "$plan") of them up to code $keep"), step $step s, $stop s"
     oscillator_deck "$name" "$first" "$(smooth_reference)
 vforce vctrl 0 $level
 $(band_sources "$plan")
@@ -215,7 +220,7 @@ wrdata $name.txt v(clk_pll) v(xvco.head) v(ib_vco) v(xvco.bot) v(xvco.top)
     # Take the period between crossings of one direction, over the largest even number of periods
     # in each window, or one
     awk -v plan="$plan" -v level="$level" -v step="$step" -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" \
-        -v least="$least_steps_per_cycle" -v name="$name" '
+        -v least="$steps_per_cycle" -v name="$name" '
         BEGIN {
             count = split(plan, line, "\n")
             for (i = 1; i <= count; i++) { split(line[i], field, " "); code[i] = field[1]; from[i] = field[2]; to[i] = field[3] }
@@ -253,77 +258,164 @@ wrdata $name.txt v(clk_pll) v(xvco.head) v(ib_vco) v(xvco.bot) v(xvco.top)
 }
 
 # Find the header's start and the period of code 0 at the window's centre
-cpu_start=$(cpu_children)
 header_start
 centre_period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0.3e-9 | awk '$1 == "f_ghz" { printf "%.4e", 1e-9 / $3 }')
 [ -n "$centre_period" ] || { echo "vco: no period in $work/kick.txt" >&2; exit 1; }
 log "header filter settles at $head V and starts at $head_start V, code 0 runs near $centre_period s at 0.35 V"
 : > periods.txt
 
-# Run every group at the window's top, then at its bottom. A step of a fiftieth of the group's
-# fastest period comes from the codes just below it, measured before, and each window from a line
-# through the period of those codes, with a margin.
+# Print the highest code below the given one that was measured at every level given, or nothing
+measured_below() {
+    local code=$1
+    shift
+    awk -v code="$code" -v levels="$*" '
+        BEGIN { count = split(levels, level, " ") }
+        $1 < code { seen[$1, $2] = 1; codes[$1] = 1 }
+        END {
+            best = -1
+            for (c in codes) {
+                all = 1
+                for (i = 1; i <= count; i++) if (!((c, level[i]) in seen)) all = 0
+                if (all && c + 0 > best) best = c + 0
+            }
+            if (best >= 0) print best
+        }' periods.txt
+}
+
+# Print the period at the top of the window that a line through two measured codes gives for a code
+top_estimate() {
+    local code=$1 before=$2 below=$3
+    awk -v a="$(period "$before" "$high")" -v b="$(period "$below" "$high")" -v first="$before" -v last="$below" -v code="$code" \
+        'BEGIN { printf "%.4e", b + (b - a) / (last - first) * (code - last) }'
+}
+
+# Run the groups in turn from the fastest, each at the window's top, then at its bottom. A step of a
+# fiftieth of the group's fastest period comes from the codes below it, measured before, and each
+# window from a line through the period of those codes, with a margin. A group that lies above or
+# below the range at both ends is not run, because no row reads it. Its place is judged from that
+# line, and at the bottom of the window through the ratio of the two ends' periods at the nearest
+# code measured at both. The line from the group just below missed the next group's periods by
+# 0.3 % at tt and -40 C, so 3 % is spared below the range. Above it the line reaches across the
+# groups left out and the bank's larger carries, so 10 % is spared there.
+margin_above=1.1
+margin_below=1.03
 previous=""
 for group in $groups; do
     IFS=: read -r first last <<< "$group"
 
-    # Take the ratio of the two ends' periods from the code just below the group
-    ratio=1.35
-    slower=1
-    if [ -n "$previous" ]; then
-        IFS=: read -r before below <<< "$previous"
-        ratio=$(awk -v a="$(period "$below" "$low")" -v b="$(period "$below" "$high")" 'BEGIN { printf "%.4f", a / b }')
+    if [ -z "$previous" ]; then
+        ratio=1.35
+        slower=1
+        step=$(awk -v p="$centre_period" -v n="$steps_per_cycle" 'BEGIN { printf "%.3e", 0.8 * p / n }')
+        estimates=$(awk -v p="$centre_period" 'BEGIN { printf "%.4e %.4e 0", 1.05 * p, 1.05 * p * 5 / 127 }')
+        near=""
+    else
+        before=${previous%%:*}
+        below=$(measured_below "$first" "$high")
+        both=$(measured_below "$first" "$low" "$high")
+        ratio=$(awk -v a="$(period "$both" "$low")" -v b="$(period "$both" "$high")" 'BEGIN { printf "%.4f", a / b }')
+        slower=$(awk -v r="$ratio" 'BEGIN { print 0.98 * r }')
+        fastest=$(top_estimate "$first" "$before" "$below")
+        slowest=$(top_estimate "$last" "$before" "$below")
+
+        # Skip the groups below the range at both ends, and those above it
+        if awk -v p="$fastest" -v m="$margin_below" -v f="$range_low" 'BEGIN { exit !(1e-9 / p * m < f) }'; then
+            log "codes $first to $last and above lie below $range_low GHz at both ends, near $(awk -v p="$fastest" 'BEGIN { printf "%.2f", 1e-9 / p }') GHz at most, and are not run"
+            break
+        fi
+        if awk -v p="$slowest" -v r="$ratio" -v m="$margin_above" -v f="$range_high" 'BEGIN { exit !(1e-9 / (r * p) > m * f) }'; then
+            log "codes $first to $last lie above $range_high GHz at both ends, near $(awk -v p="$slowest" -v r="$ratio" 'BEGIN { printf "%.2f", 1e-9 / (r * p) }') GHz at least, and are not run"
+            continue
+        fi
+
+        if [ "$below" = $(( first - 1 )) ]; then
+            step=$(awk -v p="$(period "$below" "$high")" -v n="$steps_per_cycle" 'BEGIN { printf "%.3e", p / n }')
+        else
+            step=$(awk -v p="$fastest" -v n="$steps_per_cycle" 'BEGIN { printf "%.3e", 0.97 * p / n }')
+        fi
+        estimates=$(awk -v a="$(period "$before" "$high")" -v b="$(period "$below" "$high")" -v first="$before" -v last="$below" \
+            'BEGIN { printf "%.4e %.4e %d", 1.05 * b, 1.05 * (b - a) / (last - first), last }')
+        near=$(measured_below "$first" "$high")
+    fi
+    # Keep the codes that may reach the range's bottom at the top
+    keep=$(awk -v estimates="$estimates" -v first="$first" -v last="$last" -v m="$margin_below" -v f="$range_low" 'BEGIN {
+        split(estimates, field, " "); keep = first
+        for (code = first; code <= last; code++) if (1.05e-9 / (field[1] + field[2] * (code - field[3])) * m >= f) keep = code
+        print keep }')
+    run_group "top_$first" "$first" "$last" "$high" "$step" "$estimates" "$(awk -v r="$ratio" 'BEGIN { print 1.05 * r }')" "$near" "$keep"
+
+    # Try the first group's slowest code at the bottom on its own, and leave the group out there if it
+    # lies above the range
+    if [ -z "$previous" ]; then
+        step=$(awk -v p="$(period "$last" "$high")" -v n="$steps_per_cycle" 'BEGIN { printf "%.3e", p / n }')
+        run_group "probe_$last" "$last" "$last" "$low" "$step" "$(awk -v p="$(period "$last" "$high")" -v code="$last" 'BEGIN { printf "%.4e 0 %d", 1.05 * 1.5 * p, code }')" 1.5
+        ratio=$(awk -v a="$(period "$last" "$low")" -v b="$(period "$last" "$high")" 'BEGIN { printf "%.4f", a / b }')
+        if awk -v p="$(period "$last" "$low")" -v f="$range_high" 'BEGIN { exit !(1e-9 / p > 1.01 * f) }'; then
+            log "codes $first to $last lie above $range_high GHz at both ends, and run only at the top"
+            previous=$group
+            continue
+        fi
         slower=$(awk -v r="$ratio" 'BEGIN { print 0.98 * r }')
     fi
 
-    if [ -z "$previous" ]; then
-        step=$(awk -v p="$centre_period" -v n="$steps_per_cycle" 'BEGIN { printf "%.3e", 0.85 * p / n }')
-        estimates=$(awk -v p="$centre_period" 'BEGIN { printf "%.4e %.4e 0", 1.05 * p, 1.05 * p * 5 / 127 }')
-    else
-        step=$(awk -v p="$(period "$below" "$high")" -v n="$steps_per_cycle" 'BEGIN { printf "%.3e", p / n }')
-        estimates=$(awk -v a="$(period "$before" "$high")" -v b="$(period "$below" "$high")" -v first="$before" -v last="$below" \
-            'BEGIN { printf "%.4e %.4e %d", 1.05 * b, 1.05 * (b - a) / (last - first), last }')
+    # Keep the codes that reach the range's bottom at the top, and leave the group out if none does
+    keep=$(awk -v first="$first" -v last="$last" -v level="$high" -v f="$range_low" \
+        '$1 >= first && $1 <= last && $2 == level && 1e-9 / $3 >= f && (!found || $1 > keep) { keep = $1; found = 1 } END { print keep }' periods.txt)
+    if [ -z "$keep" ]; then
+        log "codes $first to $last lie below $range_low GHz at both ends, and run only at the top"
+        break
     fi
-    run_group "top_$first" "$first" "$last" "$high" "$step" "$estimates" "$(awk -v r="$ratio" 'BEGIN { print 1.05 * r }')" "${below:-}"
-
+    keep_top=$(measured_below $(( last + 1 )) "$high")
     step=$(awk -v p="$(period "$first" "$high")" -v r="$slower" -v n="$steps_per_cycle" 'BEGIN { printf "%.3e", p * r / n }')
-    estimates=$(awk -v a="$(period "$first" "$high")" -v b="$(period "$last" "$high")" -v r="$ratio" -v first="$first" -v last="$last" \
-        'BEGIN { printf "%.4e %.4e %d", 1.05 * r * a, 1.05 * r * (b - a) / (last - first), first }')
-    run_group "bottom_$first" "$first" "$last" "$low" "$step" "$estimates" "$ratio" "${below:-}"
+    estimates=$(awk -v a="$(period "$first" "$high")" -v b="$(period "$keep_top" "$high")" -v r="$ratio" -v first="$first" -v last="$keep_top" \
+        'BEGIN { printf "%.4e %.4e %d", 1.05 * r * a, (last > first ? 1.05 * r * (b - a) / (last - first) : 0), first }')
+    run_group "bottom_$first" "$first" "$last" "$low" "$step" "$estimates" "$ratio" "$(measured_below "$first" "$low")" "$keep"
     log "codes $first to $last done, $(cpu_children) s of CPU so far"
     previous=$group
 done
-cpu=$(( $(printf '%.0f' "$(cpu_children)") - $(printf '%.0f' "$cpu_start") ))
 
-# Write the tuning curve
-awk -v low="$low" -v high="$high" -v corner="$corner" -v temperature="$temperature" -v vdd="$vdd" '
+# Run the slowest code at the bottom on its own for f_low_ghz, if its group was not run
+if [ -z "$(awk '$1 == 127 && $2 == "'"$low"'"' periods.txt)" ]; then
+    before=${previous%%:*}
+    below=$(measured_below 128 "$high")
+    both=$(measured_below 128 "$low" "$high")
+    slowest=$(awk -v p="$(top_estimate 127 "$before" "$below")" -v a="$(period "$both" "$low")" -v b="$(period "$both" "$high")" \
+        'BEGIN { printf "%.4e", p * a / b }')
+    step=$(awk -v p="$slowest" -v n="$steps_per_cycle" 'BEGIN { printf "%.3e", 0.95 * p / n }')
+    run_group bottom_127 127 127 "$low" "$step" "$(awk -v p="$slowest" 'BEGIN { printf "%.4e 0 127", 1.25 * p }')" 1 "$(measured_below 127 "$low")"
+    log "code 127 done, $(cpu_children) s of CPU so far"
+fi
+
+# Write the tuning curve, with NaN for a code and level that was not run
+awk -v low="$low" -v high="$high" -v corner="$corner" -v temperature="$temperature" -v vdd="$vdd" \
+    -v range_low="$range_low" -v range_high="$range_high" '
+    function ghz(code, level) { return ((code, level) in period) ? sprintf("%.5f", 1e-9 / period[code, level]) : "NaN" }
     { period[$1, $2] = $3 }
     END {
         printf "# %s at %s C and %s V: code, GHz at vctrl = %s V, GHz at %s V\n", corner, temperature, vdd, low, high
-        for (code = 0; code < 128; code++) {
-            if (!((code, low) in period) || !((code, high) in period)) { printf "vco: no period for code %d\n", code > "/dev/stderr"; exit 1 }
-            printf "%d %.5f %.5f\n", code, 1e-9 / period[code, low], 1e-9 / period[code, high]
-        }
+        printf "# NaN: not run, because the band lies outside %s to %s GHz at both ends\n", range_low, range_high
+        for (code = 0; code < 128; code++) printf "%d %s %s\n", code, ghz(code, low), ghz(code, high)
     }' periods.txt > "$dir/tuning.part"
 mv "$dir/tuning.part" "$dir/tuning.txt"
 
 # Print the figures. The overlap and the steps are taken over the adjacent pairs whose bands reach
-# into the range, and the steps at both ends of the window, each over the slower code. The band
-# that holds the range's top is the one whose mean of the two ends lies nearest it, and its gain
-# is taken over that mean.
-awk -v low="$low" -v high="$high" -v range_low="$range_low" -v range_high="$range_high" -v cpu="$cpu" '
-    NR == 1 { next }
-    { fast[$1] = $3; slow[$1] = $2 }
+# into the range, and the steps at both ends of the window, each over the slower code. A pair with a
+# band that was not run lies outside the range. The band that holds the range's top is the one whose
+# mean of the two ends lies nearest it, and its gain is taken over that mean.
+awk -v low="$low" -v high="$high" -v range_low="$range_low" -v range_high="$range_high" '
+    /^#/ { next }
+    {
+        if ($2 != "NaN") slow[$1] = $2
+        if ($3 != "NaN") fast[$1] = $3
+    }
     END {
+        if (!(127 in slow) || !(0 in fast)) { print "vco: codes 127 at the bottom and 0 at the top were not run" > "/dev/stderr"; exit 1 }
         f_low = 1e9; f_high = 0
-        for (code = 0; code < 128; code++) {
-            if (slow[code] < f_low) f_low = slow[code]
-            if (fast[code] < f_low) f_low = fast[code]
-            if (slow[code] > f_high) f_high = slow[code]
-            if (fast[code] > f_high) f_high = fast[code]
-        }
+        for (code in slow) { if (slow[code] < f_low) f_low = slow[code]; if (slow[code] > f_high) f_high = slow[code] }
+        for (code in fast) { if (fast[code] < f_low) f_low = fast[code]; if (fast[code] > f_high) f_high = fast[code] }
         overlap = 1e9; step = -1e9; pairs = 0
         for (code = 0; code < 127; code++) {
+            if (!(code in slow) || !(code in fast) || !((code + 1) in slow) || !((code + 1) in fast)) continue
             if (fast[code + 1] < range_low || slow[code] > range_high) continue
             pairs++
             value = 100 * (fast[code + 1] - slow[code]) / slow[code]
@@ -336,6 +428,7 @@ awk -v low="$low" -v high="$high" -v range_low="$range_low" -v range_high="$rang
         if (pairs == 0) { print "vco: no pair of bands reaches into the range" > "/dev/stderr"; exit 1 }
         nearest = 1e9
         for (code = 0; code < 128; code++) {
+            if (!(code in slow) || !(code in fast)) continue
             middle = (slow[code] + fast[code]) / 2
             if ((middle - range_high) ^ 2 < nearest) { nearest = (middle - range_high) ^ 2; held = code }
         }
@@ -346,8 +439,12 @@ awk -v low="$low" -v high="$high" -v range_low="$range_low" -v range_high="$rang
         printf "step_max_pct = %.3f\nstep_max_code = %d\nstep_max_vctrl = %s\n", step, step_code, step_level
         printf "code_6g5 = %d\nf_6g5_ghz = %.4f\n", held, middle
         printf "kvco_ghz_per_v = %.4f\nkvco_per_v = %.4f\n", gain, gain / middle
-        printf "cpu_s = %d\n", cpu
     }' "$dir/tuning.txt"
 
 # Print the header gate's largest mean offset from its bias over the windows
 awk '{ offset = $4 < 0 ? -$4 : $4; if (offset > most) most = offset } END { printf "header_offset_mv = %.2f\n", most }' periods.txt
+
+# Print the CPU time of the bench's shell and of every process that it ran
+cpu=$(awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($12 + $13 + $14 + $15) / hz }' "/proc/$$/stat")
+log "$cpu s of CPU"
+echo "cpu_seconds = $cpu"

@@ -83,7 +83,7 @@ which builds the model and runs its tests, measures every block at the corner (`
 
     make blocks CORNER=ss
 
-which runs the oscillator bench (every band at both ends of the control window, with the prescaler, the switch and the tile as loads), the divider bench (every N up the ladder from 3.25 to 9.6 GHz through the oscillator's own buffers, and five mismatch seeds at 7.8 GHz), the pump bench (the spur at lock from the ripple and the oscillator gain of the corner, and the static phase offset over eight mismatch seeds) the clock switch bench (hand-overs at swept phases over 30 mismatch cases, and the hand-over from a stopped PLL clock) and the bias bench (eight mismatch seeds started by supply ramps of 5 ns and 1 µs). Each runs at both ends of temperature where its rows do, and `make blocks` runs every one of them even when one fails, and names those that failed. The divider's rows are set at ss, and at tt and ff the divider bench aborts at −40 °C (`signoff/pending`).
+which runs the oscillator bench (both ends of the control window for every band that reaches 3.25 to 6.5 GHz, band 0 at the top and band 127 at the bottom, with the prescaler, the switch and the tile as loads), the divider bench (every N up the ladder from 3.25 to 9.6 GHz through the oscillator's own buffers, and five mismatch seeds at 7.8 GHz), the pump bench (the spur at lock from the ripple and the oscillator gain of the corner, and the static phase offset over eight mismatch seeds) the clock switch bench (hand-overs at swept phases over 30 mismatch cases, and the hand-over from a stopped PLL clock) and the bias bench (eight mismatch seeds started by supply ramps of 5 ns and 1 µs). Each runs at both ends of temperature where its rows do, and `make blocks` runs every one of them even when one fails, and names those that failed. The divider's rows are set at ss, and at tt and ff the divider bench aborts at −40 °C (`signoff/pending`).
 
 Two sweeps are run once, outside CI, and their tables are committed with their generators:
 
