@@ -30,7 +30,6 @@ cpu_children() {
     awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$1/stat"
 }
 
-cpu_start=$(cpu_children $$)
 work=$dir/divider
 rm -rf "$work"
 mkdir -p "$work"
@@ -40,12 +39,13 @@ cd "$work"
 
 # Run the fastest band at the top of the control window, the ring's highest frequency at this corner.
 # The bench's sources take its swing, and its mean 20-80 % edge as a share of the cycle, because a
-# ring's edges scale with the band's load. Above the ring's top they keep its edge in ps.
+# ring's edges scale with the band's load. Above the ring's top they keep its edge in ps. The ring
+# is read from 1.5 ns for 1.3 ns, about ten cycles at ss.
 header_start
 oscillator_deck ring 0 "$(reference 0)
 vforce vctrl 0 0.50
 $(start_nodes 0 xvco)
-.tran 2p 4n uic
+.tran 2p 2.8n uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -112,7 +112,7 @@ schedule() {
             printf "%d %.6e %.6e %d\n", n[i], (i == 1) ? 0 : rise + 2 * period, rise, expected
             rise += expected * period
         }
-        printf "end %.6e %.6e 0\n", rise + 2 * period, rise }
+        printf "end %.6e %.6e 0\n", rise + period, rise }
     function last(count) { return (count % 4 == int(count / 4)) ? 5 : 4 }'
 }
 
@@ -126,9 +126,10 @@ pin_source() {
 }
 
 # Write the divider behind the oscillator's buffer, clocked at a frequency (GHz) until a stop time,
-# with the pins of a schedule, and with mismatch drawn by a seed if one is given
+# with the pins of a schedule, with mismatch drawn by a seed if one is given, and stopped at a count
+# of rises of div if one is given
 divider_deck() {
-    local name=$1 ghz=$2 stop=$3 plan=$4 seed=$5 share k part
+    local name=$1 ghz=$2 stop=$3 plan=$4 seed=$5 rises=${6:-} share k part
     share=$(awk -v s="$ring_share" -v e="$ring_edge" -v f="$ghz" 'BEGIN { share = e * f / 1e3; if (share < s) share = s; printf "%.4f", share }')
     k=$(sharpness "$share")
     {
@@ -183,11 +184,19 @@ divider_deck() {
         # Start from the sources' first values, with the prescaler off its symmetric point
         echo ".ic v(vdd)=$vdd v(xbuffer.bufp)=$vdd v(clk_p)=0 v(xbuffer.bufn)=0 v(clk_n)=$vdd" \
             "v(xdivider.xprescaler.q1_p)=0 v(xdivider.xprescaler.q2_p)=0"
+        # Count the rises of div through vdd/2 on a node of its own, one volt a rise, and stop the run
+        # near the end of the last one that is wanted. The count follows a sharp tanh of div, so that
+        # small steps of div near a rail do not add to it.
+        if [ -n "$rises" ]; then
+            echo "bcount 0 count i = 0.5f * max(ddt(tanh(30 * (v(div) / $vdd - 0.5))), 0)"
+            echo "ccount count 0 1f"
+        fi
         echo ".tran $step $stop 0 $step uic"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        echo "save v(div) v(clk_p) v(xdivider.mc) v(xdivider.prescaled)"
+        echo "save v(div) v(clk_p) v(xdivider.mc) v(xdivider.prescaled)${rises:+ v(count)}"
+        if [ -n "$rises" ]; then echo "stop when v(count) > $(awk -v n="$rises" 'BEGIN { print n - 0.1 }')"; fi
         echo "run"
         echo "wrdata $name.txt v(div) v(clk_p) v(xdivider.mc) v(xdivider.prescaled)"
         echo ".endc"
@@ -257,13 +266,14 @@ divider_check() {
 }
 
 # Run the divider at one frequency and print its check. A short run to the second rise of div after
-# reset places the schedule, because the first period follows the reset state.
+# reset places the schedule, because the first period follows the reset state. It stops once div has
+# risen twice, and 12 input cycles after the first N's count at the latest.
 divider_run() {
     local name=$1 ghz=$2 seed=${3:-} shell=$BASHPID started plan first stop result
     started=$(cpu_children "$shell")
     plan=$(schedule "$ghz" 1)
     stop=$(awk -v f="$ghz" -v n="${counts%% *}" 'BEGIN { printf "%.4e", 0.31e-9 + (n + 12) / f * 1e-9 }')
-    divider_deck "${name}_start" "$ghz" "$stop" "$plan" "$seed"
+    divider_deck "${name}_start" "$ghz" "$stop" "$plan" "$seed" 2
     simulate "${name}_start"
     first=$(div_rises "${name}_start.txt" | sed -n 2p)
     [ -n "$first" ] || { log "div rose less than twice in $work/${name}_start.txt"; echo "fail -1000"; return; }
@@ -326,4 +336,6 @@ echo "worst_seed = $worst_seed"
 echo "f_max_ghz = $(awk -v a="$f_max" -v b="$f_mismatch" 'BEGIN { print (a < b) ? a : b }')"
 echo "mc_slack_ps = $slack"
 echo "mc_slack_mismatch_ps = $worst_slack"
-echo "cpu_seconds = $(( $(cpu_children $$) - cpu_start ))"
+cpu=$(awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($12 + $13 + $14 + $15) / hz }' "/proc/$$/stat")
+log "$cpu s of CPU"
+echo "cpu_seconds = $cpu"
