@@ -14,7 +14,7 @@ Only the bands that reach 3.25 to 6.5 GHz at either end of the window are run at
 
 The tuning table keeps all 128 lines. A band and level that was not run reads NaN, which gnuplot leaves as a gap in the tuning plot. The overlap and step figures are taken over the pairs of adjacent bands that were both run at both ends, and a pair with a band that was not run lies outside the range by the rules above.
 
-Each group's step is a fiftieth of its fastest period or less, and a run below 50 steps a cycle now fails (45 before). The first group takes 0.8 of code 0's period at 0.35 V (0.85 before), which gave 50.3 steps a cycle at tt and −40 °C. The caps of 4 ps below 25 °C and 8 ps above stay, because the runs at −40 °C abort above them.
+Each group's step is a fiftieth of its fastest period or less, and a run below 50 steps a cycle now fails (45 before). The first group takes 0.8 of code 0's period at 0.35 V for its step, because 0.85 left only 50.3 steps a cycle at tt and −40 °C. The caps of 4 ps below 25 °C and 8 ps above stay, because the runs at −40 °C abort above them.
 
 The wait after a band change now allows for the averaging of the settling error over the measured period. The error of a period measured over one cycle P is the mean of the decaying error over that cycle, which is τ/P · (1 − e^(−P/τ)) of its value at the window's start, so the wait is shorter by τ · ln(P / (τ · (1 − e^(−P/τ)))) for the same tolerance of 0.2 %. The start waits of 7 and 11 time constants are unchanged.
 
