@@ -42,6 +42,28 @@ std::string loop_table(const Paths& paths, double phase_ps)
     return path;
 }
 
+// Write a loop table at a 5 ps lag whose oscillator is a phase in cycles at 26 times ref, sampled
+// every 2 ps like the other columns, with a steady 10 mA supply current
+std::string phase_table(const Paths& paths)
+{
+    const std::string path = paths.work + "/loop_phase.txt";
+    const std::vector<double> time = signals::time_grid(124 * ns, 2 * ps);
+    const std::vector<Pulse> ref = signals::periodic_pulses(1 * ns, 4 * ns, 2 * ns, 121.5 * ns);
+    std::vector<Pulse> div = ref;
+    for (Pulse& pulse : div) {
+        pulse.rise += 5 * ps;
+        pulse.fall += 5 * ps;
+    }
+    std::vector<double> phase;
+    for (double t : time)
+        phase.push_back(t * 26 / (4 * ns) - 0.5);
+    signals::write_table(path, {"time", "v(ref)", "v(div)", "v(phase)", "i(vdd)"},
+                         {time, signals::pulse_wave(time, ref, 20 * ps, 0.0, 0.7),
+                          signals::pulse_wave(time, div, 20 * ps, 0.0, 0.7), phase,
+                          signals::corners_wave(time, {{0.0, -10e-3}})});
+    return path;
+}
+
 // Write a loop table at a 5 ps lag with a lock-window flag column. The flag is high in the
 // reference's low half in cycles 22, 25 and 29, and in its high half in cycles 23 and 27.
 std::string flag_table(const Paths& paths)
@@ -170,6 +192,30 @@ void add_tool_tests(Suite& suite, const Paths& paths)
         expect(figure(run, "flag_cycles") == 3, "flag_cycles is not 3");
         expect_near(figure(run, "settling_ps"), 0.0, 0.01, "settling_ps");
         expect_near(figure(run, "phase_offset_ps"), 5.0, 0.01, "phase_offset_ps");
+    });
+
+    suite.add("loop_measure: oscillator edges from a phase in cycles", [=] {
+        const std::string arguments = "--table " + phase_table(paths) +
+                                      " --ref 'v(ref)' --div 'v(div)' --phase 'v(phase)'"
+                                      " --supply-current 'i(vdd)' --vdd 0.7 --n 26";
+        const Run run = signals::run_tool(loop, work, arguments);
+        expect(figure(run, "locked") == 1, "not locked");
+        expect(figure(run, "count_min") == 26 && figure(run, "count_max") == 26, "division ratio is not 26");
+        expect(figure(run, "ref_count_min") == 26 && figure(run, "ref_count_max") == 26,
+               "reference count is not 26");
+        expect_near(figure(run, "phase_offset_ps"), 5.0, 0.01, "phase_offset_ps");
+        const Run wrong = signals::run_tool(loop, work, "--table " + phase_table(paths) +
+                                                            " --ref 'v(ref)' --div 'v(div)' --phase 'v(phase)'"
+                                                            " --supply-current 'i(vdd)' --vdd 0.7 --n 25");
+        expect(figure(wrong, "locked") == 0, "locked at N = 25");
+    });
+
+    suite.add("loop_measure: both or neither of --osc and --phase fails", [=] {
+        const std::string table = "--table " + phase_table(paths) +
+                                  " --ref 'v(ref)' --div 'v(div)' --supply-current 'i(vdd)' --vdd 0.7 --n 26";
+        expect_failure(signals::run_tool(loop, work, table), "exactly one of --osc and --phase");
+        expect_failure(signals::run_tool(loop, work, table + " --phase 'v(phase)' --osc 'v(phase)'"),
+                       "exactly one of --osc and --phase");
     });
 
     suite.add("loop_measure: missing flag column fails", [=] {

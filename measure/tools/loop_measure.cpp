@@ -3,6 +3,7 @@
 #include "table.hpp"
 #include "waveform.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <stdexcept>
@@ -12,7 +13,7 @@ using namespace measure;
 namespace {
 
 const char* usage =
-    "loop_measure --table FILE --ref COL --div COL --osc COL --supply-current COL --vdd V --n N "
+    "loop_measure --table FILE --ref COL --div COL (--osc COL | --phase COL) --supply-current COL --vdd V --n N "
     "[--cycles K] [--tolerance-ps T] [--settle-ps S] [--threshold V] [--flag COL] [--power-from S --power-to S] "
     "[--phase-out FILE]";
 
@@ -34,13 +35,30 @@ void write_phase(const std::string& path, const std::vector<PhaseSample>& sample
         throw std::runtime_error("cannot write " + path);
 }
 
+// Give the times at which a phase in cycles rises through each whole number. A behavioural
+// oscillator's phase is smooth between time points, so a step far longer than its edges still
+// places them to well under a picosecond.
+std::vector<double> cycle_starts(const std::vector<double>& time, const std::vector<double>& phase)
+{
+    std::vector<double> starts;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (!(phase[i] > phase[i - 1]))
+            continue;
+        for (double whole = std::floor(phase[i - 1]) + 1; whole <= phase[i]; ++whole)
+            starts.push_back(time[i - 1] + (whole - phase[i - 1]) / (phase[i] - phase[i - 1]) * (time[i] - time[i - 1]));
+    }
+    return starts;
+}
+
 void measure_loop(int argc, char** argv)
 {
     const Options options(argc, argv,
-                          {"table", "ref", "div", "osc", "supply-current", "vdd", "n", "cycles",
+                          {"table", "ref", "div", "osc", "phase", "supply-current", "vdd", "n", "cycles",
                            "tolerance-ps", "settle-ps", "threshold", "flag", "power-from", "power-to", "phase-out"});
     if (!options.arguments().empty())
         throw UsageError("unexpected argument " + options.arguments().front());
+    if (options.has("osc") == options.has("phase"))
+        throw UsageError("give the oscillator as exactly one of --osc and --phase");
 
     // Read the settings
     const double vdd = options.number("vdd");
@@ -58,13 +76,14 @@ void measure_loop(int argc, char** argv)
     const std::vector<double>& time = table.time();
     const std::vector<double>& ref = table.column(options.text("ref"));
     const std::vector<double>& div = table.column(options.text("div"));
-    const std::vector<double>& osc = table.column(options.text("osc"));
     const std::vector<double>& current = table.column(options.text("supply-current"));
+    const std::vector<double> osc_edges =
+        options.has("phase") ? cycle_starts(time, table.column(options.text("phase")))
+                             : edges(time, table.column(options.text("osc")), threshold, Edge::rising);
 
     // Judge lock over the last cycles
     const LockResult lock = judge_lock(edges(time, ref, threshold, Edge::rising),
-                                       edges(time, div, threshold, Edge::rising),
-                                       edges(time, osc, threshold, Edge::rising), time.front(),
+                                       edges(time, div, threshold, Edge::rising), osc_edges, time.front(),
                                        time.back(), settings);
 
     // Average the supply power, by default over the lock window
