@@ -47,6 +47,7 @@ int main(int argc, char** argv)
     add_divider_tests(suite);
     add_switch_tests(suite);
     add_response_tests(suite);
+    add_compare_tests(suite);
     add_analysis_tests(suite);
     add_noise_tests(suite, cases);
     add_mismatch_tests(suite, cases);

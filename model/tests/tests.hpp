@@ -11,6 +11,7 @@ void add_filter_tests(check::Suite& suite);
 void add_divider_tests(check::Suite& suite);
 void add_switch_tests(check::Suite& suite);
 void add_response_tests(check::Suite& suite);
+void add_compare_tests(check::Suite& suite);
 void add_analysis_tests(check::Suite& suite);
 void add_noise_tests(check::Suite& suite, const std::string& cases);
 void add_mismatch_tests(check::Suite& suite, const std::string& cases);

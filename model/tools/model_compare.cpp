@@ -1,5 +1,5 @@
 // Model against the transistor loop on a phase step
-#include "step.hpp"
+#include "compare.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -58,30 +58,14 @@ int main(int argc, char** argv)
         const int band = parameters.vco_band_for_target;
         const std::vector<double> transistor = read_errors(argv[3]);
 
-        // Step the model by the transistor run's first error, over as many reference edges
-        const double period = 1 / parameters.reference_frequency;
-        const std::vector<model::PhaseSample> model =
-            model::phase_step(parameters, ratio, band, transistor.front(), (transistor.size() + 1) * period);
-        if (model.size() < transistor.size())
-            throw std::runtime_error("the model gave " + std::to_string(model.size()) + " reference edges, " +
-                                     std::to_string(transistor.size()) + " needed");
-
-        // Compare edge by edge from the step
-        double difference = 0;
-        double reference = 0;
-        double worst = 0;
-        for (std::size_t k = 0; k < transistor.size(); ++k) {
-            const double delta = model[k].error - transistor[k];
-            difference += delta * delta;
-            reference += transistor[k] * transistor[k];
-            worst = std::max(worst, std::fabs(delta));
-        }
-        std::printf("model_error_pct = %.3f\n", 100 * std::sqrt(difference / reference));
-        std::printf("model_rms_difference_ps = %.3f\n", 1e12 * std::sqrt(difference / transistor.size()));
-        std::printf("model_worst_difference_ps = %.3f\n", 1e12 * worst);
-        std::printf("model_first_error_ps = %.3f\n", 1e12 * model.front().error);
-        std::printf("model_last_error_ps = %.3f\n", 1e12 * model[transistor.size() - 1].error);
-        std::printf("compared_edges = %zu\n", transistor.size());
+        const model::Agreement agreement = model::compare_step(parameters, ratio, band, transistor);
+        std::printf("model_error_pct = %.3f\n", agreement.error_pct);
+        std::printf("model_rms_difference_ps = %.3f\n", 1e12 * agreement.rms_difference);
+        std::printf("model_worst_difference_ps = %.3f\n", 1e12 * agreement.worst_difference);
+        std::printf("model_own_offset_ps = %.3f\n", 1e12 * agreement.own_offset);
+        std::printf("model_first_error_ps = %.3f\n", 1e12 * agreement.model_first);
+        std::printf("model_last_error_ps = %.3f\n", 1e12 * agreement.model_last);
+        std::printf("compared_edges = %zu\n", agreement.edges);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "model_compare: %s\n", error.what());
         return 1;
