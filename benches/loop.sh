@@ -20,6 +20,14 @@ phase_error=-2e-10
 settle_error=2e-11
 stop=400n
 step=2p
+prelude_cycles=1
+
+# The whole PLL at 6.5 GHz needs 50 steps a cycle, so 3 ps. The settling run's oscillator is a phase
+# integrator with no cycle to resolve, so its step follows the PFD's and pump's edges alone, capped
+# at 2.5 ps. A cap of 5 ps moved the offset by 1 ps, and one of 10 ps or more stepped across those
+# edges and aborted (doc/notes/loop-settling-step.md).
+whole_step=3p
+settle_cap=2.5p
 program=6
 swallow=2
 
@@ -41,7 +49,15 @@ log() { echo "loop: $*" >&2; }
 # Give the CPU seconds of this shell's finished child processes so far. Read them from /proc,
 # because a command substitution runs in a subshell, whose own count of children starts at zero.
 cpu_children() {
-    awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$$/stat"
+    awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/${1:-$$}/stat"
+}
+
+# Print the bench's own CPU seconds with every finished child's, as a figure and in the log
+report_cpu() {
+    local total
+    total=$(awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($12 + $13 + $14 + $15) / hz }' "/proc/$$/stat")
+    log "the bench took $total s of CPU"
+    echo "cpu_seconds = $total"
 }
 
 # Fit the model at this corner from every block, and print its rows
@@ -102,7 +118,7 @@ $(lock_clear 0)
 rhold hold 0 1k
 vforce xpll.vctrl 0 $vctrl
 $(start_nodes "$code")
-.tran $step $stop uic
+.tran $whole_step $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -116,18 +132,21 @@ wrdata $name.txt v(ref) v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
 # Run the oscillator with its loads and vctrl forced, and return its frequency in GHz after its
 # first half, where the start from set node voltages has died away
 frequency() {
-    local stop=${4:-4n}
+    local stop=${4:-3n}
     oscillator_run "$1" "$2" "$3" "$stop"
     "$measure/freq_measure" --table "$1.txt" --column "v(clk_pll)" \
         --from "$(awk -v s="${stop%n}" 'BEGIN { print s / 2 * 1e-9 }')" | sed -n 's/^f_ghz = //p'
 }
 
 # Run the whole PLL with vctrl forced, into preset.f (oscillator), preset.div (first divider edge)
-# and preset.ref (first reference edge, which the reference's drivers delay)
+# and preset.ref (first reference edge, which the reference's drivers delay). The divider is released
+# at 3 ns and gives its first edge a few tenths of a nanosecond later.
 preset() {
-    forced_run preset "$1" "$2" 8n
+    forced_run preset "$1" "$2" 5.5n
     "$measure/freq_measure" --table preset.txt --column "v(xpll.clk_pll)" --from 3e-9 > preset.f
-    "$measure/freq_measure" --table preset.txt --column "v(xpll.div)" --from 1e-9 > preset.div
+    awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" '
+        NR > 2 && $1 > 1e-9 && last < half && $4 >= half { printf "first_rise_s = %.6e\n", time + (half - last) / ($4 - last) * ($1 - time); exit }
+        { time = $1; last = $4 }' preset.txt > preset.div
     "$measure/freq_measure" --table preset.txt --column "v(ref)" > preset.ref
 }
 
@@ -142,18 +161,8 @@ log "header filter starts at $head_start V"
 cpu_start=$(cpu_children)
 log "band search at $corner, target $target_ghz GHz"
 
-# Run the search's trial codes that may come next at once, each into its cached table
-prefetch() {
-    local pids=() trial
-    for trial in "$@"; do
-        (( trial <= 127 )) || continue
-        oscillator_run "search_$trial" "$trial" 0.35 4n &
-        pids+=($!)
-    done
-    for pid in "${pids[@]}"; do wait "$pid" || exit 1; done
-}
-
-# Keep the trial bit when the band still reaches the target
+# Keep the trial bit when the band still reaches the target. Each trial runs once the bit above it
+# is decided, so that no run goes unread.
 try_bit() {
     local trial=$((code | $1)) f
     f=$(frequency "search_$trial" "$trial" 0.35)
@@ -161,18 +170,11 @@ try_bit() {
     if awk -v f="$f" -v t="$target_ghz" 'BEGIN { exit !(f >= t) }'; then code=$trial; fi
 }
 
-# Decide two bits a round, from the three codes that they can give
+# Decide the bits from the highest, then choose between the kept code and its slower neighbour
 code=0
-for pair in "64 32" "16 8" "4 2"; do
-    read -r high low <<< "$pair"
-    prefetch $((code | high)) $((code | low)) $((code | high | low))
-    try_bit "$high"
-    try_bit "$low"
+for bit in 64 32 16 8 4 2 1; do
+    try_bit "$bit"
 done
-
-# Decide the last bit, then choose between the kept code and its slower neighbour
-prefetch "$code" $((code + 1)) $((code + 2))
-try_bit 1
 f_kept=$(frequency "search_$code" "$code" 0.35)
 if (( code < 127 )); then
     f_slower=$(frequency "search_$((code + 1))" "$((code + 1))" 0.35)
@@ -181,9 +183,9 @@ fi
 log "band code $code"
 
 # Interpolate vctrl for the target between two points of the window
-frequency vctrl_low "$code" 0.30 6n > vctrl_low.f &
+frequency vctrl_low "$code" 0.30 3.5n > vctrl_low.f &
 low=$!
-frequency vctrl_high "$code" 0.40 6n > vctrl_high.f &
+frequency vctrl_high "$code" 0.40 3.5n > vctrl_high.f &
 high=$!
 wait $low
 wait $high
@@ -212,12 +214,13 @@ first_div=$(awk -v t="$first_div" -v f="$f_preset" -v g="$target_ghz" 'BEGIN { p
 log "first divider edge at the corrected vctrl expected at $first_div s"
 log "preset took $(( $(cpu_children) - cpu_start )) s of CPU"
 
-# Find the gate of the pump's up source, which the replica amplifier slews through its 2 pF at a few
-# mV a nanosecond, from the operating point of the bias and the pump at the corrected vctrl. A start
-# from 0 V leaves the up source several times too strong for tens of nanoseconds
-# (doc/notes/loop-pump-start.md).
-vbp=$({
-    echo "portile pump bias"
+# Find the pump's own nodes at its operating point, idle beside the bias and the oscillator at the
+# corrected vctrl, into pump_start.op. The replica amplifier slews the up source's gate through its
+# 2 pF at a few mV a nanosecond, and the stacks of the sink and the source take tens of nanoseconds
+# to charge, so a start from 0 V moves vctrl through the first cycles (doc/notes/loop-pump-start.md).
+cpu_start=$(cpu_children)
+{
+    echo "portile pump start"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/spice/vco.sp"
@@ -228,17 +231,35 @@ vbp=$({
     echo "xpump vdd 0 0 vdd 0 vdd ib_pump ib_amp 0 vdd 0 vmid vctrl vctrl pump"
     echo "xvco vdd 0 vctrl ib_vco 0 0 0 0 0 0 0 clk_p clk_n clk_pll vco"
     echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
-} | operating_point pump_bias xpump.vbp "the pump's bias")
-log "pump's up source gate starts at $vbp V"
+    echo ".control"
+    echo "op"
+    echo "print all"
+    echo ".endc"
+    echo ".end"
+} > pump_start.sp
+ngspice -b pump_start.sp > pump_start.log 2>&1 || true
+if grep -q -E "^Error|could not be simulated|interrupted due to error|simulation\(s\) aborted" pump_start.log; then
+    echo "loop: no operating point for the pump, see $dir/pump_start.log" >&2
+    exit 1
+fi
+awk '$1 ~ /^xpump\.[a-z0-9_]+$/ && $2 == "=" { printf "%s %s\n", substr($1, 7), $3 }' pump_start.log > pump_start.op
+vbp=$(awk '$1 == "vbp" { print $2 }' pump_start.op)
+[ -n "$vbp" ] || { echo "loop: no vbp in $dir/pump_start.log" >&2; exit 1; }
+log "pump's operating point: $(wc -l < pump_start.op) nodes, up source gate at $vbp V"
+log "pump's operating point took $(( $(cpu_children) - cpu_start )) s of CPU"
 
 # Measure what the model needs in this band while the loop runs
-fit_band "$code" "$vcorrected" band.txt 2> fit_band.log &
+(
+    self=$BASHPID
+    fit_band "$code" "$vcorrected" band.txt 2> fit_band.log
+    log "band fit took $(cpu_children "$self") s of CPU"
+) &
 fitting=$!
 
-# Run the model from the same band and phase error as the transistor run in phase_error.txt, and
-# print its difference from that run
+# Run the model from the same band and first error as the transistor run, whose errors are in
+# phase_error.txt unless given, and print its difference from that run
 compare_model() {
-    local run=$1 scale
+    local run=$1 errors=${2:-phase_error.txt}
     wait $fitting || { tail -5 fit_band.log >&2; echo "loop: fit_band failed, see $dir/fit_band.log" >&2; exit 1; }
     {
         cat band.txt
@@ -261,7 +282,7 @@ compare_model() {
         echo "vco_band_for_target $code code  # loop bench's band search at $corner"
     } > compare.txt
     log "model compared with the $run run, band $code"
-    "$models/model_compare" compare.txt 26 phase_error.txt
+    "$models/model_compare" compare.txt 26 "$errors"
 }
 
 # Give the reference source's delay that puts its first edge at an error of div less ref
@@ -271,13 +292,14 @@ ref_delay() {
 
 # Write and run a deck of the whole PLL from the preset, with the reference at a given error
 closed_run() {
-    local name=$1 error=$2 stop=$3 delay
+    local name=$1 error=$2 stop=$3 run_step=$4 start=${5:-} delay
     delay=$(ref_delay "$error")
     deck "$name" "$code" "$(reference "$delay")
 $(lock_clear "$delay")
 rhold hold 0 1k
 $(start_nodes "$code") v(xpll.vctrl)=$vcorrected v(xpll.zero)=$vcorrected v(xpll.xpump.vbp)=$vbp
-.tran $step $stop uic
+$start
+.tran $run_step $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -288,13 +310,43 @@ wrdata $name.txt v(ref) v(xpll.div) v(xpll.clk_pll) i(vdd) v(xpll.vctrl) v(xpll.
     simulate "$name"
 }
 
+# Give the reference and the lock window's clear as piecewise-linear sources, one reference cycle a
+# line, whose delay changes from one value to another at a given reference cycle
+reference_step() {
+    local before=$1 after=$2 cycle=$3 stop=$4
+    awk -v a="$before" -v b="$after" -v k0="$cycle" -v stop="${stop%n}" -v vdd="$vdd" -v period="${ref_period%n}" '
+        function source(name, node, offset,    k, d) {
+            printf "%s %s 0 pwl(0 0\n", name, node
+            for (k = 0; k <= cycles; k++) {
+                d = (k < k0 ? a : b) + k * t + offset
+                printf "+ %.6e 0 %.6e %s %.6e %s %.6e 0\n", d, d + edge, vdd, d + t / 2, vdd, d + t / 2 + edge
+            }
+            print "+ )"
+        }
+        BEGIN {
+            t = period * 1e-9; edge = 20e-12; cycles = int(stop / period) + 1
+            source("vref_src", "ref_src", 0)
+            print "rref ref_src ref_a 100"
+            print "xref1 ref_a ref_b vbench 0 bench_inv"
+            print "xref2 ref_b ref vbench 0 bench_inv"
+            print "cref ref 0 1f"
+            source("vclear_src", "clear_src", t / 2)
+            print "rclear clear_src clear_a 100"
+            print "xclear1 clear_a clear_b vbench 0 bench_inv"
+            print "xclear2 clear_b clear vbench 0 bench_inv"
+        }'
+}
+
 # Write and run the settling deck: the bias, PFD, pump, filter and lock window as transistors, and
 # the oscillator and divider as a phase integrator fitted at this corner. The frequency is the
 # parabola through the oscillator's points at 0.30 and 0.40 V, moved by what the whole PLL's preset
-# gives at its own point. The divider's first edge is placed where the whole PLL's preset had it.
+# gives at its own point. The run starts from its operating point at the vctrl where the parabola
+# gives the target, with the divider's first edge where the whole PLL's preset had it and the
+# reference in phase with it, and the reference is delayed by the phase step after the prelude.
 settling_run() {
-    local stop=$1 delay fit
-    delay=$(ref_delay "$phase_error")
+    local stop=$1 cap=$2 before after fit
+    before=$(ref_delay 0)
+    after=$(ref_delay "$phase_error")
     fit=$(awk -v a="$f_low" -v b="$f_high" -v p="$f_preset" -v v="$vstart" -v t="$target_ghz" 'BEGIN {
         shift = p - t; x0 = 0.30; y0 = a + shift; x1 = v; y1 = p; x2 = 0.40; y2 = b + shift
         c2 = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
@@ -302,10 +354,17 @@ settling_run() {
         c0 = y0 - c1 * x0 - c2 * x0 * x0
         printf "%.6e %.6e %.6e", c0 * 1e9, c1 * 1e9, c2 * 1e9 }')
     read -r f0 f1 f2 <<< "$fit"
+
+    # Solve the parabola for the target by Newton's method from the corrected vctrl
+    vsettle=$(awk -v c0="$f0" -v c1="$f1" -v c2="$f2" -v v="$vcorrected" -v t="$target_ghz" 'BEGIN {
+        for (i = 0; i < 20; i++) v -= (c0 + c1 * v + c2 * v * v - t * 1e9) / (c1 + 2 * c2 * v)
+        printf "%.6f", v }')
     local start_phase
-    start_phase=$(awk -v c0="$f0" -v c1="$f1" -v c2="$f2" -v v="$vcorrected" -v t="$first_div" -v l="$ref_lag" \
-        'BEGIN { f = c0 + c1 * v + c2 * v * v; x = f * (t - l) / 26; printf "%.6f", x - int(x) }')
-    log "settling run: f(v) = $f0 + $f1 v + $f2 v^2 Hz, first divider edge at phase $start_phase of a period"
+    # Put the divider source's mid crossing where the reference source's ramp is half done, 10 ps
+    # after its start, so that the two reach the PFD through like inverters in phase
+    start_phase=$(awk -v f="$target_ghz" -v t="$first_div" -v l="$ref_lag" \
+        'BEGIN { x = f * 1e9 * (t - l + 10e-12) / 26; printf "%.6f", x - int(x) }')
+    log "settling run: f(v) = $f0 + $f1 v + $f2 v^2 Hz, $target_ghz GHz at $vsettle V, first divider edge at phase $start_phase of a period"
     {
         echo "portile settle"
         kit ""
@@ -315,8 +374,7 @@ settling_run() {
         echo "rtrim0 trim0 vbench 1k"
         echo "rwide_sel wide_sel 0 1k"
         echo "clogic wide 0 1f"
-        reference "$delay"
-        lock_clear "$delay"
+        reference_step "$before" "$after" "$prelude_cycles" "$stop"
         echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
         echo "rib_vco ib_vco vdd 30k"
         echo "xpfd vdd 0 ref div up upb dn dnb pfd"
@@ -329,19 +387,21 @@ settling_run() {
         echo "* oscillator phase in cycles, and its divider through the bench's inverters"
         echo "bphase 0 phase i = 1n * ($f0 + $f1 * v(vctrl) + $f2 * v(vctrl) * v(vctrl))"
         echo "cphase phase 0 1n"
-        echo "bosc osc 0 v = {vdd} / 2 * (1 + tanh(4 * sin(2 * pi * v(phase))))"
         echo "bdiv div_src 0 v = {vdd} / 2 * (1 + tanh(150 * (cos(2 * pi * (v(phase) / 26 - $start_phase - 2 / 26)) - cos(2 * pi * 2 / 26))))"
         echo "xdiv1 div_src div_b vbench 0 bench_inv"
         echo "xdiv2 div_b div vbench 0 bench_inv"
-        echo ".ic v(vdd)=$vdd v(vbench)=$vdd v(phase)=0 v(vctrl)=$vcorrected v(zero)=$vcorrected v(xpump.vbp)=$vbp"
-        bias_nodes xbias bias_start.op
-        echo ".tran $step $stop uic"
+        echo "* start from the operating point with the phase and vctrl held, so that every internal node of"
+        echo "* the pump and the bias begins settled"
+        echo ".ic v(phase)=0 v(vctrl)=$vsettle"
+        bias_nodeset
+        awk 'BEGIN { printf ".nodeset" } { printf " v(xpump.%s)=%s", $1, $2 } END { printf "\n" }' pump_start.op
+        echo ".tran 2p $stop 0 $cap"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        echo "save v(ref) v(div) v(osc) i(vdd) v(vctrl) v(wide)"
+        echo "save v(ref) v(div) v(phase) i(vdd) v(vctrl) v(wide)"
         echo "run"
-        echo "wrdata settle.txt v(ref) v(div) v(osc) i(vdd) v(vctrl) v(wide)"
+        echo "wrdata settle.txt v(ref) v(div) v(phase) i(vdd) v(vctrl) v(wide)"
         echo ".endc"
         echo ".end"
     } > settle.sp
@@ -367,7 +427,7 @@ case $form in whole|two_run) ;; *) echo "loop: unknown LOOP_FORM $form, expected
 if [ "$form" = whole ]; then
     log "whole loop on transistors at $corner"
     cpu_start=$(cpu_children)
-    closed_run loop "$phase_error" "$stop"
+    closed_run loop "$phase_error" "$stop" "$step"
     cpu_loop=$(( $(cpu_children) - cpu_start ))
     log "loop run took $cpu_loop s of CPU"
     "$measure/loop_measure" --table loop.txt --ref "v(ref)" --div "v(xpll.div)" --osc "v(xpll.clk_pll)" \
@@ -377,49 +437,75 @@ if [ "$form" = whole ]; then
     echo "two_run = 0"
     echo "loop_cpu_s = $cpu_loop"
     compare_model whole
+    report_cpu
     exit 0
 fi
 
-# Run the settling run beside ten reference cycles on transistors from each side of lock
+# Run the settling run beside ten reference cycles on transistors from div late. One side serves
+# because the pump's own nodes start from their operating point, and div late is the side whose
+# correction and the pump's switching kick have had the same sign at every corner
+# (doc/notes/loop-first-correction-ff.md).
 log "two runs at $corner: settling with a fitted oscillator and divider, and ten cycles on transistors"
+ten_stop=$(awk -v t="$first_div" 'BEGIN { printf "%.2fn", (t + 38.3e-9) * 1e9 }')
 cpu_start=$(cpu_children)
-settling_run "$stop" &
+(
+    self=$BASHPID
+    settling_run "$stop" "$settle_cap"
+    log "settling run took $(cpu_children "$self") s of CPU"
+) &
 settling=$!
-closed_run late "$settle_error" 45n &
+(
+    self=$BASHPID
+    closed_run late "$settle_error" "$ten_stop" "$whole_step" "$(bias_nodes xpll.xpump pump_start.op)"
+    log "ten cycles on transistors took $(cpu_children "$self") s of CPU"
+) &
 late=$!
-closed_run early "-$settle_error" 45n &
-early=$!
 wait $settling || exit 1
 wait $late || exit 1
-wait $early || exit 1
 cpu_loop=$(( $(cpu_children) - cpu_start ))
 log "the two runs took $cpu_loop s of CPU"
 
 # Judge lock on the settling run
-"$measure/loop_measure" --table settle.txt --ref "v(ref)" --div "v(div)" --osc "v(osc)" \
+"$measure/loop_measure" --table settle.txt --ref "v(ref)" --div "v(div)" --phase "v(phase)" \
     --supply-current "i(vdd)" --vdd "$vdd" --n 26 --flag "v(wide)" --phase-out phase_error.txt > settle.figures
 
-# Judge the count and the sign of the correction on transistors. The two runs start from the same
-# preset, so each is read net of their mean, which holds the pump's switching kick and the drift from
-# the start that a single run would take for a correction.
-for side in late early; do
-    twin=$([ $side = late ] && echo early || echo late)
-    "$measure/correction_measure" --table $side.txt --against $twin.txt --ref "v(ref)" --div "v(xpll.div)" \
-        --osc "v(xpll.clk_pll)" --control "v(xpll.vctrl)" --supply-current "i(vdd)" --vdd "$vdd" --n 26 \
-        --cycles 10 > $side.figures
-    log "ten cycles on transistors, div $side: $(tr '\n' ' ' < $side.figures)"
-done
+# Take the drift of vctrl over the first cycle, between the instants 0.1 ns before the first
+# reference edge and a period later, where the step's first pulse has not begun
+first_ref=$(awk 'NR == 2 { print $1 }' phase_error.txt)
+start_drift=$(awk -v from="$first_ref" -v period="${ref_period%n}e-9" '
+    NR == 1 { next }
+    {
+        for (i = 1; i <= 2; i++)
+            if (!done[i] && $1 >= at[i] && NR > 2) {
+                value[i] = last_v + (at[i] - last_t) / ($1 - last_t) * ($6 - last_v)
+                done[i] = 1
+            }
+        last_t = $1; last_v = $6
+    }
+    BEGIN { at[1] = from - 0.1e-9; at[2] = from + period - 0.1e-9 }
+    END { if (!done[1] || !done[2]) exit 1; printf "%.4f", 1e3 * (value[2] - value[1]) }' settle.txt) ||
+    { echo "loop: no vctrl at the first cycle of $dir/settle.txt" >&2; exit 1; }
+log "vctrl drifts by $start_drift mV over the first cycle, before the step"
+
+# Keep the errors from the step on for the comparison
+awk -v from="$first_ref" -v skip="$prelude_cycles" -v period="${ref_period%n}e-9" \
+    'NR == 1 || $1 > from + (skip - 0.5) * period' phase_error.txt > phase_step.txt
+
+# Judge the count and the sign of the correction on transistors
+"$measure/correction_measure" --table late.txt --ref "v(ref)" --div "v(xpll.div)" --osc "v(xpll.clk_pll)" \
+    --control "v(xpll.vctrl)" --supply-current "i(vdd)" --vdd "$vdd" --n 26 --cycles 10 > late.figures
+log "ten cycles on transistors, div late: $(tr '\n' ' ' < late.figures)"
 
 settled=$(sed -n 's/^locked = //p' settle.figures)
 late_ok=$(sed -n 's/^corrects = //p' late.figures)
-early_ok=$(sed -n 's/^corrects = //p' early.figures)
 log "settling run: $(tr '\n' ' ' < settle.figures)"
 echo "settling_run_locked = $settled"
 echo "transistor_late_corrects = $late_ok"
-echo "transistor_early_corrects = $early_ok"
 lock_figures settle.figures | grep -v "^locked = "
-echo "locked = $(( settled == 1 && late_ok == 1 && early_ok == 1 ? 1 : 0 ))"
+echo "locked = $(( settled == 1 && late_ok == 1 ? 1 : 0 ))"
 echo "power_mw = $(sed -n 's/^power_mw = //p' late.figures)"
 echo "two_run = 1"
 echo "loop_cpu_s = $cpu_loop"
-compare_model settling
+compare_model settling phase_step.txt
+echo "start_drift_mv = $start_drift"
+report_cpu
