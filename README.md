@@ -69,7 +69,7 @@ You run the closed loop at one corner with
 
     make loop CORNER=ss
 
-which searches the band that gives 6.5 GHz on the oscillator with its loads, presets the band and `vctrl` from a short run of the whole PLL, and closes the loop at N = 26 from a 200 ps phase error. Because the whole 400 ns run on transistors does not fit in 30 minutes at any corner, the bench runs the specification's two runs in its place (`doc/notes/loop-cpu-time.md`): a settling run with the oscillator and divider fitted at the corner, and ten cycles of the whole PLL on transistors from `div` 20 ps late and 20 ps early. `make loop CORNER=ss LOOP_FORM=whole` runs the whole PLL on transistors for 400 ns instead, in about half an hour. The bench prints the CPU time of each part, and compares the model with the transistor run.
+which searches the band that gives 6.5 GHz on the oscillator with its loads, presets the band and `vctrl` from a short run of the whole PLL, and closes the loop at N = 26 from a 200 ps phase error. Because the whole 400 ns run on transistors does not fit in 30 minutes at any corner, the bench runs the specification's two runs in its place (`doc/notes/loop-cpu-time.md`): a settling run with the oscillator and divider fitted at the corner, started from its operating point and stepped by a change of the reference's delay, and ten cycles of the whole PLL on transistors from `div` 20 ps late. `make loop CORNER=ss LOOP_FORM=whole` runs the whole PLL on transistors for 400 ns instead, in about half an hour. The bench prints the CPU time of each part, and compares the model with the transistor run.
 
 You run the logic's benches and its flow with
 
