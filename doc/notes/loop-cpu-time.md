@@ -33,3 +33,7 @@ The ss figures come from the run before the pump's start was fixed, with the div
 ## Whole run at ss in CI
 
 In the CI run of commit 00fec54, the model benches and the two-run corners ran beside the ss whole run, and the ss loop bench took 188 s of CPU for the search and gain, 54 s for the preset and 2454 s for the 400 ns run, about 45 minutes, against 1765 s for the same run with the machine less loaded. Its sign-off step took 2962 s, and CI went well past its 45 minutes. The whole bench thus exceeds 30 minutes at ss too, so every corner now takes the two-run form in CI. `make loop CORNER=ss LOOP_FORM=whole` still runs the whole loop on transistors, and that run's figures at ss stand in the README as a recorded result.
+
+## One ten-cycle run
+
+Since commit d86782c the settling run starts from its operating point, so the bench runs one ten-cycle run, from `div` 20 ps late, and the whole bench took 890 s of CPU at tt. `doc/notes/ci-time-loop.md` gives the figures at each corner and what was cut.

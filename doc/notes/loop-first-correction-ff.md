@@ -52,3 +52,14 @@ The tool was run with `--against` on the six tables of the CI run of commit fa12
 ## Status
 
 Mended in commit 620084b, with tests of a common kick that fails a run read alone, of unequal steps given in both orders and of a twin from the same side. The sign-off figures come from the final CI run, which README names.
+
+## One run from div late
+
+Since commit d86782c the ten-cycle run presets the pump's own nodes from their operating point and holds them for the first 1.5 ns, as the bias is held, and the bench runs one ten-cycle run and reads it alone. It runs from `div` 20 ps late, because in the CI run of commit cef9d1c the late run read the right sign alone at every corner (+2.788, +2.754 and +1.422 mV across the pulse), while the common kick of +1.43 mV at ss turned the early run's reading to +0.103 mV. `--against` stays in `correction_measure` with its tests, as a tool option that the bench no longer uses.
+
+The loop bench on commit d86782c (`signoff sim signoff/portile.toml loop --corner CORNER`) read the late run alone as below.
+
+| Corner | First and tenth error (ps) | `vctrl` across the first pulse (mV) | `vctrl` over the first cycle (mV) | Count | `corrects` |
+|---|---|---|---|---|---|
+| tt | 18.09, 2.71 | +2.932 | +0.461 | 26 | 1 |
+| ss | 18.22, 3.97 | +2.987 | +0.946 | 26 | 1 |
