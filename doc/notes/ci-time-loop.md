@@ -6,8 +6,8 @@ The loop bench's share is 15 CPU-minutes a corner. Each run below is `signoff si
 |---|---|---|---|---|
 | tt | 6e65e38 | search of 14 oscillator runs of 4 to 6 ns, preset of 8 ns at 2 ps, settling run at 2 ps, two ten-cycle runs of 45 ns at 2 ps | 1806 | 1282 |
 | tt | d86782c | search of 9 oscillator runs of 3 to 3.5 ns, preset of 5.5 ns at 3 ps, settling run capped at 2.5 ps, one ten-cycle run of 41.5 ns at 3 ps | 892 | 613 |
-SS_ROW
-FF_ROW
+| ss | d86782c | as at tt | 999 | 689 |
+| ff | d86782c | as at tt | 1059 | 717 |
 
 The parts at tt, from the bench's log:
 
@@ -30,3 +30,7 @@ The bench on commit 6e65e38 printed the settling run, the two ten-cycle runs and
 - The preset lasts 5.5 ns, long enough for the divider's first edge at about 3.25 ns and 2.5 ns of frequency, and runs at the 3 ps of the ten-cycle run, so that it corrects `vctrl` for the same step.
 - One ten-cycle run replaces two, and it stops 2.3 ns after its tenth judged reference edge.
 - The settling run's step is capped at 2.5 ps instead of 2 ps.
+
+## Against the share
+
+At tt the bench is within its 15 minutes, and at ss and ff it is over by 1.6 and 2.6 minutes, where the settling run took 574 and 591 s, the ten-cycle run 233 and 240 s, the search and gain 80 and 91 s, the preset 28 and 32 s and the band fit 77 and 94 s. The settling run's cap is the one attempt that kept its figures within 0.2 ps of 2 ps (caps of 20, 15, 10 and 5 ps in `doc/notes/loop-settling-step.md`), so the best figures are those of the table, with the settling run at about 55 % of the bench.

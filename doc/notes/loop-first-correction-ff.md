@@ -63,3 +63,6 @@ The loop bench on commit d86782c (`signoff sim signoff/portile.toml loop --corne
 |---|---|---|---|---|---|
 | tt | 18.09, 2.71 | +2.932 | +0.461 | 26 | 1 |
 | ss | 18.22, 3.97 | +2.987 | +0.946 | 26 | 1 |
+| ff | 17.10, 1.08 | +1.651 | −0.093 | 26 | 1 |
+
+At ff the reading across the pulse is the smallest, and over the whole cycle it has the wrong sign, as it had before the pump's nodes were preset.

@@ -27,3 +27,6 @@ The loop bench at each corner (`signoff sim signoff/portile.toml loop --corner C
 | ss | 0616ef3 (CI record) | 12.291 | not printed | |
 | ss | d86782c | 6.024 | −0.081 | −200.10 |
 | ff | 0616ef3 (CI record) | 10.391 | not printed (−0.54 in the review) | |
+| ff | d86782c | 7.834 | −0.101 | −199.64 |
+
+Every run locked, and the offsets were 3.007, 3.481 and 2.368 ps at tt, ss and ff, against 3.037, 3.553 and 2.578 ps before.
