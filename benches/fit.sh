@@ -879,16 +879,13 @@ wrdata $name.txt v(clk_p) v(xdivider.prescaled) v(div)
 # Count the machine's cores with getconf, because nproc follows OMP_NUM_THREADS, which signoff sets to 1
 fit_cores=${fit_cores:-$(getconf _NPROCESSORS_ONLN)}
 
-# Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed. Jobs run at the
-# lowest priority, so that on a loaded machine the single-threaded benches and the loop bench's long
-# settling run keep their cores and the fit takes only the cores left over. At a niceness of 5 the
-# fit's many decks still took half of the machine and delayed the benches queued behind them.
+# Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed. Jobs keep the
+# bench's own priority, because a niced fit got only idle cores and ran out of time on a busy machine.
 fit_start() {
     local name=$1
     shift
     while (( $(jobs -rp | wc -l) >= fit_cores )); do wait -n || true; done
-    ( renice -n 19 -p "$BASHPID" > /dev/null
-      ( ( "$@" ) && fit_log "$name: $(paste -s -d ' ' "$name.fig")" ) || touch "$name.failed" ) &
+    ( ( ( "$@" ) && fit_log "$name: $(paste -s -d ' ' "$name.fig")" ) || touch "$name.failed" ) &
 }
 
 # Wait for the given figure files, or fail when a job fails or none is left to write them
