@@ -113,15 +113,15 @@ noise_swing() {
         END { printf "%.6f %.6f\n", low, high }' "$1" || noise_fail "no column $2 in $1"
 }
 
-# Write the charge kicks: 20 into one ring node, three each into the ring's two rails, and one into the
-# header's gate, which moves the frequency until the end. Kicks are 3.35 periods of the ring's measured
-# period apart, so that their phases fall on the twentieths of the cycle, each moved by the delay that
-# the kicks before it have added. Kicks 3.618 periods of the target apart, which the golden ratio
-# should have spread, fell in five clusters when the ring ran 0.4 % slow, because 0.604 is near 3/5.
+# Write the charge kicks: 14 into one ring node, three each into the ring's two rails, and one into the
+# header's gate, which moves the frequency until the end. Kicks are 3 5/14 periods of the ring's
+# measured period apart, so that their phases fall on the fourteenths of the cycle, each moved by the
+# delay that the kicks before it have added. Kicks 3.618 periods of the target apart, which the golden
+# ratio should have spread, fell in five clusters when the ring ran 0.4 % slow, because 0.604 is near 3/5.
 noise_kicks() {
     awk -v period="$1" 'BEGIN {
-        spacing = 3.35 * period; t = 1.6e-9
-        for (k = 0; k < 20; k++) { printf "p2 %.6e 1e-15\n", t; t += spacing }
+        spacing = (3 + 5 / 14) * period; t = 1.6e-9
+        for (k = 0; k < 14; k++) { printf "p2 %.6e 1e-15\n", t; t += spacing }
         for (k = 0; k < 3; k++) { printf "top %.6e 1e-14\n", t; t += spacing }
         for (k = 0; k < 3; k++) { printf "bot %.6e 1e-14\n", t; t += spacing }
         printf "head %.6e 1e-15\n", t }'
@@ -130,7 +130,7 @@ noise_kicks() {
 # Write a ring transient at one band and vctrl, with the kicks at full scale or at zero. Both runs carry
 # the same sources, so that they share their breakpoints and differ only by the kicks.
 noise_ring_deck() {
-    local name=$1 code=$2 vctrl=$3 scale=$4 stop=$5 kicks=$6 node vectors=""
+    local name=$1 code=$2 vctrl=$3 scale=$4 stop=$5 kicks=$6 step=$7 node vectors=""
     for node in $noise_saved; do vectors="$vectors v($node)"; done
     oscillator_deck "$name" "$code" "$(reference 0)
 vforce vctrl 0 $vctrl
@@ -138,7 +138,7 @@ $(awk -v scale="$scale" '
     { pulse[$1] = pulse[$1] sprintf(" %.6e 0 %.6e %.6e %.6e 0", $2 - 2e-12, $2, scale * $3 / 2e-12, $2 + 2e-12) }
     END { for (node in pulse) printf "ikick_%s 0 xvco.%s pwl(0 0%s)\n", node, node, pulse[node] }' "$kicks")
 $(start_nodes "$code" xvco)
-.tran 1p $stop uic
+.tran $step $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -147,6 +147,11 @@ run
 wrdata $name.txt$vectors
 echo deck done
 .endc"
+}
+
+# Give the ring decks' step, 200 to a period (s) and rounded down to 1 fs
+noise_ring_step() {
+    awk -v period="$1" 'BEGIN { printf "%.3fp", int(period * 1e15 / 200) / 1000 }'
 }
 
 # Give each kick's phase, node and timing shift per charge (s/C), from the rising edges of the ring
@@ -462,7 +467,7 @@ noise_corner() {
 
 noise_estimate() {
     local params=$1 output=$2
-    local code vctrl reset reference period stop head_op frequency kicked_head still_head isf_head k_head
+    local code vctrl reset reference period stop step head_op frequency kicked_head still_head isf_head k_head
     code=$(noise_param "$params" vco_band_for_target) || exit 1
     vctrl=$(noise_lock_vctrl "$params" "$code") || exit 1
     reset=$(noise_param "$params" pfd_reset_delay) || exit 1
@@ -489,7 +494,7 @@ echo deck done
     local head_start=${head_start:-$head_op}
     noise_pump_deck pump_off "$vctrl"
     noise_edge_deck divider_edge "$body"
-    noise_ring_deck ring_start "$code" "$vctrl" 0 3.2e-9 /dev/null
+    noise_ring_deck ring_start "$code" "$vctrl" 0 3.2e-9 /dev/null "$(noise_ring_step "$(awk -v f="$noise_target_ghz" 'BEGIN { print 1e-9 / f }')")"
     noise_simulate pump_off divider_edge ring_start
 
     # Measure the ring's period after its start
@@ -500,9 +505,10 @@ echo deck done
     # Run the ring with and without its kicks
     noise_kicks "$period" > kicks.txt
     stop=$(awk -v p="$period" 'END { printf "%.4e", $2 + 10 * p }' kicks.txt)
-    noise_ring_deck ring_kicked "$code" "$vctrl" 1 "$stop" kicks.txt
-    noise_ring_deck ring_still "$code" "$vctrl" 0 "$stop" kicks.txt
-    noise_log "ring with $(wc -l < kicks.txt) kicks and without, $stop s each at a step of 1 ps"
+    step=$(noise_ring_step "$period")
+    noise_ring_deck ring_kicked "$code" "$vctrl" 1 "$stop" kicks.txt "$step"
+    noise_ring_deck ring_still "$code" "$vctrl" 0 "$stop" kicks.txt "$step"
+    noise_log "ring with $(wc -l < kicks.txt) kicks and without, $stop s each at a step of $step"
     noise_simulate ring_kicked ring_still
 
     # Read the timing sensitivity of each kick and the header's gain
@@ -617,7 +623,7 @@ $reference_chain"
         echo "# Noise sources at tt, estimates from device noise and simulated sensitivities (benches/noise.sh)"
         echo "# Flicker comes from the BSIM-CMG model's default NOIA, NOIB and NOIC, the same for every flavour and type, because the kit's cards set none"
         echo "carrier $noise_target_ghz GHz  # target, with the ring at $ghz GHz in band $code at vctrl $vctrl V"
-        echo "ring_thermal_at_1mhz $ring_thermal dBc/Hz  # estimate, ISF of 20 charge kicks into a ring node and 3 into each rail in one transient times .noise of the ring's, header's and footer's devices at $noise_phases phases of a cycle"
+        echo "ring_thermal_at_1mhz $ring_thermal dBc/Hz  # estimate, ISF of 14 charge kicks into a ring node and 3 into each rail in one transient times .noise of the ring's, header's and footer's devices at $noise_phases phases of a cycle"
         echo "ring_flicker_corner $ring_corner MHz  # estimate, the same runs with each device's default flicker through the cycle's mean of the ISF"
         echo "bias_at_1mhz $bias dBc/Hz  # estimate, white .noise at the header's gate after its RC times the header's gain of $(awk -v k="$k_head" 'BEGIN { printf "%.3f", k / 1e9 }') GHz/V from a kick of the gate"
         echo "bias_flicker_corner $bias_corner MHz  # estimate, flicker over white of the same .noise at 1 MHz"
