@@ -713,9 +713,9 @@ cycle_charges() {
 # where turn-on and the reset's overlap cancel. Without a seed, div also steps 10 and 20 ps either
 # side of ref for the phase of zero net charge, and vmid, the net charge in phase and the shortest
 # up or dn pulse in phase (the PFD's reset delay) are written too, unless the figures asked for are
-# "currents". A seed of - is none. A seed draws the mismatch of every device in the cells (mismatch.spice of the fit's
-# folder). With it, "ladder" adds those steps and 40 ps either side for the phase of zero net charge
-# alone, and "phase" runs the ladder without the currents.
+# "currents". A seed of - is none. A seed draws the mismatch of every device in the cells
+# (mismatch.spice of the fit's folder), and "ladder" given with it adds those steps and 40 ps either
+# side for the phase of zero net charge alone.
 pump_currents() {
     local name=$1 vctrl=$2 seed=${3:-} ladder=${4:-} offsets="0 0 -20 -10 10 20 100 200 -100 -200" cells=$netlist extra="" lines
     if [ "$seed" = - ]; then seed=""; fi
@@ -728,8 +728,7 @@ pump_currents() {
         :) lines=6 ;;
         *:currents|[0-9]*:) offsets="0 0 100 200 -100 -200" lines=2 ;;
         [0-9]*:ladder) offsets="0 0 -40 -20 -10 10 20 40 100 200 -100 -200" lines=3 ;;
-        [0-9]*:phase) offsets="0 0 -40 -20 -10 10 20 40" lines=1 ;;
-        *) echo "fit: pump_currents takes currents, ladder or phase, not $ladder" >&2; exit 1 ;;
+        *) echo "fit: pump_currents takes currents or, with a seed, ladder, not $ladder" >&2; exit 1 ;;
     esac
     netlist=$cells pump_deck "$name" "$vctrl" "$offsets" pump "$extra
 .control
@@ -752,7 +751,7 @@ wrdata $name.txt i(vforce) v(up) v(dn)
             END {
                 count = split(offsets, offset, " ")
                 for (k = 1; k <= count; k++) at[offset[k] + 0] = charge[k]
-                if (ladder != "phase") printf "up_current %.4f\ndown_current %.4f\n", 10 * (at[200] - at[100]), 10 * (at[-100] - at[-200])
+                printf "up_current %.4f\ndown_current %.4f\n", 10 * (at[200] - at[100]), 10 * (at[-100] - at[-200])
                 if (ladder == "currents" || seed != "" && ladder == "") exit
                 if (seed == "") printf "charge_in_phase %.4f\n", at[0]
 
@@ -786,153 +785,6 @@ wrdata $name.txt i(vforce) v(up) v(dn)
         fi
     } > "$name.part"
     [ "$(wc -l < "$name.part")" = "$lines" ] || { echo "fit: no figures from $name" >&2; exit 1; }
-    mv "$name.part" "$name.fig"
-}
-
-# Operating points of the mismatch dies
-
-# Write the bias and the pump of a mismatch seed as subcircuits bias_dSEED and pump_dSEED into
-# die_SEED.cells, with the offsets that the seed draws in the pump decks written out as numbers.
-# ngspice draws every copy's offsets from one stream a deck, so copies of mismatch.spice in one deck
-# would be other dies than the seeds'. A deck laid out as pump_deck's, with no analysis, prints them.
-die_cells() {
-    local seed=$1 name=die_$1 prints
-    prints=$(awk '/^\.subckt/ { cell = $2 } /^\.ends/ { cell = "" }
-        (cell == "bias" || cell == "pump") && /^N/ { printf "print @n.x%s.%s[delvtrand]\n", cell, tolower($1) }' mismatch.spice)
-    netlist=$PWD/mismatch.spice pump_deck "$name" 0.35 0 pump ".param mismatch=1
-.control
-set num_threads=1
-$prints
-.endc"
-    sed -i "1a .option seed=$seed" "$name.sp"
-    # Keep ngspice's complaint that nothing was simulated out of the printed offsets
-    ngspice -b "$name.sp" > "$name.log" 2> "$name.err" || true
-    awk -v seed="$seed" '
-        FILENAME == ARGV[1] { if ($1 ~ /^@n\.x(bias|pump)\./ && $2 == "=") { sub(/^@n\./, "", $1); sub(/\[delvtrand\]$/, "", $1); offset[$1] = $3; drawn++ } next }
-        /^\.subckt/ { cell = $2; keep = (cell == "bias" || cell == "pump"); if (keep) $2 = cell "_d" seed }
-        keep && /^N/ { device = "x" cell "." tolower($1) }
-        keep && /delvtrand=\{mismatch\*agauss\([^}]*\}/ {
-            if (!(device in offset)) { print "fit: no offset of " device " for seed " seed > "/dev/stderr"; exit 1 }
-            sub(/delvtrand=\{mismatch\*agauss\([^}]*\}/, "delvtrand=" offset[device]); written++ }
-        keep && /^\.ends/ { print ".ends " cell "_d" seed; keep = 0; next }
-        keep { print }
-        END { if (!drawn || written != drawn) { print "fit: " written " of " drawn " offsets written for seed " seed > "/dev/stderr"; exit 1 } }' \
-        "$name.log" mismatch.spice > "$name.part" || { echo "fit: no offsets for seed $seed, see $PWD/$name.log" >&2; exit 1; }
-    mv "$name.part" "$name.cells"
-}
-
-# Write and run one deck of the given dies (0 is the nominal die) side by side, each with its own bias
-# and pump and vctrl forced through 1 ohm, and the steering gates driven by sources. At each level it
-# takes the idle operating point, then the steered ones with up and with dn on and vbp held at its
-# idle value, because the replica amplifier's loop opens when the pump is steered at an operating
-# point (Ccomp holds vbp through a pulse). Prints "point STATE LEVEL DIE i(vforce) vbp vmid" lines
-# into NAME.points, and returns 1 when a point is missing.
-pump_points_deck() {
-    local name=$1 dies=$2 die cell level
-    {
-        pump_preamble "$name" 0
-        echo ".option klu"
-        for die in $dies; do if [ "$die" != 0 ]; then cat "die_$die.cells"; fi; done
-        echo "vup up 0 0"
-        echo "vupb upb 0 $vdd"
-        echo "vdn dn 0 0"
-        echo "vdnb dnb 0 $vdd"
-        for die in $dies; do
-            cell=""
-            if [ "$die" != 0 ]; then cell=_d$die; fi
-            echo "xbias$die vdd 0 pd ib_pump$die ib_amp$die ib_vco$die vmid$die bias$cell"
-            echo "xpump$die vdd 0 up upb dn dnb ib_pump$die ib_amp$die hold trim0 trim1 vmid$die vctrl$die zero$die pump$cell"
-            echo "xfilter$die vctrl$die 0 zero$die filter"
-            echo "Npvco$die ib_vco$die ib_vco$die vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
-            echo "rforce$die vctrl$die vctrl_force$die 1"
-            echo "vforce$die vctrl_force$die 0 0.35"
-            echo "rvbp$die xpump$die.vbp vbp_hold$die 1e12"
-            echo "vvbp$die vbp_hold$die 0 0.4"
-            bias_nodeset | sed "s/v(xbias\./v(xbias$die./g"
-            echo ".nodeset v(xpump$die.vbp)=0.4 v(xpump$die.vdum)=0.35"
-        done
-        echo ".control"
-        echo "set num_threads=1"
-        for level in 0.20 0.35 0.50; do
-            for die in $dies; do
-                echo "alter vforce$die dc = $level"
-                echo "alter rvbp$die resistance = 1e12"
-            done
-            echo "alter vup dc = 0"
-            echo "alter vupb dc = $vdd"
-            echo "alter vdn dc = 0"
-            echo "alter vdnb dc = $vdd"
-            echo "op"
-            for die in $dies; do
-                echo "let idle$die = i(vforce$die)"
-                echo "let vbp$die = v(xpump$die.vbp)"
-                echo "let vmid$die = v(vmid$die)"
-                echo "echo \"point idle $level $die \$&idle$die \$&vbp$die \$&vmid$die\""
-                echo "alter vvbp$die dc = \$&vbp$die"
-                echo "alter rvbp$die resistance = 1e-3"
-            done
-            echo "alter vup dc = $vdd"
-            echo "alter vupb dc = 0"
-            echo "op"
-            for die in $dies; do
-                echo "let up$die = i(vforce$die)"
-                echo "echo \"point up $level $die \$&up$die\""
-            done
-            echo "alter vup dc = 0"
-            echo "alter vupb dc = $vdd"
-            echo "alter vdn dc = $vdd"
-            echo "alter vdnb dc = 0"
-            echo "op"
-            for die in $dies; do
-                echo "let down$die = i(vforce$die)"
-                echo "echo \"point down $level $die \$&down$die\""
-            done
-        done
-        echo ".endc"
-        echo ".end"
-    } > "$name.sp"
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || true
-    grep "^point " "$name.log" > "$name.points" || true
-    if grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated" "$name.log" ||
-        [ "$(awk 'tolower($5) ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/' "$name.points" | wc -l)" != $(( 9 * $(wc -w <<< "$dies") )) ]; then
-        return 1
-    fi
-}
-
-# Run the dies' operating points in one deck, and split a group that fails in two until each die
-# has its own deck. A die that fails alone fails the fit.
-pump_points_group() {
-    local name=$1 dies=($2) half
-    if pump_points_deck "$name" "${dies[*]}"; then
-        fit_log "operating points of dies ${dies[*]} in $name"
-        return 0
-    fi
-    if (( ${#dies[@]} == 1 )); then
-        echo "fit: no operating point for die ${dies[0]}, see $PWD/$name.log" >&2
-        exit 1
-    fi
-    fit_log "no operating point in $name, splitting dies ${dies[*]}"
-    half=$(( ${#dies[@]} / 2 ))
-    pump_points_group "${name}a" "${dies[*]:0:half}"
-    pump_points_group "${name}b" "${dies[*]:half}"
-}
-
-# Write into NAME.fig each die's up and down currents in uA at 0.20, 0.35 and 0.50 V, each the
-# steered current less the idle one, and vmid at 0.35 V, from operating points of the nominal die
-# and the seeds
-pump_points() {
-    local name=$1 seed
-    for seed in $mismatch_seeds; do die_cells "$seed"; done
-    rm -f "$name"*.points
-    pump_points_group "$name" "0 $mismatch_seeds"
-    cat "$name"*.points | awk '
-        $2 == "idle" { idle[$3, $4] = $5; if ($3 == "0.35") printf "vmid_%s %.6g\n", $4, $7; next }
-        { steered[$2, $3, $4] = $5; key[$3, $4] = $3 " " $4 }
-        END { for (k in key) { split(key[k], part, " ")
-                  printf "up_current_%s_%s %.4f\n", part[2], part[1], 1e6 * (steered["up", part[1], part[2]] - idle[part[1], part[2]])
-                  printf "down_current_%s_%s %.4f\n", part[2], part[1], -1e6 * (steered["down", part[1], part[2]] - idle[part[1], part[2]]) } }' |
-        sort > "$name.part"
-    [ "$(wc -l < "$name.part")" = $(( 7 * (1 + $(wc -w <<< "$mismatch_seeds")) )) ] || { echo "fit: figures missing from $name" >&2; exit 1; }
     mv "$name.part" "$name.fig"
 }
 
@@ -1265,8 +1117,8 @@ fit_corner() (
     [ -n "$period" ] || { echo "fit: no period in $work/kick.txt" >&2; exit 1; }
     fit_log "header filter settles at $head V and starts at $head_start V, code 0 runs near $period s"
 
-    # Queue the dies' operating points, the codes that the band fit is made from, then everything else
-    local basis="127 64 32 16 8 4 2 1 0" queue=("points pump_points points") code seed select polarity
+    # Queue the codes that the band fit is made from, then vmid, then everything else
+    local basis="127 64 32 16 8 4 2 1 0" queue=() code seed select polarity
     for code in $basis; do
         queue+=("band_$code oscillator_sweep band_$code $code $(period_estimate "$period" "$code") ${band_levels// /,}")
     done
@@ -1281,41 +1133,31 @@ fit_corner() (
     done
     queue+=("pump_0.20 pump_currents pump_0.20 0.20 - currents" "pump_0.50 pump_currents pump_0.50 0.50 - currents")
     for seed in $mismatch_seeds; do
-        queue+=("phase_$seed pump_currents phase_$seed 0.35 $seed phase")
+        queue+=("seed_${seed}_0.35 pump_currents seed_${seed}_0.35 0.35 $seed ladder")
     done
     queue+=("hold hold_constant hold" "release release_charge release" "divider divider_delay divider 6.5e9")
 
-    # Run the queue. Once the dies' operating points are in, put the transients of the dies of lowest
-    # and highest pump current next, and once every die's zero-charge phase is in, those of the die
-    # that the phase picks. Once the fit's codes and vmid are in, put the runs at the band that the
+    # Run the queue. Once every seed is in at 0.35 V, put the runs at 0.20 and 0.50 V of the dies that
+    # the model takes next. Once the fit's codes and vmid are in, put the runs at the band that the
     # search keeps for 6.5 GHz at the head of what is left.
-    local index=0 target="" spec=() figures=() middle band vband offset dies="" offset_die="" die level added=()
+    local index=0 target="" spec=() figures=() middle band vband offset dies="" die level added=()
     while :; do
         if compgen -G "*.failed" > /dev/null; then
             fit_log "failed: $(ls -- *.failed | sed 's/\.failed$//' | xargs)"
             wait
             exit 1
         fi
-        if [ -z "$dies" ] && [ -s points.fig ]; then
-            dies=$(die_extremes | awk '{ print $1 == $2 ? $1 : $1 " " $2 }')
-            fit_log "dies of lowest and highest i_dn at 0.35 V: seeds $dies"
+        if [ -z "$dies" ] && all_present $(for seed in $mismatch_seeds; do echo "seed_${seed}_0.35.fig"; done); then
+            dies=$(die_seeds | tr ' ' '\n' | sort -u -n | xargs)
+            fit_log "the model's dies are seeds $dies"
             added=()
             for die in $dies; do
-                for level in 0.35 0.20 0.50; do added+=("seed_${die}_$level pump_currents seed_${die}_$level $level $die"); done
+                for level in 0.20 0.50; do added+=("seed_${die}_$level pump_currents seed_${die}_$level $level $die"); done
             done
             queue=("${queue[@]:0:index}" "${added[@]}" "${queue[@]:index}")
         fi
-        if [ -n "$dies" ] && [ -z "$offset_die" ] && all_present $(for seed in $mismatch_seeds; do echo "phase_$seed.fig"; done); then
-            offset_die=$(offset_seed)
-            fit_log "largest zero-charge phase either way in seed $offset_die"
-            if ! [[ " $dies " == *" $offset_die "* ]]; then
-                added=()
-                for level in 0.35 0.20 0.50; do added+=("seed_${offset_die}_$level pump_currents seed_${offset_die}_$level $level $offset_die"); done
-                queue=("${queue[@]:0:index}" "${added[@]}" "${queue[@]:index}")
-            fi
-        fi
-        if [ -z "$target" ] && [ -s points.fig ] && all_present $(for code in $basis; do echo "band_$code.fig"; done); then
-            middle=$(figure points vmid_0)
+        if [ -z "$target" ] && [ -s pump_0.35.fig ] && all_present $(for code in $basis; do echo "band_$code.fig"; done); then
+            middle=$(figure pump_0.35 vmid)
             for code in $basis; do band_figures "band_$code" "$code"; done | band_lines /dev/null "" > search.lines
             target=$(band_search 6.5 "$middle" < search.lines)
             read -r band vband <<< "$target"
@@ -1405,27 +1247,21 @@ die_lines() {
         echo "${die}_up_current_at_$level $(figure "seed_${seed}_$level" up_current) uA  # $deck, i_up at $level V, trim 01"
         echo "${die}_down_current_at_$level $(figure "seed_${seed}_$level" down_current) uA  # $deck, i_dn at $level V, trim 01"
     done
-    echo "${die}_zero_charge_phase $(figure "phase_$seed" zero_charge_phase) ps  # $deck, div after ref where the net charge per cycle is zero at 0.35 V"
+    echo "${die}_zero_charge_phase $(figure "seed_${seed}_0.35" zero_charge_phase) ps  # $deck, div after ref where the net charge per cycle is zero at 0.35 V"
 }
 
-# Print the seeds of lowest and highest down current at 0.35 V, and the largest (up - down) / mean
-# there in % with its seed, from the dies' operating points
-die_extremes() {
+# Print the seeds of lowest and highest down current and of the largest zero-charge phase either way,
+# and the largest (up - down) / mean in % with its seed, all at 0.35 V
+die_seeds() {
     local seed
     for seed in $mismatch_seeds; do
-        echo "$seed $(figure points "up_current_${seed}_0.35") $(figure points "down_current_${seed}_0.35")"
+        echo "$seed $(figure "seed_${seed}_0.35" up_current) $(figure "seed_${seed}_0.35" down_current) $(figure "seed_${seed}_0.35" zero_charge_phase)"
     done | awk '{ share = 200 * ($2 - $3) / ($2 + $3)
                   if (NR == 1 || $3 < low) { low = $3; low_seed = $1 }
                   if (NR == 1 || $3 > high) { high = $3; high_seed = $1 }
+                  if (NR == 1 || $4 * $4 > offset * offset) { offset = $4; offset_seed = $1 }
                   if (NR == 1 || share * share > worst * worst) { worst = share; worst_seed = $1 } }
-                END { printf "%s %s %.3f %s\n", low_seed, high_seed, worst, worst_seed }'
-}
-
-# Print the seed with the largest zero-charge phase either way
-offset_seed() {
-    local seed
-    for seed in $mismatch_seeds; do echo "$seed $(figure "phase_$seed" zero_charge_phase)"; done |
-        awk 'NR == 1 || $2 * $2 > worst * worst { worst = $2; seed = $1 } END { print seed }'
+                END { printf "%s %s %s %.3f %s\n", low_seed, high_seed, offset_seed, worst, worst_seed }'
 }
 
 # Write the parameter table from the jobs' figures
@@ -1433,17 +1269,16 @@ fit_assemble() {
     local file=$1 band=$2 vband=$3 temperature=$4 at="at $corner" error seed worst=0 worst_seed=0 up down share
     local deck="fit.sh oscillator deck $at"
 
-    # Find the seeds with the lowest and highest down current and the largest (up - down) / mean at
-    # their operating points, and the seed with the largest zero-charge phase either way, all at 0.35 V
+    # Find the seeds with the lowest and highest down current, the largest zero-charge phase either
+    # way and the largest (up - down) / mean, all at 0.35 V
     local low_seed high_seed offset_seed
     for seed in $mismatch_seeds; do
-        up=$(figure points "up_current_${seed}_0.35")
-        down=$(figure points "down_current_${seed}_0.35")
+        up=$(figure "seed_${seed}_0.35" up_current)
+        down=$(figure "seed_${seed}_0.35" down_current)
         share=$(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.3f", 200 * (u - d) / (u + d) }')
-        fit_log "seed $seed: i_up $up uA, i_dn $down uA at 0.35 V, mismatch $share %, zero charge at $(figure "phase_$seed" zero_charge_phase) ps"
+        fit_log "seed $seed: i_up $up uA, i_dn $down uA at 0.35 V, mismatch $share %, zero charge at $(figure "seed_${seed}_0.35" zero_charge_phase) ps"
     done
-    read -r low_seed high_seed worst worst_seed <<< "$(die_extremes)"
-    offset_seed=$(offset_seed)
+    read -r low_seed high_seed offset_seed worst worst_seed <<< "$(die_seeds)"
     fit_log "lowest down current in seed $low_seed, highest in seed $high_seed, largest zero-charge phase in seed $offset_seed"
 
     # Fit the bands and find the fit's error at the check codes
@@ -1472,15 +1307,15 @@ fit_assemble() {
             echo "pump_up_current_at_$level $(figure "pump_$level" up_current) uA  # fit.sh pump deck $at, i_up at $level V, trim 01"
             echo "pump_down_current_at_$level $(figure "pump_$level" down_current) uA  # fit.sh pump deck $at, i_dn at $level V, trim 01"
         done
-        echo "pump_mismatch_worst $worst %  # fit.sh pump operating points $at with mismatch, (i_up - i_dn) / mean at 0.35 V with vbp held at its idle value, largest of seeds 1 to 8"
-        echo "pump_mismatch_seed $worst_seed seed  # fit.sh pump operating points $at with mismatch, the seed of pump_mismatch_worst"
-        die_lines low_die "$low_seed" "$at" "lowest i_dn at 0.35 V of seeds 1 to 8 at their operating points"
-        die_lines high_die "$high_seed" "$at" "highest i_dn at 0.35 V of seeds 1 to 8 at their operating points"
+        echo "pump_mismatch_worst $worst %  # fit.sh pump deck $at with mismatch, (i_up - i_dn) / mean at 0.35 V, largest of seeds 1 to 8"
+        echo "pump_mismatch_seed $worst_seed seed  # fit.sh pump deck $at with mismatch, the seed of pump_mismatch_worst"
+        die_lines low_die "$low_seed" "$at" "lowest i_dn at 0.35 V of seeds 1 to 8"
+        die_lines high_die "$high_seed" "$at" "highest i_dn at 0.35 V of seeds 1 to 8"
         die_lines offset_die "$offset_seed" "$at" "largest zero-charge phase either way of seeds 1 to 8"
         echo "pfd_reset_delay $(figure pump_0.35 pfd_pulse) ps  # fit.sh pump deck $at, shortest up or dn pulse with ref and div in phase"
         echo "zero_charge_phase $(figure pump_0.35 zero_charge_phase) ps  # fit.sh pump deck $at, div after ref where the net charge per cycle is zero at 0.35 V"
         echo "divider_delay $(figure divider delay) ps  # fit.sh divider deck $at, clk_p rising to div rising at 6.5 GHz and N = 26 ($(figure divider to_prescaled) ps to prescaled, $(figure divider to_div) ps to div)"
-        echo "vmid $(figure points vmid_0) V  # fit.sh pump operating points $at, nominal die"
+        echo "vmid $(figure pump_0.35 vmid) V  # fit.sh pump deck $at, operating point"
         echo "hold_time_constant $(figure hold time_constant) ns  # fit.sh hold deck $at, slow tail of vctrl pulled from 0.20 V toward vmid"
         echo "hold_release_charge $(figure release charge) fC  # fit.sh release deck $at, mean of the first ten cycles after hold falls with ref and div in phase (first $(figure release first) fC, $(figure pump_0.35 charge_in_phase) fC in phase when running)"
         awk -v a="$(figure window_0_1 width)" -v b="$(figure window_0_-1 width)" -v c="$(figure window_1_1 width)" -v d="$(figure window_1_-1 width)" -v at="$at" 'BEGIN {
