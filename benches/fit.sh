@@ -1148,7 +1148,7 @@ fit_corner() (
             exit 1
         fi
         if [ -z "$dies" ] && all_present $(for seed in $mismatch_seeds; do echo "seed_${seed}_0.35.fig"; done); then
-            dies=$(die_seeds | tr ' ' '\n' | sort -u -n | xargs)
+            dies=$(die_seeds | awk '{ print $1; print $2; print $3 }' | sort -u -n | xargs)
             fit_log "the model's dies are seeds $dies"
             added=()
             for die in $dies; do
