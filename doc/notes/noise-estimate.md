@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 ## Ring
 
-The ring runs on the oscillator deck of the loop bench, with the prescaler, the clock switch, the tile load and the bias in place. A short run of 3.2 ns gives the ring's period. Two runs of about 17 ns follow, one with 27 charge kicks and one without. Each kick is a triangular current pulse of 4 ps, 1 fC into one ring node (`p2`), or 10 fC into the ring's upper or lower rail (`top`, `bot`). The kicks are 3.35 measured periods apart, so that the 20 kicks into `p2` fall on the twentieths of the cycle. The shift of the rising edges of `p2` against `n2`, read where it has settled before the next kick, over the kick's charge gives the impulse sensitivity function (ISF) in seconds per coulomb. Both runs carry the same sources, with zero amplitude in the quiet run, so that they share their breakpoints. They agree exactly up to the first kick.
+The ring runs on the oscillator deck of the loop bench, with the prescaler, the clock switch, the tile load and the bias in place. A short run of 3.2 ns gives the ring's period. Two runs of about 13.5 ns follow, one with 21 charge kicks and one without, at 200 steps of the measured period. Each kick is a triangular current pulse of 4 ps, 1 fC into one ring node (`p2`), or 10 fC into the ring's upper or lower rail (`top`, `bot`). The kicks are 3 5/14 measured periods apart, so that the 14 kicks into `p2` fall on the fourteenths of the cycle. The shift of the rising edges of `p2` against `n2`, read where it has settled before the next kick, over the kick's charge gives the impulse sensitivity function (ISF) in seconds per coulomb. Both runs carry the same sources, with zero amplitude in the quiet run, so that they share their breakpoints. They agree exactly up to the first kick.
 
 The quiet run is then frozen at 32 phases of one cycle. Each frozen deck holds the ring's and the prescaler's nodes at their voltages of that instant with ideal sources, and `.noise` at 1 MHz gives the noise current into `p2`, `top` and `bot`, split by device into its thermal and its flicker part. KLU is left out of these decks, because it breaks `.noise`.
 
@@ -52,6 +52,8 @@ Each row is a whole run of `noise_corner` with one change.
 | 40 kicks into `p2` on fortieths, 64 phases | −82.44 dBc/Hz | 0.777 MHz | −1.538 GHz/V |
 | Step 0.5 ps | −82.49 dBc/Hz | 0.785 MHz | −1.505 GHz/V |
 | Kicks of half the charge | −82.48 dBc/Hz | 0.780 MHz | −1.463 GHz/V |
+
+The rows above were run before the ring's step was set to 200 a cycle. In the model bench at tt (`signoff sim signoff/portile.toml model --corner tt`), 27 kicks at 1 ps on commit 6e65e38 gave −82.94 dBc/Hz, 0.740 MHz and −2.016 GHz/V, and 21 kicks at 0.774 ps on commit 8ca49e7 gave −83.00 dBc/Hz, 0.754 MHz and −2.009 GHz/V.
 
 Two earlier forms of the kicks failed. Kicks 3.618 periods of the target apart, meant to spread by the golden ratio, fell in five clusters when the ring ran 0.4 % slow, because the phase step of 0.604 is near 3/5. Linear interpolation across the gaps missed the ISF's peak and gave −83.12 dBc/Hz, and a run of 40 such kicks still gave −82.75 dBc/Hz. The short run that measures the period now sets the spacing. The phases were also first read from the quiet run's edges, which the kicked run's edges lag by up to 0.05 of a cycle after the first kicks. A kick just after an edge was then read as one just before it, and both it and the kick before it took wrong shifts. The kicked run's own edges now give the phases and the windows.
 
