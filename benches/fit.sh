@@ -490,13 +490,13 @@ divider_deck() {
 oscillator_step_cap=4e-12
 
 # Give an oscillator deck's step for a code, 50 to the shortest period that the code can reach in the
-# window, from code 0's period at 0.35 V in ring_period (header_start sets it). The band bank spans
-# 5:1 to 7:1 over the codes, and the window's top and the supply and temperature steps run up to 15 %
-# faster than 0.35 V, so the estimate is taken a quarter short. Before ring_period is known the step
-# is 1 ps, 60 a cycle of the fastest ring at ff.
+# window, from code 0's period at 0.35 V in ring_period (header_start sets it). Code 64 at ff runs
+# only 2.4 times code 0's period, so the period is taken to grow by 3 code / 127 and the window's top
+# and the supply and temperature steps to run up to 30 % faster than 0.35 V. Before ring_period is
+# known the step is 1 ps, 60 a cycle of the fastest ring at ff.
 oscillator_step() {
     awk -v period="${ring_period:-0}" -v code="$1" -v cap="$oscillator_step_cap" 'BEGIN {
-        step = period > 0 ? period * (1 + 4 * code / 127) / 1.25 / 50 : 1e-12
+        step = period > 0 ? period * (1 + 3 * code / 127) / 1.3 / 50 : 1e-12
         if (step > cap) step = cap
         printf "%.2fp", int(step * 1e14) / 100 }'
 }
