@@ -5,11 +5,13 @@ The model bench fits the loop model from every block at the corner (`fit_corner`
 ## What changed
 
 - The fit's decks run at the bench's own priority. They ran at a niceness of 19 before.
-- Every oscillator deck (`oscillator_run`, `oscillator_sweep`, `header_decay`) takes its step from the code's period: 50 steps to the shortest period that the code can reach in the window, estimated from code 0's period at 0.35 V a quarter short, and at most 4 ps. Each sweep fails if a level runs fewer than 50 steps a cycle, and so does each `oscillator_run` whose ring runs. Code 0 at tt now runs at 1.70 ps, where 2 ps gave it 46 steps a cycle at 0.50 V, and code 127 at 4 ps.
+- Every oscillator deck (`oscillator_run`, `oscillator_sweep`, `header_decay`) takes its step from the code's period: 50 steps to the shortest period that the code can reach in the window, and at most 4 ps. That period is estimated from code 0's period at 0.35 V as growing by 3 code / 127 and running 30 % faster at the window's top and at the supply and temperature steps. Each sweep fails if a level runs fewer than 50 steps a cycle, and so does each `oscillator_run` whose ring runs. Code 0 at tt now runs at 1.64 ps, where 2 ps gave it 46 steps a cycle at 0.50 V, and code 127 at 4 ps.
 - The pump decks at 0.35 V keep their ladder for every seed, because a seed's zero-charge phase comes only from a transient and picks the offset die. The decks at 0.20 and 0.50 V run only for the dies that the model takes (seeds 2, 5 and 6 at tt), and the nominal die's decks at 0.20 and 0.50 V run only the cycles that give the currents.
 - The noise estimate's ring decks run at 200 steps of the ring's measured period (0.774 ps at tt), with 21 kicks (14 into the ring node on the fourteenths of the cycle, three into each rail and one into the header's gate) in place of 27.
 
 ## CPU at tt
+
+The runs at tt below were made on commit 8ca49e7, whose estimate took the period as growing by 4 code / 127 and running 25 % faster. At ff that gave code 64 49.8 steps a cycle at 0.40 V and code 32 48.5 at 0.50 V, and the sweeps stopped the fit (`signoff sim signoff/portile.toml model --corner ff`). The estimate of commit d3efda6 shortens the steps of those codes by a fifth, and those of codes 1 to 126 at tt as well. The bench at tt was not run again on it.
 
 | Decks | Commit 6e65e38, count | CPU (s) | Commit 8ca49e7, count | CPU (s) |
 |---|---|---|---|---|
@@ -50,6 +52,20 @@ Every row keeps its status. The largest change of a band line is −0.094 % (ban
 
 The review cases fail the same two supply-step cases before and after (`cases_failed = 2`).
 
+## ss and ff
+
+The bench was run once at ss on commit 8ca49e7 and once at ff on commit d3efda6. No run of the earlier tree was made at either corner, so the figures are set beside those of the CI run of commit 0616ef3 (`doc/results.md`). The jitter rows are taken at tt alone, and the bench estimates the jitter only there.
+
+| Figure | ss, CI run of 0616ef3 | ss, commit 8ca49e7 | ff, CI run of 0616ef3 | ff, commit d3efda6 |
+|---|---|---|---|---|
+| bandwidth_low (MHz) | 7.289 | 7.317 | 7.883 | 7.934 |
+| bandwidth_high (MHz) | 10.98 | 10.96 | 12.38 | 12.34 |
+| phase_margin (deg) | 59.95 | 59.99 | 62.77 | 62.80 |
+| relock (µs) | 2.592 | 2.464 | 2.464 | 2.464 |
+| CPU of the bench (s) | | 1269 | | 1352 |
+
+The relock moves in steps of 128 ns, and at ss it read one step shorter than in the CI run. Which change of the table moved it was not traced. The review cases at ss fail the supply steps and the slow supply ramp (shortest tile period 153.80 ps), which `signoff/pending` lists. At ff they fail the two 100 K temperature ramps, the supply steps and the slow supply ramp, which it lists as well.
+
 ## Attempts that were not kept
 
 ### Operating points of many copies
@@ -80,4 +96,4 @@ These decks run at their 5 ps cap all the way. At 10 ps the nominal pump deck at
 
 ## Status
 
-Over its share. The bench takes about 1650 CPU-seconds at tt against 600. The lock-window decks, the band decks and the ring decks are each close to or above half of that share on their own, and none of them can be cut further without a coarser measurement.
+Over its share. The bench takes about 1650 CPU-seconds at tt, 1270 at ss and 1350 at ff, against 600 a corner. The lock-window decks, the band decks and the ring decks are each close to or above half of that share on their own, and none of them can be cut further without a coarser measurement.
