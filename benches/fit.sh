@@ -483,15 +483,44 @@ divider_deck() {
     } > "$name.sp"
 }
 
-# Run the oscillator with its loads and vctrl forced, from a given code, into the table NAME.txt.
-# A step of 2 ps is 77 a cycle at 6.5 GHz, which is enough for frequency. The preset on the whole PLL
-# at the loop run's own step, then corrects what this leaves in vctrl.
+# Oscillator decks' step
+
+# Cap the step at 4 ps, where the ring's start from set nodes still holds. Code 127 at tt ran
+# 0.01 % slower at 4 ps than at 2 ps.
+oscillator_step_cap=4e-12
+
+# Give an oscillator deck's step for a code, 50 to the shortest period that the code can reach in the
+# window, from code 0's period at 0.35 V in ring_period (header_start sets it). Code 64 at ff runs
+# only 2.4 times code 0's period, so the period is taken to grow by 3 code / 127 and the window's top
+# and the supply and temperature steps to run up to 30 % faster than 0.35 V. Before ring_period is
+# known the step is 1 ps, 60 a cycle of the fastest ring at ff.
+oscillator_step() {
+    awk -v period="${ring_period:-0}" -v code="$1" -v cap="$oscillator_step_cap" 'BEGIN {
+        step = period > 0 ? period * (1 + 3 * code / 127) / 1.3 / 50 : 1e-12
+        if (step > cap) step = cap
+        printf "%.2fp", int(step * 1e14) / 100 }'
+}
+
+# Fail when a table's ring ran fewer than 50 steps a cycle from a time on. A ring that does not run
+# is left to the caller.
+oscillator_step_check() {
+    local name=$1 step=$2 from=$3 frequency
+    frequency=$("$measure/freq_measure" --table "$name.txt" --column "v(clk_pll)" --from "$from" 2> /dev/null | awk '$1 == "f_ghz" { print $3 }') || true
+    [ -n "$frequency" ] || return 0
+    awk -v f="$frequency" -v step="${step%p}" 'BEGIN { exit !(1e3 / (f * step) < 50) }' || return 0
+    echo "fit: $name runs $(awk -v f="$frequency" -v step="${step%p}" 'BEGIN { printf "%.1f", 1e3 / (f * step) }') steps a cycle at $step" >&2
+    exit 1
+}
+
+# Run the oscillator with its loads and vctrl forced, from a given code, into the table NAME.txt. The
+# preset on the whole PLL, at the loop run's own step, then corrects what this leaves in vctrl.
 oscillator_run() {
-    local name=$1 code=$2 vctrl=$3 stop=$4
+    local name=$1 code=$2 vctrl=$3 stop=$4 oscillator_step
+    oscillator_step=$(oscillator_step "$code")
     oscillator_deck "$name" "$code" "$(reference 0)
 vforce vctrl 0 $vctrl
 $(start_nodes "$code" xvco)
-.tran 2p $stop uic
+.tran $oscillator_step $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -499,7 +528,10 @@ save v(clk_pll) v(xvco.head)
 run
 wrdata $name.txt v(clk_pll) v(xvco.head)
 .endc"
-    [ -s "$name.txt" ] || simulate "$name"
+    if ! [ -s "$name.txt" ]; then
+        simulate "$name"
+        oscillator_step_check "$name" "$oscillator_step" 0.3e-9
+    fi
 }
 
 # Print the header filter's settled voltage from the operating point of the bias and the oscillator,
@@ -532,6 +564,7 @@ header_start() {
     head_start=$head
     oscillator_run kick 0 0.35 1n
     head_start=$(awk -v h="$head" 'NR > 1 { last = $3 } END { printf "%.5f", 2 * h - last }' kick.txt)
+    ring_period=$("$measure/freq_measure" --table kick.txt --column "v(clk_pll)" --from 0.3e-9 | awk '$1 == "f_ghz" { printf "%.4e", 1e-9 / $3 }')
 }
 
 # Measurements, each run as a job that writes its figures to NAME.fig as "name value" lines
@@ -552,7 +585,7 @@ table_columns() {
 # temperature and the header's start may replace the corner's (- keeps the corner's), and then a
 # file of bias_operating_point at that supply and temperature replaces bias_start.op.
 oscillator_sweep() {
-    local name=$1 code=$2 period=$3 levels=${4//,/ } supply=${5:--} temperature=${6:--} nodes_file=${8:-bias_start.op} plan source stop
+    local name=$1 code=$2 period=$3 levels=${4//,/ } supply=${5:--} temperature=${6:--} nodes_file=${8:-bias_start.op} plan source stop oscillator_step
     if [ "$supply" = - ]; then supply=$vdd; fi
     if [ "$temperature" = - ]; then temperature=""; fi
     if [ -n "${7:-}" ]; then head_start=$7; fi
@@ -566,11 +599,12 @@ oscillator_sweep() {
         } }')
     source=$(smooth_steps $(awk '{ if (NR == 1) printf "%s", $1; else printf " %.6e %s", last + 10e-12, $1; last = $3 }' <<< "$plan"))
     stop=$(tail -n 1 <<< "$plan" | awk '{ printf "%.4e", $3 }')
+    oscillator_step=$(oscillator_step "$code")
     oscillator_deck "$name" "$code" "$(smooth_reference)
 bforce vctrl 0 $source
 $(if [ -n "$temperature" ]; then echo ".temp $temperature"; fi)
 $(start_nodes "$code" xvco "$nodes_file" | sed "s/ v(vdd)=[^ ]*/ v(vdd)=$supply/")
-.tran 2p $stop uic
+.tran $oscillator_step $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -586,7 +620,7 @@ wrdata $name.txt v(clk_pll) v(xvco.head) v(ib_vco)
         exit 1
     fi
     table_columns "$name.txt" "v(clk_pll) v(xvco.head) v(ib_vco)"
-    awk -v plan="$plan" -v half="$(awk -v s="$supply" 'BEGIN { print s / 2 }')" -v name="$name" '
+    awk -v plan="$plan" -v half="$(awk -v s="$supply" 'BEGIN { print s / 2 }')" -v name="$name" -v step="${oscillator_step%p}e-12" '
         BEGIN {
             count = split(plan, line, "\n")
             for (i = 1; i <= count; i++) { split(line[i], field, " "); level[i] = field[1]; from[i] = field[2]; to[i] = field[3] }
@@ -610,7 +644,12 @@ wrdata $name.txt v(clk_pll) v(xvco.head) v(ib_vco)
                     printf "fit: %s has %d rising edges at %s V\n", name, found[i], level[i] > "/dev/stderr"
                     exit 1
                 }
-                printf "frequency_at_%s %.6g\n", level[i], periods / (edges[i, found[i]] - edges[i, found[i] - periods]) / 1e9
+                frequency = periods / (edges[i, found[i]] - edges[i, found[i] - periods])
+                if (frequency * step * 50 > 1) {
+                    printf "fit: %s runs %.1f steps a cycle at %s V\n", name, 1 / (frequency * step), level[i] > "/dev/stderr"
+                    exit 1
+                }
+                printf "frequency_at_%s %.6g\n", level[i], frequency / 1e9
                 printf "header_offset_at_%s %.3f\n", level[i], 1e3 * offset[i] / span[i]
             }
         }' "$name.txt" > "$name.part"
@@ -620,12 +659,13 @@ wrdata $name.txt v(clk_pll) v(xvco.head) v(ib_vco)
 # Run one code and vctrl with the header started the given shift away from its usual start, and
 # write the header gate's mean offset from its bias in mV from 1.5 to 2.5 ns and from 5 to 6 ns
 header_decay() {
-    local name=$1 code=$2 vctrl=$3 shift=$4
+    local name=$1 code=$2 vctrl=$3 shift=$4 oscillator_step
     head_start=$(awk -v h="$head_start" -v s="$shift" 'BEGIN { printf "%.5f", h + s }')
+    oscillator_step=$(oscillator_step "$code")
     oscillator_deck "$name" "$code" "$(smooth_reference)
 vforce vctrl 0 $vctrl
 $(start_nodes "$code" xvco)
-.tran 2p 6n uic
+.tran $oscillator_step 6n uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -635,6 +675,7 @@ wrdata $name.txt v(clk_pll) v(xvco.head) v(ib_vco)
 .endc"
     smooth_reset "$name.sp"
     simulate "$name"
+    oscillator_step_check "$name" "$oscillator_step" 1.5e-9
     table_columns "$name.txt" "v(clk_pll) v(xvco.head) v(ib_vco)"
     {
         awk 'NR > 1 && $1 > 1.5e-9 && $1 <= 2.5e-9 { early += ($3 - $4) * ($1 - last); early_span += $1 - last }
@@ -671,18 +712,24 @@ cycle_charges() {
 # early, and write the up and down currents in uA from the charge's slope between 100 and 200 ps,
 # where turn-on and the reset's overlap cancel. Without a seed, div also steps 10 and 20 ps either
 # side of ref for the phase of zero net charge, and vmid, the net charge in phase and the shortest
-# up or dn pulse in phase (the PFD's reset delay) are written too. A seed draws the mismatch of
-# every device in the cells (mismatch.spice of the fit's folder), and a ladder given with it adds
-# those steps and 40 ps either side for the phase of zero net charge alone.
+# up or dn pulse in phase (the PFD's reset delay) are written too, unless the figures asked for are
+# "currents". A seed of - is none. A seed draws the mismatch of every device in the cells
+# (mismatch.spice of the fit's folder), and "ladder" given with it adds those steps and 40 ps either
+# side for the phase of zero net charge alone.
 pump_currents() {
-    local name=$1 vctrl=$2 seed=${3:-} ladder=${4:-} offsets="0 0 -20 -10 10 20 100 200 -100 -200" cells=$netlist extra=""
+    local name=$1 vctrl=$2 seed=${3:-} ladder=${4:-} offsets="0 0 -20 -10 10 20 100 200 -100 -200" cells=$netlist extra="" lines
+    if [ "$seed" = - ]; then seed=""; fi
     if [ -n "$seed" ]; then
         cells=$PWD/mismatch.spice
         [ -s "$cells" ] || { echo "fit: no mismatch netlist $cells" >&2; exit 1; }
         extra=".param mismatch=1"
-        offsets="0 0 100 200 -100 -200"
-        if [ -n "$ladder" ]; then offsets="0 0 -40 -20 -10 10 20 40 100 200 -100 -200"; fi
     fi
+    case $seed:$ladder in
+        :) lines=6 ;;
+        *:currents|[0-9]*:) offsets="0 0 100 200 -100 -200" lines=2 ;;
+        [0-9]*:ladder) offsets="0 0 -40 -20 -10 10 20 40 100 200 -100 -200" lines=3 ;;
+        *) echo "fit: pump_currents takes currents or, with a seed, ladder, not $ladder" >&2; exit 1 ;;
+    esac
     netlist=$cells pump_deck "$name" "$vctrl" "$offsets" pump "$extra
 .control
 set num_threads=1
@@ -705,7 +752,7 @@ wrdata $name.txt i(vforce) v(up) v(dn)
                 count = split(offsets, offset, " ")
                 for (k = 1; k <= count; k++) at[offset[k] + 0] = charge[k]
                 printf "up_current %.4f\ndown_current %.4f\n", 10 * (at[200] - at[100]), 10 * (at[-100] - at[-200])
-                if (seed != "" && ladder == "") exit
+                if (ladder == "currents" || seed != "" && ladder == "") exit
                 if (seed == "") printf "charge_in_phase %.4f\n", at[0]
 
                 # Sort the offsets run and take the first rise of the charge through zero
@@ -718,7 +765,7 @@ wrdata $name.txt i(vforce) v(up) v(dn)
                     if (at[a] <= 0 && at[b] > 0) { printf "zero_charge_phase %.3f\n", a - at[a] * (b - a) / (at[b] - at[a]); exit }
                 }
             }'
-        if [ -z "$seed" ]; then
+        if [ -z "$seed$ladder" ]; then
             sed -n 's/^vmid = /vmid /p' "$name.log"
             awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" '
                 NR == 1 { next }
@@ -737,8 +784,7 @@ wrdata $name.txt i(vforce) v(up) v(dn)
                 }' "$name.txt"
         fi
     } > "$name.part"
-    [ "$(wc -l < "$name.part")" = "$(if [ -z "$seed" ]; then echo 6; elif [ -n "$ladder" ]; then echo 3; else echo 2; fi)" ] ||
-        { echo "fit: no figures from $name" >&2; exit 1; }
+    [ "$(wc -l < "$name.part")" = "$lines" ] || { echo "fit: no figures from $name" >&2; exit 1; }
     mv "$name.part" "$name.fig"
 }
 
@@ -879,16 +925,13 @@ wrdata $name.txt v(clk_p) v(xdivider.prescaled) v(div)
 # Count the machine's cores with getconf, because nproc follows OMP_NUM_THREADS, which signoff sets to 1
 fit_cores=${fit_cores:-$(getconf _NPROCESSORS_ONLN)}
 
-# Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed. Jobs run at the
-# lowest priority, so that on a loaded machine the single-threaded benches and the loop bench's long
-# settling run keep their cores and the fit takes only the cores left over. At a niceness of 5 the
-# fit's many decks still took half of the machine and delayed the benches queued behind them.
+# Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed. Jobs keep the
+# bench's own priority, because a niced fit got only idle cores and ran out of time on a busy machine.
 fit_start() {
     local name=$1
     shift
     while (( $(jobs -rp | wc -l) >= fit_cores )); do wait -n || true; done
-    ( renice -n 19 -p "$BASHPID" > /dev/null
-      ( ( "$@" ) && fit_log "$name: $(paste -s -d ' ' "$name.fig")" ) || touch "$name.failed" ) &
+    ( ( ( "$@" ) && fit_log "$name: $(paste -s -d ' ' "$name.fig")" ) || touch "$name.failed" ) &
 }
 
 # Wait for the given figure files, or fail when a job fails or none is left to write them
@@ -1088,21 +1131,30 @@ fit_corner() (
     for code in $check_codes; do
         queue+=("band_$code oscillator_sweep band_$code $code $(period_estimate "$period" "$code") ${band_levels// /,}")
     done
-    queue+=("pump_0.20 pump_currents pump_0.20 0.20" "pump_0.50 pump_currents pump_0.50 0.50")
+    queue+=("pump_0.20 pump_currents pump_0.20 0.20 - currents" "pump_0.50 pump_currents pump_0.50 0.50 - currents")
     for seed in $mismatch_seeds; do
         queue+=("seed_${seed}_0.35 pump_currents seed_${seed}_0.35 0.35 $seed ladder")
-        for level in 0.20 0.50; do queue+=("seed_${seed}_$level pump_currents seed_${seed}_$level $level $seed"); done
     done
     queue+=("hold hold_constant hold" "release release_charge release" "divider divider_delay divider 6.5e9")
 
-    # Run the queue. Once the fit's codes and vmid are in, put the runs at the band that the search
-    # keeps for 6.5 GHz at the head of what is left.
-    local index=0 target="" spec=() figures=() middle band vband offset
+    # Run the queue. Once every seed is in at 0.35 V, put the runs at 0.20 and 0.50 V of the dies that
+    # the model takes next. Once the fit's codes and vmid are in, put the runs at the band that the
+    # search keeps for 6.5 GHz at the head of what is left.
+    local index=0 target="" spec=() figures=() middle band vband offset dies="" die level added=()
     while :; do
         if compgen -G "*.failed" > /dev/null; then
             fit_log "failed: $(ls -- *.failed | sed 's/\.failed$//' | xargs)"
             wait
             exit 1
+        fi
+        if [ -z "$dies" ] && all_present $(for seed in $mismatch_seeds; do echo "seed_${seed}_0.35.fig"; done); then
+            dies=$(die_seeds | awk '{ print $1; print $2; print $3 }' | sort -u -n | xargs)
+            fit_log "the model's dies are seeds $dies"
+            added=()
+            for die in $dies; do
+                for level in 0.20 0.50; do added+=("seed_${die}_$level pump_currents seed_${die}_$level $level $die"); done
+            done
+            queue=("${queue[@]:0:index}" "${added[@]}" "${queue[@]:index}")
         fi
         if [ -z "$target" ] && [ -s pump_0.35.fig ] && all_present $(for code in $basis; do echo "band_$code.fig"; done); then
             middle=$(figure pump_0.35 vmid)
@@ -1198,25 +1250,35 @@ die_lines() {
     echo "${die}_zero_charge_phase $(figure "seed_${seed}_0.35" zero_charge_phase) ps  # $deck, div after ref where the net charge per cycle is zero at 0.35 V"
 }
 
+# Print the seeds of lowest and highest down current and of the largest zero-charge phase either way,
+# and the largest (up - down) / mean in % with its seed, all at 0.35 V
+die_seeds() {
+    local seed
+    for seed in $mismatch_seeds; do
+        echo "$seed $(figure "seed_${seed}_0.35" up_current) $(figure "seed_${seed}_0.35" down_current) $(figure "seed_${seed}_0.35" zero_charge_phase)"
+    done | awk '{ share = 200 * ($2 - $3) / ($2 + $3)
+                  if (NR == 1 || $3 < low) { low = $3; low_seed = $1 }
+                  if (NR == 1 || $3 > high) { high = $3; high_seed = $1 }
+                  if (NR == 1 || $4 * $4 > offset * offset) { offset = $4; offset_seed = $1 }
+                  if (NR == 1 || share * share > worst * worst) { worst = share; worst_seed = $1 } }
+                END { printf "%s %s %s %.3f %s\n", low_seed, high_seed, offset_seed, worst, worst_seed }'
+}
+
 # Write the parameter table from the jobs' figures
 fit_assemble() {
     local file=$1 band=$2 vband=$3 temperature=$4 at="at $corner" error seed worst=0 worst_seed=0 up down share
     local deck="fit.sh oscillator deck $at"
 
-    # Find the seed with the largest (up - down) / mean, the seeds with the lowest and highest
-    # down current and the seed with the largest zero-charge phase either way, all at 0.35 V
-    local low_seed="" high_seed="" offset_seed="" low high offset phase
+    # Find the seeds with the lowest and highest down current, the largest zero-charge phase either
+    # way and the largest (up - down) / mean, all at 0.35 V
+    local low_seed high_seed offset_seed
     for seed in $mismatch_seeds; do
         up=$(figure "seed_${seed}_0.35" up_current)
         down=$(figure "seed_${seed}_0.35" down_current)
-        phase=$(figure "seed_${seed}_0.35" zero_charge_phase)
         share=$(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.3f", 200 * (u - d) / (u + d) }')
-        fit_log "seed $seed: i_up $up uA, i_dn $down uA at 0.35 V, mismatch $share %, zero charge at $phase ps"
-        if awk -v a="$share" -v b="$worst" 'BEGIN { exit !(a * a > b * b) }'; then worst=$share; worst_seed=$seed; fi
-        if [ -z "$low_seed" ] || awk -v a="$down" -v b="$low" 'BEGIN { exit !(a < b) }'; then low=$down; low_seed=$seed; fi
-        if [ -z "$high_seed" ] || awk -v a="$down" -v b="$high" 'BEGIN { exit !(a > b) }'; then high=$down; high_seed=$seed; fi
-        if [ -z "$offset_seed" ] || awk -v a="$phase" -v b="$offset" 'BEGIN { exit !(a * a > b * b) }'; then offset=$phase; offset_seed=$seed; fi
+        fit_log "seed $seed: i_up $up uA, i_dn $down uA at 0.35 V, mismatch $share %, zero charge at $(figure "seed_${seed}_0.35" zero_charge_phase) ps"
     done
+    read -r low_seed high_seed offset_seed worst worst_seed <<< "$(die_seeds)"
     fit_log "lowest down current in seed $low_seed, highest in seed $high_seed, largest zero-charge phase in seed $offset_seed"
 
     # Fit the bands and find the fit's error at the check codes
