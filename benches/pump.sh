@@ -29,32 +29,32 @@ cpu_children() {
 
 # Oscillator
 
-# Run the oscillator sweeps at the step in ring_step, in place of the 2 ps that the fit writes
+# Run the oscillator sweeps at the step in ring_step, set below from each sweep's highest frequency,
+# in place of the fit's estimate from code 0's period
 ring_step=2p
-eval "fit_$(declare -f smooth_reset)"
-smooth_reset() {
-    fit_smooth_reset "$1"
-    sed -i "s/^\.tran 2p /.tran $ring_step /" "$1"
-    grep -q "^\.tran $ring_step " "$1" || { echo "pump: no step to set in $1" >&2; exit 1; }
-}
+oscillator_step() { echo "$ring_step"; }
 
 # Give the step (ps) for 50 steps a cycle at a frequency in GHz
 step_at() {
     awk -v f="$1" 'BEGIN { printf "%.2fp", int(1e5 / (50 * f)) / 100 }'
 }
 
-# Run a sweep at 50 steps a cycle of the highest frequency in GHz that it should reach. A sweep
-# that reads a higher one runs again at that frequency's step.
+# Run a sweep at 50 steps a cycle of the highest frequency in GHz that it should reach. The fit's
+# sweep fails on a level that runs faster than that, and the sweep then runs again at the step of
+# that level's frequency and a tenth more.
 sweep() {
-    local name=$1 code=$2 bound=$3 levels=$4 highest
+    local name=$1 code=$2 bound=$3 levels=$4 steps highest
     ring_step=$(step_at "$bound")
-    oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
-    highest=$(awk '$1 ~ /^frequency_at_/ && $2 > f { f = $2 } END { print f }' "$name.fig")
-    if awk -v f="$highest" -v b="$bound" 'BEGIN { exit !(f > b) }'; then
-        log "$name reached $highest GHz, above the $bound GHz of its step, so it runs again"
-        ring_step=$(step_at "$highest")
-        oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
+    if ( oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels" ) 2> "$name.err"; then
+        cat "$name.err" >&2
+        return
     fi
+    steps=$(sed -n 's/^fit: .* runs \([0-9.]*\) steps a cycle at .*/\1/p' "$name.err" | head -n 1)
+    [ -n "$steps" ] || { cat "$name.err" >&2; exit 1; }
+    highest=$(awk -v n="$steps" -v step="${ring_step%p}" 'BEGIN { printf "%.4f", 1.1 * 1e3 / (n * step) }')
+    log "$name ran $steps steps a cycle at $ring_step, so it runs again for $highest GHz"
+    ring_step=$(step_at "$highest")
+    oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
 }
 
 # Run a code at 0.35 V and keep its frequency. Every sweep leads in with its first level written
