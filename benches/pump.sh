@@ -31,8 +31,11 @@ cpu_children() {
 
 # Run the oscillator sweeps at the step in ring_step, set below from each sweep's highest frequency,
 # in place of the fit's estimate from code 0's period
-ring_step=2p
-oscillator_step() { echo "$ring_step"; }
+ring_step=""
+eval "fit_$(declare -f oscillator_step)"
+oscillator_step() {
+    if [ -n "$ring_step" ]; then echo "$ring_step"; else fit_oscillator_step "$1"; fi
+}
 
 # Give the step (ps) for 50 steps a cycle at a frequency in GHz
 step_at() {
@@ -47,6 +50,7 @@ sweep() {
     ring_step=$(step_at "$bound")
     if ( oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels" ) 2> "$name.err"; then
         cat "$name.err" >&2
+        ring_step=""
         return
     fi
     steps=$(sed -n 's/^fit: .* runs \([0-9.]*\) steps a cycle at .*/\1/p' "$name.err" | head -n 1)
@@ -55,6 +59,7 @@ sweep() {
     log "$name ran $steps steps a cycle at $ring_step, so it runs again for $highest GHz"
     ring_step=$(step_at "$highest")
     oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
+    ring_step=""
 }
 
 # Run a code at 0.35 V and keep its frequency. Every sweep leads in with its first level written

@@ -97,3 +97,25 @@ These decks run at their 5 ps cap all the way. At 10 ps the nominal pump deck at
 ## Status
 
 Over its share. The bench takes about 1650 CPU-seconds at tt, 1270 at ss and 1350 at ff, against 600 a corner. The lock-window decks, the band decks and the ring decks are each close to or above half of that share on their own, and none of them can be cut further without a coarser measurement.
+
+## Second cut, not in this tree
+
+A second attempt, on branch `fit2` (commit 7287203), found each seed's zero-charge phase from a pair of offsets 5 ps apart started at the nominal die's phase and placed again by extrapolation when it missed, started every seed's pump deck from `.nodeset` lines of the nominal deck's nodes, read each lock-window width from a coarse pass over every fourth ladder step and a fine pass over the three steps above the widest clear one, and ended the pump and window decks at their last read cycle. It ran once at tt (`fit_cores=3 signoff sim signoff/portile.toml model --corner tt`, shared machine).
+
+| Decks at tt | Commit ea94aa6 (s) | Commit 7287203 (s) |
+|---|---|---|
+| `seed_*` | 366 | 267 |
+| `window_*` | 218 | 160 |
+| whole bench | 1528 | 1517 |
+
+The two changed groups fell from 584 to 427 s, and the unchanged groups rose by up to 20 % with the machine's load. Every row's figure at tt was unchanged, and 8 of the 951 lines of the model's table moved (the dies' zero-charge phases by 0.04 to 0.19 ps, their currents by 0.002 % at most). It was not run at ss or ff, so it was not merged before the CI run. The band decks' waits of 0.4 ns and one period before each level, which no figure reads, are the next cut.
+
+## Attempts on the bench's share
+
+| Attempt | Commit | CPU at tt (s) | Kept |
+|---|---|---|---|
+| 1. Steps from the band's period, seeds' 0.20 and 0.50 V decks for the model's dies only, noise ring at 200 steps a cycle | 8ca49e7 | 1652 | yes |
+| 2. Operating points of many copies for the dies' currents | 0030c8f | more than the transients (406 s for nine dies alone) | no |
+| 3. Pairs for the seeds' phase, two passes for the lock window | 7287203 | 1517 | not merged, not run at ss or ff |
+
+The best figure in this tree is 1652 s at tt against 600 s.
