@@ -212,3 +212,93 @@ Before any design work, readers who had only the requirements and the plan worke
      - major
      - A ride-through holds lock with no period more than 0.5 % below the locked period, and the 154 ps rule stays with the hand-back. In lock the monitor trips at the first missing edge.
      - The monitor's part is built (U4), and the logic bench's gap of one period passes at all 16 phases. The ride-through rule comes with the regulator, and the model's supply cases judged by it are not run yet.
+   * - W1
+     - In the fractional mode the PFD would see every period that starts an N = 15 one oscillator period short, because only N = 15 ends on a divide-by-5 cycle.
+     - blocker
+     - A ``static_dff`` retimes ``div`` by one prescaler cycle onto the load edge, and the PFD, the logic and the modulator take that edge.
+     - Not built yet (``fractional_mode`` in ``signoff/pending``).
+   * - W2
+     - P and S had one prescaler cycle to settle at 7.8 GHz at ss, about 0.4 ns for the modulator's clock, output and route.
+     - major
+     - The retiming of W1 gives P and S a whole division period, and the co-simulation's bridge delays match the logic's.
+     - Not built yet.
+   * - W3
+     - The modulator's quantization noise and the ring leave about 3.8 ps at 3 to 5 MHz, against a fractional budget of 3 ps.
+     - major
+     - An added RC pole in the fractional mode, a window of 3 to 6 MHz, and a budget of 3.5 ps rss with each share labelled.
+     - Not built yet.
+   * - W4
+     - The bleed's 8 fC a cycle gives a reference spur near −25 dBc.
+     - major
+     - The added pole, and a fractional reference-spur row.
+     - Not built yet.
+   * - W5
+     - Forty transistor cycles cannot show fractional lock, because the slowest pole's time constant reaches 232 ns.
+     - major
+     - Fractional lock is judged in the model over at least 1 µs, and the transistor run shows the count and the sign of the correction.
+     - Not built yet.
+   * - X1
+     - The model's agreement of 10.4 to 12.3 % measured the settling run's start more than its step: the pump's stacks were not preset, so ``vctrl`` drifted by −0.26 to −0.54 mV in the first cycle, and the model started from its own settled phase.
+     - major
+     - The settling run starts from its operating point with every node settled, runs one reference cycle in phase, and takes the 200 ps step as a change of the reference's delay. The model starts from the transistor run's first error.
+     - Row ``model_agreement`` at every corner, with ``start_drift_mv`` printed beside it: 4.77 % at tt, 6.16 % at ss and 7.70 % at ff in the CI run of commit 6415bd0.
+   * - X2
+     - The gap cases ran fewer cases than they counted: a stop dropped rising edges, a reference stopped high was never run, and N = 13 was not run.
+     - moderate
+     - A stop holds the reference's level, each case shows the bit clear and the tile on the PLL before the gap, the hold has a bound, and the cases run at N = 13 and 26.
+     - Not built yet. The logic bench's gap cases run as before.
+   * - X3
+     - A ring pinned 3 % fast in lock sets ``REF_LOST`` with the reference present, and the slip cases never check the bit.
+     - moderate
+     - The slip cases check ``REF_LOST`` as documented, and the datasheet gives the rule.
+     - Not built yet.
+   * - X4
+     - The monitor's margin rests on a reference duty cycle of 50 %, which nothing states, and leaves 0.4 ns in the fractional mode.
+     - moderate
+     - The reference is taken at 40 to 60 % duty, and the monitor keeps 1 ns of margin over that range in both modes.
+     - Not built yet.
+   * - X5
+     - At ss and 0.50 V the pump's steering switches leave the up source 78 mV against a saturation voltage near 0.22 V, and at trims 10 and 11 the replica amplifier runs out of range.
+     - major
+     - Steering switches sized for a real drop of 30 mV at the largest trim, and every trim measured at 0.20, 0.35 and 0.50 V.
+     - Not built yet (``pump_mismatch_budget`` and ``mismatch_32_dies`` in ``signoff/pending``).
+   * - X6
+     - The mismatch at ss and 0.50 V comes from the triode up source and the steering pairs, not from the sink mirror that earlier attempts resized.
+     - major
+     - X5's headroom, then steering pairs sized for matching.
+     - Not built yet.
+   * - X7
+     - Eight seeds understate the bias's spread by about 1.5 times, and ``vmid`` leaves ±15 mV at ff over 32 dies.
+     - major
+     - Every static spread is taken from at least 32 dies in operating-point runs of many copies, and the bias is resized for it.
+     - Not built yet (``mismatch_32_dies``). The bias bench already reads its eight dies from one DC sweep of every die side by side, which takes 32 dies at little cost.
+   * - X8
+     - CI took about 450 CPU-minutes, and its model bench, at a niceness of 19, timed out under load at every corner.
+     - blocker
+     - The limits file starts the longest chains first, no bench runs below another's priority, time steps follow each band's period, transients stand only where a figure needs them, the loop runs one ten-cycle run on transistors, and the pump's fault aims at a copy of ``bandwidth_high`` at tt.
+     - ``.ci/run`` prints its elapsed and CPU time: 35 min 32 s and 239 min 30 s of CPU in the CI run of commit 6415bd0, over the 30 minutes and 180 CPU-minutes. Each bench prints ``cpu_seconds`` (``doc/notes/ci-time.md``). ``ci_time`` in ``signoff/pending`` while a share is missed.
+   * - Y1
+     - A 30 mV switch drop still leaves the up source 0.135 V at the window's top at ss and trim 11, with a slope of 0.35 % per mV.
+     - major
+     - The slope at the window's ends is measured at ss, and the amplifier's and steering pairs' offsets are sized against it.
+     - Not built yet.
+   * - Y2
+     - The divider bench runs 17 to 21 steps a cycle above 7.8 GHz, and at 50 it would cost about four times its share.
+     - major
+     - The count is a logic result, so the bench keeps its step of 6 ps and is checked once at 2 ps at its top rungs.
+     - ``doc/notes/divider-bench-step-check.md``: at ss at both temperatures every count held at 7.8 to 9.6 GHz at 2 ps, and the 6 ps bench reads the modulus-control slack 1.5 to 2.5 ps lower.
+   * - Y3
+     - The benches' shares added up to about 230 CPU-minutes at the rules, not 200.
+     - major
+     - CI's limit is 180 CPU-minutes before the regulator and the fractional mode and 220 with them, and a bench over its share cuts work, never a rule.
+     - As X8.
+   * - Y4
+     - A plain steered operating point of the pump opens the replica loop and reads its match wrong.
+     - moderate
+     - Two operating points of each copy, the second steered with ``vbp`` held at the first's value.
+     - Not built yet. The model bench's attempt at operating points of many copies is in ``doc/notes/ci-time-model.md``.
+   * - Y5
+     - The fractional lag is 0.8 ns ± one oscillator period, and only one pair of edges clears a modulator step.
+     - moderate
+     - In the fractional mode the count steps on the reference's rising edge and is sampled on ``div``'s falling edge.
+     - Not built yet.
