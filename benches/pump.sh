@@ -29,8 +29,9 @@ cpu_children() {
 
 # Oscillator
 
-# Run the oscillator sweeps at the step in ring_step, set below from each sweep's highest frequency,
-# in place of the fit's estimate from code 0's period
+# Run the oscillator sweeps at the step in ring_step, which sweep sets as a local from the sweep's
+# highest frequency, in place of the fit's estimate from code 0's period. Every other oscillator deck
+# takes the fit's step.
 ring_step=""
 eval "fit_$(declare -f oscillator_step)"
 oscillator_step() {
@@ -46,11 +47,10 @@ step_at() {
 # sweep fails on a level that runs faster than that, and the sweep then runs again at the step of
 # that level's frequency and a tenth more.
 sweep() {
-    local name=$1 code=$2 bound=$3 levels=$4 steps highest
+    local name=$1 code=$2 bound=$3 levels=$4 steps highest ring_step
     ring_step=$(step_at "$bound")
     if ( oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels" ) 2> "$name.err"; then
         cat "$name.err" >&2
-        ring_step=""
         return
     fi
     steps=$(sed -n 's/^fit: .* runs \([0-9.]*\) steps a cycle at .*/\1/p' "$name.err" | head -n 1)
@@ -59,7 +59,6 @@ sweep() {
     log "$name ran $steps steps a cycle at $ring_step, so it runs again for $highest GHz"
     ring_step=$(step_at "$highest")
     oscillator_sweep "$name" "$code" "$(period_estimate "$period" "$code")" "$levels"
-    ring_step=""
 }
 
 # Run a code at 0.35 V and keep its frequency. Every sweep leads in with its first level written
