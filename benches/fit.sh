@@ -708,14 +708,91 @@ cycle_charges() {
         END { for (k = 0; k < cycles; k++) printf "%.6f\n", 1e15 * charge[k] }' "$table"
 }
 
+# Write every node of the nominal pump deck at its operating point to pump_start.nodeset, from the
+# "print all" lines of its log
+pump_start_nodes() {
+    local log=$1
+    awk '$2 == "=" && $1 ~ /^[a-z_][a-z0-9_.]*$/ { printf "%s v(%s)=%s", (count++ % 4) ? "" : (count == 1) ? ".nodeset" : "\n+", $1, $3 }
+        END { if (count < 100) exit 1; printf "\n" }' "$log" > pump_start.part || { rm -f pump_start.part; return 0; }
+    mv pump_start.part pump_start.nodeset
+}
+
+# Replace a pump deck's .nodeset lines with the nominal deck's nodes, once they are there. The
+# operating point then takes a few iterations in place of about 1600 of gmin stepping.
+pump_start_apply() {
+    local name=$1
+    [ -s pump_start.nodeset ] || return 0
+    awk '/^\.nodeset / { next } /^\.control$/ && !done { while ((getline line < "pump_start.nodeset") > 0) print line; done = 1 } { print }' \
+        "$name.sp" > "$name.part"
+    mv "$name.part" "$name.sp"
+}
+
+# Print the charge of each cycle (fC) of a pump deck of a seed with div offset by the given ps, the
+# first cycle taken straight from the operating point
+seed_pump_charges() {
+    local name=$1 vctrl=$2 seed=$3 offsets=$4
+    netlist=$PWD/mismatch.spice pump_deck "$name" "$vctrl" "$offsets" pump ".param mismatch=1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p $(awk -v count="$(wc -w <<< "$offsets")" 'BEGIN { printf "%.1f", 4 * count + 0.5 }')n 0 5p
+wrdata $name.txt i(vforce)
+.endc"
+    # Give the seed ahead of the corner's header, because ngspice keeps the first seed option that it reads
+    sed -i "1a .option seed=$seed" "$name.sp"
+    pump_start_apply "$name"
+    simulate "$name"
+    table_columns "$name.txt" "i(vforce)"
+    cycle_charges "$name.txt" 0.5e-9 "$(wc -w <<< "$offsets")"
+}
+
+# Write a seed's up and down currents at 0.35 V and its phase of zero net charge. The phase comes
+# from a pair of offsets 5 ps apart on a 5 ps grid, run ahead of the current steps and started from
+# the nominal deck's phase. A pair that misses the crossing is run again alone at the pair of the
+# grid that holds the crossing extrapolated from its charges, five times at most.
+seed_ladder() {
+    local name=$1 vctrl=$2 seed=$3 low=0 attempt=0 charges result
+    if [ -s pump_0.35.fig ]; then
+        low=$(awk '$1 == "zero_charge_phase" { printf "%d", 5 * int(($2 + 1000) / 5) - 1000 }' pump_0.35.fig)
+    fi
+    charges=$(seed_pump_charges "$name" "$vctrl" "$seed" "$low $((low + 5)) 100 200 -100 -200")
+    [ "$(wc -l <<< "$charges")" = 6 ] || { echo "fit: no charges from $name" >&2; exit 1; }
+    awk 'NR == 3 { a = $1 } NR == 4 { b = $1 } NR == 5 { c = $1 } NR == 6 { d = $1 }
+        END { printf "up_current %.4f\ndown_current %.4f\n", 10 * (b - a), 10 * (c - d) }' <<< "$charges" > "$name.part"
+    while :; do
+        result=$(head -n 2 <<< "$charges" | paste -s -d ' ' | awk -v low="$low" '{
+            a = $1; b = $2
+            if (a <= 0 && b > 0) { printf "%.3f\n", low - a * 5 / (b - a); exit }
+            # Step 10 ps where the pair gives no slope, and at most 30 ps
+            guess = (b > a) ? low - a * 5 / (b - a) : (a > 0) ? low - 10 : low + 10
+            if (guess < low - 30) guess = low - 30
+            if (guess > low + 35) guess = low + 35
+            next_low = 5 * int((guess + 1000) / 5) - 1000
+            if (next_low == low) next_low = (a > 0) ? low - 5 : low + 5
+            printf "miss %d\n", next_low }')
+        case $result in
+            miss*) ;;
+            *) echo "zero_charge_phase $result" >> "$name.part"; break ;;
+        esac
+        attempt=$((attempt + 1))
+        if (( attempt > 5 )); then echo "fit: no zero charge in six pairs for $name" >&2; exit 1; fi
+        fit_log "$name: no crossing between $low and $((low + 5)) ps, next pair from ${result#miss } ps"
+        low=${result#miss }
+        charges=$(seed_pump_charges "${name}_pair_$attempt" "$vctrl" "$seed" "$low $((low + 5))")
+        [ "$(wc -l <<< "$charges")" = 2 ] || { echo "fit: no charges from ${name}_pair_$attempt" >&2; exit 1; }
+    done
+    mv "$name.part" "$name.fig"
+}
+
 # Run the pump at one vctrl with div in phase for two cycles and then 100 and 200 ps late and
 # early, and write the up and down currents in uA from the charge's slope between 100 and 200 ps,
 # where turn-on and the reset's overlap cancel. Without a seed, div also steps 10 and 20 ps either
 # side of ref for the phase of zero net charge, and vmid, the net charge in phase and the shortest
 # up or dn pulse in phase (the PFD's reset delay) are written too, unless the figures asked for are
 # "currents". A seed of - is none. A seed draws the mismatch of every device in the cells
-# (mismatch.spice of the fit's folder), and "ladder" given with it adds those steps and 40 ps either
-# side for the phase of zero net charge alone.
+# (mismatch.spice of the fit's folder), and "ladder" given with it adds the phase of zero net
+# charge (seed_ladder).
 pump_currents() {
     local name=$1 vctrl=$2 seed=${3:-} ladder=${4:-} offsets="0 0 -20 -10 10 20 100 200 -100 -200" cells=$netlist extra="" lines
     if [ "$seed" = - ]; then seed=""; fi
@@ -727,7 +804,7 @@ pump_currents() {
     case $seed:$ladder in
         :) lines=6 ;;
         *:currents|[0-9]*:) offsets="0 0 100 200 -100 -200" lines=2 ;;
-        [0-9]*:ladder) offsets="0 0 -40 -20 -10 10 20 40 100 200 -100 -200" lines=3 ;;
+        [0-9]*:ladder) seed_ladder "$name" "$vctrl" "$seed"; return ;;
         *) echo "fit: pump_currents takes currents or, with a seed, ladder, not $ladder" >&2; exit 1 ;;
     esac
     netlist=$cells pump_deck "$name" "$vctrl" "$offsets" pump "$extra
@@ -735,15 +812,15 @@ pump_currents() {
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let middle = v(vmid)
-echo \"vmid = \$&middle\"
-tran 2p $(( 4 * $(wc -w <<< "$offsets") + 1 ))n 0 5p
+$(if [ -z "$seed$ladder" ]; then printf 'op\nlet middle = v(vmid)\necho "vmid = $&middle"\nprint all\n'; fi)
+tran 2p $(awk -v count="$(wc -w <<< "$offsets")" 'BEGIN { printf "%.1f", 4 * count + 0.5 }')n 0 5p
 wrdata $name.txt i(vforce) v(up) v(dn)
 .endc"
     # Give the seed ahead of the corner's header, because ngspice keeps the first seed option that it reads
     if [ -n "$seed" ]; then sed -i "1a .option seed=$seed" "$name.sp"; fi
+    if [ -n "$seed$ladder" ]; then pump_start_apply "$name"; fi
     simulate "$name"
+    if [ -z "$seed$ladder" ] && [ "$vctrl" = 0.35 ]; then pump_start_nodes "$name.log"; fi
     table_columns "$name.txt" "i(vforce) v(up) v(dn)"
     {
         cycle_charges "$name.txt" 0.5e-9 "$(wc -w <<< "$offsets")" | awk -v offsets="$offsets" -v seed="$seed" -v ladder="$ladder" '
@@ -766,7 +843,7 @@ wrdata $name.txt i(vforce) v(up) v(dn)
                 }
             }'
         if [ -z "$seed$ladder" ]; then
-            sed -n 's/^vmid = /vmid /p' "$name.log"
+            sed -n '/^vmid = /{s/^vmid = /vmid /p;q}' "$name.log"
             awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" '
                 NR == 1 { next }
                 $1 >= 4.5e-9 && $1 <= 8.5e-9 {
@@ -788,18 +865,17 @@ wrdata $name.txt i(vforce) v(up) v(dn)
     mv "$name.part" "$name.fig"
 }
 
-# Run the lock window on a ladder of differences, one step a cycle after two cycles in phase, with
-# dn the later (polarity 1) or the earlier (-1). The width is the midpoint between the widest
-# difference that left wide clear and the narrowest that set it, each taken between the 50 %
-# crossings of up and dn, with wide read 50 ps before the reference falls, where the logic samples it.
-lock_window_width() {
-    local name=$1 select=$2 polarity=$3 ladder offsets
-    if [ "$select" = 0 ]; then ladder=$(seq 12 4 72); else ladder=$(seq 560 20 860); fi
-    offsets="0 0 $(for step in $ladder; do echo $((polarity * step)); done | xargs)"
+# Run the lock window on a list of differences (ps), one a cycle after two cycles in phase, with
+# dn the later (polarity 1) or the earlier (-1), and print each difference taken between the 50 %
+# crossings of up and dn with 1 where wide was set, read 50 ps before the reference falls, where
+# the logic samples it
+lock_window_run() {
+    local name=$1 select=$2 polarity=$3 steps=$4 offsets
+    offsets="0 0 $(for step in $steps; do echo $((polarity * step)); done | xargs)"
     lock_window_deck "$name" "$select" "$offsets" ".control
 set wr_singlescale
 set wr_vecnames
-tran 2p $(( 4 * $(wc -w <<< "$offsets") + 1 ))n 0 5p
+tran 2p $(awk -v count="$(wc -w <<< "$offsets")" 'BEGIN { printf "%.2f", 4 * count - 1 }')n 0 5p
 wrdata $name.txt v(up) v(dn) v(wide)
 .endc"
     simulate "$name"
@@ -820,19 +896,44 @@ wrdata $name.txt v(up) v(dn) v(wide)
             last = t; previous_up = $2; previous_dn = $3; previous_wide = $4
         }
         END {
-            narrowest = 1e9; widest = -1
             for (k = 2; k < cycles; k++) {
-                if (!(k in up) || !(k in dn)) { printf "fit: %s has no up or dn edge in cycle %d\n", name, k > "/dev/stderr"; exit 1 }
+                if (!(k in up) || !(k in dn) || !(k in wide)) { printf "fit: %s has no up, dn or wide in cycle %d\n", name, k > "/dev/stderr"; exit 1 }
                 difference = 1e12 * (dn[k] - up[k]); if (difference < 0) difference = -difference
-                if (wide[k] && difference < narrowest) narrowest = difference
-                if (!wide[k] && difference > widest) widest = difference
+                printf "%.4f %d\n", difference, wide[k]
             }
-            if (widest < 0 || narrowest == 1e9 || narrowest < widest) {
+        }' "$name.txt"
+}
+
+# Find the lock window's width with dn the later (polarity 1) or the earlier (-1), on a ladder of
+# 4 ps (narrow) or 20 ps (wide). A coarse pass runs every fourth step of the ladder, and a fine
+# pass the three steps above the widest that left wide clear. The width is the midpoint between
+# the widest difference that left wide clear and the narrowest that set it.
+lock_window_width() {
+    local name=$1 select=$2 polarity=$3 ladder coarse fine results
+    if [ "$select" = 0 ]; then ladder=($(seq 12 4 72)); else ladder=($(seq 560 20 860)); fi
+    coarse="${ladder[0]} ${ladder[4]} ${ladder[8]} ${ladder[12]}"
+    results=$(lock_window_run "$name" "$select" "$polarity" "$coarse") || exit 1
+    [ "$(wc -l <<< "$results")" = 4 ] || { echo "fit: no differences from $name" >&2; exit 1; }
+    local index clear=-1 count=0
+    while read -r _ set; do
+        if [ "$set" = 0 ]; then clear=$count; fi
+        count=$((count + 1))
+    done <<< "$results"
+    if (( clear >= 0 )); then
+        index=$((4 * clear))
+        fine="${ladder[index + 1]} ${ladder[index + 2]} ${ladder[index + 3]}"
+        results+=$'\n'$(lock_window_run "${name}_fine" "$select" "$polarity" "$fine") || exit 1
+    fi
+    awk -v name="$name" '
+        { if ($2 && $1 < narrowest || $2 && narrowest == "") narrowest = $1; if (!$2 && $1 > widest) widest = $1 }
+        BEGIN { widest = -1 }
+        END {
+            if (widest < 0 || narrowest == "" || narrowest < widest) {
                 printf "fit: %s does not split its ladder once (clear up to %.1f ps, set from %.1f ps)\n", name, widest, narrowest > "/dev/stderr"
                 exit 1
             }
             printf "clear %.2f\nset %.2f\nwidth %.2f\n", widest, narrowest, (widest + narrowest) / 2
-        }' "$name.txt" > "$name.part"
+        }' <<< "$results" > "$name.part"
     mv "$name.part" "$name.fig"
 }
 

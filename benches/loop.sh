@@ -76,6 +76,7 @@ if [ "$mode" = model ]; then
     cpu_start=$(cpu_children)
     bash "$root/tb/model_cases.sh" "$dir/params.txt"
     log "relock and review cases took $(( $(cpu_children) - cpu_start )) s of CPU"
+    report_cpu
     exit 0
 fi
 
