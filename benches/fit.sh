@@ -1292,6 +1292,12 @@ fit_corner() (
         fi
         if (( index < ${#queue[@]} )) && (( $(jobs -rp | wc -l) < fit_cores )); then
             read -r -a spec <<< "${queue[index]}"
+            # Hold the seeds until the nominal deck has given their start nodes and first pair, so
+            # that every run starts them alike
+            if [[ ${spec[0]} == seed_* ]] && ! [ -s pump_0.35.fig ] && (( $(jobs -rp | wc -l) > 0 )); then
+                wait -n || true
+                continue
+            fi
             fit_start "${spec[@]}"
             figures+=("${spec[0]}.fig")
             index=$((index + 1))
