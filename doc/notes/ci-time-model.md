@@ -94,11 +94,7 @@ The up current reads 0.5 to 1.1 % higher and the down current 1.3 to 1.6 % lower
 
 These decks run at their 5 ps cap all the way. At 10 ps the nominal pump deck at 0.35 V stopped with "Timestep too small" at `pd`, and with `pd`, `hold` and the trims tied by sources it ran, but its zero-charge phase moved from 3.43 to 2.57 ps and the PFD's pulse from 48.7 to 49.5 ps. The narrow lock window's width moved from 32.25 to 31.66 ps at 10 ps, and to 35.70 ps with the ties, and at 20 ps the deck stopped with "Timestep too small". The cap stays at 5 ps, and the lock-window decks are not cut.
 
-## Status
-
-Over its share. The bench takes about 1650 CPU-seconds at tt, 1270 at ss and 1350 at ff, against 600 a corner. The lock-window decks, the band decks and the ring decks are each close to or above half of that share on their own, and none of them can be cut further without a coarser measurement.
-
-## Second cut, not in this tree
+## Second cut
 
 A second attempt, on branch `fit2` (commit 7287203), found each seed's zero-charge phase from a pair of offsets 5 ps apart started at the nominal die's phase and placed again by extrapolation when it missed, started every seed's pump deck from `.nodeset` lines of the nominal deck's nodes, read each lock-window width from a coarse pass over every fourth ladder step and a fine pass over the three steps above the widest clear one, and ended the pump and window decks at their last read cycle. It ran once at tt (`fit_cores=3 signoff sim signoff/portile.toml model --corner tt`, shared machine).
 
@@ -110,6 +106,104 @@ A second attempt, on branch `fit2` (commit 7287203), found each seed's zero-char
 
 The two changed groups fell from 584 to 427 s, and the unchanged groups rose by up to 20 % with the machine's load. Every row's figure at tt was unchanged, and 8 of the 951 lines of the model's table moved (the dies' zero-charge phases by 0.04 to 0.19 ps, their currents by 0.002 % at most). It was not run at ss or ff, so it was not merged before the CI run. The band decks' waits of 0.4 ns and one period before each level, which no figure reads, are the next cut.
 
+## Third cut
+
+The third cut brings the second one onto this tree (commit f20daf4), cuts the sweeps' settling (commit 8beea67) and prints the bench's own CPU time (commit 1a790de). The seeds' pump decks now wait for the nominal deck at 0.35 V, because it writes their `.nodeset` lines and their first pair, and a seed started before it would take another path to the same figure.
+
+### Settling of the sweeps
+
+The wait ahead of each later level of a sweep cannot go, because the ring's frequency is still settling in it. After a step of 50 mV the frequency of two cycles reads 1 to 2 % short of the level's own at the first edge and about 0.03 % short 0.5 ns later, with a time constant of about 130 ps at tt and 200 ps at ss, whatever the code. A window started 30 ps after the step read up to 0.19 % low at tt. The settling therefore follows code 0's period at the corner rather than the code's own, and lasts five of those periods (0.53 ns at tt, 0.72 ns at ss) in place of 0.4 ns and one estimated period (0.53 ns for code 0 and 1.17 ns for code 127 at tt). Read again from the tables of the run of commit 3434280, every band line at tt moved by 0.017 % at most, and the run of commit 8beea67 gave 0.016 % at most (band 31 at 0.45 V). The measurement's own spread is of that size, because moving a window by a few tens of picoseconds changes which even number of periods it holds: a settle of 0.6 ns moved code 1's lines by up to 0.048 %.
+
+The other decks were checked for work past their last read figure:
+
+| Deck | Last read figure | Change |
+|---|---|---|
+| `target`, `supply_*`, `cold`, `hot` | end of the last window | `target` takes the sweeps' settling |
+| `header_low`, `header_high` | 5 to 6 ns | none |
+| `hold` | 450 ns | ends at 450.2 ns in place of 451 ns |
+| `release` | tenth cycle after the release, 51 ns | none |
+| `divider` | second rise of div, 4.88 ns at tt | ends at 5.05 ns in place of 5.2 ns |
+| `pump_*`, `seed_*`, `window_*` | last cycle | end at it (second cut) |
+| noise `ring_kicked`, `ring_still` | ten periods after the header's kick, for its slope | none |
+| noise `ring_start` | every edge after 1.6 ns, for the period | none |
+| noise `divider_edge` | swing of every node over the whole run | none |
+
+The noise estimate's other decks are operating points and `.noise` runs.
+
+### CPU at tt
+
+Every run is `fit_cores=3 signoff sim signoff/portile.toml model --corner tt` under `/usr/bin/time`, with each ngspice run timed as before. Other benches shared the machine throughout, and the ring decks, which are the same in all three runs, took 246, 192 and 287 s. The time points of each group's transients are therefore given as well, because they do not depend on the machine's load.
+
+| Decks | Commit 3434280, count | CPU (s) | Commit f20daf4, count | CPU (s) | Commit 8beea67, count | CPU (s) |
+|---|---|---|---|---|---|---|
+| `band_CODE` | 12 | 377 | 12 | 529 | 12 | 371 |
+| `seed_*` | 14 | 433 | 21 | 271 | 21 | 258 |
+| `window_*` | 4 | 233 | 8 | 209 | 8 | 145 |
+| `pump_*` | 3 | 70 | 3 | 84 | 3 | 64 |
+| other fit decks | 21 | 159 | 21 | 235 | 21 | 181 |
+| noise `ring_kicked`, `ring_still` | 2 | 246 | 2 | 192 | 2 | 287 |
+| other noise decks | 54 | 111 | 54 | 94 | 54 | 119 |
+| whole bench (user and system, `/usr/bin/time`) | | 1701 | | 1685 | | 1494 |
+| of which the fit, the noise estimate, the cases (bench log) | | 1279, 366, 53 | | 1338, 293, 52 | | 1028, 413, 50 |
+| the bench's own `cpu_seconds` | | | | 1683 | | 1491 |
+
+| Time points | Commit 3434280 | Commit f20daf4 | Commit 8beea67 |
+|---|---|---|---|
+| `band_CODE` | 59949 | 59949 | 56727 |
+| `seed_*` | 108540 | 80689 | 80689 |
+| `window_*` | 58436 | 33672 | 33672 |
+| `pump_*` | 18230 | 17928 | 17928 |
+| other fit decks | 34136 | 34136 | 33497 |
+| noise, every transient | 49151 | 49151 | 49151 |
+
+By time points the seeds fell by 26 %, the lock-window decks by 42 % and the band decks by 5 %. Seven of the eight seeds missed their first pair and ran a second one. The bench took 705, 672 and 632 s of wall time.
+
+### Figures at tt
+
+The second cut moved the same 8 lines of the model's table as on its own branch, and left every figure that the bench prints as it was. With the settling cut, 728 band lines moved by 0.016 % at most, `vco_ratio_at_zero` went from 0.8533 to 0.8534 and `supply_pushing` from 15.059 to 15.061 GHz/V. The noise table is unchanged.
+
+| Figure | Commit 3434280 | Commit f20daf4 | Commit 8beea67 |
+|---|---|---|---|
+| bandwidth_low (MHz) | 7.789 | 7.789 | 7.788 |
+| bandwidth_high (MHz) | 11.57 | 11.57 | 11.57 |
+| phase_margin (deg) | 62.29 | 62.29 | 62.29 |
+| relock (µs) | 2.592 | 2.592 | 2.592 |
+| jitter (ps) | 1.359 | 1.359 | 1.359 |
+| `relock_low_us` | 2.592 | 2.592 | 2.464 |
+| `low_die_zero_charge_phase` (ps) | −0.863 | −0.824 | −0.824 |
+| `high_die_zero_charge_phase` (ps) | −2.276 | −2.090 | −2.090 |
+| `offset_die_zero_charge_phase` (ps) | 9.630 | 9.606 | 9.606 |
+| `pump_mismatch_worst` (%) | −2.342 | −2.344 | −2.344 |
+
+The dies' zero-charge phases now come from a pair 5 ps apart in place of a ladder of 10 ps steps, so they moved by 0.02 to 0.19 ps. The relock from a lock at 0.20 V read one lock window (32 reference cycles, 128 ns) shorter, because the lock detector judges whole windows and the band lines' shift of about 0.01 % moved its last judged window across that step. The relock row takes the worst of the three relocks, which stays 2.592 µs. The review cases fail the same two supply-step cases in all three runs (`cases_failed = 2`).
+
+### ss and ff
+
+The bench was run once at ss and once at ff on commit 8beea67, and for the figures before on commit 3434280, one run at a time with the same command and timing. The run of commit 3434280 at ss wrote the same table and figures as the CI run of commit 6415bd0, whose fit, noise, loop and model sources are the same. The jitter rows are taken at tt alone, so signoff reports them as not measured at ss and ff and exits with status 1, before and after.
+
+| Figure | ss, commit 3434280 | ss, commit 8beea67 | ff, commit 3434280 | ff, commit 8beea67 |
+|---|---|---|---|---|
+| bandwidth_low (MHz) | 7.326 | 7.459 | 7.934 | 7.914 |
+| bandwidth_high (MHz) | 10.98 | 10.99 | 12.34 | 12.35 |
+| phase_margin (deg) | 59.95 | 59.93 | 62.80 | 62.79 |
+| relock (µs) | 2.592 | 2.592 | 2.464 | 2.336 |
+| `cases_failed` | 3 | 3 | 5 | 5 |
+| CPU of the bench (s), `/usr/bin/time` | 1396 | 1249 | 1510 | 1437 |
+| the bench's own `cpu_seconds` | 1394 | 1247 | 1508 | 1435 |
+| time points of `band_CODE` | 61270 | 60756 | 63906 | 55977 |
+| time points of `seed_*` | 108540 | 82398 | 108540 | 78980 |
+| time points of `window_*` | 58436 | 33672 | 58436 | 33672 |
+
+Every row keeps its status at both corners. The review cases fail the same cases before and after: the two supply steps and the slow supply ramp at ss, and those and the two 100 K temperature ramps at ff.
+
+The settling of five of code 0's periods is 0.72 ns at ss, longer than the 0.57 to 0.63 ns that codes 0 to 8 had before, so their lines moved up by up to 0.06 %. The old windows, read again from the tables of the new run at ss, give the lines of the old run (for example `band_000_at_0.25` 0.056 % and `band_008_at_0.25` 0.049 % lower), so the old wait had left those codes short of settled at ss. With the new band lines in the old table and every other line kept, the model gives the new bandwidth_low of 7.459 MHz, because the lowest bandwidth moved from N = 19 in band 8 to N = 14 in band 20. The other lines alone leave it at 7.326 MHz. The relock at ss read one lock window shorter from the search's lock and one longer from 0.495 V, and its worst stays 2.592 µs.
+
+At ff the settling is 0.38 ns, shorter than before at every code, and the band lines moved by 0.025 % at most (band 126 at 0.50 V). With the new band lines in the old table, the model gives the new bandwidth_low of 7.914 MHz and bandwidth_high of 12.35 MHz, whose highest point moved from N = 16 in band 93 to N = 13 in band 124, and the review's bench gives the new relock of 2.336 µs, one lock window shorter from 0.495 V. The other lines alone leave both bandwidths and the relock as they were.
+
+At ff the two passes of the lock window read the narrow window with dn the earlier as 27.14 ps in place of 22.64 ps, so `lock_window_narrow` went from 24.3 to 26.5 ps. Both runs measured the same difference of 25.01 ps on the ladder's step of 24 ps, and the flag there sits on its threshold. It was set when the cycles of 12, 16 and 20 ps came before it, and clear when only those of 16 and 20 ps did. The width is therefore known to one step of the ladder (4 ps) at ff, before and after.
+
+At ss the seeds' up currents at 0.35 V moved by 0.06 to 0.13 %, because the decks now read them after the pair in place of after the ladder, and so after different cycles. `pump_mismatch_worst` went from −2.794 to −2.641 %. The offset die's zero-charge phase went from 13.105 to 12.699 ps, which lay between the old ladder's steps of 10 and 20 ps and now lies in a pair 5 ps wide.
+
 ## Attempts on the bench's share
 
 | Attempt | Commit | CPU at tt (s) | Kept |
@@ -117,5 +211,9 @@ The two changed groups fell from 584 to 427 s, and the unchanged groups rose by 
 | 1. Steps from the band's period, seeds' 0.20 and 0.50 V decks for the model's dies only, noise ring at 200 steps a cycle | 8ca49e7 | 1652 | yes |
 | 2. Operating points of many copies for the dies' currents | 0030c8f | more than the transients (406 s for nine dies alone) | no |
 | 3. Pairs for the seeds' phase, two passes for the lock window | 7287203 | 1517 | not merged, not run at ss or ff |
+| 4. The same on this tree, with the seeds held for the nominal deck | f20daf4 | 1685 (time points of the seeds −26 %, lock window −42 %) | yes |
+| 5. Sweeps settled for five of code 0's periods, hold and divider decks ended at their last read point | 8beea67 | 1494 | yes |
 
-The best figure in this tree is 1652 s at tt against 600 s.
+## Status
+
+Over its share. On commit 8beea67 the bench takes 1494 CPU-seconds at tt, 1249 at ss and 1437 at ff, against 600 a corner, where commit 3434280 took 1701, 1396 and 1510 on the same shared machine. With the fault's second run at tt, CI spends about 95 CPU-minutes on it in place of about 105. By time points the lock-window decks are now 42 % shorter and the seeds 24 to 27 % shorter at every corner. The band decks and the ring decks are each above half of the share on their own, and neither can be cut further without a coarser measurement. Every wait in them is the ring's settling or start, and every cycle after it is read.
