@@ -200,7 +200,7 @@ The settling of five of code 0's periods is 0.72 ns at ss, longer than the 0.57 
 
 At ff the settling is 0.38 ns, shorter than before at every code, and the band lines moved by 0.025 % at most (band 126 at 0.50 V). With the new band lines in the old table, the model gives the new bandwidth_low of 7.914 MHz and bandwidth_high of 12.35 MHz, whose highest point moved from N = 16 in band 93 to N = 13 in band 124, and the review's bench gives the new relock of 2.336 µs, one lock window shorter from 0.495 V. The other lines alone leave both bandwidths and the relock as they were.
 
-At ff the two passes of the lock window read the narrow window with dn the earlier as 27.14 ps in place of 22.64 ps, so `lock_window_narrow` went from 24.3 to 26.5 ps. Both runs measured the same difference of 25.01 ps on the ladder's step of 24 ps, and the flag there sits on its threshold. It was set when the cycles of 12, 16 and 20 ps came before it, and clear when only those of 16 and 20 ps did. The width is therefore known to one step of the ladder (4 ps) at ff, before and after.
+At ff the two passes of the lock window read the narrow window with dn the earlier as 27.14 ps in place of 22.64 ps, so `lock_window_narrow` went from 24.3 to 26.5 ps. Both runs measured the same difference of 25.01 ps on the ladder's step of 28 ps, and the flag there sits on its threshold. It was set when the steps of 12 to 24 ps came before it, and clear in the coarse pass, where only the step of 12 ps did. The width is therefore known to one step of the ladder (4 ps) at ff, before and after.
 
 At ss the seeds' up currents at 0.35 V moved by 0.06 to 0.13 %, because the decks now read them after the pair in place of after the ladder, and so after different cycles. `pump_mismatch_worst` went from −2.794 to −2.641 %. The offset die's zero-charge phase went from 13.105 to 12.699 ps, which lay between the old ladder's steps of 10 and 20 ps and now lies in a pair 5 ps wide.
 
