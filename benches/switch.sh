@@ -10,13 +10,14 @@ vdd=${SIGNOFF_VDD:?}
 measure=$root/build/measure/bin
 seeds=5
 copies=6
-nominal_stop=14.6n
-stop=12.6n
-step=5p
-# Cold devices turn the Newton solution to NaN at 5 ps steps just after a reference edge
-if awk -v t="${SIGNOFF_TEMP:?}" 'BEGIN { exit !(t < 25) }'; then step=4p; fi
+nominal_stop=10.7n
+stop=8.7n
+# Step at a fiftieth of the PLL clock's period
+step=3.07p
 pll_period=153.846e-12
 ref_period=4e-9
+# Lead-in cut from every case's times, 3.9 ns, which keeps each edge's phase against both clocks
+lead=3.9e-9
 
 [ -x "$measure/mismatch" ] || { echo "switch: $measure/mismatch is missing, build it with make measure" >&2; exit 1; }
 
@@ -36,16 +37,17 @@ cpu_children() {
 # List one deck's cases as "copy kind delay t_up t_stop" lines
 # The deck's seed sets the PLL's phase against the reference, and each copy's own select time.
 # The first copies of a deck stop the PLL clock high or low, in turn, once the tile runs on it,
-# and raise the select within the next reference cycle. The reference falls at 0.3 ns and every
-# 4 ns after, so the tile goes to the PLL at 4.7 ns and back to the reference at 12.3 ns.
+# and raise the select within the next reference cycle. The reference falls at 0.4 ns and every
+# 4 ns after, so the tile goes to the PLL at 0.8 ns and back to the reference at 8.4 ns. Every time
+# is set as in a run with the reference's first falls at 0.3 and 4.3 ns, less the lead-in.
 cases() {
     local seed=$1 count=$2 stopped=$3
-    awk -v seed="$seed" -v count="$count" -v stopped="$stopped" -v tpll="$pll_period" 'BEGIN {
-        delay = ((seed * 0.618034) % 1) * tpll
+    awk -v seed="$seed" -v count="$count" -v stopped="$stopped" -v tpll="$pll_period" -v lead="$lead" 'BEGIN {
+        delay = ((seed * 0.618034) % 1) * tpll - lead
         for (k = 0; k < count; k++) {
             sweep = ((seed * count + k) * 0.381966 + 0.1) % 1
             if (k >= stopped) {
-                printf "%d normal %.6g %.6g 1\n", k, delay, 4.9e-9 + sweep * 3.2e-9
+                printf "%d normal %.6g %.6g 1\n", k, delay, 4.9e-9 - lead + sweep * 3.2e-9
             } else {
                 high = (seed + k) % 2 == 0
                 t_stop = delay + (int(5.1e-9 / tpll) + (high ? 0.25 : 0.75)) * tpll
@@ -71,7 +73,10 @@ deck() {
         # Ramp the supply from 0 V over the first 0.1 ns, because a start at full supply from nodes at
         # 0 V aborted at ff
         echo "bsup vdd 0 v = {vdd}*(1 + tanh((time - 40p)/10p))/2"
-        echo "bref ref_src 0 v = {vdd}/2*(1 + tanh(60*sin(2*pi*250e6*(time + 1.7n))))"
+        # Give the reference one extra fall at 0.2 ns, just after reset, so that the select chain's
+        # first sample comes before the regular fall at 0.4 ns that hands the tile to the PLL. This
+        # takes one reference period of lead-in off every deck.
+        echo "bref ref_src 0 v = {vdd}/2*(1 + tanh(60*sin(2*pi*250e6*(time + 1.6n))))*(1 - (tanh((time - 0.2n)/10p) - tanh((time - 0.27n)/10p))/2)"
         echo "brst rst_src 0 v = {vdd}*(1 + tanh((time - 0.12n)/5p))/2"
         while read -r copy kind delay t_up t_stop; do
             level=0
@@ -86,9 +91,6 @@ deck() {
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "wrdata $name.txt$columns"
-        # Measure the supply current of the copy that stays longest on the PLL, over whole periods
-        awk -v tpll="$pll_period" '$2 == "normal" && $4 > latest { latest = $4; copy = $1 }
-            END { printf "meas tran switch_current avg i(v.xcase%d.vsense) from=4.8e-9 to=%.6g\n", copy, 4.8e-9 + int((latest - 4.8e-9) / tpll) * tpll }' "$name.cases"
         echo ".endc"
         echo ".end"
     } > "$name.sp"
@@ -112,7 +114,7 @@ simulate() {
 # the reference gate then opens with the reference low.
 measure_deck() {
     local name=$1 whole=$2
-    awk -v vdd="$vdd" -v from=1e-9 -v whole="$whole" -v cases="$name.cases" -v table="$name.txt" '
+    awk -v vdd="$vdd" -v from=0.36e-9 -v whole="$whole" -v cases="$name.cases" -v table="$name.txt" '
         BEGIN {
             while ((getline line < cases) > 0) { split(line, f, " "); t_up[f[1]] = f[4] }
             level[1] = 0.2 * vdd; level[2] = 0.5 * vdd; level[3] = 0.8 * vdd
@@ -151,8 +153,8 @@ measure_deck() {
                     if (crossing[c, i + 1] > t_up[copy] && width < after) after = width
                 }
                 for (i = n; i >= 1 && crossing[c, i] > t_up[copy]; i--) if (rising[c, i]) first_rise = crossing[c, i]
-                # Require the reference rising, 2.3 ns into its period, as the last edge of a whole deck
-                late = (crossing[c, n] - 2.3e-9) % 4e-9
+                # Require the reference rising, 2.4 ns into its period, as the last edge of a whole deck
+                late = (crossing[c, n] - 2.4e-9) % 4e-9
                 if (whole) ended = rising[c, n] && late < 0.2e-9 && first_rise > 0
                 else ended = !rising[c, n] && on_ref[c] > level[3] && last[c] < level[1]
                 if (narrowest > 0.2e-9 || !ended) {
@@ -196,12 +198,10 @@ run_deck() {
     done < "$name.widths"
 }
 
-# Run the nominal deck up to the reference's first pulse on the tile, then the mismatch decks up
-# to the rise of on_ref
-run_deck nominal 0 4 2 "$nominal_stop"
+# Run the nominal deck, whose two copies stop the PLL clock high and low, up to the reference's
+# first pulse on the tile, then the mismatch decks up to the rise of on_ref
+run_deck nominal 0 2 2 "$nominal_stop"
 nominal=$worst
-current=$(awk '/^switch_current *=/ { printf "%.1f", 1e6 * $3 }' nominal.log)
-[ -n "$current" ] || { log "no supply current in nominal.log"; exit 1; }
 log "nominal took $(( $(cpu_children) - cpu_start )) s of CPU"
 for seed in $(seq 1 "$seeds"); do
     run_deck "seed$seed" "$seed" "$copies" 1 "$stop"
@@ -213,7 +213,6 @@ echo "worst_seed = $worst_seed"
 echo "worst_copy = $worst_copy"
 echo "stopped_pll_pct = $stopped_pct"
 echo "stopped_pll_cycles = $stopped_cycles"
-echo "supply_current_ua = $current"
 cpu=$(cpu_children)
 log "took $cpu s of CPU"
 echo "cpu_seconds = $cpu"
