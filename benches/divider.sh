@@ -98,17 +98,17 @@ sharpness() {
 }
 
 # Print the schedule "N change rise expected" for a frequency (GHz), from the first rise of div after
-# the period that follows reset. Each N's pins change two input cycles after a rise, while div is
-# high and before P and S are loaded, so the next period is the new N's. The period from that rise
-# to the next keeps the old N's last prescaler cycle, which divides by 5 only when S = P, so it
-# counts N + last(old) - last(new) input cycles.
+# reset. Each N's pins change two input cycles after a rise, while div is high and before P and S are
+# loaded, so the next period is the new N's. The period from that rise to the next keeps the old N's
+# last prescaler cycle, which divides by 5 only when S = P, so it counts N + last(old) - last(new)
+# input cycles. Reset leaves mc high, so the first period keeps a last cycle of 4.
 schedule() {
     awk -v f="$1" -v first="$2" -v counts="$counts" 'BEGIN {
         period = 1e-9 / f; rise = first
         count = split(counts, n, " ")
         for (i = 1; i <= count; i++) {
             expected = n[i]
-            if (i > 1) expected += last(n[i - 1]) - last(n[i])
+            expected += ((i > 1) ? last(n[i - 1]) : 4) - last(n[i])
             printf "%d %.6e %.6e %d\n", n[i], (i == 1) ? 0 : rise + 2 * period, rise, expected
             rise += expected * period
         }
@@ -265,18 +265,18 @@ divider_check() {
         }' "$name.plan" "$name.txt"
 }
 
-# Run the divider at one frequency and print its check. A short run to the second rise of div after
-# reset places the schedule, because the first period follows the reset state. It stops once div has
-# risen twice, and 12 input cycles after the first N's count at the latest.
+# Run the divider at one frequency and print its check. A short run to the first rise of div after
+# reset places the schedule. It stops once div has risen, and 12 input cycles after the first N's
+# count at the latest.
 divider_run() {
     local name=$1 ghz=$2 seed=${3:-} shell=$BASHPID started plan first stop result
     started=$(cpu_children "$shell")
     plan=$(schedule "$ghz" 1)
     stop=$(awk -v f="$ghz" -v n="${counts%% *}" 'BEGIN { printf "%.4e", 0.31e-9 + (n + 12) / f * 1e-9 }')
-    divider_deck "${name}_start" "$ghz" "$stop" "$plan" "$seed" 2
+    divider_deck "${name}_start" "$ghz" "$stop" "$plan" "$seed" 1
     simulate "${name}_start"
-    first=$(div_rises "${name}_start.txt" | sed -n 2p)
-    [ -n "$first" ] || { log "div rose less than twice in $work/${name}_start.txt"; echo "fail -1000"; return; }
+    first=$(div_rises "${name}_start.txt" | sed -n 1p)
+    [ -n "$first" ] || { log "div did not rise in $work/${name}_start.txt"; echo "fail -1000"; return; }
     plan=$(schedule "$ghz" "$first")
     echo "$plan" > "$name.plan"
     divider_deck "$name" "$ghz" "$(awk '$1 == "end" { print $2 }' <<< "$plan")" "$plan" "$seed"
