@@ -17,6 +17,8 @@ slack_ghz=7.8
 seeds=5
 # Runs with a step of 9 ps or more aborted in the buffer's keepers, so every frequency runs at 6 ps
 step=6e-12
+# Reset of the counters, released at this time (s)
+release=0.31e-9
 parents="prescaler program_counter swallow_counter divider"
 oscillator_parents="vco prescaler clock_switch"
 
@@ -170,7 +172,7 @@ divider_deck() {
             echo "bs${bit}_src s${bit}_src 0 $(pin_source s "$bit" "$plan")"
             echo "rs$bit s${bit}_src s$bit 1k"
         done
-        echo "breset rstb_src 0 $(smooth_steps 0 0.31e-9 "{vdd}")"
+        echo "breset rstb_src 0 $(smooth_steps 0 "$release" "{vdd}")"
         echo "rreset rstb_src rstb 1k"
 
         echo "xdivider vdd 0 clk_p clk_n p0 p1 p2 s0 s1 rstb div divider"
@@ -186,9 +188,10 @@ divider_deck() {
             "v(xdivider.xprescaler.q1_p)=0 v(xdivider.xprescaler.q2_p)=0"
         # Count the rises of div through vdd/2 on a node of its own, one volt a rise, and stop the run
         # near the end of the last one that is wanted. The count follows a sharp tanh of div, so that
-        # small steps of div near a rail do not add to it.
+        # small steps of div near a rail do not add to it. It starts with the release of reset,
+        # because div can rise once from the start while reset is held (seed 3 at ss, -40 C).
         if [ -n "$rises" ]; then
-            echo "bcount 0 count i = 0.5f * max(ddt(tanh(30 * (v(div) / $vdd - 0.5))), 0)"
+            echo "bcount 0 count i = 0.5f * max(ddt(tanh(30 * (v(div) / $vdd - 0.5))), 0) * v(rstb_src) / $vdd"
             echo "ccount count 0 1f"
         fi
         echo ".tran $step $stop 0 $step uic"
@@ -233,7 +236,7 @@ divider_check() {
         }
         END {
             # Line the rises of div up with the schedule from its first rise
-            for (i = 1; i <= rises[2] && rise[2, i] < at[1] - period; i++);
+            for (i = 1; i <= rises[2] && rise[2, i] < at[1] - period / 2; i++);
             start = rise[2, i]
             verdict = "pass"
             if (i > rises[2] || (start - at[1]) / period > 0.5 || (at[1] - start) / period > 0.5) {
@@ -272,10 +275,10 @@ divider_run() {
     local name=$1 ghz=$2 seed=${3:-} shell=$BASHPID started plan first stop result
     started=$(cpu_children "$shell")
     plan=$(schedule "$ghz" 1)
-    stop=$(awk -v f="$ghz" -v n="${counts%% *}" 'BEGIN { printf "%.4e", 0.31e-9 + (n + 12) / f * 1e-9 }')
+    stop=$(awk -v f="$ghz" -v n="${counts%% *}" -v release="$release" 'BEGIN { printf "%.4e", release + (n + 12) / f * 1e-9 }')
     divider_deck "${name}_start" "$ghz" "$stop" "$plan" "$seed" 1
     simulate "${name}_start"
-    first=$(div_rises "${name}_start.txt" | sed -n 1p)
+    first=$(div_rises "${name}_start.txt" | awk -v release="$release" '$1 > release { print; exit }')
     [ -n "$first" ] || { log "div did not rise in $work/${name}_start.txt"; echo "fail -1000"; return; }
     plan=$(schedule "$ghz" "$first")
     echo "$plan" > "$name.plan"
