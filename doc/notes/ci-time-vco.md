@@ -14,7 +14,7 @@ Only the bands that reach 3.25 to 6.5 GHz at either end of the window are run at
 
 The tuning table keeps all 128 lines. A band and level that was not run reads NaN, which gnuplot leaves as a gap in the tuning plot. The overlap and step figures are taken over the pairs of adjacent bands that were both run at both ends, and a pair with a band that was not run lies outside the range by the rules above.
 
-Each group's step is a fiftieth of its fastest period or less, and a run below 50 steps a cycle now fails (45 before). The first group takes 0.8 of code 0's period at 0.35 V for its step, because 0.85 left only 50.3 steps a cycle at tt and −40 °C. The caps of 4 ps below 25 °C and 8 ps above stay, because the runs at −40 °C abort above them.
+Each group's step is a fiftieth of its fastest period or less, and a run below 50 steps a cycle now fails (45 before). The first group takes 0.8 of code 0's period at 0.35 V for its step, because 0.85 left only 50.3 steps a cycle at tt and −40 °C. The caps of 4 ps below 25 °C and 8 ps above stay, because the runs at −40 °C abort above them (attempt 4).
 
 The wait after a band change now allows for the averaging of the settling error over the measured period. The error of a period measured over one cycle P is the mean of the decaying error over that cycle, which is τ/P · (1 − e^(−P/τ)) of its value at the window's start, so the wait is shorter by τ · ln(P / (τ · (1 − e^(−P/τ)))) for the same tolerance of 0.2 %. The start waits of 7 and 11 time constants are unchanged.
 
@@ -34,6 +34,9 @@ Each run is `signoff sim signoff/portile.toml vco --corner CORNER --at temp=T`, 
 | ss, 125 °C | f15d600 | 129 | 12 |
 | ff, −40 °C | f15d600 | 276 | 14, codes 32 to 127, codes 8 to 31 left out |
 | ff, 125 °C | f15d600 | 270 | 16, codes 24 to 127 |
+| tt, −40 °C | 3434280 | 296 | 16, as on commit 3b85851, under a load of 5 to 7 |
+| tt, −40 °C | edf70f5 | 242 | 16, attempt 4, not kept |
+| ff, −40 °C | edf70f5 | 220 | aborted in codes 96 to 111 at 0.20 V, attempt 4 |
 
 Commit f15d600 changes only the divider bench, so its oscillator bench is that of commit 3b85851. At ss and ff the bench before this change was not timed here.
 
@@ -73,5 +76,6 @@ The budget of 180 s a temperature is met at 125 °C and missed at −40 °C.
 1. Leaving out whole groups above and below the range, with a 10 % margin on both sides and the shorter waits: 36 600 time steps at tt and −40 °C, from a replay of the plan against the periods of the run of commit 6e65e38 (55 200 in that run, which took 395 s).
 2. Leaving out codes inside a group at the slow end, as described above, with 3 % below the range: 30 100 time steps at tt and −40 °C and 23 800 at 125 °C in the same replay.
 3. The bench of commit 3b85851, which is attempt 2 as run: 212 s at tt and −40 °C and 169 s at tt and 125 °C.
+4. The cap on the step below 25 °C raised from 4 to 5 ps, which still gives every band at least 50 steps a cycle (commit edf70f5). One run of codes 48 to 63 at 0.20 V at tt and −40 °C (3.06 to 3.63 GHz) was first repeated at 5 and 6 ps, and neither aborted. At tt and −40 °C the bench then took 27 983 time steps against 30 134 for the same plan at 4 ps (−7.1 %), and 242 s against 296 s in two runs on the same machine, with every band within 0.21 % of the run at 4 ps (0.03 % on average) and every figure but `f_low_ghz` (1.8139 against 1.8141 GHz) unchanged. At ff and −40 °C the run of codes 96 to 111 at 0.20 V aborted at 5 ps with "Timestep too small" at the band pin `b0`, 3.97 ns into the run, in the window of code 103 and 0.25 ns after `b0` had risen. The cap went back to 4 ps (commit 0303020).
 
-At −40 °C the step cap of 4 ps sets the cost of every band slower than 5 GHz, and the bands from code 32 to 79 take 108 s of the 212. The two temperatures at tt take 381 s together against 360. At ff nearly every band from code 24 up reaches the range at one end, since band 127 runs at 2.77 to 3.02 GHz at the bottom, so little is left out and both temperatures stay near 275 s. At ss both meet the budget.
+The cap of 4 ps at −40 °C sets the cost of every band slower than 5 GHz, and the bands from code 32 to 79 take 108 s of the 212. The two temperatures at tt take 381 s together against 360. At ff nearly every band from code 24 up reaches the range at one end, since band 127 runs at 2.77 to 3.02 GHz at the bottom, so little is left out and both temperatures stay near 275 s. At ss both meet the budget.
