@@ -16,7 +16,7 @@ range_low=3.25
 range_high=6.5
 steps_per_cycle=50
 
-# Keep the step at 4 ps or less below 25 C and 8 ps or less above. At -40 C runs at 6 to 10 ps aborted
+# Keep the step at 4 ps or less below 25 C and 8 ps or less above. At -40 C runs at 5 to 10 ps aborted
 # with Newton's solution turned to NaN, and only with the prescaler or the switch in the deck, whose
 # latches switch within 1 ps. At 125 C runs at up to 10.5 ps did not.
 largest_step_cold=4e-12
