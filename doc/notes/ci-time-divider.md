@@ -17,8 +17,8 @@ The checked cycles alone, 273 a run over the seven rungs and five seeds at 6 ps,
 
 ## What was cut
 
-- The short run stops once `div` has risen. A behavioural source counts the rises of `div` through vdd/2 on a node of its own, through a sharp tanh of `div`, and `stop when` ends the run. Its stop time of 0.31 ns and 25 input cycles stays as the bound for a divider that never rises, as under the planted fault of the OR latch.
-- The first period after reset is checked as the first N. Reset leaves `mc` high, so that period ends with a prescaler cycle of 4, as a period of N = 13 (P = 3, S = 1) does in steady state. The schedule counts it as N + 4 − last(N), which is 13. The period after reset used to be run and left unchecked (`divider-bench-first-period.md`), because N = 15 (P = S = 3) was then the first N and counted 14 there.
+- The short run stops once `div` has risen after reset. A behavioural source counts the rises of `div` through vdd/2 on a node of its own, through a sharp tanh of `div`, from the release of reset at 0.31 ns, and `stop when` ends the run. Its stop time of 0.31 ns and 25 input cycles stays as the bound for a divider that never rises, as under the planted fault of the OR latch.
+- The first period after reset is checked as the first N. Reset leaves `mc` high, so that period ends with a prescaler cycle of 4, as a period of N = 13 (P = 3, S = 1) does in steady state. The schedule counts it as N + 4 − last(N), which is 13. The period after reset used to be run and left unchecked (note Divider bench counted the period that follows reset), because N = 15 (P = S = 3) was then the first N and counted 14 there.
 - Each full run ends one input cycle after the last checked rise of `div`. The check lines each rise up within half a cycle, and no change of `mc` after the last rise is read.
 - The ring's swing and edges are read over 1.3 ns from 1.5 ns, about ten cycles at ss.
 
@@ -38,12 +38,15 @@ Each run is `signoff sim signoff/portile.toml divider --corner ss --at temp=T`, 
 | ss, −40 °C | f15d600 | 586 | | attempt 1, at its other point |
 | ss, 125 °C | 3434280 | 636 | 91 859 | attempt 1 again, under a load of 5 to 7 on 8 cores |
 | ss, 125 °C | b657d6c | 473 | 84 217 | attempt 3, under a load of 3 to 5 |
+| ss, −40 °C | b657d6c | 573 | 84 046 | attempt 3, which failed seed 3 (below) |
+| ss, −40 °C | 1ac31bc | 659 | 84 339 | attempt 3 with the count from reset, under a load of 5 |
+| ss, 125 °C | 1ac31bc | 511 | 84 217 | attempt 3 with the count from reset |
 
 Attempt 3 cuts the simulated time by 8.3 %. On the load of the run of attempt 1 (438 s), that is about 402 s.
 
 ## Figures
 
-| Figure, ss and 125 °C | Commit 6e65e38 | Commit f15d600 | Commit 3434280 | Commit b657d6c |
+| Figure, ss and 125 °C | Commit 6e65e38 | Commit f15d600 | Commit 3434280 | Commit 1ac31bc |
 |---|---|---|---|---|
 | `f_max_ghz` (rows divider_range, ≥ 7.8, and divider_range_stretch, ≥ 8.4) | 9.6 | 9.6 | 9.6 | 9.6 |
 | `f_max_nominal_ghz` | 9.6 | 9.6 | 9.6 | 9.6 |
@@ -54,9 +57,9 @@ Attempt 3 cuts the simulated time by 8.3 %. On the load of the run of attempt 1 
 | `ring_ghz` | 7.5516 | 7.5493 | 7.5493 | 7.5493 |
 | `ring_low_v`, `ring_high_v` | 0.1478, 0.6457 | 0.1479, 0.6457 | 0.1479, 0.6457 | 0.1479, 0.6457 |
 | `ring_edge_ps` | 15.92 | 15.96 | 15.96 | 15.96 |
-| `cpu_seconds` | 483 | 438 | 636 | 473 |
+| `cpu_seconds` | 483 | 438 | 636 | 511 |
 
-On commit b657d6c the least `mc` slack of each run moved by 0.3 ps at most (seed 4 from 201.4 to 201.7 ps, 3.25 GHz from 562.2 to 562.4 ps, 9.6 GHz from 155.7 to 155.5 ps), because it is now also taken over the first period, and the pins now change from a schedule placed by the first rise, 0.01 input cycle from where the second rise placed it.
+Commit b657d6c gave the same figures at ss and 125 °C as commit 1ac31bc. On both, the least `mc` slack of each run moved by 0.3 ps at most (seed 4 from 201.4 to 201.7 ps, 3.25 GHz from 562.2 to 562.4 ps, 9.6 GHz from 155.7 to 155.5 ps), because it is now also taken over the first period, and the pins now change from a schedule placed by the first rise, 0.01 input cycle from where the second rise placed it.
 
 At ss and −40 °C every N counted right at every rung and every seed on commit 1ac31bc, so both rows stay met.
 
@@ -81,6 +84,6 @@ The count of rises in the short run now starts with the release of reset at 0.31
 
 1. Short runs stopped at the second rise of `div`, full runs ended one cycle after their last checked rise, and the ring read over 1.3 ns: 438 s at ss and 125 °C.
 2. As attempt 1, with each seed placed by the second rise of `div` in the nominal run at 7.8 GHz, and run again from its own short run only if its `div` did not line up within half an input cycle: 532 s at ss and 125 °C. Seeds 1 and 2 first rose one input cycle before the nominal run (0.644 and 0.638 ns against 0.770 ns) and seed 3 three cycles before (0.386 ns), because the latency after reset depends on where `rstb` rises in the prescaler's cycle, and mismatch moves the prescaler's first edges. Those three seeds ran twice, so the change was dropped.
-3. The first period after reset checked as N = 13, and the short runs stopped at the first rise of `div`: 8.3 % fewer time points than attempt 1, and 473 s at ss and 125 °C.
+3. The first period after reset checked as N = 13, and the short runs stopped at the first rise of `div` after reset: 8.3 % fewer time points than attempt 1, 473 and 511 s at ss and 125 °C in two runs, and 659 s at ss and −40 °C, all under heavier loads than the runs of attempt 1.
 
 The best figure is attempt 3, about 402 s at ss and 125 °C on the load of attempt 1's run, over the 360 s budget. The seeds can't start from the nominal run's state, because mismatch moves their latency after reset (attempt 2), and the ring that drives the divider is already a source with the ring's measured swing and edges. The buffer and the PFD input are 18 of the deck's 291 transistors, so a source in their place would save at most 6 % a step. Bringing the bench within its budget needs fewer checked cycles or a longer step, which the rows and the step rule do not allow.
