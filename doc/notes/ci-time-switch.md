@@ -28,9 +28,9 @@ Each figure is the user and system time of `signoff sim signoff/portile.toml swi
 
 The run of commit 3434280 at ff simulated all six decks, and the script then stopped on a syntax error before its last lines, because its file was edited while it ran. Its CPU time covers every deck, and its figures were read from the decks' own widths files.
 
-The CPU time of a deck moves with the machine's load by 20 % and more here, so the decks were also compared by ngspice's own count of work. The mismatch deck of seed 1 took 12 660 Newton iterations over 3174 time points before and 10 877 over 2852 after at ff (−14 %), and 10 210 over 2532 before and 10 461 over 2845 after at tt (+2.5 %). The same deck at tt took 36.4 s before and 47.8 s after, run one after the other, so a third of the rise in the timed runs is load. The nominal deck of four copies took 13 602 iterations at ff, and in the timed runs at ff it took 31 s before and 9 s after with two copies.
+The CPU time of a deck moves with the machine's load by 20 % and more here, so the decks were also compared by ngspice's own count of work. The mismatch deck of seed 1 took 12 660 Newton iterations over 3174 time points before and 10 877 over 2852 after at ff (−14 %), and 10 210 over 2532 before and 10 461 over 2845 after at tt (+2.5 %). The same deck at tt took 36.4 s before and 47.8 s after, run one after the other, at 3.6 and 4.6 ms an iteration, so most of the rise in the timed runs is load. The nominal deck of four copies took 13 602 iterations at ff, and in the timed runs at ff it took 31 s before and 9 s after with two copies.
 
-At tt the step falls from 5 to 3.07 ps, so the shorter decks only about pay for it, and at ff, where it falls from 4 ps, they save about a seventh. The bench is not shown within its 240 s at any corner on this machine: it took 241 to 256 s, against 183 to 261 s before on lighter loads.
+At tt the step falls from 5 to 3.07 ps, so the shorter decks only about pay for it, and at ff, where it falls from 4 ps, they save about a seventh. The bench is not shown within its 240 s at any corner on this machine: it took 241 to 256 s, against 183 to 261 s before.
 
 ## Figures
 
