@@ -42,7 +42,7 @@ Each run is `signoff sim signoff/portile.toml divider --corner ss --at temp=T`, 
 | ss, −40 °C | 1ac31bc | 659 | 84 339 | attempt 3 with the count from reset, under a load of 5 |
 | ss, 125 °C | 1ac31bc | 511 | 84 217 | attempt 3 with the count from reset |
 
-Attempt 3 cuts the simulated time by 8.3 %. On the load of the run of attempt 1 (438 s), that is about 402 s.
+Attempt 3 cuts the simulated time by 8.3 %, which would bring the 438 s of attempt 1's run to about 402 s.
 
 ## Figures
 
@@ -84,6 +84,6 @@ The count of rises in the short run now starts with the release of reset at 0.31
 
 1. Short runs stopped at the second rise of `div`, full runs ended one cycle after their last checked rise, and the ring read over 1.3 ns: 438 s at ss and 125 °C.
 2. As attempt 1, with each seed placed by the second rise of `div` in the nominal run at 7.8 GHz, and run again from its own short run only if its `div` did not line up within half an input cycle: 532 s at ss and 125 °C. Seeds 1 and 2 first rose one input cycle before the nominal run (0.644 and 0.638 ns against 0.770 ns) and seed 3 three cycles before (0.386 ns), because the latency after reset depends on where `rstb` rises in the prescaler's cycle, and mismatch moves the prescaler's first edges. Those three seeds ran twice, so the change was dropped.
-3. The first period after reset checked as N = 13, and the short runs stopped at the first rise of `div` after reset: 8.3 % fewer time points than attempt 1, 473 and 511 s at ss and 125 °C in two runs, and 659 s at ss and −40 °C, all under heavier loads than the runs of attempt 1.
+3. The first period after reset checked as N = 13, and the short runs stopped at the first rise of `div` after reset: 8.3 % fewer time points than attempt 1 (84 217 against 91 859 at ss and 125 °C), and 473 and 511 s at ss and 125 °C and 659 s at ss and −40 °C, on a machine where attempt 1's bench itself took 636 s at ss and 125 °C.
 
-The best figure is attempt 3, about 402 s at ss and 125 °C on the load of attempt 1's run, over the 360 s budget. The seeds can't start from the nominal run's state, because mismatch moves their latency after reset (attempt 2), and the ring that drives the divider is already a source with the ring's measured swing and edges. The buffer and the PFD input are 18 of the deck's 291 transistors, so a source in their place would save at most 6 % a step. Bringing the bench within its budget needs fewer checked cycles or a longer step, which the rows and the step rule do not allow.
+The best figure is attempt 3: 473 s as measured, or about 402 s when the 438 s of attempt 1's own run is scaled by the time points, over the 360 s budget. The seeds can't start from the nominal run's state, because mismatch moves their latency after reset (attempt 2), and the ring that drives the divider is already a source with the ring's measured swing and edges. The buffer and the PFD input are 18 of the deck's 291 transistors, so a source in their place would save at most 6 % a step. Bringing the bench within its budget needs fewer checked cycles or a longer step, which the rows and the step rule do not allow.
