@@ -80,6 +80,10 @@ On commit b657d6c, the first run at ss and −40 °C failed seed 3 at 7.8 GHz: N
 
 The count of rises in the short run now starts with the release of reset at 0.31 ns, the first rise is taken after it, and the check skips rises more than half an input cycle ahead of the schedule. In that failed run the first period after reset counted 12.98 to 13.00 cycles at every rung and seed, as at 125 °C.
 
+## Planted fault
+
+The bench of commit 1ac31bc was run by hand at ss and 125 °C on a copy of the corner's cell netlist with the fault of the OR latch applied, with the header that signoff wrote for that point. `div` did not rise after reset at 3.25 GHz, and the bench printed an `f_max_ghz` of 0 after 27 s of CPU, so the fault is still caught.
+
 ## Attempts
 
 1. Short runs stopped at the second rise of `div`, full runs ended one cycle after their last checked rise, and the ring read over 1.3 ns: 438 s at ss and 125 °C.
