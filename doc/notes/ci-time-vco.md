@@ -34,8 +34,8 @@ Each run is `signoff sim signoff/portile.toml vco --corner CORNER --at temp=T`, 
 | ss, 125 °C | f15d600 | 129 | 12 |
 | ff, −40 °C | f15d600 | 276 | 14, codes 32 to 127, codes 8 to 31 left out |
 | ff, 125 °C | f15d600 | 270 | 16, codes 24 to 127 |
-| tt, −40 °C | 3434280 | 296 | 16, as on commit 3b85851, under a load of 5 to 7 |
-| tt, −40 °C | edf70f5 | 242 | 16, attempt 4, not kept |
+| tt, −40 °C | 3434280 | 296 | the bench of commit 3b85851, unchanged, under a load of 5 to 7 |
+| tt, −40 °C | edf70f5 | 242 | attempt 4, not kept |
 | ff, −40 °C | edf70f5 | 220 | aborted in codes 96 to 111 at 0.20 V, attempt 4 |
 
 Commit f15d600 changes only the divider bench, so its oscillator bench is that of commit 3b85851. At ss and ff the bench before this change was not timed here.
