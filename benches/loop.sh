@@ -132,7 +132,7 @@ wrdata $name.txt v(ref) v(xpll.clk_pll) v(xpll.div) v(xpll.xvco.head)
 # Run the oscillator with its loads and vctrl forced, and return its frequency in GHz after its
 # first half, where the start from set node voltages has died away
 frequency() {
-    local stop=${4:-3n}
+    local stop=${4:-2.5n}
     oscillator_run "$1" "$2" "$3" "$stop"
     "$measure/freq_measure" --table "$1.txt" --column "v(clk_pll)" \
         --from "$(awk -v s="${stop%n}" 'BEGIN { print s / 2 * 1e-9 }')" | sed -n 's/^f_ghz = //p'
@@ -142,7 +142,7 @@ frequency() {
 # and preset.ref (first reference edge, which the reference's drivers delay). The divider is released
 # at 3 ns and gives its first edge a few tenths of a nanosecond later.
 preset() {
-    forced_run preset "$1" "$2" 5.5n
+    forced_run preset "$1" "$2" 4.5n
     "$measure/freq_measure" --table preset.txt --column "v(xpll.clk_pll)" --from 3e-9 > preset.f
     awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" '
         NR > 2 && $1 > 1e-9 && last < half && $4 >= half { printf "first_rise_s = %.6e\n", time + (half - last) / ($4 - last) * ($1 - time); exit }
@@ -183,9 +183,9 @@ fi
 log "band code $code"
 
 # Interpolate vctrl for the target between two points of the window
-frequency vctrl_low "$code" 0.30 3.5n > vctrl_low.f &
+frequency vctrl_low "$code" 0.30 > vctrl_low.f &
 low=$!
-frequency vctrl_high "$code" 0.40 3.5n > vctrl_high.f &
+frequency vctrl_high "$code" 0.40 > vctrl_high.f &
 high=$!
 wait $low
 wait $high
@@ -248,9 +248,11 @@ vbp=$(awk '$1 == "vbp" { print $2 }' pump_start.op)
 log "pump's operating point: $(wc -l < pump_start.op) nodes, up source gate at $vbp V"
 log "pump's operating point took $(( $(cpu_children) - cpu_start )) s of CPU"
 
-# Measure what the model needs in this band while the loop runs
+# Measure what the model needs in this band while the loop runs. The band fit would run the bias's and
+# the header's operating points and the ring's first nanosecond again, so it takes this bench's own.
 (
     self=$BASHPID
+    header_start() { cp "$dir/bias_start.op" "$dir/kick.txt" .; }
     fit_band "$code" "$vcorrected" band.txt 2> fit_band.log
     log "band fit took $(cpu_children "$self") s of CPU"
 ) &
@@ -446,11 +448,20 @@ fi
 # correction and the pump's switching kick have had the same sign at every corner
 # (doc/notes/loop-first-correction-ff.md).
 log "two runs at $corner: settling with a fitted oscillator and divider, and ten cycles on transistors"
-ten_stop=$(awk -v t="$first_div" 'BEGIN { printf "%.2fn", (t + 38.3e-9) * 1e9 }')
+
+# End each run 50 ps after the half period that follows its last judged reference edge, because the
+# measurements skip an edge within half a period of the table's end. The settling run keeps the lock
+# window of a run to $stop, and the ten-cycle run ends after its tenth edge.
+period_s=$(awk -v p="${ref_period%n}" 'BEGIN { print p * 1e-9 }')
+settle_stop=$(awk -v t="$first_div" -v e="$phase_error" -v p="$period_s" -v s="${stop%n}" 'BEGIN {
+    first = t - e; last = first + int((s * 1e-9 - p / 2 - first) / p) * p
+    printf "%.3fn", (last + p / 2 + 50e-12) * 1e9 }')
+ten_stop=$(awk -v t="$first_div" -v e="$settle_error" -v p="$period_s" 'BEGIN { printf "%.3fn", (t - e + 9.5 * p + 50e-12) * 1e9 }')
+log "settling run to $settle_stop, ten-cycle run to $ten_stop"
 cpu_start=$(cpu_children)
 (
     self=$BASHPID
-    settling_run "$stop" "$settle_cap"
+    settling_run "$settle_stop" "$settle_cap"
     log "settling run took $(cpu_children "$self") s of CPU"
 ) &
 settling=$!
