@@ -235,6 +235,9 @@ cpu_start=$(cpu_children)
     echo "xpump vdd 0 0 vdd 0 vdd ib_pump ib_amp 0 vdd 0 vmid vctrl vctrl pump"
     echo "xvco vdd 0 vctrl ib_vco 0 0 0 0 0 0 0 clk_p clk_n clk_pll vco"
     echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
+    # Start the bias from its own operating point, because at ff a change of 0.1 mV in vctrl decided
+    # whether ngspice found this one from nothing (doc/notes/loop-pump-start-ff.md)
+    bias_nodeset
     echo ".control"
     echo "op"
     echo "print all"
