@@ -425,6 +425,9 @@ settling_run() {
         echo ".ic v(phase)=0 v(vctrl)=$vsettle"
         bias_nodeset
         awk 'BEGIN { printf ".nodeset" } { printf " v(xpump.%s)=%s", $1, $2 } END { printf "\n" }' pump_start.op
+        # Guess the logic at rest too, because at ff the operating point failed without it at vctrl 0.357091 V
+        # and converged at 0.35705 V (doc/notes/loop-pump-start-ff.md)
+        echo ".nodeset v(up)=0 v(dn)=0 v(upb)=$vdd v(dnb)=$vdd v(wide)=0 v(div)=0 v(div_b)=$vdd v(ref)=0 v(ref_b)=$vdd v(clear)=0 v(clear_b)=$vdd"
         echo ".tran 2p $stop 0 $cap"
         echo ".control"
         echo "set wr_singlescale"
