@@ -236,7 +236,7 @@ cpu_start=$(cpu_children)
     echo "xvco vdd 0 vctrl ib_vco 0 0 0 0 0 0 0 clk_p clk_n clk_pll vco"
     echo ".ic v(xvco.p1)=0.6 v(xvco.n1)=0.2"
     # Start the bias from its own operating point, because at ff a change of 0.1 mV in vctrl decided
-    # whether ngspice found this one from nothing (doc/notes/loop-pump-start-ff.md)
+    # whether ngspice found this one from nothing (doc/notes/loop-operating-point-ff.md)
     bias_nodeset
     echo ".control"
     echo "op"
@@ -426,7 +426,7 @@ settling_run() {
         bias_nodeset
         awk 'BEGIN { printf ".nodeset" } { printf " v(xpump.%s)=%s", $1, $2 } END { printf "\n" }' pump_start.op
         # Guess the logic at rest too, because at ff the operating point failed without it at vctrl 0.357091 V
-        # and converged at 0.35705 V (doc/notes/loop-pump-start-ff.md)
+        # and converged at 0.35705 V (doc/notes/loop-operating-point-ff.md)
         echo ".nodeset v(up)=0 v(dn)=0 v(upb)=$vdd v(dnb)=$vdd v(wide)=0 v(div)=0 v(div_b)=$vdd v(ref)=0 v(ref_b)=$vdd v(clear)=0 v(clear_b)=$vdd"
         echo ".tran 2p $stop 0 $cap"
         echo ".control"
