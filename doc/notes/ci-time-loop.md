@@ -13,18 +13,19 @@ The loop bench's share is 15 CPU-minutes a corner. Each run below is `signoff si
 | tt | 44822e7 | as on b16761e, with the band fit's oscillator sweep dropped | 1036 | 717 |
 | ss | 44822e7 | as at tt | 1066 | 780 |
 | ff | 8eb5b4f | as on 44822e7, with both operating points started from guesses (`doc/notes/loop-operating-point-ff.md`) | 1057 | 735 |
+| ss | 173de51 | as on 8eb5b4f | 928 | 678 |
 
 The parts, from the bench's log:
 
-| Part | tt, d86782c (s) | tt, 3434280 (s) | tt, b16761e (s) | tt, 44822e7 (s) | ss, 44822e7 (s) | ff, 8eb5b4f (s) |
-|---|---|---|---|---|---|---|
-| Band search and gain | 80 | 76 | 92 | 64 | 75 | 86 |
-| Preset on the whole PLL | 26 | 27 | 33 | 22 | 33 | 30 |
-| Pump's operating point | 2 | 2 | 4 | 2 | 1 | 4 |
-| Settling run | 507 | 600 | 558 | 603 | 640 | 603 |
-| Ten-cycle run on transistors | 197 | 240 | 240 | 287 | 255 | 278 |
-| Band fit, or the pump and divider decks for the comparison | 74 | 71 | 101 | 51 | 49 | 49 |
-| Whole bench (`cpu_seconds`) | 890 | 1023 | 1039 | 1036 | 1066 | 1057 |
+| Part | tt, d86782c (s) | tt, 3434280 (s) | tt, b16761e (s) | tt, 44822e7 (s) | ss, 44822e7 (s) | ff, 8eb5b4f (s) | ss, 173de51 (s) |
+|---|---|---|---|---|---|---|---|
+| Band search and gain | 80 | 76 | 92 | 64 | 75 | 86 | 61 |
+| Preset on the whole PLL | 26 | 27 | 33 | 22 | 33 | 30 | 23 |
+| Pump's operating point | 2 | 2 | 4 | 2 | 1 | 4 | 2 |
+| Settling run | 507 | 600 | 558 | 603 | 640 | 603 | 556 |
+| Ten-cycle run on transistors | 197 | 240 | 240 | 287 | 255 | 278 | 234 |
+| Band fit, or the pump and divider decks for the comparison | 74 | 71 | 101 | 51 | 49 | 49 | 45 |
+| Whole bench (`cpu_seconds`) | 890 | 1023 | 1039 | 1036 | 1066 | 1057 | 928 |
 
 ## What was cut
 
@@ -54,16 +55,16 @@ On commits b16761e and 44822e7:
 | `start_drift_mv` | −0.1059 | −0.1082 | −0.081 | −0.0697 | −0.101 | −0.1017 |
 | Band code | 16 | 16 | | 1 | | 47 |
 
-At tt the offset, `settling_ps` and `phase_error_max_ps` moved by at most 0.002 ps. The model's error fell from 4.773 to 4.605 %, because its band curve is now the search's runs at 0.30, 0.35 and 0.40 V, which the settling run's fitted oscillator is drawn through as well. On commit b16761e, with the band fit's own sweep, it read 4.756 %. No run of commit 3434280 was made at ss or ff, so those columns compare with commit d86782c, before the fit's oscillator decks took their step from the band's period, and the move of the offset at ss by 0.19 ps cannot be split between that change and these.
+At tt the offset, `settling_ps` and `phase_error_max_ps` moved by at most 0.002 ps. The model's error fell from 4.773 to 4.605 %, because its band curve is now the search's runs at 0.30, 0.35 and 0.40 V, which the settling run's fitted oscillator is drawn through as well. On commit b16761e, with the band fit's own sweep, it read 4.756 %. No run of commit 3434280 was made at ss or ff, so those columns compare with commit d86782c, before the fit's oscillator decks took their step from the band's period, and the move of the offset at ss by 0.19 ps cannot be split between that change and these. The run at ss on commit 173de51, with the guessed operating points, gave the figures of commit 44822e7 within 0.001 ps and 0.001 %.
 
 ## Against the share
 
-The bench stays above its 15 minutes at ss and ff after the three attempts below, with the settling run at about 60 % of the bench and the ten-cycle run at about a quarter.
+The bench stays above its 15 minutes at ff after the three attempts below, and at ss it came within them once (928 s on commit 173de51) and missed them once with the same work (1066 s on commit 44822e7), with the settling run at about 60 % of the bench and the ten-cycle run at about a quarter.
 
 | Attempt | What was tried | Result |
 |---|---|---|
 | 1 (commit b16761e) | shorter search, gain and preset runs, both loop runs ended after their last judged edge, the band fit's repeated header start dropped | 1039 s at tt against 1023 s before, within the machine's spread, with the offset within 0.001 ps and the model's error within 0.02 points |
 | 2 (decks by hand, at tt) | looser tolerances on the two long decks, run with `rusage` for 40 ns of the settling deck and 10 ns of the ten-cycle deck | the settling deck took 16129 steps, all at its 2.5 ps cap, with 2.19 Newton iterations a step (ngspice takes at least two), and `reltol=2e-3` cut its iterations by 0.5 %. The ten-cycle deck took 3384 steps, all at its 3 ps cap, with 3.87 iterations a step, and `reltol=2e-3`, `abstol=1e-9` or `vntol=1e-5 abstol=1e-10` cut them by 2.6, 1.3 and 3.4 %, so no tolerance was changed |
-| 3 (commits 44822e7 and 8eb5b4f) | the band fit's oscillator sweep replaced by the search's own runs | 1036 s at tt, 1066 s at ss and 1057 s at ff |
+| 3 (commits 44822e7 to 173de51) | the band fit's oscillator sweep replaced by the search's own runs | 1036 s at tt, 1066 and 928 s at ss and 1057 s at ff |
 
 The settling run is 160,000 steps at its cap, and 91 % of its time goes into evaluating its 650 transistors (the bias, PFD, pump and lock window). The ten-cycle run is 13,800 steps of the whole PLL at its 3 ps. Neither can shrink further without a longer step, fewer devices or a shorter settling run. The settling run is still moving when it ends: its phase error at tt falls from 25 ps at 75 ns to 4.6 ps at 275 ns and 2.8 ps at 395 ns, so a shorter run would move the static phase offset.
