@@ -223,20 +223,20 @@ Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its
 
 The 6.5 GHz period is 153.85 ps, so the tile check uses 153.8 ps to leave the locked clock itself inside the limit of 154 ps. The clock that it guards against, a loop locked at 0.20 V and held at `vmid`, runs near 7.2 GHz (139 ps).
 
-Results of the last run at tt, with the table of the lifted tuning leg and the monitor's short limit in lock:
+Results of the run at tt with `model/params/tt.txt` as copied from the sign-off run of commit 423a410 (`bash tb/logic.sh`):
 
 | Figure | Value |
 |---|---|
 | Failed checks | 0 |
 | Lock after power-on reset, every N | 4.34 to 4.59 µs |
-| Settled vctrl, N = 13 to 26 | 0.345 to 0.388 V |
-| Settled vctrl, target stepped across band 14 | 0.334 to 0.381 V |
-| `hold` after the reference stops, N = 26 | 17.4 ns (16.1 ns locked at 0.20 V) |
-| `hold` after the reference stops, N = 13 | 17.3 ns |
-| `hold` after the first missing edge of a gap, N = 26 | 13.6 to 13.7 ns |
-| Shortest tile period through the 176 gaps and their relocks | 153.81 ps |
+| Settled vctrl, N = 13 to 26 | 0.327 to 0.387 V |
+| Settled vctrl, target stepped across band 14 | 0.333 to 0.380 V |
+| `hold` after the reference stops, N = 26 | 17.6 ns (16.2 ns locked at 0.20 V) |
+| `hold` after the reference stops, N = 13 | 17.4 ns |
+| `hold` after the first missing edge of a gap, N = 26 | 13.8 to 13.9 ns |
+| Shortest tile period through the 176 gaps and their relocks | 153.83 ps |
 | Shortest tile period through a loss and relock, N = 26 | 153.8 ps |
-| Relock from N = 26 to N = 13: search's lock, 0.20 V, 0.495 V | 2.464, 2.464, 2.592 µs |
+| Relock from N = 26 to N = 13: search's lock, 0.20 V, 0.495 V | 2.336, 2.464, 2.336 µs |
 
 The stop is placed 0.5 ns after the last rising edge of the reference, so the first missing edge comes 3.5 ns after it. In lock the monitor trips at the first `div` cycle without a reference edge (`doc/notes/ref-monitor-gap-in-lock.md`), and before lock after nine. An earlier reference monitor raised `lost` one `div` cycle later than its rule of more than eight quiet cycles, and `hold` then came 50.4 ns after the stop at N = 13, where the ring slows as the pump drives vctrl towards ground. `doc/notes/ref-monitor-quiet-count.md` records it.
 
