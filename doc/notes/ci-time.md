@@ -1,48 +1,40 @@
-# CI: elapsed time over its 45 minutes
+# CI time
 
-## What failed
+`.ci/run` must finish within 30 minutes on 8 cores and within 180 CPU-minutes, benches and faults together, so that it also fits CI's two hours on a machine of 2 cores. It prints both figures on its last line (user and system time of itself and of every child that it waited for). Every bench prints its own `cpu_seconds`, with its parallel decks counted, and no bench runs at a lower priority than another. `signoff run` keeps eight bench runs going and starts them in the order of the rows of the limits file, the loop first and then the model, so that the longest chains start first.
 
-`.ci/run` must finish within 45 minutes on 8 cores. On a clean clone of commit 7abe8c4 it took 68 min 30 s, with 2932 s for the benches and 1137 s for the faults, which rerun the model bench at three corners and the divider bench at two.
+## Whole runs
 
-## Cause
-
-`signoff run` keeps eight bench runs going at once and starts them in the order of the rows in the limits file: the oscillator bench at six points and the divider bench at two first, then the model, pump, switch and loop benches, and the logic, flow and bias benches last. The loop bench is the longest chain of the run. Its band search and preset take about 3 minutes, and its settling run of 400 ns at 2 ps then runs on one thread for 14 to 16 minutes, so the benches end about 20 minutes after the loop's last corner starts. Every run before it holds one of the eight places until it ends, whatever its CPU.
-
-The model bench's fit ran three decks at once at the same priority as every other bench. In the CI run on a clean clone of commit cef9d1c the fit took every core (`fit_cores` from `getconf`, since `nproc` follows the `OMP_NUM_THREADS=1` that signoff sets) at a niceness of 5. Its 24 decks then took about half of the machine from the single-threaded pump and switch benches, so they held their places longer, and the loop bench started at ss and ff only 29 minutes after the benches began. The benches took 3037 s, and for their last 10 minutes only the two settling runs were left.
-
-| Bench runs started (CI run of commit cef9d1c) | Minutes after the benches began |
-|---|---|
-| oscillator (six points) and divider (two) | 0 |
-| model at tt, ss and ff | 6 to 6.5 |
-| pump at tt, ss and ff | 7.5 to 12 |
-| switch at tt, ss and ff | 12 to 18.5 |
-| loop at tt | 20 |
-| loop at ss and ff | 28.5 to 29 |
-| logic, flow and bias | 30 to 33 |
-
-## Fix
-
-The fit's decks now run at a niceness of 19, so that they take only the cores that the other benches leave. In the CI run on a clean clone of commit fa129d0 the pump and switch benches ended sooner, the loop bench started at ss and ff 19.5 minutes after the benches began, and its three corners ended 35 to 39.5 minutes after. The model bench, whose review cases at tt ended 44 minutes after the benches began, came last, and the benches took 2693 s with the same figures as the run of commit cef9d1c, value for value. Its faults took 799 s, and `.ci/run` ended SIGNOFF OPEN after 59 min 00 s.
-
-## The run of commit 0616ef3
-
-The CI run on a clean clone of commit 0616ef3, with no change to any bench's work since commit fa129d0 beside the reading of the first correction, ran its benches in 2425 s and its faults in 810 s and took 54 min 40 s in all on 8 cores, against 59 min 00 s for commit fa129d0. No run of the same tree was made twice, so how much of the 268 s between the two bench times is the spread between runs was not measured.
-
-## Where the model bench's CPU goes
-
-The model bench at tt was run once on a clone of commit c093bb0 with every ngspice deck timed (`fit_cores=8 signoff sim signoff/portile.toml model --corner tt`, 466 s of wall time alone on the machine). It took 2254 s of CPU, of which the fit's decks took 1904 s, the noise estimate's 287 s and the review cases 45 s. No other corner was timed this way.
-
-| Decks | Count | CPU (s) | Longest (s) | What they simulate |
+| Run | Elapsed on 8 cores | CPU (min) | Benches, faults (s of wall time) | Verdict |
 |---|---|---|---|---|
-| `band_CODE` | 12 | 671 | 122 (code 127) | the oscillator with its loads at seven `vctrl` levels, `.tran 2p` for 7.8 to 29.6 ns |
-| `seed_*` | 24 | 600 | 46 | the bias, PFD and pump with mismatch, 25 ns, and 49 ns with the ladder at 0.35 V |
-| `window_*` | 4 | 311 | 83 | the lock window on its ladder of differences, 73 ns |
-| noise `ring_kicked`, `ring_still` | 2 | 206 | 105 | the ring at band 16 with and without 27 charge kicks, `.tran 1p` for 16.6 ns |
-| `pump_*` | 3 | 114 | 40 | the nominal pump at three levels, 41 ns |
-| every other deck | 75 | 289 | 64 (`target`) | the target search, the header, hold, release, supply, drift, divider, bias and noise points |
+| CI run on a clean clone of commit 4a7e48c | 67 min 01 s | 446 | not recorded here | SIGNOFF FAIL, the model bench timed out at every corner |
+| CI run on a clean clone of commit 6415bd0 | 35 min 32 s | 239.5 | 1657, 417 | SIGNOFF FAIL, the pump bench at ff (`pump-bench-kick-step.md`) |
+| CI run of commit 3434280, after the stop that submitted it | 40 min 52 s | not recorded here | not recorded here | passed |
+| CI run on a clean clone of commit 423a410 | 41 min 13 s | 290.6 | 1981, 436 | SIGNOFF OPEN, every failure on the pending list |
 
-In every transient the step stays at its cap all the way (2 ps in the oscillator decks, whose time step caps it, and 5 ps in the pump, seed and window decks), so each deck's CPU follows its simulated length over that cap. The three largest groups hold 72 % of the fit's CPU, and even with all three at zero the bench at tt would keep about 670 s, above the 600 s of the architecture's budget.
+The three runs of this table since commit 6415bd0 are the three recorded attempts at the budget, and the best figures are those of commit 6415bd0. The run of commit 423a410 holds the cuts of the model, loop, divider and switch benches of that commit, and still took more CPU than the run of commit 6415bd0. The pump bench, whose work did not change between the two commits, took 320 to 384 s in it against 257 to 269 s, and the oscillator bench 163 to 359 s against 130 to 290 s. Each bench's own CPU therefore moved by a quarter to two fifths with the machine's load from one run to the next, and the two totals can't be set against each other to a few minutes. The machine is a virtual one of 8 cores, and no run was repeated on it to measure that spread.
 
-## Status
+## Each bench
 
-Open. The benches' total CPU of about 275 minutes (from the crossing runs of commit 6f3f7a3: about 25 minutes a corner for the model bench and 27 for the loop bench, 10 for the pump bench, 5 to 8 for each point of the oscillator bench and 8 for each of the divider's) needs 34 minutes of 8 cores, and the faults' reruns of the model bench need about 12 more, so CI cannot reach 45 minutes by ordering alone. The model bench's fit (against 10 minutes a corner in the architecture's budgets), the pump bench (against 5) and the loop bench's settling run are the parts to cut.
+A bench's share is its CPU at one point in the Verification table of the portile architecture. The before column is the bench's CPU at one point on commit 6e65e38, run alone under `/usr/bin/time` as its note gives it. The alone column is the last run of each bench alone at each point that its note gives, on the commit that last changed the bench's work, and the CI column is `cpu_seconds` from each bench's log in the CI run of commit 423a410, in which eight bench runs shared the machine.
+
+| Bench | Share (s) | Before, commit 6e65e38 (s) | Alone, final code (s) | CI run of 423a410 (s) |
+|---|---|---|---|---|
+| loop, tt / ss / ff | 900 | 1806 at tt | 1036 / 928 / 1057 | 1340 / 1323 / 1352 |
+| model, tt / ss / ff | 600 | 1830 at tt | 1494 / 1249 / 1437 | 2227 / 1765 / 1821 |
+| pump, tt / ss / ff | 240 | 618 at tt | 220 / 213 / 236 | 384 / 362 / 320 |
+| oscillator, tt / ss / ff at −40 and 125 °C | 180 | 395 and 296 at tt | 212 and 169, 156 and 129, 276 and 270 | 344 and 275, 248 and 163, 359 and 344 |
+| divider, ss at −40 and 125 °C | 360 | 483 at 125 °C | 659 and 511 | 680 and 625 |
+| switch, tt / ss / ff | 240 | 190 at tt | 256 / 241 / 250 | 275 / 272 / 287 |
+| bias, tt / ss / ff | 120 | 142 at tt | 38 / 42 / 51 | 44 / 54 / 57 |
+| flow | 480 | not timed | not timed | 447 |
+| logic | 120 | not timed | 78 | 78 |
+
+The benches took 257 CPU-minutes of the CI run, and the faults, which rerun the model bench at tt, the divider bench at ss at both temperatures and the logic bench, about 33. Each bench's note gives its cuts, its attempts and its figures before and after: `ci-time-loop.md`, `ci-time-model.md`, `ci-time-pump.md`, `ci-time-vco.md`, `ci-time-divider.md`, `ci-time-switch.md` and `ci-time-bias.md`. The switch bench's figure after the change is at 50 steps a cycle of the 6.5 GHz clock, where it ran at about 31 before.
+
+## Time-outs
+
+Each bench's `minutes` must be at least twice its wall time in CI. In the run of commit 423a410 the loop bench took up to 27.6 minutes against 60, the model bench 21.7 at tt against 40 and the pump bench 18.2 at tt against 30, because with the model's three decks a corner the machine ran more threads than cores. The model's time-out is now 50 minutes and the pump's 40. Every other bench took at most 12.9 minutes (the divider) against at least 20, and the bias 1.1 against 10.
+
+## What is still over
+
+The model bench is the largest part: its band decks and the noise estimate's ring decks each take more than half its share at tt, every wait left in them is the ring settling or starting, and every cycle after it is read (`ci-time-model.md`, five attempts). The loop bench's settling run is 160 000 steps at its 2.5 ps cap with about 650 transistors and is still settling at 395 ns, and its ten-cycle run holds the step of 50 a cycle (`ci-time-loop.md`, three attempts). The divider's checked cycles alone need about 385 s at its 6 ps step (`ci-time-divider.md`, three attempts). The budget stays open in `signoff/pending` as `ci_time`.
