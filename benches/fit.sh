@@ -757,6 +757,24 @@ wrdata $name.txt i(vforce)
 # from a pair of offsets 5 ps apart on a 5 ps grid, run ahead of the current steps and started from
 # the nominal deck's phase. A pair that misses the crossing is run again alone at the pair of the
 # grid that holds the crossing extrapolated from its charges, five times at most.
+# Read the net charges of two cycles at offsets LOW and LOW + 5 ps, one a line, and print the zero-charge
+# phase where they cross zero, "miss NEXT" with the next pair's low offset, or "none" without two charges
+pair_crossing() {
+    awk -v low="$1" '
+        { charge[NR] = $1 }
+        END {
+            if (NR != 2) { print "none"; exit }
+            a = charge[1]; b = charge[2]
+            if (a <= 0 && b > 0) { printf "%.3f\n", low - a * 5 / (b - a); exit }
+            # Step 10 ps where the pair gives no slope, and at most 30 ps
+            guess = (b > a) ? low - a * 5 / (b - a) : (a > 0) ? low - 10 : low + 10
+            if (guess < low - 30) guess = low - 30
+            if (guess > low + 35) guess = low + 35
+            next_low = 5 * int((guess + 1000) / 5) - 1000
+            if (next_low == low) next_low = (a > 0) ? low - 5 : low + 5
+            printf "miss %d\n", next_low }'
+}
+
 seed_ladder() {
     local name=$1 vctrl=$2 seed=$3 low=0 attempt=0 charges result
     if [ -s pump_0.35.fig ]; then
@@ -767,16 +785,7 @@ seed_ladder() {
     awk 'NR == 3 { a = $1 } NR == 4 { b = $1 } NR == 5 { c = $1 } NR == 6 { d = $1 }
         END { printf "up_current %.4f\ndown_current %.4f\n", 10 * (b - a), 10 * (c - d) }' <<< "$charges" > "$name.part"
     while :; do
-        result=$(head -n 2 <<< "$charges" | paste -s -d ' ' | awk -v low="$low" '{
-            a = $1; b = $2
-            if (a <= 0 && b > 0) { printf "%.3f\n", low - a * 5 / (b - a); exit }
-            # Step 10 ps where the pair gives no slope, and at most 30 ps
-            guess = (b > a) ? low - a * 5 / (b - a) : (a > 0) ? low - 10 : low + 10
-            if (guess < low - 30) guess = low - 30
-            if (guess > low + 35) guess = low + 35
-            next_low = 5 * int((guess + 1000) / 5) - 1000
-            if (next_low == low) next_low = (a > 0) ? low - 5 : low + 5
-            printf "miss %d\n", next_low }')
+        result=$(head -n 2 <<< "$charges" | pair_crossing "$low")
         case $result in
             miss*) ;;
             *) echo "zero_charge_phase $result" >> "$name.part"; break ;;

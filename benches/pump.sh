@@ -221,19 +221,7 @@ tran 2p 8.5n 0 5p
 wrdata $name.txt i(vforce)
 .endc"
         table_columns "$name.txt" "i(vforce)"
-        result=$(cycle_charges "$name.txt" 0.5e-9 2 | awk -v low="$low" '
-            { charge[NR] = $1 }
-            END {
-                if (NR != 2) { print "none"; exit }
-                a = charge[1]; b = charge[2]
-                if (a <= 0 && b > 0) { printf "%.3f\n", low - a * 5 / (b - a); exit }
-                # Step 10 ps where the pair gives no slope, and at most 30 ps
-                guess = (b > a) ? low - a * 5 / (b - a) : (a > 0) ? low - 10 : low + 10
-                if (guess < low - 30) guess = low - 30
-                if (guess > low + 35) guess = low + 35
-                next_low = 5 * int((guess + 1000) / 5) - 1000
-                if (next_low == low) next_low = (a > 0) ? low - 5 : low + 5
-                printf "miss %d\n", next_low }')
+        result=$(cycle_charges "$name.txt" 0.5e-9 2 | pair_crossing "$low")
         case $result in
             none) echo "pump: no charges in $dir/$name.txt" >&2; exit 1 ;;
             miss*) log "$name: no crossing between $low and $((low + 5)) ps, next pair from ${result#miss } ps"; low=${result#miss } ;;
