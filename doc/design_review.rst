@@ -241,7 +241,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - The model's agreement of 10.4 to 12.3 % measured the settling run's start more than its step: the pump's stacks were not preset, so ``vctrl`` drifted by −0.26 to −0.54 mV in the first cycle, and the model started from its own settled phase.
      - major
      - The settling run starts from its operating point with every node settled, runs one reference cycle in phase, and takes the 200 ps step as a change of the reference's delay. The model starts from the transistor run's first error.
-     - Row ``model_agreement`` at every corner, with ``start_drift_mv`` printed beside it: 4.61 % at tt, 5.62 % at ss and 7.64 % at ff, with drifts of −0.11, −0.07 and −0.10 mV, in the CI run of commit 423a410.
+     - Row ``model_agreement`` at every corner, with ``start_drift_mv`` printed beside it: 4.61 % at tt, 5.62 % at ss and 7.64 % at ff, with drifts of −0.11, −0.07 and −0.10 mV, in the CI runs of commits 423a410 and 85ee17e.
    * - X2
      - The gap cases ran fewer cases than they counted: a stop dropped rising edges, a reference stopped high was never run, and N = 13 was not run.
      - moderate
@@ -276,7 +276,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - CI took about 450 CPU-minutes, and its model bench, at a niceness of 19, timed out under load at every corner.
      - blocker
      - The limits file starts the longest chains first, no bench runs below another's priority, time steps follow each band's period, transients stand only where a figure needs them, the loop runs one ten-cycle run on transistors, and the pump's fault aims at a copy of ``bandwidth_high`` at tt.
-     - ``.ci/run`` prints its elapsed and CPU time: 35 min 32 s and 239 min 30 s of CPU in the CI run of commit 6415bd0, and 41 min 13 s and 290 min 34 s in that of commit 423a410, over the 30 minutes and 180 CPU-minutes. Each bench prints ``cpu_seconds`` (``doc/notes/ci-time.md``), and the switch bench runs at 50 steps a cycle. ``ci_time`` in ``signoff/pending`` while a share is missed.
+     - ``.ci/run`` prints its elapsed and CPU time: 35 min 32 s and 239 min 30 s of CPU in the CI run of commit 6415bd0, 41 min 13 s and 290 min 34 s in that of commit 423a410, and 36 min 53 s and 252 min 02 s in that of commit 85ee17e, over the 30 minutes and 180 CPU-minutes. Each bench prints ``cpu_seconds`` (``doc/notes/ci-time.md``), and the switch bench runs at 50 steps a cycle. ``ci_time`` in ``signoff/pending`` while a share is missed.
    * - Y1
      - A 30 mV switch drop still leaves the up source 0.135 V at the window's top at ss and trim 11, with a slope of 0.35 % per mV.
      - major

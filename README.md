@@ -16,7 +16,7 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
 
 ## Results
 
-All figures below come from the CI run on a clean clone of commit 423a410 (`.ci/run` with an empty HOME), which ran `signoff run signoff/portile.toml` with every bench of the configuration and the three planted faults and ended SIGNOFF OPEN: every failure is on the list in `signoff/pending`. `doc/results.md` is its record, and `doc/datasheet.md` its datasheet. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
+All figures below come from the CI run on a clean clone of commit 85ee17e (`.ci/run` with an empty HOME), which ran `signoff run signoff/portile.toml` with every bench of the configuration and the three planted faults and ended SIGNOFF OPEN: every failure is on the list in `signoff/pending`. `doc/results.md` is its record, and `doc/datasheet.md` its datasheet. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The logic's rows were met: 0 failed cases of the Verilator bench, among them 176
 
 The loop runs in the specification's two-run form at every corner. The lock, the settling and the offset come from the settling run, with the bias, PFD, pump, filter and lock window as transistors and the oscillator and divider as a phase integrator fitted at the corner. It starts from its operating point and takes the 200 ps phase step as a change of the reference's delay, and the model starts from its first error. The ten-cycle rows and the power come from the whole PLL on transistors, started from `div` 20 ps late with the pump's nodes at their operating point. The bandwidth and the phase margin are taken over every N from 13 to 26 and every band whose curve reaches N × 250 MHz within 0.20 to 0.50 V. The jitter is an estimate from device noise at the cycle's bias points and impulse sensitivities from charge kicks (`doc/notes/noise-estimate.md`). The kit's model cards set no flicker parameters, so its flicker comes from the BSIM-CMG model's defaults, and the ring's supply pushing of 15 GHz/V makes supply noise the largest term when the supply is noisy (`doc/notes/ring-supply-noise.md`).
 
-What is not met stands in `signoff/pending`: `vmid`'s supply sensitivity at ss (`bias_vmid_supply`), the pump current's spread and match over mismatch (`pump_mismatch_budget`), the band step at ss (`vco_step_ss`), the ring's drift (`vco_drift_budget`), the model's supply and temperature cases (`model_cases`), the ring's regulator (`ring_regulator`), the lock window's own mismatch (`lock_window_mismatch`), CI's time against its 30 minutes and 180 CPU-minutes (`ci_time`: this run took 41 min 13 s on 8 cores and 290.6 CPU-minutes, `doc/notes/ci-time.md`), the divider bench at −40 °C at tt and ff (`divider_bench_cold_step`), the fractional mode (`fractional_mode`), the 32 mismatch dies and the pump's match at every trim (`mismatch_32_dies`), and the misses of the two sweeps: `vmid` at the crossings (`bias_vmid_crossings`), the lock window's wide width at the passive crossings (`lock_window_crossings`), the operating points that the fit and the loop bench did not find at two crossings (`crossing_fit_operating_point`), the model's agreement with the settling run at ss and −40 °C (`crossing_model_agreement`), and the narrow width with doubled wires at ss (`wires2x_lock_window`).
+What is not met stands in `signoff/pending`: `vmid`'s supply sensitivity at ss (`bias_vmid_supply`), the pump current's spread and match over mismatch (`pump_mismatch_budget`), the band step at ss (`vco_step_ss`), the ring's drift (`vco_drift_budget`), the model's supply and temperature cases (`model_cases`), the ring's regulator (`ring_regulator`), the lock window's own mismatch (`lock_window_mismatch`), CI's time against its 30 minutes and 180 CPU-minutes (`ci_time`: this run took 36 min 53 s on 8 cores and 252.0 CPU-minutes, `doc/notes/ci-time.md`), the divider bench at −40 °C at tt and ff (`divider_bench_cold_step`), the fractional mode (`fractional_mode`), the 32 mismatch dies and the pump's match at every trim (`mismatch_32_dies`), and the misses of the two sweeps: `vmid` at the crossings (`bias_vmid_crossings`), the lock window's wide width at the passive crossings (`lock_window_crossings`), the operating points that the fit and the loop bench did not find at two crossings (`crossing_fit_operating_point`), the model's agreement with the settling run at ss and −40 °C (`crossing_model_agreement`), and the narrow width with doubled wires at ss (`wires2x_lock_window`).
 
 ## Using it
 

@@ -223,7 +223,7 @@ Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its
 
 The 6.5 GHz period is 153.85 ps, so the tile check uses 153.8 ps to leave the locked clock itself inside the limit of 154 ps. The clock that it guards against, a loop locked at 0.20 V and held at `vmid`, runs near 7.2 GHz (139 ps).
 
-Results of the run at tt with `model/params/tt.txt` as copied from the sign-off run of commit 423a410 (`bash tb/logic.sh`):
+Results of the run at tt with `model/params/tt.txt` as copied from the sign-off run of commit 85ee17e (`bash tb/logic.sh`):
 
 | Figure | Value |
 |---|---|

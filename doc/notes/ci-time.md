@@ -5,35 +5,36 @@
 ## Whole runs
 
 | Run | Elapsed on 8 cores | CPU (min) | Benches, faults (s of wall time) | Verdict |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | CI run on a clean clone of commit 4a7e48c | 67 min 01 s | 446 | not recorded here | SIGNOFF FAIL, the model bench timed out at every corner |
 | CI run on a clean clone of commit 6415bd0 | 35 min 32 s | 239.5 | 1657, 417 | SIGNOFF FAIL, the pump bench at ff (`pump-bench-kick-step.md`) |
 | CI run of commit 3434280, after the stop that submitted it | 40 min 52 s | not recorded here | not recorded here | passed |
 | CI run on a clean clone of commit 423a410 | 41 min 13 s | 290.6 | 1981, 436 | SIGNOFF OPEN, every failure on the pending list |
+| CI run on a clean clone of commit 85ee17e | 36 min 53 s | 252.0 | 1736, 424 | SIGNOFF OPEN, every failure on the pending list |
 
-The three runs of this table since commit 6415bd0 are the three recorded attempts at the budget, and the best figures are those of commit 6415bd0. The run of commit 423a410 holds the cuts of the model, loop, divider and switch benches of that commit, and still took more CPU than the run of commit 6415bd0. The pump bench, whose work did not change between the two commits, took 320 to 384 s in it against 257 to 269 s, and the oscillator bench 163 to 359 s against 130 to 290 s. Each bench's own CPU therefore moved by a quarter to two fifths with the machine's load from one run to the next, and the two totals can't be set against each other to a few minutes. The machine is a virtual one of 8 cores, and no run was repeated on it to measure that spread.
+The three runs of this table since commit 6415bd0 are the three recorded attempts at the budget on the cut benches. The run of commit 423a410 holds the further cuts of the model, loop, divider and switch benches, and still took more CPU than the run of commit 6415bd0. Commit 85ee17e changed only records and time-outs, so its benches did the same work, and every figure of its run equals that of the run of commit 423a410, but it took 38.6 CPU-minutes less. The pump bench, whose work did not change between the two commits, took 320 to 384 s in it against 257 to 269 s, and the oscillator bench 163 to 359 s against 130 to 290 s. Each bench's own CPU therefore moved by up to two fifths with the machine's load from one run to the next, and two totals can't be set against each other to a few minutes. The machine is a virtual one of 8 cores.
 
 ## Each bench
 
-A bench's share is its CPU at one point in the Verification table of the portile architecture. The before column is the bench's CPU at one point on commit 6e65e38, run alone under `/usr/bin/time` as its note gives it. The alone column is the last run of each bench alone at each point that its note gives, on the commit that last changed the bench's work, and the CI column is `cpu_seconds` from each bench's log in the CI run of commit 423a410, in which eight bench runs shared the machine.
+A bench's share is its CPU at one point in the Verification table of the portile architecture. The before column is the bench's CPU at one point on commit 6e65e38, run alone under `/usr/bin/time` as its note gives it. The alone column is the last run of each bench alone at each point that its note gives, on the commit that last changed the bench's work, and the CI columns are `cpu_seconds` from each bench's log in the CI runs of commits 423a410 and 85ee17e, in which eight bench runs shared the machine.
 
-| Bench | Share (s) | Before, commit 6e65e38 (s) | Alone, final code (s) | CI run of 423a410 (s) |
-|---|---|---|---|---|
-| loop, tt / ss / ff | 900 | 1806 at tt | 1036 / 928 / 1057 | 1340 / 1323 / 1352 |
-| model, tt / ss / ff | 600 | 1830 at tt | 1494 / 1249 / 1437 | 2227 / 1765 / 1821 |
-| pump, tt / ss / ff | 240 | 618 at tt | 220 / 213 / 236 | 384 / 362 / 320 |
-| oscillator, tt / ss / ff at −40 and 125 °C | 180 | 395 and 296 at tt | 212 and 169, 156 and 129, 276 and 270 | 344 and 275, 248 and 163, 359 and 344 |
-| divider, ss at −40 and 125 °C | 360 | 483 at 125 °C | 659 and 511 | 680 and 625 |
-| switch, tt / ss / ff | 240 | 190 at tt | 256 / 241 / 250 | 275 / 272 / 287 |
-| bias, tt / ss / ff | 120 | 142 at tt | 38 / 42 / 51 | 44 / 54 / 57 |
-| flow | 480 | not timed | not timed | 447 |
-| logic | 120 | not timed | 78 | 78 |
+| Bench | Share (s) | Before, commit 6e65e38 (s) | Alone, final code (s) | CI run of 423a410 (s) | CI run of 85ee17e (s) |
+|---|---|---|---|---|---|
+| loop, tt / ss / ff | 900 | 1806 at tt | 1036 / 928 / 1057 | 1340 / 1323 / 1352 | 1185 / 1171 / 1180 |
+| model, tt / ss / ff | 600 | 1830 at tt | 1494 / 1249 / 1437 | 2227 / 1765 / 1821 | 1850 / 1447 / 1472 |
+| pump, tt / ss / ff | 240 | 618 at tt | 220 / 213 / 236 | 384 / 362 / 320 | 313 / 309 / 291 |
+| oscillator, tt / ss / ff at −40 and 125 °C | 180 | 395 and 296 at tt | 212 and 169, 156 and 129, 276 and 270 | 344 and 275, 248 and 163, 359 and 344 | 295 and 248, 220 and 192, 340 and 315 |
+| divider, ss at −40 and 125 °C | 360 | 483 at 125 °C | 659 and 511 | 680 and 625 | 600 and 569 |
+| switch, tt / ss / ff | 240 | 190 at tt | 256 / 241 / 250 | 275 / 272 / 287 | 261 / 257 / 261 |
+| bias, tt / ss / ff | 120 | 142 at tt | 38 / 42 / 51 | 44 / 54 / 57 | 43 / 47 / 58 |
+| flow | 480 | not timed | not timed | 447 | 434 |
+| logic | 120 | not timed | 78 | 78 | 81 |
 
-The benches took 257 CPU-minutes of the CI run, and the faults, which rerun the model bench at tt, the divider bench at ss at both temperatures and the logic bench, about 33. Each bench's note gives its cuts, its attempts and its figures before and after: `ci-time-loop.md`, `ci-time-model.md`, `ci-time-pump.md`, `ci-time-vco.md`, `ci-time-divider.md`, `ci-time-switch.md` and `ci-time-bias.md`. The switch bench's figure after the change is at 50 steps a cycle of the 6.5 GHz clock, where it ran at about 31 before.
+The benches took 257 and 224 CPU-minutes of the two CI runs, and the faults, which rerun the model bench at tt, the divider bench at ss at both temperatures and the logic bench, and the build about 33 and 28. Each bench's note gives its cuts, its attempts and its figures before and after: `ci-time-loop.md`, `ci-time-model.md`, `ci-time-pump.md`, `ci-time-vco.md`, `ci-time-divider.md`, `ci-time-switch.md` and `ci-time-bias.md`. The switch bench's figure after the change is at 50 steps a cycle of the 6.5 GHz clock, where it ran at about 31 before.
 
 ## Time-outs
 
-Each bench's `minutes` must be at least twice its wall time in CI. In the run of commit 423a410 the loop bench took up to 27.6 minutes against 60, the model bench 21.7 at tt against 40 and the pump bench 18.2 at tt against 30, because with the model's three decks a corner the machine ran more threads than cores. The model's time-out is now 50 minutes and the pump's 40. Every other bench took at most 12.9 minutes (the divider) against at least 20, and the bias 1.1 against 10.
+Each bench's `minutes` must be at least twice its wall time in CI. In the run of commit 423a410 the loop bench took up to 27.6 minutes against 60, the model bench 21.7 at tt against 40 and the pump bench 18.2 at tt against 30, because with the model's three decks a corner the machine ran more threads than cores. The model's time-out is now 50 minutes and the pump's 40, and in the run of commit 85ee17e the loop bench took up to 23.8 minutes, the model bench 18.3 and the pump bench 14.5. Every other bench took at most 12.9 minutes (the divider) against at least 20 in either run, and the bias 1.1 against 10.
 
 ## What is still over
 
