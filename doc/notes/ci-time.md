@@ -11,8 +11,9 @@
 | CI run of commit 3434280, after the stop that submitted it | 40 min 52 s | not recorded here | not recorded here | passed |
 | CI run on a clean clone of commit 423a410 | 41 min 13 s | 290.6 | 1981, 436 | SIGNOFF OPEN, every failure on the pending list |
 | CI run on a clean clone of commit 85ee17e | 36 min 53 s | 252.0 | 1736, 424 | SIGNOFF OPEN, every failure on the pending list |
+| CI run on a clean clone of commit b06ae2a | 40 min 48 s | 281.2 | not recorded here | SIGNOFF OPEN, every failure on the pending list, every figure equal to the run of commit 85ee17e |
 
-The three runs of this table since commit 6415bd0 are the three recorded attempts at the budget on the cut benches. The run of commit 423a410 holds the further cuts of the model, loop, divider and switch benches, and still took more CPU than the run of commit 6415bd0. Commit 85ee17e changed only records and time-outs, so its benches did the same work, and every figure of its run equals that of the run of commit 423a410, but it took 38.6 CPU-minutes less. The pump bench, whose work did not change between the two commits, took 320 to 384 s in it against 257 to 269 s, and the oscillator bench 163 to 359 s against 130 to 290 s. Each bench's own CPU therefore moved by up to two fifths with the machine's load from one run to the next, and two totals can't be set against each other to a few minutes. The machine is a virtual one of 8 cores.
+The runs of this table since commit 6415bd0 are the recorded attempts at the budget on the cut benches, and the last two repeat the work of commit 423a410. The run of commit 423a410 holds the further cuts of the model, loop, divider and switch benches, and still took more CPU than the run of commit 6415bd0. Commit 85ee17e changed only records and time-outs, so its benches did the same work, and every figure of its run equals that of the run of commit 423a410, but it took 38.6 CPU-minutes less. The pump bench, whose work did not change between the two commits, took 320 to 384 s in it against 257 to 269 s, and the oscillator bench 163 to 359 s against 130 to 290 s. Each bench's own CPU therefore moved by up to two fifths with the machine's load from one run to the next, and two totals can't be set against each other to a few minutes. The machine is a virtual one of 8 cores.
 
 ## Each bench
 
