@@ -248,7 +248,7 @@ The model takes every figure from the block runs of `benches/fit.sh` at its corn
 
 ## Comparison with the transistor loop
 
-The loop bench runs `model_compare` on a table of the one band that its transistor run uses (`fit_band` in `benches/fit.sh`, with the corner's filter and supply), steps the model by the transistor run's first phase error, and prints `model_error_pct`: the rms difference of the two phase errors at each reference edge over the rms of the transistor one. At tt and ff the transistor run is the settling run of the two-run form, and at ss the whole PLL. `Parameters::read_band` reads such a table and leaves the hold, the lock window and the other bands idle.
+The loop bench runs `model_compare` on a table of the one band that its transistor run uses (the band's frequencies at 0.30, 0.35 and 0.40 V from its own search, and the pump and divider decks of `benches/fit.sh`, with the corner's filter and supply), steps the model by the transistor run's first phase error, and prints `model_error_pct`: the rms difference of the two phase errors at each reference edge over the rms of the transistor one. At every corner the transistor run is the settling run of the two-run form. `Parameters::read_band` reads such a table and leaves the hold, the lock window and the other bands idle.
 
 ## Review cases
 
