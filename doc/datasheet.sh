@@ -202,6 +202,17 @@ else
     rm -f $plots/tuning.png
     drawn "tuning|not drawn, because the project has no tuning plot script yet, and the run holds no oscillator bench."
 fi
+gds=build/flow/results/asap7/pll_ctrl/base/6_final.gds
+layer_colours=${PDK_ROOT:-/opt/pdk}/asap7/klayout/asap7.lyp
+if [ -s "$gds" ]; then
+    [ -s "$layer_colours" ] || fail "$layer_colours is missing, so the layout can't be drawn"
+    log "drawing $plots/layout.png from $gds"
+    "${PYTHON_EXE:-python3}" $plots/layout.py "$gds" "$layer_colours" $plots/layout.png || fail "$plots/layout.py failed on $gds"
+    drawn "layout|From the flow's routed GDS of the control logic in this run's tree."
+else
+    rm -f $plots/layout.png
+    drawn "layout|not drawn, because the tree holds no routed GDS from the flow."
+fi
 plot_note() { printf "%s" "$plot_notes" | awk -F '|' -v name="$1" '$1 == name { print $2 }'; }
 
 # Write the table of rows, one line for each row and temperature
@@ -482,6 +493,7 @@ log "writing $out"
     echo "| Lock transient at tt, phase error and \`vctrl\` | \`doc/plots/lock_tt.png\` | $(plot_note lock) |"
     echo "| Output phase noise at 6.5 GHz by source, an estimate | \`doc/plots/phase_noise_tt.png\` | $(plot_note phase_noise) |"
     echo "| Tuning curves at both ends of the control window, of the bands that reach 3.25 to 6.5 GHz | \`doc/plots/tuning.png\` | $(plot_note tuning) |"
+    echo "| Routed control logic (\`pll_ctrl\`) on the kit's standard cells | \`doc/plots/layout.png\` | $(plot_note layout) |"
 } > "$out.new"
 mv "$out.new" "$out"
 log "wrote $out from $run_name"
