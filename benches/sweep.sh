@@ -29,7 +29,7 @@ sweep_cpu_estimate() {
 # and the loop runs three.
 sweep_weight() {
     case $1 in
-        model) echo "${fit_cores:-3}" ;;
+        model) echo "$fit_cores" ;;
         loop) echo 3 ;;
         *) echo 1 ;;
     esac
@@ -211,25 +211,41 @@ sweep_pool() {
         unset "weights[$finished]" "names[$finished]"
     }
 
+    # Start the first waiting run that fits the free cores, so that small runs fill the cores that a
+    # model or loop run leaves, and wait for a run to finish when none fits
+    local -a waiting=() costs=()
+    local index chosen
     while read -r line; do
         [ -n "$line" ] || continue
         read -r -a run <<< "$line"
         weight=$(sweep_weight "${run[1]}")
         (( weight > cores )) && weight=$cores
+        waiting+=("$line")
+        costs+=("$weight")
+    done <<< "$list"
 
-        # Wait for cores to come free
-        while (( busy + weight > cores )); do
+    while (( ${#waiting[@]} > 0 )); do
+        chosen=-1
+        for index in "${!waiting[@]}"; do
+            if (( busy + costs[index] <= cores )); then chosen=$index; break; fi
+        done
+        if (( chosen < 0 )); then
             wait -n -p finished || true
             sweep_finished
-        done
+            continue
+        fi
 
+        read -r -a run <<< "${waiting[chosen]}"
         started=$((started + 1))
         sweep_log "start $started of $total, ${run[*]}"
         sweep_run "${run[@]}" &
-        weights[$!]=$weight
+        weights[$!]=${costs[chosen]}
         names[$!]=${run[0]}
-        busy=$((busy + weight))
-    done <<< "$list"
+        busy=$((busy + costs[chosen]))
+        unset "waiting[chosen]" "costs[chosen]"
+        waiting=("${waiting[@]}")
+        costs=("${costs[@]}")
+    done
 
     # Wait for the last runs
     while (( ${#weights[@]} > 0 )); do
@@ -274,23 +290,28 @@ sweep_costs() {
     done <<< "$1"
 }
 
-# Estimate the sweep's CPU and its wall time on CORES. The wall time replays the pool's order with
-# each run spreading its CPU evenly over the cores that it holds, so it is a lower bound.
+# Estimate the sweep's CPU and its wall time on CORES. The wall time replays the pool, which starts
+# the first waiting run that fits, with each run spreading its CPU evenly over the cores that it
+# holds, so it is a lower bound.
 sweep_estimate() {
     local cores=$1
     sweep_costs "$2" | awk -v cores="$cores" '
-        {
-            weight = $(NF - 1) > cores ? cores : $(NF - 1); cpu = $NF
-            while (busy + weight > cores) {
-                first = 0
-                for (i in end) if (!first || end[i] < end[first]) first = i
-                now = end[first]; busy -= held[first]; delete end[first]; delete held[first]
-            }
-            end[NR] = now + cpu / weight; held[NR] = weight; busy += weight
-            if (end[NR] > last) last = end[NR]
-            total += cpu; count++
-        }
+        { weight[NR] = $(NF - 1) > cores ? cores : $(NF - 1); cpu[NR] = $NF; total += $NF; count++ }
         END {
+            left = count
+            while (left > 0) {
+                chosen = 0
+                for (i = 1; i <= count; i++) if (!(i in started) && busy + weight[i] <= cores) { chosen = i; break }
+                if (!chosen) {
+                    first = 0
+                    for (i in end) if (!first || end[i] < end[first]) first = i
+                    now = end[first]; busy -= held[first]; delete end[first]; delete held[first]
+                    continue
+                }
+                started[chosen] = 1; left--
+                end[chosen] = now + cpu[chosen] / weight[chosen]; held[chosen] = weight[chosen]; busy += weight[chosen]
+                if (end[chosen] > last) last = end[chosen]
+            }
             printf "%d run%s, about %.1f hours of CPU and at least %.1f hours of wall time on %d core%s", count, count == 1 ? "" : "s", total / 60, last / 60, cores, cores == 1 ? "" : "s"
         }'
 }

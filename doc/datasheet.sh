@@ -17,7 +17,10 @@ fail() { echo "datasheet: $*" >&2; exit 1; }
 for tool in jq gnuplot git awk python3; do
     command -v $tool > /dev/null || fail "$tool is not on this machine"
 done
-for file in "$run/report.json" "$run/spec/table.md" "$run/spec/values.csv" "$limits" "$config"; do
+for file in "$limits" "$config"; do
+    [ -s "$file" ] || fail "$file is missing or empty, so the run's rows can't be named"
+done
+for file in "$run/report.json" "$run/spec/table.md" "$run/spec/values.csv"; do
     [ -s "$file" ] || fail "$file is missing or empty, so there is no sign-off run to report (run signoff run signoff/portile.toml)"
 done
 jq -e '.checks.spec.items | length > 0' "$run/report.json" > /dev/null || fail "$run/report.json holds no spec check"

@@ -293,7 +293,7 @@ CorrectionResult judge_correction(const std::vector<double>& ref_edges, const st
 
 CorrectionResult judge_against(const CorrectionResult& run, const CorrectionResult& twin)
 {
-    if (!run.error_first_ps || !twin.error_first_ps || *run.error_first_ps == 0.0 ||
+    if (!run.error_first_ps || !twin.error_first_ps || *run.error_first_ps == 0.0 || *twin.error_first_ps == 0.0 ||
         (*run.error_first_ps > 0.0) == (*twin.error_first_ps > 0.0))
         throw std::runtime_error("the twin run must start from the other side of lock");
     if (run.cycles != twin.cycles || run.ratio != twin.ratio)
@@ -301,8 +301,7 @@ CorrectionResult judge_against(const CorrectionResult& run, const CorrectionResu
 
     CorrectionResult result = run;
     result.common_change = 0.5 * (run.pulse_change + twin.pulse_change);
-    result.net_change = run.pulse_change - *result.common_change;
-    result.corrects = settles(result) && follows(result, *result.net_change);
+    result.corrects = settles(result) && follows(result, *result.net_change());
     return result;
 }
 

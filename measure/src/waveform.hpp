@@ -77,11 +77,18 @@ struct CorrectionResult {
     double control_change = 0.0;
     double pulse_change = 0.0;
     std::optional<double> common_change;
-    std::optional<double> net_change;
     int ratio = 0;
     bool corrects = false;
     double window_start = 0.0;
     double window_stop = 0.0;
+
+    // Pulse change net of the common part, once judged against a twin
+    std::optional<double> net_change() const
+    {
+        if (!common_change)
+            return std::nullopt;
+        return pulse_change - *common_change;
+    }
 };
 
 // Judge a run started near lock over its first K judged reference cycles. It corrects when every

@@ -398,8 +398,8 @@ void add_waveform_tests(Suite& suite)
         expect(late_net.corrects, "div late does not correct against its twin");
         expect(early_net.corrects, "div early does not correct against its twin");
         expect_near(*early_net.common_change, 1.4e-3, 1e-9, "common change (V)");
-        expect_near(*early_net.net_change, -1.3e-3, 1e-9, "div early's net change (V)");
-        expect_near(*late_net.net_change, 1.3e-3, 1e-9, "div late's net change (V)");
+        expect_near(*early_net.net_change(), -1.3e-3, 1e-9, "div early's net change (V)");
+        expect_near(*late_net.net_change(), 1.3e-3, 1e-9, "div late's net change (V)");
     });
 
     suite.add("correction: against its twin, a wrong sign does not correct", [] {
@@ -421,6 +421,13 @@ void add_waveform_tests(Suite& suite)
         const CorrectionResult late = Correction(20.0, 12.0, 1e-3).judge();
         const CorrectionResult also_late = Correction(15.0, 10.0, 1e-3).judge();
         expect_error([&] { judge_against(late, also_late); }, "other side of lock");
+    });
+
+    suite.add("correction: a twin with no first error fails", [] {
+        const CorrectionResult late = Correction(20.0, 12.0, 1e-3).judge();
+        CorrectionResult in_phase = Correction(-20.0, -12.0, -1e-3).judge();
+        in_phase.error_first_ps = 0.0;
+        expect_error([&] { judge_against(late, in_phase); }, "other side of lock");
     });
 
     suite.add("correction: too few cycles fails", [] {

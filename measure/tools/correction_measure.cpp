@@ -51,7 +51,7 @@ void measure_correction(int argc, char** argv)
     print_figure("pulse_change_mv", 1e3 * result.pulse_change);
     if (result.common_change) {
         print_figure("common_change_mv", 1e3 * *result.common_change);
-        print_figure("net_change_mv", 1e3 * *result.net_change);
+        print_figure("net_change_mv", 1e3 * *result.net_change());
     }
     print_figure("count_min", result.count_min);
     print_figure("count_max", result.count_max);

@@ -12,6 +12,6 @@
 
 The sweeps of commit 620084b ran as several parts at once, each chosen with `--crossing`, `--bench` and `--corner`, and `--table` then wrote each table from every run's folder. README gives how the parts were stopped and started.
 
-## Status
+## Fix
 
-Open. The pool should start the first run in its list that fits the free cores, so that the small benches fill the cores that a model or loop run leaves. That was not changed in this tree, because the sweeps had to run on it unchanged.
+`sweep_pool` now starts the first waiting run in its list that fits the free cores, and waits for a run to finish only when none fits, so the small benches fill the cores that a model or loop run leaves. `sweep_estimate` replays the same rule. It was checked with stand-in runs of weights 3 and 1 on 4 cores, where the runs of weight 1 started beside a model run as soon as it held its cores. The sweeps of commit 620084b ran with the old pool.
