@@ -182,19 +182,27 @@ bool Loop::reference_stopped(double time) const
     return false;
 }
 
-double Loop::next_reference_time() const
+void Loop::set_reference_duty(double high_share)
 {
-    const double half = 0.5 / parameters_.reference_frequency;
-    return std::max(time_, reference_origin_ + half * static_cast<double>(next_reference_index_));
+    if (!(high_share > 0 && high_share < 1))
+        throw std::runtime_error("reference duty must lie between 0 and 1");
+    reference_duty_ = high_share;
 }
 
+double Loop::next_reference_time() const
+{
+    const double period = 1 / parameters_.reference_frequency;
+    const double cycle = static_cast<double>(next_reference_index_ / 2);
+    const double offset = next_reference_index_ % 2 == 0 ? 0 : reference_duty_ * period;
+    return std::max(time_, reference_origin_ + cycle * period + offset);
+}
+
+// Drop every edge inside a gap, so that the reference holds its level
 void Loop::reference_edge()
 {
     const bool rising = next_reference_index_ % 2 == 0;
     ++next_reference_index_;
-    if (rising && reference_stopped(time_))
-        return;
-    if (!rising && !reference_level_)
+    if (reference_stopped(time_) || rising == reference_level_)
         return;
     reference_level_ = rising;
     if (rising) {

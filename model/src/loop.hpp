@@ -83,9 +83,12 @@ public:
     void force_vctrl(double vctrl);
     void release_vctrl() { forced_ = false; }
     void set_filter(double vctrl, double vzero) { filter_.set(vctrl, vzero); }
+    // A stopped reference holds the level it had at the start, and resumes its waveform at the end
     void stop_reference(double start, double end) { reference_gaps_.push_back({start, end}); }
     void shift_reference(double shift) { reference_origin_ += shift; }
     void set_reference_origin(double origin) { reference_origin_ = origin; }
+    void set_reference_duty(double high_share);
+    double reference_duty() const { return reference_duty_; }
     void set_pump_currents(double up, double down);
     void use_worst_pump_mismatch(bool on);
     void record_edges(bool on) { recording_ = on; }
@@ -153,6 +156,7 @@ private:
 
     // Reference
     double reference_origin_ = 0;
+    double reference_duty_ = 0.5;
     long next_reference_index_ = 0;
     bool reference_level_ = false;
     std::vector<std::pair<double, double>> reference_gaps_;

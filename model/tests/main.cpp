@@ -46,6 +46,7 @@ int main(int argc, char** argv)
     add_filter_tests(suite);
     add_divider_tests(suite);
     add_switch_tests(suite);
+    add_reference_tests(suite);
     add_response_tests(suite);
     add_compare_tests(suite);
     add_analysis_tests(suite);

@@ -10,6 +10,7 @@ void add_parameter_tests(check::Suite& suite, const std::string& table, const st
 void add_filter_tests(check::Suite& suite);
 void add_divider_tests(check::Suite& suite);
 void add_switch_tests(check::Suite& suite);
+void add_reference_tests(check::Suite& suite);
 void add_response_tests(check::Suite& suite);
 void add_compare_tests(check::Suite& suite);
 void add_analysis_tests(check::Suite& suite);
