@@ -106,9 +106,12 @@ Filter Filter::advanced(double dt, const Drive& drive) const
         else
             inside_time = middle;
     }
+    // Take the rail that vctrl crossed, because a correction at the end of a pulse can leave it just
+    // past ground with no current flowing
     Filter edge = pumped(outside_time, current);
-    edge.pinned_ = current < 0 ? -1 : 1;
-    edge.vctrl_ = current < 0 ? 0 : supply_;
+    const bool low = edge.vctrl_ < 0;
+    edge.pinned_ = low ? -1 : 1;
+    edge.vctrl_ = low ? 0 : supply_;
     return edge.at_rail(dt - outside_time);
 }
 

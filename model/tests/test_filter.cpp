@@ -85,4 +85,12 @@ void add_filter_tests(Suite& suite)
         const model::Filter released = low.advanced(10e-6, drive);
         expect_near(released.vctrl(), released.vzero(), 1e-9, "vctrl after release");
     });
+
+    suite.add("filter: vctrl left just below ground with no current returns from ground", [] {
+        model::Filter filter(resistance, c1, c2, 0.7, 10e3);
+        filter.set(-0.5e-3, 0.3);
+        model::Drive drive;
+        const model::Filter next = filter.advanced(10e-12, drive);
+        expect(next.vctrl() >= 0 && next.vctrl() < 0.01, "vctrl " + show(next.vctrl()) + " outside 0 to 10 mV");
+    });
 }
