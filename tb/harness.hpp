@@ -12,6 +12,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <functional>
+#include <limits>
 #include <memory>
 #include <random>
 #include <stdexcept>
@@ -98,6 +99,17 @@ public:
     long aperture_hits = 0;
     long wide_sets = 0;
 
+    // Watch the reference monitor's margin while lock is declared, from the next edge on
+    // The count steps on the reference's falling edge and the monitor samples it on div's rising
+    // edge, so the margin is the least time from a div rise to either neighbouring fall.
+    void watch_margin(bool on)
+    {
+        watching_margin_ = on;
+        if (on)
+            margin_ = std::numeric_limits<double>::infinity();
+    }
+    double margin() const { return margin_; }
+
     Vpll_ctrl& top() { return *top_; }
 
     void run_until(double time) { loop.run_until(time); }
@@ -149,6 +161,10 @@ private:
     std::vector<Access> accesses_;
     double last_edge_[edge_kinds];
     bool por_n_ = false;
+    bool watching_margin_ = false;
+    double margin_ = std::numeric_limits<double>::infinity();
+    double last_reference_fall_ = -1;
+    double pending_div_rise_ = -1;
     model::Controls last_controls_;
 
     bool random_bit() { return (random_() >> 63) != 0; }
@@ -248,6 +264,7 @@ private:
             edge = loop.div_logic() ? div_rising : div_falling;
         if (edge == ref_falling)
             step_access();
+        record_margin(edge);
 
         std::vector<CData> stage1_before(cells_.size());
         for (std::size_t i = 0; i < cells_.size(); ++i)
@@ -270,6 +287,22 @@ private:
             drive_inputs();
             top_->eval();
             settle(no_edge, before, false);
+        }
+    }
+
+    void record_margin(Edge edge)
+    {
+        const double now = loop.time();
+        const bool counted = watching_margin_ && top_->locked;
+        if (edge == ref_falling) {
+            if (counted && pending_div_rise_ >= 0)
+                margin_ = std::min(margin_, now - pending_div_rise_);
+            pending_div_rise_ = -1;
+            last_reference_fall_ = now;
+        } else if (edge == div_rising) {
+            if (counted && last_reference_fall_ >= 0)
+                margin_ = std::min(margin_, now - last_reference_fall_);
+            pending_div_rise_ = counted ? now : -1;
         }
     }
 
@@ -367,6 +400,21 @@ inline std::unique_ptr<Bench> new_bench(const std::function<void(model::Loop&)>&
 {
     return std::make_unique<Bench>(table, next_seed++, setup);
 }
+
+// Reference duty cycles of the specification, as the share of a period that the reference is high
+struct Duty {
+    double high;
+    const char* name;
+};
+constexpr Duty duties[] = {{0.5, "50/50"}, {0.4, "40/60"}, {0.6, "60/40"}};
+
+inline std::unique_ptr<Bench> new_bench_at(const Duty& duty)
+{
+    return new_bench([duty](model::Loop& loop) { loop.set_reference_duty(duty.high); });
+}
+
+// Least time that the monitor's sample must keep from the count's step in lock
+constexpr double margin_floor = 1 * ns;
 
 // Oscillator scale that puts N times the reference at a code and vctrl
 inline double scale_for(int code, double vctrl, int ratio)

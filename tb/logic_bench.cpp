@@ -5,9 +5,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <limits>
 #include <memory>
 #include <string>
+#include <utility>
 #include <vector>
 
 using namespace harness;
@@ -77,6 +79,51 @@ void end_codes()
     });
 }
 
+// Swing div's phase by the error for 0.25 us in lock, and follow lock and the monitor
+void phase_excursion(const Duty& duty, int ratio, double error)
+{
+    auto bench = new_bench_at(duty);
+    check(!bench->write(ctrl, 0x05), "CTRL write of WIDE_SEL accepted");
+    check(start(*bench, ratio), "locked");
+    bench->watch_margin(true);
+    bench->run_for(1 * us);
+    check(bench->margin() >= margin_floor, format("monitor's sample %.2f ns from the count's step in lock", bench->margin() / ns));
+    const double begin = bench->loop.time();
+    bench->loop.set_extra_current(-error * table.pump_up_current / reference_period);
+    double early = std::numeric_limits<double>::infinity();
+    double late = -early;
+    bench->loop.record_edges(true);
+    bench->watch_margin(true);
+    bench->run_for(0.25 * us);
+    bench->loop.set_extra_current(0);
+    bench->loop.record_edges(false);
+    bench->run_for(2 * us);
+    bench->watch_margin(false);
+
+    // Measure the swing from the PFD's edges while lock lasts
+    const double cleared = first_after(bench->trace.locked_falls, begin);
+    const auto& references = bench->loop.reference_rises;
+    const auto& dividers = bench->loop.divider_rises;
+    for (double divider : dividers) {
+        if (cleared >= 0 && divider > cleared)
+            break;
+        const auto next = std::lower_bound(references.begin(), references.end(), divider - reference_period / 2);
+        if (next != references.end()) {
+            early = std::min(early, divider - *next);
+            late = std::max(late, divider - *next);
+        }
+    }
+    info(format("div from %+.2f", early / ns) + format(" to %+.2f ns of the reference", late / ns));
+    info(format("monitor's sample %.2f ns", bench->margin() / ns) + " from the count's step at the swing's peak in lock");
+    check(std::fabs(error > 0 ? late : early) > 1.2 * ns, "phase swung past 1.2 ns in lock");
+    if (cleared >= 0) {
+        info(format("lock cleared %.3f us after the swing began", (cleared - begin) / us));
+        bench->run_until_true([&] { return locked(*bench) && bench->loop.on_pll(); }, bench->loop.time() + lock_limit);
+    }
+    check(locked(*bench) && bench->loop.on_pll(), cleared < 0 ? "lock kept" : "locked again on the PLL");
+    check(!bench->top().ref_lost && bench->trace.ref_lost_rises.empty(), "no lost-reference flag");
+}
+
 void divider_offsets()
 {
     for (int offset_ps : {-300, -200, -100, 0, 100, 200, 300}) {
@@ -97,48 +144,13 @@ void divider_offsets()
     // Swing div's phase 1.3 ns either way for 0.25 us in lock, as far as the fractional mode's steps
     // A leak holds the error while the wide window keeps the flag rule from clearing lock. The lock
     // detector's own count may still clear lock when div runs early, and the loop must then relock.
-    for (int ratio : {13, 26}) {
-        for (double error : {-1.3 * ns, 1.3 * ns}) {
-            run_case(format("phase excursion of %+.1f ns", error / ns) + " for 0.25 us at N = " + std::to_string(ratio) +
-                         ", wide window",
-                     [=] {
-                         auto bench = new_bench();
-                         check(!bench->write(ctrl, 0x05), "CTRL write of WIDE_SEL accepted");
-                         check(start(*bench, ratio), "locked");
-                         bench->run_for(1 * us);
-                         const double begin = bench->loop.time();
-                         bench->loop.set_extra_current(-error * table.pump_up_current / reference_period);
-                         double early = std::numeric_limits<double>::infinity();
-                         double late = -early;
-                         bench->loop.record_edges(true);
-                         bench->run_for(0.25 * us);
-                         bench->loop.set_extra_current(0);
-                         bench->loop.record_edges(false);
-                         bench->run_for(2 * us);
-
-                         // Measure the swing from the PFD's edges while lock lasts
-                         const double cleared = first_after(bench->trace.locked_falls, begin);
-                         const auto& references = bench->loop.reference_rises;
-                         const auto& dividers = bench->loop.divider_rises;
-                         for (double divider : dividers) {
-                             if (cleared >= 0 && divider > cleared)
-                                 break;
-                             const auto next = std::lower_bound(references.begin(), references.end(), divider - reference_period / 2);
-                             if (next != references.end()) {
-                                 early = std::min(early, divider - *next);
-                                 late = std::max(late, divider - *next);
-                             }
-                         }
-                         info(format("div from %+.2f", early / ns) + format(" to %+.2f ns of the reference", late / ns));
-                         check(std::fabs(error > 0 ? late : early) > 1.2 * ns, "phase swung past 1.2 ns in lock");
-                         if (cleared >= 0) {
-                             info(format("lock cleared %.3f us after the swing began", (cleared - begin) / us));
-                             bench->run_until_true([&] { return locked(*bench) && bench->loop.on_pll(); },
-                                                   bench->loop.time() + lock_limit);
-                         }
-                         check(locked(*bench) && bench->loop.on_pll(), cleared < 0 ? "lock kept" : "locked again on the PLL");
-                         check(!bench->top().ref_lost && bench->trace.ref_lost_rises.empty(), "no lost-reference flag");
-                     });
+    for (const Duty& duty : duties) {
+        for (int ratio : {13, 26}) {
+            for (double error : {-1.3 * ns, 1.3 * ns}) {
+                run_case(format("phase excursion of %+.1f ns", error / ns) + " for 0.25 us at N = " + std::to_string(ratio) +
+                             ", wide window, reference " + duty.name,
+                         [=] { phase_excursion(duty, ratio, error); });
+            }
         }
     }
 
@@ -235,67 +247,128 @@ void lost_references()
     lost_reference(26, 2 * us, true);
 }
 
-// Stop the reference in lock for one to eleven periods, from 16 phases of a reference period
-// Every gap must set the sticky bit, and no tile period may fall below 154 ps until the loop has
-// relocked and handed the clock back.
-void reference_gaps()
-{
-    constexpr int phases = 16;
-    const int started = runs_started;
-    const int missed = runs_failed;
+// The monitor trips at the first div cycle without a step of its count, about 14 ns after the
+// missing edge; the bound adds half a reference period for the duty and div's phase, and stays
+// below a trip one div cycle later (17.9 ns).
+constexpr double hold_bound = 16 * ns;
+
+struct GapSummary {
+    int runs = 0;
+    std::vector<std::string> missed;
     double shortest = std::numeric_limits<double>::infinity();
     double hold_first = std::numeric_limits<double>::infinity();
     double hold_last = 0;
+    double margin = std::numeric_limits<double>::infinity();
+};
 
-    for (int periods = 1; periods <= 11; ++periods) {
-        for (int phase = 0; phase < phases; ++phase) {
-            const std::string name = "reference gap of " + std::to_string(periods) + " periods at N = 26, phase " +
-                                     std::to_string(phase) + "/" + std::to_string(phases);
-            run_case(name, [&] {
-                auto bench = new_bench();
-                check(start(*bench, 26), "locked before the gap");
-                run_until_on_pll(*bench, bench->loop.time() + 0.5 * us);
-                bench->run_for(1 * us);
+// Stop the reference once in a locked bench, from a phase of a reference period, and follow the relock
+// Whole periods of two per phase move the gap across the lock detector's window of 32. The
+// bench is left locked on the PLL with the sticky bit cleared, ready for the next gap.
+void reference_gap(Bench& bench, const Duty& duty, int ratio, int periods, int phase, int phases, GapSummary& summary)
+{
+    // Show lock, the tile on the PLL and the sticky bit clear before the gap
+    bench.watch_margin(true);
+    bench.run_for(1 * us);
+    bench.watch_margin(false);
+    const double margin = bench.margin();
+    summary.margin = std::min(summary.margin, margin);
+    check(margin >= margin_floor, format("monitor's sample %.2f ns from the count's step in lock", margin / ns));
+    info(format("vctrl %.3f V", bench.loop.vctrl()) + ", band " + std::to_string(bench.top().band));
+    const int before = bench.read(status);
+    char text[8];
+    std::snprintf(text, sizeof text, "0x%02x", before);
+    check((before & 0x0d) == 0x01, std::string("STATUS reads LOCKED with ON_REF and REF_LOST clear (") + text + ")");
 
-                // Start the gap at its phase of a reference period
-                // Whole periods of two per phase also move the gap across the lock detector's window of 32.
-                const double origin = 1 * ns;
-                const double edge = origin + std::ceil((bench->loop.time() - origin) / reference_period) * reference_period;
-                const double stop = edge + (1 + 2 * phase) * reference_period + (phase + 0.5) * reference_period / phases;
-                const double missing = edge + (2 + 2 * phase) * reference_period;
-                const double gap = periods * reference_period;
-                bench->loop.stop_reference(stop, stop + gap);
-                bench->run_until(stop);
-                bench->loop.reset_tile_record();
-                bench->run_until(stop + gap + 100 * ns);
+    // Stop at its phase of a reference period, and find the first edge that does not come
+    const double origin = 1 * ns;
+    const double edge = origin + std::ceil((bench.loop.time() - origin) / reference_period) * reference_period;
+    const double cycle = edge + (1 + 2 * phase) * reference_period;
+    const double share = (phase + 0.5) / phases;
+    const double stop = cycle + share * reference_period;
+    const bool high = share < duty.high;
+    const double missing = cycle + (high ? duty.high : 1.0) * reference_period;
+    const double gap = periods * reference_period;
+    bench.loop.stop_reference(stop, stop + gap);
+    bench.run_until(stop);
+    check(locked(bench) && bench.loop.on_pll() && !bench.top().sel_ref && !bench.top().ref_lost &&
+              bench.trace.ref_lost_rises.empty(),
+          std::string("at the stop, locked with the tile on the PLL and the sticky bit clear, reference stopped ") +
+              (high ? "high" : "low"));
+    bench.loop.reset_tile_record();
+    bench.run_until(stop + gap + 100 * ns);
 
-                // Follow the relock to the hand-back
-                const bool relocked = bench->run_until_true(
-                    [&] { return locked(*bench) && bench->loop.on_pll(); }, bench->loop.time() + lock_limit);
-                bench->run_for(0.5 * us);
-                const double relock = first_after(bench->trace.locked_rises, missing);
-                const double hold = first_after(bench->trace.hold_rises, missing);
-                const double period = bench->loop.tile_record().shortest_period;
-                if (hold >= 0) {
-                    hold_first = std::min(hold_first, hold - missing);
-                    hold_last = std::max(hold_last, hold - missing);
-                    info(format("hold %.1f ns after the first missing edge", (hold - missing) / ns));
-                } else {
-                    info("hold never rose");
+    // Judge the hold from the first missing edge
+    const double hold = first_after(bench.trace.hold_rises, stop);
+    if (hold >= 0) {
+        summary.hold_first = std::min(summary.hold_first, hold - missing);
+        summary.hold_last = std::max(summary.hold_last, hold - missing);
+    }
+    check(hold >= missing && hold - missing <= hold_bound,
+          hold >= 0 ? format("hold %.1f ns after the first missing edge", (hold - missing) / ns) +
+                          format(", within %.0f ns", hold_bound / ns)
+                    : "hold rose after the first missing edge (hold never rose)");
+
+    // Follow the relock to the hand-back
+    const bool relocked =
+        bench.run_until_true([&] { return locked(bench) && bench.loop.on_pll(); }, bench.loop.time() + lock_limit);
+    const double relock = first_after(bench.trace.locked_rises, missing);
+    check(relocked && relock >= 0,
+          relock >= 0 ? format("relocked %.2f us after the first missing edge, tile on the PLL", (relock - missing) / us)
+                      : "relocked after the gap (lock was never cleared)");
+    check(divider_is(bench, ratio), "relock at the stored N = " + std::to_string(ratio));
+    check(bench.top().ref_lost && (bench.read(status) & 0x08) != 0, "sticky bit set after the gap, STATUS reads REF_LOST");
+    check(!bench.write(status, 0x08) && !(bench.read(status) & 0x08), "REF_LOST clears on a write of 1");
+    bench.run_for(0.5 * us);
+    const model::TileRecord& tile = bench.loop.tile_record();
+    const double period = tile.shortest_period;
+    summary.shortest = std::min(summary.shortest, period);
+    info(format("shortest tile period %.3f us after the first missing edge", (tile.shortest_period_at - missing) / us) +
+         ", band " + std::to_string(bench.top().band));
+    check(period >= shortest_tile_period, format("no tile period shorter than 153.8 ps (shortest %.2f ps)", period / ps));
+    bench.trace.ref_lost_rises.clear();
+}
+
+// Stop the reference in lock for one to eleven periods, from 16 phases of a reference period, at
+// N = 13 and 26 and three duty cycles
+// Every gap must hold the loop, set the sticky bit, and leave no tile period below 154 ps until the
+// loop has relocked and handed the clock back. The 16 gaps of one length run one after another in
+// one bench, which is started afresh after any miss.
+void reference_gaps()
+{
+    constexpr int phases = 16;
+    GapSummary summary;
+    for (const Duty& duty : duties) {
+        for (int ratio : {26, 13}) {
+            for (int periods = 1; periods <= 11; ++periods) {
+                std::unique_ptr<Bench> bench;
+                for (int phase = 0; phase < phases; ++phase) {
+                    const std::string name = "reference gap of " + std::to_string(periods) + " periods at N = " +
+                                             std::to_string(ratio) + ", phase " + std::to_string(phase) + "/" +
+                                             std::to_string(phases) + ", reference " + duty.name;
+                    const int missed = runs_failed;
+                    run_case(name, [&] {
+                        if (!bench) {
+                            bench = new_bench_at(duty);
+                            check(start(*bench, ratio), "locked before the first gap");
+                            run_until_on_pll(*bench, bench->loop.time() + 0.5 * us);
+                        }
+                        reference_gap(*bench, duty, ratio, periods, phase, phases, summary);
+                    });
+                    ++summary.runs;
+                    if (runs_failed != missed) {
+                        summary.missed.push_back(name);
+                        bench.reset();
+                    }
                 }
-                check(relocked && relock >= 0,
-                      relock >= 0 ? format("relocked %.2f us after the first missing edge, tile on the PLL", (relock - missing) / us)
-                                  : "relocked after the gap (lock was never cleared)");
-                check(bench->top().ref_lost, "sticky lost-reference bit set");
-                check(period >= shortest_tile_period,
-                      format("no tile period shorter than 153.8 ps (shortest %.2f ps)", period / ps));
-                shortest = std::min(shortest, period);
-            });
+            }
         }
     }
-    info(format("reference gaps: %.0f runs", runs_started - started) + format(", %.0f missed", runs_failed - missed) +
-         format(", shortest tile period %.2f ps", shortest / ps) + format(", hold %.1f", hold_first / ns) +
-         format(" to %.1f ns after the first missing edge", hold_last / ns));
+    info(format("reference gaps: %.0f runs", summary.runs) + format(", %.0f missed", summary.missed.size()) +
+         format(", shortest tile period %.2f ps", summary.shortest / ps) + format(", hold %.1f", summary.hold_first / ns) +
+         format(" to %.1f ns after the first missing edge", summary.hold_last / ns) +
+         format(", monitor's sample at least %.2f ns from the count's step", summary.margin / ns));
+    for (const std::string& name : summary.missed)
+        info("missed: " + name);
 }
 
 void power_down()
@@ -435,8 +508,8 @@ void relock_time()
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench PARAMETER_TABLE\n");
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: logic_bench PARAMETER_TABLE [GROUP...]\n");
         return 2;
     }
     try {
@@ -447,16 +520,21 @@ int main(int argc, char** argv)
         return 1;
     }
 
-    cold_start_every_n();
-    band_edges();
-    end_codes();
-    divider_offsets();
-    lost_references();
-    reference_gaps();
-    slips();
-    power_down();
-    relock_requests();
-    relock_time();
+    // Run every group, or those named, and print the CPU time of each
+    const std::pair<const char*, void (*)()> groups[] = {
+        {"cold_start", cold_start_every_n}, {"band_edges", band_edges},     {"end_codes", end_codes},
+        {"divider_offsets", divider_offsets}, {"lost_references", lost_references}, {"reference_gaps", reference_gaps},
+        {"slips", slips},                     {"power_down", power_down},   {"relock_requests", relock_requests},
+        {"relock_time", relock_time}};
+    const std::vector<std::string> chosen(argv + 2, argv + argc);
+    for (const auto& [name, group] : groups) {
+        if (!chosen.empty() && std::find(chosen.begin(), chosen.end(), name) == chosen.end())
+            continue;
+        const std::clock_t begin = std::clock();
+        group();
+        std::printf("logic bench: %s took %.1f CPU-s\n", name, static_cast<double>(std::clock() - begin) / CLOCKS_PER_SEC);
+        std::fflush(stdout);
+    }
 
     // Report failed checks as the figure, and keep the exit status for a bench that could not run
     std::printf("failures = %d\n", failures);

@@ -5,6 +5,11 @@
 
 namespace harness {
 
+// Least pinned slip that sets REF_LOST
+// A locked ring pinned 2 % fast moves div by the reference's low time (2 ns) in about 25 cycles,
+// so the monitor trips before the lock detector's count clears lock after about 35.
+constexpr double fast_slip = 0.02;
+
 // Pin vctrl with the ring off by a fraction, and see that lock is never kept
 inline void slipping_loops()
 {
@@ -24,6 +29,7 @@ inline void slipping_loops()
                     check(!bench->write(band_register, band), "BAND write accepted");
                     check(!bench->write(ctrl, wide ? 0x0d : 0x09), "CTRL write accepted");
                     start(*bench, ratio, lock_limit);
+                    check(!bench->top().ref_lost && bench->trace.ref_lost_rises.empty(), "REF_LOST clear");
                     const auto& rises = bench->trace.locked_rises;
                     const auto& falls = bench->trace.locked_falls;
                     if (rises.empty()) {
@@ -52,6 +58,9 @@ inline void slipping_loops()
                                    format("lock cleared within %.2f us", clear_limit / us) +
                                        format(" (%.2f us)", (cleared - pinned) / us));
                              check(bench->top().sel_ref, "tile sent back to the reference");
+                             const bool lost = off >= fast_slip;
+                             check(bench->top().ref_lost == lost && ((bench->read(status) & 0x08) != 0) == lost,
+                                   std::string("STATUS reads REF_LOST ") + (lost ? "set" : "clear"));
                          });
             }
         }
@@ -75,6 +84,7 @@ inline void flag_excursion()
         info("reference cycles with the flag set: " + std::to_string(flagged));
         check(flagged > 30, "phase error left the window");
         check(locked(*bench) && first_after(bench->trace.locked_falls, begin) < 0, "lock kept");
+        check(!bench->top().ref_lost && bench->trace.ref_lost_rises.empty(), "REF_LOST clear");
     });
 }
 
