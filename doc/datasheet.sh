@@ -442,6 +442,10 @@ log "writing $out"
     echo
     echo "When the reference stops while the PLL runs, the reference monitor holds the loop at \`vmid\`, parks the tile clock low through the switch until the reference returns, and then relocks at the stored N before it hands the tile clock back. While the PLL is powered down (EN at 0 in CTRL), the tile runs on the reference through the switch, so a loss of the reference then stops the tile clock, and the loss is not recorded in REF_LOST."
     echo
+    echo "The reference must have a duty cycle of 40 to 60 %. The monitor counts the reference's falling edges and samples the count on the rising edge of \`div\`, which in lock comes with the reference's rising edge, so the duty sets how far the sample lies from a step of the count (at least 1.6 ns in lock over that range)."
+    echo
+    echo "REF_LOST also records a loss of lock in which the ring runs fast. Once \`div\` has gained the reference's low time on the reference before the lock detector clears lock, the monitor sees a \`div\` cycle without a reference edge, which happens when the ring runs about 2 % or more fast (1 % clears lock first and leaves REF_LOST clear). When you read REF_LOST set while the reference is known to be present, treat it as a loss of lock. In both cases the PLL relocks at the stored N before it hands the tile clock back."
+    echo
     echo "## Specification rows"
     echo
     echo "Every row of the specification is listed at every corner, from $run_name. Min and Max are the least and greatest over the corners, and Typ is the value at tt. A dash marks a corner at which the row is not set, and a row that the run did not measure reads not measured. Status is the run's own verdict on the row, in which met on the schematic also covers the model's rows that are fitted from schematic runs."

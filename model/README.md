@@ -200,7 +200,7 @@ In the same run at tt the estimate was 1.38 ps: ring 1.22 ps (78 % of the varian
 
 ## Logic testbench
 
-`bash tb/logic_bench.sh`, run from the repository root, Verilates `rtl/` from `rtl/files.f`, builds it with the model under `build/tb`, and runs every case at tt. It prints each check as it runs and then `failures = N`, the number of failed checks. It exits non-zero only when the bench cannot be built or run, so that the figure is what fails a case. The 276 cases take about 100 s on one core, and the whole script about 2 min with the build.
+`bash tb/logic_bench.sh`, run from the repository root, Verilates `rtl/` from `rtl/files.f`, builds it with the model under `build/tb`, and runs every case at tt. It prints each check as it runs and then `failures = N`, the number of failed checks. It exits non-zero only when the bench cannot be built or run, so that the figure is what fails a case. It prints the CPU time of each group of cases as it ends, and you can name groups after the table to run only those (for example `reference_gaps slips`). The 1170 cases take about 125 s on one core, and the whole script about 2.5 min with the build.
 
 Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its sampling edge, `stage1` is overwritten with the old or the new value, drawn from a fixed-seed `std::mt19937_64`. The bench learns each cell's clock (either edge of the reference or of `div`) from the edges at which its first flip-flop takes `d`. A move of `wide` caused by the logic's own `clear` at the same edge is not settled at random, because it comes a clock-to-output after the edge.
 
@@ -211,19 +211,19 @@ Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its
 | Target in codes 0, 1, 126 and 127, at `vmid` and beyond it | lock in or next to the code, vctrl within the window |
 | Target beyond the fastest band | CAL_FAIL, lock never reported, the tile on the reference |
 | `div` to the logic offset by −300 to +300 ps | lock held for 20 µs, no lost-reference flag |
-| `div` swung 1.3 ns early and 1.3 ns late for 0.25 µs in lock at N = 13 and 26, wide window | the swing measured past 1.2 ns, no lost-reference flag, locked on the PLL at the end (kept, or cleared by the lock detector and relocked) |
+| `div` swung 1.3 ns early and 1.3 ns late for 0.25 µs in lock at N = 13 and 26, wide window, with the reference at 50/50, 40/60 and 60/40 duty | the monitor's sample at least 1 ns from the count's step in lock before the swing, the swing measured past 1.2 ns, no lost-reference flag, locked on the PLL at the end (kept, or cleared by the lock detector and relocked) |
 | Static phase error of ±30, ±100 and ±300 ps | lock only where the error is inside the window's width |
 | Reference lost for 50 ns, 200 ns and 2 µs at N = 26, 1 µs at N = 13, and 2 µs at N = 26 locked at 0.20 V | `hold` within 50 ns of the stop, the tile parked low, relock at the stored N with its trim, the sticky bit, no tile period shorter than 153.8 ps |
-| Reference stopped in lock at N = 26 for 1 to 11 periods, from 16 start times spread over one reference period (and two periods apart, across the lock detector's window) | relock and hand-back after the gap, the sticky bit, no tile period shorter than 153.8 ps from the gap to 0.5 µs after the hand-back |
-| vctrl pinned with the ring 0.5, 1, 2 and 3 % off at N = 13 and 26, both window widths | never locked, or lock cleared within 0.52 µs (the flag rule's 128 cycles and two for the synchronizer) |
-| Phase error out of the window for 0.25 µs | lock kept |
+| Reference stopped in lock at N = 13 and 26 for 1 to 11 periods, from 16 start times spread over one reference period (and two periods apart, across the lock detector's window), at 50/50, 40/60 and 60/40 duty, so that it stops high or low | before the gap lock, the tile on the PLL, REF_LOST clear and the monitor's sample at least 1 ns from the count's step; `hold` within 16 ns of the first missing edge; relock at the stored N and hand-back; REF_LOST set and cleared by a write of 1; no tile period shorter than 153.8 ps from the gap to 0.5 µs after the hand-back |
+| vctrl pinned with the ring 0.5, 1, 2 and 3 % fast at N = 13 and 26, both window widths | never locked, or lock cleared within 0.52 µs (the flag rule's 128 cycles and two for the synchronizer); REF_LOST set after a locked loop is pinned 2 or 3 % fast, and clear otherwise |
+| Phase error out of the window for 0.25 µs | lock kept, REF_LOST clear |
 | Power-down in lock and during a loss | the tile on the reference before `pd`, or parked during the loss |
 | New N during the search and during acquisition, voltage-scaling request, unused address | relock at the new N, the loop held at least 1 µs, an error and no change |
 | Step from N = 26 to N = 13 from the search's lock, from a lock at 0.20 V on a faster code that leaves the ring at most 6.8 % to drift, and from a lock drifted to 0.495 V | lock and hand-back at N = 13, prints `relock_search_us`, `relock_low_us`, `relock_high_us` and their worst as `relock_us` |
 
 The 6.5 GHz period is 153.85 ps, so the tile check uses 153.8 ps to leave the locked clock itself inside the limit of 154 ps. The clock that it guards against, a loop locked at 0.20 V and held at `vmid`, runs near 7.2 GHz (139 ps).
 
-Results of the run at tt with `model/params/tt.txt` as copied from the sign-off run of commit 85ee17e (`bash tb/logic.sh`):
+Results of the run at tt with `model/params/tt.txt` as copied from the sign-off run of commit 85ee17e (`signoff sim signoff/portile.toml logic` on commit f0cbe6f):
 
 | Figure | Value |
 |---|---|
@@ -231,14 +231,15 @@ Results of the run at tt with `model/params/tt.txt` as copied from the sign-off 
 | Lock after power-on reset, every N | 4.34 to 4.59 µs |
 | Settled vctrl, N = 13 to 26 | 0.327 to 0.387 V |
 | Settled vctrl, target stepped across band 14 | 0.333 to 0.380 V |
-| `hold` after the reference stops, N = 26 | 17.6 ns (16.2 ns locked at 0.20 V) |
-| `hold` after the reference stops, N = 13 | 17.4 ns |
-| `hold` after the first missing edge of a gap, N = 26 | 13.8 to 13.9 ns |
-| Shortest tile period through the 176 gaps and their relocks | 153.83 ps |
+| `hold` after the reference stops, N = 26 | 12.8 ns (11.9 ns locked at 0.20 V) |
+| `hold` after the reference stops, N = 13 | 12.7 ns |
+| `hold` after the first missing edge of a gap, N = 13 and 26, every duty | 10.5 to 13.9 ns |
+| Monitor's sample from the count's step in lock, 50/50 and 40/60 or 60/40 | 1.99 ns, 1.59 ns |
+| Shortest tile period through the 1056 gaps and their relocks | 153.82 ps |
 | Shortest tile period through a loss and relock, N = 26 | 153.8 ps |
 | Relock from N = 26 to N = 13: search's lock, 0.20 V, 0.495 V | 2.336, 2.464, 2.336 µs |
 
-The stop is placed 0.5 ns after the last rising edge of the reference, so the first missing edge comes 3.5 ns after it. In lock the monitor trips at the first `div` cycle without a reference edge (`doc/notes/ref-monitor-gap-in-lock.md`), and before lock after nine. An earlier reference monitor raised `lost` one `div` cycle later than its rule of more than eight quiet cycles, and `hold` then came 50.4 ns after the stop at N = 13, where the ring slows as the pump drives vctrl towards ground. `doc/notes/ref-monitor-quiet-count.md` records it.
+A stopped reference holds the level it had. The loss cases stop it 0.5 ns after a rising edge, so it stops high and the first missing edge is its fall, 1.5 ns after the stop. In lock the monitor trips at the first `div` cycle without a reference edge (`doc/notes/ref-monitor-gap-in-lock.md`), and before lock after nine. An earlier reference monitor raised `lost` one `div` cycle later than its rule of more than eight quiet cycles, and `hold` then came 50.4 ns after the stop at N = 13, where the ring slows as the pump drives vctrl towards ground. `doc/notes/ref-monitor-quiet-count.md` records it.
 
 The planted fault `tests/faults/ref_monitor_toggle.patch` makes the monitor sample a toggle of the reference. With it applied to a copy of the repository, the monitor reported a lost reference during the search, no cold start from N = 13 to 26 locked, and the bench printed `failures = 613` (243 of 276 cases failed).
 
@@ -280,8 +281,8 @@ Every run of this bench, except the slipping cases, starts from power-up with th
 |---|---|---|
 | `relock` (U5) | N = 26 to 13 with the band search from the search's own lock and back, from a lock at 0.20 V on a code that the bench writes faster than the search's so that the ring drifts at most 6.8 % (`doc/notes/relock-floor-ff-cold.md`), and from a lock drifted to 0.495 V (`doc/notes/relock-window-top.md`) | Lock and hand-back at each N, the ring at N times the reference, no tile period shorter than 153.8 ps |
 | `cold_start_header` (S3) | Cold start at every N from 13 to 26, and with the worst pump seed at 13 and 26. Each band is compared with a cold start with a settled header. | Lock within 7.5 µs, the tile on the PLL, vctrl within 0.20 to 0.50 V 1 µs later, no tile period shorter than 153.8 ps |
-| `slipping` (S2) | The logic bench's 32 pinned loops, at the corner's table | Never locked, or lock cleared within 0.52 µs |
-| `flag_excursion` (T13) | The logic bench's phase error out of the window for 0.25 µs | Lock kept |
+| `slipping` (S2) | The logic bench's 32 pinned loops, at the corner's table | Never locked, or lock cleared within 0.52 µs, and REF_LOST set only after a locked loop is pinned 2 or 3 % fast |
+| `flag_excursion` (T13) | The logic bench's phase error out of the window for 0.25 µs | Lock kept, REF_LOST clear |
 | `temperature_ramp_10us`, `temperature_ramp_100us` (R4) | N = 26, 100 K towards the far end of −40 to 125 °C. Once in the searched band, and once in the target's band with the ring 3.2 % off its centre (the largest search residual) in the direction that the drift worsens. | Stays locked on the PLL, or clears lock and relocks with the tile on the reference |
 | `supply_step_10ns`, `supply_step_100ns` (T12, T13) | Steps of +35 and −35 mV at N = 26 and 13, each where it stays within 0.665 to 0.735 V | As above, and no tile period shorter than 153.8 ps |
 | `supply_ramp` (T12) | N = 26, 1 mV/µs from the corner's supply to 0.665 V, to 0.735 V and back | As above |
