@@ -247,9 +247,9 @@ void lost_references()
     lost_reference(26, 2 * us, true);
 }
 
-// The monitor trips at the first div cycle without a step of its count, about 14 ns after the
-// missing edge; the bound adds half a reference period for the duty and div's phase, and stays
-// below a trip one div cycle later (17.9 ns).
+// Latest hold after the first missing edge of a gap
+// The monitor trips about 14 ns after the missing edge. The bound adds half a reference period for
+// the duty and div's phase, and still fails a trip one div cycle late (17.9 ns).
 constexpr double hold_bound = 16 * ns;
 
 struct GapSummary {
