@@ -73,7 +73,7 @@ When you write EN to 0, the sequencer first moves the tile to the reference and 
 
 ## Loss of the reference
 
-The reference monitor runs on `div` and flags a lost reference when it sees more than 8 `div` cycles without a reference edge. While LOCKED is 1, every `div` cycle holds a reference edge, and the monitor flags the first cycle without one, because even one missing edge makes the loop slip and then recover with a fast clock. `hold` rises 11 to 14 ns after the first edge that does not come, whether the reference stops high or low, and always within 16 ns. `hold` and `sel_ref` then rise at once, and the sequencer, band search and lock detector are reset. The band code in use is kept, so the ring runs near its last frequency. REF_LOST is set when the reference returns and stays set until you write 1 to it. After the return the sequencer relocks at the stored N with your trims and hands the tile clock back only when lock is declared again.
+The reference monitor runs on `div` and flags a lost reference when it sees more than 8 `div` cycles without a reference edge. While LOCKED is 1, every `div` cycle holds a reference edge, and the monitor flags the first cycle without one, because even one missing edge makes the loop slip and then recover with a fast clock. `hold` rises 10.5 to 14 ns after the first edge that does not come, whether the reference stops high or low, and always within 16 ns. `hold` and `sel_ref` then rise at once, and the sequencer, band search and lock detector are reset. The band code in use is kept, so the ring runs near its last frequency. REF_LOST is set when the reference returns and stays set until you write 1 to it. After the return the sequencer relocks at the stored N with your trims and hands the tile clock back only when lock is declared again.
 
 The monitor counts reference edges in a three-bit Gray code that steps on the falling edge of the reference, and samples the count on the rising edge of `div`. In lock `div` rises with the reference, so the sample lies one low time after a step and one high time before the next. The reference must therefore have a duty cycle of 40 to 60 %, which keeps the sample at least 1.6 ns from a step in lock, less the locked phase error. A sample taken on a step can resolve to the old count and then looks like a missing edge. Note that with WIDE_SEL at 1 a locked loop can sit up to the wide window's width from the reference, which leaves about 0.9 ns at 40 or 60 % duty.
 
