@@ -200,7 +200,7 @@ In the same run at tt the estimate was 1.38 ps: ring 1.22 ps (78 % of the varian
 
 ## Logic testbench
 
-`bash tb/logic_bench.sh`, run from the repository root, Verilates `rtl/` from `rtl/files.f`, builds it with the model under `build/tb`, and runs every case at tt. It prints each check as it runs and then `failures = N`, the number of failed checks. It exits non-zero only when the bench cannot be built or run, so that the figure is what fails a case. It prints the CPU time of each group of cases as it ends, and you can name groups after the table to run only those (for example `reference_gaps slips`). The 1170 cases take about 125 s on one core, and the whole script about 2.5 min with the build.
+`bash tb/logic_bench.sh`, run from the repository root, Verilates `rtl/` from `rtl/files.f`, builds it with the model under `build/tb`, and runs every case at tt. It prints each check as it runs and then `failures = N`, the number of failed checks. It exits non-zero only when the bench cannot be built or run, so that the figure is what fails a case. It prints the CPU time of each group of cases as it ends, and you can name groups after the table to run only those (for example `reference_gaps slips`). The 1164 cases take about 125 s on one core, and the whole script about 2.5 min with the build.
 
 Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its sampling edge, `stage1` is overwritten with the old or the new value, drawn from a fixed-seed `std::mt19937_64`. The bench learns each cell's clock (either edge of the reference or of `div`) from the edges at which its first flip-flop takes `d`. A move of `wide` caused by the logic's own `clear` at the same edge is not settled at random, because it comes a clock-to-output after the edge.
 
@@ -223,7 +223,7 @@ Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its
 
 The 6.5 GHz period is 153.85 ps, so the tile check uses 153.8 ps to leave the locked clock itself inside the limit of 154 ps. The clock that it guards against, a loop locked at 0.20 V and held at `vmid`, runs near 7.2 GHz (139 ps).
 
-Results of the run at tt with `model/params/tt.txt` as copied from the sign-off run of commit 85ee17e (`signoff sim signoff/portile.toml logic` on commit f0cbe6f):
+Results of the run at tt with `model/params/tt.txt` as copied from the sign-off run of commit 85ee17e (`signoff sim signoff/portile.toml logic` on commits f0cbe6f and 71d8338, which gave the same figures):
 
 | Figure | Value |
 |---|---|
@@ -241,7 +241,7 @@ Results of the run at tt with `model/params/tt.txt` as copied from the sign-off 
 
 A stopped reference holds the level it had. The loss cases stop it 0.5 ns after a rising edge, so it stops high and the first missing edge is its fall, 1.5 ns after the stop. In lock the monitor trips at the first `div` cycle without a reference edge (`doc/notes/ref-monitor-gap-in-lock.md`), and before lock after nine. An earlier reference monitor raised `lost` one `div` cycle later than its rule of more than eight quiet cycles, and `hold` then came 50.4 ns after the stop at N = 13, where the ring slows as the pump drives vctrl towards ground. `doc/notes/ref-monitor-quiet-count.md` records it.
 
-The planted fault `tests/faults/ref_monitor_toggle.patch` makes the monitor sample a toggle of the reference. With it applied to a copy of the repository, the monitor reported a lost reference during the search, no cold start from N = 13 to 26 locked, and the bench printed `failures = 613` (243 of 276 cases failed).
+The planted fault `tests/faults/ref_monitor_toggle.patch` makes the monitor sample a toggle of the reference. With it applied to a copy of commit b81c014, the monitor reported a lost reference during the search, no cold start from N = 13 to 26 locked, and the bench printed `failures = 7017` (1147 of 1164 cases failed, every gap among them) in 141 CPU-s.
 
 ## Limits of the model
 

@@ -10,5 +10,8 @@ Totals are the user and system time of `taskset -c 6 signoff sim signoff/portile
 |---|---|---|---|---|---|---|
 | Before | 44025eb | 86.7 | 32.3 (176 runs) | 9.0 | 8.0 | about 37 |
 | After | f0cbe6f | 148.3 | 105.4 (1056 runs) | 10.5 | 9.8 | about 23 |
+| After | 71d8338 | 163.7 | 118.2 (1056 runs) | 11.4 | 8.4 | about 26 |
 
-The build's share moves by ten seconds or more from run to run on a loaded machine, so the column is the total less the groups. The bench stays within about 2.5 CPU-minutes, half of the 5 that the new cases were given.
+The two runs after the change differ only in comments and documents, so their spread (105 to 118 s for the same gaps) is the machine's load. The build's column is the total less the groups. The bench stays within 2.8 CPU-minutes, about half of the 5 that the new cases were given.
+
+With the planted fault `tests/faults/ref_monitor_toggle.patch` applied to a copy of commit b81c014, `bash tb/logic_bench.sh` took 141.0 CPU-s under `/usr/bin/time` (gap cases 111.4 s) and printed `failures = 7017`, so the fault's rerun of the row costs no more than the bench itself.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The logic bench's new gap cases (commit f0cbe6f less the filter fix, `build/tb/obj/logic_bench model/params/tt.txt reference_gaps`) missed 30 of 1056 runs, all at N = 26 with gaps of one and two periods, at every duty. Each miss was the third gap of a chain, where the searches had moved the lock to band 15 at 0.311 V, and the tile saw a period of 135.96 ps 10.3 ns after the first missing edge, before `hold` rose.
+The logic bench's new gap cases (the testbench of commit f0cbe6f built on the model of commit eefa4f0, `build/tb/obj/logic_bench model/params/tt.txt reference_gaps`) missed 30 of 1056 runs, all at N = 26 with gaps of one and two periods, at every duty. Each miss was the third gap of a chain, where the searches had moved the lock to band 15 at 0.311 V, and the tile saw a period of 135.96 ps 10.3 ns after the first missing edge, before `hold` rose.
 
 ## Cause
 
