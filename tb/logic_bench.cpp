@@ -331,8 +331,9 @@ void reference_gap(Bench& bench, const Duty& duty, int ratio, int periods, int p
 // Stop the reference in lock for one to eleven periods, from 16 phases of a reference period, at
 // N = 13 and 26 and three duty cycles
 // Every gap must hold the loop, set the sticky bit, and leave no tile period below 154 ps until the
-// loop has relocked and handed the clock back. The 16 gaps of one length run one after another in
-// one bench, which is started afresh after any miss.
+// loop has relocked and handed the clock back. The reference holds its level through the gap, so
+// phases 0 to 5 always stop it high, 10 to 15 always low, and 6 to 9 high or low with the duty. The
+// 16 gaps of one length run one after another in one bench, which is started afresh after any miss.
 void reference_gaps()
 {
     constexpr int phases = 16;

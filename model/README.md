@@ -214,7 +214,7 @@ Every `sync_cell` settles at random. When its `d_seen` moves within 10 ps of its
 | `div` swung 1.3 ns early and 1.3 ns late for 0.25 µs in lock at N = 13 and 26, wide window, with the reference at 50/50, 40/60 and 60/40 duty | the monitor's sample at least 1 ns from the count's step in lock before the swing, the swing measured past 1.2 ns, no lost-reference flag, locked on the PLL at the end (kept, or cleared by the lock detector and relocked) |
 | Static phase error of ±30, ±100 and ±300 ps | lock only where the error is inside the window's width |
 | Reference lost for 50 ns, 200 ns and 2 µs at N = 26, 1 µs at N = 13, and 2 µs at N = 26 locked at 0.20 V | `hold` within 50 ns of the stop, the tile parked low, relock at the stored N with its trim, the sticky bit, no tile period shorter than 153.8 ps |
-| Reference stopped in lock at N = 13 and 26 for 1 to 11 periods, from 16 start times spread over one reference period (and two periods apart, across the lock detector's window), at 50/50, 40/60 and 60/40 duty, so that it stops high or low | before the gap lock, the tile on the PLL, REF_LOST clear and the monitor's sample at least 1 ns from the count's step; `hold` within 16 ns of the first missing edge; relock at the stored N and hand-back; REF_LOST set and cleared by a write of 1; no tile period shorter than 153.8 ps from the gap to 0.5 µs after the hand-back |
+| Reference stopped in lock at N = 13 and 26 for 1 to 11 periods, from 16 start times spread over one reference period (and two periods apart, across the lock detector's window), at 50/50, 40/60 and 60/40 duty; the reference holds its level, so the first six start times stop it high, the last six low, and the middle four high or low with the duty | before the gap lock, the tile on the PLL, REF_LOST clear and the monitor's sample at least 1 ns from the count's step; `hold` within 16 ns of the first missing edge; relock at the stored N and hand-back; REF_LOST set and cleared by a write of 1; no tile period shorter than 153.8 ps from the gap to 0.5 µs after the hand-back |
 | vctrl pinned with the ring 0.5, 1, 2 and 3 % fast at N = 13 and 26, both window widths | never locked, or lock cleared within 0.52 µs (the flag rule's 128 cycles and two for the synchronizer); REF_LOST set after a locked loop is pinned 2 or 3 % fast, and clear otherwise |
 | Phase error out of the window for 0.25 µs | lock kept, REF_LOST clear |
 | Power-down in lock and during a loss | the tile on the reference before `pd`, or parked during the loss |
