@@ -9,7 +9,8 @@ netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:-tt}
 measure=$root/build/measure/bin
-seeds=8
+seeds=32
+ramp_seeds=8
 vmid_target=0.35
 step_mv=20
 
@@ -29,7 +30,7 @@ failed() {
     grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated|iteration limit" "$1"
 }
 
-log "corner $corner at $vdd V and ${SIGNOFF_TEMP:-} C, $seeds seeds"
+log "corner $corner at $vdd V and ${SIGNOFF_TEMP:-} C, $seeds dies at the operating point and $ramp_seeds on supply ramps"
 
 # Draw a threshold offset for every device of the bias
 "$measure/mismatch" "$netlist" bias_mismatch.sp > /dev/null
@@ -107,6 +108,14 @@ group() {
             echo "Nload_vco_$seed vco_load_$seed vco_load_$seed vdd vdd pmos_rvt l=20n nfin=1"
             columns="$columns v(vmid_$seed) i(vpump_$seed) i(vamp_$seed) i(vvco_$seed) i(vsup_$seed)"
         done
+        awk -v seeds="$*" '{
+            count = split(seeds, seed, " ")
+            for (k = 1; k <= count; k++) {
+                node = $1
+                if (!sub(/^xbias_0\./, "xbias_" seed[k] ".", node)) sub(/_0$/, "_" seed[k], node)
+                printf ".nodeset v(%s)=%s\n", node, $2
+            }
+        }' guess.txt
         echo ".control"
         echo "set num_threads=1"
         echo "set wr_singlescale"
@@ -158,11 +167,44 @@ operating_points() {
     operating_points "${name}b" "${@:half + 1}"
 }
 
+# Start every die of a group from the nominal die's operating point. Without it the deck of 33
+# dies at ff failed Newton and both gmin steppings and took about 100 s in source stepping.
+{
+    echo "portile bias, nominal operating point"
+    echo ".include $header"
+    echo ".include bias_mismatch.sp"
+    echo ".param mismatch=0"
+    echo "vsup vdd 0 $vdd"
+    echo "vpd pd 0 0"
+    echo "vsup_0 vdd_0 vdd 0"
+    echo "xbias_0 vdd_0 0 pd ib_pump_0 ib_amp_0 ib_vco_0 vmid_0 bias"
+    echo "vpump_0 pump_load_0 ib_pump_0 0"
+    echo "Nload_pump_0 pump_load_0 pump_load_0 vdd vdd pmos_rvt l=20n nfin=7"
+    echo "vamp_0 amp_load_0 ib_amp_0 0"
+    echo "Nload_amp_0 amp_load_0 amp_load_0 vdd vdd pmos_rvt l=20n nfin=4"
+    echo "vvco_0 vco_load_0 ib_vco_0 0"
+    echo "Nload_vco_0 vco_load_0 vco_load_0 vdd vdd pmos_rvt l=20n nfin=1"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "op"
+    echo "print all"
+    echo ".endc"
+    echo ".end"
+} > guess.sp
+ngspice -b guess.sp > guess.log 2>&1 || true
+: > guess.txt
+if ! failed guess.log; then
+    awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^xbias_0\./ || $1 ~ /_0$/) { print $1, $3 }' guess.log > guess.txt
+fi
+log "$(wc -l < guess.txt) node voltages of the nominal die as the groups' first guess"
+
 : > operating_points.txt
 operating_points points $(seq 0 "$seeds")
 
 # Supply ramps
 
+# Seeds 0 to ramp_seeds start from supply ramps in transients of their own. The other dies are read
+# at the operating point alone.
 # Write one deck whose supply ramps from 0 V over the given time as a smooth edge, and that ends
 # where the bias is read, over 20 ns that end 25 ns before the settle time has run out
 deck() {
@@ -215,7 +257,7 @@ simulate() {
 # with 0.5 ns steps. The slow ramp starts the bias over hundreds of ns and runs at 1 ns.
 export header
 : > seeds.txt
-for seed in $(seq 0 "$seeds"); do
+for seed in $(seq 0 "$ramp_seeds"); do
     deck "fast_$seed" "$seed" 5e-9 400e-9 0.2n
     deck "slow_$seed" "$seed" 1e-6 400e-9 1n
     for ramp in fast slow; do
@@ -226,16 +268,16 @@ for seed in $(seq 0 "$seeds"); do
 done
 
 # Fold the dies into figures. The spreads and the supply sensitivity come from the operating
-# points. A seed starts when both ramps leave vmid above 0.25 V and every output above 5 uA, and
-# the two ramps agree within 2 mV on vmid.
-awk -v target="$vmid_target" -v step="$step_mv" -v seeds="$seeds" -v vdd="$vdd" '
+# points of every die. A seed starts when both ramps leave vmid above 0.25 V and every output above
+# 5 uA, and the two ramps agree within 2 mV on vmid.
+awk -v target="$vmid_target" -v step="$step_mv" -v seeds="$seeds" -v ramp_seeds="$ramp_seeds" -v vdd="$vdd" '
     FILENAME == ARGV[1] { span[$1] = $6 - $2; lo[$1] = $3; v[$1] = $4; hi[$1] = $5; o[$1, 1] = $7; o[$1, 2] = $8; o[$1, 3] = $9; s[$1] = $10; points++; next }
     { r[$1, $2] = $3; ro[$1, $2, 1] = $4; ro[$1, $2, 2] = $5; ro[$1, $2, 3] = $6; ramps++ }
     END {
         if (points != seeds + 1) { print "bias: " points " dies in operating_points.txt" > "/dev/stderr"; exit 1 }
-        if (ramps != 2 * (seeds + 1)) { print "bias: " ramps " runs in seeds.txt" > "/dev/stderr"; exit 1 }
+        if (ramps != 2 * (ramp_seeds + 1)) { print "bias: " ramps " runs in seeds.txt" > "/dev/stderr"; exit 1 }
         failed = 0
-        for (k = 0; k <= seeds; k++) {
+        for (k = 0; k <= ramp_seeds; k++) {
             ok = 1
             for (i = 0; i < 2; i++) {
                 ramp = i ? "slow" : "fast"
@@ -247,6 +289,8 @@ awk -v target="$vmid_target" -v step="$step_mv" -v seeds="$seeds" -v vdd="$vdd" 
             d = r[k, "fast"] - r[k, "slow"]; if (d < 0) d = -d
             if (d > 2e-3) ok = 0
             if (!ok) { failed++; printf "bias: seed %d does not start\n", k > "/dev/stderr" }
+        }
+        for (k = 0; k <= seeds; k++) {
             sens = (hi[k] - lo[k]) / span[k]; if (sens < 0) sens = -sens
             if (sens > worst_sens) worst_sens = sens
         }
