@@ -50,3 +50,5 @@ The last two rows are the crossings of the fast corner with 125 °C and 0.665 V 
 ## Limits
 
 Eight seeds set the sigma within about ±25 %, so a 3σ figure of 13.8 mV against 15 mV leaves little margin at ff, where seed 0 already sits 5.3 mV low. The rest of this section was measured with the PMOS mirrors on `pg` at four times their present fins. An operating point of 32 copies of the bias in one deck, each with its own draws, gave a sigma of 3.5 mV for `vmid` and 0.8 to 1.0 % for the outputs at tt, more than seeds 1 to 8 give. With that sigma `vmid` would reach 17 mV at ss. Split by group over 16 copies, the core gives 0.46 %, the vmid mirror 0.43 %, the CTAT share 0.34 %, the output mirror 0.32 % and NP4 0.26 % of `vmid`. Doubling the PTAT pair and the vmid mirror lowered the 32 copies' sigma only from 3.5 to 3.3 mV, so it was not kept. The model bench and the pump bench have not been rerun on this bias. `vmid` now follows `res_scale` and the supply more than the nominal window allows at some crossings, as the notes Bias: vmid follows res_scale and Bias: vmid follows the supply at ss describe. From zero nodes at full supply its outputs are within 1 % by 24 ns at tt and 40 ns at ss (see the note Bias: slow start from zero nodes at full supply).
+
+The bias was widened again for the spread over 32 dies, as the note Bias: spread over 32 dies describes.

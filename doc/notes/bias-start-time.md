@@ -74,3 +74,7 @@ The bias bench meets its rows at tt, ss and ff with these sizes (see the note Bi
 ## Limits
 
 The target of 1 % by 10 ns is not met at any corner. At tt the kick takes about 9 ns to bring `pg` down, and `vbn` (24 576 fin-gates of the output and vmid mirrors) and the output stacks then settle for another 15 ns. At ss the core runs about 10 ns after power-on and then settles with a time constant of about 7 ns. A faster start needs the output and vmid mirrors cut too, which the spread of `vmid` (13.8 mV against 15 mV at ff) does not allow at these currents, or more current in every mirror. A deck that reads anything that depends on the bias should let it run for 80 ns from `uic`, because a die with mismatch took up to 60 ns at ss. The loop bench and the fit ran on this bias in the sign-off run of commit 1ec7be9 (see the note Benches: the preset bias moved at the first step). The benches also preset the bias from its own operating point, which under `uic` is not enough on its own (above), so they now hold it there for the first nanosecond (see the note Benches: the preset bias moved at the first step).
+
+## With the bias widened for 32 dies
+
+The mirrors on `pg`, the PTAT pair and the sinks now have twice their fins (see the note Bias: spread over 32 dies), so `pg`, `vgn` and `vbn` carry twice the load. With the bias bench's loads every output is within 1 % of its final value by 44.0 ns at tt, 105.9 ns at ss and 39.5 ns at ff from `uic`, by 74.5 ns at ss and −40 °C, and by 77.3 ns at ff, 125 °C and 0.665 V. A deck that starts the bias from zero nodes should now let it run for 120 ns. The benches that hold the bias at its operating point are not affected, and the bias bench's ramps read it after 383 ns and 2.075 µs.

@@ -56,3 +56,20 @@ The per-deck times were taken by rerunning seed 0's decks alone at tt.
 The figures are as `signoff sim` printed them, rounded. At ss and ff every row keeps the figure of the CI run of commit 0616ef3 that the README gives (12.1 and 13.8 mV, 3.87 and 4.33 %, no start failure, 0.113 and 0.044 mV/mV), and `bias_vmid_supply` at ss is still the pending 0.113.
 
 The move to 32 dies adds 24 dies to the sweep and to the listings, not to the ramps.
+
+## 32 dies
+
+The sweep deck now holds the nominal die and dies 1 to 32, and the ramps still run for seeds 0 to 8. At ff the deck of 33 dies failed Newton's method, dynamic and true gmin stepping, and found its operating point only by source stepping, which took 99 s of the bench's 156 s (commit 98f2994). The bench now first runs the nominal die alone to its operating point (0.1 to 0.2 s) and gives its node voltages to every die of a group as `.nodeset`. The deck of 33 dies then converges directly in 5 to 6 s, and its figures agree with the source-stepped ones within 4e-6 of each value.
+
+| Corner | Commit | What was run | CPU (s) | Where it goes (s) |
+|---|---|---|---|---|
+| tt | 44025eb (before) | 9 dies at the operating point, seeds 0 to 8 on both ramps | 48.2 | sweep 2.3, 9 fast ramps 24.0, 9 slow ramps 28.2 (rerun by hand, 54 s in all) |
+| ss | 44025eb (before) | as above | 61.1 | |
+| ff | 44025eb (before) | as above | 56.9 | |
+| tt | 98f2994 | 33 dies at the operating point without the first guess, seeds 0 to 8 on both ramps | 58.4 | |
+| ff | 98f2994 | as above | 157.1 | sweep 98.9 in source stepping |
+| tt | 446cea5 (after) | 33 dies at the operating point from the nominal die's guess, seeds 0 to 8 on both ramps, resized bias | 59.8 | sweep 5.5, guess 0.1, 32 listings 0.1, 9 fast ramps 20.0, 9 slow ramps 23.0 |
+| ss | 446cea5 (after) | as above | 60.0 | sweep 6.0, guess 0.1, 32 listings 0.2, 9 fast ramps 21.3, 9 slow ramps 21.4 |
+| ff | 446cea5 (after) | as above | 64.6 | sweep 5.1, guess 0.2, 32 listings 0.2, 9 fast ramps 21.3, 9 slow ramps 22.3 |
+
+Each CPU figure is the user and system time under `/usr/bin/time`: of `signoff sim signoff/portile.toml bias --corner CORNER` for 98f2994 and 446cea5, and of the bench script of 44025eb run by hand with the corner's header for the before rows at ss and ff (at tt both ways, 48.2 s through `signoff sim`). The breakdown reruns each deck of the run folder alone. The machine was shared with other runs, and the same work varied by up to a quarter between runs (the after tt decks summed to 62.2 s once and 48.8 s again), which is about what the bench itself reports as `cpu_seconds` (44 to 63 s). Every corner stays within the bias's share of 2 CPU-minutes.
