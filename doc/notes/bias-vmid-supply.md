@@ -48,4 +48,4 @@ With the PMOS mirrors on `pg` cut to a quarter of their fins (see the note Bias 
 
 ## With the bias widened for 32 dies
 
-The bias resized in the note Bias: spread over 32 dies reads its supply sensitivity over dies 0 to 32 at their operating points. In the runs of commit 446cea5 it gives 0.0433, 0.0860 and 0.0394 mV/mV for seed 0 and 0.0447, 0.0925 and 0.0408 mV/mV for the worst die at tt, ss and ff. The wider, denser-degenerated sinks lowered the figure at ss from 0.113, but `bias_vmid_supply` still misses there. The resizing was not an attempt at this row, and the four attempts above stand.
+The bias resized in the note Bias: spread over 32 dies reads its supply sensitivity over dies 0 to 32 at their operating points. In the runs of commit 446cea5 it gives 0.0433, 0.0860 and 0.0394 mV/mV for seed 0 and 0.0447, 0.0925 and 0.0408 mV/mV for the worst die at tt, ss and ff. The resizing lowered the figure at ss from 0.113, most of it from the wider PMOS mirrors on `pg` (0.089 mV/mV for seed 0 with those alone), but `bias_vmid_supply` still misses there. The resizing was not an attempt at this row, and the four attempts above stand.
