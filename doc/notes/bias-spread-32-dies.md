@@ -105,4 +105,4 @@ The benches hold the bias at its operating point through the first nanosecond (s
 
 ## Not run
 
-The model, pump and loop benches were not run on these sizes, and neither was `make crossings`. The two crossings in the attempts table come from the operating points alone. The crossings with small and large passives were not run.
+The pump bench ran on these sizes at tt alone (`signoff sim signoff/portile.toml pump --corner tt` on commit 213b1e6). It gave a spur of −69.98 dBc and a static offset of 3.115 ps for the nominal die and 9.518 ps for the worst seed, against −69.97 dBc, 3.11 and 9.51 ps before. The model and loop benches were not run on these sizes, and neither was `make crossings`. The two crossings in the attempts table come from the operating points alone. The crossings with small and large passives were not run.

@@ -59,7 +59,7 @@ The move to 32 dies adds 24 dies to the sweep and to the listings, not to the ra
 
 ## 32 dies
 
-The sweep deck now holds the nominal die and dies 1 to 32, and the ramps still run for seeds 0 to 8. At ff the deck of 33 dies failed Newton's method, dynamic and true gmin stepping, and found its operating point only by source stepping, which took 99 s of the bench's 156 s (commit 98f2994). The bench now first runs the nominal die alone to its operating point (0.1 to 0.2 s) and gives its node voltages to every die of a group as `.nodeset`. The deck of 33 dies then converges directly in 5 to 6 s, and its figures agree with the source-stepped ones within 4e-6 of each value.
+The sweep deck now holds the nominal die and dies 1 to 32, and the ramps still run for seeds 0 to 8. At ff the deck of 33 dies failed Newton's method, dynamic and true gmin stepping, and found its operating point only by source stepping, which took 99 s of the bench's 156 s (commit 98f2994). The bench now first runs the nominal die alone to its operating point (0.1 to 0.2 s) and gives its node voltages to every die of a group as `.nodeset`. The deck of 33 dies then converges directly in 5 to 6 s, and its figures agree with the source-stepped ones within 4e-6 of each value. The split into halves was checked again with the first guess, by forcing the deck of 33 dies to fail at tt. The halves of 16 and 17 dies gave every value within 1e-7 of the whole deck's.
 
 | Corner | Commit | What was run | CPU (s) | Where it goes (s) |
 |---|---|---|---|---|
