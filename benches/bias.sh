@@ -203,8 +203,6 @@ operating_points points $(seq 0 "$seeds")
 
 # Supply ramps
 
-# Seeds 0 to ramp_seeds start from supply ramps in transients of their own. The other dies are read
-# at the operating point alone.
 # Write one deck whose supply ramps from 0 V over the given time as a smooth edge, and that ends
 # where the bias is read, over 20 ns that end 25 ns before the settle time has run out
 deck() {
@@ -254,7 +252,8 @@ simulate() {
 }
 
 # Hold the fast ramp's step to 0.2 ns, because the start-up kick that shunts R1 aborted it at ff
-# with 0.5 ns steps. The slow ramp starts the bias over hundreds of ns and runs at 1 ns.
+# with 0.5 ns steps. The slow ramp starts the bias over hundreds of ns and runs at 1 ns. Only seeds
+# 0 to ramp_seeds run the ramps, and the other dies are read at the operating point alone.
 export header
 : > seeds.txt
 for seed in $(seq 0 "$ramp_seeds"); do
