@@ -148,7 +148,8 @@ LockPoint lock_point(const Parameters& parameters, int ratio, int band)
     if (std::isnan(point.vctrl))
         throw std::runtime_error("band " + std::to_string(band) + " does not reach " + std::to_string(target / 1e9) +
                                  " GHz within 0.20 to 0.50 V");
-    point.current = (parameters.pump_up_current_at(point.vctrl) + parameters.pump_down_current_at(point.vctrl)) / 2;
+    const PumpCurrents& pump = parameters.pump;
+    point.current = (pump.up_at(nominal_trim, point.vctrl) + pump.down_at(nominal_trim, point.vctrl)) / 2;
     point.gain = band_gain(curve, point.vctrl);
     if (!(point.gain > 0))
         throw std::runtime_error("band " + std::to_string(band) + " has a gain of zero or less at " +

@@ -10,7 +10,6 @@ namespace model {
 namespace {
 
 constexpr double never = std::numeric_limits<double>::infinity();
-constexpr double trim_factor[4] = {0.75, 1.0, 1.25, 1.5};
 
 // Cycles of the prescaler while div is high, and before the first div after reset
 constexpr int prescaler_cycle = 4;
@@ -97,27 +96,34 @@ void Loop::force_vctrl(double vctrl)
 
 void Loop::set_pump_currents(double up, double down)
 {
-    parameters_.pump_up_current_low = parameters_.pump_up_current = parameters_.pump_up_current_high = up;
-    parameters_.pump_down_current_low = parameters_.pump_down_current = parameters_.pump_down_current_high = down;
+    for (int trim = 0; trim < trim_count; ++trim)
+        parameters_.pump.set_flat(trim, up, down);
     up_scale_ = down_scale_ = 1;
 }
 
-// Scale both currents so that (up - down)/mean at the window's centre is the worst seed's
+// Scale both currents so that (up - down)/mean at trim 01 and the window's centre is the worst seed's
 void Loop::use_worst_pump_mismatch(bool on)
 {
     up_scale_ = down_scale_ = 1;
     if (!on)
         return;
     const double target = parameters_.pump_mismatch_worst;
-    const double up = parameters_.pump_up_current;
-    const double down = parameters_.pump_down_current;
+    const double up = parameters_.pump.up[nominal_trim][1];
+    const double down = parameters_.pump.down[nominal_trim][1];
     const double share = (target * (up + down) / 2 - (up - down)) / (up + down - target * (up - down) / 2);
     up_scale_ = 1 + share;
     down_scale_ = 1 - share;
 }
 
-double Loop::up_current() const { return up_scale_ * parameters_.pump_up_current_at(filter_.vctrl()); }
-double Loop::down_current() const { return down_scale_ * parameters_.pump_down_current_at(filter_.vctrl()); }
+double Loop::up_current() const
+{
+    return up_scale_ * parameters_.pump.up_at(controls_.trim & 3, filter_.vctrl());
+}
+
+double Loop::down_current() const
+{
+    return down_scale_ * parameters_.pump.down_at(controls_.trim & 3, filter_.vctrl());
+}
 
 Conditions Loop::conditions_at(double time) const
 {
@@ -219,9 +225,9 @@ Drive Loop::drive() const
         drive.kind = Drive::hold;
         drive.target = parameters_.vmid;
     } else if (!controls_.pd) {
-        // The currents follow vctrl from step to step, and a step ends at every half cycle of the ring
-        const double trim = trim_factor[controls_.trim & 3];
-        drive.current = trim * ((up_ ? up_current() : 0) - (down_ ? down_current() : 0)) + extra_current_;
+        // The currents follow vctrl and the trim from step to step, and a step ends at every half
+        // cycle of the ring
+        drive.current = (up_ ? up_current() : 0) - (down_ ? down_current() : 0) + extra_current_;
 
         // The release charge was measured with ref and div in phase, so it holds what the pulses
         // and the correction at their end give in phase already
@@ -231,7 +237,7 @@ Drive Loop::drive() const
             const double delay = parameters_.pfd_reset_delay;
             const double in_phase = pulse_charge(up, down, delay, 0) +
                                     zero_charge_correction(up, down, delay, parameters_.zero_charge_phase);
-            drive.current += (parameters_.hold_release_charge - trim * in_phase) * parameters_.reference_frequency;
+            drive.current += (parameters_.hold_release_charge - in_phase) * parameters_.reference_frequency;
         }
     }
     return drive;
@@ -431,10 +437,9 @@ void Loop::run_until(double stop)
             // Add the pump's correction at the end of the pulses, where the pump gives it, so that
             // the loop settles at the zero-charge phase
             if (!forced_ && !controls_.hold && !controls_.pd) {
-                const double trim = trim_factor[controls_.trim & 3];
-                const double charge = trim * zero_charge_correction(up_current(), down_current(),
-                                                                    parameters_.pfd_reset_delay,
-                                                                    parameters_.zero_charge_phase);
+                const double charge = zero_charge_correction(up_current(), down_current(),
+                                                             parameters_.pfd_reset_delay,
+                                                             parameters_.zero_charge_phase);
                 filter_.set(filter_.vctrl() + charge / parameters_.filter_c2, filter_.vzero());
             }
         } else if (window_deadline_ <= time_) {

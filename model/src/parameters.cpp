@@ -78,8 +78,6 @@ const Scalar scalars[] = {
     {"filter_resistance", ohms, &Parameters::filter_resistance},
     {"filter_c1", farads, &Parameters::filter_c1},
     {"filter_c2", farads, &Parameters::filter_c2},
-    {"pump_up_current", amperes, &Parameters::pump_up_current},
-    {"pump_down_current", amperes, &Parameters::pump_down_current},
     {"pfd_reset_delay", seconds, &Parameters::pfd_reset_delay},
     {"zero_charge_phase", offset, &Parameters::zero_charge_phase},
     {"divider_delay", seconds, &Parameters::divider_delay},
@@ -89,10 +87,6 @@ const Scalar scalars[] = {
     {"lock_window_wide", seconds, &Parameters::lock_window_wide},
     {"vco_ratio_at_zero", ratio, &Parameters::vco_ratio_at_zero},
     {"temperature", celsius, &Parameters::temperature},
-    {"pump_up_current_at_0.20", amperes, &Parameters::pump_up_current_low},
-    {"pump_up_current_at_0.50", amperes, &Parameters::pump_up_current_high},
-    {"pump_down_current_at_0.20", amperes, &Parameters::pump_down_current_low},
-    {"pump_down_current_at_0.50", amperes, &Parameters::pump_down_current_high},
     {"pump_mismatch_worst", percent, &Parameters::pump_mismatch_worst},
     {"header_time_constant", seconds, &Parameters::header_time_constant},
     {"hold_release_charge", coulombs, &Parameters::hold_release_charge},
@@ -105,22 +99,53 @@ const Count counts[] = {
     {"vco_band_for_target", code, &Parameters::vco_band_for_target},
 };
 
-// Fields of a die's lines, each after the die's name and an underscore
-struct DieField {
-    const char* name;
-    const Quantity& quantity;
-    double Die::*field;
-};
+// Pump currents are named DIRECTION_current_trim_TT_at_V after "pump_" or a die's name and an
+// underscore, for example up_current_trim_10_at_0.20
+bool parse_pump_name(const std::string& name, bool& up, int& trim, int& level)
+{
+    std::string rest;
+    if (name.compare(0, 11, "up_current_") == 0) {
+        up = true;
+        rest = name.substr(11);
+    } else if (name.compare(0, 13, "down_current_") == 0) {
+        up = false;
+        rest = name.substr(13);
+    } else {
+        return false;
+    }
+    for (trim = 0; trim < trim_count; ++trim)
+        for (level = 0; level < pump_level_count; ++level)
+            if (rest == std::string("trim_") + trim_names[trim] + "_at_" + pump_level_names[level])
+                return true;
+    return false;
+}
 
-const DieField die_fields[] = {
-    {"up_current", amperes, &Die::up_current},
-    {"down_current", amperes, &Die::down_current},
-    {"up_current_at_0.20", amperes, &Die::up_current_low},
-    {"up_current_at_0.50", amperes, &Die::up_current_high},
-    {"down_current_at_0.20", amperes, &Die::down_current_low},
-    {"down_current_at_0.50", amperes, &Die::down_current_high},
-    {"zero_charge_phase", offset, &Die::zero_charge_phase},
-};
+std::string pump_name(bool up, int trim, int level)
+{
+    return std::string(up ? "up" : "down") + "_current_trim_" + trim_names[trim] + "_at_" + pump_level_names[level];
+}
+
+// Store a pump current if the name after its prefix is one, and say whether it was
+bool store_pump_current(const Table& table, const TableEntry& entry, const std::string& field, PumpCurrents& pump)
+{
+    bool up = false;
+    int trim = 0, level = 0;
+    if (!parse_pump_name(field, up, trim, level))
+        return false;
+    (up ? pump.up : pump.down)[trim][level] = table.value(entry, amperes);
+    return true;
+}
+
+// Check that a pump has both currents at every trim and level, and mark its trims measured
+void require_pump(const Table& table, const std::string& prefix, PumpCurrents& pump)
+{
+    for (int trim = 0; trim < trim_count; ++trim) {
+        for (int level = 0; level < pump_level_count; ++level)
+            for (bool up : {true, false})
+                table.find(prefix + pump_name(up, trim, level));
+        pump.measured[trim] = true;
+    }
+}
 
 // Index of the die that a name belongs to and the field after its prefix, or -1
 int die_of(const std::string& name, std::string& field)
@@ -147,12 +172,21 @@ bool parse_band_name(const std::string& name, int& band, double& vctrl)
     return band < band_count && parse_number(name.substr(12), vctrl);
 }
 
-double pump_curve(double low, double centre, double high, double vctrl)
+double pump_curve(const double (&points)[pump_level_count], double vctrl)
 {
-    const double v = std::clamp(vctrl, pump_vctrl_low, pump_vctrl_high);
-    if (v <= pump_vctrl_centre)
-        return low + (centre - low) * (v - pump_vctrl_low) / (pump_vctrl_centre - pump_vctrl_low);
-    return centre + (high - centre) * (v - pump_vctrl_centre) / (pump_vctrl_high - pump_vctrl_centre);
+    const double low = pump_levels[0], centre = pump_levels[1], high = pump_levels[2];
+    const double v = std::clamp(vctrl, low, high);
+    if (v <= centre)
+        return points[0] + (points[1] - points[0]) * (v - low) / (centre - low);
+    return points[1] + (points[2] - points[1]) * (v - centre) / (high - centre);
+}
+
+void require_trim(const PumpCurrents& pump, int trim)
+{
+    if (trim < 0 || trim >= trim_count)
+        throw std::runtime_error("trim " + std::to_string(trim) + " is not a trim code, 0 to 3");
+    if (!pump.measured[trim])
+        throw std::runtime_error(std::string("no pump currents at trim ") + trim_names[trim]);
 }
 
 }
@@ -236,14 +270,25 @@ double Table::value(const TableEntry& entry, const Quantity& quantity) const
     return value;
 }
 
-double Parameters::pump_up_current_at(double vctrl) const
+double PumpCurrents::up_at(int trim, double vctrl) const
 {
-    return pump_curve(pump_up_current_low, pump_up_current, pump_up_current_high, vctrl);
+    require_trim(*this, trim);
+    return pump_curve(up[trim], vctrl);
 }
 
-double Parameters::pump_down_current_at(double vctrl) const
+double PumpCurrents::down_at(int trim, double vctrl) const
 {
-    return pump_curve(pump_down_current_low, pump_down_current, pump_down_current_high, vctrl);
+    require_trim(*this, trim);
+    return pump_curve(down[trim], vctrl);
+}
+
+void PumpCurrents::set_flat(int trim, double up_current, double down_current)
+{
+    for (int level = 0; level < pump_level_count; ++level) {
+        up[trim][level] = up_current;
+        down[trim][level] = down_current;
+    }
+    measured[trim] = true;
 }
 
 // Store a point of a band curve, or fail on a name that is not one
@@ -270,6 +315,7 @@ Parameters Parameters::read_band(const std::string& path)
     const Table table(path, "band table");
     Parameters parameters;
     parameters.bands.resize(band_count);
+    double up = 0, down = 0;
     for (const TableEntry& entry : table.entries()) {
         // Store a scalar that a phase step uses, or the code of the band
         const auto scalar = std::find_if(std::begin(scalars), std::end(scalars),
@@ -283,6 +329,10 @@ Parameters Parameters::read_band(const std::string& path)
         }
         if (entry.name == "vco_band_for_target") {
             parameters.vco_band_for_target = static_cast<int>(table.value(entry, code));
+            continue;
+        }
+        if (entry.name == "pump_up_current" || entry.name == "pump_down_current") {
+            (entry.name == "pump_up_current" ? up : down) = table.value(entry, amperes);
             continue;
         }
         if (scalar != std::end(scalars))
@@ -307,8 +357,7 @@ Parameters Parameters::read_band(const std::string& path)
 
     // Leave the parts that the step never uses idle
     const BandCurve& curve = parameters.bands[target];
-    parameters.pump_up_current_low = parameters.pump_up_current_high = parameters.pump_up_current;
-    parameters.pump_down_current_low = parameters.pump_down_current_high = parameters.pump_down_current;
+    parameters.pump.set_flat(nominal_trim, up, down);
     parameters.vmid = curve.vctrl[curve.vctrl.size() / 2];
     parameters.hold_time_constant = 10 * parameters.filter_resistance * parameters.filter_c1;
     parameters.lock_window_narrow = parameters.lock_window_wide = 1 / parameters.reference_frequency;
@@ -319,12 +368,7 @@ Parameters Parameters::read_band(const std::string& path)
 Parameters Parameters::with_die(const Die& die) const
 {
     Parameters result = *this;
-    result.pump_up_current = die.up_current;
-    result.pump_down_current = die.down_current;
-    result.pump_up_current_low = die.up_current_low;
-    result.pump_up_current_high = die.up_current_high;
-    result.pump_down_current_low = die.down_current_low;
-    result.pump_down_current_high = die.down_current_high;
+    result.pump = die.pump;
     result.zero_charge_phase = die.zero_charge_phase;
     result.dies.clear();
     return result;
@@ -348,11 +392,12 @@ Parameters Parameters::read(const std::string& path, DieLines die_lines)
                 dies[die].seed = static_cast<int>(table.value(entry, seed));
                 continue;
             }
-            const auto field = std::find_if(std::begin(die_fields), std::end(die_fields),
-                                            [&](const DieField& item) { return field_name == item.name; });
-            if (field == std::end(die_fields))
+            if (field_name == "zero_charge_phase") {
+                dies[die].zero_charge_phase = table.value(entry, offset);
+                continue;
+            }
+            if (!store_pump_current(table, entry, field_name, dies[die].pump))
                 table.fail(entry, "unknown parameter '" + entry.name + "'");
-            dies[die].*(field->field) = table.value(entry, field->quantity);
             continue;
         }
 
@@ -369,6 +414,9 @@ Parameters Parameters::read(const std::string& path, DieLines die_lines)
             parameters.*(count->field) = static_cast<int>(table.value(entry, count->quantity));
             continue;
         }
+        if (entry.name.compare(0, 5, "pump_") == 0 &&
+            store_pump_current(table, entry, entry.name.substr(5), parameters.pump))
+            continue;
 
         store_band_point(table, entry, parameters.bands);
     }
@@ -378,6 +426,7 @@ Parameters Parameters::read(const std::string& path, DieLines die_lines)
         table.find(scalar.name);
     for (const Count& count : counts)
         table.find(count.name);
+    require_pump(table, "pump_", parameters.pump);
     for (int band = 0; band < band_count; ++band) {
         const BandCurve& curve = parameters.bands[band];
         if (curve.vctrl.size() < 3)
@@ -391,8 +440,8 @@ Parameters Parameters::read(const std::string& path, DieLines die_lines)
     for (std::size_t i = 0; i < dies.size(); ++i) {
         const std::string prefix = std::string(die_names[i]) + "_";
         table.find(prefix + "seed");
-        for (const DieField& field : die_fields)
-            table.find(prefix + field.name);
+        require_pump(table, prefix, dies[i].pump);
+        table.find(prefix + "zero_charge_phase");
         dies[i].name = die_names[i];
     }
     parameters.dies = dies;

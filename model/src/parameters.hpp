@@ -13,16 +13,34 @@ struct BandCurve {
     std::vector<double> frequency;
 };
 
-// Pump of one mismatch seed, with its own currents at trim 01 and its own zero-charge phase
+constexpr int trim_count = 4;
+constexpr int nominal_trim = 1;  // 01, x1.0, the logic's value after reset
+constexpr const char* trim_names[trim_count] = {"00", "01", "10", "11"};
+
+constexpr int pump_level_count = 3;
+constexpr double pump_levels[pump_level_count] = {0.20, 0.35, 0.50};
+constexpr const char* pump_level_names[pump_level_count] = {"0.20", "0.35", "0.50"};
+
+// Up and down currents of one pump at each trim, at vctrl of 0.20, 0.35 and 0.50 V
+struct PumpCurrents {
+    double up[trim_count][pump_level_count] = {};
+    double down[trim_count][pump_level_count] = {};
+    bool measured[trim_count] = {};
+
+    // Currents at a trim and any vctrl, linear between the three levels and held beyond them.
+    // A trim that was never given fails, so that no trim falls back on another's currents.
+    double up_at(int trim, double vctrl) const;
+    double down_at(int trim, double vctrl) const;
+
+    // Give one trim the same currents at every level
+    void set_flat(int trim, double up_current, double down_current);
+};
+
+// Pump of one mismatch seed, with its own currents at every trim and its own zero-charge phase
 struct Die {
     std::string name;
     int seed = 0;
-    double up_current = 0;
-    double down_current = 0;
-    double up_current_low = 0;
-    double up_current_high = 0;
-    double down_current_low = 0;
-    double down_current_high = 0;
+    PumpCurrents pump;
     double zero_charge_phase = 0;
 };
 
@@ -39,13 +57,8 @@ struct Parameters {
     double filter_c1 = 0;
     double filter_c2 = 0;
 
-    // Pump at trim 01, at vctrl of 0.35 V and at the window's ends
-    double pump_up_current = 0;
-    double pump_down_current = 0;
-    double pump_up_current_low = 0;
-    double pump_up_current_high = 0;
-    double pump_down_current_low = 0;
-    double pump_down_current_high = 0;
+    // Pump of the nominal die at every trim and level
+    PumpCurrents pump;
     double pump_mismatch_worst = 0;  // (up - down) / mean, signed
     int pump_mismatch_seed = 0;
 
@@ -64,15 +77,12 @@ struct Parameters {
     int vco_band_for_target = 0;
     std::vector<BandCurve> bands;
 
-    // Mismatch seeds of lowest and highest down current and of largest zero-charge phase
+    // Mismatch seeds of lowest and highest down current and of largest (up - down) / mean, each at
+    // trim 01 and 0.35 V
     std::vector<Die> dies;
 
     // The same loop with a die's pump and zero-charge phase in place of the nominal die's
     Parameters with_die(const Die& die) const;
-
-    // Pump currents at any vctrl, linear between the three points and held beyond them
-    double pump_up_current_at(double vctrl) const;
-    double pump_down_current_at(double vctrl) const;
 
     // Read a table of "name value unit  # source" lines, every name exactly once. The dies'
     // lines are all there or, where optional, all absent.
@@ -80,16 +90,13 @@ struct Parameters {
 
     // Read a table of one band for a phase step with hold low: the reference, supply, temperature,
     // filter, pump at the lock point, PFD and divider delays, the pump's zero-charge phase, the
-    // band's code and its curve, each
-    // exactly once and nothing else. The pump is flat over vctrl, and the parts that a locked
-    // step never uses (hold, lock window, header, pushing, drift, the other bands) are left idle.
+    // band's code and its curve, each exactly once and nothing else. The pump is flat over vctrl
+    // and given at trim 01 alone, and the parts that a locked step never uses (hold, lock window,
+    // header, pushing, drift, the other bands) are left idle.
     static Parameters read_band(const std::string& path);
 };
 
 constexpr int band_count = 128;
-constexpr double pump_vctrl_low = 0.20;
-constexpr double pump_vctrl_centre = 0.35;
-constexpr double pump_vctrl_high = 0.50;
 
 // One entry of a "name value unit  # source" table
 struct TableEntry {

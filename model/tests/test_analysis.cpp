@@ -149,10 +149,11 @@ void add_analysis_tests(Suite& suite)
         // Centre 10 mV of frequency above the target, so the loop locks at 0.34 V
         const double gain = 5e9;
         model::Parameters parameters = linear_loop(26 * reference + gain * 0.01, gain, resistance, c1, c2, current);
-        parameters.pump_up_current_low = 44e-6;
-        parameters.pump_up_current = 40e-6;
-        parameters.pump_down_current_low = 38e-6;
-        parameters.pump_down_current = 42e-6;
+        const int trim = model::nominal_trim;
+        parameters.pump.up[trim][0] = 44e-6;
+        parameters.pump.up[trim][1] = 40e-6;
+        parameters.pump.down[trim][0] = 38e-6;
+        parameters.pump.down[trim][1] = 42e-6;
         const model::LockPoint point = model::lock_point(parameters, 26, 5);
         expect_near(point.vctrl, 0.34, 1e-9, "lock vctrl");
         expect_near(point.gain, gain, 1e-6 * gain, "gain");

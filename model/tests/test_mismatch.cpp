@@ -20,7 +20,8 @@ constexpr double fc = 1e-15;
 model::Parameters mismatched(double zero_charge_phase)
 {
     model::Parameters parameters = linear_loop(6.5e9, 6e9, 6.2e3, 13.5e-12, 0.53e-12, down);
-    parameters.pump_up_current = parameters.pump_up_current_low = parameters.pump_up_current_high = up;
+    for (int trim = 0; trim < model::trim_count; ++trim)
+        parameters.pump.set_flat(trim, up, down);
     parameters.pfd_reset_delay = reset_delay;
     parameters.zero_charge_phase = zero_charge_phase;
     return parameters;
@@ -120,13 +121,43 @@ void add_mismatch_tests(Suite& suite, const std::string& cases)
         expect_near(offset, overlap - correction / down, 0.2 * ps, "settled offset");
     });
 
+    suite.add("mismatch: the loop pumps its trim's own currents", [cases] {
+        // The table's trims are not the ideal multiples of trim 01, so a scaled trim 01 fails here
+        const model::Parameters parameters = model::Parameters::read(cases + "/complete.txt");
+        model::Loop loop(parameters);
+        loop.set_filter(0.275, 0.275);
+        model::Controls controls;
+        for (int trim = 0; trim < model::trim_count; ++trim) {
+            controls.trim = trim;
+            loop.apply(controls);
+            const double up = (parameters.pump.up[trim][0] + parameters.pump.up[trim][1]) / 2;
+            const double down = (parameters.pump.down[trim][0] + parameters.pump.down[trim][1]) / 2;
+            const std::string at = std::string(" at trim ") + model::trim_names[trim];
+            expect_near(loop.up_current(), up, 1e-15, "up" + at);
+            expect_near(loop.down_current(), down, 1e-15, "down" + at);
+        }
+        expect_near(parameters.pump.up[3][1], 60.05e-6, 1e-12, "trim 11 at 0.35 V");
+        expect(std::fabs(parameters.pump.up[3][1] - 1.5 * parameters.pump.up[1][1]) > 1e-6, "trim 11 is trim 01 scaled");
+    });
+
+    suite.add("mismatch: a loop from a band table fails at a trim that the table lacks", [cases] {
+        const model::Parameters parameters = model::Parameters::read_band(cases + "/band_table.txt");
+        model::Loop loop(parameters);
+        model::Controls controls;
+        controls.trim = 2;
+        loop.apply(controls);
+        expect_error([&] { loop.up_current(); }, "no pump currents at trim 10");
+    });
+
     suite.add("mismatch: a die's pump and phase replace the nominal die's", [cases] {
         const model::Parameters parameters = model::Parameters::read(cases + "/complete.txt");
         expect(parameters.dies.size() == 3, "dies read: " + std::to_string(parameters.dies.size()));
         const model::Parameters die = parameters.with_die(parameters.dies[2]);
-        expect_near(die.pump_up_current_at(0.20), 46e-6, 1e-12, "up at 0.20 V");
-        expect_near(die.pump_down_current_at(0.50), 42e-6, 1e-12, "down at 0.50 V");
-        expect_near(die.pump_up_current_at(0.35), 45e-6, 1e-12, "up at 0.35 V");
+        expect_near(die.pump.up_at(1, 0.20), 46e-6, 1e-12, "up at 0.20 V");
+        expect_near(die.pump.down_at(1, 0.50), 42e-6, 1e-12, "down at 0.50 V");
+        expect_near(die.pump.up_at(1, 0.35), 45e-6, 1e-12, "up at 0.35 V");
+        expect_near(die.pump.up_at(3, 0.35), 64.8e-6, 1e-12, "up at 0.35 V, trim 11");
+        expect_near(die.pump.down_at(0, 0.20), 29.25e-6, 1e-12, "down at 0.20 V, trim 00");
         expect_near(die.zero_charge_phase, -18 * ps, 1e-18, "zero-charge phase");
         expect_near(die.filter_c1, parameters.filter_c1, 0, "filter");
         expect(die.dies.empty(), "a die carries dies");

@@ -23,10 +23,17 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         const Parameters parameters = Parameters::read(folder + "complete.txt");
         expect_near(parameters.temperature, -40, 1e-12, "temperature");
         expect_near(parameters.filter_c2, 0.53e-12, 1e-20, "filter_c2");
-        expect_near(parameters.pump_up_current_low, 43.1e-6, 1e-12, "pump_up_current_at_0.20");
-        expect_near(parameters.pump_up_current_high, 40.3e-6, 1e-12, "pump_up_current_at_0.50");
-        expect_near(parameters.pump_down_current_low, 39.9e-6, 1e-12, "pump_down_current_at_0.20");
-        expect_near(parameters.pump_down_current_high, 42.9e-6, 1e-12, "pump_down_current_at_0.50");
+        const model::PumpCurrents& pump = parameters.pump;
+        expect_near(pump.up[1][0], 43.1e-6, 1e-12, "pump_up_current_trim_01_at_0.20");
+        expect_near(pump.up[1][2], 40.3e-6, 1e-12, "pump_up_current_trim_01_at_0.50");
+        expect_near(pump.down[1][0], 39.9e-6, 1e-12, "pump_down_current_trim_01_at_0.20");
+        expect_near(pump.down[1][2], 42.9e-6, 1e-12, "pump_down_current_trim_01_at_0.50");
+        expect_near(pump.up[0][1], 31.69e-6, 1e-12, "pump_up_current_trim_00_at_0.35");
+        expect_near(pump.down[2][0], 50.27e-6, 1e-12, "pump_down_current_trim_10_at_0.20");
+        expect_near(pump.up[3][2], 58.03e-6, 1e-12, "pump_up_current_trim_11_at_0.50");
+        expect_near(pump.down[3][1], 60.71e-6, 1e-12, "pump_down_current_trim_11_at_0.35");
+        for (int trim = 0; trim < model::trim_count; ++trim)
+            expect(pump.measured[trim], std::string("trim ") + model::trim_names[trim] + " not marked as read");
         expect_near(parameters.pump_mismatch_worst, -0.016, 1e-12, "pump_mismatch_worst");
         expect(parameters.pump_mismatch_seed == 7, "pump_mismatch_seed " + std::to_string(parameters.pump_mismatch_seed));
         expect_near(parameters.header_time_constant, 0.5e-6, 1e-15, "header_time_constant");
@@ -45,10 +52,12 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         const model::Die& offset = parameters.dies[2];
         expect(low.name == "low_die" && high.name == "high_die" && offset.name == "offset_die", "die names");
         expect(low.seed == 3 && high.seed == 5 && offset.seed == 7, "die seeds");
-        expect_near(low.down_current, 29.5e-6, 1e-12, "low_die_down_current");
-        expect_near(low.up_current_low, 31.5e-6, 1e-12, "low_die_up_current_at_0.20");
-        expect_near(low.down_current_high, 31.0e-6, 1e-12, "low_die_down_current_at_0.50");
-        expect_near(high.up_current_high, 50e-6, 1e-12, "high_die_up_current_at_0.50");
+        expect_near(low.pump.down[1][1], 29.5e-6, 1e-12, "low_die_down_current_trim_01_at_0.35");
+        expect_near(low.pump.up[1][0], 31.5e-6, 1e-12, "low_die_up_current_trim_01_at_0.20");
+        expect_near(low.pump.down[1][2], 31.0e-6, 1e-12, "low_die_down_current_trim_01_at_0.50");
+        expect_near(high.pump.up[1][2], 50e-6, 1e-12, "high_die_up_current_trim_01_at_0.50");
+        expect_near(high.pump.up[3][2], 72e-6, 1e-12, "high_die_up_current_trim_11_at_0.50");
+        expect_near(offset.pump.down[0][0], 29.25e-6, 1e-12, "offset_die_down_current_trim_00_at_0.20");
         expect_near(high.zero_charge_phase, 3.5e-12, 1e-18, "high_die_zero_charge_phase");
         expect_near(offset.zero_charge_phase, -18e-12, 1e-18, "offset_die_zero_charge_phase");
     });
@@ -58,14 +67,15 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         expect_error([&] { Parameters::read(folder + "no_dies.txt", model::DieLines::required); }, "no 'low_die_seed'");
     });
 
-    suite.add("parameters: band table reads one band, with a flat pump and the rest idle", [folder] {
+    suite.add("parameters: band table reads one band, with a flat pump at trim 01 alone and the rest idle", [folder] {
         const Parameters parameters = Parameters::read_band(folder + "band_table.txt");
         expect(parameters.vco_band_for_target == 14, "band");
         expect(parameters.bands[14].vctrl.size() == 3, "points of band 14");
         expect(parameters.bands[13].vctrl.empty() && parameters.bands[15].vctrl.empty(), "other bands hold points");
         expect_near(parameters.zero_charge_phase, 6.3e-12, 1e-18, "zero_charge_phase");
-        expect_near(parameters.pump_up_current_at(0.20), 41.7e-6, 1e-12, "up current at 0.20 V");
-        expect_near(parameters.pump_down_current_at(0.50), 41.3e-6, 1e-12, "down current at 0.50 V");
+        expect_near(parameters.pump.up_at(model::nominal_trim, 0.20), 41.7e-6, 1e-12, "up current at 0.20 V");
+        expect_near(parameters.pump.down_at(model::nominal_trim, 0.50), 41.3e-6, 1e-12, "down current at 0.50 V");
+        expect_error([&] { parameters.pump.up_at(3, 0.35); }, "no pump currents at trim 11");
         expect_near(parameters.filter_resistance, 6.2e3, 1e-9, "filter_resistance");
     });
 
@@ -77,22 +87,25 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
     });
 
     suite.add("parameters: pump currents are linear between their three points and held beyond", [] {
-        Parameters parameters;
-        parameters.pump_up_current_low = 44e-6;
-        parameters.pump_up_current = 40e-6;
-        parameters.pump_up_current_high = 41e-6;
-        parameters.pump_down_current_low = 38e-6;
-        parameters.pump_down_current = 42e-6;
-        parameters.pump_down_current_high = 45e-6;
+        model::PumpCurrents pump;
+        const int trim = 2;
+        pump.up[trim][0] = 44e-6;
+        pump.up[trim][1] = 40e-6;
+        pump.up[trim][2] = 41e-6;
+        pump.down[trim][0] = 38e-6;
+        pump.down[trim][1] = 42e-6;
+        pump.down[trim][2] = 45e-6;
+        pump.measured[trim] = true;
         const struct {
             double vctrl, up, down;
         } points[] = {{0.10, 44e-6, 38e-6}, {0.20, 44e-6, 38e-6}, {0.275, 42e-6, 40e-6},
                       {0.35, 40e-6, 42e-6}, {0.425, 40.5e-6, 43.5e-6}, {0.50, 41e-6, 45e-6}, {0.60, 41e-6, 45e-6}};
         for (const auto& point : points) {
-            expect_near(parameters.pump_up_current_at(point.vctrl), point.up, 1e-15, "up at " + show(point.vctrl) + " V");
-            expect_near(parameters.pump_down_current_at(point.vctrl), point.down, 1e-15,
-                        "down at " + show(point.vctrl) + " V");
+            expect_near(pump.up_at(trim, point.vctrl), point.up, 1e-15, "up at " + show(point.vctrl) + " V");
+            expect_near(pump.down_at(trim, point.vctrl), point.down, 1e-15, "down at " + show(point.vctrl) + " V");
         }
+        expect_error([&] { pump.down_at(1, 0.35); }, "no pump currents at trim 01");
+        expect_error([&] { pump.up_at(4, 0.35); }, "trim 4 is not a trim code");
     });
 
     const struct {
@@ -107,7 +120,10 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         {"wrong unit", "wrong_unit.txt", "unit 'pH' of 'filter_c2', expected F"},
         {"repeated entry", "repeated.txt", "'supply' repeats line 2"},
         {"unknown name", "unknown_name.txt", "unknown parameter 'filter_c3'"},
-        {"missing scalar", "missing_scalar.txt", "no 'pump_down_current'"},
+        {"missing scalar", "missing_scalar.txt", "no 'zero_charge_phase'"},
+        {"pump without trim 11", "trim_missing.txt", "no 'pump_up_current_trim_11_at_0.20'"},
+        {"pump current under its name before the trims", "trim_legacy.txt", "trim_legacy.txt:16: unknown parameter 'pump_up_current'"},
+        {"die without trim 00", "die_trim_missing.txt", "no 'high_die_up_current_trim_00_at_0.20'"},
         {"band with two points", "short_band.txt", "band 0 has 2 points, expected 3 or more"},
         {"empty table", "empty.txt", "no 'reference_frequency'"},
         {"temperature in kelvin", "temperature_unit.txt", "temperature_unit.txt:2: unit 'K' of 'temperature', expected C"},
@@ -117,11 +133,11 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         {"band code beyond the bank", "band_code_beyond.txt", "band_code_beyond.txt:2: 'vco_band_for_target' must be a band code"},
         {"missing band for the target", "missing_band_code.txt", "no 'vco_band_for_target'"},
         {"die without its zero-charge phase", "die_missing_line.txt", "no 'offset_die_zero_charge_phase'"},
-        {"die current that is not a number", "die_garbled_value.txt", "die_garbled_value.txt:18: value '29,5' of 'low_die_down_current' is not a number"},
-        {"die seed that is not whole", "die_seed_fraction.txt", "die_seed_fraction.txt:24: 'high_die_seed' must be a whole number"},
-        {"die line of no field", "die_unknown_field.txt", "die_unknown_field.txt:31: unknown parameter 'high_die_zero_charge'"},
+        {"die current that is not a number", "die_garbled_value.txt", "die_garbled_value.txt:44: value '29,5' of 'low_die_down_current_trim_01_at_0.35' is not a number"},
+        {"die seed that is not whole", "die_seed_fraction.txt", "die_seed_fraction.txt:60: 'high_die_seed' must be a whole number"},
+        {"die line of no field", "die_unknown_field.txt", "die_unknown_field.txt:85: unknown parameter 'high_die_zero_charge'"},
         {"die phase in volts", "die_wrong_unit.txt", "unit 'mV' of 'offset_die_zero_charge_phase', expected s"},
-        {"negative die current", "die_negative_current.txt", "'low_die_down_current_at_0.50' must be positive"},
+        {"negative die current", "die_negative_current.txt", "'low_die_down_current_trim_01_at_0.50' must be positive"},
     };
     for (const auto& failure : failures) {
         suite.add(std::string("parameters: ") + failure.name + " fails", [=] {

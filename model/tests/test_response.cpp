@@ -19,12 +19,8 @@ model::Parameters linear_loop(double centre_frequency, double gain, double resis
     parameters.filter_c1 = c1;
     parameters.filter_c2 = c2;
     parameters.temperature = 25;
-    parameters.pump_up_current = current;
-    parameters.pump_down_current = current;
-    parameters.pump_up_current_low = current;
-    parameters.pump_up_current_high = current;
-    parameters.pump_down_current_low = current;
-    parameters.pump_down_current_high = current;
+    for (int trim = 0; trim < model::trim_count; ++trim)
+        parameters.pump.set_flat(trim, current, current);
     parameters.pfd_reset_delay = 49e-12;
     parameters.divider_delay = 0;
     parameters.vmid = 0.35;
