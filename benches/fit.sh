@@ -328,17 +328,19 @@ gate_driven() {
 }
 
 # Write a deck of the bias, PFD, pump and filter, with the divider's output offset from the
-# reference by the given ps in each cycle and vctrl forced through 1 ohm
+# reference by the given ps in each cycle and vctrl forced through 1 ohm. With die_seed set, the
+# bias, PFD and pump are that die's own subcircuits.
 pump_deck() {
     local name=$1 vctrl=$2 offsets=$3 pump=$4 body=$5
     {
         pump_preamble "$name" 0
+        fit_die_includes
         # Give ref the same edges as div, whose shape moves the PFD's timing by several ps
         gate_driven ref "$(divider_edges $(for offset in $offsets; do echo 0; done))" 2
         gate_driven div "$(divider_edges $offsets)" 2
-        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
-        echo "xpfd vdd 0 ref div up upb dn dnb pfd"
-        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl zero $pump"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid $(fit_die_cell bias)"
+        echo "xpfd vdd 0 ref div up upb dn dnb $(fit_die_cell pfd)"
+        echo "xpump vdd 0 up upb dn dnb ib_pump ib_amp hold trim0 trim1 vmid vctrl zero $(fit_die_cell "$pump")"
         echo "xfilter vctrl 0 zero filter"
         echo "Npvco ib_vco ib_vco vdd_drive vdd_drive pmos_rvt l=20n nfin=2 asej=2.2e-15 adej=2.2e-15"
         echo "rforce vctrl vctrl_force 1"
@@ -733,30 +735,23 @@ pump_start_apply() {
     mv "$name.part" "$name.sp"
 }
 
-# Print the charge of each cycle (fC) of a pump deck of a seed with div offset by the given ps, the
+# Print the charge of each cycle (fC) of a pump deck of a die with div offset by the given ps, the
 # first cycle taken straight from the operating point
 seed_pump_charges() {
     local name=$1 vctrl=$2 seed=$3 offsets=$4
-    netlist=$PWD/mismatch.spice pump_deck "$name" "$vctrl" "$offsets" pump ".param mismatch=1
-.control
+    die_seed=$seed pump_deck "$name" "$vctrl" "$offsets" pump ".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p $(awk -v count="$(wc -w <<< "$offsets")" 'BEGIN { printf "%.1f", 4 * count + 0.5 }')n 0 5p
 wrdata $name.txt i(vforce)
 .endc"
-    # Give the seed ahead of the corner's header, because ngspice keeps the first seed option that it reads
-    sed -i "1a .option seed=$seed" "$name.sp"
     pump_start_apply "$name"
     simulate "$name"
     table_columns "$name.txt" "i(vforce)"
     cycle_charges "$name.txt" 0.5e-9 "$(wc -w <<< "$offsets")"
 }
 
-# Write a seed's up and down currents at 0.35 V and its phase of zero net charge. The phase comes
-# from a pair of offsets 5 ps apart on a 5 ps grid, run ahead of the current steps and started from
-# the nominal deck's phase. A pair that misses the crossing is run again alone at the pair of the
-# grid that holds the crossing extrapolated from its charges, five times at most.
 # Read the net charges of two cycles at offsets LOW and LOW + 5 ps, one a line, and print the zero-charge
 # phase where they cross zero, "miss NEXT" with the next pair's low offset, or "none" without two charges
 pair_crossing() {
@@ -775,6 +770,11 @@ pair_crossing() {
             printf "miss %d\n", next_low }'
 }
 
+# Write a die's up and down currents at trim 01 and its phase of zero net charge. The phase comes
+# from a pair of offsets 5 ps apart on a 5 ps grid, run ahead of the current steps and started from
+# the nominal deck's phase. A pair that misses the crossing is run again alone at the pair of the
+# grid that holds the crossing extrapolated from its charges, five times at most. The currents only
+# check that the deck runs the die of the operating points.
 seed_ladder() {
     local name=$1 vctrl=$2 seed=$3 low=0 attempt=0 charges result
     if [ -s pump_0.35.fig ]; then
@@ -802,50 +802,33 @@ seed_ladder() {
 
 # Run the pump at one vctrl with div in phase for two cycles and then 100 and 200 ps late and
 # early, and write the up and down currents in uA from the charge's slope between 100 and 200 ps,
-# where turn-on and the reset's overlap cancel. Without a seed, div also steps 10 and 20 ps either
-# side of ref for the phase of zero net charge, and vmid, the net charge in phase and the shortest
-# up or dn pulse in phase (the PFD's reset delay) are written too, unless the figures asked for are
-# "currents". A seed of - is none. A seed draws the mismatch of every device in the cells
-# (mismatch.spice of the fit's folder), and "ladder" given with it adds the phase of zero net
-# charge (seed_ladder).
+# where turn-on and the reset's overlap cancel. div also steps 10 and 20 ps either side of ref for
+# the phase of zero net charge, and vmid, the net charge in phase and the shortest up or dn pulse in
+# phase (the PFD's reset delay) are written too.
 pump_currents() {
-    local name=$1 vctrl=$2 seed=${3:-} ladder=${4:-} offsets="0 0 -20 -10 10 20 100 200 -100 -200" cells=$netlist extra="" lines
-    if [ "$seed" = - ]; then seed=""; fi
-    if [ -n "$seed" ]; then
-        cells=$PWD/mismatch.spice
-        [ -s "$cells" ] || { echo "fit: no mismatch netlist $cells" >&2; exit 1; }
-        extra=".param mismatch=1"
-    fi
-    case $seed:$ladder in
-        :) lines=6 ;;
-        *:currents|[0-9]*:) offsets="0 0 100 200 -100 -200" lines=2 ;;
-        [0-9]*:ladder) seed_ladder "$name" "$vctrl" "$seed"; return ;;
-        *) echo "fit: pump_currents takes currents or, with a seed, ladder, not $ladder" >&2; exit 1 ;;
-    esac
-    netlist=$cells pump_deck "$name" "$vctrl" "$offsets" pump "$extra
-.control
+    local name=$1 vctrl=$2 offsets="0 0 -20 -10 10 20 100 200 -100 -200"
+    pump_deck "$name" "$vctrl" "$offsets" pump ".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-$(if [ -z "$seed$ladder" ]; then printf 'op\nlet middle = v(vmid)\necho "vmid = $&middle"\nprint all\n'; fi)
+op
+let middle = v(vmid)
+echo \"vmid = \$&middle\"
+print all
 tran 2p $(awk -v count="$(wc -w <<< "$offsets")" 'BEGIN { printf "%.1f", 4 * count + 0.5 }')n 0 5p
 wrdata $name.txt i(vforce) v(up) v(dn)
 .endc"
-    # Give the seed ahead of the corner's header, because ngspice keeps the first seed option that it reads
-    if [ -n "$seed" ]; then sed -i "1a .option seed=$seed" "$name.sp"; fi
-    if [ -n "$seed$ladder" ]; then pump_start_apply "$name"; fi
     simulate "$name"
-    if [ -z "$seed$ladder" ] && [ "$vctrl" = 0.35 ]; then pump_start_nodes "$name.log"; fi
+    if [ "$vctrl" = 0.35 ]; then pump_start_nodes "$name.log"; fi
     table_columns "$name.txt" "i(vforce) v(up) v(dn)"
     {
-        cycle_charges "$name.txt" 0.5e-9 "$(wc -w <<< "$offsets")" | awk -v offsets="$offsets" -v seed="$seed" -v ladder="$ladder" '
+        cycle_charges "$name.txt" 0.5e-9 "$(wc -w <<< "$offsets")" | awk -v offsets="$offsets" '
             { charge[NR] = $1 }
             END {
                 count = split(offsets, offset, " ")
                 for (k = 1; k <= count; k++) at[offset[k] + 0] = charge[k]
                 printf "up_current %.4f\ndown_current %.4f\n", 10 * (at[200] - at[100]), 10 * (at[-100] - at[-200])
-                if (ladder == "currents" || seed != "" && ladder == "") exit
-                if (seed == "") printf "charge_in_phase %.4f\n", at[0]
+                printf "charge_in_phase %.4f\n", at[0]
 
                 # Sort the offsets run and take the first rise of the charge through zero
                 steps = 0
@@ -857,26 +840,24 @@ wrdata $name.txt i(vforce) v(up) v(dn)
                     if (at[a] <= 0 && at[b] > 0) { printf "zero_charge_phase %.3f\n", a - at[a] * (b - a) / (at[b] - at[a]); exit }
                 }
             }'
-        if [ -z "$seed$ladder" ]; then
-            sed -n '/^vmid = /{s/^vmid = /vmid /p;q}' "$name.log"
-            awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" '
-                NR == 1 { next }
-                $1 >= 4.5e-9 && $1 <= 8.5e-9 {
-                    for (c = 3; c <= 4; c++) {
-                        if (started && previous[c] < half && $c >= half) rise[c] = last + (half - previous[c]) / ($c - previous[c]) * ($1 - last)
-                        if (started && previous[c] >= half && $c < half) fall[c] = last + (half - previous[c]) / ($c - previous[c]) * ($1 - last)
-                    }
-                    started = 1
+        sed -n '/^vmid = /{s/^vmid = /vmid /p;q}' "$name.log"
+        awk -v half="$(awk -v s="$vdd" 'BEGIN { print s / 2 }')" '
+            NR == 1 { next }
+            $1 >= 4.5e-9 && $1 <= 8.5e-9 {
+                for (c = 3; c <= 4; c++) {
+                    if (started && previous[c] < half && $c >= half) rise[c] = last + (half - previous[c]) / ($c - previous[c]) * ($1 - last)
+                    if (started && previous[c] >= half && $c < half) fall[c] = last + (half - previous[c]) / ($c - previous[c]) * ($1 - last)
                 }
-                { last = $1; previous[3] = $3; previous[4] = $4 }
-                END {
-                    if (!rise[3] || !fall[3] || !rise[4] || !fall[4]) exit 1
-                    up = fall[3] - rise[3]; down = fall[4] - rise[4]
-                    printf "pfd_pulse %.3f\n", 1e12 * (up < down ? up : down)
-                }' "$name.txt"
-        fi
+                started = 1
+            }
+            { last = $1; previous[3] = $3; previous[4] = $4 }
+            END {
+                if (!rise[3] || !fall[3] || !rise[4] || !fall[4]) exit 1
+                up = fall[3] - rise[3]; down = fall[4] - rise[4]
+                printf "pfd_pulse %.3f\n", 1e12 * (up < down ? up : down)
+            }' "$name.txt"
     } > "$name.part"
-    [ "$(wc -l < "$name.part")" = "$lines" ] || { echo "fit: no figures from $name" >&2; exit 1; }
+    [ "$(wc -l < "$name.part")" = 6 ] || { echo "fit: no figures from $name" >&2; exit 1; }
     mv "$name.part" "$name.fig"
 }
 
@@ -1041,13 +1022,21 @@ wrdata $name.txt v(clk_p) v(xdivider.prescaled) v(div)
 # Count the machine's cores with getconf, because nproc follows OMP_NUM_THREADS, which signoff sets to 1
 fit_cores=${fit_cores:-$(getconf _NPROCESSORS_ONLN)}
 
-# Start a job once fewer than fit_cores run. A job that fails leaves NAME.failed. Jobs keep the
-# bench's own priority, because a niced fit got only idle cores and ran out of time on a busy machine.
+# Start a job once fewer than fit_cores run, and log its figures with its CPU time. A job that fails
+# leaves NAME.failed. Jobs keep the bench's own priority, because a niced fit got only idle cores and
+# ran out of time on a busy machine.
 fit_start() {
     local name=$1
     shift
     while (( $(jobs -rp | wc -l) >= fit_cores )); do wait -n || true; done
-    ( ( ( "$@" ) && fit_log "$name: $(paste -s -d ' ' "$name.fig")" ) || touch "$name.failed" ) &
+    (
+        self=$BASHPID
+        if ( "$@" ); then
+            fit_log "$name: $(paste -s -d ' ' "$name.fig") ($(awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.1f", ($14 + $15) / hz }' "/proc/$self/stat") s of CPU)"
+        else
+            touch "$name.failed"
+        fi
+    ) &
 }
 
 # Wait for the given figure files, or fail when a job fails or none is left to write them
@@ -1206,8 +1195,65 @@ period_estimate() {
     awk -v p="$1" -v code="$2" -v margin="${3:-1.2}" 'BEGIN { printf "%.4e", p * margin * (1 + 5 * code / 127) }'
 }
 
-# Seeds of the mismatch runs, fixed so that every corner draws the same dies
-mismatch_seeds="1 2 3 4 5 6 7 8"
+# Trims and levels of vctrl at which every die's pump is measured
+fit_trims="00 01 10 11"
+fit_levels="0.20 0.35 0.50"
+
+# Mismatch dies, seeds 1 to this, fixed so that every corner draws the same dies. Seed 0 is the
+# nominal die.
+fit_dies=32
+
+# Give the lines that include a die's own subcircuits in a deck where die_seed is set. They carry
+# the offsets that the operating points of pump_dies_run drew, as numbers, because ngspice draws
+# agauss() instance by instance in deck order and a fresh draw in this deck would give another die.
+fit_die_includes() {
+    [ -n "${die_seed:-}" ] || return 0
+    echo ".include $PWD/dies/die_$die_seed.sp"
+}
+
+# Give the subcircuit that stands for a cell in a deck of the die die_seed, or the cell itself
+fit_die_cell() {
+    if [ -n "${die_seed:-}" ]; then echo "${1}_seed$die_seed"; else echo "$1"; fi
+}
+
+# Run the bias and pump of the nominal die and of every mismatch die at their operating points, at
+# every trim and level, into dies/currents.txt, and check that every die, trim and level is there
+# once with both currents positive
+pump_dies_run() {
+    local name=$1
+    mkdir -p dies
+    if ! ( cd dies && SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_VDD=$vdd \
+        bash "$root/benches/pump_dies.sh" --seeds "0-$fit_dies" --trims "$fit_trims" --levels "$fit_levels" \
+        --out currents.txt > pump_dies.log 2>&1 ); then
+        echo "fit: pump_dies.sh failed, see $PWD/dies/pump_dies.log" >&2
+        exit 1
+    fi
+    awk -v seeds="$fit_dies" -v trims="$fit_trims" -v levels="$fit_levels" '
+        NR == 1 { if ($0 != "seed trim level up_ua down_ua match_pct vbp_v") bad = "header " $0; next }
+        NF != 7 || !($4 > 0) || !($5 > 0) || seen[$1, $2, $3]++ { bad = "line " NR ": " $0 }
+        { count++ }
+        END {
+            expected = (seeds + 1) * split(trims, t, " ") * split(levels, l, " ")
+            if (!bad && count != expected) bad = count " lines, expected " expected
+            if (bad) { print "fit: dies/currents.txt: " bad > "/dev/stderr"; exit 1 }
+            printf "lines %d\n", count
+        }' dies/currents.txt > "$name.part" || exit 1
+    mv "$name.part" "$name.fig"
+}
+
+# Print a die's current (up_ua or down_ua) at a trim and level from dies/currents.txt
+fit_die_current() {
+    local value
+    value=$(awk -v seed="$1" -v trim="$2" -v level="$3" -v column="$4" '
+        NR == 1 { for (i = 1; i <= NF; i++) index_of[$i] = i; next }
+        $1 == seed && $2 == trim && $3 + 0 == level + 0 { print $(index_of[column]) }' dies/currents.txt)
+    if [ -z "$value" ]; then
+        echo "fit: no $4 of seed $1 at trim $2 and $3 V in $PWD/dies/currents.txt" >&2
+        touch figures.missing
+        exit 1
+    fi
+    echo "$value"
+}
 
 # Measure every block at the corner and write the loop model's parameter table FILE in SIGNOFF_DIR
 fit_corner() (
@@ -1221,11 +1267,6 @@ fit_corner() (
     cd "$work"
     temperature=$(corner_temperature)
     fit_log "corner $corner at $vdd V and $temperature C, $fit_cores runs at once, decks in $work"
-
-    # Draw a threshold offset on every device of the cells for the mismatch seeds
-    [ -x "$measure/mismatch" ] || { echo "fit: $measure/mismatch is missing, build it with make" >&2; exit 1; }
-    "$measure/mismatch" "$netlist" mismatch.spice > mismatch.log
-    fit_log "mismatch netlist: $(cat mismatch.log)"
 
     # Find the header's start and the ring's period at code 0
     header_start
@@ -1242,7 +1283,7 @@ fit_corner() (
     for code in $basis; do
         queue+=("band_$code oscillator_sweep band_$code $code $(period_estimate "$period" "$code") ${band_levels// /,}")
     done
-    queue+=("pump_0.35 pump_currents pump_0.35 0.35")
+    queue+=("pump_0.35 pump_currents pump_0.35 0.35" "dies pump_dies_run dies")
     for select in 0 1; do
         for polarity in 1 -1; do
             queue+=("window_${select}_$polarity lock_window_width window_${select}_$polarity $select $polarity")
@@ -1251,29 +1292,23 @@ fit_corner() (
     for code in $check_codes; do
         queue+=("band_$code oscillator_sweep band_$code $code $(period_estimate "$period" "$code") ${band_levels// /,}")
     done
-    queue+=("pump_0.20 pump_currents pump_0.20 0.20 - currents" "pump_0.50 pump_currents pump_0.50 0.50 - currents")
-    for seed in $mismatch_seeds; do
-        queue+=("seed_${seed}_0.35 pump_currents seed_${seed}_0.35 0.35 $seed ladder")
-    done
     queue+=("hold hold_constant hold" "release release_charge release" "divider divider_delay divider 6.5e9")
 
-    # Run the queue. Once every seed is in at 0.35 V, put the runs at 0.20 and 0.50 V of the dies that
-    # the model takes next. Once the fit's codes and vmid are in, put the runs at the band that the
-    # search keeps for 6.5 GHz at the head of what is left.
-    local index=0 target="" spec=() figures=() middle band vband offset dies="" die level added=()
+    # Run the queue. Once the operating points of every die are in, put the transients of the dies
+    # that the model takes next. Once the fit's codes and vmid are in, put the runs at the band that
+    # the search keeps for 6.5 GHz at the head of what is left.
+    local index=0 target="" spec=() figures=() middle band vband offset dies="" die added=()
     while :; do
         if compgen -G "*.failed" > /dev/null; then
             fit_log "failed: $(ls -- *.failed | sed 's/\.failed$//' | xargs)"
             wait
             exit 1
         fi
-        if [ -z "$dies" ] && all_present $(for seed in $mismatch_seeds; do echo "seed_${seed}_0.35.fig"; done); then
+        if [ -z "$dies" ] && [ -s dies.fig ]; then
             dies=$(die_seeds | awk '{ print $1; print $2; print $3 }' | sort -u -n | xargs)
             fit_log "the model's dies are seeds $dies"
             added=()
-            for die in $dies; do
-                for level in 0.20 0.50; do added+=("seed_${die}_$level pump_currents seed_${die}_$level $level $die"); done
-            done
+            for die in $dies; do added+=("die_$die seed_ladder die_$die 0.35 $die"); done
             queue=("${queue[@]:0:index}" "${added[@]}" "${queue[@]:index}")
         fi
         if [ -z "$target" ] && [ -s pump_0.35.fig ] && all_present $(for code in $basis; do echo "band_$code.fig"; done); then
@@ -1311,9 +1346,9 @@ fit_corner() (
         fi
         if (( index < ${#queue[@]} )) && (( $(jobs -rp | wc -l) < fit_cores )); then
             read -r -a spec <<< "${queue[index]}"
-            # Hold the seeds until the nominal deck has given their start nodes and first pair, so
+            # Hold the dies until the nominal deck has given their start nodes and first pair, so
             # that every run starts them alike
-            if [[ ${spec[0]} == seed_* ]] && ! [ -s pump_0.35.fig ] && (( $(jobs -rp | wc -l) > 0 )); then
+            if [[ ${spec[0]} == die_* ]] && ! [ -s pump_0.35.fig ] && (( $(jobs -rp | wc -l) > 0 )); then
                 wait -n || true
                 continue
             fi
@@ -1361,51 +1396,86 @@ band_figures() {
     awk -v code="$2" '$1 ~ /^frequency_at_/ { sub(/^frequency_at_/, "", $1); print code, $1, $2 }' "$1.fig"
 }
 
-# Print the table lines of one mismatch seed under a die's name: its seed, its currents at the
-# window's centre and ends, and its zero-charge phase
-die_lines() {
-    local die=$1 seed=$2 at=$3 why=$4 level
-    local deck="fit.sh pump deck $at with the mismatch of seed $seed"
-    echo "${die}_seed $seed seed  # $deck, $why"
-    echo "${die}_up_current $(figure "seed_${seed}_0.35" up_current) uA  # $deck, i_up at 0.35 V, trim 01"
-    echo "${die}_down_current $(figure "seed_${seed}_0.35" down_current) uA  # $deck, i_dn at 0.35 V, trim 01"
-    for level in 0.20 0.50; do
-        echo "${die}_up_current_at_$level $(figure "seed_${seed}_$level" up_current) uA  # $deck, i_up at $level V, trim 01"
-        echo "${die}_down_current_at_$level $(figure "seed_${seed}_$level" down_current) uA  # $deck, i_dn at $level V, trim 01"
+# Print a pump's current lines at every trim and level from the operating points of a seed, each
+# name after the given prefix
+fit_pump_lines() {
+    local prefix=$1 seed=$2 source=$3 trim level
+    for trim in $fit_trims; do
+        for level in $fit_levels; do
+            echo "${prefix}up_current_trim_${trim}_at_$level $(fit_die_current "$seed" "$trim" "$level" up_ua) uA  # $source, i_up at $level V, trim $trim"
+            echo "${prefix}down_current_trim_${trim}_at_$level $(fit_die_current "$seed" "$trim" "$level" down_ua) uA  # $source, i_dn at $level V, trim $trim"
+        done
     done
-    echo "${die}_zero_charge_phase $(figure "seed_${seed}_0.35" zero_charge_phase) ps  # $deck, div after ref where the net charge per cycle is zero at 0.35 V"
 }
 
-# Print the seeds of lowest and highest down current and of the largest zero-charge phase either way,
-# and the largest (up - down) / mean in % with its seed, all at 0.35 V
+# Print the table lines of one mismatch seed under a die's name: its seed, its currents at every
+# trim and level, and its zero-charge phase
+die_lines() {
+    local die=$1 seed=$2 at=$3 why=$4
+    local points="pump_dies.sh operating points $at, seed $seed"
+    echo "${die}_seed $seed seed  # $points, $why"
+    fit_pump_lines "${die}_" "$seed" "$points"
+    echo "${die}_zero_charge_phase $(figure "die_$seed" zero_charge_phase) ps  # fit.sh pump deck $at with the subcircuits of seed $seed, div after ref where the net charge per cycle is zero at 0.35 V, trim 01"
+}
+
+# Print the seeds of lowest and highest down current and of the largest |(up - down) / mean|, and
+# that mismatch in %, all at trim 01 and 0.35 V over seeds 1 to fit_dies. The die of the
+# largest mismatch stands for the worst zero-charge phase, which only a transient gives.
 die_seeds() {
-    local seed
-    for seed in $mismatch_seeds; do
-        echo "$seed $(figure "seed_${seed}_0.35" up_current) $(figure "seed_${seed}_0.35" down_current) $(figure "seed_${seed}_0.35" zero_charge_phase)"
-    done | awk '{ share = 200 * ($2 - $3) / ($2 + $3)
-                  if (NR == 1 || $3 < low) { low = $3; low_seed = $1 }
-                  if (NR == 1 || $3 > high) { high = $3; high_seed = $1 }
-                  if (NR == 1 || $4 * $4 > offset * offset) { offset = $4; offset_seed = $1 }
-                  if (NR == 1 || share * share > worst * worst) { worst = share; worst_seed = $1 } }
-                END { printf "%s %s %s %.3f %s\n", low_seed, high_seed, offset_seed, worst, worst_seed }'
+    awk -v seeds="$fit_dies" '
+        NR == 1 || $1 < 1 || $1 > seeds || $2 != "01" || $3 + 0 != 0.35 { next }
+        {
+            share = 200 * ($4 - $5) / ($4 + $5); count++
+            if (count == 1 || $5 < low) { low = $5; low_seed = $1 }
+            if (count == 1 || $5 > high) { high = $5; high_seed = $1 }
+            if (count == 1 || share * share > worst * worst) { worst = share; worst_seed = $1 }
+        }
+        END {
+            if (count != seeds) { printf "fit: %d dies at trim 01 and 0.35 V, expected %d\n", count, seeds > "/dev/stderr"; exit 1 }
+            printf "%s %s %s %.3f\n", low_seed, high_seed, worst_seed, worst
+        }' dies/currents.txt
+}
+
+# Compare a transient's currents at trim 01 and 0.35 V with the operating points of the die that it
+# should run. The two methods part by a fixed amount (the transient reads 100 to 200 ps into a
+# pulse), so the nominal die's gap may be up to fit_method_percent, and a mismatch die's gap must
+# be within fit_die_percent of the nominal die's, which a deck of another die would miss.
+fit_method_percent=${fit_method_percent:-3}
+fit_die_percent=${fit_die_percent:-1}
+fit_die_check() {
+    local name=$1 seed=$2
+    awk -v name="$name" -v seed="$seed" -v method="$fit_method_percent" -v limit="$fit_die_percent" \
+        -v up="$(figure "$name" up_current)" -v down="$(figure "$name" down_current)" \
+        -v up_point="$(fit_die_current "$seed" 01 0.35 up_ua)" -v down_point="$(fit_die_current "$seed" 01 0.35 down_ua)" \
+        -v up_nominal="$(figure pump_0.35 up_current)" -v down_nominal="$(figure pump_0.35 down_current)" \
+        -v up_nominal_point="$(fit_die_current 0 01 0.35 up_ua)" -v down_nominal_point="$(fit_die_current 0 01 0.35 down_ua)" 'BEGIN {
+        a = 100 * (up / up_point - 1); b = 100 * (down / down_point - 1)
+        printf "fit: %s against the operating points of seed %s: i_up %.4f against %.4f uA (%+.2f %%), i_dn %.4f against %.4f uA (%+.2f %%)\n",
+            name, seed, up, up_point, a, down, down_point, b > "/dev/stderr"
+        if (seed == 0) {
+            if (a * a <= method * method && b * b <= method * method) exit 0
+            printf "fit: the transient and the operating points of the nominal die part by more than %s %%\n", method > "/dev/stderr"
+            exit 1
+        }
+        a -= 100 * (up_nominal / up_nominal_point - 1); b -= 100 * (down_nominal / down_nominal_point - 1)
+        if (a * a <= limit * limit && b * b <= limit * limit) exit 0
+        printf "fit: %s parts from its operating points by %+.2f and %+.2f %% more than the nominal die, so it does not run the die of seed %s\n", name, a, b, seed > "/dev/stderr"
+        exit 1 }' || exit 1
 }
 
 # Write the parameter table from the jobs' figures
 fit_assemble() {
-    local file=$1 band=$2 vband=$3 temperature=$4 at="at $corner" error seed worst=0 worst_seed=0 up down share
+    local file=$1 band=$2 vband=$3 temperature=$4 at="at $corner" error worst
     local deck="fit.sh oscillator deck $at"
 
-    # Find the seeds with the lowest and highest down current, the largest zero-charge phase either
-    # way and the largest (up - down) / mean, all at 0.35 V
-    local low_seed high_seed offset_seed
-    for seed in $mismatch_seeds; do
-        up=$(figure "seed_${seed}_0.35" up_current)
-        down=$(figure "seed_${seed}_0.35" down_current)
-        share=$(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.3f", 200 * (u - d) / (u + d) }')
-        fit_log "seed $seed: i_up $up uA, i_dn $down uA at 0.35 V, mismatch $share %, zero charge at $(figure "seed_${seed}_0.35" zero_charge_phase) ps"
-    done
-    read -r low_seed high_seed offset_seed worst worst_seed <<< "$(die_seeds)"
-    fit_log "lowest down current in seed $low_seed, highest in seed $high_seed, largest zero-charge phase in seed $offset_seed"
+    # Find the dies of lowest and highest down current and of largest mismatch, and check that the
+    # transients at trim 01 and 0.35 V ran the dies of the operating points
+    local low_seed high_seed offset_seed seed
+    read -r low_seed high_seed offset_seed worst <<< "$(die_seeds)"
+    [ -n "$worst" ] || exit 1
+    fit_log "lowest down current in seed $low_seed, highest in seed $high_seed, largest mismatch $worst % in seed $offset_seed, of seeds 1 to $fit_dies at trim 01 and 0.35 V"
+    fit_die_check pump_0.35 0
+    for seed in $(echo "$low_seed $high_seed $offset_seed" | xargs -n 1 | sort -u -n); do fit_die_check "die_$seed" "$seed"; done
 
     # Fit the bands and find the fit's error at the check codes
     {
@@ -1427,17 +1497,12 @@ fit_assemble() {
             printf "filter_resistance %.5g kohm  # fit.sh hold deck %s, R1 of the filter as netlisted\n", r / 1e3, at
             printf "filter_c1 %.5g pF  # fit.sh hold deck %s, C1 of the filter as netlisted\n", a * 1e12, at
             printf "filter_c2 %.5g pF  # fit.sh hold deck %s, C2 of the filter as netlisted\n", b * 1e12, at }'
-        echo "pump_up_current $(figure pump_0.35 up_current) uA  # fit.sh pump deck $at, i_up at 0.35 V, trim 01"
-        echo "pump_down_current $(figure pump_0.35 down_current) uA  # fit.sh pump deck $at, i_dn at 0.35 V, trim 01"
-        for level in 0.20 0.50; do
-            echo "pump_up_current_at_$level $(figure "pump_$level" up_current) uA  # fit.sh pump deck $at, i_up at $level V, trim 01"
-            echo "pump_down_current_at_$level $(figure "pump_$level" down_current) uA  # fit.sh pump deck $at, i_dn at $level V, trim 01"
-        done
-        echo "pump_mismatch_worst $worst %  # fit.sh pump deck $at with mismatch, (i_up - i_dn) / mean at 0.35 V, largest of seeds 1 to 8"
-        echo "pump_mismatch_seed $worst_seed seed  # fit.sh pump deck $at with mismatch, the seed of pump_mismatch_worst"
-        die_lines low_die "$low_seed" "$at" "lowest i_dn at 0.35 V of seeds 1 to 8"
-        die_lines high_die "$high_seed" "$at" "highest i_dn at 0.35 V of seeds 1 to 8"
-        die_lines offset_die "$offset_seed" "$at" "largest zero-charge phase either way of seeds 1 to 8"
+        fit_pump_lines pump_ "0" "pump_dies.sh operating points $at, seed 0 (no mismatch)"
+        echo "pump_mismatch_worst $worst %  # pump_dies.sh operating points $at, (i_up - i_dn) / mean at 0.35 V and trim 01, largest of seeds 1 to $fit_dies"
+        echo "pump_mismatch_seed $offset_seed seed  # pump_dies.sh operating points $at, the seed of pump_mismatch_worst"
+        die_lines low_die "$low_seed" "$at" "lowest i_dn at 0.35 V and trim 01 of seeds 1 to $fit_dies"
+        die_lines high_die "$high_seed" "$at" "highest i_dn at 0.35 V and trim 01 of seeds 1 to $fit_dies"
+        die_lines offset_die "$offset_seed" "$at" "largest |i_up - i_dn| / mean at 0.35 V and trim 01 of seeds 1 to $fit_dies, for the worst zero-charge phase"
         echo "pfd_reset_delay $(figure pump_0.35 pfd_pulse) ps  # fit.sh pump deck $at, shortest up or dn pulse with ref and div in phase"
         echo "zero_charge_phase $(figure pump_0.35 zero_charge_phase) ps  # fit.sh pump deck $at, div after ref where the net charge per cycle is zero at 0.35 V"
         echo "divider_delay $(figure divider delay) ps  # fit.sh divider deck $at, clk_p rising to div rising at 6.5 GHz and N = 26 ($(figure divider to_prescaled) ps to prescaled, $(figure divider to_div) ps to div)"
@@ -1473,11 +1538,14 @@ fit_assemble() {
 }
 
 # Measure what the loop bench's comparison needs for one band at one vctrl into FILE in
-# SIGNOFF_DIR: the band's curve in steps of 25 mV to 50 mV either side of vctrl, the pump and its
-# phase of zero charge at vctrl, and the PFD's and the divider's delays
+# SIGNOFF_DIR: the band's curve, the pump and its phase of zero charge at vctrl, and the PFD's and
+# the divider's delays. The curve is swept in steps of 25 mV to 50 mV either side of vctrl, unless
+# it is given as "level:GHz" points already measured at this corner, with the deck that measured
+# them. The pump deck then presets the bias from SIGNOFF_DIR's bias_start.op where there is one.
 fit_band() (
     set -euo pipefail
-    local code=$1 vctrl=$2 file=$3 started=$SECONDS period levels at="at $corner"
+    local code=$1 vctrl=$2 file=$3 points=${4:-} source=${5:-fit.sh oscillator deck} started=$SECONDS
+    local period levels level point queue at="at $corner"
     case $file in /*) ;; *) file=${SIGNOFF_DIR:?}/$file ;; esac
     local work=${SIGNOFF_DIR:?}/fit_band
     fit_tools

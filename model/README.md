@@ -9,7 +9,7 @@ You build the library and the tools with `make -C model`, and run the tests with
 | Block | What the model does |
 |---|---|
 | Filter | R in series with C1, C2 across them. A constant current adds charge to C1·vzero + C2·vctrl, and the voltage across R settles with τ = R·C1·C2/(C1 + C2). vctrl stops at ground or the supply while the pump pushes into the rail. |
-| Pump | Up and down currents from the table, times the trim (×0.75, ×1.0, ×1.25, ×1.5). Under `hold` both currents go to the dummy and vctrl and the filter's zero node are each tied to `vmid` through an equal switch resistance, fitted so that the slow mode gives the table's hold time constant. Under `pd` no current flows. |
+| Pump | Up and down currents from the table at the trim that the logic sets (00, 01, 10 and 11 for ×0.75, ×1.0, ×1.25 and ×1.5), each measured, not trim 01 scaled. Under `hold` both currents go to the dummy and vctrl and the filter's zero node are each tied to `vmid` through an equal switch resistance, fitted so that the slow mode gives the table's hold time constant. Under `pd` no current flows. |
 | PFD | `up` rises on the reference, `dn` on `div`. Both fall one reset delay after the later of the two, so each pulse lasts at least the reset delay. At the end of each pair of pulses the pump adds a correction charge, so that the net charge of a cycle is zero with `div` after the reference by the table's zero-charge phase (below). |
 | Lock window | `wide` is set when one pulse has run alone for longer than the width (60 ps, or 0.7 ns with `wide_sel`), and is cleared by the rising edge of `clear`. |
 | Ring | Frequency against vctrl in each band, interpolated between the measured points. Below the lowest point it falls linearly to the measured share at 0 V. Above the highest point it is held, because nothing above the pump's window was measured. `pd` stops the ring. |
@@ -27,7 +27,7 @@ The model reads one table per corner, `params/tt.txt` at tt. Each line is `name 
 | Parameter | tt | Source in the table |
 |---|---|---|
 | Filter R, C1, C2 | 9.0 kΩ, 13.5 pF, 0.36 pF | `spice/filter.sp` as netlisted |
-| Pump up and down current at 0.35 V, trim 01 | 41.69 µA, 41.25 µA | pump deck |
+| Pump up and down current at 0.35 V, trim 01 | 41.69 µA, 41.25 µA | operating points of the nominal die |
 | PFD reset delay (shortest pulse) | 49.7 ps | pump deck |
 | Zero-charge phase | 6.30 ps | pump deck, over the whole ladder |
 | Divider delay, `clk_p` rising to `div` rising | 46.1 ps | divider deck at 6.5 GHz and N = 26 |
@@ -43,30 +43,30 @@ The fitted model adds these names. A temperature takes no prefix, and a count is
 | Name | Unit | Meaning |
 |---|---|---|
 | `temperature` | C | corner temperature |
-| `pump_up_current_at_0.20`, `pump_up_current_at_0.50` | A | up current at the window's ends, trim 01 |
-| `pump_down_current_at_0.20`, `pump_down_current_at_0.50` | A | down current at the window's ends, trim 01 |
-| `pump_mismatch_worst`, `pump_mismatch_seed` | %, seed | worst signed (up − down)/mean at 0.35 V over the mismatch seeds, and its seed |
+| `pump_up_current_trim_T_at_V`, `pump_down_current_trim_T_at_V` | A | the nominal die's currents at trim T (00, 01, 10, 11) and vctrl V (0.20, 0.35, 0.50), for example `pump_up_current_trim_10_at_0.20` |
+| `pump_mismatch_worst`, `pump_mismatch_seed` | %, seed | worst signed (up − down)/mean at 0.35 V and trim 01 over the mismatch dies, and its seed |
 | `DIE_seed` | seed | the mismatch seed of a die |
-| `DIE_up_current`, `DIE_down_current` | A | the die's currents at 0.35 V, trim 01 |
-| `DIE_up_current_at_0.20`, `DIE_up_current_at_0.50`, `DIE_down_current_at_0.20`, `DIE_down_current_at_0.50` | A | the die's currents at the window's ends, trim 01 |
-| `DIE_zero_charge_phase` | s | the die's own phase of zero net charge at 0.35 V, `div` after the reference |
+| `DIE_up_current_trim_T_at_V`, `DIE_down_current_trim_T_at_V` | A | the die's currents at every trim and level, named as the nominal die's |
+| `DIE_zero_charge_phase` | s | the die's own phase of zero net charge at 0.35 V and trim 01, `div` after the reference |
 | `header_time_constant` | s | header filter's settling from power-up, as a time constant of the ring's frequency |
 | `hold_release_charge` | C | mean net charge per cycle over the first ten cycles after `hold` falls, positive up |
 | `supply_pushing` | Hz/V | ring frequency per volt of vdd in the band for 6.5 GHz, at its vctrl |
 | `temperature_drift` | Hz/K | ring frequency per kelvin in that band, at that vctrl, over the 100 K from the corner that the temperature ramp case covers |
 | `vco_band_for_target` | code | the band that the search chooses for 6.5 GHz |
 
-Between 0.20, 0.35 and 0.50 V the pump's currents are interpolated linearly, and beyond them they are held.
+Every trim needs both currents at all three levels, for the nominal die and for each die. A table that lacks one fails with the first missing name, because a trim that fell back on trim 01's currents would hide the pump's behaviour at the larger trims, where its match is hardest to hold. Between 0.20, 0.35 and 0.50 V the currents are interpolated linearly, and beyond them they are held. A band table (below) gives the pump at trim 01 alone, and a loop built from it fails if the logic sets another trim.
 
 ## Mismatch dies
 
-The fit draws a threshold offset on every device of the cells over seeds 1 to 8 (the bias, the PFD and the pump all mismatched at once) and measures each seed's currents at 0.20, 0.35 and 0.50 V and its zero-charge phase. It passes three seeds to the model as dies, each with its own currents and zero-charge phase. One seed can stand for more than one die. The 24 pump runs of the seeds took 358 s of job time at tt with the bias before its matching and 637 s with the matched bias on a loaded machine, about 4 times the eight runs at 0.35 V alone that they replace, and add 1.5 to 3 minutes of wall-clock time a corner at three runs at once.
+The fit runs `benches/pump_dies.sh` on the bias and the pump of the nominal die (seed 0) and of 32 mismatch dies (seeds 1 to 32). Each die carries its own threshold offset on every device of the bias, the PFD and the pump, and the bench takes its up and down currents at every trim and level from operating points, the steered ones with the up source's gate held at its idle value. These give the table's pump currents of the nominal die and of the three dies that the model takes.
 
-| Die | Seed chosen |
+| Die | Seed chosen, over seeds 1 to 32 at trim 01 and 0.35 V |
 |---|---|
-| `low_die` | lowest down current at 0.35 V |
-| `high_die` | highest down current at 0.35 V |
-| `offset_die` | largest zero-charge phase, either sign |
+| `low_die` | lowest down current |
+| `high_die` | highest down current |
+| `offset_die` | largest \|up − down\|/mean, for the worst zero-charge phase |
+
+One seed can stand for more than one die. The zero-charge phase comes only from a transient, so the fit runs the pump deck of each chosen die at trim 01 and 0.35 V. The deck includes the die's own subcircuits, written with its offsets as numbers, because ngspice draws `agauss()` instance by instance in deck order and a fresh seed in a deck of other instances would give another die. The same transient gives the die's currents at trim 01 and 0.35 V. The two methods part by a fixed amount on every die, because the transient reads its currents 100 to 200 ps into a pulse, so the fit fails when the nominal pump deck parts from seed 0's operating points by more than 3 %, or a die's transient parts from its own operating points by more than 1 % beyond the nominal die's gap, which a deck of another die would show.
 
 `Parameters::read` accepts a table with all three dies or with none, and a table with a die's line missing, garbled or unknown fails with its file and line. `model_rows` requires the dies. `Parameters::with_die` gives the loop with a die's pump and zero-charge phase in place of the nominal die's.
 
@@ -74,7 +74,7 @@ The zero-charge phase that the pump deck measures on a die already holds the ove
 
     Q = −(I_up·(τ + max(φ0, 0)) − I_dn·(τ + max(−φ0, 0)))
 
-with τ the reset delay. A die then settles at its own φ0 whatever its currents. Adding the overlap to φ0 instead would count it twice, for example 5.0 ps at 10 % mismatch and 50 ps. The release of `hold` takes the pulses' and the correction's charge in phase out of the measured release charge in the same way.
+with τ the reset delay and the currents of the present trim. A die then settles at its own φ0 whatever its currents. Adding the overlap to φ0 instead would count it twice, for example 5.0 ps at 10 % mismatch and 50 ps. The release of `hold` takes the pulses' and the correction's charge in phase out of the measured release charge in the same way.
 
 ## Tests
 
@@ -87,11 +87,12 @@ with τ the reset delay. A die then settles at its own φ0 whatever its currents
 | Divider | exactly N ring edges between `div` edges for N = 13 to 26, the divider delay after the ring edge, and `div` high for four ring cycles |
 | Clock switch | a hand-over both ways between running clocks with no pulse shorter than half the ring's period, and no move to the reference while the ring is stopped |
 | Filter | charge I·t and the step I·R·C1/(C1 + C2), steps that add up, the hold's time constant, and the rail |
-| Parameter table | the tt table and a complete table of test values read in their units, the pump's currents between their points, and 22 broken tables fail with their file and line, six of them in a die's lines. A table without dies reads where they are optional and fails where they are required |
+| Parameter table | the tt table and a complete table of test values read in their units, every trim's currents among them, the pump's currents between their points, and 25 broken tables fail with their file and line: seven of them in a die's lines, a pump without trim 11, a die without trim 00, and trim 01's current under its name from before the trims. A table without dies reads where they are optional and fails where they are required. A band table gives trim 01 alone and fails at any other trim |
 | Mismatch, closed form | with I_up = 1.1·I_dn and τ = 50 ps, the pulses' net charge at 0 and ±10 ps and the correction at 0, −16 and +9 ps and with the currents swapped, to 1e-21 C |
 | Mismatch, pulses alone | with the correction cancelled by a steady current, the loop settles where the later up pulse of τ balances the down pulse, −τ·(I_up − I_dn)/I_dn = −5.0 ps, within 0.2 ps |
 | Mismatch, a die's own phase | the same die settles at its zero-charge phase of 0, −16 and +9 ps within 0.2 ps, and at −16 ps the overlap's −5.0 ps and the correction's 0.44 fC / 40 µA = 11.0 ps add to it |
-| Mismatch, dies | a die's pump and phase replace the nominal die's, the sweep of every die follows each die's current, and the worst die of each row is picked in both orders and the first on a tie |
+| Pump at each trim | the loop pumps the complete table's own currents at each of the four trims, which are not trim 01 scaled, and a loop from a band table fails at trim 10 |
+| Mismatch, dies | a die's pump and phase replace the nominal die's at every trim, the sweep of every die follows each die's current, and the worst die of each row is picked in both orders and the first on a tie |
 | Crossover, C2 = 0 | \|G\| = 1 at 10 MHz and a phase margin of atan(ωRC1) − ωT/2, 72.03° (79.23° before the delay) |
 | Crossover with C2 | \|G\| = 1 and atan(ωRC1) − atan(ωRC1C2/(C1 + C2)) − ωT/2 at the crossover found |
 | Band gain and lock point | the slope b + 2cv of a parabola through three points, and the lock vctrl and mean current of a straight band with a sloping pump |
@@ -119,7 +120,7 @@ which starts the loop locked at N = 26 in band 14 and prints `div` minus the ref
 
 The table must hold the mismatch dies. The copy in `params/tt.txt` was written before the fit measured them, so `model_rows` stops on it with "no 'low_die_seed'" until it is copied again from `make model CORNER=tt`. The table that the model bench fits at each corner holds them.
 
-The loop is the linear charge-pump loop at each lock point. The pump's current is the mean of up and down at the lock vctrl. The ring's gain is the slope of the band's curve at that vctrl, which for three points is the derivative of the parabola through them. The open-loop gain is
+The loop is the linear charge-pump loop at each lock point. The pump's current is the mean of up and down at the lock vctrl and trim 01, the logic's trim after reset. The ring's gain is the slope of the band's curve at that vctrl, which for three points is the derivative of the parabola through them. The open-loop gain is
 
     G(s) = I·K·Z(s) / (N·s) · e^(−sT/2),   Z(s) = (1 + sRC1) / (s·(C1 + C2)·(1 + sR·C1C2/(C1 + C2)))
 
@@ -244,7 +245,7 @@ The planted fault `tests/faults/ref_monitor_toggle.patch` makes the monitor samp
 
 ## Limits of the model
 
-The model takes every figure from the block runs of `benches/fit.sh` at its corner. Only the ring moves with the supply and the temperature; the pump, `vmid`, the PFD and the divider keep the table's values. The pump's charge beyond its current pulses is added at the end of each pair of pulses, which gives the static offset but not the ripple. The band curves between the measured codes come from a fit in which the band bank's capacitors add, and the ring's gain over a band comes from seven points from 0.20 to 0.50 V.
+The model takes every figure from the block runs of `benches/fit.sh` at its corner. Only the ring moves with the supply and the temperature; the pump, `vmid`, the PFD and the divider keep the table's values. The zero-charge phase, the reset delay and the release charge are measured at trim 01, and the model keeps them at every trim. The pump's charge beyond its current pulses is added at the end of each pair of pulses, which gives the static offset but not the ripple. The band curves between the measured codes come from a fit in which the band bank's capacitors add, and the ring's gain over a band comes from seven points from 0.20 to 0.50 V.
 
 ## Comparison with the transistor loop
 
@@ -267,7 +268,7 @@ The logic bench and this bench share their harness (`tb/harness.hpp`), the slipp
 | Header settling | From power-up, every band's frequency is multiplied by 1 − e^(−t/τ). The ring starts from zero, a bound on the real start, where the header's gate begins at the supply with the header off. The bench switches this on for a run (`settle_header_from`), and the logic bench leaves it off. | `header_time_constant` |
 | Supply | Every band's frequency is multiplied by 1 + k·ΔV, where k is the pushing over 6.5 GHz and ΔV follows a piecewise-linear profile of steps and ramps. | `supply_pushing` |
 | Temperature | The same with the drift per kelvin and a temperature profile. | `temperature_drift`, `temperature` |
-| Pump | Up and down currents follow vctrl, linear between 0.20, 0.35 and 0.50 V and held beyond. As an option, both are scaled so that (up − down)/mean at 0.35 V is the worst mismatch seed's. | `pump_*_current_at_0.20`, `pump_*_current_at_0.50`, `pump_mismatch_worst` |
+| Pump | Up and down currents follow vctrl at the logic's trim, linear between 0.20, 0.35 and 0.50 V and held beyond. As an option, both are scaled so that (up − down)/mean at 0.35 V and trim 01 is the worst mismatch die's. | `pump_*_current_trim_*_at_*`, `pump_mismatch_worst` |
 | Release of `hold` | For ten reference cycles after `hold` falls, the pump adds the measured net charge per cycle as a steady current. | `hold_release_charge` |
 
 Only the ring moves with the supply and the temperature. The pump, `vmid`, the PFD and the divider keep the table's values.
