@@ -358,6 +358,7 @@ Parameters Parameters::read_band(const std::string& path)
     // Leave the parts that the step never uses idle
     const BandCurve& curve = parameters.bands[target];
     parameters.pump.set_flat(nominal_trim, up, down);
+    parameters.pump_up_current = up;
     parameters.vmid = curve.vctrl[curve.vctrl.size() / 2];
     parameters.hold_time_constant = 10 * parameters.filter_resistance * parameters.filter_c1;
     parameters.lock_window_narrow = parameters.lock_window_wide = 1 / parameters.reference_frequency;
@@ -369,6 +370,7 @@ Parameters Parameters::with_die(const Die& die) const
 {
     Parameters result = *this;
     result.pump = die.pump;
+    result.pump_up_current = die.pump.up[nominal_trim][1];
     result.zero_charge_phase = die.zero_charge_phase;
     result.dies.clear();
     return result;
@@ -427,6 +429,7 @@ Parameters Parameters::read(const std::string& path, DieLines die_lines)
     for (const Count& count : counts)
         table.find(count.name);
     require_pump(table, "pump_", parameters.pump);
+    parameters.pump_up_current = parameters.pump.up[nominal_trim][1];
     for (int band = 0; band < band_count; ++band) {
         const BandCurve& curve = parameters.bands[band];
         if (curve.vctrl.size() < 3)

@@ -57,8 +57,10 @@ struct Parameters {
     double filter_c1 = 0;
     double filter_c2 = 0;
 
-    // Pump of the nominal die at every trim and level
+    // Pump of the nominal die at every trim and level, and its up current at trim 01 and 0.35 V
+    // as read, for the testbenches that scale a charge by it
     PumpCurrents pump;
+    double pump_up_current = 0;
     double pump_mismatch_worst = 0;  // (up - down) / mean, signed
     int pump_mismatch_seed = 0;
 

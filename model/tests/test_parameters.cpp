@@ -34,6 +34,7 @@ void add_parameter_tests(Suite& suite, const std::string& table, const std::stri
         expect_near(pump.down[3][1], 60.71e-6, 1e-12, "pump_down_current_trim_11_at_0.35");
         for (int trim = 0; trim < model::trim_count; ++trim)
             expect(pump.measured[trim], std::string("trim ") + model::trim_names[trim] + " not marked as read");
+        expect_near(parameters.pump_up_current, 41.7e-6, 1e-12, "up current at trim 01 and 0.35 V");
         expect_near(parameters.pump_mismatch_worst, -0.016, 1e-12, "pump_mismatch_worst");
         expect(parameters.pump_mismatch_seed == 7, "pump_mismatch_seed " + std::to_string(parameters.pump_mismatch_seed));
         expect_near(parameters.header_time_constant, 0.5e-6, 1e-15, "header_time_constant");
