@@ -14,6 +14,7 @@ vmid_target=0.35
 step_mv=20
 
 [ -x "$measure/mismatch" ] || { echo "bias: $measure/mismatch is missing, build it with make measure" >&2; exit 1; }
+source "$root/benches/dies.sh"
 
 cd "$dir"
 log() { echo "bias: $*" >&2; }
@@ -37,45 +38,8 @@ log "corner $corner at $vdd V and ${SIGNOFF_TEMP:-} C, $seeds seeds"
 # Dies
 
 # Write each seed's die as a subcircuit of its own (bias_seedN) with its offsets as numbers, so
-# that the dies can share one deck. ngspice draws agauss() instance by instance, so a second
-# instance in a deck would get other offsets than its seed gives it alone. The offsets are read
-# from the expanded listing of a deck that holds the die alone under its seed, as the ramp decks do.
-die() {
-    local seed=$1
-    {
-        echo "portile bias, offsets of seed $seed"
-        echo ".option seed=$seed"
-        echo ".include $header"
-        echo ".include bias_mismatch.sp"
-        echo ".param mismatch=1"
-        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
-        echo ".control"
-        echo "listing e"
-        echo "quit"
-        echo ".endc"
-        echo ".end"
-    } > "offsets_$seed.sp"
-    ngspice -b "offsets_$seed.sp" > "offsets_$seed.log" 2>&1 || true
-    awk '{ for (i = 1; i < NF; i++) { if ($i ~ /^n\.xbias\./) device = substr($i, 9); if ($i == "delvtrand=" && device != "") print device, $(i + 1) } device = "" }' \
-        "offsets_$seed.log" > "offsets_$seed.txt"
-
-    # Copy the bias with each device's offset in place of its draw
-    awk -v seed="$seed" '
-        FILENAME == ARGV[1] { offset[$1] = $2; drawn++; next }
-        tolower($1) == ".subckt" && tolower($2) == "bias" { inside = 1; $2 = "bias_seed" seed; print; next }
-        !inside { next }
-        tolower($1) == ".ends" { print ".ends bias_seed" seed; inside = 0; next }
-        /^[^*+]/ { device = tolower($1) }
-        /delvtrand=\{/ {
-            if (!(device in offset)) { printf "bias: no offset for %s\n", device > "/dev/stderr"; exit 1 }
-            sub(/delvtrand=\{[^}]*\}/, "delvtrand=" offset[device]); written++
-        }
-        { print }
-        END { if (written != drawn || written == 0) { printf "bias: %d of %d offsets written\n", written, drawn > "/dev/stderr"; exit 1 } }' \
-        "offsets_$seed.txt" bias_mismatch.sp > "die_$seed.sp" || { log "no offsets for seed $seed, see $PWD/offsets_$seed.log"; exit 1; }
-}
-
-for seed in $(seq 1 "$seeds"); do die "$seed"; done
+# that the dies can share one deck
+dies_write bias_mismatch.sp bias $(seq 1 "$seeds")
 log "offsets of seeds 1 to $seeds written, $(wc -l < offsets_1.txt) devices a die"
 
 # Operating points
@@ -138,28 +102,8 @@ group() {
     cat "$name.part" >> operating_points.txt
 }
 
-# Run the dies in one deck, and split a group whose deck fails into halves, down to single dies,
-# so that a die that does not converge beside others is still read. A die that fails alone stops
-# the bench.
-operating_points() {
-    local name=$1 half
-    shift
-    if group "$name" "$@"; then
-        log "operating points of seeds $* in $name"
-        return
-    fi
-    if (( $# == 1 )); then
-        log "no operating point for seed $1, see $PWD/$name.log"
-        exit 1
-    fi
-    log "no operating point for seeds $* together in $name, split in two"
-    half=$(( $# / 2 ))
-    operating_points "${name}a" "${@:1:half}"
-    operating_points "${name}b" "${@:half + 1}"
-}
-
 : > operating_points.txt
-operating_points points $(seq 0 "$seeds")
+dies_split group points $(seq 0 "$seeds")
 
 # Supply ramps
 

@@ -1,0 +1,88 @@
+# Mismatch dies shared by the benches
+#
+# A die is the set of threshold offsets that dies_write draws for a seed. ngspice draws agauss()
+# instance by instance in deck order, so the same seed gives other offsets in a deck with other
+# instances or another order. A die therefore carries its offsets as numbers, in subcircuits of
+# its own (bias_seed3, pump_seed3 and so on) that any deck can include, beside other dies.
+#
+# The caller defines log() and sets header to the corner's header.
+
+# Tell whether an ngspice log holds an error
+dies_failed() {
+    grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated|iteration limit" "$1"
+}
+
+# Write die_SEED.sp for each seed, with a copy of each named subcircuit of the mismatch netlist
+# (from measure/bin/mismatch) whose draws are replaced by the seed's offsets. The offsets are read
+# from the expanded listing of a deck that holds one instance of each subcircuit, in the order
+# given, under the seed alone.
+dies_write() {
+    local netlist=$1 cells=$2 seed cell
+    shift 2
+    for seed in "$@"; do
+        {
+            echo "portile $cells, offsets of seed $seed"
+            echo ".option seed=$seed"
+            echo ".include $header"
+            echo ".include $netlist"
+            echo ".param mismatch=1"
+            for cell in $cells; do
+                awk -v cell="$cell" '
+                    { line = $0; sub(/[ \t]*\$.*$/, "", line) }
+                    tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; ports = ""; for (i = 3; i <= NF; i++) if ($i !~ /=/) ports = ports " " cell "_" $i; next }
+                    inside && /^\+/ { n = split(substr(line, 2), word, " "); for (i = 1; i <= n; i++) if (word[i] !~ /=/) ports = ports " " cell "_" word[i]; next }
+                    inside { print "x" cell ports " " cell; exit }' "$netlist"
+            done
+            echo ".control"
+            echo "listing e"
+            echo "quit"
+            echo ".endc"
+            echo ".end"
+        } > "offsets_$seed.sp"
+        ngspice -b "offsets_$seed.sp" > "offsets_$seed.log" 2>&1 || true
+        awk '{
+                for (i = 1; i < NF; i++) {
+                    if ($i ~ /^n\.x[a-z0-9_]*\./) { split($i, part, "."); device = substr(part[2], 2) " " part[3] }
+                    if ($i == "delvtrand=" && device != "") print device, $(i + 1)
+                }
+                device = ""
+            }' "offsets_$seed.log" > "offsets_$seed.txt"
+
+        # Copy each subcircuit with its devices' offsets in place of their draws
+        awk -v seed="$seed" -v cells="$cells" '
+            BEGIN { count = split(cells, list, " "); for (k = 1; k <= count; k++) wanted[list[k]] = 1 }
+            FILENAME == ARGV[1] { offset[$1, $2] = $3; drawn++; next }
+            tolower($1) == ".subckt" && (tolower($2) in wanted) { cell = tolower($2); $2 = cell "_seed" seed; print; next }
+            cell == "" { next }
+            tolower($1) == ".ends" { print ".ends " cell "_seed" seed; cell = ""; next }
+            /^[^*+]/ { device = tolower($1) }
+            /delvtrand=\{/ {
+                if (!((cell, device) in offset)) { printf "dies: no offset for %s in %s\n", device, cell > "/dev/stderr"; exit 1 }
+                sub(/delvtrand=\{[^}]*\}/, "delvtrand=" offset[cell, device]); written++
+            }
+            { print }
+            END { if (written != drawn || written == 0) { printf "dies: %d of %d offsets written\n", written, drawn > "/dev/stderr"; exit 1 } }' \
+            "offsets_$seed.txt" "$netlist" > "die_$seed.sp" || { log "no offsets for seed $seed, see $PWD/offsets_$seed.log"; exit 1; }
+    done
+}
+
+# Run a group of dies through a function that writes, runs and reads one deck of them (called
+# with a deck name and the seeds, and returning non-zero on failure). A group that fails is split
+# into halves, down to single dies, so that no die is dropped. A die that fails alone stops the
+# bench.
+dies_split() {
+    local runner=$1 name=$2 half
+    shift 2
+    if "$runner" "$name" "$@"; then
+        log "operating points of seeds $* in $name"
+        return
+    fi
+    if (( $# == 1 )); then
+        log "no operating point for seed $1, see $PWD/$name.log"
+        exit 1
+    fi
+    log "no operating point for seeds $* together in $name, split in two"
+    half=$(( $# / 2 ))
+    dies_split "$runner" "${name}a" "${@:1:half}"
+    dies_split "$runner" "${name}b" "${@:half + 1}"
+}
