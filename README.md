@@ -40,7 +40,7 @@ All figures below come from the CI run on a clean clone of commit 85ee17e (`.ci/
 | bias_start: seeds 0 to 8 that fail to start | 0 | 0 | 0 | 0 | bias bench, 5 ns and 1 µs supply ramps |
 | bias_vmid_supply (mV/mV) | 0.048 | 0.113 | 0.044 | ≤ 0.05 | bias bench, in `signoff/pending` at ss |
 
-The model's three loop rows are the worst over the nominal die and three dies with mismatch drawn on every device of the bias, PFD and pump: the seeds of lowest and of highest pump current and of the largest zero-charge phase (seeds 5, 6 and 2 at every corner). On the nominal die alone they are 8.74 to 10.37 MHz and 63.7° at tt.
+The model's three loop rows are the worst over the nominal die and three dies with mismatch drawn on every device of the bias, PFD and pump. The fit takes the three from the operating points of 32 dies at trim 01 and 0.35 V: the dies of lowest and of highest pump current and of the largest up-down mismatch, which stands for the worst zero-charge phase. In the CI run above they were three of eight seeds, seeds 5, 6 and 2 at every corner. On the nominal die alone they are 8.74 to 10.37 MHz and 63.7° at tt.
 
 | Closed-loop detail | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ which runs the Icarus reset test, the Verilator bench around the loop model, and
 
     make model CORNER=ff
 
-which builds the model and runs its tests, measures every block at the corner (`benches/fit.sh`: the oscillator's bands, the bias, PFD and pump over eight mismatch seeds, the PFD, the divider, the lock window, the hold, the header's settling, the supply pushing and the drift), and runs the model for the bandwidth, the phase margin, the relock and the review's cases. At tt it also estimates the jitter from device noise (`benches/noise.sh`). You run each block's bench at one corner with
+which builds the model and runs its tests, measures every block at the corner (`benches/fit.sh`: the oscillator's bands, the bias and pump at every trim over 32 mismatch dies, the PFD, the divider, the lock window, the hold, the header's settling, the supply pushing and the drift), and runs the model for the bandwidth, the phase margin, the relock and the review's cases. At tt it also estimates the jitter from device noise (`benches/noise.sh`). You run each block's bench at one corner with
 
     make blocks CORNER=ss
 
