@@ -68,3 +68,7 @@ The bench stays above its 15 minutes at ff after the three attempts below, and a
 | 3 (commits 44822e7 to 173de51) | the band fit's oscillator sweep replaced by the search's own runs | 1036 s at tt, 1066 and 928 s at ss and 1057 s at ff |
 
 The settling run is 160,000 steps at its cap, and 91 % of its time goes into evaluating its 650 transistors (the bias, PFD, pump and lock window). The ten-cycle run is 13,800 steps of the whole PLL at its 3 ps. Neither can shrink further without a longer step, fewer devices or a shorter settling run. The settling run is still moving when it ends: its phase error at tt falls from 25 ps at 75 ns to 4.6 ps at 275 ns and 2.8 ps at 395 ns, so a shorter run would move the static phase offset.
+
+## The band table through fit_band
+
+The bench's band table is now written by `fit_band` in `benches/fit.sh`, which takes the search's three points in place of its own sweep, so that the lines of the table are written in one place. The pump and divider decks are unchanged. One run at tt on commit 11641e1 (`fit_cores=1 signoff sim signoff/portile.toml loop --corner tt` under `/usr/bin/time`, one fit job at a time so that the bench held three cores) printed every figure of the CI run of commit 85ee17e at tt, and its band table differs only in its second comment line. It took 914 CPU-seconds (user and system) and 649 s of wall time, where the CI run's bench printed `cpu_seconds = 1185` on a busier machine. Of this, the pump and divider decks took 30.0 and 10.0 s.

@@ -217,3 +217,38 @@ At ss the seeds' up currents at 0.35 V moved by 0.06 to 0.13 %, because the deck
 ## Status
 
 Over its share. On commit 8beea67 the bench takes 1494 CPU-seconds at tt, 1249 at ss and 1437 at ff, against 600 a corner, where commit 3434280 took 1701, 1396 and 1510 on the same shared machine. With the fault's second run at tt, CI spends about 95 CPU-minutes on it in place of about 105. By time points the lock-window decks are now 42 % shorter and the seeds 24 to 27 % shorter at every corner. The band decks and the ring decks are each above half of the share on their own, and neither can be cut further without a coarser measurement. Every wait in them is the ring's settling or start, and every cycle after it is read.
+
+## The pump at every trim and 32 dies
+
+The fit now takes every pump current from the operating points of `benches/pump_dies.sh` (seed 0 and seeds 1 to 32, four trims, three levels, one job), and runs a transient only for each die that the model takes, for its zero-charge phase (`doc/notes/fit-pump-trims-dies.md`). The eight seeds' decks at 0.35 V with their second pairs, the model's dies' decks at 0.20 and 0.50 V and the nominal decks at 0.20 and 0.50 V are gone. Every run below is `fit_cores=3 signoff sim signoff/portile.toml model --corner CORNER` under `/usr/bin/time`, on a machine shared with other benches. The fit now logs each job's CPU, and the decks that went were timed by hand from the run before, one at a time.
+
+| Decks at tt | Commit 44025eb, count | CPU (s) | Time points | Commit 99f37a3, count | CPU (s) | Time points |
+|---|---|---|---|---|---|---|
+| `seed_*` | 21 | about 295 | 80689 | | | |
+| `pump_0.20`, `pump_0.50` | 2 | about 37 | 9818 | | | |
+| `dies` (33 dies, 396 operating points) | | | | 1 | 40.0 | |
+| `die_SEED` | | | | 3 | 46.1 | 11527 |
+| `band_CODE` | 12 | | | 12 | 428.9 | |
+| `window_*` | 4 | | | 4 | 166.9 | |
+| other fit decks | | | | | 206.0 | |
+| whole bench (user and system) | | 1795 | | | 1299 | |
+| of which the fit, the noise estimate, the cases (bench log) | | 1315, 421, 56 | | | 902, 346, 49 | |
+| the bench's own `cpu_seconds` | | 1792 | | | 1297 | |
+
+The hand-timed decks of the run of commit 44025eb took 18.5 s for a seed's deck of six cycles, 5.0 s for a second pair and 31.5 s for the nominal deck at 0.35 V, so the 23 decks that went took about 330 s and the four jobs that came took 86 s. The rest of the fall is the machine's load, which moved the unchanged noise decks by 75 s. The bench took 743 and 566 s of wall time.
+
+### Figures at tt
+
+Every row keeps its status. The bandwidth rows moved because the model's dies are now the extremes of 32 dies in place of 8: the low die's down current at trim 01 and 0.35 V went from 37.75 µA (seed 5) to 34.35 µA (seed 12), and the high die's from 48.41 µA (seed 6) to 57.78 µA (seed 20), and the crossover follows the pump current. On the nominal die the rows are 8.732 to 10.39 MHz and 63.7°, against 8.74 to 10.37 MHz and 63.7° before, where the nominal currents moved from the transient's 42.77 and 43.22 µA to the operating point's 43.17 and 43.16 µA.
+
+| Figure | Commit 44025eb | Commit 99f37a3 |
+|---|---|---|
+| bandwidth_low (MHz) | 7.788 (seed 5) | 7.046 (seed 12) |
+| bandwidth_high (MHz) | 11.57 (seed 6) | 13.6 (seed 20) |
+| phase_margin (deg) | 62.29 (seed 6) | 59.62 (seed 20) |
+| relock (µs) | 2.592 | 2.592 |
+| jitter (ps) | 1.359 | 1.357 |
+| `pump_mismatch_worst` (%) | −2.344 (seed 4) | +1.639 (seed 20) |
+| `cases_failed` | 2 | 2 |
+
+The logic bench (`bash tb/logic_bench.sh`) with the new `model/params/tt.txt` printed `failures = 0`.
