@@ -252,3 +252,28 @@ Every row keeps its status. The bandwidth rows moved because the model's dies ar
 | `cases_failed` | 2 | 2 |
 
 The logic bench (`bash tb/logic_bench.sh`) with the new `model/params/tt.txt` printed `failures = 0`.
+
+### ss and ff
+
+The bench was run once at ss and once at ff on commit 99f37a3 after the run at tt, one at a time. No run of commit 44025eb was made at these corners, so the figures are set beside those of the CI run of commit 85ee17e, whose fit, noise and model sources are those of commit 44025eb.
+
+| Figure | ss, CI run of 85ee17e | ss, commit 99f37a3 | ff, CI run of 85ee17e | ff, commit 99f37a3 |
+|---|---|---|---|---|
+| bandwidth_low (MHz) | 7.459 (seed 5) | 6.887 (seed 12) | 7.914 (seed 5) | 7.029 (seed 12) |
+| bandwidth_high (MHz) | 10.99 (seed 6) | 12.39 (seed 20) | 12.35 (seed 6) | 15.07 (seed 20), missed |
+| phase_margin (deg) | 59.93 (seed 6) | 57.39 (seed 20) | 62.79 (seed 6) | 60.59 (seed 20) |
+| relock (µs) | 2.592 | 2.592 | 2.336 | 2.336 |
+| `cases_failed` | 3 | 3 | 5 | 5 |
+| nominal die's bandwidth (MHz) and margin (deg) | | 8.072 to 10.08, 61.52 | | 9.026 to 10.85, 63.67 |
+| CPU of the bench (s), user and system | 1447 (`cpu_seconds`) | 1027 | 1472 (`cpu_seconds`) | 1277 |
+| the fit's jobs: `dies`, `die_SEED`, `band_CODE`, `window_*` (s) | | 40.8, 36.4 (2), 479.9, 173.4 | | 49.9, 66.2 (3), 608.1, 209.6 |
+
+The review cases fail the same cases as in the CI run at both corners. At ff `bandwidth_high` went from met to missed, because the high die of 32 (seed 20) runs its pump at 75.49 µA against the nominal die's 53.38 µA at trim 01 and 0.35 V, 41 % above it, where the highest of eight seeds ran 13 % above (`doc/notes/model-bandwidth-high-ff.md`). The bench took 402 s of wall time at ss and 484 s at ff.
+
+## Attempts on the bench's share, continued
+
+| Attempt | Commit | CPU at tt (s) | Kept |
+|---|---|---|---|
+| 6. Pump currents of every trim and level from operating points of 33 dies in one job, transients only for the model's dies | 99f37a3 | 1299 (1795 for commit 44025eb in the same session) | yes |
+
+The bench is still over its share of 600 CPU-seconds a corner. The band decks alone take 429 to 608 s and the lock-window decks 167 to 210 s of the fit's jobs.
