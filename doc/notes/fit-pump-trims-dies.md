@@ -33,4 +33,4 @@ The fit fails when the nominal deck parts from seed 0 by more than 3 %, or a die
 | `high_die` | 20 | 58.73, 57.78 | 3.65 |
 | `offset_die` | 20 | as `high_die`, with the largest mismatch (+1.64 %) | 3.65 |
 
-The eight seeds of the old fit gave seeds 5, 6 and 2 (37.75, 48.41 and 47.55 µA down), so the 32 dies reach 9 % lower and 19 % higher currents, and the bandwidth rows widen with them (`doc/notes/ci-time-model.md`). The largest mismatch at trim 01 and 0.35 V is +1.64 % from the operating points, where the transients of the eight seeds gave −2.34 %. The old note on operating points of many copies in `doc/notes/ci-time-model.md` found the same shift of the two methods.
+The eight seeds of the old fit gave seeds 5, 6 and 2 (37.75, 48.41 and 47.55 µA down), so the 32 dies reach 9 % lower and 19 % higher currents, and the bandwidth rows widen with them (`doc/notes/ci-time-model.md`). The largest mismatch at trim 01 and 0.35 V is +1.64 % from the operating points, where the transients of the eight seeds gave −2.34 %. The offset die that it picks has a zero-charge phase of 3.65 ps, where seed 2 had 9.61 ps, so the static match does not find the die of the worst phase (`doc/notes/model-bandwidth-high-ff.md`). The old note on operating points of many copies in `doc/notes/ci-time-model.md` found the same shift of the two methods.
