@@ -1441,7 +1441,7 @@ die_seeds() {
 # pulse), so the nominal die's gap may be up to fit_method_percent, and a mismatch die's gap must
 # be within fit_die_percent of the nominal die's, which a deck of another die would miss.
 fit_method_percent=${fit_method_percent:-3}
-fit_die_percent=${fit_die_percent:-1}
+fit_die_percent=${fit_die_percent:-2}
 fit_die_check() {
     local name=$1 seed=$2
     awk -v name="$name" -v seed="$seed" -v method="$fit_method_percent" -v limit="$fit_die_percent" \

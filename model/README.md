@@ -66,7 +66,7 @@ The fit runs `benches/pump_dies.sh` on the bias and the pump of the nominal die 
 | `high_die` | highest down current |
 | `offset_die` | largest \|up − down\|/mean, for the worst zero-charge phase |
 
-One seed can stand for more than one die. The static match leaves out the PFD's skew and the pump's switching charge, so the offset die need not be the die of the worst zero-charge phase (`doc/notes/model-bandwidth-high-ff.md`). The zero-charge phase comes only from a transient, so the fit runs the pump deck of each chosen die at trim 01 and 0.35 V. The deck includes the die's own subcircuits, written with its offsets as numbers, because ngspice draws `agauss()` instance by instance in deck order and a fresh seed in a deck of other instances would give another die. The same transient gives the die's currents at trim 01 and 0.35 V. The two methods part by a fixed amount on every die, because the transient reads its currents 100 to 200 ps into a pulse, so the fit fails when the nominal pump deck parts from seed 0's operating points by more than 3 %, or a die's transient parts from its own operating points by more than 1 % beyond the nominal die's gap, which a deck of another die would show.
+One seed can stand for more than one die. The static match leaves out the PFD's skew and the pump's switching charge, so the offset die need not be the die of the worst zero-charge phase (`doc/notes/model-bandwidth-high-ff.md`). The zero-charge phase comes only from a transient, so the fit runs the pump deck of each chosen die at trim 01 and 0.35 V. The deck includes the die's own subcircuits, written with its offsets as numbers, because ngspice draws `agauss()` instance by instance in deck order and a fresh seed in a deck of other instances would give another die. The same transient gives the die's currents at trim 01 and 0.35 V. The two methods part by a fixed amount on every die, because the transient reads its currents 100 to 200 ps into a pulse, so the fit fails when the nominal pump deck parts from seed 0's operating points by more than 3 %, or a die's transient parts from its own operating points by more than 2 % beyond the nominal die's gap, which a deck of another die would show.
 
 `Parameters::read` accepts a table with all three dies or with none, and a table with a die's line missing, garbled or unknown fails with its file and line. `model_rows` requires the dies. `Parameters::with_die` gives the loop with a die's pump and zero-charge phase in place of the nominal die's.
 

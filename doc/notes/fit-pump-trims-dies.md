@@ -22,7 +22,7 @@ The transient reads its currents 100 to 200 ps into a pulse, and the operating p
 | seed 12, `die_12` | 33.6185 against 34.1105 µA (−1.44 %) | 34.3779 against 34.3473 µA (+0.09 %) |
 | seed 20, `die_20` | 58.4078 against 58.7311 µA (−0.55 %) | 57.8467 against 57.7762 µA (+0.12 %) |
 
-The fit fails when the nominal deck parts from seed 0 by more than 3 %, or a die parts from its own operating points by more than 1 % beyond the nominal die's gap. The dies above lie 0.53 and 0.36 % from it. A deck that ran another die would part by about the dies' own spread, which is 11.4 % (one sigma of the down current at trim 01 and 0.35 V as a share of its mean) at tt over the 32 dies.
+The fit fails when the nominal deck parts from seed 0 by more than 3 %, or a die parts from its own operating points by more than 2 % beyond the nominal die's gap. The dies above lie 0.53 and 0.36 % from it, and in the runs at ss and ff on the same commit the dies lay at most 0.79 % from it (seed 20 at ss) and the nominal deck at most 0.56 % from seed 0. A deck that ran another die would part by about the dies' own spread, which is 11.4 % (one sigma of the down current at trim 01 and 0.35 V as a share of its mean) at tt over the 32 dies.
 
 ## The model's dies at tt
 
