@@ -227,7 +227,7 @@ The fit now takes every pump current from the operating points of `benches/pump_
 | `seed_*` | 21 | about 295 | 80689 | | | |
 | `pump_0.20`, `pump_0.50` | 2 | about 37 | 9818 | | | |
 | `dies` (33 dies, 396 operating points) | | | | 1 | 40.0 | |
-| `die_SEED` | | | | 3 | 46.1 | 11527 |
+| `die_SEED` (with one second pair) | | | | 3 | 46.1 | 11527 |
 | `band_CODE` | 12 | | | 12 | 428.9 | |
 | `window_*` | 4 | | | 4 | 166.9 | |
 | other fit decks | | | | | 206.0 | |
@@ -235,7 +235,7 @@ The fit now takes every pump current from the operating points of `benches/pump_
 | of which the fit, the noise estimate, the cases (bench log) | | 1315, 421, 56 | | | 902, 346, 49 | |
 | the bench's own `cpu_seconds` | | 1792 | | | 1297 | |
 
-The hand-timed decks of the run of commit 44025eb took 18.5 s for a seed's deck of six cycles, 5.0 s for a second pair and 31.5 s for the nominal deck at 0.35 V, so the 23 decks that went took about 330 s and the four jobs that came took 86 s. The rest of the fall is the machine's load, which moved the unchanged noise decks by 75 s. The bench took 743 and 566 s of wall time.
+The hand-timed decks of the run of commit 44025eb took 18.5 s for a seed's deck of six cycles, 5.0 s for a second pair and 31.5 s for the nominal deck at 0.35 V, so the 23 decks that went took about 330 s and the jobs that came (the operating points and three transient decks) took 86 s. The rest of the fall is the machine's load, which moved the unchanged noise decks by 75 s. The bench took 743 and 566 s of wall time.
 
 ### Figures at tt
 
