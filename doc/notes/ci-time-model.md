@@ -217,3 +217,63 @@ At ss the seeds' up currents at 0.35 V moved by 0.06 to 0.13 %, because the deck
 ## Status
 
 Over its share. On commit 8beea67 the bench takes 1494 CPU-seconds at tt, 1249 at ss and 1437 at ff, against 600 a corner, where commit 3434280 took 1701, 1396 and 1510 on the same shared machine. With the fault's second run at tt, CI spends about 95 CPU-minutes on it in place of about 105. By time points the lock-window decks are now 42 % shorter and the seeds 24 to 27 % shorter at every corner. The band decks and the ring decks are each above half of the share on their own, and neither can be cut further without a coarser measurement. Every wait in them is the ring's settling or start, and every cycle after it is read.
+
+## The pump at every trim and 32 dies
+
+The fit now takes every pump current from the operating points of `benches/pump_dies.sh` (seed 0 and seeds 1 to 32, four trims, three levels, one job), and runs a transient only for each die that the model takes, for its zero-charge phase (`doc/notes/fit-pump-trims-dies.md`). The eight seeds' decks at 0.35 V with their second pairs, the model's dies' decks at 0.20 and 0.50 V and the nominal decks at 0.20 and 0.50 V are gone. Every run below is `fit_cores=3 signoff sim signoff/portile.toml model --corner CORNER` under `/usr/bin/time`, on a machine shared with other benches. The fit now logs each job's CPU, and the decks that went were timed by hand from the run before, one at a time.
+
+| Decks at tt | Commit 44025eb, count | CPU (s) | Time points | Commit 99f37a3, count | CPU (s) | Time points |
+|---|---|---|---|---|---|---|
+| `seed_*` | 21 | about 295 | 80689 | | | |
+| `pump_0.20`, `pump_0.50` | 2 | about 37 | 9818 | | | |
+| `dies` (33 dies, 396 operating points) | | | | 1 | 40.0 | |
+| `die_SEED` (with one second pair) | | | | 3 | 46.1 | 11527 |
+| `band_CODE` | 12 | | | 12 | 428.9 | |
+| `window_*` | 4 | | | 4 | 166.9 | |
+| other fit decks | | | | | 206.0 | |
+| whole bench (user and system) | | 1795 | | | 1299 | |
+| of which the fit, the noise estimate, the cases (bench log) | | 1315, 421, 56 | | | 902, 346, 49 | |
+| the bench's own `cpu_seconds` | | 1792 | | | 1297 | |
+
+The hand-timed decks of the run of commit 44025eb took 18.5 s for a seed's deck of six cycles, 5.0 s for a second pair and 31.5 s for the nominal deck at 0.35 V, so the 23 decks that went took about 330 s and the jobs that came (the operating points and three transient decks) took 86 s. The rest of the fall is the machine's load, which moved the unchanged noise decks by 75 s. The bench took 743 and 566 s of wall time.
+
+### Figures at tt
+
+Every row keeps its status. The bandwidth rows moved because the model's dies are now the extremes of 32 dies in place of 8: the low die's down current at trim 01 and 0.35 V went from 37.75 µA (seed 5) to 34.35 µA (seed 12), and the high die's from 48.41 µA (seed 6) to 57.78 µA (seed 20), and the crossover follows the pump current. On the nominal die the rows are 8.732 to 10.39 MHz and 63.7°, against 8.74 to 10.37 MHz and 63.7° before, where the nominal currents moved from the transient's 42.77 and 43.22 µA to the operating point's 43.17 and 43.16 µA.
+
+| Figure | Commit 44025eb | Commit 99f37a3 |
+|---|---|---|
+| bandwidth_low (MHz) | 7.788 (seed 5) | 7.046 (seed 12) |
+| bandwidth_high (MHz) | 11.57 (seed 6) | 13.6 (seed 20) |
+| phase_margin (deg) | 62.29 (seed 6) | 59.62 (seed 20) |
+| relock (µs) | 2.592 | 2.592 |
+| jitter (ps) | 1.359 | 1.357 |
+| `pump_mismatch_worst` (%) | −2.344 (seed 4) | +1.639 (seed 20) |
+| `cases_failed` | 2 | 2 |
+
+The logic bench (`bash tb/logic_bench.sh`) with the new `model/params/tt.txt` printed `failures = 0`.
+
+### ss and ff
+
+The bench was run once at ss and once at ff on commit 99f37a3 after the run at tt, one at a time. No run of commit 44025eb was made at these corners, so the figures are set beside those of the CI run of commit 85ee17e, whose fit, noise and model sources are those of commit 44025eb.
+
+| Figure | ss, CI run of 85ee17e | ss, commit 99f37a3 | ff, CI run of 85ee17e | ff, commit 99f37a3 |
+|---|---|---|---|---|
+| bandwidth_low (MHz) | 7.459 (seed 5) | 6.887 (seed 12) | 7.914 (seed 5) | 7.029 (seed 12) |
+| bandwidth_high (MHz) | 10.99 (seed 6) | 12.39 (seed 20) | 12.35 (seed 6) | 15.07 (seed 20), missed |
+| phase_margin (deg) | 59.93 (seed 6) | 57.39 (seed 20) | 62.79 (seed 6) | 60.59 (seed 20) |
+| relock (µs) | 2.592 | 2.592 | 2.336 | 2.336 |
+| `cases_failed` | 3 | 3 | 5 | 5 |
+| nominal die's bandwidth (MHz) and margin (deg) | | 8.072 to 10.08, 61.52 | | 9.026 to 10.85, 63.67 |
+| CPU of the bench (s), user and system | 1447 (`cpu_seconds`) | 1027 | 1472 (`cpu_seconds`) | 1277 |
+| the fit's jobs: `dies`, `die_SEED`, `band_CODE`, `window_*` (s) | | 40.8, 36.4 (2), 479.9, 173.4 | | 49.9, 66.2 (3), 608.1, 209.6 |
+
+The review cases fail the same cases as in the CI run at both corners. At ff `bandwidth_high` went from met to missed, because the high die of 32 (seed 20) runs its pump at 75.49 µA against the nominal die's 53.38 µA at trim 01 and 0.35 V, 41 % above it, where the highest of eight seeds ran 13 % above (`doc/notes/model-bandwidth-high-ff.md`). The bench took 402 s of wall time at ss and 484 s at ff.
+
+## Attempts on the bench's share, continued
+
+| Attempt | Commit | CPU at tt (s) | Kept |
+|---|---|---|---|
+| 6. Pump currents of every trim and level from operating points of 33 dies in one job, transients only for the model's dies | 99f37a3 | 1299 (1795 for commit 44025eb in the same session) | yes |
+
+The bench is still over its share of 600 CPU-seconds a corner. The band decks alone take 429 to 608 s and the lock-window decks 167 to 210 s of the fit's jobs.
