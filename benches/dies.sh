@@ -40,6 +40,10 @@ dies_write() {
             echo ".end"
         } > "offsets_$seed.sp"
         ngspice -b "offsets_$seed.sp" > "offsets_$seed.log" 2>&1 || true
+        if dies_failed "offsets_$seed.log"; then
+            log "no offsets for seed $seed, see $PWD/offsets_$seed.log"
+            exit 1
+        fi
         awk '{
                 for (i = 1; i < NF; i++) {
                     if ($i ~ /^n\.x[a-z0-9_]*\./) { split($i, part, "."); device = substr(part[2], 2) " " part[3] }

@@ -12,11 +12,12 @@ measure=$root/build/measure/bin
 
 target_ghz=6.5
 reference_hz=250e6
-seeds=8
+dies=32
+trims="00 01 10 11"
+levels="0.20 0.35 0.50"
 
 source "$root/benches/fit.sh"
 fit_tools
-[ -x "$measure/mismatch" ] || { echo "pump: $measure/mismatch is missing, build it with make" >&2; exit 1; }
 
 cd "$dir"
 log() { echo "pump: $*" >&2; }
@@ -166,12 +167,8 @@ log "oscillator took $(cpu_children) s of CPU"
 # Write a pump deck whose divider edges follow the given offsets (ps), from a netlist, with vctrl
 # forced through 1 ohm, or released from the force at 0.5 ns when free is set
 pump_run() {
-    local name=$1 vctrl=$2 offsets=$3 cells=$4 seed=$5 free=$6 body=$7
+    local name=$1 vctrl=$2 offsets=$3 cells=$4 free=$5 body=$6
     netlist=$cells pump_deck "$name" "$vctrl" "$offsets" pump "$body"
-    if [ -n "$seed" ]; then
-        # Give the seed ahead of the corner's header, because ngspice keeps the first seed option that it reads
-        sed -i "1a .option seed=$seed\n.param mismatch=1" "$name.sp"
-    fi
     if [ -n "$free" ]; then
         # Release with a smooth source, which sets no breakpoint and leaves the filter at vctrl
         sed -i 's/^rforce vctrl vctrl_force 1$/bforce vctrl vctrl_force i = v(vctrl, vctrl_force) * (1 - tanh((time - 0.5e-9) \/ 50e-12)) \/ 2/' "$name.sp"
@@ -212,9 +209,9 @@ print all
 # at most. The first cycle after the operating point already carries the settled charge within
 # 0.003 fC, so a pair needs no cycle ahead of it.
 zero_phase() {
-    local name=$1 vctrl=$2 cells=$3 seed=$4 low=${5:-0} attempt result
+    local name=$1 vctrl=$2 cells=$3 low=${4:-0} attempt result
     for attempt in 1 2 3 4 5 6; do
-        pump_run "$name" "$vctrl" "$low $((low + 5))" "$cells" "$seed" "" ".control
+        pump_run "$name" "$vctrl" "$low $((low + 5))" "$cells" "" ".control
 set wr_singlescale
 set wr_vecnames
 tran 2p 8.5n 0 5p
@@ -237,8 +234,8 @@ wrdata $name.txt i(vforce)
 # The first two cycles are taken, with their drift removed. Two cycles later the fundamental moved by
 # 1.6 % at most, against 5 % between steps of 2 and 1 ps.
 ripple() {
-    local name=$1 vctrl=$2 phase=$3 cells=$4 seed=$5
-    pump_run "$name" "$vctrl" "$phase $phase" "$cells" "$seed" free ".control
+    local name=$1 vctrl=$2 phase=$3 cells=$4
+    pump_run "$name" "$vctrl" "$phase $phase" "$cells" free ".control
 set wr_singlescale
 set wr_vecnames
 tran 2p 8.5n 0 2p
@@ -287,45 +284,102 @@ spur() {
         printf "%.2f", 20 * log(x) / log(10) }'
 }
 
-# Find the nominal zero-charge phase, and start the seeds' pairs from its pair
+# Find the nominal zero-charge phase, and start the worst die's pair from its pair
 cpu_start=$(cpu_children)
 pump_start "$vlock"
-offset=$(zero_phase nominal_phase "$vlock" "$netlist" "")
+offset=$(zero_phase nominal_phase "$vlock" "$netlist")
 start=$(awk -v o="$offset" 'BEGIN { printf "%d", 5 * int((o + 1000) / 5) - 1000 }')
-log "nominal: zero charge at $offset ps, the seeds' pairs start from $start ps"
+log "nominal: zero charge at $offset ps, the worst die's pair starts from $start ps"
 log "nominal lock took $(( $(cpu_children) - cpu_start )) s of CPU"
 
-# Repeat with each seed's mismatch on the bias, PFD and pump
+# Dies
+
+# Read the up and down currents of the bias and pump together over 32 dies at every trim and level,
+# from operating points
 cpu_start=$(cpu_children)
-"$measure/mismatch" "$netlist" mismatch.spice > mismatch.log
-worst_spur=""
-worst_offset=$offset
-worst_offset_seed=0
-for seed in $(seq 1 $seeds); do
-    seed_offset=$(zero_phase "seed_${seed}_phase" "$vlock" "$dir/mismatch.spice" "$seed" "$start")
-    read -r seed_first seed_second seed_peak seed_drift <<< "$(ripple "seed_${seed}_ripple" "$vlock" "$seed_offset" "$dir/mismatch.spice" "$seed")"
-    [ -n "$seed_drift" ] || { echo "pump: no ripple from $dir/seed_${seed}_ripple.txt" >&2; exit 1; }
-    seed_spur=$(spur "$seed_first" 1)
-    log "seed $seed: zero charge at $seed_offset ps, ripple $seed_peak mV, 250 MHz $seed_first uV, drift $seed_drift uV a cycle, spur $seed_spur dBc"
-    if [ -z "$worst_spur" ] || awk -v a="$seed_spur" -v b="$worst_spur" 'BEGIN { exit !(a > b) }'; then
-        worst_spur=$seed_spur; worst_seed=$seed; worst_peak=$seed_peak; worst_first=$seed_first
-    fi
-    if awk -v a="$seed_offset" -v b="$worst_offset" 'BEGIN { exit !(a * a > b * b) }'; then
-        worst_offset=$seed_offset; worst_offset_seed=$seed
-    fi
-done
-log "mismatch seeds took $(( $(cpu_children) - cpu_start )) s of CPU"
+mkdir -p dies
+(cd dies && bash "$root/benches/pump_dies.sh" --seeds "0-$dies" --trims "$trims" --levels "$levels" --out ../dies.txt)
+log "operating points of $dies dies took $(( $(cpu_children) - cpu_start )) s of CPU"
+
+# Fold the dies into figures: at each trim and level the nominal die's currents and match, and the
+# match's offset and 3 sigma over dies 1 to 32; at each trim the down current's 3 sigma over the
+# nominal die's, worst level; the range of vbp; and the die of largest |match| at trim 01 and 0.35 V
+awk -v dies="$dies" '
+    NR == 1 { next }
+    {
+        key = $2 "_v" $3; gsub(/\./, "", key)
+        if (!(key in seen)) { seen[key] = 1; order[++keys] = key; trim[key] = $2 }
+        if ($1 == 0) { up[key] = $4; down[key] = $5; match0[key] = $6 }
+        else { count[key]++; sum[key] += $6; squares[key] += $6 * $6; dsum[key] += $5; dsquares[key] += $5 * $5 }
+        if (lines++ == 0 || $7 < low) low = $7
+        if (lines == 1 || $7 > high) high = $7
+        if ($1 > 0 && $2 == "01" && $3 + 0 == 0.35) { a = ($6 < 0) ? -$6 : $6; if (a > worst_abs) { worst_abs = a; worst = $1; worst_match = $6 } }
+    }
+    END {
+        for (k = 1; k <= keys; k++) {
+            key = order[k]
+            if (count[key] != dies || !(key in up)) { printf "pump: %d dies at %s\n", count[key], key > "/dev/stderr"; exit 1 }
+            m = sum[key] / dies; sd = sqrt((squares[key] - dies * m * m) / (dies - 1))
+            dm = dsum[key] / dies; dsd = sqrt((dsquares[key] - dies * dm * dm) / (dies - 1))
+            a = (match0[key] < 0) ? -match0[key] : match0[key]
+            printf "up_ua_t%s = %.4f\ndown_ua_t%s = %.4f\n", key, up[key], key, down[key]
+            printf "match_nominal_pct_t%s = %.3f\nmatch_sigma_pct_t%s = %.3f\nmatch_pct_t%s = %.3f\n", key, match0[key], key, sd, key, a + 3 * sd
+            spread = 300 * dsd / down[key]
+            if (spread > worst_spread[trim[key]]) worst_spread[trim[key]] = spread
+        }
+        for (t in worst_spread) printf "down_spread_pct_t%s = %.3f\n", t, worst_spread[t]
+        printf "vbp_min_v = %.4f\nvbp_max_v = %.4f\n", low, high
+        printf "match_worst_seed = %d\nmatch_worst_seed_pct = %.3f\n", worst, worst_match
+    }' dies.txt > dies.fig || { echo "pump: no figures from $dir/dies.txt" >&2; exit 1; }
+worst_seed=$(awk '$1 == "match_worst_seed" { print $3 }' dies.fig)
+log "die $worst_seed has the largest |match| at trim 01 and 0.35 V ($(awk '$1 == "match_worst_seed_pct" { print $3 }' dies.fig) %), so its static offset and ripple are run"
+
+# Write a netlist in which the bias, PFD and pump are those of a die, with its offsets as numbers
+die_netlist() {
+    local seed=$1
+    awk -v seed="$seed" '
+        FILENAME == ARGV[1] { if (tolower($1) == ".subckt") sub("_seed" seed "$", "", $2); if (tolower($1) == ".ends") sub("_seed" seed "$", "", $2); die = die $0 "\n"; next }
+        tolower($1) == ".subckt" && (tolower($2) == "bias" || tolower($2) == "pfd" || tolower($2) == "pump") { skip = 1; replaced++; next }
+        skip { if (tolower($1) == ".ends") skip = 0; next }
+        { print }
+        END { if (replaced != 3) exit 1; printf "%s", die }' "dies/die_$seed.sp" "$netlist" > "die_$seed.spice" ||
+        { echo "pump: no die $seed in $dir/dies" >&2; exit 1; }
+}
+
+# Run the nominal die's ripple, then the worst die's zero-charge phase and ripple
+cpu_start=$(cpu_children)
+read -r first second peak drift <<< "$(ripple nominal_ripple "$vlock" "$offset" "$netlist")"
+[ -n "$drift" ] || { echo "pump: no ripple from $dir/nominal_ripple.txt" >&2; exit 1; }
+worst_spur=$(spur "$first" 1)
+worst_peak=$peak worst_first=$first spur_seed=0
+log "nominal: ripple $peak mV, 250 MHz $first uV, drift $drift uV a cycle, spur $worst_spur dBc"
+die_netlist "$worst_seed"
+seed_offset=$(zero_phase "seed_${worst_seed}_phase" "$vlock" "$dir/die_$worst_seed.spice" "$start")
+read -r first second peak drift <<< "$(ripple "seed_${worst_seed}_ripple" "$vlock" "$seed_offset" "$dir/die_$worst_seed.spice")"
+[ -n "$drift" ] || { echo "pump: no ripple from $dir/seed_${worst_seed}_ripple.txt" >&2; exit 1; }
+seed_spur=$(spur "$first" 1)
+log "die $worst_seed: zero charge at $seed_offset ps, ripple $peak mV, 250 MHz $first uV, drift $drift uV a cycle, spur $seed_spur dBc"
+if awk -v a="$seed_spur" -v b="$worst_spur" 'BEGIN { exit !(a > b) }'; then
+    worst_spur=$seed_spur worst_peak=$peak worst_first=$first spur_seed=$worst_seed
+fi
+worst_offset=$offset worst_offset_seed=0
+if awk -v a="$seed_offset" -v b="$offset" 'BEGIN { exit !(a * a > b * b) }'; then
+    worst_offset=$seed_offset worst_offset_seed=$worst_seed
+fi
+log "nominal ripple and die $worst_seed took $(( $(cpu_children) - cpu_start )) s of CPU"
 
 echo "lock_code = $code"
 echo "lock_vctrl_v = $vlock"
 echo "kvco_ghz_per_v = $kvco"
 echo "static_offset_ps = $offset"
 echo "static_offset_worst_ps = $worst_offset"
+echo "static_offset_worst_abs_ps = $(awk -v o="$worst_offset" 'BEGIN { print (o < 0) ? -o : o }')"
 echo "static_offset_worst_seed = $worst_offset_seed"
 echo "ripple_worst_mv = $worst_peak"
 echo "ripple_worst_fundamental_uv = $worst_first"
-echo "spur_seed = $worst_seed"
+echo "spur_seed = $spur_seed"
 echo "spur_dbc = $worst_spur"
+cat dies.fig
 cpu=$(cpu_children)
 log "took $cpu s of CPU"
 echo "cpu_seconds = $cpu"

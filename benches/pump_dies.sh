@@ -63,8 +63,8 @@ dies_write pump_mismatch.sp "bias pfd pump" $(for seed in $seed_list; do (( seed
 # ib_amp through ideal followers, so that one bias feeds them as it feeds one pump. vctrl is swept
 # over the levels, and the twin's up and down currents are read from NP4 and NN8.
 deck() {
-    local name=$1 analysis=$2 seed trim suffix cell columns="" first_copy ib ib_amp
-    shift 2
+    local name=$1 analysis=$2 trims=$3 seed trim suffix cell columns="" first_copy ib ib_amp
+    shift 3
     {
         echo "portile pump operating points, seeds $*"
         echo ".include $header"
@@ -93,9 +93,11 @@ deck() {
                 columns="$columns v(xidle_$cell.vbp) @n.xtwin_$cell.np4[ids] @n.xtwin_$cell.nn8[ids]"
             done
         done
-        if [ "$analysis" = dc ]; then
-            for seed in "$@"; do sed "s/_0\([._)]\)/_${seed}\1/g" nominal.nodeset; done
-        fi
+        case $analysis in
+            dc) for seed in "$@"; do sed "s/_0\([._)]\)/_${seed}\1/g" nominal.nodeset; done ;;
+            first) cat bias.nodeset ;;
+            nominal) cat first.nodeset ;;
+        esac
         echo ".control"
         echo "set num_threads=1"
         if [ "$analysis" = dc ]; then
@@ -113,26 +115,76 @@ deck() {
     } > "$name.sp"
 }
 
+# Write a deck of the nominal bias alone, with diodes for the loads of its outputs as in the bias
+# bench
+bias_deck() {
+    {
+        echo "portile bias operating point"
+        echo ".include $header"
+        echo ".include pump_mismatch.sp"
+        echo ".param mismatch=0"
+        echo ".option rshunt=1e10"
+        echo "vsup vdd 0 $vdd"
+        echo "vpd pd 0 0"
+        echo "xbias vdd 0 pd ib_pump ib_amp ib_vco vmid bias"
+        echo "Nload_pump ib_pump ib_pump vdd vdd pmos_rvt l=20n nfin=7"
+        echo "Nload_amp ib_amp ib_amp vdd vdd pmos_rvt l=20n nfin=4"
+        echo "Nload_vco ib_vco ib_vco vdd vdd pmos_rvt l=20n nfin=2"
+        echo ".control"
+        echo "set num_threads=1"
+        echo "op"
+        echo "print all"
+        echo ".endc"
+        echo ".end"
+    } > bias.sp
+}
+
+# Write the nodes of an operating point's log as .nodeset lines, with the nodes of the copies at
+# the given trim repeated for every trim
+nodeset() {
+    local log=$1 from=$2
+    awk -v from="$from" -v trims="$trims" '
+        BEGIN { count = split(trims, trim, " ") }
+        $2 == "=" && $1 ~ /^[a-z_][a-z0-9_.]*$/ {
+            if (from != "" && index($1, "_0_" from ".")) for (k = 1; k <= count; k++) { node = $1; sub("_0_" from "\\.", "_0_" trim[k] ".", node); put(node, $3) }
+            else put($1, $3)
+        }
+        function put(node, level) { printf "%s v(%s)=%s", (lines++ % 4) ? "" : (lines == 1) ? ".nodeset" : "\n+", node, level }
+        END { if (lines < 20) exit 1; printf "\n" }' "$log"
+}
+
 # Start every die from the nominal die's nodes at the first level, from which a die takes a few
 # iterations in place of minutes of gmin stepping. Steps of 0.05 V then carry the sweep from level
-# to level, where steps of 0.15 V fell back on gmin stepping at every level.
+# to level, where steps of 0.15 V fell back on gmin stepping at every level. The nominal die
+# itself starts from its copies at the first trim alone, because all four trims together found no
+# operating point at ff even by source stepping.
 nominal() {
-    deck nominal op 0
-    ngspice -b nominal.sp > nominal.log 2>&1 || true
-    if dies_failed nominal.log; then
-        log "no operating point for the nominal die, see $PWD/nominal.log"
-        exit 1
-    fi
-    awk '$2 == "=" && $1 ~ /^[a-z_][a-z0-9_.]*$/ { printf "%s v(%s)=%s", (count++ % 4) ? "" : (count == 1) ? ".nodeset" : "\n+", $1, $3 }
-        END { if (count < 100) exit 1; printf "\n" }' nominal.log > nominal.nodeset ||
-        { log "too few nodes in $PWD/nominal.log"; exit 1; }
+    local name from=${trims%% *}
+    for name in bias first nominal; do
+        if [ "$name" = bias ]; then
+            bias_deck
+        elif [ "$name" = first ]; then
+            awk '$2 == "=" && $1 ~ /^xbias\.[a-z0-9_]+$/ { sub(/^xbias/, "xbias_0", $1); printf "%s v(%s)=%s", (lines++ % 4) ? "" : (lines == 1) ? ".nodeset" : "\n+", $1, $3 }
+                END { if (lines < 20) exit 1; printf "\n" }' bias.log > bias.nodeset || { log "too few nodes in $PWD/bias.log"; exit 1; }
+            deck first first "$from" 0
+        else
+            nodeset first.log "$from" > first.nodeset || { log "too few nodes in $PWD/first.log"; exit 1; }
+            deck nominal nominal "$trims" 0
+        fi
+        ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+        if dies_failed "$name.log"; then
+            log "no operating point for the nominal die, see $PWD/$name.log"
+            exit 1
+        fi
+    done
+    nodeset nominal.log "" > nominal.nodeset || { log "too few nodes in $PWD/nominal.log"; exit 1; }
 }
 
 # Run one group's sweep and append its lines to points.txt
 group() {
     local name=$1
     shift
-    deck "$name" dc "$@"
+    deck "$name" dc "$trims" "$@"
     ngspice -b "$name.sp" > "$name.log" 2>&1 || true
     dies_failed "$name.log" && return 1
     [ -s "$name.txt" ] || return 1
