@@ -13,8 +13,8 @@ measure=$root/build/measure/bin
 target_ghz=6.5
 reference_hz=250e6
 dies=32
-trims="00 01 10 11"
-levels="0.20 0.35 0.50"
+pump_trims="00 01 10 11"
+pump_levels="0.20 0.35 0.50"
 
 source "$root/benches/fit.sh"
 fit_tools
@@ -298,7 +298,7 @@ log "nominal lock took $(( $(cpu_children) - cpu_start )) s of CPU"
 # from operating points
 cpu_start=$(cpu_children)
 mkdir -p dies
-(cd dies && bash "$root/benches/pump_dies.sh" --seeds "0-$dies" --trims "$trims" --levels "$levels" --out ../dies.txt)
+(cd dies && bash "$root/benches/pump_dies.sh" --seeds "0-$dies" --trims "$pump_trims" --levels "$pump_levels" --out ../dies.txt)
 log "operating points of $dies dies took $(( $(cpu_children) - cpu_start )) s of CPU"
 
 # Fold the dies into figures: at each trim and level the nominal die's currents and match, and the

@@ -38,6 +38,9 @@ seed_list=$(tr ',' ' ' <<< "$seeds" | awk '{ for (i = 1; i <= NF; i++) { n = spl
 for trim in $trims; do
     [[ $trim =~ ^[01][01]$ ]] || { log "trim $trim is not two bits"; exit 1; }
 done
+for level in $levels; do
+    [[ $level =~ ^[0-9]*\.?[0-9]+$ ]] || { log "level $level is not a voltage"; exit 1; }
+done
 
 # Sweep the levels as one DC sweep, which needs them on a grid
 read -r first last step < <(tr ' ' '\n' <<< "$levels" | awk 'NF { v[++n] = $1 + 0 }
