@@ -1,10 +1,5 @@
 # Mismatch dies shared by the benches
-#
-# A die is the set of threshold offsets that dies_write draws for a seed. ngspice draws agauss()
-# instance by instance in deck order, so the same seed gives other offsets in a deck with other
-# instances or another order. A die therefore carries its offsets as numbers, in subcircuits of
-# its own (bias_seed3, pump_seed3 and so on) that any deck can include, beside other dies.
-#
+
 # The caller defines log() and sets header to the corner's header.
 
 # Tell whether an ngspice log holds an error
@@ -13,9 +8,11 @@ dies_failed() {
 }
 
 # Write die_SEED.sp for each seed, with a copy of each named subcircuit of the mismatch netlist
-# (from measure/bin/mismatch) whose draws are replaced by the seed's offsets. The offsets are read
-# from the expanded listing of a deck that holds one instance of each subcircuit, in the order
-# given, under the seed alone.
+# (from measure/bin/mismatch) renamed NAME_seedSEED, whose draws are replaced by the seed's offsets
+# as numbers. ngspice draws agauss() instance by instance in deck order, so the same seed gives
+# other offsets in a deck with other instances or another order, and a die must carry numbers to
+# share a deck. The offsets are read from the expanded listing of a deck that holds one instance of
+# each subcircuit, in the order given, under the seed alone.
 dies_write() {
     local netlist=$1 cells=$2 seed cell
     shift 2

@@ -3,11 +3,11 @@
 
 * sink reference
 * NP1 and NP2 take the bias current in weak inversion, where fins in parallel average their offsets better than gates in series.
-NP1_1 ib ib p1_1 vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ 3456 fins, 4 gates: takes the 10 uA of the bias sink
+NP1_1 ib ib p1_1 vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ 3456 fins, 4 gates: takes the bias sink's 10 uA at tt (8.5 uA at ss) in weak inversion
 NP1_2 p1_1 ib p1_2 vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ gate 2 of 4
 NP1_3 p1_2 ib p1_3 vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ gate 3 of 4
 NP1_4 p1_3 ib vdd vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ gate 4 of 4
-NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ 14500 fins, 4 gates: 4.2 times NP1, so that trim 01 gives 43.4 uA at tt, 38.7 at ss and 53.4 at ff
+NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ 14500 fins, 4 gates: 4.2 times NP1, 38.8 uA at ss, so that trim 01 gives 43.4 uA at tt, 38.7 at ss and 53.4 at ff
 NP2_2 p2_1 ib p2_2 vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ gate 2 of 4
 NP2_3 p2_2 ib p2_3 vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ gate 3 of 4
 NP2_4 p2_3 ib vdd vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ gate 4 of 4
@@ -88,7 +88,7 @@ NP22 dnb_gate holdb vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15 $ 1 
 * replica amplifier
 * Both pairs drive vbp, so that the amplifier works from 0.20 to 0.50 V. It sets the up current equal to the down current at vdum = vctrl.
 * The pairs are rvt and their loads lvt, so that each pair keeps 0.13 V or more across it at its own end of the window at ss.
-NP6_1 ib_amp ib_amp p6_1 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins, 4 gates: takes the 10 uA of the bias sink, twice the PMOS tail
+NP6_1 ib_amp ib_amp p6_1 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins, 4 gates: takes the bias sink's 10 uA at tt (8.4 uA at ss), twice the PMOS tail
 NP6_2 p6_1 ib_amp p6_2 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 2 of 4
 NP6_3 p6_2 ib_amp p6_3 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 3 of 4
 NP6_4 p6_3 ib_amp vdd vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 4 of 4

@@ -68,3 +68,29 @@ The ss and ff runs were made once on commit 90e64d4 (`signoff sim signoff/portil
 On commit 71bee33 the band search at ff bounded every trial's frequency too low (the estimate from code 0 read 5 % slow there), so each trial ran twice, and commit 90e64d4 bounds a trial by the nearest faster code already run. The same work took 166 and 178 s for the seeds at ff in two runs, so the runs spread by about 5 %. The bench at ff stays 2 s over its 240 s in the last run, and 20 to 40 s under it at tt and ss.
 
 The static offsets and the spur stay within 0.05 ps and 0.3 dB of the bench before the change at tt, and every row keeps its status: the spur is −69.96, −74.23 and −63.97 dBc against −35 at tt, ss and ff (−70.08, −74.02 and −64.22 dBc in the CI run of commit 0616ef3 that the README gives), and the nominal and worst static offsets are 3.11 and 9.51 ps at tt, 2.99 and 12.63 ps at ss and 3.62 and 8.14 ps at ff (3.10 and 9.52, 3.01 and 12.65, 3.62 and 8.11 ps in that run). Most of the change comes from the locked `vctrl`, which the oscillator's step moved by 1 mV at tt.
+
+## 32 dies at every trim
+
+The bench now reads the pump's currents and match at every trim and level over 32 dies from operating points (`benches/pump_dies.sh`), and runs its transients on the nominal die and on one die, the one of largest match at trim 01 and 0.35 V, in place of eight seeds. The nominal die now runs its ripple too, so that the spur is the worse of the two dies. Each run is `/usr/bin/time` around `signoff sim signoff/portile.toml pump --corner CORNER`, one bench at a time, with other branches' benches sharing the machine. The parts come from the bench's own log.
+
+| Corner | Commit | Oscillator (s) | Nominal lock (s) | Dies (s) | Seed or die transients (s) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss | 44025eb (before) | 52 | 9 | | 221 (seeds 1 to 8) | 282 |
+| ss | c61f271 | 64 | 33 | 39 | 45 (nominal ripple and die 1) | 181 |
+| tt | c61f271 | 62 | 16 | not kept | not kept | 170 |
+| ff | c61f271 | 69 | 17 | 42 | 39 (nominal ripple and die 1) | 167 |
+
+The log of the tt run was overwritten by the ff run before its parts were read, so only its oscillator, its nominal lock and the total (user time from `/usr/bin/time`) are given. The nominal lock at ss took two pairs, because its crossing moved to −3.36 ps, below the first pair's 0 to 5 ps. The operating points of the 33 dies take one deck a die, 0.9 to 1.3 s each, after about 5 s for the nominal die. Every run is within the 240 s share.
+
+Every row keeps its status, and the figures that the datasheet and the README read are still printed.
+
+| Figure | ss before | ss after | tt after | ff after |
+|---|---|---|---|---|
+| `lock_code` | 2 | 2 | 16 | 47 |
+| `lock_vctrl_v` | 0.3775 | 0.3775 | 0.3584 | 0.3571 |
+| `static_offset_ps` | 2.994 | −3.356 | 1.847 | 3.322 |
+| `static_offset_worst_ps` | 12.63 (seed 2 of 8) | −11.161 (die 1) | −2.51 (die 1) | 3.322 (nominal, die 1 at 0.324) |
+| `ripple_worst_mv` | 1.4678 | 0.67019 | 1.0008 | 1.4812 |
+| `spur_dbc` | −74.23 (seed 7) | −81.60 (nominal) | −70.56 (nominal) | −62.47 (nominal) |
+
+The spur moved at ff from −63.97 to −62.47 dBc, because the nominal die now runs its ripple and the worst of eight seeds is replaced by the worse of two dies; it stays far within −35 dBc. The static offset's worst die is now chosen from the operating points, as the die of largest match at trim 01 and 0.35 V, which does not pick the die of largest offset (see the note on the pump's headroom over 32 dies).
