@@ -11,6 +11,9 @@ seeds=0-32
 trims="00 01 10 11"
 levels="0.20 0.35 0.50"
 out=""
+
+# Run one die a deck by default, because the ordering of the matrix made a deck of four dies take
+# 2.5 s a die against 0.9 s for one die alone
 group_size=1
 
 usage() {
@@ -61,8 +64,9 @@ log "seeds $(wc -w <<< "$seed_list"), trims $trims, levels $levels, at $vdd V"
 dies_write pump_mismatch.sp "bias pfd pump" $(for seed in $seed_list; do (( seed > 0 )) && echo "$seed"; done)
 
 # Run the dies of a group side by side. Each die has one bias and, at each trim, an idle pump
-# (up and dn low, both currents into vdum) and a steered twin (up and dn high) whose vbp is held
-# at the idle copy's, as Ccomp holds it over a pulse. The copies of a die share its ib_pump and
+# (up and dn low, both currents into vdum) and a steered twin (up and dn high) whose vbp and vdum
+# are held at the idle copy's, as Ccomp and vdum's own capacitance hold them over a pulse. A free
+# vdum in the twin floats, and its operating point then needed gmin stepping. The copies of a die share its ib_pump and
 # ib_amp through ideal followers, so that one bias feeds them as it feeds one pump. vctrl is swept
 # over the levels, and the twin's up and down currents are read from NP4 and NN8.
 deck() {
