@@ -2,15 +2,55 @@
 .subckt pump vdd vss up upb dn dnb ib ib_amp hold trim0 trim1 vmid vctrl zero
 
 * sink reference
-* NP1 and NP2 take the bias current in weak inversion, where fins in parallel average their offsets better than gates in series.
-NP1_1 ib ib p1_1 vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ 3456 fins, 4 gates: takes the bias sink's 10 uA at tt (8.5 uA at ss) in weak inversion
-NP1_2 p1_1 ib p1_2 vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ gate 2 of 4
-NP1_3 p1_2 ib p1_3 vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ gate 3 of 4
-NP1_4 p1_3 ib vdd vdd pmos_rvt l=20n nfin=3456 asej=3801.6e-15 adej=3801.6e-15 $ gate 4 of 4
-NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ 14500 fins, 4 gates: 4.2 times NP1, 38.8 uA at ss, so that trim 01 gives 43.4 uA at tt, 38.7 at ss and 53.4 at ff
-NP2_2 p2_1 ib p2_2 vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ gate 2 of 4
-NP2_3 p2_2 ib p2_3 vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ gate 3 of 4
-NP2_4 p2_3 ib vdd vdd pmos_rvt l=20n nfin=14500 asej=15950.0e-15 adej=15950.0e-15 $ gate 4 of 4
+* The mirror stays at 24 gates, because stacks of 3456 and 14500 fins by 4 gates found no operating point in the lock window decks at ff.
+NP1_1 ib ib p1_1 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ 96 fins, 24 gates: takes the bias sink's 10 uA at tt (8.5 uA at ss), 2304 fin-gates for the mirror's spread
+NP1_2 p1_1 ib p1_2 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 2 of 24
+NP1_3 p1_2 ib p1_3 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 3 of 24
+NP1_4 p1_3 ib p1_4 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 4 of 24
+NP1_5 p1_4 ib p1_5 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 5 of 24
+NP1_6 p1_5 ib p1_6 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 6 of 24
+NP1_7 p1_6 ib p1_7 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 7 of 24
+NP1_8 p1_7 ib p1_8 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 8 of 24
+NP1_9 p1_8 ib p1_9 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 9 of 24
+NP1_10 p1_9 ib p1_10 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 10 of 24
+NP1_11 p1_10 ib p1_11 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 11 of 24
+NP1_12 p1_11 ib p1_12 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 12 of 24
+NP1_13 p1_12 ib p1_13 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 13 of 24
+NP1_14 p1_13 ib p1_14 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 14 of 24
+NP1_15 p1_14 ib p1_15 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 15 of 24
+NP1_16 p1_15 ib p1_16 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 16 of 24
+NP1_17 p1_16 ib p1_17 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 17 of 24
+NP1_18 p1_17 ib p1_18 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 18 of 24
+NP1_19 p1_18 ib p1_19 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 19 of 24
+NP1_20 p1_19 ib p1_20 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 20 of 24
+NP1_21 p1_20 ib p1_21 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 21 of 24
+NP1_22 p1_21 ib p1_22 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 22 of 24
+NP1_23 p1_22 ib p1_23 vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 23 of 24
+NP1_24 p1_23 ib vdd vdd pmos_rvt l=20n nfin=96 asej=105.6e-15 adej=105.6e-15 $ gate 24 of 24
+NP2_1 vbr ib p2_1 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ 403 fins, 24 gates: 4.2 times NP1, 35.1 uA at ss, so that trim 01 gives 41.9 uA at tt, 35.1 at ss and 51.9 at ff
+NP2_2 p2_1 ib p2_2 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 2 of 24
+NP2_3 p2_2 ib p2_3 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 3 of 24
+NP2_4 p2_3 ib p2_4 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 4 of 24
+NP2_5 p2_4 ib p2_5 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 5 of 24
+NP2_6 p2_5 ib p2_6 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 6 of 24
+NP2_7 p2_6 ib p2_7 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 7 of 24
+NP2_8 p2_7 ib p2_8 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 8 of 24
+NP2_9 p2_8 ib p2_9 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 9 of 24
+NP2_10 p2_9 ib p2_10 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 10 of 24
+NP2_11 p2_10 ib p2_11 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 11 of 24
+NP2_12 p2_11 ib p2_12 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 12 of 24
+NP2_13 p2_12 ib p2_13 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 13 of 24
+NP2_14 p2_13 ib p2_14 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 14 of 24
+NP2_15 p2_14 ib p2_15 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 15 of 24
+NP2_16 p2_15 ib p2_16 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 16 of 24
+NP2_17 p2_16 ib p2_17 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 17 of 24
+NP2_18 p2_17 ib p2_18 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 18 of 24
+NP2_19 p2_18 ib p2_19 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 19 of 24
+NP2_20 p2_19 ib p2_20 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 20 of 24
+NP2_21 p2_20 ib p2_21 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 21 of 24
+NP2_22 p2_21 ib p2_22 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 22 of 24
+NP2_23 p2_22 ib p2_23 vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 23 of 24
+NP2_24 p2_23 ib vdd vdd pmos_rvt l=20n nfin=403 asej=443.3e-15 adej=443.3e-15 $ gate 24 of 24
 NN1_1 vbr vbr n1_1 vss nmos_rvt l=20n nfin=128 asej=140.8e-15 adej=140.8e-15 $ 128 fins, 16 gates: four units, twice as long as a leg because it does not switch
 NN1_2 n1_1 vbr n1_2 vss nmos_rvt l=20n nfin=128 asej=140.8e-15 adej=140.8e-15 $ gate 2 of 16
 NN1_3 n1_2 vbr n1_3 vss nmos_rvt l=20n nfin=128 asej=140.8e-15 adej=140.8e-15 $ gate 3 of 16
@@ -59,13 +99,13 @@ NN7_7 n7_6 vbr n7_7 vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gat
 NN7_8 n7_7 vbr vss vss nmos_rvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 8 of 8
 
 * down steering
-NN8 vctrl dn_gate sn vss nmos_lvt l=20n nfin=20 asej=22.0e-15 adej=22.0e-15 $ 20 fins lvt: drops 27 mV at 54 uA (trim 11, vctrl = 0.20 V, ss)
+NN8 vctrl dn_gate sn vss nmos_lvt l=20n nfin=20 asej=22.0e-15 adej=22.0e-15 $ 20 fins lvt: drops 25 mV at 50 uA (trim 11, vctrl = 0.20 V, ss)
 NN9 vdum dnb_gate sn vss nmos_lvt l=20n nfin=20 asej=22.0e-15 adej=22.0e-15 $ 20 fins lvt: matches NN8, 7 mV sigma
 
 * up source, its gate set by the replica amplifier
-NP3_1 sp vbp p3_1 vdd pmos_lvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins lvt, 2 gates: 58 uA with 0.14 V across it at trim 11, 0.50 V and ss, where it leaves saturation and moves 0.31 % per mV; vbp stays within 0.30 to 0.42 V
+NP3_1 sp vbp p3_1 vdd pmos_lvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins lvt, 2 gates: 52 uA with 0.14 V across it at trim 11, 0.50 V and ss, where it leaves saturation and moves 0.29 % per mV; vbp stays within 0.31 to 0.42 V
 NP3_2 p3_1 vbp vdd vdd pmos_lvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ gate 2 of 2
-NP4 vctrl upb_gate sp vdd pmos_lvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins lvt: drops 27 mV at 58 uA (trim 11, vctrl = 0.50 V, ss)
+NP4 vctrl upb_gate sp vdd pmos_lvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins lvt: drops 24 mV at 52 uA (trim 11, vctrl = 0.50 V, ss)
 NP5 vdum up_gate sp vdd pmos_lvt l=20n nfin=32 asej=35.2e-15 adej=35.2e-15 $ 32 fins lvt: matches NP4, 5 mV sigma
 
 * steering gated by hold
@@ -96,7 +136,7 @@ NP7_1 tp ib_amp p7_1 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ 8 fin
 NP7_2 p7_1 ib_amp p7_2 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 2 of 4
 NP7_3 p7_2 ib_amp p7_3 vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 3 of 4
 NP7_4 p7_3 ib_amp vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15 $ gate 4 of 4
-NP8_1 pa vdum p8_1 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins, 4 gates: active at the low end of the window, 0.18 V across it at 0.20 V and ss
+NP8_1 pa vdum p8_1 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ 16 fins, 4 gates: active at the low end of the window, 0.19 V across it at 0.20 V and ss
 NP8_2 p8_1 vdum p8_2 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 2 of 4
 NP8_3 p8_2 vdum p8_3 vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 3 of 4
 NP8_4 p8_3 vdum tp vdd pmos_rvt l=20n nfin=16 asej=17.6e-15 adej=17.6e-15 $ gate 4 of 4
@@ -202,9 +242,49 @@ Choldb holdb vss {0.15f*wire_scale}
 Cp1_1 p1_1 vss {0.15f*wire_scale}
 Cp1_2 p1_2 vss {0.15f*wire_scale}
 Cp1_3 p1_3 vss {0.15f*wire_scale}
+Cp1_4 p1_4 vss {0.15f*wire_scale}
+Cp1_5 p1_5 vss {0.15f*wire_scale}
+Cp1_6 p1_6 vss {0.15f*wire_scale}
+Cp1_7 p1_7 vss {0.15f*wire_scale}
+Cp1_8 p1_8 vss {0.15f*wire_scale}
+Cp1_9 p1_9 vss {0.15f*wire_scale}
+Cp1_10 p1_10 vss {0.15f*wire_scale}
+Cp1_11 p1_11 vss {0.15f*wire_scale}
+Cp1_12 p1_12 vss {0.15f*wire_scale}
+Cp1_13 p1_13 vss {0.15f*wire_scale}
+Cp1_14 p1_14 vss {0.15f*wire_scale}
+Cp1_15 p1_15 vss {0.15f*wire_scale}
+Cp1_16 p1_16 vss {0.15f*wire_scale}
+Cp1_17 p1_17 vss {0.15f*wire_scale}
+Cp1_18 p1_18 vss {0.15f*wire_scale}
+Cp1_19 p1_19 vss {0.15f*wire_scale}
+Cp1_20 p1_20 vss {0.15f*wire_scale}
+Cp1_21 p1_21 vss {0.15f*wire_scale}
+Cp1_22 p1_22 vss {0.15f*wire_scale}
+Cp1_23 p1_23 vss {0.15f*wire_scale}
 Cp2_1 p2_1 vss {0.15f*wire_scale}
 Cp2_2 p2_2 vss {0.15f*wire_scale}
 Cp2_3 p2_3 vss {0.15f*wire_scale}
+Cp2_4 p2_4 vss {0.15f*wire_scale}
+Cp2_5 p2_5 vss {0.15f*wire_scale}
+Cp2_6 p2_6 vss {0.15f*wire_scale}
+Cp2_7 p2_7 vss {0.15f*wire_scale}
+Cp2_8 p2_8 vss {0.15f*wire_scale}
+Cp2_9 p2_9 vss {0.15f*wire_scale}
+Cp2_10 p2_10 vss {0.15f*wire_scale}
+Cp2_11 p2_11 vss {0.15f*wire_scale}
+Cp2_12 p2_12 vss {0.15f*wire_scale}
+Cp2_13 p2_13 vss {0.15f*wire_scale}
+Cp2_14 p2_14 vss {0.15f*wire_scale}
+Cp2_15 p2_15 vss {0.15f*wire_scale}
+Cp2_16 p2_16 vss {0.15f*wire_scale}
+Cp2_17 p2_17 vss {0.15f*wire_scale}
+Cp2_18 p2_18 vss {0.15f*wire_scale}
+Cp2_19 p2_19 vss {0.15f*wire_scale}
+Cp2_20 p2_20 vss {0.15f*wire_scale}
+Cp2_21 p2_21 vss {0.15f*wire_scale}
+Cp2_22 p2_22 vss {0.15f*wire_scale}
+Cp2_23 p2_23 vss {0.15f*wire_scale}
 Cn1_1 n1_1 vss {0.15f*wire_scale}
 Cn1_2 n1_2 vss {0.15f*wire_scale}
 Cn1_3 n1_3 vss {0.15f*wire_scale}
