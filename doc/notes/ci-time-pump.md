@@ -76,11 +76,14 @@ The bench now reads the pump's currents and match at every trim and level over 3
 | Corner | Commit | Oscillator (s) | Nominal lock (s) | Dies (s) | Seed or die transients (s) | CPU (s) |
 |---|---|---|---|---|---|---|
 | ss | 44025eb (before) | 52 | 9 | | 221 (seeds 1 to 8) | 282 |
-| ss | c61f271 | 64 | 33 | 39 | 45 (nominal ripple and die 1) | 181 |
-| tt | c61f271 | 62 | 16 | not kept | not kept | 170 |
-| ff | c61f271 | 69 | 17 | 42 | 39 (nominal ripple and die 1) | 167 |
+| ss | c61f271 (first reference mirror) | 64 | 33 | 39 | 45 (nominal ripple and die 1) | 181 |
+| tt | c61f271 (first reference mirror) | 62 | 16 | not kept | not kept | 170 |
+| ff | c61f271 (first reference mirror) | 69 | 17 | 42 | 39 (nominal ripple and die 1) | 167 |
+| ss | e640fe3 | 46 | 15 | 41 | 44 (nominal ripple and die 25) | 146 |
+| tt | e640fe3 | 46 | 8 | 43 | 45 (nominal ripple and die 25) | 142 |
+| ff | e640fe3 | 66 | 10 | 47 | 34 (nominal ripple and die 25) | 157 |
 
-The log of the tt run was overwritten by the ff run before its parts were read, so only its oscillator, its nominal lock and the total (user time from `/usr/bin/time`) are given. The nominal lock at ss took two pairs, because its crossing moved to −3.36 ps, below the first pair's 0 to 5 ps. The operating points of the 33 dies take one deck a die, 0.9 to 1.3 s each, after about 5 s for the nominal die. Every run is within the 240 s share.
+The log of the tt run on c61f271 was overwritten by the next run before its parts were read, so only its oscillator, its nominal lock and the total (user time from `/usr/bin/time`) are given. The nominal lock at ss takes two pairs, because its crossing moved to about −4 ps, below the first pair's 0 to 5 ps. The operating points of the 33 dies take one deck a die, about 1.2 s each, after about 5 s for the nominal die. Every run is within the 240 s share, and the oscillator's part moved by up to 18 s between runs of the same commit with the machine's load.
 
 Every row keeps its status, and the figures that the datasheet and the README read are still printed.
 
@@ -88,9 +91,9 @@ Every row keeps its status, and the figures that the datasheet and the README re
 |---|---|---|---|---|
 | `lock_code` | 2 | 2 | 16 | 47 |
 | `lock_vctrl_v` | 0.3775 | 0.3775 | 0.3584 | 0.3571 |
-| `static_offset_ps` | 2.994 | −3.356 | 1.847 | 3.322 |
-| `static_offset_worst_ps` | 12.63 (seed 2 of 8) | −11.161 (die 1) | −2.51 (die 1) | 3.322 (nominal, die 1 at 0.324) |
-| `ripple_worst_mv` | 1.4678 | 0.67019 | 1.0008 | 1.4812 |
-| `spur_dbc` | −74.23 (seed 7) | −81.60 (nominal) | −70.56 (nominal) | −62.47 (nominal) |
+| `static_offset_ps` | 2.994 | −4.009 | 1.612 | 3.163 |
+| `static_offset_worst_ps` | 12.63 (seed 2 of 8) | −9.908 (die 25) | 1.612 (nominal, die 25 at −0.805) | 3.163 (nominal, die 25 at 1.777) |
+| `ripple_worst_mv` | 1.4678 | 0.58325 | 0.9393 | 1.0027 |
+| `spur_dbc` | −74.23 (seed 7) | −81.21 (nominal) | −70.89 (nominal) | −61.51 (die 25) |
 
-The spur moved at ff from −63.97 to −62.47 dBc, because the nominal die now runs its ripple and the worst of eight seeds is replaced by the worse of two dies; it stays far within −35 dBc. The static offset's worst die is now chosen from the operating points, as the die of largest match at trim 01 and 0.35 V, which does not pick the die of largest offset (see the note on the pump's headroom over 32 dies).
+The "after" columns are from commit e640fe3. The spur moved at ff from −63.97 to −61.51 dBc, because the worst of eight seeds is replaced by the worse of the nominal die and die 25; it stays far within −35 dBc. The worst die is now chosen from the operating points, as the die of largest match at trim 01 and 0.35 V, which does not pick the die of largest static offset (see the note on the pump's headroom over 32 dies).

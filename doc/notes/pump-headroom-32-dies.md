@@ -6,24 +6,24 @@ The up source NP3 and the sink legs now keep their headroom at the window's ends
 
 | Device | Before | After | Operating point at ss (0.665 V, 125 °C) |
 |---|---|---|---|
-| NP4, NP5 | 6 fins lvt | 32 fins lvt | 27 mV across NP4 at 58 µA (trim 11, 0.50 V) |
-| NN8, NN9 | 6 fins lvt | 20 fins lvt | 27 mV across NN8 at 54 µA (trim 11, 0.20 V) |
+| NP4, NP5 | 6 fins lvt | 32 fins lvt | 24 mV across NP4 at 52 µA (trim 11, 0.50 V) |
+| NN8, NN9 | 6 fins lvt | 20 fins lvt | 25 mV across NN8 at 50 µA (trim 11, 0.20 V) |
 | NP3 | 16 fins lvt | 32 fins lvt by 2 gates | 0.14 V across it at trim 11 and 0.50 V |
-| NP8, NP9 (PMOS pair) | 8 by 4, lvt | 16 by 4, rvt | 0.18 V across NP8 at 0.20 V |
+| NP8, NP9 (PMOS pair) | 8 by 4, lvt | 16 by 4, rvt | 0.19 V across NP8 at 0.20 V |
 | NN12, NN13 (NMOS pair) | 8 by 4, lvt | 32 by 4, rvt | 0.13 V across NN12 at 0.50 V |
 | NN10, NN11 (PMOS pair's load) | 8 by 8, rvt | 8 by 8, lvt | |
 | NP10, NP11 (NMOS pair's load) | 8 by 8, rvt | 16 by 16, lvt | |
 | NN14 (NMOS tail) | 3 by 3 | 8 by 8 | 5 µA |
-| NP1, NP2 (reference mirror) | 72 and 80 by 24 | 3456 and 14500 by 4 | |
+| NP1, NP2 (reference mirror) | 72 and 80 by 24 | 96 and 403 by 24 | 8.5 and 35.1 µA |
 | NN1 and the sink's unit | 6 by 3 | 128 by 16 and 16 by 8 | 10 µA a unit |
 
-Sizes are fins by gates in series. The reference mirror, the sink and NN14 take the sizes of attempt 21 of the fit's redesign (see the note on the fit's pump mismatch), which this tree did not hold. At ss the reference mirror and sink of this tree spread the down current by 18 to 29 % (3σ over 32 dies), and by up to 43 % at ff.
+Sizes are fins by gates in series. The sink and NN14 take the sizes of attempt 21 of the fit's redesign (see the note on the fit's pump mismatch), which this tree did not hold. At ss the reference mirror and sink of this tree spread the down current by 18 to 29 % (3σ over 32 dies), and by up to 43 % at ff. Attempt 21's reference mirror of 3456 and 14500 fins by 4 gates was tried first. It met every row of the pump bench, but in the model bench at ff all four lock window decks found no operating point (gmin and source stepping failed, then "Transient op failed, timestep too small"), as that note found for its pump decks. With 96 and 403 fins by 24 gates the same four decks converge, and the spread is no larger (8.2 % against 9.9 % at ff, worst trim).
 
-With the old amplifier at 0.50 V and ss, the NMOS pair's drains stood 14 mV above its tail, because its rvt diode loads took 0.35 V from the supply, and `vdum` settled 44 mV above `vctrl` at trim 00. Rvt pairs sit lower on their tails and lvt loads take less from the rail, so each pair keeps 0.13 V or more at its own end of the window. Both pairs still overlap in the middle of the window at every corner, and `vbp` stays within 0.30 to 0.42 V over every trim, level, corner and die.
+With the old amplifier at 0.50 V and ss, the NMOS pair's drains stood 14 mV above its tail, because its rvt diode loads took 0.35 V from the supply, and `vdum` settled 44 mV above `vctrl` at trim 00. Rvt pairs sit lower on their tails and lvt loads take less from the rail, so each pair keeps 0.13 V or more at its own end of the window. Both pairs still overlap in the middle of the window at every corner, and `vbp` stays within 0.31 to 0.42 V over every trim, level, corner and die.
 
 ## Slope of the up source
 
-With the old switches, at ss, trim 11 and 0.50 V, the up current of the nominal die moves by −0.47 % per mV of `vctrl` with `vbp` held, and the amplifier is out of range there. With the new sizes it moves by −0.31 % per mV, and an amplifier offset of 1 mV moves the match by 0.24 % (0.14 % at 0.20 V and 0.05 % at 0.35 V). The down current moves by 0.14 % per mV at 0.20 V (0.23 % before). These come from a deck of the nominal die at ss that holds, beside the idle and steered copies of the trim-11 pump, a steered copy 1 mV above the idle copy's `vctrl` and an idle copy 1 mV above its steered copy's.
+With the old switches, at ss, trim 11 and 0.50 V, the up current of the nominal die moves by −0.47 % per mV of `vctrl` with `vbp` held, and the amplifier is out of range there. With the new sizes it moves by −0.29 % per mV, and an amplifier offset of 1 mV moves the match by 0.23 % (0.10 % at 0.20 V and 0.05 % at 0.35 V). The down current moves by 0.11 % per mV at 0.20 V (0.23 % before). These come from a deck of the nominal die at ss that holds, beside the idle and steered copies of the trim-11 pump, a steered copy 1 mV above the idle copy's `vctrl` and an idle copy 1 mV above its steered copy's.
 
 ## Match and spread over 32 dies
 
@@ -33,11 +33,11 @@ The table gives the worst over trims and levels of |nominal match| + 3σ and of 
 
 | Corner | Worst match before (%) | Worst match after (%) | Worst down spread before (%) | Worst down spread after (%) |
 |---|---|---|---|---|
-| tt | 8.45 (trim 11, 0.50 V) | 1.29 (trim 11, 0.20 V) | 37.0 | 8.6 (trim 00) |
-| ss | 32.56 (trim 11, 0.50 V) | 4.13 (trim 11, 0.50 V) | 29.3 | 7.0 (trim 00) |
-| ff | 4.34 (trim 11, 0.50 V) | 0.91 (trims 00 and 11, 0.20 V) | 43.4 | 9.9 (trim 00) |
+| tt | 8.45 (trim 11, 0.50 V) | 1.44 (trim 11, 0.20 V) | 37.0 | 7.2 (trim 10) |
+| ss | 32.56 (trim 11, 0.50 V) | 4.08 (trim 11, 0.50 V) | 29.3 | 6.1 (trim 10) |
+| ff | 4.34 (trim 11, 0.50 V) | 1.06 (trim 00, 0.20 V) | 43.4 | 8.2 (trim 10) |
 
-The spread at ff and trim 00 lies within 0.1 % of its limit. A sink unit of 24 by 8 with NN1 at 192 by 16 gave 9.80 % there, so the sink is not what sets it, and the bias's own outputs spread by 4.3 % (3σ) at ff.
+A die is drawn in the netlist's device order, so every change of the circuit draws its 32 dies anew, and figures of two circuits compare spreads, not dies.
 
 ## Check against a transient
 
@@ -45,41 +45,41 @@ The nominal die at ss was run as a transient with the bias and pump, with up and
 
 | Point | Operating points: up, down (µA), match | Transient: up, down (µA), match |
 |---|---|---|
-| trim 11, 0.50 V | 57.27, 58.09, −1.42 % | 57.21, 58.12, −1.58 % |
-| trim 01, 0.35 V | 38.68, 38.67, +0.02 % | 38.60, 38.71, −0.29 % |
+| trim 11, 0.50 V | 52.27, 52.77, −0.95 % | 52.22, 52.83, −1.16 % |
+| trim 01, 0.35 V | 35.13, 35.12, +0.02 % | 35.06, 35.18, −0.33 % |
 
-The fit's method of one-sided pulses (the charge of pulses of 100 and 200 ps at ss) gives +1.90 % and +1.42 % at the same points. In a one-sided pulse `vdum` loses its current and moves, so the amplifier slews `vbp` during the pulse. In lock both sides switch together and `vdum` holds, which the twin reproduces.
+On the pump of this tree the same operating points give −16.02 % at trim 11 and 0.50 V, and the review's transient gave −15.9 %. The fit's method of one-sided pulses (the charge of pulses of 100 and 200 ps) gave +1.90 % and +1.42 % at the same points with the first reference mirror. In a one-sided pulse `vdum` loses its current and moves, so the amplifier slews `vbp` during the pulse. In lock both sides switch together and `vdum` holds, which the twin reproduces.
 
 ## Charge sharing and delay
 
-With up and dn raised together for 200 ps by ideal 10 ps edges at ss, trim 01 and 0.35 V, the charge of the two edges into `vctrl` fell from 0.053 fC to 0.020 fC. The up current now turns on 0.4 ps after the down current (0.6 ps before it before) and turns off 3.5 ps after it (1.3 ps before), because the steering gates' pass gates drive the wider NP4 and NP5.
+With up and dn raised together for 200 ps by ideal 10 ps edges at ss, trim 01 and 0.35 V, the charge of the two edges into `vctrl` fell from 0.053 fC to 0.027 fC. The up current now turns on 0.3 ps after the down current (0.6 ps before it before) and turns off 3.6 ps after it (1.3 ps before), because the steering gates' pass gates now drive the wider NP4 and NP5. The pump bench's zero-charge phase below carries both effects.
 
 ## Static phase offset
 
-The nominal die's untrimmed static offset at ss moved from +2.99 to −3.36 ps. The die of largest match at trim 01 and 0.35 V, which the pump bench runs, is die 1 at ss, and it gives −11.16 ps against the transistor loop's ±10 ps. The match of that die is only 0.35 %, so most of its offset comes from the PFD's and the switches' edges, not from the static currents, and dies 2 and 3 give +9.28 and −13.36 ps.
+The pump bench runs the nominal die and the die of largest match at trim 01 and 0.35 V, as the verification plan chooses it. With the first reference mirror the nominal die's untrimmed static offset at ss moved from +2.99 to −3.36 ps, and the chosen die (die 1, match 0.35 %) gave −11.16 ps against the transistor loop's ±10 ps. The match of that die is small, so most of its offset comes from the PFD's and the steering switches' edges, not from the static currents. Three attempts on the switches' widths, each run on the same dies at ss, moved the nominal die further from zero:
 
 | Attempt | Change | Nominal (ps) | Die 1 (ps) | Die 2 (ps) | Die 3 (ps) |
 |---|---|---|---|---|---|
-| before | old pump, worst of seeds 1 to 8 | +2.99 | | | −12.63 (seed 2 of the old draws) |
-| 1 | sizes above, committed | −3.36 | −11.16 | +9.28 | −13.36 |
-| 2 | NN8 and NN9 at 26 fins | −4.59 | −12.57 | +8.26 | −13.94 |
-| 3 | NP4 and NP5 at 40 fins | −3.74 | −11.41 | | −14.65 |
+| before | pump of this tree, worst of seeds 1 to 8 | +2.99 | | | −12.63 (seed 2 of the old draws) |
+| 1 | sizes above with the first reference mirror | −3.36 | −11.16 | +9.28 | −13.36 |
+| 2 | as 1, NN8 and NN9 at 26 fins | −4.59 | −12.57 | +8.26 | −13.94 |
+| 3 | as 1, NP4 and NP5 at 40 fins | −3.74 | −11.41 | | −14.65 |
 
-Both wider switches move the nominal offset further from zero, so the committed sizes are kept. At tt and ff the pump bench gives 1.85 and 3.32 ps for the nominal die and −2.51 and 0.32 ps for die 1, within the rule. The row `pump_static_offset` stays open at ss.
+With the committed reference mirror the dies are drawn anew. The bench chooses die 25 (match 0.40 % at ss), which gives −9.91 ps at ss, −0.81 ps at tt and +1.78 ps at ff, so the row `pump_static_offset` is met at every corner. Dies that the match does not pick still lie outside the rule at ss: a deck of the same zero-charge pairs on the committed pump gives −4.01 ps for the nominal die and −10.25, +7.38, −11.49 and −8.45 ps for dies 1 to 4. The choice by the largest match therefore does not find the die of largest static offset, whose spread the PFD and the switches' edges set.
 
 ## Pump bench rows
 
-`signoff sim signoff/portile.toml pump --corner CORNER` on commit c61f271 gives, for the worst trim and level of each row:
+`signoff sim signoff/portile.toml pump --corner CORNER` on commit e640fe3 gives, for the worst trim and level of each row:
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `pump_match_*` (worst) | 1.29 % (trim 11, 0.20 V) | 4.13 % (trim 11, 0.50 V) | 0.91 % (trim 00, 0.20 V) | 5 % |
-| `pump_down_spread_*` (worst) | 8.62 % (trim 00) | 6.98 % (trim 00) | 9.92 % (trim 00) | 10 % |
-| `pump_static_offset` | 2.51 ps | 11.16 ps | 3.32 ps | 10 ps |
-| `reference_spur` | −70.56 dBc | −81.60 dBc | −62.47 dBc | −35 dBc |
+| `pump_match_*` (worst) | 1.44 % (trim 11, 0.20 V) | 4.08 % (trim 11, 0.50 V) | 1.06 % (trim 00, 0.20 V) | 5 % |
+| `pump_down_spread_*` (worst) | 7.22 % (trim 10) | 6.09 % (trim 10) | 8.18 % (trim 10) | 10 % |
+| `pump_static_offset` | 1.61 ps | 9.91 ps | 3.16 ps | 10 ps |
+| `reference_spur` | −70.89 dBc | −81.21 dBc | −61.51 dBc | −35 dBc |
 
-Every match and spread row is met at every corner.
+Every row is met at every corner.
 
 ## Runs
 
-The figures come from the commits of branch `pump4` after 223d891: `bash benches/pump_dies.sh --seeds 0-32 --out FILE` with the corner's header and the sign-off netlist, with spice/pump.sp replaced by each variant, and `signoff sim signoff/portile.toml pump --corner ss` (then tt and ff). The slope, transient and edge decks were written by hand from the same cells and are not part of a bench.
+The figures come from branch `pump4`: `bash benches/pump_dies.sh --seeds 0-32 --out FILE` with the corner's header and the sign-off netlist, with spice/pump.sp replaced by each variant (before: commit 44025eb; after: commit e640fe3), and `signoff sim signoff/portile.toml pump --corner ss`, then tt and ff, on commit e640fe3. The slope, transient, edge and static offset decks were written by hand from the same cells and are not part of a bench. The lock window decks were rerun by hand from the model bench's ff run.
