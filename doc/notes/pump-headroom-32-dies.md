@@ -80,6 +80,10 @@ With the committed reference mirror the dies are drawn anew. The bench chooses d
 
 Every row is met at every corner.
 
+## Loop model
+
+The model bench reads the pump at trim 01 through the fit's own decks. `fit_cores=2 signoff sim signoff/portile.toml model --corner ff` on commit e640fe3 found every operating point, the lock window decks included, and gives bandwidth_low 8.549 MHz, bandwidth_high 10.95 MHz, phase_margin 63.62° and relock 2.336 µs, all met (7.91 MHz, 12.35 MHz and 2.336 µs in the README's run). At ss (`fit_cores=3`, same commit) it gives bandwidth_low 7.679 MHz, bandwidth_high 9.636 MHz, phase_margin 62.28° and relock 2.592 µs, all met (7.46 MHz and 2.592 µs in the README's run). The jitter rows are taken at tt alone, and the bench was not run at tt or with the planted fault.
+
 ## Runs
 
 The figures come from branch `pump4`: `bash benches/pump_dies.sh --seeds 0-32 --out FILE` with the corner's header and the sign-off netlist, with spice/pump.sp replaced by each variant (before: commit 44025eb; after: commit e640fe3), and `signoff sim signoff/portile.toml pump --corner ss`, then tt and ff, on commit e640fe3. The slope, transient, edge and static offset decks were written by hand from the same cells and are not part of a bench. The lock window decks were rerun by hand from the model bench's ff run.
