@@ -82,7 +82,7 @@ Every row is met at every corner.
 
 ## Loop model
 
-The model bench reads the pump at trim 01 through the fit's own decks. `fit_cores=2 signoff sim signoff/portile.toml model --corner ff` on commit e640fe3 found every operating point, the lock window decks included, and gives bandwidth_low 8.549 MHz, bandwidth_high 10.95 MHz, phase_margin 63.62° and relock 2.336 µs, all met (7.91 MHz, 12.35 MHz and 2.336 µs in the README's run). At ss (`fit_cores=3`, same commit) it gives bandwidth_low 7.679 MHz, bandwidth_high 9.636 MHz, phase_margin 62.28° and relock 2.592 µs, all met (7.46 MHz and 2.592 µs in the README's run). The jitter rows are taken at tt alone, and the bench was not run at tt or with the planted fault.
+The model bench reads the pump at trim 01 through the fit's own decks. `fit_cores=2 signoff sim signoff/portile.toml model --corner ff` on commit e640fe3 found every operating point, the lock window decks included, and gives bandwidth_low 8.549 MHz, bandwidth_high 10.95 MHz, phase_margin 63.62° and relock 2.336 µs, all met (7.91 MHz, 12.35 MHz and 2.336 µs in the README's run). At ss (`fit_cores=3`, same commit) it gives bandwidth_low 7.679 MHz, bandwidth_high 9.636 MHz, phase_margin 62.28° and relock 2.592 µs, all met (7.46 MHz and 2.592 µs in the README's run). The jitter rows are taken at tt alone. With the planted fault of the pump (its sink reference at half its fins, `git apply tests/faults/pump_unit_leg.patch`, reverted after the run) the bench at tt gives bandwidth_high_typical 19.14 MHz against 15, so the fault is still caught. The bench was not run at tt without the fault.
 
 ## Runs
 
