@@ -1241,6 +1241,28 @@ pump_dies_run() {
     mv "$name.part" "$name.fig"
 }
 
+# Find the zero-charge phase of the nominal die and of every mismatch die at trim 01 and 0.35 V into
+# phases/phases.txt, which picks the offset die. pump_phases.sh writes its own die files in its own
+# folder, so that it runs beside pump_dies.sh, and they carry the same offsets as those in dies/.
+pump_phases_run() {
+    local name=$1
+    mkdir -p phases
+    if ! ( cd phases && SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_VDD=$vdd \
+        bash "$root/benches/pump_phases.sh" --seeds "0-$fit_dies" --out phases.txt > pump_phases.log 2>&1 ); then
+        echo "fit: pump_phases.sh failed, see $PWD/phases/pump_phases.log" >&2
+        exit 1
+    fi
+    awk -v seeds="$fit_dies" '
+        NR == 1 { if ($0 != "seed zero_charge_phase_ps") bad = "header " $0; next }
+        NF != 2 || $1 != NR - 2 || $2 !~ /^-?[0-9]+(\.[0-9]*)?$/ { bad = "line " NR ": " $0 }
+        END {
+            if (!bad && NR - 1 != seeds + 1) bad = NR - 1 " lines, expected " seeds + 1
+            if (bad) { print "fit: phases/phases.txt: " bad > "/dev/stderr"; exit 1 }
+            printf "lines %d\n", NR - 1
+        }' phases/phases.txt > "$name.part" || exit 1
+    mv "$name.part" "$name.fig"
+}
+
 # Print a die's current (up_ua or down_ua) at a trim and level from dies/currents.txt
 fit_die_current() {
     local value
@@ -1283,7 +1305,7 @@ fit_corner() (
     for code in $basis; do
         queue+=("band_$code oscillator_sweep band_$code $code $(period_estimate "$period" "$code") ${band_levels// /,}")
     done
-    queue+=("pump_0.35 pump_currents pump_0.35 0.35" "dies pump_dies_run dies")
+    queue+=("pump_0.35 pump_currents pump_0.35 0.35" "dies pump_dies_run dies" "phases pump_phases_run phases")
     for select in 0 1; do
         for polarity in 1 -1; do
             queue+=("window_${select}_$polarity lock_window_width window_${select}_$polarity $select $polarity")
@@ -1304,7 +1326,7 @@ fit_corner() (
             wait
             exit 1
         fi
-        if [ -z "$dies" ] && [ -s dies.fig ]; then
+        if [ -z "$dies" ] && [ -s dies.fig ] && [ -s phases.fig ]; then
             dies=$(die_seeds | awk '{ print $1; print $2; print $3 }' | sort -u -n | xargs)
             fit_log "the model's dies are seeds $dies"
             added=()
@@ -1418,12 +1440,19 @@ die_lines() {
     echo "${die}_zero_charge_phase $(figure "die_$seed" zero_charge_phase) ps  # fit.sh pump deck $at with the subcircuits of seed $seed, div after ref where the net charge per cycle is zero at 0.35 V, trim 01"
 }
 
-# Print the seeds of lowest and highest down current and of the largest |(up - down) / mean|, and
-# that mismatch in %, all at trim 01 and 0.35 V over seeds 1 to fit_dies. The die of the
-# largest mismatch stands for the worst zero-charge phase, which only a transient gives.
+# Print the seeds of lowest and highest down current and of the largest |zero-charge phase|, then
+# the largest |(up - down) / mean| in % with its seed and that phase in ps, all at trim 01 and 0.35 V
+# over seeds 1 to fit_dies. The phases come from phases/phases.txt of pump_phases.sh, because most of
+# a die's phase comes from the PFD's and the switches' edges, which the static currents miss.
 die_seeds() {
     awk -v seeds="$fit_dies" '
-        NR == 1 || $1 < 1 || $1 > seeds || $2 != "01" || $3 + 0 != 0.35 { next }
+        FILENAME == "phases/phases.txt" {
+            if (FNR == 1 || $1 < 1 || $1 > seeds) next
+            phases++
+            if (phases == 1 || $2 * $2 > phase * phase) { phase = $2; phase_seed = $1 }
+            next
+        }
+        FNR == 1 || $1 < 1 || $1 > seeds || $2 != "01" || $3 + 0 != 0.35 { next }
         {
             share = 200 * ($4 - $5) / ($4 + $5); count++
             if (count == 1 || $5 < low) { low = $5; low_seed = $1 }
@@ -1432,8 +1461,9 @@ die_seeds() {
         }
         END {
             if (count != seeds) { printf "fit: %d dies at trim 01 and 0.35 V, expected %d\n", count, seeds > "/dev/stderr"; exit 1 }
-            printf "%s %s %s %.3f\n", low_seed, high_seed, worst_seed, worst
-        }' dies/currents.txt
+            if (phases != seeds) { printf "fit: %d zero-charge phases, expected %d\n", phases, seeds > "/dev/stderr"; exit 1 }
+            printf "%s %s %s %.3f %s %.3f\n", low_seed, high_seed, phase_seed, worst, worst_seed, phase
+        }' phases/phases.txt dies/currents.txt
 }
 
 # Compare a transient's currents at trim 01 and 0.35 V with the operating points of the die that it
@@ -1468,12 +1498,12 @@ fit_assemble() {
     local file=$1 band=$2 vband=$3 temperature=$4 at="at $corner" error worst
     local deck="fit.sh oscillator deck $at"
 
-    # Find the dies of lowest and highest down current and of largest mismatch, and check that the
-    # transients at trim 01 and 0.35 V ran the dies of the operating points
-    local low_seed high_seed offset_seed seed
-    read -r low_seed high_seed offset_seed worst <<< "$(die_seeds)"
-    [ -n "$worst" ] || exit 1
-    fit_log "lowest down current in seed $low_seed, highest in seed $high_seed, largest mismatch $worst % in seed $offset_seed, of seeds 1 to $fit_dies at trim 01 and 0.35 V"
+    # Find the dies of lowest and highest down current and of the largest zero-charge phase, and
+    # check that the transients at trim 01 and 0.35 V ran the dies of the operating points
+    local low_seed high_seed offset_seed mismatch_seed phase seed
+    read -r low_seed high_seed offset_seed worst mismatch_seed phase <<< "$(die_seeds)"
+    [ -n "$phase" ] || exit 1
+    fit_log "lowest down current in seed $low_seed, highest in seed $high_seed, largest mismatch $worst % in seed $mismatch_seed, largest zero-charge phase $phase ps in seed $offset_seed, of seeds 1 to $fit_dies at trim 01 and 0.35 V"
     fit_die_check pump_0.35 0
     for seed in $(echo "$low_seed $high_seed $offset_seed" | xargs -n 1 | sort -u -n); do fit_die_check "die_$seed" "$seed"; done
 
@@ -1499,10 +1529,10 @@ fit_assemble() {
             printf "filter_c2 %.5g pF  # fit.sh hold deck %s, C2 of the filter as netlisted\n", b * 1e12, at }'
         fit_pump_lines pump_ "0" "pump_dies.sh operating points $at, seed 0 (no mismatch)"
         echo "pump_mismatch_worst $worst %  # pump_dies.sh operating points $at, (i_up - i_dn) / mean at 0.35 V and trim 01, largest of seeds 1 to $fit_dies"
-        echo "pump_mismatch_seed $offset_seed seed  # pump_dies.sh operating points $at, the seed of pump_mismatch_worst"
+        echo "pump_mismatch_seed $mismatch_seed seed  # pump_dies.sh operating points $at, the seed of pump_mismatch_worst"
         die_lines low_die "$low_seed" "$at" "lowest i_dn at 0.35 V and trim 01 of seeds 1 to $fit_dies"
         die_lines high_die "$high_seed" "$at" "highest i_dn at 0.35 V and trim 01 of seeds 1 to $fit_dies"
-        die_lines offset_die "$offset_seed" "$at" "largest |i_up - i_dn| / mean at 0.35 V and trim 01 of seeds 1 to $fit_dies, for the worst zero-charge phase"
+        die_lines offset_die "$offset_seed" "$at" "largest |zero-charge phase| at 0.35 V and trim 01 of seeds 1 to $fit_dies in pump_phases.sh, $phase ps"
         echo "pfd_reset_delay $(figure pump_0.35 pfd_pulse) ps  # fit.sh pump deck $at, shortest up or dn pulse with ref and div in phase"
         echo "zero_charge_phase $(figure pump_0.35 zero_charge_phase) ps  # fit.sh pump deck $at, div after ref where the net charge per cycle is zero at 0.35 V"
         echo "divider_delay $(figure divider delay) ps  # fit.sh divider deck $at, clk_p rising to div rising at 6.5 GHz and N = 26 ($(figure divider to_prescaled) ps to prescaled, $(figure divider to_div) ps to div)"

@@ -40,7 +40,7 @@ All figures below come from the CI run on a clean clone of commit 85ee17e (`.ci/
 | bias_start: seeds 0 to 8 that fail to start | 0 | 0 | 0 | 0 | bias bench, 5 ns and 1 µs supply ramps |
 | bias_vmid_supply (mV/mV) | 0.048 | 0.113 | 0.044 | ≤ 0.05 | bias bench, in `signoff/pending` at ss |
 
-The model's three loop rows are the worst over the nominal die and three dies with mismatch drawn on every device of the bias, PFD and pump. The fit takes the three from the operating points of 32 dies at trim 01 and 0.35 V: the dies of lowest and of highest pump current and of the largest up-down mismatch, which stands for the worst zero-charge phase. In the CI run above they were three of eight seeds, seeds 5, 6 and 2 at every corner. On the nominal die alone they are 8.74 to 10.37 MHz and 63.7° at tt.
+The model's three loop rows are the worst over the nominal die and three dies with mismatch drawn on every device of the bias, PFD and pump. The fit takes the three from 32 dies at trim 01 and 0.35 V: the dies of lowest and of highest pump current, from their operating points, and the die of the largest zero-charge phase, from a transient of every die (`benches/pump_phases.sh`). In the CI run above they were three of eight seeds, seeds 5, 6 and 2 at every corner. On the nominal die alone they are 8.74 to 10.37 MHz and 63.7° at tt.
 
 | Closed-loop detail | tt | ss | ff | Limit |
 |---|---|---|---|---|
