@@ -277,3 +277,34 @@ The review cases fail the same cases as in the CI run at both corners. At ff `ba
 | 6. Pump currents of every trim and level from operating points of 33 dies in one job, transients only for the model's dies | 99f37a3 | 1299 (1795 for commit 44025eb in the same session) | yes |
 
 The bench is still over its share of 600 CPU-seconds a corner. The band decks alone take 429 to 608 s and the lock-window decks 167 to 210 s of the fit's jobs.
+
+## The offset die from every die's zero-charge phase
+
+The fit now takes its offset die as the die of the largest |zero-charge phase| of seeds 1 to 32, which `benches/pump_phases.sh` finds in its own job (`phases`) beside the operating points of `dies` (`doc/notes/pump-phases-32-dies.md`). The transients of the model's dies are unchanged. The run below is `fit_cores=3 signoff sim signoff/portile.toml model --corner tt` under `/usr/bin/time` on commit ca0d872, on a machine shared with other benches. The run before is that of commit 99f37a3 above. Note that commit ca0d872 also holds the resized bias of the main branch, which commit 99f37a3 did not, so the dies' currents moved by up to 0.6 %.
+
+| Decks at tt | Commit 99f37a3, count | CPU (s) | Commit ca0d872, count | CPU (s) |
+|---|---|---|---|---|
+| `dies` (33 dies, 396 operating points) | 1 | 40.0 | 1 | 48.9 |
+| `phases` (33 dies, 174 cycles) | | | 1 | 693.1 |
+| `die_SEED` | 3 | 46.1 | 3 | 60.4 |
+| `band_CODE` and `target` | 12 | 428.9 | 13 | 534.2 |
+| `window_*` | 4 | 166.9 | 4 | 198.5 |
+| other fit decks | | 206.0 | | 210.8 |
+| whole bench (user and system) | | 1299 | | 2163 |
+| of which the fit, the noise estimate, the cases (bench log) | | 902, 346, 49 | | 1761, 349, 50 |
+| the bench's own `cpu_seconds` | | 1297 | | 2160 |
+
+The `phases` job adds about 690 s a corner, which is more than its budget of 120 s (the attempts are in the note on the phases). Its 15 minutes on one core held the model's dies back, and the bench took 1110 s of wall time against 566 s. The unchanged band and window decks rose by about a quarter with the machine's load.
+
+| Figure at tt | Commit 99f37a3 | Commit ca0d872 |
+|---|---|---|
+| bandwidth_low (MHz) | 7.046 (seed 12) | 7.09 (seed 12) |
+| bandwidth_high (MHz) | 13.6 (seed 20) | 13.66 (seed 20) |
+| phase_margin (deg) | 59.62 (seed 20) | 59.53 (seed 20) |
+| relock (µs) | 2.592 | 2.592 |
+| jitter (ps) | 1.357 | 1.356 |
+| offset die | seed 20, 3.657 ps | seed 26, 9.653 ps |
+| offset die's bandwidth (MHz) and margin (deg) | as the high die | 8.512 to 10.09, 64.02 |
+| `cases_failed` | 2 | 2 |
+
+Every row keeps its status. The rows come from the low and the high die, whose currents moved with the resized bias (seed 12's down current from 34.38 to 34.59 µA and seed 20's from 57.85 to 57.95 µA in the transients), and the new offset die lies inside them. The bench was not run at ss or ff on commit ca0d872.
