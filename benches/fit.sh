@@ -1253,8 +1253,8 @@ pump_phases_run() {
         exit 1
     fi
     awk -v seeds="$fit_dies" '
-        NR == 1 { if ($0 != "seed zero_charge_phase_ps") bad = "header " $0; next }
-        NF != 2 || $1 != NR - 2 || $2 !~ /^-?[0-9]+(\.[0-9]*)?$/ { bad = "line " NR ": " $0 }
+        NR == 1 { if ($0 != "seed zero_charge_phase_ps method") bad = "header " $0; next }
+        NF != 3 || $1 != NR - 2 || $2 !~ /^-?[0-9]+(\.[0-9]*)?$/ || ($3 != "pair" && $3 != "estimate") { bad = "line " NR ": " $0 }
         END {
             if (!bad && NR - 1 != seeds + 1) bad = NR - 1 " lines, expected " seeds + 1
             if (bad) { print "fit: phases/phases.txt: " bad > "/dev/stderr"; exit 1 }
@@ -1449,7 +1449,7 @@ die_seeds() {
         FILENAME == "phases/phases.txt" {
             if (FNR == 1 || $1 < 1 || $1 > seeds) next
             phases++
-            if (phases == 1 || $2 * $2 > phase * phase) { phase = $2; phase_seed = $1 }
+            if (phases == 1 || $2 * $2 > phase * phase) { phase = $2; phase_seed = $1; method = $3 }
             next
         }
         FNR == 1 || $1 < 1 || $1 > seeds || $2 != "01" || $3 + 0 != 0.35 { next }
@@ -1462,6 +1462,7 @@ die_seeds() {
         END {
             if (count != seeds) { printf "fit: %d dies at trim 01 and 0.35 V, expected %d\n", count, seeds > "/dev/stderr"; exit 1 }
             if (phases != seeds) { printf "fit: %d zero-charge phases, expected %d\n", phases, seeds > "/dev/stderr"; exit 1 }
+            if (method != "pair") { printf "fit: the largest zero-charge phase, of seed %s, is an estimate\n", phase_seed > "/dev/stderr"; exit 1 }
             printf "%s %s %s %.3f %s %.3f\n", low_seed, high_seed, phase_seed, worst, worst_seed, phase
         }' phases/phases.txt dies/currents.txt
 }

@@ -331,8 +331,18 @@ awk -v dies="$dies" '
         printf "vbp_min_v = %.4f\nvbp_max_v = %.4f\n", low, high
         printf "match_worst_seed = %d\nmatch_worst_seed_pct = %.3f\n", worst, worst_match
     }' dies.txt > dies.fig || { echo "pump: no figures from $dir/dies.txt" >&2; exit 1; }
-worst_seed=$(awk '$1 == "match_worst_seed" { print $3 }' dies.fig)
-log "die $worst_seed has the largest |match| at trim 01 and 0.35 V ($(awk '$1 == "match_worst_seed_pct" { print $3 }' dies.fig) %), so its static offset and ripple are run"
+log "die $(awk '$1 == "match_worst_seed" { print $3 }' dies.fig) has the largest |match| at trim 01 and 0.35 V ($(awk '$1 == "match_worst_seed_pct" { print $3 }' dies.fig) %)"
+
+# Find every die's zero-charge phase, because most of a die's phase comes from the PFD's and the
+# switches' edges, which the static currents miss
+cpu_start=$(cpu_children)
+mkdir -p phases
+(cd phases && bash "$root/benches/pump_phases.sh" --seeds "0-$dies" --out ../phases.txt) 2> phases.log ||
+    { echo "pump: pump_phases.sh failed, see $dir/phases.log" >&2; exit 1; }
+read -r worst_seed worst_phase <<< "$(awk 'NR > 1 && $1 > 0 { a = ($2 < 0) ? -$2 : $2; if (a > worst) { worst = a; seed = $1; phase = $2; method = $3 } }
+    END { if (method != "pair") exit 1; print seed, phase }' phases.txt)" || { echo "pump: no paired largest phase in $dir/phases.txt" >&2; exit 1; }
+log "zero-charge phases of $dies dies took $(( $(cpu_children) - cpu_start )) s of CPU"
+log "die $worst_seed has the largest zero-charge phase of dies 1 to $dies ($worst_phase ps in the fit's pump deck), so its static offset and ripple are run"
 
 # Write a netlist in which the bias, PFD and pump are those of a die, with its offsets as numbers
 die_netlist() {

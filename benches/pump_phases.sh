@@ -11,9 +11,10 @@ seeds=0-32
 out=""
 group_size=4
 bracket="-20 20"
+paired_count=4
 
 usage() {
-    echo "usage: pump_phases.sh [--seeds 0-32] [--group N] [--bracket \"-20 20\"] --out FILE" >&2
+    echo "usage: pump_phases.sh [--seeds 0-32] [--group N] [--bracket \"-20 20\"] [--pairs N] --out FILE" >&2
     exit 2
 }
 while (( $# > 0 )); do
@@ -21,6 +22,7 @@ while (( $# > 0 )); do
         --seeds) seeds=$2; shift 2 ;;
         --group) group_size=$2; shift 2 ;;
         --bracket) bracket=$2; shift 2 ;;
+        --pairs) paired_count=$2; shift 2 ;;
         --out) out=$2; shift 2 ;;
         *) usage ;;
     esac
@@ -157,11 +159,11 @@ group() {
 
 # Run a list of SEED:OFFSETS specs in groups
 run_specs() {
-    local pass=$1 index=0 count
+    local prefix=$1 index=0 count
     shift
     while (( $# > 0 )); do
         count=$(( $# < group_size ? $# : group_size ))
-        dies_split group "pass${pass}_$index" "${@:1:count}"
+        dies_split group "${prefix}_$index" "${@:1:count}"
         shift "$count"
         index=$((index + 1))
     done
@@ -192,31 +194,69 @@ crossings() {
         END { if (n) finish() }'
 }
 
+# Narrow a list of SEED:OFFSETS specs to each die's 5 ps pair, pass by pass, into found.txt
+narrow() {
+    local specs=$1 pass=1
+    while [ -n "$specs" ]; do
+        if (( pass > 4 )); then log "no zero charge for seeds $(sed 's/:.*//' <<< "$specs" | xargs) in four passes"; exit 1; fi
+        : > charges.txt
+        # Group the dies of equal offsets, whose edges then share the short steps
+        run_specs "$2_pass$pass" $(sort -t: -k2,2 -k1,1n <<< "$specs")
+        crossings charges.txt > crossings.txt
+        cat charges.txt >> "charges_$2.txt"
+        awk '$1 == "phase" { print $2, $3 }' crossings.txt >> found.txt
+        specs=$(awk '$1 == "miss" { print $2 }' crossings.txt)
+        if [ -n "$specs" ]; then log "pass $pass: $(wc -l <<< "$specs") dies to narrow, next offsets $(xargs <<< "$specs")"; fi
+        pass=$((pass + 1))
+    done
+}
+
 nominal
-: > charges.txt
 : > found.txt
-specs=$(for seed in $seed_list; do echo "$seed:$bracket_low,$bracket_high"; done)
-pass=1
-while [ -n "$specs" ]; do
-    if (( pass > 4 )); then log "no zero charge for seeds $(sed 's/:.*//' <<< "$specs" | xargs) in four passes"; exit 1; fi
-    : > charges.txt
-    # Group the dies of equal offsets, whose edges then share the short steps
-    run_specs "$pass" $(sort -t: -k2,2 -k1,1n <<< "$specs")
-    crossings charges.txt > crossings.txt
-    cp charges.txt "charges_$pass.txt"
-    awk '$1 == "phase" { print $2, $3 }' crossings.txt >> found.txt
-    specs=$(awk '$1 == "miss" { print $2 }' crossings.txt)
-    if [ -n "$specs" ]; then log "pass $pass: $(wc -l <<< "$specs") dies to narrow, next offsets $(xargs <<< "$specs")"; fi
-    pass=$((pass + 1))
+: > charges_nominal.txt
+: > charges_pair.txt
+
+# Find the nominal die's phase and the charge's slope across its pair
+narrow "0:$bracket_low,$bracket_high" nominal
+read -r nominal_phase < <(awk '$1 == 0 { print $2 }' found.txt)
+[ -n "$nominal_phase" ] || { log "no phase for the nominal die"; exit 1; }
+read -r grid slope < <(sort -k2,2n charges_nominal.txt | awk -v p="$nominal_phase" '
+    $1 == 0 { n++; offset[n] = $2; charge[n] = $3 }
+    END {
+        for (i = 1; i < n; i++) if (offset[i] <= p && offset[i + 1] > p && offset[i + 1] - offset[i] <= 5) {
+            printf "%d %.6f\n", offset[i], (charge[i + 1] - charge[i]) / (offset[i + 1] - offset[i]); exit }
+        exit 1 }') || { log "no 5 ps pair around the nominal die's phase"; exit 1; }
+log "nominal die: zero charge at $nominal_phase ps, $slope fC/ps across its pair"
+
+# Estimate every other die's phase from its charge at the nominal pair's lower offset. The charge
+# bends by up to a third over 40 ps, so an estimate only ranks the dies.
+: > charges.txt
+others=$(for seed in $seed_list; do (( seed > 0 )) && echo "$seed:$grid"; done)
+[ -z "$others" ] || run_specs estimate $others
+awk -v grid="$grid" -v slope="$slope" '{ printf "%d %.3f\n", $1, grid - $3 / slope }' charges.txt > estimates.txt
+[ "$(wc -l < estimates.txt)" = "$(wc -w <<< "$others")" ] || { log "$(wc -l < estimates.txt) estimates for $(wc -w <<< "$others") dies"; exit 1; }
+
+# Pair the dies of largest estimated phase either way, and go on while the largest phase of all is
+# still an estimate
+while :; do
+    specs=$(awk 'NR == FNR { paired[$1] = 1; next } !($1 in paired) { print $1, $2 }' found.txt estimates.txt |
+        awk '{ print ($2 < 0 ? -$2 : $2), $1, $2 }' | sort -k1,1gr | head -n "$paired_count" |
+        awk '{ low = 5 * int(($3 + 1000) / 5) - 1000; printf "%d:%d,%d\n", $2, low, low + 5 }')
+    [ -n "$specs" ] || break
+    narrow "$specs" pair
+    awk 'NR == FNR { exact[$1] = $2; next } { value = ($1 in exact) ? exact[$1] : $2; kind = ($1 in exact) ? "pair" : "estimate"
+        a = value < 0 ? -value : value; if (a > worst) { worst = a; how = kind } } END { exit how != "pair" }' found.txt estimates.txt && break
+    log "an estimate still exceeds every paired phase, pairing the next dies"
 done
 
-# Order the lines by seed and check that every seed is there once
+# Write every die's phase, paired or estimated, and check that every seed is there once
 {
-    echo "seed zero_charge_phase_ps"
-    sort -k1,1n found.txt
+    echo "seed zero_charge_phase_ps method"
+    awk 'NR == FNR { exact[$1] = $2; next } !($1 in exact) { print $1, $2, "estimate" } END { for (seed in exact) print seed, exact[seed], "pair" }' \
+        found.txt estimates.txt | sort -k1,1n
 } > "$out"
 expected=$(wc -w <<< "$seed_list")
 [ "$(awk 'NR > 1 { print $1 }' "$out" | sort -u | wc -l)" = "$expected" ] && [ "$(( $(wc -l < "$out") - 1 ))" = "$expected" ] ||
     { log "$(( $(wc -l < "$out") - 1 )) lines in $out against $expected seeds"; exit 1; }
-log "wrote $expected phases to $out"
+log "wrote $expected phases to $out, $(grep -c ' pair$' "$out") of them from pairs"
 awk -v tick="$(getconf CLK_TCK)" '{ printf "pump_phases: cpu_seconds = %.1f\n", ($14 + $15 + $16 + $17) / tick }' "/proc/$$/stat" >&2
