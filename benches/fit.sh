@@ -1469,9 +1469,11 @@ die_seeds() {
 
 # Compare a transient's currents at trim 01 and 0.35 V with the operating points of the die that it
 # should run. The two methods part by a fixed amount (the transient reads 100 to 200 ps into a
-# pulse), so the nominal die's gap may be up to fit_method_percent, and a mismatch die's gap must
-# be within fit_die_percent of the nominal die's, which a deck of another die would miss.
-fit_method_percent=${fit_method_percent:-3}
+# one-sided pulse, in which vdum loses its current and the amplifier slews vbp, so the widened
+# up switch reads about 4 % low at tt), so the nominal die's gap may be up to fit_method_percent,
+# and a mismatch die's gap must be within fit_die_percent of the nominal die's, which a deck of
+# another die would miss.
+fit_method_percent=${fit_method_percent:-6}
 fit_die_percent=${fit_die_percent:-2}
 fit_die_check() {
     local name=$1 seed=$2

@@ -6,21 +6,23 @@ The zero-charge phase is the phase of div after ref at which the pump's net char
 
 `benches/pump_phases.sh` runs the fit's pump deck (`pump_deck` in `benches/fit.sh`) for several dies side by side in one transient. Each die has its own bias, PFD and pump, written with the offsets of `benches/dies.sh` for its seed, and its own filter, its own ref and div drivers (`gate_driven` with `divider_edges`, as in the fit), its own `pd`, `hold` and trim resistors, and its own `vctrl` forced to 0.35 V through 1 Ω. The net charge of a cycle is the integral of the forcing source's current over 4 ns from 0.5 ns before the cycle's edge, as in `cycle_charges`. Every die starts from the nominal die's operating point, renamed, and the step is capped at 5 ps, as in the fit.
 
-The charge bends with the phase by up to a third between offsets 10 ps apart (the nominal die at tt rose by 0.045 fC/ps from −20 to −10 ps and by 0.033 fC/ps from 10 to 20 ps), so only a pair 5 ps apart gives the fit's phase:
+The charge bends with the phase by up to a third between offsets 10 ps apart (the nominal die at tt rose by 0.045 fC/ps from −20 to −10 ps and by 0.033 fC/ps from 10 to 20 ps), so only a pair 5 ps apart gives the fit's phase. Only the die of the largest phase matters to the benches, so the script pairs only the dies that can be it:
 
-1. Every die runs div 20 ps before and 20 ps after ref. The crossing between them aims the next pass. It lies 2 to 3 ps above the true phase at tt.
-2. Every die runs three cycles on the fit's 5 ps grid, centred on that estimate, and its phase is the linear crossing of the first pair 5 ps apart that rises through zero.
-3. A die whose three cycles miss runs three more, around the crossing extrapolated from its nearest pair. A die still without a crossing after four passes stops the script.
+1. The nominal die runs div 20 ps before and after ref, then three cycles on the fit's 5 ps grid around the crossing, which gives its phase and the charge's slope across its pair.
+2. Every other die runs one cycle at the lower offset of the nominal die's pair, and its phase is estimated from that charge and the nominal die's slope. An estimate only ranks the dies.
+3. The four dies of the largest estimated phase either way run a pair 5 ps apart around their estimates, narrowed as in the fit where the pair misses. While an estimate still exceeds every paired phase, the next four are paired.
 
-Dies of the same offsets share a deck, four to a deck, and a deck that fails is split in halves down to one die (`dies_split`), which then stops the script. The output has the header `seed zero_charge_phase_ps` and a line a seed.
+Dies of the same offsets share a deck, four to a deck, and a deck that fails is split in halves down to one die (`dies_split`), which then stops the script. The output has the header `seed zero_charge_phase_ps method` and a line a seed, whose method is `pair` or `estimate`. The largest |phase| of seeds 1 to 32 is always a pair, and the fit and the pump bench refuse the file otherwise.
 
 ```
 SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_VDD=... bash benches/pump_phases.sh --seeds 0-32 --out phases.txt
 ```
 
-The pump bench's worst static offset over 32 dies is the largest |`zero_charge_phase_ps`| of seeds 1 to 32 in that file. The script prints its own CPU as `cpu_seconds` on its last line of standard error.
+The pump bench runs its own transients on the die of the largest |`zero_charge_phase_ps`| of seeds 1 to 32 in that file, and the fit takes it as the model's offset die. The script prints its own CPU as `cpu_seconds` on its last line of standard error.
 
 ## Check against the fit's deck
+
+The checks below ran the first form of the script, which paired every die in two or three passes (about 690 CPU-s a corner).
 
 The fit's method for a die is `seed_ladder` in `benches/fit.sh`: the die's pump deck with a pair of offsets 5 ps apart, moved by extrapolation until it holds the crossing. The table compares it with `pump_phases.sh` on the same cells.
 
