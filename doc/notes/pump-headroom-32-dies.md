@@ -67,6 +67,8 @@ The pump bench runs the nominal die and the die of largest match at trim 01 and 
 
 With the committed reference mirror the dies are drawn anew. The bench chooses die 25 (match 0.40 % at ss), which gives −9.91 ps at ss, −0.81 ps at tt and +1.78 ps at ff, so the row `pump_static_offset` is met at every corner. Dies that the match does not pick still lie outside the rule at ss: a deck of the same zero-charge pairs on the committed pump gives −4.01 ps for the nominal die and −10.25, +7.38, −11.49 and −8.45 ps for dies 1 to 4. The choice by the largest match therefore does not find the die of largest static offset, whose spread the PFD and the switches' edges set.
 
+The bench now runs its transients on the die of the largest zero-charge phase of the 32, which `benches/pump_phases.sh` estimates for every die and pairs for the largest (the note on the zero-charge phase of every die). On commit cd1e4b2 that is die 2 at tt and ff (8.94 and 8.10 ps in the bench's deck) and die 16 at ss, which gives −15.34 ps in the bench's deck and −11.75 ps in the fit's pump deck. The row is missed at ss and stands open with these figures. The two decks part by 3.6 ps on that die, because the bench holds the filter at the locked loop's conditions and the fit forces `vctrl` through 1 Ω. The PFD's pairs, which set most of the spread, were not resized.
+
 ## Pump bench rows
 
 `signoff sim signoff/portile.toml pump --corner CORNER` on commit e640fe3 gives, for the worst trim and level of each row:
