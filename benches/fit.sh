@@ -1468,13 +1468,13 @@ die_seeds() {
 }
 
 # Compare a transient's currents at trim 01 and 0.35 V with the operating points of the die that it
-# should run. The two methods part by a fixed amount (the transient reads 100 to 200 ps into a
-# one-sided pulse, in which vdum loses its current and the amplifier slews vbp, so the widened
-# up switch reads about 4 % low at tt), so the nominal die's gap may be up to fit_method_percent,
-# and a mismatch die's gap must be within fit_die_percent of the nominal die's, which a deck of
-# another die would miss.
+# should run. The transient reads 100 to 200 ps into a one-sided pulse, in which vdum loses its
+# current and the replica amplifier slews vbp, so its up current reads 2 to 7 % low by an amount
+# that differs die by die. The sink does not depend on the replica loop, so the down current judges
+# the die: the nominal die's gap may be up to fit_method_percent, and a mismatch die's gap must lie
+# within fit_die_percent of the nominal die's, which a deck of another die would miss.
 fit_method_percent=${fit_method_percent:-6}
-fit_die_percent=${fit_die_percent:-2}
+fit_die_percent=${fit_die_percent:-1}
 fit_die_check() {
     local name=$1 seed=$2
     awk -v name="$name" -v seed="$seed" -v method="$fit_method_percent" -v limit="$fit_die_percent" \
@@ -1486,13 +1486,13 @@ fit_die_check() {
         printf "fit: %s against the operating points of seed %s: i_up %.4f against %.4f uA (%+.2f %%), i_dn %.4f against %.4f uA (%+.2f %%)\n",
             name, seed, up, up_point, a, down, down_point, b > "/dev/stderr"
         if (seed == 0) {
-            if (a * a <= method * method && b * b <= method * method) exit 0
-            printf "fit: the transient and the operating points of the nominal die part by more than %s %%\n", method > "/dev/stderr"
+            if (b * b <= method * method) exit 0
+            printf "fit: the transient and the operating points of the nominal die part by more than %s %% in i_dn\n", method > "/dev/stderr"
             exit 1
         }
         a -= 100 * (up_nominal / up_nominal_point - 1); b -= 100 * (down_nominal / down_nominal_point - 1)
-        if (a * a <= limit * limit && b * b <= limit * limit) exit 0
-        printf "fit: %s parts from its operating points by %+.2f and %+.2f %% more than the nominal die, so it does not run the die of seed %s\n", name, a, b, seed > "/dev/stderr"
+        if (b * b <= limit * limit) exit 0
+        printf "fit: %s parts from its operating points by %+.2f %% in i_dn more than the nominal die, so it does not run the die of seed %s\n", name, b, seed > "/dev/stderr"
         exit 1 }' || exit 1
 }
 

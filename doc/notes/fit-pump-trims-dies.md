@@ -35,6 +35,6 @@ The fit fails when the nominal deck parts from seed 0 by more than 3 %, or a die
 
 The eight seeds of the old fit gave seeds 5, 6 and 2 (37.75, 48.41 and 47.55 µA down), so the 32 dies reach 9 % lower and 19 % higher currents, and the bandwidth rows widen with them (`doc/notes/ci-time-model.md`). The largest mismatch at trim 01 and 0.35 V is +1.64 % from the operating points, where the transients of the eight seeds gave −2.34 %. The offset die that it picks has a zero-charge phase of 3.65 ps, where seed 2 had 9.61 ps, so the static match does not find the die of the worst phase (`doc/notes/model-bandwidth-high-ff.md`). The old note on operating points of many copies in `doc/notes/ci-time-model.md` found the same shift of the two methods.
 
-## The nominal die's transient on the resized pump
+## The dies' transients on the resized pump
 
-The first model bench at tt on the resized pump stopped in its die check: the fit's nominal transient read i_up 4.15 % and i_dn 2.69 % below the operating points of seed 0 (40.24 and 40.84 µA against 41.98 and 41.97 µA), past the 3 % that the check allowed for the two methods. The transient reads 100 to 200 ps into a one-sided pulse, in which `vdum` loses its current and the replica amplifier slews `vbp`, and the wider up switch makes that larger. A transient with both sides raised, as in lock, agrees with the operating points within 0.35 % (the note on the pump's headroom over 32 dies). The allowance for the nominal die is now 6 %, and a mismatch die's gap must still lie within 2 % of the nominal die's, which is the part of the check that finds a deck of the wrong die.
+The first model bench at tt on the resized pump stopped in its die check: the fit's nominal transient read i_up 4.15 % and i_dn 2.69 % below the operating points of seed 0 (40.24 and 40.84 µA against 41.98 and 41.97 µA), past the 3 % that the check allowed for the two methods, and with 6 % allowed die 24 then read i_up 2.32 % further below its operating point than the nominal die did. The transient reads 100 to 200 ps into a one-sided pulse, in which `vdum` loses its current and the replica amplifier slews `vbp`, and the wider up switch makes that larger and different die by die (i_up 3.6 to 6.5 % low at tt and ss). A transient with both sides raised, as in lock, agrees with the operating points within 0.35 % (the note on the pump's headroom over 32 dies). The sink does not depend on the replica loop, and its gap stayed within 0.33 % of the nominal die's on every die run, so the check now judges a die by its down current alone: the nominal die within 6 % (it read 2.7 % at tt and 4.6 % at ss) and every other die within 1 % of the nominal die's gap, in place of 2 % on both currents.
