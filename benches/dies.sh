@@ -7,6 +7,12 @@ dies_failed() {
     grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated|iteration limit" "$1"
 }
 
+# Print a list of seeds, given as ranges such as 0-32 or single seeds separated by spaces or commas,
+# one a line
+dies_seeds() {
+    tr ',' ' ' <<< "$1" | awk '{ for (i = 1; i <= NF; i++) { n = split($i, r, "-"); if (n == 2) for (s = r[1]; s <= r[2]; s++) print s; else print $i } }'
+}
+
 # Write die_SEED.sp for each seed, with a copy of each named subcircuit of the mismatch netlist
 # (from measure/bin/mismatch) renamed NAME_seedSEED, whose draws are replaced by the seed's offsets
 # as numbers. ngspice draws agauss() instance by instance in deck order, so the same seed gives
@@ -75,14 +81,14 @@ dies_split() {
     local runner=$1 name=$2 half
     shift 2
     if "$runner" "$name" "$@"; then
-        log "operating points of seeds $* in $name"
+        log "seeds $* ran in $name"
         return
     fi
     if (( $# == 1 )); then
-        log "no operating point for seed $1, see $PWD/$name.log"
+        log "seed $1 did not run alone, see $PWD/$name.log"
         exit 1
     fi
-    log "no operating point for seeds $* together in $name, split in two"
+    log "seeds $* did not run together in $name, split in two"
     half=$(( $# / 2 ))
     dies_split "$runner" "${name}a" "${@:1:half}"
     dies_split "$runner" "${name}b" "${@:half + 1}"

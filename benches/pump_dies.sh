@@ -36,8 +36,7 @@ source "$root/benches/dies.sh"
 log() { echo "pump_dies: $*" >&2; }
 [ -x "$measure/mismatch" ] || { log "$measure/mismatch is missing, build it with make measure"; exit 1; }
 
-# Expand the seed list (ranges such as 0-32, separated by spaces or commas)
-seed_list=$(tr ',' ' ' <<< "$seeds" | awk '{ for (i = 1; i <= NF; i++) { n = split($i, r, "-"); if (n == 2) for (s = r[1]; s <= r[2]; s++) print s; else print $i } }')
+seed_list=$(dies_seeds "$seeds")
 for trim in $trims; do
     [[ $trim =~ ^[01][01]$ ]] || { log "trim $trim is not two bits"; exit 1; }
 done

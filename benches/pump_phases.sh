@@ -34,8 +34,7 @@ source "$root/benches/fit.sh"
 log() { echo "pump_phases: $*" >&2; }
 [ -x "$measure/mismatch" ] || { log "$measure/mismatch is missing, build it with make measure"; exit 1; }
 
-# Expand the seed list (ranges such as 0-32, separated by spaces or commas)
-seed_list=$(tr ',' ' ' <<< "$seeds" | awk '{ for (i = 1; i <= NF; i++) { n = split($i, r, "-"); if (n == 2) for (s = r[1]; s <= r[2]; s++) print s; else print $i } }')
+seed_list=$(dies_seeds "$seeds")
 read -r bracket_low bracket_high <<< "$bracket"
 [[ $bracket_low =~ ^-?[0-9]+$ && $bracket_high =~ ^-?[0-9]+$ ]] && (( bracket_low < bracket_high )) ||
     { log "bracket $bracket is not two whole ps in rising order"; exit 1; }
