@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. The landed design was then read at its corners with short runs of its own, which found U1 to U8, and the plan's change for them was read once more, which found V1 to V5 in the ring's regulator that comes next. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures in the last column are from the benches of the CI run on a clean clone of commit 0616ef3, which ran every bench at every corner, and from the model and loop benches' logs of that run. Its figures equal those of the CI run of commit fa129d0 except for the first correction's reading at ss, which now reads net of the two runs' mean. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
+Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. The landed design was then read at its corners with short runs of its own, which found U1 to U8, and the plan's change for them was read once more, which found V1 to V5 in the ring's regulator that comes next. A reading of the mismatched die and of the verification's cost found X1 to X8, and a reading of the plan's change for them Y1 to Y5. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures of the cases X1 to X8 and Y1 to Y5 are from the CI run on a clean clone of commit edbe185, which ran every bench at every corner, and from its benches' logs. The earlier cases keep the figures of the CI run of commit 0616ef3 where their text names no other run. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A PTAT-only bias and K_VCO/f from 0.4 to 0.6 spread the loop gain 2.56:1, more than the 2.5:1 that 6 to 15 MHz allows.
      - major
      - A CTAT share holds I·R within ±10 % over temperature, K_VCO/f is held to 0.6 to 0.75, and the loop gain budget is 2.0:1.
-     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the model bench at every corner, met over the nominal die and three mismatch dies with 7.29 to 12.38 MHz and at least 60.0° (U2). The model bench prints ``loop_gain_spread`` against the 2.0:1 budget (1.20 at tt, 1.30 at ss and 1.22 at ff). The planted fault ``tests/faults/pump_unit_leg.patch`` must move ``bandwidth_high`` past its limit, and did in earlier CI runs (17.61 MHz at ff in the run of commit 1bf66ff). The oscillator bench prints the gain at the band nearest 6.5 GHz (``kvco_per_v``, 0.62 to 0.68 of f per volt at every corner and both temperatures), and ``doc/crossings.md`` gives the model's rows at the crossings.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the model bench at every corner, met over the nominal die and three mismatch dies with 7.29 to 12.38 MHz and at least 60.0° (U2), and over the nominal die and the three dies chosen from 32 with 8.07 to 11.07 MHz and at least 61.5° in the CI run of commit edbe185. The model bench prints ``loop_gain_spread`` against the 2.0:1 budget (1.20 at tt, 1.30 at ss and 1.22 at ff). The planted fault ``tests/faults/pump_unit_leg.patch`` must move ``bandwidth_high`` past its limit, and did in earlier CI runs (17.61 MHz at ff in the run of commit 1bf66ff). The oscillator bench prints the gain at the band nearest 6.5 GHz (``kvco_per_v``, 0.62 to 0.68 of f per volt at every corner and both temperatures), and ``doc/crossings.md`` gives the model's rows at the crossings.
    * - R4
      - A PTAT header current made a locked ring drift 0.34 %/K, so 15 to 25 K of warming pinned ``vctrl`` at the floor.
      - major
@@ -241,47 +241,47 @@ Before any design work, readers who had only the requirements and the plan worke
      - The model's agreement of 10.4 to 12.3 % measured the settling run's start more than its step: the pump's stacks were not preset, so ``vctrl`` drifted by −0.26 to −0.54 mV in the first cycle, and the model started from its own settled phase.
      - major
      - The settling run starts from its operating point with every node settled, runs one reference cycle in phase, and takes the 200 ps step as a change of the reference's delay. The model starts from the transistor run's first error.
-     - Row ``model_agreement`` at every corner, with ``start_drift_mv`` printed beside it: 4.61 % at tt, 5.62 % at ss and 7.64 % at ff, with drifts of −0.11, −0.07 and −0.10 mV, in the CI runs of commits 423a410 and 85ee17e.
+     - Row ``model_agreement`` at every corner, with ``start_drift_mv`` printed beside it: 4.61 % at tt, 5.62 % at ss and 7.64 % at ff, with drifts of −0.11, −0.07 and −0.10 mV, in the CI runs of commits 423a410 and 85ee17e, and 12.65, 12.06 and 11.50 % with drifts of −0.05, +0.06 and −0.08 mV after the pump's resize in the CI run of commit edbe185 (``doc/notes/loop-model-agreement-trims.md``).
    * - X2
      - The gap cases ran fewer cases than they counted: a stop dropped rising edges, a reference stopped high was never run, and N = 13 was not run.
      - moderate
      - A stop holds the reference's level, each case shows the bit clear and the tile on the PLL before the gap, the hold has a bound, and the cases run at N = 13 and 26.
-     - Not built yet. The logic bench's gap cases run as before.
+     - The logic bench's gap cases: a stop holds the reference's level, and 1056 cases run (one to eleven periods at 16 phases, N = 13 and 26, reference duty 50/50, 40/60 and 60/40), each showing lock, the tile on the PLL and ``REF_LOST`` clear before the gap, and ``REF_LOST`` set and cleared by a write after it. The hold is judged within 16 ns of the first missing edge (10.5 to 13.9 ns). None missed. Row ``logic_bench``. The first run of these cases found a fault of the model's filter, which put ``vctrl`` on the supply after a correction just below ground (``doc/notes/model-filter-rail-correction.md``).
    * - X3
      - A ring pinned 3 % fast in lock sets ``REF_LOST`` with the reference present, and the slip cases never check the bit.
      - moderate
      - The slip cases check ``REF_LOST`` as documented, and the datasheet gives the rule.
-     - Not built yet.
+     - The slip cases check ``REF_LOST``: a locked ring pinned 2 % or more fast sets it at about 0.11 µs, before the lock detector clears lock, and at 0.5 and 1 % lock clears first and the bit stays clear. ``doc/registers.md`` and the datasheet give the rule. Row ``logic_bench``.
    * - X4
      - The monitor's margin rests on a reference duty cycle of 50 %, which nothing states, and leaves 0.4 ns in the fractional mode.
      - moderate
      - The reference is taken at 40 to 60 % duty, and the monitor keeps 1 ns of margin over that range in both modes.
-     - Not built yet.
+     - The excursion and gap cases run at 50/50, 40/60 and 60/40 duty, and every case checks that the monitor's sample lies at least 1 ns from the count's step in lock (1.99 ns at 50 %, 1.59 ns at 40 and 60 %). ``doc/registers.md`` names the edges and the datasheet the 40 to 60 % range. With WIDE_SEL at 1 a loop held locked at the wide window's width keeps 0.92 ns (``monitor_margin_wide`` in ``signoff/pending``, ``doc/notes/ref-monitor-duty.md``). The fractional mode is not built.
    * - X5
      - At ss and 0.50 V the pump's steering switches leave the up source 78 mV against a saturation voltage near 0.22 V, and at trims 10 and 11 the replica amplifier runs out of range.
      - major
      - Steering switches sized for a real drop of 30 mV at the largest trim, and every trim measured at 0.20, 0.35 and 0.50 V.
-     - Not built yet (``pump_mismatch_budget`` and ``mismatch_32_dies`` in ``signoff/pending``).
+     - The pump bench's rows ``pump_match_tTT_vLLL`` at every trim and level and ``pump_down_spread_tTT`` at every trim, at every corner, over 32 dies from two operating points of each copy (``benches/pump_dies.sh``). NP4 and NP5 are 32 fins and drop 24 mV at 52 µA, NN8 and NN9 20 fins and drop 25 mV at 50 µA, at ss and trim 11. Worst match 1.45 % at tt, 4.09 % at ss (trim 11, 0.50 V) and 1.06 % at ff, worst down spread 6.57, 5.53 and 7.48 %. The model takes its currents per trim from the same operating points. ``doc/notes/pump-headroom-32-dies.md``.
    * - X6
      - The mismatch at ss and 0.50 V comes from the triode up source and the steering pairs, not from the sink mirror that earlier attempts resized.
      - major
      - X5's headroom, then steering pairs sized for matching.
-     - Not built yet.
+     - As X5. The up source NP3 is 32 fins by 2 gates, and the replica amplifier's pairs moved to rvt with lvt loads, so each pair keeps at least 0.13 V at its own end of the window. Row ``pump_static_offset`` takes the die of largest zero-charge phase of 32: 8.94 ps at tt and 8.10 ps at ff, and −15.34 ps at ss, where the PFD's and the switches' edges set it (``pump_static_offset`` in ``signoff/pending``).
    * - X7
      - Eight seeds understate the bias's spread by about 1.5 times, and ``vmid`` leaves ±15 mV at ff over 32 dies.
      - major
      - Every static spread is taken from at least 32 dies in operating-point runs of many copies, and the bias is resized for it.
-     - Not built yet (``mismatch_32_dies``). The bias bench already reads its eight dies from one DC sweep of every die side by side, which takes 32 dies at little cost.
+     - The bias bench reads ``vmid``, its outputs and its supply sensitivity over 32 dies in one operating-point run (seeds 0 to 8 still ramp the supply). The core, the CTAT feed, the output mirrors and the sinks were widened: ``bias_vmid_spread`` 7.12, 12.81 and 12.44 mV and ``bias_output_spread`` 2.54, 2.37 and 2.65 % at tt, ss and ff. ``doc/notes/bias-spread-32-dies.md``.
    * - X8
      - CI took about 450 CPU-minutes, and its model bench, at a niceness of 19, timed out under load at every corner.
      - blocker
      - The limits file starts the longest chains first, no bench runs below another's priority, time steps follow each band's period, transients stand only where a figure needs them, the loop runs one ten-cycle run on transistors, and the pump's fault aims at a copy of ``bandwidth_high`` at tt.
-     - ``.ci/run`` prints its elapsed and CPU time: 35 min 32 s and 239 min 30 s of CPU in the CI run of commit 6415bd0, 41 min 13 s and 290 min 34 s in that of commit 423a410, and 36 min 53 s and 252 min 02 s in that of commit 85ee17e, over the 30 minutes and 180 CPU-minutes. Each bench prints ``cpu_seconds`` (``doc/notes/ci-time.md``), and the switch bench runs at 50 steps a cycle. ``ci_time`` in ``signoff/pending`` while a share is missed.
+     - ``.ci/run`` prints its elapsed and CPU time: 35 min 32 s and 239 min 30 s of CPU in the CI run of commit 6415bd0, 41 min 13 s and 290 min 34 s in that of commit 423a410, 36 min 53 s and 252 min 02 s in that of commit 85ee17e, and 38 min 02 s and 252 min 27 s in that of commit edbe185, over the 30 minutes and 180 CPU-minutes. Each bench prints ``cpu_seconds`` (``doc/notes/ci-time.md``), and the switch bench runs at 50 steps a cycle. ``ci_time`` in ``signoff/pending`` while a share is missed.
    * - Y1
      - A 30 mV switch drop still leaves the up source 0.135 V at the window's top at ss and trim 11, with a slope of 0.35 % per mV.
      - major
      - The slope at the window's ends is measured at ss, and the amplifier's and steering pairs' offsets are sized against it.
-     - Not built yet.
+     - Measured at ss, trim 11 and 0.50 V on the nominal die with ``vbp`` held: the up current moves −0.29 % per mV of ``vctrl``, and 1 mV of the amplifier's offset moves the match by 0.23 %. The match rows over 32 dies as in X5.
    * - Y2
      - The divider bench runs 17 to 21 steps a cycle above 7.8 GHz, and at 50 it would cost about four times its share.
      - major
@@ -296,7 +296,7 @@ Before any design work, readers who had only the requirements and the plan worke
      - A plain steered operating point of the pump opens the replica loop and reads its match wrong.
      - moderate
      - Two operating points of each copy, the second steered with ``vbp`` held at the first's value.
-     - Not built yet. The model bench's attempt at operating points of many copies is in ``doc/notes/ci-time-model.md``.
+     - ``benches/pump_dies.sh`` runs an idle copy and a steered twin of each die and trim, the twin's ``vbp`` and ``vdum`` driven from the idle copy's. Against a transient of the nominal die at ss with both sides raised: −0.95 against −1.16 % at trim 11 and 0.50 V, +0.02 against −0.33 % at trim 01 and 0.35 V, and −16.02 % on the old pump against the review's −15.9 %.
    * - Y5
      - The fractional lag is 0.8 ns ± one oscillator period, and only one pair of edges clears a modulator step.
      - moderate
