@@ -26,11 +26,6 @@ cpu_children() {
     awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$$/stat"
 }
 
-# Tell whether an ngspice log holds an error
-failed() {
-    grep -q -E "^Error|simulation\(s\) aborted|Timestep too small|interrupted due to error|could not be simulated|iteration limit" "$1"
-}
-
 log "corner $corner at $vdd V and ${SIGNOFF_TEMP:-} C, $seeds dies at the operating point and $ramp_seeds on supply ramps"
 
 # Draw a threshold offset for every device of the bias
@@ -90,7 +85,7 @@ group() {
         echo ".end"
     } > "$name.sp"
     ngspice -b "$name.sp" > "$name.log" 2>&1 || true
-    failed "$name.log" && return 1
+    dies_failed "$name.log" && return 1
     [ -s "$name.txt" ] || return 1
 
     # Keep the three sweep points of every die, or none
@@ -137,7 +132,7 @@ group() {
 } > guess.sp
 ngspice -b guess.sp > guess.log 2>&1 || true
 : > guess.txt
-if ! failed guess.log; then
+if ! dies_failed guess.log; then
     awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^xbias_0\./ || $1 ~ /_0$/) { print $1, $3 }' guess.log > guess.txt
 fi
 log "$(wc -l < guess.txt) node voltages of the nominal die as the groups' first guess"
@@ -181,7 +176,7 @@ deck() {
 simulate() {
     local name=$1
     ngspice -b "$name.sp" > "$name.log" 2>&1 || true
-    if failed "$name.log" || grep -q failed "$name.log"; then
+    if dies_failed "$name.log" || grep -q failed "$name.log"; then
         log "ngspice failed in $name, see $PWD/$name.log"
         exit 1
     fi

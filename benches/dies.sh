@@ -93,3 +93,15 @@ dies_split() {
     dies_split "$runner" "${name}a" "${@:1:half}"
     dies_split "$runner" "${name}b" "${@:half + 1}"
 }
+
+# Run the given items through dies_split in groups of SIZE, the decks named PREFIX_INDEX
+dies_groups() {
+    local runner=$1 prefix=$2 size=$3 index=0 count
+    shift 3
+    while (( $# > 0 )); do
+        count=$(( $# < size ? $# : size ))
+        dies_split "$runner" "${prefix}_$index" "${@:1:count}"
+        shift "$count"
+        index=$((index + 1))
+    done
+}

@@ -226,14 +226,7 @@ trim_pins() {
 
 nominal
 : > points.txt
-set -- $seed_list
-index=0
-while (( $# > 0 )); do
-    count=$(( $# < group_size ? $# : group_size ))
-    dies_split group "points_$index" "${@:1:count}"
-    shift "$count"
-    index=$((index + 1))
-done
+dies_groups group points "$group_size" $seed_list
 
 # Order the lines by seed, trim and level
 {

@@ -156,18 +156,6 @@ group() {
     cat "$name.part" >> charges.txt
 }
 
-# Run a list of SEED:OFFSETS specs in groups
-run_specs() {
-    local prefix=$1 index=0 count
-    shift
-    while (( $# > 0 )); do
-        count=$(( $# < group_size ? $# : group_size ))
-        dies_split group "${prefix}_$index" "${@:1:count}"
-        shift "$count"
-        index=$((index + 1))
-    done
-}
-
 # Give each die's phase where its charge first rises through zero between two offsets 5 ps apart,
 # or the next three offsets on the 5 ps grid around the crossing extrapolated from the nearest
 # offsets. Between offsets further apart the charge bends by up to a third (at tt it rose 0.045
@@ -200,7 +188,7 @@ narrow() {
         if (( pass > 4 )); then log "no zero charge for seeds $(sed 's/:.*//' <<< "$specs" | xargs) in four passes"; exit 1; fi
         : > charges.txt
         # Group the dies of equal offsets, whose edges then share the short steps
-        run_specs "$2_pass$pass" $(sort -t: -k2,2 -k1,1n <<< "$specs")
+        dies_groups group "$2_pass$pass" "$group_size" $(sort -t: -k2,2 -k1,1n <<< "$specs")
         crossings charges.txt > crossings.txt
         cat charges.txt >> "charges_$2.txt"
         awk '$1 == "phase" { print $2, $3 }' crossings.txt >> found.txt
@@ -231,7 +219,7 @@ log "nominal die: zero charge at $nominal_phase ps, $slope fC/ps across its pair
 # bends by up to a third over 40 ps, so an estimate only ranks the dies.
 : > charges.txt
 others=$(for seed in $seed_list; do (( seed > 0 )) && echo "$seed:$grid"; done)
-[ -z "$others" ] || run_specs estimate $others
+[ -z "$others" ] || dies_groups group estimate "$group_size" $others
 awk -v grid="$grid" -v slope="$slope" '{ printf "%d %.3f\n", $1, grid - $3 / slope }' charges.txt > estimates.txt
 [ "$(wc -l < estimates.txt)" = "$(wc -w <<< "$others")" ] || { log "$(wc -l < estimates.txt) estimates for $(wc -w <<< "$others") dies"; exit 1; }
 
