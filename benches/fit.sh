@@ -24,8 +24,15 @@ fit_log() { echo "fit: $*" >&2; }
 # (doc/notes/bias-start-time.md).
 start_nodes() {
     local code=$1 vco=${2:-xpll.xvco} nodes_file=${3:-bias_start.op}
-    local nodes="v(vdd)=$vdd v(vbench)=$vdd v($vco.head)=$head_start"
-    local stage node bank level plate
+    echo ".ic v(vdd)=$vdd v(vbench)=$vdd $(ring_nodes "$code" "$vco" "$head_start")"
+    bias_nodes "${vco%xvco}xbias" "$nodes_file"
+}
+
+# Give the .ic entries of an oscillator's header filter at a level, its ring's six nodes and its
+# band capacitors' bottom plates for a code
+ring_nodes() {
+    local code=$1 vco=$2 head_level=$3
+    local nodes="v($vco.head)=$head_level" stage node bank level plate
     for stage in p1:1p:0.6 n1:1n:0.1 p2:2p:0.1 n2:2n:0.6 p3:3p:0.6 n3:3n:0.1; do
         IFS=: read -r node bank level <<< "$stage"
         nodes="$nodes v($vco.$node)=$level"
@@ -36,8 +43,7 @@ start_nodes() {
             nodes="$nodes v($vco.xbank$bank.s$bit)=$plate"
         done
     done
-    echo ".ic $nodes"
-    bias_nodes "${vco%xvco}xbias" "$nodes_file"
+    echo "$nodes"
 }
 
 # Write the bias alone at its operating point into NAME.op, one "node volts" line for each of its
@@ -1143,12 +1149,14 @@ band_lines() {
 # Print the band that the sequencer's search keeps for the target at vmid, and the vctrl at which
 # it runs at the target, from band lines on standard input, each curve linear between its levels
 # as in the model. A trial bit is kept while the band still reaches the target, and the kept code
-# and its slower neighbour are then compared.
+# and its slower neighbour are then compared. Lines of a single level give flat curves, and that
+# level is printed as the vctrl.
 band_search() {
     local target=$1 middle=$2
     awk -v target="$target" -v middle="$middle" -v levels="$band_levels" '
         { split($1, part, "_"); frequency[part[2] + 0, part[4] + 0] = $2 }
         function at(code, v,    i) {
+            if (count == 1) return frequency[code, level[1]]
             for (i = 2; i < count && v > level[i]; i++) ;
             return frequency[code, level[i - 1]] + (frequency[code, level[i]] - frequency[code, level[i - 1]]) * (v - level[i - 1]) / (level[i] - level[i - 1])
         }
@@ -1158,6 +1166,7 @@ band_search() {
             code = 0
             for (bit = 64; bit >= 1; bit /= 2) if (at(code + bit, middle) >= target) code += bit
             if (code < 127 && target - at(code + 1, middle) < at(code, middle) - target) code++
+            if (count == 1) { printf "%d %.4f\n", code, level[1]; exit }
             low = 0; high = 0.7
             for (i = 0; i < 40; i++) { v = (low + high) / 2; if (at(code, v) < target) low = v; else high = v }
             printf "%d %.4f\n", code, (low + high) / 2
@@ -1187,6 +1196,14 @@ corner_temperature() {
 # or down where up would leave the range of -40 to 125 C, as the model's temperature ramp runs
 drift_span() {
     awk -v t="$1" 'BEGIN { if (t + 100 <= 125) print t, t + 100; else print t - 100, t }'
+}
+
+# Print the largest step of an oscillator deck with the prescaler or the switch at a temperature:
+# 4 ps below 25 C and 8 ps above. At -40 C runs at 5 to 10 ps aborted with Newton's solution turned
+# to NaN, and only with the prescaler or the switch in the deck, whose latches switch within 1 ps.
+# At 125 C runs at up to 10.5 ps did not.
+oscillator_largest_step() {
+    awk -v t="$1" 'BEGIN { print t < 25 ? 4e-12 : 8e-12 }'
 }
 
 # Give a period estimate for a code from code 0's period at 0.35 V, with a margin for the window's

@@ -20,6 +20,8 @@ ref_period=4e-9
 lead=3.9e-9
 
 [ -x "$measure/mismatch" ] || { echo "switch: $measure/mismatch is missing, build it with make measure" >&2; exit 1; }
+[ -x "$measure/pulse_measure" ] || { echo "switch: $measure/pulse_measure is missing, build it with make measure" >&2; exit 1; }
+source "$root/benches/fit.sh"
 
 cd "$dir"
 log() { echo "switch: $*" >&2; }
@@ -30,9 +32,10 @@ cpu_children() {
     awk -v hz="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.0f", ($14 + $15) / hz }' "/proc/$$/stat"
 }
 
-# Give every device of the switch and its flip-flops a threshold offset of its own
+# Give every device of the switch, the oscillator and their cells a threshold offset of its own
 "$measure/mismatch" "$netlist" cells_mismatch.sp > /dev/null
 "$measure/mismatch" "$root/spice/clock_switch.sp" clock_switch_mismatch.sp > /dev/null
+"$measure/mismatch" "$root/spice/vco.sp" vco_mismatch.sp > /dev/null
 
 # List one deck's cases as "copy kind delay t_up t_stop" lines
 # The deck's seed sets the PLL's phase against the reference, and each copy's own select time.
@@ -56,28 +59,39 @@ cases() {
         } }'
 }
 
+# Write a deck's title, seed, models, cells and options
+preamble() {
+    local title=$1 seed=$2 mismatch=$3
+    echo "portile clock switch, $title"
+    echo ".option seed=$seed"
+    echo ".include $header"
+    echo ".include $dir/cells_mismatch.sp"
+    echo ".include $dir/vco_mismatch.sp"
+    echo ".include $dir/clock_switch_mismatch.sp"
+    echo ".include $root/benches/switch.sp"
+    echo ".param mismatch=$mismatch"
+    # Damp the trapezoidal rule (xmu 0.4) and put 0.01 fF on every node, because ngspice aborted
+    # with "Timestep too small" just after reference edges at ff without them
+    echo ".option method=trap xmu=0.4 rshunt=1e10 cshunt=1e-17 itl1=500 klu"
+}
+
+# Write the reference and the reset. The reference has one extra fall at 0.2 ns, just after reset,
+# so that the select chain's first sample comes before the regular fall at 0.4 ns that hands the
+# tile to the PLL. This takes one reference period of lead-in off every deck.
+sources() {
+    echo "bref ref_src 0 v = {vdd}/2*(1 + tanh(60*sin(2*pi*250e6*(time + 1.6n))))*(1 - (tanh((time - 0.2n)/10p) - tanh((time - 0.27n)/10p))/2)"
+    echo "brst rst_src 0 v = {vdd}*(1 + tanh((time - 0.12n)/5p))/2"
+}
+
 # Write one deck of the cases in NAME.cases under one seed, with no mismatch for seed 0
 deck() {
     local name=$1 seed=$2 stop=$3 columns="" copy kind delay t_up t_stop level
     {
-        echo "portile clock switch, seed $seed"
-        echo ".option seed=$(( seed > 0 ? seed : 1 ))"
-        echo ".include $header"
-        echo ".include $dir/cells_mismatch.sp"
-        echo ".include $dir/clock_switch_mismatch.sp"
-        echo ".include $root/benches/switch.sp"
-        echo ".param mismatch=$(( seed > 0 ? 1 : 0 ))"
-        # Damp the trapezoidal rule (xmu 0.4) and put 0.01 fF on every node, because ngspice aborted
-        # with "Timestep too small" just after reference edges at ff without them
-        echo ".option method=trap xmu=0.4 rshunt=1e10 cshunt=1e-17 itl1=500 klu"
+        preamble "seed $seed" "$(( seed > 0 ? seed : 1 ))" "$(( seed > 0 ? 1 : 0 ))"
         # Ramp the supply from 0 V over the first 0.1 ns, because a start at full supply from nodes at
         # 0 V aborted at ff
         echo "bsup vdd 0 v = {vdd}*(1 + tanh((time - 40p)/10p))/2"
-        # Give the reference one extra fall at 0.2 ns, just after reset, so that the select chain's
-        # first sample comes before the regular fall at 0.4 ns that hands the tile to the PLL. This
-        # takes one reference period of lead-in off every deck.
-        echo "bref ref_src 0 v = {vdd}/2*(1 + tanh(60*sin(2*pi*250e6*(time + 1.6n))))*(1 - (tanh((time - 0.2n)/10p) - tanh((time - 0.27n)/10p))/2)"
-        echo "brst rst_src 0 v = {vdd}*(1 + tanh((time - 0.12n)/5p))/2"
+        sources
         while read -r copy kind delay t_up t_stop; do
             level=0
             [ "$kind" = high ] && level="{vdd}"
@@ -207,10 +221,182 @@ for seed in $(seq 1 "$seeds"); do
     run_deck "seed$seed" "$seed" "$copies" 1 "$stop"
 done
 
+handover_worst=$worst
+
+# Oscillator dies
+#
+# The tile runs on the ring's own buffer at the bands that the search keeps for the range's ends,
+# on the nominal die and on dies whose every oscillator and switch device has its own offset. Each
+# deck holds one band, with vctrl at the window's bottom and then at its top, because the ring's
+# swing moves with vctrl. Every deck has the same seed, so that each die is the same at both bands.
+die_count=8
+die_seed=1
+targets="6.5 3.25"
+search_level=0.35
+window_low=0.20
+window_high=0.50
+
+# Print a node of the nominal oscillator at its operating point with vctrl at a level
+oscillator_level() {
+    local node=$1 level=$2
+    {
+        echo "portile clock switch, oscillator bias"
+        echo ".include $header"
+        echo ".include $dir/cells_mismatch.sp"
+        echo ".include $dir/vco_mismatch.sp"
+        echo ".include $root/benches/switch.sp"
+        echo ".param mismatch=0"
+        echo ".option rshunt=1e10 itl1=500"
+        echo "vdd vdd 0 {vdd}"
+        echo "vctrl vctrl 0 $level"
+        echo "xosc vdd vctrl 0 0 0 0 0 0 0 clk_pll switch_oscillator"
+        echo ".ic v(xosc.xvco.p1)=0.6 v(xosc.xvco.n1)=0.2"
+    } | operating_point "oscillator_$level" "xosc.xvco.$node" "the oscillator's $node at $level V"
+}
+
+# Write a deck of dies at a code with vctrl from a B source's expression, the nominal die first.
+# Every die starts from the nominal oscillator's header and follower levels at the first vctrl,
+# because the header's filter takes microseconds and the follower about 1 ns from 0 V. The band
+# pins start at their levels, because the dies' switch gates would take them nanoseconds through
+# the pins' 1 kohm.
+die_deck() {
+    local name=$1 code=$2 count=$3 control=$4 follower=$5 step=$6 stop=$7 die bit nodes="" columns=""
+    {
+        preamble "oscillator dies at code $code" "$die_seed" 1
+        echo "vdd vdd 0 {vdd}"
+        sources
+        echo "bctrl vctrl 0 $control"
+        for bit in 0 1 2 3 4 5 6; do
+            if (( (code >> bit) & 1 )); then
+                echo "rb$bit b$bit vdd 1k"
+                nodes="$nodes v(b$bit)=$vdd"
+            else
+                echo "rb$bit b$bit 0 1k"
+                nodes="$nodes v(b$bit)=0"
+            fi
+        done
+        for (( die = 0; die < count; die++ )); do
+            echo "xdie$die vdd vctrl b0 b1 b2 b3 b4 b5 b6 ref_src rst_src pll$die tile$die switch_die$( (( die == 0 )) && echo " mismatch=0")"
+            nodes="$nodes $(ring_nodes "$code" "xdie$die.xosc.xvco" "$head") v(xdie$die.xosc.xvco.shift)=$follower"
+            columns="$columns v(pll$die) v(tile$die)"
+        done
+        echo ".ic v(vdd)=$vdd$nodes"
+        echo ".tran $step $stop uic"
+        echo ".control"
+        echo "set num_threads=1"
+        echo "run"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "wrdata $name.txt$columns"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Print the PLL clock's period in ps over a window of a die deck, and fail unless the tile runs on it
+window_period() {
+    local name=$1 die=$2 from=$3 to=$4 pll tile
+    pll=$("$measure/freq_measure" --table "$name.txt" --column "v(pll$die)" --from "$from" --to "$to" | awk '$1 == "f_ghz" { print $3 }')
+    tile=$("$measure/freq_measure" --table "$name.txt" --column "v(tile$die)" --from "$from" --to "$to" | awk '$1 == "f_ghz" { print $3 }')
+    if [ -z "$pll" ] || [ -z "$tile" ] || awk -v a="$pll" -v b="$tile" 'BEGIN { exit !(b < 0.99 * a || b > 1.01 * a) }'; then
+        log "$name die $die: the tile does not run on the PLL clock from $from to $to s (${pll:-no} GHz, tile ${tile:-no} GHz)"
+        exit 1
+    fi
+    awk -v f="$pll" 'BEGIN { printf "%.4f", 1e3 / f }'
+}
+
+largest_step=$(oscillator_largest_step "$(corner_temperature)")
+head=$(oscillator_level head "$search_level")
+follower_search=$(oscillator_level shift "$search_level")
+follower_low=$(oscillator_level shift "$window_low")
+
+# Measure codes 0 and 64 at vmid and take the period as linear in the code between them, which the
+# band bank's binary capacitors make it within 0.5 % at codes 1 to 127 at every corner. Code 0 runs
+# at a step of 50 a cycle of the fastest ring, at ff.
+probe_from=1.1e-9
+probe_step=""
+for code in 0 64; do
+    if [ -z "$probe_step" ]; then
+        probe_step=1.4e-12
+        probe_stop=1.5e-9
+    else
+        probe_step=$(awk -v p="$period_0" -v most="$largest_step" 'BEGIN { step = 2 * p * 1e-12 / 50; printf "%.3e", step < most ? step : most }')
+        probe_stop=$(awk -v p="$period_0" -v from="$probe_from" 'BEGIN { printf "%.3e", from + 3 * 4 * p * 1e-12 }')
+    fi
+    die_deck "probe$code" "$code" 1 "v = $search_level" "$follower_search" "$probe_step" "$probe_stop"
+    simulate "probe$code"
+    frequency=$("$measure/freq_measure" --table "probe$code.txt" --column "v(pll0)" --from "$probe_from" | awk '$1 == "f_ghz" { print $3 }')
+    [ -n "$frequency" ] || { log "no frequency of code $code in $PWD/probe$code.txt"; exit 1; }
+    printf -v "period_$code" "%.4f" "$(awk -v f="$frequency" 'BEGIN { print 1e3 / f }')"
+    log "code $code runs at $frequency GHz at $search_level V"
+done
+
+# Take each target's band as the search keeps it, and run the dies at both ends of the window
+oscillator_worst=""
+oscillator_nominal=""
+for target in $targets; do
+    read -r code _ < <(awk -v a="$period_0" -v b="$period_64" -v level="$search_level" \
+        'BEGIN { for (code = 0; code < 128; code++) printf "band_%03d_at_%s %.6g\n", code, level, 1e3 / (a + (b - a) * code / 64) }' |
+        band_levels=$search_level band_search "$target" "$search_level")
+    [ -n "$code" ] || { log "no band for $target GHz"; exit 1; }
+    period=$(awk -v a="$period_0" -v b="$period_64" -v code="$code" 'BEGIN { printf "%.4f", a + (b - a) * code / 64 }')
+    name=band$code
+
+    # Time the deck from the period at vmid: the low end runs up to 15 % slower and the top 10 %
+    # faster. The first window opens once the tile is on the PLL, two PLL falls after the select
+    # chain clears at 0.4 ns, and each window holds three and a half periods. The step is 50 a
+    # cycle at the top, within the oscillator decks' largest step.
+    read -r step low_from low_to high_from stop < <(awk -v p="$period" -v most="$largest_step" 'BEGIN {
+        p *= 1e-12
+        from = 0.45e-9 + 2.5 * 1.15 * p; if (from < 1.1e-9) from = 1.1e-9
+        to = from + 3.5 * 1.15 * p
+        step = 0.9 * p / 50; if (step > most) step = most
+        printf "%.3e %.4e %.4e %.4e %.4e\n", step, from, to, to + 0.5e-9, to + 0.5e-9 + 3.5 * 0.9 * p }')
+    log "$name: $(( die_count + 1 )) dies for $target GHz, near $(awk -v p="$period" 'BEGIN { printf "%.3f", 1e3 / p }') GHz at $search_level V, step $step s, $stop s"
+    die_deck "$name" "$code" $(( die_count + 1 )) "$(smooth_steps "$window_low" "$(awk -v t="$low_to" 'BEGIN { printf "%.4e", t + 30e-12 }')" "$window_high")" \
+        "$follower_low" "$step" "$stop"
+    simulate "$name"
+
+    for (( die = 0; die <= die_count; die++ )); do
+        for window in "low $window_low $low_from $low_to" "high $window_high $high_from $stop"; do
+            read -r end level from to <<< "$window"
+            period_ps=$(window_period "$name" "$die" "$from" "$to")
+            pct=$("$measure/pulse_measure" --table "$name.txt" --column "v(tile$die)" --period-ps "$period_ps" --from "$from" --to "$to" \
+                --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" | awk '$1 == "min_pulse_pct" { printf "%.2f", $3 }')
+            [ -n "$pct" ] || { log "$name die $die: no tile pulse from $from to $to s"; exit 1; }
+            log "$name die $die at $level V: $(awk -v p="$period_ps" 'BEGIN { printf "%.3f", 1e3 / p }') GHz, narrowest tile pulse $pct %"
+
+            if (( die == 0 )); then
+                printf -v "nominal_period_$end" "%s" "$period_ps"
+                if [ -z "$oscillator_nominal" ] || awk -v a="$pct" -v b="$oscillator_nominal" 'BEGIN { exit !(a < b) }'; then oscillator_nominal=$pct; fi
+            fi
+            if [ -z "$oscillator_worst" ] || awk -v a="$pct" -v b="$oscillator_worst" 'BEGIN { exit !(a < b) }'; then
+                oscillator_worst=$pct; oscillator_case="code $code, die $die, $level V"
+            fi
+        done
+
+        # Require the nominal die's band to reach the target within the window
+        if (( die == 0 )) && ! awk -v slow="$nominal_period_low" -v fast="$nominal_period_high" -v f="$target" \
+            'BEGIN { exit !(1e3 / slow <= f && 1e3 / fast >= f) }'; then
+            log "$name: the nominal die does not reach $target GHz between $window_low and $window_high V"
+            exit 1
+        fi
+    done
+    printf -v "code_$(tr . _ <<< "$target")" "%d" "$code"
+    log "$name done, $(cpu_children) s of CPU so far"
+done
+log "on the oscillator, narrowest tile pulse $oscillator_worst % ($oscillator_case)"
+if awk -v a="$oscillator_worst" -v b="$worst" 'BEGIN { exit !(a < b) }'; then worst=$oscillator_worst; fi
+
 echo "min_pulse_pct = $worst"
-echo "min_pulse_nominal_pct = $nominal"
-echo "worst_seed = $worst_seed"
-echo "worst_copy = $worst_copy"
+echo "oscillator_pulse_pct = $oscillator_worst"
+echo "oscillator_pulse_nominal_pct = $oscillator_nominal"
+echo "oscillator_code_high = $code_6_5"
+echo "oscillator_code_low = $code_3_25"
+echo "handover_pulse_pct = $handover_worst"
+echo "handover_pulse_nominal_pct = $nominal"
+echo "handover_worst_seed = $worst_seed"
+echo "handover_worst_copy = $worst_copy"
 echo "stopped_pll_pct = $stopped_pct"
 echo "stopped_pll_cycles = $stopped_cycles"
 cpu=$(cpu_children)

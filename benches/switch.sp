@@ -39,3 +39,38 @@ cw_rst rstb 0 {1f*wire_scale}
 cw_tile clk_tile 0 {1f*wire_scale}
 cw_on on_ref 0 {1f*wire_scale}
 .ends switch_case
+
+* Oscillator of a die with its loads
+* The bias input draws the bias's 10 uA through a resistor, because the header's gate filter
+* (0.46 us) holds the header at its preset level over these few ns. The prescaler behind the ring's
+* other buffer does not reach clk_pll and is left out.
+.subckt switch_oscillator vdd vctrl b0 b1 b2 b3 b4 b5 b6 clk_pll
+xvco vdd 0 vctrl ib b0 b1 b2 b3 b4 b5 b6 clk_p clk_n clk_pll vco
+rib ib 0 20k
+cw_ib ib 0 {1f*wire_scale}
+cw_clk_p clk_p 0 {1f*wire_scale}
+cw_clk_n clk_n 0 {1f*wire_scale}
+.ends switch_oscillator
+
+* one die: the oscillator drives the switch, which hands the tile to it
+* mismatch of 0 gives the nominal die in a deck of mismatched ones.
+.subckt switch_die vdd vctrl b0 b1 b2 b3 b4 b5 b6 ref_src rst_src clk_pll clk_tile params: mismatch=1
+xosc vdd vctrl b0 b1 b2 b3 b4 b5 b6 clk_pll switch_oscillator
+rref ref_src clk_ref 1k
+rrst rst_src rstb 1k
+rsel sel_ref 0 1k
+xswitch vdd 0 clk_pll clk_ref sel_ref rstb clk_tile on_ref clock_switch
+
+* tile load and status receiver
+ctile clk_tile 0 20f
+Npo on_refb on_ref vdd vdd pmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15
+Nno on_refb on_ref 0 0 nmos_rvt l=20n nfin=1 asej=1.1e-15 adej=1.1e-15
+
+* wires between blocks
+cw_pll clk_pll 0 {1f*wire_scale}
+cw_ref clk_ref 0 {1f*wire_scale}
+cw_sel sel_ref 0 {1f*wire_scale}
+cw_rst rstb 0 {1f*wire_scale}
+cw_tile clk_tile 0 {1f*wire_scale}
+cw_on on_ref 0 {1f*wire_scale}
+.ends switch_die

@@ -16,11 +16,6 @@ range_low=3.25
 range_high=6.5
 steps_per_cycle=50
 
-# Keep the step at 4 ps or less below 25 C and 8 ps or less above. At -40 C runs at 5 to 10 ps aborted
-# with Newton's solution turned to NaN, and only with the prescaler or the switch in the deck, whose
-# latches switch within 1 ps. At 125 C runs at up to 10.5 ps did not.
-largest_step_cold=4e-12
-largest_step_hot=8e-12
 
 # Each group of codes is one run at each end of the window. The groups are smaller where the
 # bands are fast, so that the step, set by the group's fastest band, wastes little on its slowest.
@@ -51,7 +46,7 @@ window_periods=1.6
 source "$root/benches/fit.sh"
 fit_tools
 temperature=$(corner_temperature)
-largest_step=$(awk -v t="$temperature" -v cold="$largest_step_cold" -v hot="$largest_step_hot" 'BEGIN { print t < 25 ? cold : hot }')
+largest_step=$(oscillator_largest_step "$temperature")
 
 log() { echo "vco: $*" >&2; }
 
