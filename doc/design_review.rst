@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. The landed design was then read at its corners with short runs of its own, which found U1 to U8, and the plan's change for them was read once more, which found V1 to V5 in the ring's regulator that comes next. A reading of the mismatched die and of the verification's cost found X1 to X8, and a reading of the plan's change for them Y1 to Y5. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures of the cases X1 to X8 and Y1 to Y5 are from the CI run on a clean clone of commit edbe185, which ran every bench at every corner, and from its benches' logs. The earlier cases keep the figures of the CI run of commit 0616ef3 where their text names no other run. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
+Before any design work, readers who had only the requirements and the plan worked concrete cases through it by hand, without simulation, and found the cases R1 to R10. A second reading of the plan added the cases S1 to S4, also without simulation. The first closed loop on transistors was then read with its netlists, its loop bench and its lock plot, with short runs of single blocks at the corners, and that reading found the cases T1 to T13. The landed design was then read at its corners with short runs of its own, which found U1 to U8, and the plan's change for them was read once more, which found V1 to V5 in the ring's regulator that comes next. A reading of the mismatched die and of the verification's cost found X1 to X8, and a reading of the plan's change for them Y1 to Y5. Runs of the oscillator driving the switch found Z1. Each case below gives its failing case, its severity, the fix and the test or run that covers it. The logic bench (``tb/logic_bench.cpp``) runs at tt only, with the model's table at tt, and gates row ``logic_bench``. The model cases (``tb/model_cases.cpp``) run in the model bench at every corner and print ``case_NAME`` as 1 or 0. They gate nothing, and their misses are listed in ``signoff/pending``. Figures of the cases X1 to X8 and Y1 to Y5 are from the CI run on a clean clone of commit edbe185, which ran every bench at every corner, and from its benches' logs. The earlier cases keep the figures of the CI run of commit 0616ef3 where their text names no other run. The crossings (``make crossings``, ``doc/crossings.md``) and the doubled wire loads (``make wires2x``, ``doc/wires2x.md``) are run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,8 @@ Before any design work, readers who had only the requirements and the plan worke
      - moderate
      - In the fractional mode the count steps on the reference's rising edge and is sampled on ``div``'s falling edge.
      - Not built yet.
+   * - Z1
+     - ``clk_pll`` from one 3:3 inverter on ``p1`` ran 56 to 58 % high, so tile pulses fell to 38.8 %.
+     - major
+     - 8:4 inverters on ``p1`` and ``n1`` with keepers, and an 8:6 driver.
+     - The switch bench's oscillator dies, row ``switch_pulse``.

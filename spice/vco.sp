@@ -59,11 +59,25 @@ Xbank3n n3 vdd vss b0 b1 b2 b3 b4 b5 b6 band_bank
 Xbuffer vdd vss n3 p3 clk_p clk_n vco_buffer
 
 * clock switch buffer
-* 3 then 6 fins: drives the switch's two input gates with sharp edges
-Npbufl1 bufl p1 vdd vdd pmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
-Nnbufl1 bufl p1 vss vss nmos_rvt l=20n nfin=3 asej=3.3e-15 adej=3.3e-15
-Npbufl2 clk_pll bufl vdd vdd pmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15
+* The ring swings between its rails about a centre that moves with vctrl and the corner, so each
+* side of the ring drives its own inverter and the keepers hold the two outputs complementary.
+* clk_pll then changes where p1 and n1 cross, wherever the centre lies.
+* 8 and 4 fins: threshold near the ring's centre of 0.41 to 0.43 V, offsets within 1 % of duty
+Npbufl1 bufl p1 vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15
+Nnbufl1 bufl p1 vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15
+Npbufm1 bufm n1 vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15
+Nnbufm1 bufm n1 vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15
+* 4 fins: a third of the inverter, which holds the outputs apart without latching
+Nkeepl_p bufl bufm vdd vdd pmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15
+Nkeepl_n bufl bufm vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15
+Nkeepm_p bufm bufl vdd vdd pmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15
+Nkeepm_n bufm bufl vss vss nmos_rvt l=20n nfin=4 asej=4.4e-15 adej=4.4e-15
+* 8 and 6 fins: the faster rise makes up for the switch's slower rising path
+Npbufl2 clk_pll bufl vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15
 Nnbufl2 clk_pll bufl vss vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15
+* as clk_pll's driver: loads bufm as that driver loads bufl
+Npbufm2 bufm_load bufm vdd vdd pmos_rvt l=20n nfin=8 asej=8.8e-15 adej=8.8e-15
+Nnbufm2 bufm_load bufm vss vss nmos_rvt l=20n nfin=6 asej=6.6e-15 adej=6.6e-15
 
 * wire loads
 Cwirehead head vss {0.15f*wire_scale}
@@ -77,4 +91,6 @@ Cwiren2 n2 vss {0.15f*wire_scale}
 Cwirep3 p3 vss {0.15f*wire_scale}
 Cwiren3 n3 vss {0.15f*wire_scale}
 Cwirebufl bufl vss {0.15f*wire_scale}
+Cwirebufm bufm vss {0.15f*wire_scale}
+Cwirebufm_load bufm_load vss {0.15f*wire_scale}
 .ends vco

@@ -28,7 +28,7 @@ All figures below come from the CI run on a clean clone of commit edbe185 (`.ci/
 | pump_match at every trim and level: offset and 3σ of (up − down) / mean over 32 dies, worst (%) | 1.45 | 4.09 | 1.06 | ≤ 5 | pump bench, twelve rows |
 | pump_down_spread at every trim: 3σ of the down current over 32 dies, worst level and trim (%) | 6.57 | 5.53 | 7.48 | ≤ 10 | pump bench, four rows |
 | pump_static_offset: untrimmed, worse of the nominal die and the die of largest zero-charge phase of 32 (ps) | 8.94 | 15.34 | 8.10 | within ±10 | pump bench, in `signoff/pending` at ss |
-| switch_pulse, worst of 30 mismatch cases (%) | 49.2 | 48.2 | 48.8 | ≥ 45 | switch bench |
+| switch_pulse, worst of the hand-overs over 30 mismatch cases and the tile on the oscillator over nine dies (%) | 49.2 | 48.2 | 48.8 | ≥ 45 | switch bench |
 | bandwidth_low, nominal die and three mismatch dies (MHz) | 8.44 | 8.07 | 8.59 | ≥ 6 | model |
 | bandwidth_high, the same (MHz) | 10.56 | 10.11 | 11.07 | ≤ 15 | model |
 | phase_margin, with the sampling delay, the same (deg) | 63.5 | 61.5 | 63.6 | ≥ 50 | model |
@@ -84,7 +84,7 @@ which builds the model and runs its tests, measures every block at the corner (`
 
     make blocks CORNER=ss
 
-which runs the oscillator bench (both ends of the control window for every band that reaches 3.25 to 6.5 GHz, band 0 at the top and band 127 at the bottom, with the prescaler, the switch and the tile as loads), the divider bench (every N up the ladder from 3.25 to 9.6 GHz through the oscillator's own buffers, and five mismatch seeds at 7.8 GHz), the pump bench (the spur at lock from the ripple and the oscillator gain of the corner, and the static phase offset over eight mismatch seeds) the clock switch bench (hand-overs at swept phases over 30 mismatch cases, and the hand-over from a stopped PLL clock) and the bias bench (eight mismatch seeds started by supply ramps of 5 ns and 1 µs). Each runs at both ends of temperature where its rows do, and `make blocks` runs every one of them even when one fails, and names those that failed. The divider's rows are set at ss, and at tt and ff the divider bench aborts at −40 °C (`signoff/pending`).
+which runs the oscillator bench (both ends of the control window for every band that reaches 3.25 to 6.5 GHz, band 0 at the top and band 127 at the bottom, with the prescaler, the switch and the tile as loads), the divider bench (every N up the ladder from 3.25 to 9.6 GHz through the oscillator's own buffers, and five mismatch seeds at 7.8 GHz), the pump bench (the spur at lock from the ripple and the oscillator gain of the corner, and the static phase offset over eight mismatch seeds) the clock switch bench (hand-overs at swept phases over 30 mismatch cases, the hand-over from a stopped PLL clock, and the tile on the oscillator's own buffer at the bands for 6.5 and 3.25 GHz, at both ends of the control window, over the nominal die and eight mismatch dies) and the bias bench (eight mismatch seeds started by supply ramps of 5 ns and 1 µs). Each runs at both ends of temperature where its rows do, and `make blocks` runs every one of them even when one fails, and names those that failed. The divider's rows are set at ss, and at tt and ff the divider bench aborts at −40 °C (`signoff/pending`).
 
 Two sweeps are run once, outside CI, and their tables are committed with their generators:
 
