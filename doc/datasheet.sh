@@ -323,7 +323,7 @@ figure_from() {
 
 case $loop_form in
     two_run) power_source="schematic, ten cycles of the whole PLL on transistors (\`loop\` bench)"
-             offset_source="schematic, settling run with the oscillator and divider fitted (\`loop\` bench)" ;;
+             offset_source="schematic, settling run with the oscillator and divider fitted and \`div\` through the bench's inverters, so the divider's own output edge is not included (\`loop\` bench)" ;;
     whole) power_source="schematic, whole PLL on transistors for 400 ns (\`loop\` bench)"
            offset_source="schematic, whole PLL on transistors for 400 ns (\`loop\` bench)" ;;
     *) power_source="schematic (\`loop\` bench), run forms differ between corners"
@@ -389,6 +389,8 @@ log "writing $out"
     awk -F '\t' '{ params = $5; gsub(/,/, ", ", params); gsub(/=/, " = ", params); print "| " $1 " | " $2 " | " $3 " | " $4 " | " params " |" }' "$work/corners.tsv"
     echo
     echo "Rows that run at both ends of temperature run at −40 °C and 125 °C at each corner's process and supply. \`vt_sigma\` is the threshold offset of one fin, drawn for each device in the benches that simulate mismatch."
+    echo
+    echo "The tile clock \`clk_tile\` drives 20 fF, the load of every switch and power figure. A larger tile clock tree must be driven through a buffer."
     echo
     echo "## Datasheet figures"
     echo

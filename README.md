@@ -14,6 +14,8 @@ The loop is an integer-N charge-pump PLL. Its feedback divider is a pulse-swallo
  bias ──► pump, replica amplifier, vco header, vmid
 ```
 
+The tile clock `clk_tile` drives 20 fF, the load of every switch and power figure below. A larger tile clock tree must be driven through a buffer.
+
 ## Results
 
 All figures below come from the CI run on a clean clone of commit edbe185 (`.ci/run` with an empty HOME), which ran `signoff run signoff/portile.toml` with every bench of the configuration and the three planted faults and ended SIGNOFF OPEN: every failure is on the list in `signoff/pending`. `doc/results.md` is its record, and `doc/datasheet.md` its datasheet. The transistor figures come from the schematic with stated wire loads, the model's from the loop model fitted at each corner. Rows that run at both ends of temperature give −40 °C / 125 °C.
@@ -37,7 +39,7 @@ All figures below come from the CI run on a clean clone of commit edbe185 (`.ci/
 | power at 6.5 GHz, divider and switch included (mW) | 1.30 | 0.89 | 1.93 | ≤ 20 at tt | ten cycles of the whole PLL on transistors |
 | lock_typical and lock_corners | locked | locked | locked | locks | settling run and ten cycles on transistors |
 | model_agreement on the 200 ps phase step (%) | 12.7 | 12.1 | 11.5 | ≤ 20 | model against the settling run, from the same first error |
-| phase_offset, untrimmed, `div` after `ref` (ps) | 1.66 | 0.27 | 1.86 | reported | settling run, last ten cycles |
+| phase_offset, untrimmed, `div` after `ref` (ps) | 1.66 | 0.27 | 1.86 | reported | settling run, last ten cycles, with the oscillator and divider fitted and `div` through the bench's inverters, so the divider's own output edge is not included |
 | bias_vmid_spread: offset and 3σ of 32 dies (mV) | 7.1 | 12.8 | 12.4 | ≤ 15 | bias bench |
 | bias_output_spread: 3σ of 32 dies, worst output (%) | 2.54 | 2.37 | 2.65 | ≤ 6 | bias bench |
 | bias_start: seeds 0 to 8 that fail to start | 0 | 0 | 0 | 0 | bias bench, 5 ns and 1 µs supply ramps |

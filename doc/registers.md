@@ -8,7 +8,7 @@ The control logic of portile has six 8-bit registers on an APB3 subset, clocked 
 |---|---|---|---|---|---|---|
 | 0 | CTRL | 0 | EN | 1 | RW | 1 runs the PLL, 0 powers it down |
 | 0 | CTRL | 1 | VSCALE | 0 | W, reads 0 | Write 1 to request a voltage-scaling relock |
-| 0 | CTRL | 2 | WIDE_SEL | 0 | RW | Lock window width (`wide_sel`), 0 about 60 ps, 1 about 0.7 ns |
+| 0 | CTRL | 2 | WIDE_SEL | 0 | RW | Lock window width (`wide_sel`), 0 narrow, about 35 ps at tt (20 to 50 ps over the corners), 1 wide, about 0.7 ns |
 | 0 | CTRL | 3 | BAND_OVERRIDE | 0 | RW | 1 uses BAND instead of the band search |
 | 0 | CTRL | 7:4 | reserved | 0 | must be written 0 | |
 | 1 | NDIV | 4:0 | N | 26 | RW | Division ratio, 13 to 26 |

@@ -11,7 +11,7 @@ You build the library and the tools with `make -C model`, and run the tests with
 | Filter | R in series with C1, C2 across them. A constant current adds charge to C1·vzero + C2·vctrl, and the voltage across R settles with τ = R·C1·C2/(C1 + C2). vctrl stops at ground or the supply while the pump pushes into the rail. |
 | Pump | Up and down currents from the table at the trim that the logic sets (00, 01, 10 and 11 for ×0.75, ×1.0, ×1.25 and ×1.5), each measured, not trim 01 scaled. Under `hold` both currents go to the dummy and vctrl and the filter's zero node are each tied to `vmid` through an equal switch resistance, fitted so that the slow mode gives the table's hold time constant. Under `pd` no current flows. |
 | PFD | `up` rises on the reference, `dn` on `div`. Both fall one reset delay after the later of the two, so each pulse lasts at least the reset delay. At the end of each pair of pulses the pump adds a correction charge, so that the net charge of a cycle is zero with `div` after the reference by the table's zero-charge phase (below). |
-| Lock window | `wide` is set when one pulse has run alone for longer than the width (60 ps, or 0.7 ns with `wide_sel`), and is cleared by the rising edge of `clear`. |
+| Lock window | `wide` is set when one pulse has run alone for longer than the table's narrow width (34.1 ps at tt), or its wide width with `wide_sel` (672.5 ps at tt), and is cleared by the rising edge of `clear`. |
 | Ring | Frequency against vctrl in each band, interpolated between the measured points. Below the lowest point it falls linearly to the measured share at 0 V. Above the highest point it is held, because nothing above the pump's window was measured. `pd` stops the ring. |
 | Divider | Counts ring cycles. `div` rises one divider delay after the ring edge that completes the count and stays high for one prescaler cycle of four ring cycles. P and S are loaded on the edge that ends `div`, so N = 4P + S applies from the next period. `div_rstb` clears the count, and the first `div` follows four ring cycles after release. |
 | Clock switch | Two cross-coupled enable chains of two flip-flops, each on the falling edge of its own clock, into AND-OR. `on_ref` is the last flip-flop of the reference chain. Power-on reset clears both chains, and a stopped clock never releases its chain. |
