@@ -228,25 +228,30 @@ simulate() {
     fi
 }
 
-# Print a node's voltage at the operating point of the deck on standard input, or fail
+# Print the voltages of the given nodes at the operating point of the deck on standard input, in
+# their order on one line, or fail
 operating_point() {
-    local name=$1 node=$2 what=$3 value
+    local name=$1 nodes=$2 what=$3 node count=0 values
     {
         cat
         echo ".control"
         echo "op"
-        echo "let value = v($node)"
-        echo "print value"
+        for node in $nodes; do
+            count=$((count + 1))
+            echo "let value$count = v($node)"
+            echo "print value$count"
+        done
         echo ".endc"
         echo ".end"
     } > "$name.sp"
     ngspice -b "$name.sp" > "$name.log" 2>&1 || true
-    value=$(sed -n 's/^value = //p' "$name.log")
-    if [ -z "$value" ] || grep -q "could not be simulated" "$name.log"; then
+    values=$(awk -v count="$count" '$1 ~ /^value[0-9]+$/ && $2 == "=" { value[substr($1, 6)] = $3 }
+        END { for (i = 1; i <= count; i++) { if (!(i in value)) exit 1; printf "%s%s", value[i], i < count ? " " : "\n" } }' "$name.log") || values=""
+    if [ -z "$values" ] || grep -q "could not be simulated" "$name.log"; then
         echo "fit: no operating point for $what, see $PWD/$name.log" >&2
         exit 1
     fi
-    echo "$value"
+    echo "$values"
 }
 
 # Smooth sources

@@ -83,6 +83,20 @@ sources() {
     echo "brst rst_src 0 v = {vdd}*(1 + tanh((time - 0.12n)/5p))/2"
 }
 
+# Write a transient from the start to a stop time that tabulates the given columns into NAME.txt
+transient() {
+    local name=$1 step=$2 stop=$3 columns=$4
+    echo ".tran $step $stop uic"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "run"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata $name.txt$columns"
+    echo ".endc"
+    echo ".end"
+}
+
 # Write one deck of the cases in NAME.cases under one seed, with no mismatch for seed 0
 deck() {
     local name=$1 seed=$2 stop=$3 columns="" copy kind delay t_up t_stop level
@@ -98,15 +112,7 @@ deck() {
             echo "xcase$copy vdd ref_src rst_src tile$copy switch_case delay=$delay t_up=$t_up t_stop=$t_stop level=$level"
             columns="$columns v(tile$copy) v(xcase$copy.on_ref)"
         done < "$name.cases"
-        echo ".tran $step $stop uic"
-        echo ".control"
-        echo "set num_threads=1"
-        echo "run"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "wrdata $name.txt$columns"
-        echo ".endc"
-        echo ".end"
+        transient "$name" "$step" "$stop" "$columns"
     } > "$name.sp"
 }
 
@@ -236,9 +242,10 @@ search_level=0.35
 window_low=0.20
 window_high=0.50
 
-# Print a node of the nominal oscillator at its operating point with vctrl at a level
-oscillator_level() {
-    local node=$1 level=$2
+# Print the header's and the follower's levels of the nominal oscillator at its operating point
+# with vctrl at a level
+oscillator_levels() {
+    local level=$1
     {
         echo "portile clock switch, oscillator bias"
         echo ".include $header"
@@ -251,7 +258,7 @@ oscillator_level() {
         echo "vctrl vctrl 0 $level"
         echo "xosc vdd vctrl 0 0 0 0 0 0 0 clk_pll switch_oscillator"
         echo ".ic v(xosc.xvco.p1)=0.6 v(xosc.xvco.n1)=0.2"
-    } | operating_point "oscillator_$level" "xosc.xvco.$node" "the oscillator's $node at $level V"
+    } | operating_point "oscillator_$level" "xosc.xvco.head xosc.xvco.shift" "the oscillator at $level V"
 }
 
 # Write a deck of dies at a code with vctrl from a B source's expression, the nominal die first.
@@ -281,15 +288,7 @@ die_deck() {
             columns="$columns v(pll$die) v(tile$die)"
         done
         echo ".ic v(vdd)=$vdd$nodes"
-        echo ".tran $step $stop uic"
-        echo ".control"
-        echo "set num_threads=1"
-        echo "run"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "wrdata $name.txt$columns"
-        echo ".endc"
-        echo ".end"
+        transient "$name" "$step" "$stop" "$columns"
     } > "$name.sp"
 }
 
@@ -306,9 +305,8 @@ window_period() {
 }
 
 largest_step=$(oscillator_largest_step "$(corner_temperature)")
-head=$(oscillator_level head "$search_level")
-follower_search=$(oscillator_level shift "$search_level")
-follower_low=$(oscillator_level shift "$window_low")
+read -r head follower_search < <(oscillator_levels "$search_level")
+read -r _ follower_low < <(oscillator_levels "$window_low")
 
 # Measure codes 0 and 64 at vmid and take the period as linear in the code between them, which the
 # band bank's binary capacitors make it within 0.5 % at codes 1 to 127 at every corner. Code 0 runs
