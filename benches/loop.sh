@@ -299,7 +299,9 @@ ref_delay() {
     awk -v t="$first_div" -v e="$1" -v l="$ref_lag" 'BEGIN { printf "%.4e", t - e - l }'
 }
 
-# Write and run a deck of the whole PLL from the preset, with the reference at a given error
+# Write and run a deck of the whole PLL from the preset, with the reference at a given error. Its
+# table prints times to 17 digits, because after a source's breakpoint ngspice can take steps near
+# 1e-20 s, which ten digits print as one time (at ff, 31.18 ns into the ten-cycle run).
 closed_run() {
     local name=$1 error=$2 stop=$3 run_step=$4 start=${5:-} delay
     delay=$(ref_delay "$error")
@@ -312,6 +314,7 @@ $start
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=17
 save v(ref) v(xpll.div) v(xpll.clk_pll) i(vdd) v(xpll.vctrl) v(xpll.xvco.head) v(wide)
 run
 wrdata $name.txt v(ref) v(xpll.div) v(xpll.clk_pll) i(vdd) v(xpll.vctrl) v(xpll.xvco.head) v(wide)
@@ -352,6 +355,7 @@ reference_step() {
 # gives at its own point. The run starts from its operating point at the vctrl where the parabola
 # gives the target, with the divider's first edge where the whole PLL's preset had it and the
 # reference in phase with it, and the reference is delayed by the phase step after the prelude.
+# Its table prints times to 17 digits, as the closed run's does.
 settling_run() {
     local stop=$1 cap=$2 before after fit
     before=$(ref_delay 0)
@@ -411,6 +415,7 @@ settling_run() {
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
+        echo "set numdgt=17"
         echo "save v(ref) v(div) v(phase) i(vdd) v(vctrl) v(wide)"
         echo "run"
         echo "wrdata settle.txt v(ref) v(div) v(phase) i(vdd) v(vctrl) v(wide)"
