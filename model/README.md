@@ -22,21 +22,21 @@ The testbench knobs are the ring's scale (to place a target in a chosen band), a
 
 The model reads one table per corner, `params/tt.txt` at tt. Each line is `name value unit  # source`, where the unit may carry an SI prefix (`pF`, `uA`, `ps`, `GHz`). Every name must appear exactly once and name its source, and each of the 128 bands needs three or more points named `band_NNN_at_V`. A missing file, an unknown name, a value that is not a number, a wrong unit or a missing entry stops the model with the file and line.
 
-`params/tt.txt` is generated: `fit_corner` in `benches/fit.sh` writes it into the model bench's run folder, and the file here is a copy from `signoff sim signoff/portile.toml model --corner tt`. Its main figures:
+`params/tt.txt` is generated: `fit_corner` in `benches/fit.sh` writes it into the model bench's run folder, and the file here is a copy from the model bench's run folder of the CI run that its third line names (commit e2d0f89). Its main figures:
 
 | Parameter | tt | Source in the table |
 |---|---|---|
 | Filter R, C1, C2 | 9.0 kΩ, 13.5 pF, 0.36 pF | `spice/filter.sp` as netlisted |
-| Pump up and down current at 0.35 V, trim 00, 01, 10, 11 | 32.54 and 32.53 µA, 43.17 and 43.16 µA, 53.71 and 53.70 µA, 64.14 and 64.14 µA | operating points of the nominal die |
-| PFD reset delay (shortest pulse) | 48.7 ps | pump deck |
-| Zero-charge phase | 3.43 ps | pump deck, over the whole ladder |
+| Pump up and down current at 0.35 V, trim 00, 01, 10, 11 | 31.52 and 31.52 µA, 41.98 and 41.97 µA, 52.42 and 52.42 µA, 62.86 and 62.86 µA | operating points of the nominal die |
+| PFD reset delay (shortest pulse) | 45.4 ps | pump deck |
+| Zero-charge phase | 1.81 ps | pump deck, over the whole ladder |
 | Divider delay, `clk_p` rising to `div` rising | 46.3 ps | divider deck at 6.5 GHz and N = 26 |
 | `vmid` | 0.3496 V | pump deck, operating point |
 | Hold time constant | 65.6 ns | hold deck |
-| Lock window widths | 32.2 ps, 681 ps | lock window deck |
+| Lock window widths | 34.1 ps, 672.5 ps | lock window deck |
 | Ring at 0 V over ring at 0.35 V | 0.853 | oscillator deck, band 16 |
 | Band curves at 0.20 to 0.50 V in 50 mV steps | 128 bands | oscillator deck, nine codes and three checks measured, the rest fitted |
-| Supply pushing, temperature drift | 15.06 GHz/V, −2.47 MHz/K | oscillator deck, band 16 at its lock point |
+| Supply pushing, temperature drift | 15.05 GHz/V, −2.47 MHz/K | oscillator deck, band 16 at its lock point |
 
 The fitted model adds these names. A temperature takes no prefix, and a count is a whole number.
 
