@@ -16,7 +16,6 @@ range_low=3.25
 range_high=6.5
 steps_per_cycle=50
 
-
 # Each group of codes is one run at each end of the window. The groups are smaller where the
 # bands are fast, so that the step, set by the group's fastest band, wastes little on its slowest.
 groups="0:7 8:15 16:23 24:31 32:47 48:63 64:79 80:95 96:111 112:127"
