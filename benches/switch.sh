@@ -26,6 +26,11 @@ source "$root/benches/fit.sh"
 cd "$dir"
 log() { echo "switch: $*" >&2; }
 
+# Tell whether a figure lies below the worst so far, or whether there is none yet
+below() {
+    [ -z "$2" ] || awk -v a="$1" -v b="$2" 'BEGIN { exit !(a < b) }'
+}
+
 # Give the CPU seconds of this shell's finished child processes so far. Read them from /proc,
 # because a command substitution runs in a subshell, whose own count of children starts at zero.
 cpu_children() {
@@ -204,7 +209,7 @@ run_deck() {
     while read -r copy narrowest after first_rise; do
         pct=$(awk -v w="$narrowest" -v t="$pll_period" 'BEGIN { printf "%.2f", 100 * w / t }')
         log "$name copy $copy: narrowest pulse $pct %"
-        if [ -z "$worst" ] || awk -v a="$pct" -v b="$worst" 'BEGIN { exit !(a < b) }'; then
+        if below "$pct" "$worst"; then
             worst=$pct; worst_seed=$seed; worst_copy=$copy
         fi
         read -r kind t_up < <(awk -v c="$copy" '$1 == c { print $2, $4 }' "$name.cases")
@@ -212,7 +217,7 @@ run_deck() {
             pct=$(awk -v w="$after" -v t="$pll_period" 'BEGIN { printf "%.2f", 100 * w / t }')
             cycles=$(awk -v r="$first_rise" -v u="$t_up" -v t="$ref_period" 'BEGIN { printf "%.2f", (r - u) / t }')
             log "$name copy $copy, PLL stopped $kind: after the select, narrowest pulse $pct %, first reference rise after $cycles cycles"
-            if [ -z "$stopped_pct" ] || awk -v a="$pct" -v b="$stopped_pct" 'BEGIN { exit !(a < b) }'; then stopped_pct=$pct; fi
+            if below "$pct" "$stopped_pct"; then stopped_pct=$pct; fi
             if [ -z "$stopped_cycles" ] || awk -v a="$cycles" -v b="$stopped_cycles" 'BEGIN { exit !(a > b) }'; then stopped_cycles=$cycles; fi
         fi
     done < "$name.widths"
@@ -305,6 +310,7 @@ window_period() {
 }
 
 largest_step=$(oscillator_largest_step "$(corner_temperature)")
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 read -r head follower_search < <(oscillator_levels "$search_level")
 read -r _ follower_low < <(oscillator_levels "$window_low")
 
@@ -360,15 +366,15 @@ for target in $targets; do
             read -r end level from to <<< "$window"
             period_ps=$(window_period "$name" "$die" "$from" "$to")
             pct=$("$measure/pulse_measure" --table "$name.txt" --column "v(tile$die)" --period-ps "$period_ps" --from "$from" --to "$to" \
-                --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" | awk '$1 == "min_pulse_pct" { printf "%.2f", $3 }')
+                --threshold "$half" | awk '$1 == "min_pulse_pct" { printf "%.2f", $3 }')
             [ -n "$pct" ] || { log "$name die $die: no tile pulse from $from to $to s"; exit 1; }
             log "$name die $die at $level V: $(awk -v p="$period_ps" 'BEGIN { printf "%.3f", 1e3 / p }') GHz, narrowest tile pulse $pct %"
 
             if (( die == 0 )); then
                 printf -v "nominal_period_$end" "%s" "$period_ps"
-                if [ -z "$oscillator_nominal" ] || awk -v a="$pct" -v b="$oscillator_nominal" 'BEGIN { exit !(a < b) }'; then oscillator_nominal=$pct; fi
+                if below "$pct" "$oscillator_nominal"; then oscillator_nominal=$pct; fi
             fi
-            if [ -z "$oscillator_worst" ] || awk -v a="$pct" -v b="$oscillator_worst" 'BEGIN { exit !(a < b) }'; then
+            if below "$pct" "$oscillator_worst"; then
                 oscillator_worst=$pct; oscillator_case="code $code, die $die, $level V"
             fi
         done
@@ -384,7 +390,7 @@ for target in $targets; do
     log "$name done, $(cpu_children) s of CPU so far"
 done
 log "on the oscillator, narrowest tile pulse $oscillator_worst % ($oscillator_case)"
-if awk -v a="$oscillator_worst" -v b="$worst" 'BEGIN { exit !(a < b) }'; then worst=$oscillator_worst; fi
+if below "$oscillator_worst" "$worst"; then worst=$oscillator_worst; fi
 
 echo "min_pulse_pct = $worst"
 echo "oscillator_pulse_pct = $oscillator_worst"
